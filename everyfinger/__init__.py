@@ -1,0 +1,1 @@
+"""every-finger cell layout synthesiser"""

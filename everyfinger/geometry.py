@@ -1,0 +1,297 @@
+"""Cell geometry from placement and routes"""
+
+from dataclasses import dataclass, field
+
+from .place import CONTACT, EMPTY, GATE
+from .route import LI1, MET1, finger_span, licon_rows
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str | None = None
+
+
+@dataclass
+class Cut:
+    """One licon or mcon square; bottom is diff, tap, poly or li1"""
+    layer: str
+    x: float
+    y: float
+    net: str
+    bottom: str
+    kind: str | None = None
+
+
+@dataclass
+class Transistor:
+    kind: str
+    x: float
+    y0: float
+    y1: float
+    gate: str
+    left: str
+    right: str
+    sd_width: float
+
+
+@dataclass
+class Label:
+    layer: str
+    pin_layer: str
+    text: str
+    x: float
+    y: float
+    pin: tuple
+
+
+@dataclass
+class Geometry:
+    name: str
+    width: float
+    height: float
+    rects: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
+    transistors: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    single_contacts: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1, net=None):
+        self.rects.append(Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
+
+
+def _snap(template, *values):
+    return [template.snap(v) for v in values]
+
+
+def frame(geometry, template, wells=True):
+    """Rails, wells, implants, markers and supply labels shared by every cell"""
+    t = template
+    width, height = geometry.width, geometry.height
+    rail = t.rails.width / 2
+    li_half = t.rule("li.1") / 2
+    cut = t.rule("ct.1") / 2
+    overhang = t.middle.nwell_overhang
+
+    for net, y in (("VGND", 0.0), ("VPWR", height)):
+        geometry.add("met1", 0.0, y - rail, width, y + rail, net)
+        geometry.add("li1", 0.0, y - li_half, width, y + li_half, net)
+        m = 0
+        while t.track_x(m) + cut <= width:
+            geometry.cuts.append(Cut("mcon", t.track_x(m), y, net, "li1"))
+            m += 1
+        geometry.labels.append(Label("met1_label", "met1_pin", net, width / 2, y,
+                                     (0.0, y - rail, width, y + rail)))
+
+    if wells:
+        geometry.add("nwell", -overhang, t.middle.nwell_bottom, width + overhang,
+                     height + overhang, "VPB")
+        geometry.add("nsdm", 0.0, -overhang, width, t.middle.implant_boundary)
+        geometry.add("psdm", 0.0, t.middle.implant_boundary, width, height + overhang)
+
+    box = t.pins.min_size / 2
+    geometry.labels.append(Label("nwell_label", "nwell_pin", "VPB", width / 2, height,
+                                 (width / 2 - box, height - box, width / 2 + box, height + box)))
+    geometry.labels.append(Label("pwell_label", "pwell_pin", "VNB", width / 2, 0.0,
+                                 (width / 2 - box, -box, width / 2 + box, box)))
+    geometry.add("standardc", 0.0, 0.0, width, height)
+    geometry.add("boundary", 0.0, 0.0, width, height)
+
+
+def _diffusion(geometry, placement, template, routing):
+    t = template
+    columns = placement.columns
+    half_pitch = t.tracks.vertical_pitch
+    poly_ext = t.rule("poly.8")
+    l_half = t.nmos.l / 2
+    contact_half = t.rule("licon.1") / 2 + t.rule("licon.5a")
+
+    for index, column in enumerate(columns):
+        if column.kind != GATE:
+            continue
+        gate = column.gate
+        for kind, finger, left, right in (("nmos", gate.n, gate.n_left, gate.n_right),
+                                           ("pmos", gate.p, gate.p_left, gate.p_right)):
+            if finger is None:
+                continue
+            y0, y1 = finger_span(t, kind, finger.w)
+            x_left = columns[index - 1].x
+            x_right = columns[index + 1].x
+            geometry.add("diff", x_left, y0, x_right, y1, None)
+            geometry.transistors.append(Transistor(
+                kind=kind, x=column.x, y0=y0, y1=y1, gate=finger.gate, left=left, right=right,
+                sd_width=t.snap(min(column.x - x_left, x_right - column.x) - l_half)))
+
+    for strip in routing.strips:
+        geometry.add("diff", strip.x - contact_half, strip.y0, strip.x + contact_half,
+                     strip.y1, strip.net)
+        for y in strip.licons:
+            geometry.cuts.append(Cut("licon", strip.x, y, strip.net, "diff", strip.kind))
+        geometry.add("li1", strip.x - t.rule("li.1") / 2, strip.li_y0,
+                     strip.x + t.rule("li.1") / 2, strip.li_y1, strip.net)
+        if len(strip.licons) < 2:
+            geometry.single_contacts.append(
+                f"{strip.net}: {strip.kind} diffusion contact at x = {strip.x:.3f} has one licon")
+
+
+def _gates(geometry, placement, template, routing):
+    t = template
+    l_half = t.nmos.l / 2
+    poly_ext = t.rule("poly.8")
+    pad_x = t.rule("licon.1") / 2 + t.rule("licon.8")
+    pad_y = t.rule("licon.1") / 2 + t.rule("licon.8a")
+    li_pad_y = t.rule("licon.1") / 2 + t.rule("li.5")
+    pads = {}
+    for pad in routing.pads:
+        pads.setdefault(pad.track, []).append(pad)
+
+    for column in placement.gate_columns():
+        gate = column.gate
+        own = pads.get(column.track, [])
+        bar_y = [bar[3] for bar in routing.bars if bar[1] <= column.x <= bar[2]]
+        n_span = finger_span(t, "nmos", gate.n.w) if gate.n else None
+        p_span = finger_span(t, "pmos", gate.p.w) if gate.p else None
+        if gate.split:
+            low = min(own, key=lambda p: p.y)
+            high = max(own, key=lambda p: p.y)
+            geometry.add("poly", column.x - l_half, n_span[0] - poly_ext,
+                         column.x + l_half, low.y + pad_y, gate.n_gate)
+            geometry.add("poly", column.x - l_half, high.y - pad_y,
+                         column.x + l_half, p_span[1] + poly_ext, gate.p_gate)
+            continue
+        ys = [p.y for p in own] + bar_y
+        lo = n_span[0] - poly_ext if n_span else min(ys) - pad_y
+        hi = p_span[1] + poly_ext if p_span else max(ys) + pad_y
+        geometry.add("poly", column.x - l_half, lo, column.x + l_half, hi,
+                     gate.n_gate or gate.p_gate)
+
+    bar_half = t.rule("licon.1") / 2
+    for net, x0, x1, y in routing.bars:
+        geometry.add("poly", x0 - l_half, y - bar_half, x1 + l_half, y + bar_half, net)
+
+    npc = t.rule("licon.15")
+    for pad in routing.pads:
+        geometry.add("poly", pad.x - pad_x, pad.y - pad_y, pad.x + pad_x, pad.y + pad_y, pad.net)
+        geometry.cuts.append(Cut("licon", pad.x, pad.y, pad.net, "poly"))
+        geometry.add("li1", pad.x - t.rule("li.1") / 2, pad.y - li_pad_y,
+                     pad.x + t.rule("li.1") / 2, pad.y + li_pad_y, pad.net)
+        geometry.single_contacts.append(
+            f"{pad.net}: poly contact at x = {pad.x:.3f}, y = {pad.y:.3f} has one licon")
+
+    # One npc band over both contact rows keeps npc.2 between neighbouring pads
+    if routing.pads:
+        low_y = t.track_y(t.middle.poly_contact_rows[0]) - t.rule("licon.1") / 2 - npc
+        high_y = t.track_y(t.middle.poly_contact_rows[1]) + t.rule("licon.1") / 2 + npc
+        geometry.add("npc", 0.0, low_y, geometry.width, high_y)
+
+
+def _routes(geometry, placement, template, routing):
+    t = template
+    xs = [column.x for column in placement.columns]
+    li_half = t.rule("li.1") / 2
+    m1_half = t.rule("m1.1") / 2
+    cut_half = t.rule("ct.1") / 2
+    m1_long = cut_half + t.rule("m1.5")
+    m1_short = cut_half + t.rule("m1.4")
+
+    for net, x, y0, y1 in routing.supplies:
+        geometry.add("li1", x - li_half, y0, x + li_half, y1, net)
+
+    for net, (tree, edges) in sorted(routing.paths.items()):
+        for a, b in edges:
+            if a[0] != b[0]:
+                m, k = a[1], a[2]
+                x, y = xs[m], t.track_y(k)
+                geometry.cuts.append(Cut("mcon", x, y, net, "li1"))
+                geometry.add("li1", x - li_half, y - li_half, x + li_half, y + li_half, net)
+                geometry.add("met1", x - m1_long, y - m1_short, x + m1_long, y + m1_short, net)
+                continue
+            half = li_half if a[0] == LI1 else m1_half
+            layer = "li1" if a[0] == LI1 else "met1"
+            xa, ya = xs[a[1]], t.track_y(a[2])
+            xb, yb = xs[b[1]], t.track_y(b[2])
+            geometry.add(layer, min(xa, xb) - half, min(ya, yb) - half,
+                         max(xa, xb) + half, max(ya, yb) + half, net)
+
+    box = t.pins.min_size / 2
+    for net, node in sorted(routing.pins.items()):
+        x, y = xs[node[1]], t.track_y(node[2])
+        geometry.labels.append(Label("li1_label", "li1_pin", net, x, y,
+                                     (x - box, y - box, x + box, y + box)))
+
+
+def logic_cell(placement, routing, template):
+    geometry = Geometry(placement.name, placement.width, template.row.height)
+    frame(geometry, template)
+    _diffusion(geometry, placement, template, routing)
+    _gates(geometry, placement, template, routing)
+    _routes(geometry, placement, template, routing)
+    return geometry
+
+
+def fill_cell(name, sites, template):
+    geometry = Geometry(name, template.snap(sites * template.row.site_width), template.row.height)
+    frame(geometry, template)
+    return geometry
+
+
+def tap_cell(name, sites, template):
+    """Well and substrate ties under their own li1 pins"""
+    t = template
+    width = t.snap(sites * t.row.site_width)
+    height = t.row.height
+    geometry = Geometry(name, width, height)
+    frame(geometry, template, wells=False)
+
+    overhang = t.middle.nwell_overhang
+    implant_enclosure = t.rule("nsd.5a")
+    licon = t.rule("licon.1")
+    enclosure = t.rule("licon.7")
+    li_half = t.rule("li.1") / 2
+    centre = width / 2
+    half = licon / 2 + enclosure
+    side = t.diffusion.side_clearance
+    box = t.pins.min_size / 2
+
+    # Tie rows share the template's strips, inside the implant bands at the rails
+    ties = (
+        ("VNB", "psdm", max(t.nmos.diff_bottom, overhang + implant_enclosure), t.nmos.diff_top),
+        ("VPB", "nsdm", t.pmos.diff_bottom,
+         min(t.pmos.diff_top, height - overhang - implant_enclosure)),
+    )
+    geometry.add("nwell", -overhang, t.middle.nwell_bottom, width + overhang,
+                 height + overhang, "VPB")
+    geometry.add("nsdm", 0.0, -overhang, width, overhang)
+    geometry.add("psdm", 0.0, height - overhang, width, height + overhang)
+    for net, implant, y0, y1 in ties:
+        y0, y1 = t.snap(y0), t.snap(y1)
+        geometry.add("tap", centre - half, y0, centre + half, y1, net)
+        # The ntap's nsdm reaches down to the ptap's psdm, so that it shares an edge
+        # with the neighbours' nsdm rather than touching it at a corner (nsdm.1, nsdm.2)
+        low = implant_top if implant == "nsdm" else y0 - implant_enclosure
+        implant_top = y1 + implant_enclosure
+        geometry.add(implant, 0.0, low, width, implant_top)
+        rows = licon_rows(t, y0 + enclosure - t.rule("licon.5c"),
+                          y1 - enclosure + t.rule("licon.5c"), None)
+        for y in rows:
+            geometry.cuts.append(Cut("licon", centre, y, net, "tap",
+                                     "nmos" if implant == "psdm" else "pmos"))
+        li_y0 = t.snap(rows[0] - licon / 2 - t.rule("li.5"))
+        li_y1 = t.snap(rows[-1] + licon / 2 + t.rule("li.5"))
+        x0 = t.track_x(0) - li_half
+        x1 = t.track_x(sites - 1) + li_half
+        geometry.add("li1", x0, li_y0, x1, li_y1, net)
+        k = next(k for k in range(t.tracks.first_signal, t.tracks.last_signal + 1)
+                 if li_y0 + li_half <= t.track_y(k) <= li_y1 - li_half)
+        x, y = t.track_x(0), t.track_y(k)
+        geometry.labels.append(Label("li1_label", "li1_pin", net, x, y,
+                                     (x - box, y - box, x + box, y + box)))
+
+    # The well and substrate labels stand on the ties' own pins
+    geometry.labels = [label for label in geometry.labels
+                       if label.layer not in ("nwell_label", "pwell_label")]
+    return geometry

@@ -1,0 +1,71 @@
+"""Data passed between the stages"""
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    line: int = 0
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple
+    source: str = ""
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    index: int
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+
+
+@dataclass(frozen=True)
+class GateColumn:
+    n: Finger | None = None
+    p: Finger | None = None
+    n_left: str | None = None
+    n_right: str | None = None
+    p_left: str | None = None
+    p_right: str | None = None
+
+    @property
+    def n_gate(self):
+        return self.n.gate if self.n else None
+
+    @property
+    def p_gate(self):
+        return self.p.gate if self.p else None
+
+    @property
+    def split(self):
+        return self.n is not None and self.p is not None and self.n.gate != self.p.gate
+
+
+@dataclass
+class Order:
+    chains: list = field(default_factory=list)
+
+    @property
+    def breaks(self):
+        return max(len(self.chains) - 1, 0)
+
+    @property
+    def columns(self):
+        return [column for chain in self.chains for column in chain]
