@@ -119,9 +119,13 @@ def _diffusion(geometry, placement, template, routing):
             if finger is None:
                 continue
             y0, y1 = finger_span(t, kind, finger.w)
-            x_left = columns[index - 1].x
-            x_right = columns[index + 1].x
-            geometry.add("diff", x_left, y0, x_right, y1, None)
+
+            # Between two gates with no column between them the width steps at the
+            # midpoint, so that each gate sees its own finger's W
+            x_left, x_right = columns[index - 1].x, columns[index + 1].x
+            edge_left = (x_left + column.x) / 2 if columns[index - 1].kind == GATE else x_left
+            edge_right = (x_right + column.x) / 2 if columns[index + 1].kind == GATE else x_right
+            geometry.add("diff", t.snap(edge_left), y0, t.snap(edge_right), y1, None)
             geometry.transistors.append(Transistor(
                 kind=kind, x=column.x, y0=y0, y1=y1, gate=finger.gate, left=left, right=right,
                 sd_width=t.snap(min(column.x - x_left, x_right - column.x) - l_half)))
@@ -217,9 +221,12 @@ def _routes(geometry, placement, template, routing):
             geometry.add(layer, min(xa, xb) - half, min(ya, yb) - half,
                          max(xa, xb) + half, max(ya, yb) + half, net)
 
+    # Pins sit on the track crossing itself, which an outer contact column misses by its inset
     box = t.pins.min_size / 2
     for net, node in sorted(routing.pins.items()):
-        x, y = xs[node[1]], t.track_y(node[2])
+        x, y = t.track_x(node[1]), t.track_y(node[2])
+        geometry.add("li1", min(x, xs[node[1]]) - li_half, y - li_half,
+                     max(x, xs[node[1]]) + li_half, y + li_half, net)
         geometry.labels.append(Label("li1_label", "li1_pin", net, x, y,
                                      (x - box, y - box, x + box, y + box)))
 
@@ -233,7 +240,13 @@ def logic_cell(placement, routing, template):
     return geometry
 
 
+def _check_sites(name, sites, least):
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < least:
+        raise ValueError(f"{name}: {sites!r} sites, at least {least} needed")
+
+
 def fill_cell(name, sites, template):
+    _check_sites(name, sites, 1)
     geometry = Geometry(name, template.snap(sites * template.row.site_width), template.row.height)
     frame(geometry, template)
     return geometry
@@ -241,6 +254,8 @@ def fill_cell(name, sites, template):
 
 def tap_cell(name, sites, template):
     """Well and substrate ties under their own li1 pins"""
+    # A tie contact with its enclosure needs two sites between the side clearances
+    _check_sites(name, sites, 2)
     t = template
     width = t.snap(sites * t.row.site_width)
     height = t.row.height

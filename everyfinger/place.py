@@ -69,6 +69,17 @@ def _needs_own_pad(column):
 def place(name, order, template, ports=()):
     """Give every gate, contact and empty column its track"""
     ports = set(ports)
+    if not order.chains:
+        raise PlaceError(f"{name}: the order has no gate column")
+    for chain in order.chains:
+        for column in chain:
+            if column.n is None and column.p is None:
+                raise PlaceError(f"{name}: a gate column has neither an N nor a P finger")
+        for left, right in zip(chain, chain[1:]):
+            for row, a, b in (("N", left.n and right.n and left.n_right, right.n_left),
+                              ("P", left.p and right.p and left.p_right, right.p_left)):
+                if a and a != b:
+                    raise PlaceError(f"{name}: {row} diffusion {a} meets {b} with no break")
     counts, gates = _terminal_counts(order)
     tracks = []
 
@@ -103,9 +114,6 @@ def place(name, order, template, ports=()):
                 n_shared if _needs_contact(n_shared, 2, counts, gates, ports) else None)
             p_contact = p_end or p_start or (
                 p_shared if _needs_contact(p_shared, 2, counts, gates, ports) else None)
-            if n_end and n_start or p_end and p_start:
-                raise PlaceError(f"{name}: a row ends and starts at one column")
-
             if n_contact or p_contact:
                 tracks.append(Column(0, 0.0, CONTACT, n_contact, p_contact, chain=chain_index))
             elif column.split and _needs_own_pad(after) or after.split and _needs_own_pad(column):

@@ -9,6 +9,7 @@ from .place import CONTACT, EMPTY, GATE
 
 LI1 = "li1"
 MET1 = "met1"
+BLOCKED = "#blocked"
 
 SUPPLY = {"nmos": "VGND", "pmos": "VPWR"}
 COST = {"li1_step": 1.0, "met1_step": 3.0, "via": 8.0, "crowd": 4.0}
@@ -162,7 +163,8 @@ def _pads_and_bars(placement, template):
             if row in used.get(neighbour, set()):
                 row = high
         pads.append(Pad(net, first.track, row, first.x, template.track_y(row)))
-        used[first.track] = {row}
+        for column, _ in group:
+            used[column.track] = {row}
         if len(group) > 1:
             bars.append((net, group[0][0].x, group[-1][0].x, template.track_y(row)))
     return pads, bars
@@ -195,7 +197,10 @@ class Grid:
 
     def claim(self, node, net, placement_name="cell"):
         if node not in self.graph:
-            return
+            layer, m, k = node
+            if 0 <= m < len(self.xs) and layer in (LI1, MET1):
+                return
+            raise RouteError(f"{placement_name}: {node} is not a node of the grid")
         holder = self.owner.get(node)
         if holder is not None and holder != net:
             raise RouteError(f"{placement_name}: {node} is wanted by {holder} and {net}")
@@ -241,12 +246,17 @@ def _build(placement, template):
                                  f"on column {strip.track} reaches no track")
             grid.terminals.setdefault(strip.net, []).append(nodes)
 
-    # Poly pads: a vertical li1 pad also shields the tracks above and below
+    # Poly pads: a vertical li1 pad also shields the tracks above and below. Between
+    # the two pads of a split column that track is too close to both, so no net gets it.
+    reach = {}
+    for pad in routing.pads:
+        for k in (pad.row - 1, pad.row + 1):
+            reach.setdefault((LI1, pad.track, k), set()).add(pad.net)
     for pad in routing.pads:
         grid.claim((LI1, pad.track, pad.row), pad.net, placement.name)
-        for k in (pad.row - 1, pad.row + 1):
-            grid.claim((LI1, pad.track, k), pad.net, placement.name)
         grid.terminals.setdefault(pad.net, []).append({(LI1, pad.track, pad.row)})
+    for node, nets in sorted(reach.items()):
+        grid.claim(node, nets.pop() if len(nets) == 1 else BLOCKED, placement.name)
     return routing, grid
 
 
@@ -335,6 +345,7 @@ def route(placement, template):
         if net in SUPPLY.values() or net in ("VNB", "VPB"):
             continue
         candidates = []
+        outer = (0, len(placement.columns) - 1)
         for pad in routing.pads:
             if pad.net == net:
                 candidates.append((0, (LI1, pad.track, pad.row)))
@@ -342,7 +353,7 @@ def route(placement, template):
             tree, _ = routing.paths[net]
             for node in sorted(tree):
                 if node[0] == LI1:
-                    candidates.append((1, node))
+                    candidates.append((2 if node[1] in outer else 1, node))
         if not candidates:
             raise RouteError(f"{placement.name}: port {net} has no li1 for its pin")
         routing.pins[net] = min(candidates)[1]

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of the library was reviewed in two rounds. The first round found the eight cases below by reading the plan against the kit's rules and a timed ngspice run. The second round added three cases (R1 to R3) by reading the plan and the specification. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The outer contact column sat on its track, so diffusion came 0.105 um from the cell side and abutted cells broke difftap.3.
+     - high
+     - Every strip ends on a contact column, and the outer contact columns move 0.045 um inward. Diffusion stays 0.15 um inside both sides.
+     - ``tests/test_geometry.py`` checks every diff and tap shape of inv_4, nand2, a stack, a two-chain cell and tap_2 against both sides, and checks the helper on a shape 5 nm too close. ``signoff run --only abutment`` passes (run of 2026-12-19, see ``doc/ci_budget.md``).
+   * - 2
+     - Two poly contacts in one column on rows k = 6 and k = 7 were 0.07 um apart (poly.2 needs 0.21 um).
+     - high
+     - Strips at 0.30 to 1.59 um (N) and 2.90 to 5.14 um (P), psdm from 2.76 um, nwell from 2.40 um, and poly contacts on rows k = 5 and k = 7. Track k = 6 between the pads of a split column is closed to every net.
+     - ``tests/test_route.py::test_split_column_routes`` routes a split column. The DRC run of a split-column test cell comes with the tri-state cells (``brief:drc:split_column_cell``).
+   * - 3
+     - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
+     - high
+     - The fold fault skips the last finger in ``draw.py``, the A0/A1 fault exchanges gate nets in the layout only, and the enable fault exchanges the enable and its complement in the layout only. The schematic is written by ``sizing.py``, which shares no code with folding or drawing.
+     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The three ``[[fault]]`` entries come with their cells (``brief:fault:*``).
+   * - 4
+     - The build wrote straight into the committed views, so ``rebuilt`` compared a file with itself.
+     - high
+     - Every stage writes under ``build/``. ``make views`` copies into ``lef/``, ``verilog/`` and ``reports/`` and is never run by CI. ``[[rebuilt]]`` pairs each committed view with its built twin.
+     - ``[[rebuilt]]`` for the LEF and Verilog in ``signoff/evf16.toml``. The fault that doubles a committed delay comes with the Liberty (``brief:fault:committed_delay_doubled``).
+   * - 5
+     - One ngspice process per table loaded the models 128 times, and the 2-core total reached 60 to 90 minutes.
+     - high
+     - One process per cell and corner, a fixed time step, 3 x 3 constraint tables, and a grid fixed in each cell file.
+     - The characteriser is not built yet (``brief:view:liberty``). ``doc/ci_budget.md`` records this build's steps on 8 and on 2 cores.
+   * - 6
+     - ``signoff`` does not simulate disable arcs or compare an output pin's capacitance, so a wrong characteriser would pass.
+     - high
+     - Own checks of Z's off-state capacitance against the extracted junction and wiring capacitance, and of one disable delay against its hand value.
+     - Not built yet (``brief:check:offstate_capacitance``, ``brief:check:disable_delay``).
+   * - 7
+     - Yosys' ``tribuf`` leaves ``$_TBUF_`` cells that no mapper turns into library cells.
+     - medium
+     - A techmap from ``$_TBUF_`` to ``evf16__ebufn_8`` with ``TE_B = ~E`` runs before ``abc``, then ``check -mapped -assert``.
+     - Not built yet (``brief:block:flow``).
+   * - 8
+     - The yield report failed the build on a new entry, so the contact-removal fault crashed before LVS ran.
+     - medium
+     - ``evf yield`` always exits 0, and ``evf yield --compare`` exits 1 with ``new single contact``.
+     - Not built yet (``brief:yield:report``). Each cell's report in ``reports/cells/`` lists its single contacts meanwhile.
+   * - R1
+     - A 1 kOhm load for the disable delay overpowers a drive-8 stack at ss, so the enabled output rests near mid-rail and a 10% change from the rail has happened before the enable moves.
+     - high
+     - The disable measurement uses a load resistor that keeps the enabled output within 5% of its rail at ss, measures the 10% change from the settled level, and compares with the hand value at the smallest load.
+     - Not built yet (``review:R1:disable_load``).
+   * - R2
+     - The off-state bench left A unstated, so with A low the NMOS data device is off too and a leaking enable device is never seen.
+     - high
+     - The ``offstate`` bench measures Z at 0 V and at VDD with A at 0 and at 1 in each disabled cell, and prints the largest of the four magnitudes.
+     - Not built yet (``review:R2:offstate_data_states``).
+   * - R3
+     - A series gate beside a split gate column has no legal row for its own poly contact at a 0.46 um pitch.
+     - high
+     - ``place.py`` puts one empty track, with the diffusion continuous, between a split column and a neighbouring gate that shares an uncontacted node with it.
+     - ``tests/test_place.py`` checks the empty track on either side of the split column, between two split columns, and its absence when a contact is needed there.

@@ -1,0 +1,67 @@
+"""evf command line"""
+
+import argparse
+import sys
+
+from everyfinger import euler, fold, netlist, sizing, template
+
+
+def _order(args):
+    rules = template.load()
+    subckt = netlist.read(args.netlist, rules)
+    fingers = fold.fold(subckt, rules)
+    print(euler.format_order(euler.order(fingers, ports=subckt.ports)))
+    return 0
+
+
+def _synth(args):
+    from everyfinger import synth
+    return synth.main(args)
+
+
+def _lef(args):
+    from everyfinger import lef
+    return lef.main(args.arguments)
+
+
+def _verilog(args):
+    from everyfinger import verilog
+    return verilog.main(args.arguments)
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="evf", description="every-finger cell synthesiser")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    order = commands.add_parser("order", help="print the gate column order of a family netlist")
+    order.add_argument("netlist", help="SPICE file with one .subckt")
+    order.set_defaults(handler=_order)
+
+    synth = commands.add_parser("synth", help="build cells from cells/NAME.toml")
+    synth.add_argument("cells", nargs="*", help="cell names, all cells when none is given")
+    synth.add_argument("--root", default=".", help="project folder holding cells/ and netlists/")
+    synth.set_defaults(handler=_synth)
+
+    lef = commands.add_parser("lef", help="write the cells' LEF with Magic", add_help=False)
+    lef.add_argument("arguments", nargs=argparse.REMAINDER)
+    lef.set_defaults(handler=_lef)
+
+    verilog = commands.add_parser("verilog", help="write the Verilog models", add_help=False)
+    verilog.add_argument("arguments", nargs=argparse.REMAINDER)
+    verilog.set_defaults(handler=_verilog)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        status = args.handler(args)
+    except (netlist.NetlistError, fold.FoldError, template.TemplateError,
+            sizing.CellError, euler.OrderError) as error:
+        print(f"evf: {error}", file=sys.stderr)
+        return 1
+    return status or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,370 @@
+"""LEF views"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from everyfinger import template as rule_table
+from everyfinger import verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = Path(__file__).resolve().parent / "magic" / "lef.tcl"
+DEFAULT_PDK_ROOT = Path("/opt/pdk")
+MAGICRC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
+WRITER = "evf lef"
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+LABEL_LAYERS = ("li1_label", "li1_pin", "met1_label", "met1_pin",
+                "nwell_label", "nwell_pin", "pwell_label", "pwell_pin")
+MAGIC_CLASSES = ("input", "output", "tristate", "bidirectional", "inout")
+MAGIC_TIMEOUT = 300  # s
+LOG_TAIL = 25
+
+
+class LefError(RuntimeError):
+    pass
+
+
+@dataclass
+class Macro:
+    name: str
+    lines: list
+    properties: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+
+
+def _close(a, b):
+    return abs(a - b) < 1e-6
+
+
+def _number(value):
+    return f"{value:.3f}"
+
+
+def pdk_root():
+    """PDK folder from PDK_ROOT, or /opt/pdk when it is unset"""
+    value = os.environ.get("PDK_ROOT")
+    root = Path(value) if value else DEFAULT_PDK_ROOT
+    if not (root / MAGICRC).is_file():
+        if value:
+            raise LefError(f"PDK_ROOT is {value}, but {root / MAGICRC} is missing")
+        raise LefError(f"PDK_ROOT is not set and {DEFAULT_PDK_ROOT / 'sky130A'} has no Magic setup; "
+                       "set PDK_ROOT to the folder that holds sky130A")
+    return root
+
+
+def _magic():
+    path = shutil.which("magic")
+    if path is None:
+        raise LefError("Magic is not on PATH; install Magic 8.3 to write LEF")
+    return path
+
+
+def read_gds(name, gds, template):
+    """Boundary (x1, y1, x2, y2 in um) and the top cell's label strings of a drawn cell"""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LefError(f"GDS {gds} is missing; draw {name} first")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"cannot read GDS {gds}: {error}") from None
+
+    # Find the top cell
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [name]:
+        raise LefError(f"GDS {gds} must hold one top cell {name}, not {', '.join(tops) or 'none'}")
+    cell = layout.cell(name)
+
+    # Measure the boundary
+    number, datatype = template.layer("boundary")
+    index = layout.find_layer(number, datatype)
+    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    if region.is_empty():
+        raise LefError(f"{name} in {gds} has no prBoundary ({number}/{datatype})")
+    if region.count() != 1 or not region.is_box():
+        raise LefError(f"the prBoundary ({number}/{datatype}) of {name} in {gds} is not one rectangle")
+    box = region.bbox().to_dtype(layout.dbu)
+    boundary = (box.left, box.bottom, box.right, box.top)
+    if not (_close(box.left, 0) and _close(box.bottom, 0)):
+        raise LefError(f"the prBoundary of {name} starts at ({box.left}, {box.bottom}), not at the origin")
+    if not _close(box.height(), template.row.height):
+        raise LefError(f"the prBoundary of {name} is {box.height()} um high, not {template.row.height}")
+    sites = box.width() / template.row.site_width
+    if sites < 0.5 or not _close(sites, round(sites)):
+        raise LefError(f"the prBoundary of {name} is {box.width()} um wide, "
+                       f"not a whole number of {template.row.site_width} um sites")
+
+    # Collect the labels
+    labels = set()
+    for layer_name in LABEL_LAYERS:
+        index = layout.find_layer(*template.layer(layer_name))
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    missing = [supply for supply in SUPPLIES if supply not in labels]
+    if missing:
+        raise LefError(f"the top cell of {gds} has no label {', '.join(missing)}")
+    return boundary, frozenset(labels)
+
+
+def _tail(log):
+    try:
+        lines = Path(log).read_text(errors="replace").splitlines()
+    except OSError:
+        return f"(no Magic log at {log})"
+    return f"last lines of {log}:\n" + "\n".join(lines[-LOG_TAIL:])
+
+
+def read_macros(path):
+    """MACRO blocks of a LEF file, with their properties and pins"""
+    macros = []
+    macro = pin = None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.replace(";", " ").split()
+        if macro is None:
+            if len(words) == 2 and words[0] == "MACRO":
+                macro = Macro(words[1], [line])
+            continue
+        macro.lines.append(line)
+        if not words:
+            continue
+        if words == ["END", macro.name]:
+            macros.append(macro)
+            macro = pin = None
+        elif pin is not None:
+            if words == ["END", pin]:
+                pin = None
+            elif words[0] == "LAYER" and len(words) > 1:
+                macro.pins[pin]["layers"].append(words[1])
+            elif words[0] in ("RECT", "POLYGON"):
+                macro.pins[pin]["shapes"] += 1
+            elif words[0] in ("DIRECTION", "USE", "SHAPE") and len(words) > 1:
+                macro.pins[pin][words[0]] = " ".join(words[1:])
+        elif words[0] == "PIN" and len(words) == 2:
+            pin = words[1]
+            macro.pins[pin] = {"layers": [], "shapes": 0}
+        elif words[0] in ("CLASS", "SITE", "SIZE", "ORIGIN", "SYMMETRY", "FOREIGN"):
+            macro.properties[words[0]] = words[1:]
+    if macro is not None:
+        raise LefError(f"{path}: MACRO {macro.name} has no END {macro.name}")
+    return macros
+
+
+def check_cell_lef(name, out, template, boundary, labels):
+    """Raise LefError unless out holds the macro that the boundary and labels call for"""
+    out = Path(out)
+    if not out.is_file() or out.stat().st_size == 0:
+        raise LefError(f"Magic wrote no LEF at {out}")
+    macros = [macro for macro in read_macros(out) if macro.name == name]
+    if len(macros) != 1:
+        raise LefError(f"{out} holds no MACRO {name}")
+    macro = macros[0]
+    properties = macro.properties
+
+    # Check class, site, symmetry and origin
+    if properties.get("CLASS") != ["CORE"]:
+        raise LefError(f"{out}: CLASS is {properties.get('CLASS')}, not CORE")
+    if properties.get("SITE") != [template.row.site]:
+        raise LefError(f"{out}: SITE is {properties.get('SITE')}, not {template.row.site}")
+    if properties.get("SYMMETRY") != ["X", "Y"]:
+        raise LefError(f"{out}: SYMMETRY is {properties.get('SYMMETRY')}, not X Y")
+    try:
+        origin = [float(value) for value in properties.get("ORIGIN", [])]
+    except ValueError:
+        origin = []
+    if len(origin) != 2 or not all(_close(value, 0) for value in origin):
+        raise LefError(f"{out}: ORIGIN is {properties.get('ORIGIN')}, not 0 0")
+
+    # Check the size against the boundary
+    size = properties.get("SIZE", [])
+    try:
+        width, height = float(size[0]), float(size[2])
+    except (IndexError, ValueError):
+        raise LefError(f"{out}: SIZE is garbled ({' '.join(size) or 'missing'})") from None
+    if len(size) != 3 or size[1] != "BY":
+        raise LefError(f"{out}: SIZE is garbled ({' '.join(size)})")
+    expect_width, expect_height = boundary[2] - boundary[0], boundary[3] - boundary[1]
+    if not (_close(width, expect_width) and _close(height, expect_height)):
+        raise LefError(f"{out}: SIZE {width} BY {height} differs from the prBoundary "
+                       f"{_number(expect_width)} BY {_number(expect_height)}")
+    sites = width / template.row.site_width
+    if not _close(sites, round(sites)) or not _close(height, template.row.height):
+        raise LefError(f"{out}: SIZE {width} BY {height} is not a whole number of "
+                       f"{template.row.site_width} x {template.row.height} um sites")
+
+    # Check one pin with shapes for every label
+    missing = sorted(set(labels) - set(macro.pins))
+    if missing:
+        raise LefError(f"{out}: no PIN for label {', '.join(missing)}")
+    empty = sorted(pin for pin, data in macro.pins.items() if not data["shapes"])
+    if empty:
+        raise LefError(f"{out}: PIN {', '.join(empty)} has no shape")
+    return macro
+
+
+def write_cell_lef(name, gds, out, template, directions=None):
+    """Write the LEF of the drawn cell name from gds to out with Magic and check it.
+
+    directions maps each signal port to a Magic port class (input, output,
+    tristate, bidirectional or inout). When it is given, the GDS labels must
+    be exactly its ports and the supplies."""
+    gds, out = Path(gds), Path(out)
+    if out.suffix != ".lef":
+        raise LefError(f"LEF file name {out} must end in .lef, because Magic adds it otherwise")
+    boundary, labels = read_gds(name, gds, template)
+
+    # Match the directions with the labels
+    if directions is not None:
+        directions = dict(directions)
+        for port, direction in directions.items():
+            if direction not in MAGIC_CLASSES:
+                raise LefError(f"direction {direction} of {name}/{port} is not one of {', '.join(MAGIC_CLASSES)}")
+        signals = labels - set(SUPPLIES)
+        if signals != set(directions):
+            raise LefError(f"labels of {gds} ({' '.join(sorted(signals)) or 'none'}) differ from "
+                           f"the signal ports of {name} ({' '.join(sorted(directions)) or 'none'})")
+
+    # Run Magic
+    root = pdk_root()
+    magic = _magic()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    log = out.parent / f"{name}.magic.log"
+    env = dict(os.environ,
+               PDK_ROOT=str(root),
+               EVF_GDS=str(gds.resolve()),
+               EVF_CELL=name,
+               EVF_LEF=str(out.resolve()),
+               EVF_SITE=template.row.site,
+               EVF_DIRECTIONS=" ".join(f"{port} {direction}"
+                                       for port, direction in sorted((directions or {}).items())))
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(root / MAGICRC), str(SCRIPT)]
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=env, cwd=out.parent,
+                                    timeout=MAGIC_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            handle.flush()
+            raise LefError(f"Magic did not finish {name} in {MAGIC_TIMEOUT} s; {_tail(log)}") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise LefError(f"Magic stopped with code {result.returncode} on {name}; {_tail(log)}")
+
+    # Magic reports a Tcl error and still exits 0 once stdin ends.
+    if "Error parsing" in text or f"evf lef: wrote {out.resolve()}" not in text:
+        raise LefError(f"Magic's script failed on {name}; {_tail(log)}")
+
+    try:
+        check_cell_lef(name, out, template, boundary, labels)
+    except LefError as error:
+        raise LefError(f"{error}; {_tail(log)}") from None
+    return out
+
+
+def write_site_lef(out, template):
+    site, row = template.row.site, template.row
+    text = "\n".join([
+        f"# {site}, written by {WRITER}",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"SITE {site}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {_number(row.site_width)} BY {_number(row.height)} ;",
+        f"END {site}",
+        "",
+        "END LIBRARY",
+        ""])
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def write_library_lef(cell_lefs, out):
+    """Join the MACROs of cell_lefs into one library LEF"""
+    out = Path(out)
+    blocks = []
+    names = set()
+    for path in cell_lefs:
+        path = Path(path)
+        if not path.is_file():
+            raise LefError(f"cell LEF {path} is missing")
+        macros = read_macros(path)
+        if not macros:
+            raise LefError(f"cell LEF {path} holds no MACRO")
+        for macro in macros:
+            if macro.name in names:
+                raise LefError(f"MACRO {macro.name} of {path} is given twice")
+            names.add(macro.name)
+            blocks.append("\n".join(macro.lines))
+    if not blocks:
+        raise LefError(f"no cell LEF to join into {out}")
+
+    text = "\n".join([
+        f"# {out.stem} cell library, written by {WRITER}",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        "\n\n".join(blocks),
+        "",
+        "END LIBRARY",
+        ""])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def _directions(name, cells_dir, template):
+    path = Path(cells_dir) / f"{name}.toml"
+    if not path.is_file():
+        return None
+    return verilog.read_cell(path, template=template).directions()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=WRITER, description="Write the cells' LEF with Magic.")
+    parser.add_argument("cells", nargs="+", help="cell names, read from build/gds/CELL.gds")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--cells-dir", type=Path, default=ROOT / "cells")
+    parser.add_argument("--template", type=Path, default=None)
+    args = parser.parse_args(argv)
+
+    try:
+        template = rule_table.load(args.template)
+        lef_dir = args.build / "lef"
+        cell_lefs = []
+        for name in dict.fromkeys(args.cells):
+            gds = args.build / "gds" / f"{name}.gds"
+            # Cell LEFs stay apart from the library LEF, which is the committed view
+            out = lef_dir / "cells" / f"{name}.lef"
+            print(f"{WRITER}: {gds} -> {out}", flush=True)
+            write_cell_lef(name, gds, out, template, _directions(name, args.cells_dir, template))
+            cell_lefs.append(out)
+
+        site = write_site_lef(lef_dir / f"{template.row.site}.lef", template)
+        print(f"{WRITER}: wrote {site}")
+        library = write_library_lef(cell_lefs, lef_dir / f"{template.name}.lef")
+        print(f"{WRITER}: wrote {library} with {len(cell_lefs)} macros")
+    except (LefError, verilog.VerilogError, rule_table.TemplateError) as error:
+        print(f"{WRITER}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+* Inverter
+.subckt inv A VGND VNB VPB VPWR Y
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+.ends

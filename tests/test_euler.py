@@ -1,0 +1,194 @@
+"""Orderer tests"""
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from everyfinger import cli, euler, fold, netlist, sizing, template
+from everyfinger.model import Finger
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+RULES = template.load()
+
+
+def case(name):
+    subckt = netlist.read(CASES / f"{name}.sp", RULES)
+    return fold.fold(subckt, RULES), subckt.ports
+
+
+def inv_4():
+    spec = sizing.load_cell("evf16__inv_4", ROOT)
+    subckt = sizing.size(netlist.read(spec.netlist, RULES), spec, RULES)
+    return fold.fold(subckt, RULES), subckt.ports
+
+
+def finger(kind, gate, drain, source, device=None):
+    return Finger(device=device or f"X{kind[0].upper()}{gate}{drain}{source}", index=0, kind=kind,
+                  drain=drain, gate=gate, source=source, w=0.42)
+
+
+def check_valid(order, fingers):
+    columns = order.columns
+    for kind, row in (("nmos", "n"), ("pmos", "p")):
+        placed = [getattr(column, row) for column in columns if getattr(column, row)]
+        assert sorted(map(repr, placed)) == sorted(repr(f) for f in fingers if f.kind == kind)
+        for column in columns:
+            if getattr(column, row):
+                item = getattr(column, row)
+                sides = {getattr(column, f"{row}_left"), getattr(column, f"{row}_right")}
+                assert sides == {item.drain, item.source}
+    for chain in order.chains:
+        for left, right in zip(chain, chain[1:]):
+            assert not (left.n and right.n) or left.n_right == right.n_left
+            assert not (left.p and right.p) or left.p_right == right.p_left
+
+
+def positions(order):
+    count = Counter()
+    for chain in order.chains:
+        for row in ("n", "p"):
+            running = False
+            for column in chain:
+                if getattr(column, row) is None:
+                    running = False
+                    continue
+                if not running:
+                    count[getattr(column, f"{row}_left")] += 1
+                count[getattr(column, f"{row}_right")] += 1
+                running = True
+    return count
+
+
+# Two chains of transmission fingers with no net in common
+DISJOINT = [finger("nmos", "A", "a", "b"), finger("nmos", "B", "c", "d"),
+            finger("pmos", "A", "a", "b"), finger("pmos", "B", "c", "d")]
+
+# N joins A-B and B-C, P joins only A-C, so every neighbouring pair fails on one row
+CROSSED = [finger("nmos", "A", "1", "2"), finger("nmos", "B", "2", "3"), finger("nmos", "C", "3", "4"),
+           finger("pmos", "A", "V", "p"), finger("pmos", "B", "q", "r"), finger("pmos", "C", "p", "Y")]
+
+# Tri-state output stack, enable on N and its complement on P
+ENABLED = [finger("nmos", "A", "Z", "m"), finger("nmos", "TE", "m", "VGND"),
+           finger("pmos", "A", "Z", "k"), finger("pmos", "TE_B", "k", "VPWR")]
+
+EXPECTED = [
+    # One column
+    ("inv", 0),
+    # N stack VGND-n1-Y is one trail and P runs VPWR-Y-VPWR beside it
+    ("nand2", 0),
+    # Dual of nand2: P stack VPWR-p1-Y, N runs VGND-Y-VGND
+    ("nor2", 0),
+    # P trail Y-p1-VPWR-p1 over B1, A1, A2 is also the N trail VGND-Y-n1-VGND
+    ("aoi21", 0),
+    # N stack A, B, C is one trail and the three P fingers alternate VPWR and Y
+    ("nand3", 0),
+]
+
+
+@pytest.mark.parametrize("name, breaks", EXPECTED)
+def test_case_breaks(name, breaks):
+    fingers, ports = case(name)
+    for ordering in (fingers, fingers[::-1]):
+        result = euler.order(ordering, ports)
+        check_valid(result, fingers)
+        assert result.breaks == breaks
+        assert euler.brute_force_breaks(ordering) == breaks
+
+
+def test_inv_4_breaks():
+    # Three A fingers alternate VGND/Y and VPWR/Y in step
+    fingers, ports = inv_4()
+    result = euler.order(fingers, ports)
+    check_valid(result, fingers)
+    assert len(result.columns) == 3
+    assert result.breaks == euler.brute_force_breaks(fingers) == 0
+
+
+@pytest.mark.parametrize("fingers, breaks", [
+    # No net joins the two devices on either row
+    (DISJOINT, 1),
+    # Every neighbouring pair fails on N or on P
+    (CROSSED, 2),
+    # A pairs with A, TE with TE_B as a split column, one trail per row
+    (ENABLED, 0),
+])
+def test_built_cases_match_brute_force(fingers, breaks):
+    for ordering in (fingers, fingers[::-1]):
+        result = euler.order(ordering)
+        check_valid(result, fingers)
+        assert result.breaks == euler.brute_force_breaks(ordering) == breaks
+
+
+def test_split_column():
+    result = euler.order(ENABLED)
+    assert [column.split for column in result.columns].count(True) == 1
+    assert {column.n_gate for column in result.columns if column.split} == {"TE"}
+
+
+def test_lone_finger_takes_its_own_column():
+    fingers = [finger("nmos", "A", "Y", "VGND"), finger("nmos", "B", "Y", "VGND"),
+               finger("pmos", "A", "Y", "VPWR")]
+    result = euler.order(fingers)
+    assert len(result.columns) == 2
+    assert [column.p_gate for column in result.columns].count(None) == 1
+    assert result.breaks == euler.brute_force_breaks(fingers) == 0
+
+
+@pytest.mark.parametrize("first_side", ["x", "VGND"])
+def test_internal_net_stays_shared(first_side):
+    # Every trail of the triangle closes on its start, which must not be the internal net x
+    triangle = [finger("nmos", "A", "VGND" if first_side == "x" else "x", first_side),
+                finger("nmos", "B", "x", "Y"), finger("nmos", "C", "Y", "VGND")]
+    for ordering in (triangle, triangle[::-1]):
+        result = euler.order(ordering, ports=("VGND", "Y"))
+        check_valid(result, triangle)
+        assert result.breaks == 0
+        assert positions(result)["x"] == 1
+
+
+def test_stacked_internal_nets_are_shared():
+    fingers, ports = case("nand3")
+    count = positions(euler.order(fingers, ports))
+    assert (count["n1"], count["n2"]) == (1, 1)
+
+
+def test_greedy_fallback_past_node_limit(monkeypatch):
+    monkeypatch.setattr(euler, "NODE_LIMIT", 1)
+    for fingers in (CROSSED, DISJOINT, case("aoi21")[0]):
+        result = euler.order(fingers)
+        check_valid(result, fingers)
+        assert result.breaks >= euler.brute_force_breaks(fingers)
+
+
+def test_brute_force_column_limit():
+    column = [finger("nmos", "A", "Y", "VGND"), finger("pmos", "A", "Y", "VPWR")]
+    assert euler.brute_force_breaks(column * 8) == 0
+    with pytest.raises(euler.OrderError, match="at most 8 columns, not 9"):
+        euler.brute_force_breaks(column * 9)
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(euler.OrderError, match="unknown kind 'nokit'"):
+        euler.order([finger("nokit", "A", "Y", "VGND")])
+
+
+def test_format_order():
+    fingers, ports = case("inv")
+    assert euler.format_order(euler.order(fingers, ports)) == "N:A(VGND|Y) P:A(VPWR|Y)\nbreaks: 0"
+    text = euler.format_order(euler.order(DISJOINT))
+    assert text.splitlines()[1] == "break"
+    assert text.endswith("breaks: 1")
+
+
+def test_cli_prints_order(capsys):
+    assert cli.main(["order", str(CASES / "nand2.sp")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 3
+    assert out[-1] == "breaks: 0"
+
+
+def test_cli_reports_error(capsys, tmp_path):
+    assert cli.main(["order", str(tmp_path / "none.sp")]) == 1
+    assert capsys.readouterr().err.startswith("evf: cannot read netlist")

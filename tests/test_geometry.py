@@ -1,0 +1,278 @@
+"""Cell geometry"""
+
+import itertools
+import math
+
+import pytest
+
+from everyfinger import route as router
+from everyfinger import template as rule_table
+from everyfinger.geometry import Geometry, Rect, fill_cell, logic_cell, tap_cell
+from everyfinger.model import Finger, GateColumn, Order
+from everyfinger.place import CONTACT, GATE, place
+from everyfinger.route import LI1, route
+
+T = rule_table.load()
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+SIDE = T.diffusion.side_clearance
+SLACK = 1e-6
+
+
+def column(n=None, p=None, wide=False):
+    """Gate column from the (left, gate, right) nets of each half"""
+    def finger(kind, half):
+        left, gate, right = half
+        w = T.max_w(kind) if wide else T.min_w(kind)
+        return Finger(f"X{kind[0]}_{gate}_{left}_{right}", 0, kind, right, gate, left, w)
+    return GateColumn(n=finger("nmos", n) if n else None, p=finger("pmos", p) if p else None,
+                      n_left=n[0] if n else None, n_right=n[2] if n else None,
+                      p_left=p[0] if p else None, p_right=p[2] if p else None)
+
+
+def inverter(gate, output, wide=False):
+    return column(("VGND", gate, output), ("VPWR", gate, output), wide)
+
+
+CELLS = {
+    "inv_4": ([[inverter("A", "Y", True),
+                column(("Y", "A", "VGND"), ("Y", "A", "VPWR"), True),
+                inverter("A", "Y", True)]], ("A", "Y")),
+    "nand2": ([[column(("VGND", "A", "n1"), ("VPWR", "A", "Y")),
+                column(("n1", "B", "Y"), ("Y", "B", "VPWR"))]], ("A", "B", "Y")),
+    "series": ([[column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
+                 column(("n1", "B", "Y"), ("p1", "B", "Y"))]], ("A", "B", "Y")),
+    "two_chain": ([[inverter("A", "X")], [inverter("X", "Y")]], ("A", "Y")),
+}
+
+
+def build(name):
+    chains, signals = CELLS[name]
+    placement = place(name, Order(chains), T, ports=signals + SUPPLIES)
+    print(f"drawing {name}")
+    return placement, logic_cell(placement, route(placement, T), T)
+
+
+def gap(a, b):
+    dx = max(0.0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0.0, b.y0 - a.y1, a.y0 - b.y1)
+    return math.hypot(dx, dy)
+
+
+def spacing_faults(rects, rule):
+    """Pairs of rects on different nets that overlap or lie closer than rule"""
+    return [(a, b) for a, b in itertools.combinations(rects, 2)
+            if a.net != b.net and gap(a, b) < rule - SLACK]
+
+
+def side_faults(geometry):
+    """Diffusion and tap closer to either cell side than the clearance"""
+    return [r for r in geometry.rects if r.layer in ("diff", "tap")
+            and (r.x0 < SIDE - SLACK or r.x1 > geometry.width - SIDE + SLACK)]
+
+
+def layer(geometry, name):
+    return [r for r in geometry.rects if r.layer == name]
+
+
+def spans(rects):
+    """Merged x intervals of rects"""
+    merged = []
+    for r in sorted(rects, key=lambda r: r.x0):
+        if merged and r.x0 <= merged[-1][1] + SLACK:
+            merged[-1][1] = max(merged[-1][1], r.x1)
+        else:
+            merged.append([r.x0, r.x1])
+    return merged
+
+
+def cut_faults(geometry, placement):
+    """Cuts off the x of the column that they belong to"""
+    columns = placement.columns
+    faults = []
+    for cut in geometry.cuts:
+        at = [c for c in columns if abs(c.x - cut.x) < SLACK]
+        if cut.layer == "licon" and cut.bottom == "diff":
+            net = lambda c: c.n_net if cut.kind == "nmos" else c.p_net
+            good = any(c.kind == CONTACT and net(c) == cut.net for c in at)
+        elif cut.layer == "licon" and cut.bottom == "poly":
+            good = any(c.kind == GATE and cut.net in (c.gate.n_gate, c.gate.p_gate) for c in at)
+        elif cut.layer == "mcon" and cut.y in (0.0, geometry.height):
+            good = any(abs(T.track_x(m) - cut.x) < SLACK for m in range(len(columns)))
+        else:
+            good = bool(at)
+        if not good:
+            faults.append(cut)
+    return faults
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_diffusion_inside_sides(name):
+    _, cell = build(name)
+    assert layer(cell, "diff")
+    assert side_faults(cell) == []
+
+    # Check that the outer contacts meet the clearance exactly
+    xs = [x for r in layer(cell, "diff") for x in (r.x0, r.x1)]
+    assert min(xs) == pytest.approx(SIDE)
+    assert max(xs) == pytest.approx(cell.width - SIDE)
+
+
+def test_tap_inside_sides():
+    cell = tap_cell("tap_2", 2, T)
+    assert len(layer(cell, "tap")) == 2
+    assert side_faults(cell) == []
+
+
+@pytest.mark.parametrize("sites", [0, 1])
+def test_narrow_tap_fails(sites):
+    with pytest.raises(ValueError):
+        tap_cell("tap_narrow", sites, T)
+
+
+def test_empty_fill_fails():
+    with pytest.raises(ValueError):
+        fill_cell("fill_0", 0, T)
+
+
+@pytest.mark.parametrize("x0, x1, caught", [
+    (SIDE - 0.005, 1.0, True),
+    (SIDE, 1.0, False),
+    (1.0, 4 * T.row.site_width - SIDE, False),
+    (1.0, 4 * T.row.site_width - SIDE + 0.005, True),
+], ids=["left 5 nm in", "left at clearance", "right at clearance", "right 5 nm in"])
+def test_side_check(x0, x1, caught):
+    cell = Geometry("hand", T.snap(4 * T.row.site_width), T.row.height)
+    cell.add("diff", x0, T.nmos.diff_bottom, x1, T.nmos.diff_top)
+    assert bool(side_faults(cell)) is caught
+
+
+def test_break_keeps_diffusion_apart():
+    _, cell = build("two_chain")
+    for kind, (bottom, top) in (("nmos", (T.nmos.diff_bottom, T.nmos.diff_top)),
+                                ("pmos", (T.pmos.diff_bottom, T.pmos.diff_top))):
+        rects = [r for r in layer(cell, "diff") if r.y0 >= bottom - SLACK and r.y1 <= top + SLACK]
+        pieces = spans(rects)
+        assert len(pieces) == 2, kind
+        assert pieces[1][0] - pieces[0][1] >= T.rule("difftap.3") + T.raw["yield"]["margin"]
+
+
+def test_uncontacted_node_keeps_diffusion():
+    """nand2's n1 runs under a contact column that only contacts P"""
+    _, cell = build("nand2")
+    rects = [r for r in layer(cell, "diff") if r.y1 <= T.nmos.diff_top + SLACK]
+    assert spans(rects) == [[pytest.approx(SIDE), pytest.approx(cell.width - SIDE)]]
+    assert not [c for c in cell.cuts if c.net == "n1"]
+
+
+def gate_faults(cell):
+    """Transistors whose poly crosses diffusion taller or shorter than their finger"""
+    half = T.nmos.l / 2
+    faults = []
+    for transistor in cell.transistors:
+        row = T.nmos if transistor.kind == "nmos" else T.pmos
+        under = [r for r in layer(cell, "diff")
+                 if r.x0 < transistor.x + half - SLACK and r.x1 > transistor.x - half + SLACK
+                 and r.y0 >= row.diff_bottom - SLACK and r.y1 <= row.diff_top + SLACK]
+        if (min(r.y0 for r in under) < transistor.y0 - SLACK
+                or max(r.y1 for r in under) > transistor.y1 + SLACK):
+            faults.append(transistor)
+    return faults
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_gates_see_their_own_width(name):
+    placement, cell = build(name)
+    fingers = [f for c in placement.gate_columns() for f in (c.gate.n, c.gate.p) if f]
+    assert len(cell.transistors) == len(fingers)
+    assert gate_faults(cell) == []
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_unequal_series_gates_see_their_own_width(swap):
+    wide, narrow = (T.max_w("nmos"), T.max_w("pmos")), (T.min_w("nmos"), T.min_w("pmos"))
+    first, second = (narrow, wide) if swap else (wide, narrow)
+    chain = [GateColumn(n=Finger("XNA", 0, "nmos", "n1", "A", "VGND", first[0]),
+                        p=Finger("XPA", 0, "pmos", "p1", "A", "VPWR", first[1]),
+                        n_left="VGND", n_right="n1", p_left="VPWR", p_right="p1"),
+             GateColumn(n=Finger("XNB", 0, "nmos", "Y", "B", "n1", second[0]),
+                        p=Finger("XPB", 0, "pmos", "Y", "B", "p1", second[1]),
+                        n_left="n1", n_right="Y", p_left="p1", p_right="Y")]
+    placement = place("unequal", Order([chain]), T, ports=("A", "B", "Y") + SUPPLIES)
+    cell = logic_cell(placement, route(placement, T), T)
+    assert gate_faults(cell) == []
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cuts_on_their_columns(name):
+    placement, cell = build(name)
+    assert [c for c in cell.cuts if c.layer == "licon"]
+    assert cut_faults(cell, placement) == []
+
+
+def test_cut_check():
+    placement, cell = build("inv_4")
+    [cut] = [c for c in cell.cuts if c.bottom == "poly"]
+    cut.x = T.snap(cut.x + T.grid)
+    assert cut_faults(cell, placement) == [cut]
+    cut.x = T.snap(cut.x - T.grid)
+    cut.net = "Y"
+    assert cut_faults(cell, placement) == [cut]
+
+    # Move a diffusion licon to the other row's net
+    licon = next(c for c in cell.cuts if c.bottom == "diff" and c.net == "VGND")
+    licon.net = "VPWR"
+    assert cut_faults(cell, placement) == [licon, cut]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_li1_spacing(name):
+    _, cell = build(name)
+    rects = layer(cell, "li1")
+    assert all(r.net for r in rects)
+    assert spacing_faults(rects, T.rule("li.3")) == []
+    assert spacing_faults(layer(cell, "poly"), T.rule("poly.2")) == []
+
+
+def test_tap_li1_spacing():
+    cell = tap_cell("tap_2", 2, T)
+    assert spacing_faults(layer(cell, "li1"), T.rule("li.3")) == []
+
+
+def test_met1_route(monkeypatch):
+    """An li1 wall across the cell sends Y over it on met1"""
+    build_grid = router._build
+
+    def walled(placement, template):
+        routing, grid = build_grid(placement, template)
+        for k in range(grid.first, grid.last + 1):
+            if grid.owner.get((LI1, 4, k)) is None:
+                grid.claim((LI1, 4, k), "VGND")
+        return routing, grid
+
+    monkeypatch.setattr(router, "_build", walled)
+    placement, cell = build("inv_4")
+    mcons = [c for c in cell.cuts if c.layer == "mcon" and c.net == "Y"]
+    assert len(mcons) >= 2
+    assert cut_faults(cell, placement) == []
+    assert spacing_faults(layer(cell, "li1"), T.rule("li.3")) == []
+    assert spacing_faults(layer(cell, "met1"), T.rule("m1.2")) == []
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_spacing_check(swap):
+    li1, li3 = T.rule("li.1"), T.rule("li.3")
+    pair = lambda a, b: [b, a] if swap else [a, b]
+    left = Rect("li1", 0.0, 0.0, li1, 1.0, "A")
+    for offset, caught in ((li3, False), (li3 - 0.005, True), (-0.005, True)):
+        right = Rect("li1", li1 + offset, 0.0, 2 * li1 + offset, 1.0, "B")
+        assert bool(spacing_faults(pair(left, right), li3)) is caught, offset
+
+    # Allow overlap on one net
+    same = Rect("li1", li1 - 0.005, 0.0, 2 * li1, 1.0, "A")
+    assert spacing_faults(pair(left, same), li3) == []
+
+    # Measure corners on the diagonal
+    step = li3 / math.sqrt(2)
+    for diagonal, caught in ((step + 0.005, False), (step - 0.005, True)):
+        corner = Rect("li1", li1 + diagonal, 1.0 + diagonal, 1.0, 2.0, "B")
+        assert bool(spacing_faults(pair(left, corner), li3)) is caught, diagonal

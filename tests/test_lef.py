@@ -1,0 +1,173 @@
+"""LEF views"""
+
+import klayout.db as db
+import pytest
+
+from everyfinger import lef
+from everyfinger import template as rule_table
+
+T = rule_table.load()
+DIRECTIONS = {"A": "input", "Y": "output"}
+
+
+def draw(path, name, sites, pins=(), boundary=True, top=None):
+    """Draw a cell with rails, wells and li1 pins on the template's tracks"""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(top or name)
+    width, height = sites * T.row.site_width, T.row.height
+    half = T.pins.min_size / 2
+
+    def box(layer, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*T.layer(layer))).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(layer, text, x, y):
+        cell.shapes(layout.layer(*T.layer(layer))).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    # Draw outline and rails
+    if boundary:
+        box("boundary", 0, 0, width, height)
+    box("standardc", 0, 0, width, height)
+    for net, y in (("VGND", 0), ("VPWR", height)):
+        for layer in ("li1", "met1", "met1_pin"):
+            box(layer, 0, y - T.rails.width / 2, width, y + T.rails.width / 2)
+        label("met1_label", net, width / 2, y)
+        for m in range(sites):
+            x = T.track_x(m)
+            contact = T.rule("ct.1") / 2
+            box("mcon", x - contact, y - contact, x + contact, y + contact)
+
+    # Draw wells
+    box("nwell", 0, T.middle.nwell_bottom, width, height + T.middle.nwell_overhang)
+    x, y = width / 2, T.track_y(12)
+    box("nwell_pin", x - half, y - half, x + half, y + half)
+    label("nwell_label", "VPB", x, y)
+    y = T.track_y(2)
+    box("pwell_pin", x - half, y - half, x + half, y + half)
+    label("pwell_label", "VNB", x, y)
+
+    # Draw signal pins
+    for m, pin in enumerate(pins):
+        x, y = T.track_x(m), T.track_y(7)
+        box("li1", x - half, T.track_y(3), x + half, T.track_y(11))
+        box("li1_pin", x - half, y - half, x + half, y + half)
+        label("li1_label", pin, x, y)
+
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lef")
+    fill = draw(folder / "evft__fill_1.gds", "evft__fill_1", 1)
+    inv = draw(folder / "evft__inv_1.gds", "evft__inv_1", 2, pins=("A", "Y"))
+    print("running Magic on two cells")
+    return {
+        "folder": folder,
+        "fill": lef.write_cell_lef("evft__fill_1", fill, folder / "evft__fill_1.lef", T),
+        "inv": lef.write_cell_lef("evft__inv_1", inv, folder / "evft__inv_1.lef", T, DIRECTIONS),
+    }
+
+
+def macro(path):
+    macros = lef.read_macros(path)
+    assert len(macros) == 1
+    return macros[0]
+
+
+def size(sites):
+    return [f"{sites * T.row.site_width:.3f}", "BY", f"{T.row.height:.3f}"]
+
+
+def test_fill_cell(built):
+    fill = macro(built["fill"])
+    assert fill.properties["SIZE"] == size(1)
+    assert fill.properties["CLASS"] == ["CORE"]
+    assert fill.properties["SITE"] == [T.row.site]
+    assert list(fill.pins) == ["VGND", "VNB", "VPB", "VPWR"]
+    assert (built["folder"] / "evft__fill_1.magic.log").is_file()
+
+
+def test_two_site_cell(built):
+    inv = macro(built["inv"])
+    assert inv.properties["SIZE"] == size(2)
+    assert inv.properties["SITE"] == [T.row.site]
+    assert inv.properties["SYMMETRY"] == ["X", "Y"]
+    assert list(inv.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert inv.pins["A"]["layers"] == ["li1"]
+    assert inv.pins["A"]["DIRECTION"] == "INPUT"
+    assert inv.pins["Y"]["DIRECTION"] == "OUTPUT"
+    assert inv.pins["VPWR"]["USE"] == "POWER"
+    assert inv.pins["VGND"]["USE"] == "GROUND"
+    assert inv.pins["VPB"]["layers"] == ["nwell"]
+    assert inv.pins["VNB"]["layers"] == ["pwell"]
+
+
+def test_site_and_library(built, tmp_path):
+    site = lef.write_site_lef(tmp_path / "site.lef", T).read_text()
+    assert f"SITE {T.row.site}" in site
+    assert f"SIZE {T.row.site_width:.3f} BY {T.row.height:.3f} ;" in site
+    assert "SYMMETRY Y ;" in site
+
+    library = lef.write_library_lef([built["fill"], built["inv"]], tmp_path / "evft.lef").read_text()
+    assert library.startswith("# evft cell library, written by evf lef\n")
+    assert library.count("VERSION") == 1
+    assert [m.name for m in lef.read_macros(tmp_path / "evft.lef")] == ["evft__fill_1", "evft__inv_1"]
+    assert library.rstrip().endswith("END LIBRARY")
+
+    # Refuse a LEF without a macro
+    (tmp_path / "bare.lef").write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(lef.LefError, match="holds no MACRO"):
+        lef.write_library_lef([built["fill"], tmp_path / "bare.lef"], tmp_path / "bad.lef")
+
+
+def test_missing_boundary(tmp_path):
+    # Magic takes areaid.standardc as the box too, so only the GDS check sees this.
+    gds = draw(tmp_path / "nob.gds", "nob", 2, pins=("A", "Y"), boundary=False)
+    with pytest.raises(lef.LefError, match="no prBoundary"):
+        lef.write_cell_lef("nob", gds, tmp_path / "nob.lef", T)
+
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(lef.LefError, match="is missing"):
+        lef.write_cell_lef("gone", tmp_path / "gone.gds", tmp_path / "gone.lef", T)
+
+
+def test_wrong_top_cell(tmp_path):
+    gds = draw(tmp_path / "cell.gds", "cell", 1, top="other")
+    with pytest.raises(lef.LefError, match="one top cell cell, not other"):
+        lef.write_cell_lef("cell", gds, tmp_path / "cell.lef", T)
+
+
+def test_labels_against_directions(tmp_path):
+    gds = draw(tmp_path / "cell.gds", "cell", 2, pins=("A", "B"))
+    with pytest.raises(lef.LefError, match="differ from the signal ports"):
+        lef.write_cell_lef("cell", gds, tmp_path / "cell.lef", T, DIRECTIONS)
+
+
+def test_magic_error(tmp_path, monkeypatch):
+    script = tmp_path / "broken.tcl"
+    script.write_text(lef.SCRIPT.read_text().replace("lef write $out", "lef wrte $out"))
+    monkeypatch.setattr(lef, "SCRIPT", script)
+    gds = draw(tmp_path / "cell.gds", "cell", 1)
+    with pytest.raises(lef.LefError, match="lef write made no"):
+        lef.write_cell_lef("cell", gds, tmp_path / "cell.lef", T)
+
+
+def test_bad_lef(built, tmp_path):
+    inv = built["inv"].read_text()
+    boundary = (0, 0, 2 * T.row.site_width, T.row.height)
+    labels = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
+    cases = {
+        "empty": ("", "wrote no LEF"),
+        "narrow": (inv.replace(f"SIZE {2 * T.row.site_width:.3f}", f"SIZE {T.row.site_width:.3f}"),
+                   "differs from the prBoundary"),
+        "no_pin": (inv.replace("PIN Y", "PIN Q").replace("END Y", "END Q"), "no PIN for label Y"),
+        "cut": (inv.split("END evft__inv_1")[0], "has no END"),
+    }
+    for case, (text, message) in cases.items():
+        path = tmp_path / f"{case}.lef"
+        path.write_text(text)
+        with pytest.raises(lef.LefError, match=message):
+            lef.check_cell_lef("evft__inv_1", path, T, boundary, labels)

@@ -1,0 +1,121 @@
+"""Sizing and schematic tests"""
+
+import ast
+from pathlib import Path
+
+import pytest
+
+from everyfinger import netlist, sizing, template
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = template.load()
+CELL = """family = "inv"
+drive = 4
+
+[[stage]]
+name = "output"
+devices = ["XN0", "XP0"]
+factor = 4
+"""
+SCHEMATIC = """* evf16__inv_4, written by evf synth from netlists/inv.sp
+.subckt evf16__inv_4 A VGND VNB VPB VPWR Y
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+.ends
+"""
+
+
+def make_root(tmp_path, cell_text, name="evf16__inv_4"):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "inv.sp").write_text((ROOT / "netlists" / "inv.sp").read_text())
+    (tmp_path / "cells" / f"{name}.toml").write_text(cell_text)
+    return tmp_path
+
+
+def sized(root, name="evf16__inv_4"):
+    spec = sizing.load_cell(name, root)
+    return sizing.size(netlist.read(spec.netlist, RULES), spec, RULES)
+
+
+def test_inv_4_sizes():
+    subckt = sized(ROOT)
+    assert subckt.name == "evf16__inv_4"
+    assert subckt.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert [(device.name, device.w) for device in subckt.devices] == [("XN0", 2.6), ("XP0", 4.0)]
+
+
+def test_inv_4_schematic_text(tmp_path):
+    path = sizing.write_schematic(sized(ROOT), tmp_path / "schematic" / "evf16__inv_4.spice",
+                                  "netlists/inv.sp")
+    assert path.read_text() == SCHEMATIC
+
+
+def test_width_snaps_to_grid(tmp_path):
+    root = make_root(tmp_path, CELL.replace("factor = 4", "factor = 1.33"))
+    assert [device.w for device in sized(root).devices] == [0.865, 1.33]
+
+
+def test_unknown_tables_are_kept(tmp_path):
+    root = make_root(tmp_path, CELL + "\n[characterise]\nslews = [0.01, 0.1]\n")
+    assert sizing.load_cell("evf16__inv_4", root).tables == {"characterise": {"slews": [0.01, 0.1]}}
+
+
+def test_format_keeps_three_decimals():
+    assert [sizing.format_um(value) for value in (2.6, 4.0, 1.235)] == ["2.6", "4.0", "1.235"]
+    with pytest.raises(sizing.CellError, match="more than 3 decimals"):
+        sizing.format_um(1.2345)
+
+
+@pytest.mark.parametrize("text, pattern", [
+    ('colour = "red"\n' + CELL, "unknown key 'colour'"),
+    (CELL.replace("factor = 4", "factor = 4\nweight = 1"), r"unknown key 'stage\[0\]\.weight'"),
+    (CELL.replace('family = "inv"\n', ""), "key 'family' is missing"),
+    (CELL.replace("factor = 4", "factor = 0"), r"key 'stage\[0\]\.factor' must be a positive number"),
+    (CELL.replace("factor = 4", "factor = -1"), r"key 'stage\[0\]\.factor' must be a positive number"),
+    (CELL.replace("factor = 4", 'factor = "4"'), r"key 'stage\[0\]\.factor' must be a positive number"),
+    (CELL.replace("factor = 4", "factor = true"), r"key 'stage\[0\]\.factor' must be a positive number"),
+    (CELL.replace("drive = 4", "drive = 2"), "does not end in _2 as key 'drive' says"),
+    (CELL.replace('"inv"', '"nokit"'), "key 'family' names .*nokit.sp, which does not exist"),
+    (CELL + '[[stage]]\nname = "again"\ndevices = ["XP0"]\nfactor = 1\n',
+     r"key 'stage\[1\]\.devices' lists XP0, which is already in stage output"),
+])
+def test_bad_cell_file_fails(tmp_path, text, pattern):
+    root = make_root(tmp_path, text)
+    with pytest.raises(sizing.CellError, match=pattern):
+        sizing.load_cell("evf16__inv_4", root)
+
+
+@pytest.mark.parametrize("text, pattern", [
+    (CELL.replace('"XN0", "XP0"', '"XN0"'), "key 'stage' leaves out device XP0"),
+    (CELL.replace('"XN0", "XP0"', '"XN0", "XP0", "XN9"'),
+     r"key 'stage\[0\]\.devices' names XN9, which is not in"),
+    (CELL.replace("factor = 4", "factor = 0.545"), "makes XN0 0.355 um wide, under the minimum 0.36"),
+])
+def test_bad_stage_fails_when_sizing(tmp_path, text, pattern):
+    root = make_root(tmp_path, text)
+    with pytest.raises(sizing.CellError, match=pattern):
+        sized(root)
+
+
+def test_factor_at_minimum_width_sizes(tmp_path):
+    root = make_root(tmp_path, CELL.replace("factor = 4", "factor = 0.5539"))
+    assert sized(root).devices[0].w == 0.36
+
+
+def test_missing_cell_file_fails(tmp_path):
+    with pytest.raises(sizing.CellError, match="cannot read cell file"):
+        sizing.load_cell("evf16__inv_4", tmp_path)
+
+
+def test_schematic_shares_no_code_with_layout():
+    tree = ast.parse((ROOT / "everyfinger" / "sizing.py").read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            imported.add(node.module)
+            imported.update(f"{node.module}.{alias.name}" for alias in node.names)
+    for module in ("fold", "euler", "place", "route", "draw"):
+        assert f"everyfinger.{module}" not in imported

@@ -1,0 +1,51 @@
+"""Rule table tests"""
+
+import pytest
+
+from everyfinger import template
+
+
+def write_copy(tmp_path, old, new):
+    text = template.DEFAULT.read_text()
+    assert old in text
+    path = tmp_path / "evf16.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_default_table_loads():
+    rules = template.load()
+    assert rules.nmos.device == "sky130_fd_pr__nfet_01v8"
+    assert rules.max_w("nmos") == 1.29
+    assert rules.max_w("pmos") == 2.24
+    assert rules.min_w("nmos") == 0.36
+    assert rules.snap(0.8667) == 0.865
+
+
+def test_missing_key_fails(tmp_path):
+    path = write_copy(tmp_path, "min_w = 0.42\n", "")
+    with pytest.raises(template.TemplateError, match=r"'pmos\.min_w' is missing"):
+        template.load(path)
+
+
+def test_extra_key_fails(tmp_path):
+    path = write_copy(tmp_path, "min_w = 0.42\n", "min_w = 0.42\nmax_w = 2.24\n")
+    with pytest.raises(template.TemplateError, match=r"'pmos\.max_w' is not known"):
+        template.load(path)
+
+
+def test_string_for_number_fails(tmp_path):
+    path = write_copy(tmp_path, "grid = 0.005", 'grid = "0.005"')
+    with pytest.raises(template.TemplateError, match=r"'grid' must be a number"):
+        template.load(path)
+
+
+def test_derived_value_off_by_one_grid_step_fails(tmp_path):
+    path = write_copy(tmp_path, "nmos_max_w = 1.29", "nmos_max_w = 1.295")
+    with pytest.raises(template.TemplateError, match=r"'derived\.nmos_max_w' is 1\.295 but the table gives 1\.29"):
+        template.load(path)
+
+
+def test_missing_table_file_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="cannot read the template"):
+        template.load(tmp_path / "none.toml")

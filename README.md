@@ -1,0 +1,55 @@
+# every-finger
+
+every-finger is a cell layout synthesiser for SKY130 and the `evf16` standard-cell library that it draws. You give it a transistor netlist at drive 1 and a cell file with the drive of each stage, and it sizes the devices, folds wide devices into fingers, orders the gate columns along Euler trails so that neighbouring fingers share diffusion, places every column on a 0.46 um track, routes the nets on li1 and met1, and draws the cell. The library is aimed at bus drivers and multiplexers that must survive relaxed yield rules, so every cell keeps a spacing margin and doubles its contacts where they fit.
+
+The cells are 5.44 um tall (16 tracks of 0.34 um) on the site `evf16site` (0.46 x 5.44 um). Every layout number comes from one rule table, `template/evf16.toml`.
+
+## Quick start
+
+On a fresh machine of the project's kind, from the repository root:
+
+```
+make          # builds every cell: schematic, GDS, LEF, Verilog under build/
+make test     # unit tests, the build, then the whole sign-off
+```
+
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` ends with the verdict of `signoff run signoff/evf16.toml`.
+
+## Tools it needs
+
+| tool | use |
+| --- | --- |
+| `signoff` | the project's sign-off command (kind `cells`, kit `sky130`) |
+| Magic, Netgen, KLayout, ngspice | LEF, and the checks that `signoff` runs |
+| SKY130A under `$PDK_ROOT` (default `/opt/pdk`) | technology, models and the kit's cells for comparison |
+| PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, networkx, klayout, gdstk, pytest | installed into `.venv` from PyPI |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/evf16.toml` means that the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
+
+## Drawing backend
+
+Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcell `StdCellCanvas` configured from the rule table. Devices come from `layout_primitive`, and contacts and vias from `add_wire`. PDKMaster's SKY130 technology has no npc layer, no tap layer and none of the kit's label layers, so those are added to the exported layout afterwards. Where PDKMaster fails on a cell, the gdstk backend draws the same placement and routes. Each cell's report (`build/report/NAME.txt`, committed under `reports/cells/`) names the backend that drew it.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `evf synth [CELL ...]` | builds the schematic, GDS and report of each cell (all cells by default) |
+| `evf order FILE.sp` | prints the gate column order and the diffusion break count of a netlist |
+| `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF |
+| `evf verilog` | writes the functional Verilog models |
+
+## Repository
+
+| path | holds |
+| --- | --- |
+| `template/` | the rule table |
+| `netlists/` | family netlists at drive 1 |
+| `cells/` | one file a cell: family, drive and stage factors, or tap and fill |
+| `everyfinger/` | the synthesiser and its views |
+| `lef/`, `verilog/`, `reports/` | committed views, copied from `build/` by `make views` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, their netlists and fault patches |
+| `doc/` | the design review table and the CI budget |
+
+The committed views are written only by `make views`, which you run after a change. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
