@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed in two rounds. The first round found the eight cases below by reading the plan against the kit's rules and a timed ngspice run. The second round added three cases (R1 to R3) by reading the plan and the specification. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

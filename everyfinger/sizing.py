@@ -8,7 +8,8 @@ from pathlib import Path
 
 from everyfinger.model import Subckt
 
-CELL_KEYS = ("family", "drive", "stage", "function")
+CELL_KEYS = ("family", "drive", "stage")
+OPTIONAL_KEYS = ("function",)
 STAGE_KEYS = ("name", "devices", "factor")
 FAMILY_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
@@ -83,6 +84,10 @@ def load_cell(name, root):
     tables = {}
     for key, value in raw.items():
         if key in CELL_KEYS:
+            continue
+        if key in OPTIONAL_KEYS:
+            if not isinstance(value, str) or not value.strip():
+                raise CellError(f"{path}: key '{key}' must be a non-empty string")
             continue
         if not isinstance(value, dict):
             raise CellError(f"{path}: unknown key '{key}'")

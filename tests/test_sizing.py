@@ -119,3 +119,15 @@ def test_schematic_shares_no_code_with_layout():
             imported.update(f"{node.module}.{alias.name}" for alias in node.names)
     for module in ("fold", "euler", "place", "route", "draw"):
         assert f"everyfinger.{module}" not in imported
+
+
+def test_function_is_optional_text(tmp_path):
+    root = make_root(tmp_path, 'function = "Y = !A"\n' + CELL)
+    assert sized(root).name == "evf16__inv_4"
+
+
+@pytest.mark.parametrize("value", ["4", '""'])
+def test_function_that_is_no_text_fails(tmp_path, value):
+    root = make_root(tmp_path, f"function = {value}\n" + CELL)
+    with pytest.raises(sizing.CellError, match="key 'function' must be a non-empty string"):
+        sizing.load_cell("evf16__inv_4", root)
