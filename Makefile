@@ -9,7 +9,10 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds lef verilog views test unit signoff clean
+SPLIT := tests/cases/split
+SPLIT_CELLS := evf16__clkinvsplit_1 evf16__einvsplit_1 evf16__stacksplit_1
+
+.PHONY: all gds lef verilog views test unit cases signoff clean
 
 all: gds lef verilog
 
@@ -45,10 +48,16 @@ views: all
 unit: | $(EVF)
 	$(PYTEST) -q tests
 
+# Test cells with split gate columns: drawn checks only, beside the library's tap
+cases: build/gds/evf16__tap_2.gds build/lef/evf16.lef
+	$(EVF) synth --root $(SPLIT) $(SPLIT_CELLS)
+	$(EVF) lef --build $(SPLIT)/build --cells-dir $(SPLIT)/none $(SPLIT_CELLS)
+	signoff run $(SPLIT)/signoff.toml --only drc,abutment,lvs,lef
+
 signoff: all
 	signoff run signoff/evf16.toml
 
-test: unit signoff
+test: unit cases signoff
 
 clean:
-	rm -rf build
+	rm -rf build $(SPLIT)/build

@@ -21,7 +21,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Two poly contacts in one column on rows k = 6 and k = 7 were 0.07 um apart (poly.2 needs 0.21 um).
      - high
      - Strips at 0.30 to 1.59 um (N) and 2.90 to 5.14 um (P), psdm from 2.76 um, nwell from 2.40 um, and poly contacts on rows k = 5 and k = 7. Track k = 6 between the pads of a split column is closed to every net.
-     - ``tests/test_route.py::test_split_column_routes`` routes a split column. The DRC run of a split-column test cell comes with the tri-state cells (``brief:drc:split_column_cell``).
+     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (run of 2026-12-19).
    * - 3
      - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
      - high
@@ -66,4 +66,4 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A series gate beside a split gate column has no legal row for its own poly contact at a 0.46 um pitch.
      - high
      - ``place.py`` puts one empty track, with the diffusion continuous, between a split column and a neighbouring gate that shares an uncontacted node with it.
-     - ``tests/test_place.py`` checks the empty track on either side of the split column, between two split columns, and its absence when a contact is needed there.
+     - ``tests/test_place.py`` checks the empty track on either side of the split column, between two split columns, and its absence when a contact is needed there. The test cells ``evf16__clkinvsplit_1`` (data gate beside the clock column) and ``evf16__stacksplit_1`` (split column between two series gates) pass DRC in ``make cases`` (run of 2026-12-19).

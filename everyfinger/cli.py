@@ -52,7 +52,15 @@ def _parser():
     return parser
 
 
+PASSED_ON = {"lef": _lef, "verilog": _verilog}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # lef and verilog parse their own options, which may come before the cells
+    if argv and argv[0] in PASSED_ON:
+        return PASSED_ON[argv[0]](argparse.Namespace(arguments=argv[1:])) or 0
     args = _parser().parse_args(argv)
     try:
         status = args.handler(args)

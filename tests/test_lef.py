@@ -171,3 +171,12 @@ def test_bad_lef(built, tmp_path):
         path.write_text(text)
         with pytest.raises(lef.LefError, match=message):
             lef.check_cell_lef("evft__inv_1", path, T, boundary, labels)
+
+
+def test_evf_lef_passes_leading_options_on(monkeypatch):
+    from everyfinger import cli, lef
+
+    seen = []
+    monkeypatch.setattr(lef, "main", lambda argv: seen.append(argv) or 0)
+    assert cli.main(["lef", "--build", "elsewhere", "evf16__inv_4"]) == 0
+    assert seen == [["--build", "elsewhere", "evf16__inv_4"]]
