@@ -13,7 +13,7 @@ make          # builds every cell: schematic, GDS, LEF, Verilog under build/
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, draws the split-column test cells under `tests/cases/split/` and runs the drawn checks on them (`make cases`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -49,7 +49,7 @@ Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcel
 | `everyfinger/` | the synthesiser and its views |
 | `lef/`, `verilog/`, `reports/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, their netlists and fault patches |
+| `tests/` | unit tests, their netlists and fault patches; `tests/cases/split/` holds test cells with split gate columns and their sign-off configuration |
 | `doc/` | the design review table and the CI budget |
 
 The committed views are written only by `make views`, which you run after a change. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
