@@ -16,12 +16,12 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The outer contact column sat on its track, so diffusion came 0.105 um from the cell side and abutted cells broke difftap.3.
      - high
      - Every strip ends on a contact column, and the outer contact columns move 0.045 um inward. Diffusion stays 0.15 um inside both sides.
-     - ``tests/test_geometry.py`` checks every diff and tap shape of inv_4, nand2, a stack, a two-chain cell and tap_2 against both sides, and checks the helper on a shape 5 nm too close. ``signoff run --only abutment`` passes (run of 2026-12-19, see ``doc/ci_budget.md``).
+     - ``tests/test_geometry.py`` checks every diff and tap shape of inv_4, nand2, a stack, a two-chain cell and tap_2 against both sides, and checks the helper on a shape 5 nm too close. ``signoff run`` passes abutment for inv_4, tap_2 and fill_1 (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad, see ``doc/ci_budget.md``).
    * - 2
      - Two poly contacts in one column on rows k = 6 and k = 7 were 0.07 um apart (poly.2 needs 0.21 um).
      - high
      - Strips at 0.30 to 1.59 um (N) and 2.90 to 5.14 um (P), psdm from 2.76 um, nwell from 2.40 um, and poly contacts on rows k = 5 and k = 7. Track k = 6 between the pads of a split column is closed to every net.
-     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (run of 2026-12-19).
+     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad).
    * - 3
      - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
      - high
@@ -66,4 +66,4 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A series gate beside a split gate column has no legal row for its own poly contact at a 0.46 um pitch.
      - high
      - ``place.py`` puts one empty track, with the diffusion continuous, between a split column and a neighbouring gate that shares an uncontacted node with it.
-     - ``tests/test_place.py`` checks the empty track on either side of the split column, between two split columns, and its absence when a contact is needed there. The test cells ``evf16__clkinvsplit_1`` (data gate beside the clock column) and ``evf16__stacksplit_1`` (split column between two series gates) pass DRC in ``make cases`` (run of 2026-12-19).
+     - ``tests/test_place.py`` checks the empty track on either side of the split column, between two split columns, and its absence when a contact is needed there. The test cells ``evf16__clkinvsplit_1`` (data gate beside the clock column) and ``evf16__stacksplit_1`` (split column between two series gates) pass DRC in ``make cases`` (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad).

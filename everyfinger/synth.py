@@ -57,7 +57,7 @@ def synth_cell(name, root, build, template):
         raise SynthError(f"{path} is not valid TOML: {error}") from None
 
     schematic = build / "schematic" / f"{name}.spice"
-    report = [f"cell {name}"]
+    report = [f"# Synthesis report, written by evf synth {name}", f"cell {name}"]
     if table.get("kind") in SPECIAL_KINDS:
         cell = _special(name, table, template)
         sizing.write_schematic(Subckt(name=name, ports=SUPPLY_PORTS, devices=()), schematic,
@@ -87,7 +87,7 @@ def synth_cell(name, root, build, template):
     gds = build / "gds" / f"{name}.gds"
     backend, reason = _draw(cell, template, gds)
     sites = round(cell.width / template.row.site_width)
-    report.insert(1, f"drawn by {backend}" + (f" ({reason})" if reason else ""))
+    report.insert(2, f"drawn by {backend}" + (f" ({reason})" if reason else ""))
     report.append(f"size {cell.width:.3f} x {cell.height:.3f} um, {sites} sites, "
                   f"area {cell.width * cell.height:.4f} um2")
     for entry in cell.single_contacts:
