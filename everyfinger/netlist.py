@@ -71,6 +71,8 @@ def _device(path, number, line, template):
     # Check against the rule table
     if abs(l - template.raw[kind]["l"]) > 1e-9:
         raise NetlistError(f"{path}:{number}: {name} has L {l}, the template allows only {template.raw[kind]['l']}")
+    if abs(w / template.grid - round(w / template.grid)) > 1e-6:
+        raise NetlistError(f"{path}:{number}: {name} has W {w}, off the {template.grid} um grid")
     if w < template.min_w(kind) - 1e-9:
         raise NetlistError(f"{path}:{number}: {name} has W {w}, under the {model} minimum {template.min_w(kind)}")
     if bulk != BULK[kind]:
@@ -104,6 +106,9 @@ def read(path, template):
         if directive == ".ends":
             if header is None:
                 raise NetlistError(f"{path}:{number}: .ends without .subckt")
+            closing = line.split()[1:]
+            if closing and closing[0] != header[1][0]:
+                raise NetlistError(f"{path}:{number}: .ends {closing[0]} closes .subckt {header[1][0]}")
             ended = True
             continue
         if directive.startswith("."):

@@ -65,11 +65,16 @@ def side_faults(path, clearance):
     return faults
 
 
+# Layers that a cell has no shape on; every other drawn layer must be present
+ABSENT = {"evf16__inv_4": {"tap"}, "evf16__tap_2": {"diff", "poly", "npc", "nwell_pin", "pwell_pin"}}
+
+
 @pytest.mark.parametrize("cell", ["evf16__inv_4", "evf16__tap_2"])
 @pytest.mark.parametrize("layer", DRAWN)
 def test_backends_draw_the_same_shapes(drawn, cell, layer):
     first = region(drawn[cell, draw.PDKMASTER], layer)
     second = region(drawn[cell, draw.GDSTK], layer)
+    assert first.is_empty() == (layer in ABSENT[cell]), f"{cell} {layer} presence"
     assert (first ^ second).is_empty(), f"{cell} {layer} differs between backends"
 
 

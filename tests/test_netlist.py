@@ -156,3 +156,15 @@ def test_continuation_without_line_fails(tmp_path):
 ])
 def test_other_line_fails(tmp_path, line, pattern):
     rejects(tmp_path, pattern, HEADER, line, NFET, PFET, ".ends")
+
+
+def test_width_off_the_grid_fails(tmp_path):
+    rejects(tmp_path, r":3: XN0 has W 0.651, off the 0.005 um grid", HEADER,
+            NFET.replace("w=0.65", "w=0.651"), PFET, ".ends")
+    subckt = read(tmp_path, HEADER, NFET.replace("w=0.65", "w=0.655"), PFET, ".ends")
+    assert subckt.devices[0].w == 0.655
+
+
+def test_ends_of_another_subcircuit_fails(tmp_path):
+    rejects(tmp_path, ":5: .ends inv2 closes .subckt inv", HEADER, NFET, PFET, ".ends inv2")
+    assert read(tmp_path, HEADER, NFET, PFET, ".ends inv").name == "inv"
