@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .place import CONTACT, EMPTY, GATE
-from .route import LI1, MET1, finger_span, licon_rows
+from .route import LI1, MET1
 
 
 @dataclass
@@ -118,7 +118,7 @@ def _diffusion(geometry, placement, template, routing):
                                            ("pmos", gate.p, gate.p_left, gate.p_right)):
             if finger is None:
                 continue
-            y0, y1 = finger_span(t, kind, finger.w)
+            y0, y1 = t.finger_span(kind, finger.w)
 
             # Between two gates with no column between them the width steps at the
             # midpoint, so that each gate sees its own finger's W
@@ -157,8 +157,8 @@ def _gates(geometry, placement, template, routing):
         gate = column.gate
         own = pads.get(column.track, [])
         bar_y = [bar[3] for bar in routing.bars if bar[1] <= column.x <= bar[2]]
-        n_span = finger_span(t, "nmos", gate.n.w) if gate.n else None
-        p_span = finger_span(t, "pmos", gate.p.w) if gate.p else None
+        n_span = t.finger_span("nmos", gate.n.w) if gate.n else None
+        p_span = t.finger_span("pmos", gate.p.w) if gate.p else None
         if gate.split:
             low = min(own, key=lambda p: p.y)
             high = max(own, key=lambda p: p.y)
@@ -290,8 +290,8 @@ def tap_cell(name, sites, template):
         low = implant_top if implant == "nsdm" else y0 - implant_enclosure
         implant_top = y1 + implant_enclosure
         geometry.add(implant, 0.0, low, width, implant_top)
-        rows = licon_rows(t, y0 + enclosure - t.rule("licon.5c"),
-                          y1 - enclosure + t.rule("licon.5c"), None)
+        rows = t.licon_rows(y0 + enclosure - t.rule("licon.5c"),
+                            y1 - enclosure + t.rule("licon.5c"))
         for y in rows:
             geometry.cuts.append(Cut("licon", centre, y, net, "tap",
                                      "nmos" if implant == "psdm" else "pmos"))

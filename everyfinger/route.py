@@ -1,6 +1,5 @@
 """Grid router on li1 and met1"""
 
-import math
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -56,26 +55,6 @@ class Routing:
     passes: int = 0
 
 
-def finger_span(template, kind, w):
-    if kind == "nmos":
-        top = template.nmos.diff_top
-        return template.snap(top - w), top
-    bottom = template.pmos.diff_bottom
-    return bottom, template.snap(bottom + w)
-
-
-def licon_rows(template, y0, y1, direction):
-    """Contact centres that fit in a diffusion span, from the row's inner edge"""
-    size = template.rule("licon.1")
-    space = template.rule("licon.2")
-    enclosure = template.rule("licon.5c")
-    room = y1 - y0 - 2 * enclosure
-    count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
-    span = count * size + (count - 1) * space
-    start = template.snap((y0 + y1) / 2 - span / 2 + size / 2)
-    return [template.snap(start + i * (size + space)) for i in range(count)]
-
-
 def _column_heights(placement, template):
     """Diffusion span of each row at each contact or empty column"""
     spans = {}
@@ -94,7 +73,7 @@ def _column_heights(placement, template):
                         widths.append(finger.w)
             if not widths:
                 raise RouteError(f"{placement.name}: contact column {index} has no finger beside it")
-            spans[(index, kind)] = finger_span(template, kind, max(widths))
+            spans[(index, kind)] = template.finger_span(kind, max(widths))
     return spans
 
 
@@ -107,7 +86,7 @@ def _strips(placement, template):
         if column.kind != CONTACT:
             continue
         net = column.n_net if kind == "nmos" else column.p_net
-        rows = licon_rows(template, y0, y1, kind)
+        rows = template.licon_rows(y0, y1)
         li_y0 = template.snap(rows[0] - half - enclosure)
         li_y1 = template.snap(rows[-1] + half + enclosure)
 

@@ -157,6 +157,26 @@ class Template:
     def min_w(self, kind):
         return self.raw[kind]["min_w"]
 
+    # Shapes that follow from the table alone, shared by routing and drawing
+    def finger_span(self, kind, w):
+        """Bottom and top y of a finger of width w, grown from its strip's inner edge"""
+        if kind == "nmos":
+            top = self.raw["nmos"]["diff_top"]
+            return self.snap(top - w), top
+        bottom = self.raw["pmos"]["diff_bottom"]
+        return bottom, self.snap(bottom + w)
+
+    def licon_rows(self, y0, y1):
+        """Centres of the licons that fit, centred, in a diffusion span from y0 to y1"""
+        size = self.rule("licon.1")
+        space = self.rule("licon.2")
+        enclosure = self.rule("licon.5c")
+        room = y1 - y0 - 2 * enclosure
+        count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
+        span = count * size + (count - 1) * space
+        start = self.snap((y0 + y1) / 2 - span / 2 + size / 2)
+        return [self.snap(start + i * (size + space)) for i in range(count)]
+
 
 def _check_derived(raw):
     row, tracks, derived = raw["row"], raw["tracks"], raw["derived"]

@@ -276,3 +276,14 @@ def test_spacing_check(swap):
     for diagonal, caught in ((step + 0.005, False), (step - 0.005, True)):
         corner = Rect("li1", li1 + diagonal, 1.0 + diagonal, 1.0, 2.0, "B")
         assert bool(spacing_faults(pair(left, corner), li3)) is caught, diagonal
+
+
+def test_drawing_takes_only_names_from_the_router():
+    import ast
+    import inspect
+
+    from everyfinger import geometry
+    tree = ast.parse(inspect.getsource(geometry))
+    taken = {alias.name for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)
+             and node.module == "route" for alias in node.names}
+    assert taken and all(name.isupper() for name in taken), taken

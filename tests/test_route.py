@@ -8,7 +8,7 @@ from everyfinger import template as rule_table
 from everyfinger.model import Finger, GateColumn, Order
 from everyfinger.place import CONTACT, place
 from everyfinger.geometry import logic_cell
-from everyfinger.route import LI1, MET1, RIP_UP_PASSES, Grid, RouteError, licon_rows, route
+from everyfinger.route import LI1, MET1, RIP_UP_PASSES, Grid, RouteError, route
 
 T = rule_table.load()
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -172,19 +172,8 @@ def test_strip_follows_wider_finger(widths):
     chain = [column(("VGND", "A", "Y"), wn=left), column(("Y", "A", "VGND"), wn=right)]
     routing = route(place("unequal", Order([chain]), T, ports=ports("A", "Y")), T)
     [strip] = [s for s in routing.strips if s.net == "Y"]
-    assert (strip.y0, strip.y1) == router.finger_span(T, "nmos", max(widths))
-    assert len(strip.licons) == len(licon_rows(T, strip.y0, strip.y1, "nmos")) > 1
-
-
-def test_two_licons_fit_at_limit():
-    size, space, enclosure = T.rule("licon.1"), T.rule("licon.2"), T.rule("licon.5c")
-    tight = 2 * size + space + 2 * enclosure
-    top = T.nmos.diff_top
-    rows = licon_rows(T, top - tight, top, "nmos")
-    assert len(rows) == 2
-    assert rows[0] - size / 2 == pytest.approx(top - tight + enclosure)
-    assert rows[1] + size / 2 == pytest.approx(top - enclosure)
-    assert len(licon_rows(T, top - tight + T.grid, top, "nmos")) == 1
+    assert (strip.y0, strip.y1) == T.finger_span("nmos", max(widths))
+    assert len(strip.licons) == len(T.licon_rows(strip.y0, strip.y1)) > 1
 
 
 def test_short_strip_reaches_a_track():

@@ -4,6 +4,8 @@ import pytest
 
 from everyfinger import template
 
+RULES = template.load()
+
 
 def write_copy(tmp_path, old, new):
     text = template.DEFAULT.read_text()
@@ -49,3 +51,20 @@ def test_derived_value_off_by_one_grid_step_fails(tmp_path):
 def test_missing_table_file_fails(tmp_path):
     with pytest.raises(template.TemplateError, match="cannot read the template"):
         template.load(tmp_path / "none.toml")
+
+
+
+def test_finger_spans_grow_from_the_inner_edges():
+    assert RULES.finger_span("nmos", 0.865) == (0.725, RULES.nmos.diff_top)
+    assert RULES.finger_span("pmos", 1.335) == (RULES.pmos.diff_bottom, 4.235)
+
+
+def test_two_licons_fit_at_limit():
+    size, space, enclosure = RULES.rule("licon.1"), RULES.rule("licon.2"), RULES.rule("licon.5c")
+    tight = 2 * size + space + 2 * enclosure
+    top = RULES.nmos.diff_top
+    rows = RULES.licon_rows(top - tight, top)
+    assert len(rows) == 2
+    assert rows[0] - size / 2 == pytest.approx(top - tight + enclosure)
+    assert rows[1] + size / 2 == pytest.approx(top - enclosure)
+    assert len(RULES.licon_rows(top - tight + RULES.grid, top)) == 1
