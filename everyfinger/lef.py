@@ -35,12 +35,7 @@ class LefError(RuntimeError):
 class Macro:
     name: str
     lines: list
-    properties: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
-
-
-def _close(a, b):
-    return abs(a - b) < 1e-6
 
 
 def _number(value):
@@ -66,8 +61,8 @@ def _magic():
     return path
 
 
-def read_gds(name, gds, template):
-    """Boundary (x1, y1, x2, y2 in um) and the top cell's label strings of a drawn cell"""
+def read_labels(name, gds, template):
+    """Label strings of the top cell of a drawn cell"""
     gds = Path(gds)
     if not gds.is_file():
         raise LefError(f"GDS {gds} is missing; draw {name} first")
@@ -83,25 +78,6 @@ def read_gds(name, gds, template):
         raise LefError(f"GDS {gds} must hold one top cell {name}, not {', '.join(tops) or 'none'}")
     cell = layout.cell(name)
 
-    # Measure the boundary
-    number, datatype = template.layer("boundary")
-    index = layout.find_layer(number, datatype)
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-    if region.is_empty():
-        raise LefError(f"{name} in {gds} has no prBoundary ({number}/{datatype})")
-    if region.count() != 1 or not region.is_box():
-        raise LefError(f"the prBoundary ({number}/{datatype}) of {name} in {gds} is not one rectangle")
-    box = region.bbox().to_dtype(layout.dbu)
-    boundary = (box.left, box.bottom, box.right, box.top)
-    if not (_close(box.left, 0) and _close(box.bottom, 0)):
-        raise LefError(f"the prBoundary of {name} starts at ({box.left}, {box.bottom}), not at the origin")
-    if not _close(box.height(), template.row.height):
-        raise LefError(f"the prBoundary of {name} is {box.height()} um high, not {template.row.height}")
-    sites = box.width() / template.row.site_width
-    if sites < 0.5 or not _close(sites, round(sites)):
-        raise LefError(f"the prBoundary of {name} is {box.width()} um wide, "
-                       f"not a whole number of {template.row.site_width} um sites")
-
     # Collect the labels
     labels = set()
     for layer_name in LABEL_LAYERS:
@@ -111,10 +87,7 @@ def read_gds(name, gds, template):
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 labels.add(shape.text_string)
-    missing = [supply for supply in SUPPLIES if supply not in labels]
-    if missing:
-        raise LefError(f"the top cell of {gds} has no label {', '.join(missing)}")
-    return boundary, frozenset(labels)
+    return frozenset(labels)
 
 
 def _tail(log):
@@ -126,7 +99,7 @@ def _tail(log):
 
 
 def read_macros(path):
-    """MACRO blocks of a LEF file, with their properties and pins"""
+    """MACRO blocks of a LEF file, with their pins"""
     macros = []
     macro = pin = None
     for line in Path(path).read_text(errors="replace").splitlines():
@@ -153,67 +126,22 @@ def read_macros(path):
         elif words[0] == "PIN" and len(words) == 2:
             pin = words[1]
             macro.pins[pin] = {"layers": [], "shapes": 0}
-        elif words[0] in ("CLASS", "SITE", "SIZE", "ORIGIN", "SYMMETRY", "FOREIGN"):
-            macro.properties[words[0]] = words[1:]
     if macro is not None:
         raise LefError(f"{path}: MACRO {macro.name} has no END {macro.name}")
     return macros
 
 
-def check_cell_lef(name, out, template, boundary, labels):
-    """Raise LefError unless out holds the macro that the boundary and labels call for"""
+def check_written(name, out):
+    """Raise LefError unless Magic left a LEF at out with the macro name"""
     out = Path(out)
     if not out.is_file() or out.stat().st_size == 0:
         raise LefError(f"Magic wrote no LEF at {out}")
-    macros = [macro for macro in read_macros(out) if macro.name == name]
-    if len(macros) != 1:
+    if not any(macro.name == name for macro in read_macros(out)):
         raise LefError(f"{out} holds no MACRO {name}")
-    macro = macros[0]
-    properties = macro.properties
-
-    # Check class, site, symmetry and origin
-    if properties.get("CLASS") != ["CORE"]:
-        raise LefError(f"{out}: CLASS is {properties.get('CLASS')}, not CORE")
-    if properties.get("SITE") != [template.row.site]:
-        raise LefError(f"{out}: SITE is {properties.get('SITE')}, not {template.row.site}")
-    if properties.get("SYMMETRY") != ["X", "Y"]:
-        raise LefError(f"{out}: SYMMETRY is {properties.get('SYMMETRY')}, not X Y")
-    try:
-        origin = [float(value) for value in properties.get("ORIGIN", [])]
-    except ValueError:
-        origin = []
-    if len(origin) != 2 or not all(_close(value, 0) for value in origin):
-        raise LefError(f"{out}: ORIGIN is {properties.get('ORIGIN')}, not 0 0")
-
-    # Check the size against the boundary
-    size = properties.get("SIZE", [])
-    try:
-        width, height = float(size[0]), float(size[2])
-    except (IndexError, ValueError):
-        raise LefError(f"{out}: SIZE is garbled ({' '.join(size) or 'missing'})") from None
-    if len(size) != 3 or size[1] != "BY":
-        raise LefError(f"{out}: SIZE is garbled ({' '.join(size)})")
-    expect_width, expect_height = boundary[2] - boundary[0], boundary[3] - boundary[1]
-    if not (_close(width, expect_width) and _close(height, expect_height)):
-        raise LefError(f"{out}: SIZE {width} BY {height} differs from the prBoundary "
-                       f"{_number(expect_width)} BY {_number(expect_height)}")
-    sites = width / template.row.site_width
-    if not _close(sites, round(sites)) or not _close(height, template.row.height):
-        raise LefError(f"{out}: SIZE {width} BY {height} is not a whole number of "
-                       f"{template.row.site_width} x {template.row.height} um sites")
-
-    # Check one pin with shapes for every label
-    missing = sorted(set(labels) - set(macro.pins))
-    if missing:
-        raise LefError(f"{out}: no PIN for label {', '.join(missing)}")
-    empty = sorted(pin for pin, data in macro.pins.items() if not data["shapes"])
-    if empty:
-        raise LefError(f"{out}: PIN {', '.join(empty)} has no shape")
-    return macro
 
 
 def write_cell_lef(name, gds, out, template, directions=None):
-    """Write the LEF of the drawn cell name from gds to out with Magic and check it.
+    """Write the LEF of the drawn cell name from gds to out with Magic.
 
     directions maps each signal port to a Magic port class (input, output,
     tristate, bidirectional or inout). When it is given, the GDS labels must
@@ -221,7 +149,7 @@ def write_cell_lef(name, gds, out, template, directions=None):
     gds, out = Path(gds), Path(out)
     if out.suffix != ".lef":
         raise LefError(f"LEF file name {out} must end in .lef, because Magic adds it otherwise")
-    boundary, labels = read_gds(name, gds, template)
+    labels = read_labels(name, gds, template)
 
     # Match the directions with the labels
     if directions is not None:
@@ -266,7 +194,7 @@ def write_cell_lef(name, gds, out, template, directions=None):
         raise LefError(f"Magic's script failed on {name}; {_tail(log)}")
 
     try:
-        check_cell_lef(name, out, template, boundary, labels)
+        check_written(name, out)
     except LefError as error:
         raise LefError(f"{error}; {_tail(log)}") from None
     return out

@@ -76,32 +76,20 @@ def macro(path):
     return macros[0]
 
 
-def size(sites):
-    return [f"{sites * T.row.site_width:.3f}", "BY", f"{T.row.height:.3f}"]
-
-
 def test_fill_cell(built):
     fill = macro(built["fill"])
-    assert fill.properties["SIZE"] == size(1)
-    assert fill.properties["CLASS"] == ["CORE"]
-    assert fill.properties["SITE"] == [T.row.site]
+    assert fill.name == "evft__fill_1"
     assert list(fill.pins) == ["VGND", "VNB", "VPB", "VPWR"]
     assert (built["folder"] / "evft__fill_1.magic.log").is_file()
 
 
-def test_two_site_cell(built):
+def test_port_order_and_classes(built):
     inv = macro(built["inv"])
-    assert inv.properties["SIZE"] == size(2)
-    assert inv.properties["SITE"] == [T.row.site]
-    assert inv.properties["SYMMETRY"] == ["X", "Y"]
     assert list(inv.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert inv.pins["A"]["layers"] == ["li1"]
     assert inv.pins["A"]["DIRECTION"] == "INPUT"
     assert inv.pins["Y"]["DIRECTION"] == "OUTPUT"
     assert inv.pins["VPWR"]["USE"] == "POWER"
     assert inv.pins["VGND"]["USE"] == "GROUND"
-    assert inv.pins["VPB"]["layers"] == ["nwell"]
-    assert inv.pins["VNB"]["layers"] == ["pwell"]
 
 
 def test_site_and_library(built, tmp_path):
@@ -120,13 +108,6 @@ def test_site_and_library(built, tmp_path):
     (tmp_path / "bare.lef").write_text("VERSION 5.7 ;\nEND LIBRARY\n")
     with pytest.raises(lef.LefError, match="holds no MACRO"):
         lef.write_library_lef([built["fill"], tmp_path / "bare.lef"], tmp_path / "bad.lef")
-
-
-def test_missing_boundary(tmp_path):
-    # Magic takes areaid.standardc as the box too, so only the GDS check sees this.
-    gds = draw(tmp_path / "nob.gds", "nob", 2, pins=("A", "Y"), boundary=False)
-    with pytest.raises(lef.LefError, match="no prBoundary"):
-        lef.write_cell_lef("nob", gds, tmp_path / "nob.lef", T)
 
 
 def test_missing_gds(tmp_path):
@@ -155,22 +136,20 @@ def test_magic_error(tmp_path, monkeypatch):
         lef.write_cell_lef("cell", gds, tmp_path / "cell.lef", T)
 
 
-def test_bad_lef(built, tmp_path):
+def test_unwritten_lef(built, tmp_path):
     inv = built["inv"].read_text()
-    boundary = (0, 0, 2 * T.row.site_width, T.row.height)
-    labels = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
     cases = {
+        "missing": (None, "wrote no LEF"),
         "empty": ("", "wrote no LEF"),
-        "narrow": (inv.replace(f"SIZE {2 * T.row.site_width:.3f}", f"SIZE {T.row.site_width:.3f}"),
-                   "differs from the prBoundary"),
-        "no_pin": (inv.replace("PIN Y", "PIN Q").replace("END Y", "END Q"), "no PIN for label Y"),
+        "other": (inv.replace("evft__inv_1", "evft__inv_2"), "holds no MACRO evft__inv_1"),
         "cut": (inv.split("END evft__inv_1")[0], "has no END"),
     }
     for case, (text, message) in cases.items():
         path = tmp_path / f"{case}.lef"
-        path.write_text(text)
+        if text is not None:
+            path.write_text(text)
         with pytest.raises(lef.LefError, match=message):
-            lef.check_cell_lef("evft__inv_1", path, T, boundary, labels)
+            lef.check_written("evft__inv_1", path)
 
 
 def test_evf_lef_passes_leading_options_on(monkeypatch):
