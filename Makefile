@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPLIT := tests/cases/split
 SPLIT_CELLS := evf16__clkinvsplit_1 evf16__einvsplit_1 evf16__stacksplit_1
 
-.PHONY: all gds lef verilog views test unit cases signoff clean
+.PHONY: all gds lef verilog views test unit cases signoff orders clean
 
 all: gds lef verilog
 
@@ -58,6 +58,10 @@ signoff: all
 	signoff run signoff/evf16.toml
 
 test: unit cases signoff
+
+# Kit ordering study, a report rather than a test
+orders: | $(EVF)
+	$(EVF) orders --command "make orders"
 
 clean:
 	rm -rf build $(SPLIT)/build

@@ -3,15 +3,19 @@
 import argparse
 import sys
 
-from everyfinger import euler, fold, netlist, sizing, template
+from everyfinger import euler, fold, netlist, orders, sizing, template
 
 
 def _order(args):
     rules = template.load()
-    subckt = netlist.read(args.netlist, rules)
-    fingers = fold.fold(subckt, rules)
+    subckt = orders.pick(netlist.parse(args.netlist), args.netlist, args.cell)
+    fingers = orders.fingers(subckt, rules)
     print(euler.format_order(euler.order(fingers, ports=subckt.ports)))
     return 0
+
+
+def _orders(args):
+    return orders.main(args)
 
 
 def _synth(args):
@@ -33,9 +37,14 @@ def _parser():
     parser = argparse.ArgumentParser(prog="evf", description="every-finger cell synthesiser")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    order = commands.add_parser("order", help="print the gate column order of a family netlist")
-    order.add_argument("netlist", help="SPICE file with one .subckt")
+    order = commands.add_parser("order", help="print the gate column order of a netlist")
+    order.add_argument("netlist", help="SPICE or CDL file")
+    order.add_argument("--cell", help="subcircuit to order when the file holds several")
     order.set_defaults(handler=_order)
+
+    study = commands.add_parser("orders", help="order every cell of the kit's CDL and write the report")
+    orders.add_arguments(study)
+    study.set_defaults(handler=_orders)
 
     synth = commands.add_parser("synth", help="build cells from cells/NAME.toml")
     synth.add_argument("cells", nargs="*", help="cell names, all cells when none is given")
@@ -65,7 +74,7 @@ def main(argv=None):
     try:
         status = args.handler(args)
     except (netlist.NetlistError, fold.FoldError, template.TemplateError,
-            sizing.CellError, euler.OrderError) as error:
+            sizing.CellError, euler.OrderError, orders.StudyError) as error:
         print(f"evf: {error}", file=sys.stderr)
         return 1
     return status or 0

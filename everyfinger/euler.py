@@ -343,6 +343,7 @@ def order(fingers, ports=()):
     search.best = (path, contacts)
 
     # Tighten the break budget until it fails, then split fewer internal nets
+    complete = True
     try:
         while breaks and search.fits(breaks - 1):
             search.best = (list(search.path), search.contacts)
@@ -351,12 +352,14 @@ def order(fingers, ports=()):
         search.nodes = 0
         search.improve(breaks)
     except _OutOfNodes:
-        pass
+        complete = False
     search.rewind()
-    return search.build(search.best[0])
+    result = search.build(search.best[0])
+    result.complete = complete
+    return result
 
 
-def _pairings(n_fingers, p_fingers):
+def pairings(n_fingers, p_fingers):
     target = _same_gate_pairs([finger[0] for finger in n_fingers],
                               [finger[0] for finger in p_fingers])
     pairs = min(len(n_fingers), len(p_fingers))
@@ -419,7 +422,7 @@ def brute_force_breaks(fingers):
 
     # Try every pairing, every order and, by shortest path, every orientation
     return min(_sequence_breaks(list(sequence))
-               for pairing in _pairings(n_fingers, p_fingers)
+               for pairing in pairings(n_fingers, p_fingers)
                for sequence in set(itertools.permutations(pairing)))
 
 

@@ -24,23 +24,27 @@ def _finger_width(device, count, template):
     return None
 
 
-def _count(device, template):
-    return max(1, math.ceil(device.w / template.max_w(device.kind) - 1e-9))
-
-
-def fold(subckt, template):
-    counts = {device.name: _count(device, template) for device in subckt.devices}
+def finger_counts(devices, template, fits):
+    """Fingers of each device: as few as the row allows, then matched across gate pairs where fits"""
+    counts = {device.name: max(1, math.ceil(device.w / template.max_w(device.kind) - 1e-9))
+              for device in devices}
 
     # Give each gate pair the larger count where both devices still fit
-    free = [device for device in subckt.devices if device.kind == "pmos"]
-    for nmos in (device for device in subckt.devices if device.kind == "nmos"):
+    free = [device for device in devices if device.kind == "pmos"]
+    for nmos in (device for device in devices if device.kind == "nmos"):
         pmos = next((device for device in free if device.gate == nmos.gate), None)
         if pmos is None:
             continue
         free.remove(pmos)
         count = max(counts[nmos.name], counts[pmos.name])
-        if all(_finger_width(device, count, template) is not None for device in (nmos, pmos)):
+        if all(fits(device, count) for device in (nmos, pmos)):
             counts[nmos.name] = counts[pmos.name] = count
+    return counts
+
+
+def fold(subckt, template):
+    counts = finger_counts(subckt.devices, template,
+                           lambda device, count: _finger_width(device, count, template) is not None)
 
     # Split each device into equal fingers
     fingers = []

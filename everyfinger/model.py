@@ -15,6 +15,7 @@ class Device:
     w: float
     l: float
     line: int = 0
+    instance: str = ""
 
 
 @dataclass(frozen=True)
@@ -23,6 +24,7 @@ class Subckt:
     ports: tuple
     devices: tuple
     source: str = ""
+    trims: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -61,6 +63,8 @@ class GateColumn:
 @dataclass
 class Order:
     chains: list = field(default_factory=list)
+    # False where the search ran out of nodes and kept the best order found so far
+    complete: bool = True
 
     @property
     def breaks(self):

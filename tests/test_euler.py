@@ -73,6 +73,14 @@ CROSSED = [finger("nmos", "A", "1", "2"), finger("nmos", "B", "2", "3"), finger(
 ENABLED = [finger("nmos", "A", "Z", "m"), finger("nmos", "TE", "m", "VGND"),
            finger("pmos", "A", "Z", "k"), finger("pmos", "TE_B", "k", "VPWR")]
 
+# N-only trail 1-2-3-2 beside a finger on nets of its own
+TRAIL_AND_LONE = [finger("nmos", "A", "1", "2"), finger("nmos", "B", "4", "5"),
+                  finger("nmos", "C", "3", "2"), finger("nmos", "D", "3", "2")]
+
+# N runs A-X-B and P runs W-A-B, so one chain needs A paired with W, losing a same-gate pair
+SWAPPED = [finger("nmos", "A", "1", "2"), finger("nmos", "X", "2", "3"), finger("nmos", "B", "3", "4"),
+           finger("pmos", "W", "p", "q"), finger("pmos", "A", "q", "r"), finger("pmos", "B", "r", "s")]
+
 EXPECTED = [
     # One column
     ("inv", 0),
@@ -98,11 +106,11 @@ def test_case_breaks(name, breaks):
 
 
 def test_inv_4_breaks():
-    # Three A fingers alternate VGND/Y and VPWR/Y in step
+    # Two A fingers alternate VGND/Y and VPWR/Y in step
     fingers, ports = inv_4()
     result = euler.order(fingers, ports)
     check_valid(result, fingers)
-    assert len(result.columns) == 3
+    assert len(result.columns) == 2
     assert result.breaks == euler.brute_force_breaks(fingers) == 0
 
 
@@ -113,6 +121,8 @@ def test_inv_4_breaks():
     (CROSSED, 2),
     # A pairs with A, TE with TE_B as a split column, one trail per row
     (ENABLED, 0),
+    # A greedy first pass can split the trail, which the tightened search must rejoin
+    (TRAIL_AND_LONE, 1),
 ])
 def test_built_cases_match_brute_force(fingers, breaks):
     for ordering in (fingers, fingers[::-1]):
@@ -125,6 +135,16 @@ def test_split_column():
     result = euler.order(ENABLED)
     assert [column.split for column in result.columns].count(True) == 1
     assert {column.n_gate for column in result.columns if column.split} == {"TE"}
+
+
+def test_same_gate_pairs_come_before_breaks():
+    for ordering in (SWAPPED, SWAPPED[::-1]):
+        print(f"ordering {[f.device for f in ordering]}")
+        result = euler.order(ordering)
+        check_valid(result, SWAPPED)
+        assert {(column.n_gate, column.p_gate) for column in result.columns} == {
+            ("A", "A"), ("B", "B"), ("X", "W")}
+        assert result.breaks == euler.brute_force_breaks(ordering) == 1
 
 
 def test_lone_finger_takes_its_own_column():
@@ -148,6 +168,7 @@ def test_internal_net_stays_shared(first_side):
         assert positions(result)["x"] == 1
 
 
+# add_position only ever gets a step of 1 or -1, which makes its step > 0 test the same as step >= 0
 def test_stacked_internal_nets_are_shared():
     fingers, ports = case("nand3")
     count = positions(euler.order(fingers, ports))
@@ -167,6 +188,12 @@ def test_brute_force_column_limit():
     assert euler.brute_force_breaks(column * 8) == 0
     with pytest.raises(euler.OrderError, match="at most 8 columns, not 9"):
         euler.brute_force_breaks(column * 9)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_brute_force_limit_counts_the_longer_row(kind):
+    with pytest.raises(euler.OrderError, match="at most 8 columns, not 9"):
+        euler.brute_force_breaks([finger(kind, "A", "Y", "VGND")] * 9)
 
 
 def test_unknown_kind_fails():
@@ -192,3 +219,11 @@ def test_cli_prints_order(capsys):
 def test_cli_reports_error(capsys, tmp_path):
     assert cli.main(["order", str(tmp_path / "none.sp")]) == 1
     assert capsys.readouterr().err.startswith("evf: cannot read netlist")
+
+
+def test_order_says_when_the_node_limit_cut_it(monkeypatch):
+    assert euler.order(CROSSED).complete
+    monkeypatch.setattr(euler, "NODE_LIMIT", 3)
+    cut = euler.order(CROSSED)
+    check_valid(cut, CROSSED)
+    assert not cut.complete
