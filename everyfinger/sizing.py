@@ -26,6 +26,19 @@ class Stage:
 
 
 @dataclass(frozen=True)
+class Trim:
+    device: str
+    w: float
+    trimmed: float
+    fingers: int
+
+    def __str__(self):
+        share = (self.w - self.trimmed) / self.w
+        return (f"trim {self.device} W {self.w:.3f} um to {self.trimmed:.3f} um ({share:.2%}), "
+                f"{self.fingers} whole fingers rather than {self.fingers + 1}")
+
+
+@dataclass(frozen=True)
 class CellSpec:
     name: str
     family: str
@@ -128,7 +141,7 @@ def load_cell(name, root):
 def size(subckt, spec, template):
     if subckt.name != spec.family:
         raise CellError(f"{spec.path}: key 'family' is {spec.family} but the netlist holds .subckt {subckt.name}")
-    names = {device.name for device in subckt.devices}
+    names = {device.instance or device.name for device in subckt.devices}
     for index, stage in enumerate(spec.stages):
         for device in stage.devices:
             if device not in names:
@@ -138,18 +151,33 @@ def size(subckt, spec, template):
 
     # Scale each device by its stage
     devices = []
+    trims = []
     for device in subckt.devices:
-        factor = spec.factor_of(device.name)
+        instance = device.instance or device.name
+        factor = spec.factor_of(instance)
         if factor is None:
-            raise CellError(f"{spec.path}: key 'stage' leaves out device {device.name}")
+            raise CellError(f"{spec.path}: key 'stage' leaves out device {instance}")
         w = template.snap(device.w * factor)
         if w < template.min_w(device.kind) - 1e-9:
             raise CellError(
                 f"{spec.path}: key 'stage' factor {factor} makes {device.name} {w} um wide, "
                 f"under the minimum {template.min_w(device.kind)}")
-        devices.append(replace(device, w=w))
+        trimmed, fingers = _whole_fingers(w, device.kind, template)
+        if trimmed != w:
+            trims.append(Trim(device.name, w, trimmed, fingers))
+        devices.append(replace(device, w=trimmed))
     return Subckt(name=spec.name, ports=tuple(sorted(subckt.ports)),
-                  devices=tuple(devices), source=subckt.source)
+                  devices=tuple(devices), source=subckt.source, trims=tuple(trims))
+
+
+def _whole_fingers(w, kind, template):
+    """W and finger count, trimmed to whole fingers where that saves one within the table's share"""
+    height = template.max_w(kind)
+    fingers = math.ceil(w / height - 1e-9)
+    whole = round((fingers - 1) * height, 6)
+    if fingers > 1 and w - whole <= template.sizing.trim_share * w + 1e-9:
+        return whole, fingers - 1
+    return w, fingers
 
 
 def format_um(value):
@@ -163,7 +191,9 @@ def write_schematic(subckt, path, source_note):
     lines = [f"* {subckt.name}, written by evf synth from {source_note}",
              f".subckt {subckt.name} {' '.join(sorted(subckt.ports))}"]
     for device in subckt.devices:
-        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
+        # Every kit transistor is a subcircuit, so an M line of the family becomes an X line
+        name = device.name if device.name[0] in "Xx" else f"X{device.name}"
+        lines.append(f"{name} {device.drain} {device.gate} {device.source} {device.bulk} "
                      f"{device.model} w={format_um(device.w)} l={format_um(device.l)}")
     lines.append(".ends")
     path = Path(path)

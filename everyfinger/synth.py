@@ -76,6 +76,7 @@ def synth_cell(name, root, build, template):
         cell = geometry.logic_cell(placement, routing, template)
 
         report.append(f"family {spec.family}, drive {spec.drive}")
+        report.extend(str(trim) for trim in sized.trims)
         for device in sized.devices:
             count = sum(1 for finger in fingers if finger.device == device.name)
             widths = sorted({finger.w for finger in fingers if finger.device == device.name})

@@ -52,6 +52,7 @@ SCHEMA = {
                   "break_tracks": INTEGER},
     "pins": {"min_size": NUMBER},
     "yield": {"margin": NUMBER, "doubled_contacts": BOOL},
+    "sizing": {"trim_share": NUMBER},
     "rules": {name: NUMBER for name in RULE_NAMES},
     "layers": {name: PAIR for name in LAYER_NAMES},
     "derived": {"track_count": INTEGER, "top_signal_y": NUMBER,
@@ -128,6 +129,9 @@ class Template:
     path: Path
 
     def __getattr__(self, name):
+        # Copying or unpickling asks for attributes before raw is set
+        if name.startswith("__") or name == "raw":
+            raise AttributeError(name)
         if name in self.raw:
             value = self.raw[name]
             return _namespace(value) if isinstance(value, dict) else value
@@ -207,6 +211,9 @@ def _check_derived(raw):
             f"template key 'row.tracks' is {row['tracks']} but the height gives {derived['track_count']}")
     if not _close(row["site_width"], tracks["vertical_pitch"]):
         raise TemplateError("template key 'row.site_width' must equal 'tracks.vertical_pitch'")
+    share = raw["sizing"]["trim_share"]
+    if not 0 <= share < 1:
+        raise TemplateError(f"template key 'sizing.trim_share' is {share}, not a share from 0 up to 1")
     grid = raw["grid"]
     for section in ("nmos", "pmos"):
         for key in ("diff_bottom", "diff_top", "min_w", "l"):

@@ -83,6 +83,5 @@ def test_inv_4_fingers():
     subckt = sizing.size(netlist.read(spec.netlist, RULES), spec, RULES)
     fingers = fold.fold(subckt, RULES)
     assert [(finger.device, finger.index, finger.w) for finger in fingers] == [
-        ("XN0", 0, 0.865), ("XN0", 1, 0.865), ("XN0", 2, 0.865),
-        ("XP0", 0, 1.335), ("XP0", 1, 1.335), ("XP0", 2, 1.335)]
-    assert {(finger.drain, finger.gate, finger.source) for finger in fingers[:3]} == {("Y", "A", "VGND")}
+        ("XN0", 0, 1.29), ("XN0", 1, 1.29), ("XP0", 0, 2.0), ("XP0", 1, 2.0)]
+    assert {(finger.drain, finger.gate, finger.source) for finger in fingers[:2]} == {("Y", "A", "VGND")}

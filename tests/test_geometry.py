@@ -287,3 +287,33 @@ def test_drawing_takes_only_names_from_the_router():
     taken = {alias.name for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)
              and node.module == "route" for alias in node.names}
     assert taken and all(name.isupper() for name in taken), taken
+
+
+@pytest.mark.parametrize("make", [lambda: fill_cell("fill_1", 1, T), lambda: tap_cell("tap_2", 2, T),
+                                  lambda: build("inv_4")[1]], ids=["fill_1", "tap_2", "inv_4"])
+def test_labels_sit_on_their_pin_centres(make):
+    cell = make()
+    assert {label.text for label in cell.labels} >= {"VGND", "VPWR"}
+    for label in cell.labels:
+        x0, y0, x1, y1 = label.pin
+        assert (label.x, label.y) == (pytest.approx((x0 + x1) / 2), pytest.approx((y0 + y1) / 2)), label
+
+
+def test_npc_band_encloses_both_pad_rows():
+    _, cell = build("series")
+    pads = [cut.y for cut in cell.cuts if cut.bottom == "poly"]
+    assert len(set(pads)) == 2
+    [npc] = layer(cell, "npc")
+    reach = T.rule("licon.1") / 2 + T.rule("licon.15")
+    assert npc.y0 == pytest.approx(min(pads) - reach)
+    assert npc.y1 == pytest.approx(max(pads) + reach)
+
+
+# The drawing picks a tie's implant from its net, so the strip kind shows only in the geometry
+def test_tap_licons_name_their_strip():
+    cell = tap_cell("tap_2", 2, T)
+    licons = [cut for cut in cell.cuts if cut.layer == "licon"]
+    assert {cut.net for cut in licons} == {"VNB", "VPB"}
+    for cut in licons:
+        strip = "nmos" if cut.y < T.middle.implant_boundary else "pmos"
+        assert (cut.bottom, cut.kind) == ("tap", strip), cut

@@ -94,6 +94,8 @@ def wall_in(monkeypatch, net, kind, track, other):
     monkeypatch.setattr(router, "_build", walled)
 
 
+# The supply straps' li1 keep-out reaches half a rail width past the cell edge, and
+# every signal track lies inside the cell, so a longer reach claims no other node.
 def test_inv_4():
     placement = inv_4()
     print("routing inv_4")
@@ -149,6 +151,8 @@ def test_nand2_pads_and_output():
     assert len(components(routing, "Y")) == 1
 
 
+# Pad rows are picked from left to right, so the gate on a pad's right never has a row yet
+# and only the one on its left can move it to the upper row.
 def test_neighbouring_pads_take_both_rows():
     """Gates 0.46 um apart cannot both have a pad on one row (poly.2)"""
     chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
@@ -245,6 +249,32 @@ def test_claim_by_two_nets_fails():
     with pytest.raises(RouteError, match="wanted by Y and A"):
         grid.claim(node, "A")
     assert grid.owner[node] == "Y"
+
+
+def test_grid_joins_each_track_to_the_next():
+    grid = Grid(inv_1(), T)
+    first, last = T.tracks.first_signal, T.tracks.last_signal
+    for m in range(len(grid.xs)):
+        for layer in (LI1, MET1):
+            for k in range(first, last):
+                assert grid.graph.has_edge((layer, m, k), (layer, m, k + 1)), (layer, m, k)
+            assert (layer, m, first - 1) not in grid.graph
+            assert (layer, m, last + 1) not in grid.graph
+
+
+def test_claim_off_the_grid():
+    grid = Grid(inv_1(), T)
+    first, last = T.tracks.first_signal, T.tracks.last_signal
+
+    # Drop a claim past the outer tracks
+    grid.claim((LI1, 0, last + 1), "A")
+    grid.claim((MET1, 0, first - 1), "A")
+    assert grid.owner == {}
+
+    # Refuse a column or layer that the grid lacks
+    for node in ((LI1, len(grid.xs), first), (LI1, -1, first), ("met2", 0, first)):
+        with pytest.raises(RouteError, match="is not a node of the grid"):
+            grid.claim(node, "A", "inv_1")
 
 
 def test_contact_without_finger_fails():

@@ -19,7 +19,7 @@ factor = 4
 """
 SCHEMATIC = """* evf16__inv_4, written by evf synth from netlists/inv.sp
 .subckt evf16__inv_4 A VGND VNB VPB VPWR Y
-XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.58 l=0.15
 XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
 .ends
 """
@@ -42,7 +42,9 @@ def test_inv_4_sizes():
     subckt = sized(ROOT)
     assert subckt.name == "evf16__inv_4"
     assert subckt.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
-    assert [(device.name, device.w) for device in subckt.devices] == [("XN0", 2.6), ("XP0", 4.0)]
+    assert [(device.name, device.w) for device in subckt.devices] == [("XN0", 2.58), ("XP0", 4.0)]
+    assert [str(trim) for trim in subckt.trims] == [
+        "trim XN0 W 2.600 um to 2.580 um (0.77%), 2 whole fingers rather than 3"]
 
 
 def test_inv_4_schematic_text(tmp_path):
@@ -67,6 +69,13 @@ def test_format_keeps_three_decimals():
         sizing.format_um(1.2345)
 
 
+def test_format_tolerance_edge():
+    # 1e-9 off the 3-decimal grid is exactly the tolerance in binary, so it prints as zero
+    assert sizing.format_um(1e-9) == "0.0"
+    with pytest.raises(sizing.CellError, match="more than 3 decimals"):
+        sizing.format_um(2e-9)
+
+
 @pytest.mark.parametrize("text, pattern", [
     ('colour = "red"\n' + CELL, "unknown key 'colour'"),
     (CELL.replace("factor = 4", "factor = 4\nweight = 1"), r"unknown key 'stage\[0\]\.weight'"),
@@ -79,6 +88,8 @@ def test_format_keeps_three_decimals():
     (CELL.replace('"inv"', '"nokit"'), "key 'family' names .*nokit.sp, which does not exist"),
     (CELL + '[[stage]]\nname = "again"\ndevices = ["XP0"]\nfactor = 1\n',
      r"key 'stage\[1\]\.devices' lists XP0, which is already in stage output"),
+    (CELL.replace('"XN0", "XP0"', '"XN0", ""'),
+     r"key 'stage\[0\]\.devices' must be a list of instance names"),
 ])
 def test_bad_cell_file_fails(tmp_path, text, pattern):
     root = make_root(tmp_path, text)
@@ -131,3 +142,52 @@ def test_function_that_is_no_text_fails(tmp_path, value):
     root = make_root(tmp_path, f"function = {value}\n" + CELL)
     with pytest.raises(sizing.CellError, match="key 'function' must be a non-empty string"):
         sizing.load_cell("evf16__inv_4", root)
+
+
+# nfet fingers are 1.29 um tall, so two take 2.58 um and a 1% trim reaches from 2.606 um
+@pytest.mark.parametrize("factor, w, trimmed", [
+    (4.00769, 2.605, 2.58),
+    (4.0154, 2.61, 2.61),
+    (3.96923, 2.58, 2.58),
+    (1.98462, 1.29, 1.29),
+    (1.99231, 1.295, 1.29),
+])
+def test_trim_to_whole_fingers(tmp_path, factor, w, trimmed):
+    root = make_root(tmp_path, CELL.replace("factor = 4", f"factor = {factor}"))
+    nfet = sized(root).devices[0]
+    assert round(0.65 * factor / RULES.grid) * RULES.grid == pytest.approx(w)
+    assert nfet.w == trimmed
+    assert [trim.w for trim in sized(root).trims if trim.device == "XN0"] == ([w] if w != trimmed else [])
+
+
+def test_trim_share_comes_from_the_rule_table(tmp_path):
+    text = template.DEFAULT.read_text().replace("trim_share = 0.01", "trim_share = 0.0")
+    (tmp_path / "evf16.toml").write_text(text)
+    rules = template.load(tmp_path / "evf16.toml")
+    spec = sizing.load_cell("evf16__inv_4", ROOT)
+    subckt = sizing.size(netlist.read(spec.netlist, rules), spec, rules)
+    assert [device.w for device in subckt.devices] == [2.6, 4.0]
+    assert subckt.trims == ()
+
+
+@pytest.mark.parametrize("share", ["-0.01", "1.0"])
+def test_trim_share_out_of_range_fails(tmp_path, share):
+    text = template.DEFAULT.read_text().replace("trim_share = 0.01", f"trim_share = {share}")
+    (tmp_path / "evf16.toml").write_text(text)
+    with pytest.raises(template.TemplateError, match="'sizing.trim_share' is .*not a share"):
+        template.load(tmp_path / "evf16.toml")
+
+
+def test_expanded_and_m_line_devices_take_their_stage(tmp_path):
+    root = make_root(tmp_path, CELL.replace('"XN0", "XP0"', '"MN0", "XP0"'))
+    (root / "netlists" / "inv.sp").write_text(
+        ".subckt inv A VGND VNB VPB VPWR Y\n"
+        "MN0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15 m=2\n"
+        "XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2\n"
+        ".ends\n")
+    subckt = sized(root)
+    assert [(device.name, device.w) for device in subckt.devices] == [
+        ("MN0_1", 2.58), ("MN0_2", 2.58), ("XP0_1", 4.0), ("XP0_2", 4.0)]
+    text = sizing.write_schematic(subckt, tmp_path / "inv.spice", "test").read_text()
+    assert "XMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.58 l=0.15" in text
+    assert "XP0_2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=4.0 l=0.15" in text

@@ -68,3 +68,26 @@ def test_two_licons_fit_at_limit():
     assert rows[0] - size / 2 == pytest.approx(top - tight + enclosure)
     assert rows[1] + size / 2 == pytest.approx(top - enclosure)
     assert len(RULES.licon_rows(top - tight + RULES.grid, top)) == 1
+
+
+@pytest.mark.parametrize("ys", ["[1.87]", "[1.87, 2.55, 3.23]"])
+def test_poly_contact_y_of_wrong_length_fails(tmp_path, ys):
+    path = write_copy(tmp_path, "poly_contact_y = [1.87, 2.55]", f"poly_contact_y = {ys}")
+    with pytest.raises(template.TemplateError, match=r"'derived\.poly_contact_y' is .* but the table gives \[1\.87, 2\.55\]"):
+        template.load(path)
+
+
+@pytest.mark.parametrize("pair", ["[64, -20]", "[-64, 20]"])
+def test_negative_gds_number_fails(tmp_path, pair):
+    path = write_copy(tmp_path, "nwell = [64, 20]", f"nwell = {pair}")
+    with pytest.raises(template.TemplateError, match=r"'layers\.nwell' must be a pair"):
+        template.load(path)
+
+
+def test_table_survives_pickling():
+    import copy
+    import pickle
+
+    again = pickle.loads(pickle.dumps(RULES))
+    assert again.raw == RULES.raw and again.max_w("nmos") == RULES.max_w("nmos")
+    assert copy.deepcopy(RULES).row.site == RULES.row.site

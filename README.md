@@ -4,6 +4,8 @@ every-finger is a cell layout synthesiser for SKY130 and the `evf16` standard-ce
 
 The cells are 5.44 um tall (16 tracks of 0.34 um) on the site `evf16site` (0.46 x 5.44 um). Every layout number comes from one rule table, `template/evf16.toml`.
 
+Sizing may trim a device by up to the rule table's `sizing.trim_share` (1%) where that lets it fold into one finger fewer. The trimmed W is what the schematic holds, and the cell's report prints each trim. `inv_4` is the case in point: its nfet of 2.6 um becomes two fingers of 1.29 um rather than three, and the cell takes 5 sites rather than 7.
+
 ## Quick start
 
 On a fresh machine of the project's kind, from the repository root:
@@ -36,7 +38,7 @@ Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcel
 | --- | --- |
 | `evf synth [CELL ...]` | builds the schematic, GDS and report of each cell (all cells by default) |
 | `evf order FILE.sp` | prints the gate column order and the diffusion break count of a netlist |
-| `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF |
+| `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf verilog` | writes the functional Verilog models |
 
 ## Repository
