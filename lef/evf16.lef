@@ -54,13 +54,13 @@ MACRO evf16__inv_4
   CLASS CORE ;
   FOREIGN evf16__inv_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 2.300 BY 5.440 ;
   SYMMETRY X Y ;
   SITE evf16site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.990000 ;
+    ANTENNAGATEAREA 0.987000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.705 0.775 2.035 ;
@@ -72,11 +72,11 @@ MACRO evf16__inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.190 0.085 0.360 1.490 ;
-        RECT 1.985 0.085 2.155 1.490 ;
-        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.190 0.085 0.360 1.450 ;
+        RECT 1.940 0.085 2.110 1.450 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
     END
   END VGND
   PIN VNB
@@ -84,8 +84,8 @@ MACRO evf16__inv_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.020 0.595 3.200 1.720 ;
-        RECT 1.525 -0.085 1.695 0.595 ;
+        RECT 0.020 0.170 2.280 1.720 ;
+        RECT 1.065 -0.085 1.235 0.170 ;
     END
   END VNB
   PIN VPB
@@ -93,7 +93,7 @@ MACRO evf16__inv_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.400 3.410 5.630 ;
+        RECT -0.190 2.400 2.490 5.630 ;
     END
   END VPB
   PIN VPWR
@@ -102,30 +102,20 @@ MACRO evf16__inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 5.355 3.220 5.525 ;
-        RECT 0.190 2.895 0.360 5.355 ;
-        RECT 1.985 2.895 2.155 5.355 ;
+        RECT 0.000 5.355 2.300 5.525 ;
+        RECT 0.190 2.885 0.360 5.355 ;
+        RECT 1.940 2.885 2.110 5.355 ;
       LAYER met1 ;
-        RECT 0.000 5.200 3.220 5.680 ;
+        RECT 0.000 5.200 2.300 5.680 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.717000 ;
+    ANTENNADIFFAREA 2.533300 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.295 1.235 4.245 ;
-        RECT 2.860 2.295 3.030 4.245 ;
-        RECT 1.065 2.125 3.030 2.295 ;
-        RECT 1.065 1.275 1.235 1.490 ;
-        RECT 1.525 1.275 1.695 2.125 ;
-        RECT 1.065 1.105 1.695 1.275 ;
-        RECT 2.445 1.275 2.615 2.125 ;
-        RECT 2.860 1.275 3.030 1.490 ;
-        RECT 2.445 1.105 3.030 1.275 ;
-        RECT 1.065 0.820 1.235 1.105 ;
-        RECT 2.860 0.820 3.030 1.105 ;
+        RECT 1.065 0.440 1.235 4.915 ;
     END
   END Y
 END evf16__inv_4
