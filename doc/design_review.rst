@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,33 @@ Two rounds of reading the plan found the cases below. The first round found case
      - high
      - ``place.py`` puts one empty track, with the diffusion continuous, between a split column and a neighbouring gate that shares an uncontacted node with it.
      - ``tests/test_place.py`` checks the empty track on either side of the split column, between two split columns, and its absence when a contact is needed there. The test cells ``evf16__clkinvsplit_1`` (data gate beside the clock column) and ``evf16__stacksplit_1`` (split column between two series gates) pass DRC in ``make cases`` (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad).
+   * - S1
+     - ``evf lef`` compared the macro's SIZE, SITE, SYMMETRY, ORIGIN and pins with the drawn cell, which is what the sign-off's ``lef`` check judges.
+     - medium
+     - ``evf lef`` now fails only where Magic wrote no file, an empty file or no MACRO of the cell's name, and prints the tail of Magic's log. The abstract is judged by ``signoff run`` alone.
+     - ``tests/test_lef.py::test_unwritten_lef`` (missing, empty, another macro, cut file). ``signoff run`` passes ``lef`` for every cell (the ``.ci/time-steps`` runs of 2026-12-19 at commit 5fa29ac, see ``doc/ci_budget.md``).
+   * - S2
+     - ``evf order`` refused M lines, lengths with SI suffixes, ``nf``, ``m`` and ``mult``, so it could read neither the kit's CDL nor its SPICE.
+     - high
+     - One reader for family netlists, the kit's CDL and SPICE, and Magic's extraction. ``m`` and ``mult`` become parallel devices and ``nf`` fingers of equal W, geometry parameters are ignored, and a length whose unit cannot be told stops the read with file and line. ``evf synth`` still refuses any device the rule table does not allow.
+     - ``tests/test_netlist.py``: one line of each form, a W just past the minimum in each of four units, each edge of the unit ranges, a garbled continuation, a missing ``.ends``, and ``test_kit_cdl_and_spice_agree``, which reads both kit files and finds the same transistors in every cell that both hold.
+   * - S3
+     - The orderer had been measured only on netlists written in this project.
+     - medium
+     - ``make orders`` orders every cell of the kit's ``sky130_fd_sc_hd`` CDL, compares each cell of at most 8 gate columns with the brute-force minimum, and writes ``reports/order/sky130_fd_sc_hd.md``. It is a study, not a CI gate, and the orderer now reports when its node limit cut a search.
+     - ``reports/order/sky130_fd_sc_hd.md`` (``make orders`` at commit adc537b): 423 cells read, 14 refused, 217 of 217 small cells equal to the minimum, 108 orders kept at the node limit. ``tests/test_orders.py`` tests the study on fixture netlists.
+   * - S4
+     - ``inv_4``'s nfet of 2.6 um was 10 nm over two fingers of 1.29 um, so it took three fingers and 7 sites (17.52 um2) where 5 sites would do.
+     - medium
+     - Sizing trims a device by at most the rule table's ``sizing.trim_share`` (1%) where that saves a finger, writes the trimmed W into the schematic and prints each trim in the cell's report. Sizing reads the finger height from the rule table and still imports nothing from the layout path.
+     - ``tests/test_sizing.py::test_trim_to_whole_fingers`` (2.605 um trimmed, 2.61 um kept) and ``test_trim_share_comes_from_the_rule_table``. ``lef/evf16.lef`` gives inv_4 a SIZE of 2.300 by 5.440 (5 sites), and ``signoff run`` passes drc, abutment, lvs and lef on it (the ``.ci/time-steps`` runs at commit 5fa29ac).
+   * - S5
+     - Of 30 mutants of the synthesiser, 15 passed every test and the whole sign-off.
+     - medium
+     - A test for each of 12 that kills it, and one sentence beside the nearest test for each of the other 3, which change nothing that can be observed: ``add_position`` only gets steps of 1 and -1 (``euler.py``), pad rows are picked from left to right so a pad's right-hand neighbour never has a row yet (``route.py``), and the supply straps' keep-out past the cell edge reaches no signal track (``route.py``).
+     - Each kill was shown by applying the one-line change to a copy of the package and running the new test there. The tests are ``test_poly_contact_y_of_wrong_length_fails``, ``test_negative_gds_number_fails``, ``test_bad_cell_file_fails`` (empty device name), ``test_format_tolerance_edge``, ``test_same_gate_pairs_come_before_breaks``, ``test_built_cases_match_brute_force`` (``TRAIL_AND_LONE``), ``test_brute_force_limit_counts_the_longer_row``, ``test_grid_joins_each_track_to_the_next``, ``test_claim_off_the_grid``, ``test_labels_sit_on_their_pin_centres``, ``test_npc_band_encloses_both_pad_rows`` and ``test_tap_licons_name_their_strip``.
+   * - S6
+     - ``geometry.py`` called ``route.finger_span`` and ``route.licon_rows``, so drawing reached back into the router for shapes that follow from the rule table alone.
+     - low
+     - Both are methods of the rule table (``Template.finger_span``, ``Template.licon_rows``), and routing and drawing call them there.
+     - ``tests/test_geometry.py::test_drawing_takes_only_names_from_the_router`` and the span and licon tests in ``tests/test_template.py``.

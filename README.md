@@ -32,12 +32,21 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/evf16.toml` means t
 
 Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcell `StdCellCanvas` configured from the rule table. Devices come from `layout_primitive`, and contacts and vias from `add_wire`. PDKMaster's SKY130 technology has no npc layer, no tap layer and none of the kit's label layers, so those are added to the exported layout afterwards. Where PDKMaster fails on a cell, the gdstk backend draws the same placement and routes. Each cell's report (`build/report/NAME.txt`, committed under `reports/cells/`) names the backend that drew it.
 
+## Netlists
+
+`evf order` reads the family netlists and the forms that the kit and Magic write: the kit's CDL (M lines, model names without `sky130_fd_pr__`), the kit's SPICE (X lines with `w=650000u`) and Magic's extraction (X lines with `ad`, `pd`, `as`, `ps` and parasitic C lines). `m` and `mult` become parallel devices and `nf` becomes fingers of equal W. Geometry parameters (`ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `area`, `perim`, `topography`) are ignored. Any nfet or pfet flavour of the kit is read, because ordering needs only the graph. A subcircuit that holds another element (a resistor, a diode or a subcircuit instance) is refused with the reason.
+
+A length is taken in um as follows. Under `.option scale=S` every value times S is in metres. Otherwise a plain number is in um and must lie between 0.01 and 1000. A number with an SI suffix is in metres when it lies between 1e-8 and 1e-3 m, and in Magic's um-scaled form (`650000u` is 0.65 um) when it lies between 1e-2 and 1e3. Any other value, an expression or a garbled continuation stops the read with the file and line.
+
+`evf synth` reads one subcircuit per family netlist with the same reader, and refuses any device that the rule table does not allow (another model or L, a W off the 5 nm grid or under the minimum, a bulk other than VNB or VPB, a capacitor). A cell file's stages name instances, so a device expanded by `m` or `nf` takes the factor of its instance.
+
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `evf synth [CELL ...]` | builds the schematic, GDS and report of each cell (all cells by default) |
-| `evf order FILE.sp` | prints the gate column order and the diffusion break count of a netlist |
+| `evf order FILE [--cell NAME]` | prints the gate column order and the diffusion break count of one subcircuit of a netlist |
+| `evf orders`, or `make orders` | orders every cell of the kit's `sky130_fd_sc_hd` CDL and writes `reports/order/sky130_fd_sc_hd.md` |
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf verilog` | writes the functional Verilog models |
 
@@ -49,7 +58,8 @@ Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcel
 | `netlists/` | family netlists at drive 1 |
 | `cells/` | one file a cell: family, drive and stage factors, or tap and fill |
 | `everyfinger/` | the synthesiser and its views |
-| `lef/`, `verilog/`, `reports/` | committed views, copied from `build/` by `make views` |
+| `lef/`, `verilog/`, `reports/cells/` | committed views, copied from `build/` by `make views` |
+| `reports/order/` | the kit ordering study, written by `make orders` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their netlists and fault patches; `tests/cases/split/` holds test cells with split gate columns and their sign-off configuration |
 | `doc/` | the design review table and the CI budget |
