@@ -76,7 +76,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - ``evf order`` refused M lines, lengths with SI suffixes, ``nf``, ``m`` and ``mult``, so it could read neither the kit's CDL nor its SPICE.
      - high
      - One reader for family netlists, the kit's CDL and SPICE, and Magic's extraction. ``m`` and ``mult`` become parallel devices and ``nf`` fingers of equal W, geometry parameters are ignored, and a length whose unit cannot be told stops the read with file and line. ``evf synth`` still refuses any device the rule table does not allow.
-     - ``tests/test_netlist.py``: one line of each form, a W just past the minimum in each of four units, each edge of the unit ranges, a garbled continuation, a missing ``.ends``, and ``test_kit_cdl_and_spice_agree``, which reads both kit files and finds the same transistors in every cell that both hold.
+     - ``tests/test_netlist.py``: one line of each form, a W just past the minimum in each of four units, each edge of the unit ranges, a garbled continuation, a missing ``.ends``, and ``test_kit_cdl_and_spice_agree``, which reads both kit files and compares the transistors of the first 50 cells of the CDL with those of the SPICE.
    * - S3
      - The orderer had been measured only on netlists written in this project.
      - medium
