@@ -83,7 +83,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - ``make orders`` orders every cell of the kit's ``sky130_fd_sc_hd`` CDL, compares each cell of at most 8 gate columns with the brute-force minimum, and writes ``reports/order/sky130_fd_sc_hd.md``. It is a study, not a CI gate, and the orderer now reports when its node limit cut a search.
      - ``reports/order/sky130_fd_sc_hd.md`` (``make orders`` at commit adc537b): 423 cells read, 14 refused, 217 of 217 small cells equal to the minimum, 108 orders kept at the node limit. ``tests/test_orders.py`` tests the study on fixture netlists.
    * - S4
-     - ``inv_4``'s nfet of 2.6 um was 10 nm over two fingers of 1.29 um, so it took three fingers and 7 sites (17.52 um2) where 5 sites would do.
+     - ``inv_4``'s nfet of 2.6 um was 10 nm over two fingers of 1.29 um, so it took three fingers and 7 sites (17.52 um2 in ``reports/cells/evf16__inv_4.txt`` at commit 60d211f) where 5 sites would do.
      - medium
      - Sizing trims a device by at most the rule table's ``sizing.trim_share`` (1%) where that saves a finger, writes the trimmed W into the schematic and prints each trim in the cell's report. Sizing reads the finger height from the rule table and still imports nothing from the layout path.
      - ``tests/test_sizing.py::test_trim_to_whole_fingers`` (2.605 um trimmed, 2.61 um kept) and ``test_trim_share_comes_from_the_rule_table``. ``lef/evf16.lef`` gives inv_4 a SIZE of 2.300 by 5.440 (5 sites), and ``signoff run`` passes drc, abutment, lvs and lef on it (the ``.ci/time-steps`` runs at commit 5fa29ac).

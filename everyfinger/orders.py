@@ -41,6 +41,8 @@ def pick(cells, path, name=None):
         chosen = found[0]
     if chosen.refused:
         raise netlist.NetlistError(chosen.refused)
+    if not chosen.devices:
+        raise netlist.NetlistError(f"{path}:{chosen.line}: .subckt {chosen.name} holds no transistor to order")
     return chosen
 
 
@@ -268,6 +270,9 @@ def main(args):
     start = time.monotonic()
     rows, refused, lost = run(source, rule_table.load(), jobs)
     seconds = time.monotonic() - start
+    if not rows:
+        raise StudyError(f"{source} holds no cell that the orderer can read, "
+                         f"{len(refused)} subcircuits were refused")
 
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(source, rows, refused, command, revision, seconds, jobs))

@@ -65,6 +65,8 @@ def test_pick_needs_a_name_among_several():
         orders.pick(cells, FIXTURES / "study.cdl", "nokit")
     with pytest.raises(netlist.NetlistError, match=r"study.cdl:33: rI1 is a resistor"):
         orders.pick(cells, FIXTURES / "study.cdl", "fix_conb_1")
+    with pytest.raises(netlist.NetlistError, match=r"study.cdl:37: .subckt fix_fill_1 holds no transistor"):
+        orders.pick(cells, FIXTURES / "study.cdl", "fix_fill_1")
 
 
 def test_cli_orders_a_named_cell(capsys):
@@ -173,3 +175,12 @@ def test_orders_command_with_garbled_netlist_fails(tmp_path, capsys):
     path.write_text(".SUBCKT one A\nMN0 A A A A nfet_01v8 w=0.65\n.ENDS\n")
     assert cli.main(["orders", "--cdl", str(path), "--out", str(tmp_path / "study.md")]) == 1
     assert "garbled.cdl:2: l is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["* no subcircuit at all\n", ".SUBCKT fill_1 VGND VPWR\n.ENDS\n"])
+def test_orders_command_with_nothing_to_order_fails(tmp_path, capsys, text):
+    path = tmp_path / "empty.cdl"
+    path.write_text(text)
+    assert cli.main(["orders", "--cdl", str(path), "--out", str(tmp_path / "study.md"), "--jobs", "1"]) == 1
+    assert "holds no cell that the orderer can read" in capsys.readouterr().err
+    assert not (tmp_path / "study.md").exists()

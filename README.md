@@ -4,7 +4,7 @@ every-finger is a cell layout synthesiser for SKY130 and the `evf16` standard-ce
 
 The cells are 5.44 um tall (16 tracks of 0.34 um) on the site `evf16site` (0.46 x 5.44 um). Every layout number comes from one rule table, `template/evf16.toml`.
 
-Sizing may trim a device by up to the rule table's `sizing.trim_share` (1%) where that lets it fold into one finger fewer. The trimmed W is what the schematic holds, and the cell's report prints each trim. `inv_4` is the case in point: its nfet of 2.6 um becomes two fingers of 1.29 um rather than three, and the cell takes 5 sites rather than 7.
+Sizing may trim a device by up to the rule table's `sizing.trim_share` (1%) where that lets it fold into one finger fewer. The trimmed W is what the schematic holds, and the cell's report prints each trim. `inv_4` is the case in point: its nfet of 2.6 um becomes two fingers of 1.29 um rather than three, and the cell takes 5 sites rather than 7 (the reports in `reports/cells/` at commits 5fa29ac and 60d211f, written by `evf synth`).
 
 ## Quick start
 
