@@ -7,14 +7,18 @@ PYTEST := $(VENV)/bin/pytest
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+LOGIC := $(sort $(basename $(notdir $(shell grep -l '^family' cells/*.toml))))
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
+LIBS := build/lib/evf16__tt_025C_1v80.lib build/lib/evf16__ss_100C_1v60.lib
+TYPICAL := build/lib/evf16__tt_025C_1v80.lib
 
 SPLIT := tests/cases/split
 SPLIT_CELLS := evf16__clkinvsplit_1 evf16__einvsplit_1 evf16__stacksplit_1
 
-.PHONY: all gds lef verilog views test unit cases signoff orders clean
+.PHONY: all gds lef lib verilog views test unit cases signoff orders datasheets clean
 
-all: gds lef verilog
+all: gds lef lib verilog
 
 # Python environment from PyPI
 $(EVF): pyproject.toml
@@ -35,12 +39,27 @@ build/lef/evf16.lef: $(GDS) everyfinger/magic/lef.tcl everyfinger/lef.py
 
 lef: build/lef/evf16.lef
 
-verilog: | $(EVF)
-	$(EVF) verilog
+# Netlists with parasitics, extracted as the sign-off extracts them
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/evf16.toml $* --out build/extract/$* --to build/extracted
+
+# Liberty at every corner of the limits file, one ngspice process per cell and corner
+$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) $(wildcard everyfinger/characterise/*.py) signoff/evf16.limits.toml | $(EVF)
+	$(EVF) characterise
+
+lib: $(LIBS)
+
+build/verilog/evf16.v: $(TYPICAL) $(wildcard cells/*.toml) everyfinger/verilog.py | $(EVF)
+	$(EVF) verilog --liberty $(TYPICAL)
+
+verilog: build/verilog/evf16.v
 
 # Copy the built views into the committed folders; run after a change, never in CI
 views: all
 	cp build/lef/evf16.lef build/lef/evf16site.lef lef/
+	mkdir -p lib
+	cp $(LIBS) lib/
+	$(PYTHON) tests/faults/committed_delay_doubled.py
 	cp build/verilog/evf16.v verilog/
 	mkdir -p reports/cells
 	cp $(CELLS:%=build/report/%.txt) reports/cells/
@@ -62,6 +81,10 @@ test: unit cases signoff
 # Kit ordering study, a report rather than a test
 orders: | $(EVF)
 	$(EVF) orders --command "make orders"
+
+# Datasheets beside the kit's cells, documents rather than tests
+datasheets: all
+	$(EVF) datasheet evf16__inv_4 --kit sky130_fd_sc_hd__inv_4
 
 clean:
 	rm -rf build $(SPLIT)/build

@@ -33,6 +33,16 @@ def _verilog(args):
     return verilog.main(args.arguments)
 
 
+def _characterise(args):
+    from everyfinger.characterise import run
+    return run.main(args.arguments)
+
+
+def _datasheet(args):
+    from everyfinger.characterise import datasheet
+    return datasheet.main(args.arguments)
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="evf", description="every-finger cell synthesiser")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,10 +68,20 @@ def _parser():
     verilog = commands.add_parser("verilog", help="write the Verilog models", add_help=False)
     verilog.add_argument("arguments", nargs=argparse.REMAINDER)
     verilog.set_defaults(handler=_verilog)
+
+    characterise = commands.add_parser("characterise", help="simulate the cells and write the Liberty files",
+                                       add_help=False)
+    characterise.add_argument("arguments", nargs=argparse.REMAINDER)
+    characterise.set_defaults(handler=_characterise)
+
+    datasheet = commands.add_parser("datasheet", help="write a cell's datasheet beside the kit's cell",
+                                    add_help=False)
+    datasheet.add_argument("arguments", nargs=argparse.REMAINDER)
+    datasheet.set_defaults(handler=_datasheet)
     return parser
 
 
-PASSED_ON = {"lef": _lef, "verilog": _verilog}
+PASSED_ON = {"lef": _lef, "verilog": _verilog, "characterise": _characterise, "datasheet": _datasheet}
 
 
 def main(argv=None):

@@ -210,6 +210,32 @@ def _has_high_z(node):
     return False
 
 
+def evaluate(node, levels):
+    """Value of an expression for {port: 0 or 1}: 0, 1 or HIGH_Z"""
+    if isinstance(node, Port):
+        if node.name not in levels:
+            raise VerilogError(f"no level for port {node.name}")
+        return levels[node.name]
+    if isinstance(node, Constant):
+        return node.value
+    if isinstance(node, HighZ):
+        return HIGH_Z
+    if isinstance(node, Not):
+        value = evaluate(node.operand, levels)
+        return HIGH_Z if value == HIGH_Z else 1 - value
+    if isinstance(node, Binary):
+        left, right = evaluate(node.left, levels), evaluate(node.right, levels)
+        if HIGH_Z in (left, right):
+            raise VerilogError("z cannot be an operand")
+        return {"&": left & right, "|": left | right, "^": left ^ right}[node.operator]
+    if isinstance(node, Choice):
+        select = evaluate(node.select, levels)
+        if select == HIGH_Z:
+            raise VerilogError("z cannot select")
+        return evaluate(node.high if select else node.low, levels)
+    raise VerilogError(f"cannot evaluate {node!r}")
+
+
 def _check_high_z(assignment, text, cell):
     expression = assignment.expression
     if not _has_high_z(expression):
@@ -355,7 +381,29 @@ def _statement(assignment):
             f"{expression_text(data)}, {expression_text(enable)});")
 
 
-def module_text(cell):
+def specify_delays(cell, liberty_path, nominal):
+    """(related, output, rise ns, fall ns) of each arc, from the Liberty tables at the nominal slew and load"""
+    from everyfinger.characterise import CharacteriseError, liberty
+
+    try:
+        group = liberty.cell_group(liberty_path, cell.name)
+        delays = []
+        for output in cell.outputs:
+            pin = group.one("pin", output)
+            for timing in pin.all("timing"):
+                related = timing.attributes.get("related_pin", [""])[0]
+                rise = liberty.interpolate(timing.one("cell_rise"), *nominal)
+                fall = liberty.interpolate(timing.one("cell_fall"), *nominal)
+                delays.append((related, output, rise, fall))
+    except CharacteriseError as error:
+        raise VerilogError(f"{cell.name}: no delays from {liberty_path}: {error}") from None
+    missing = sorted(set(cell.inputs) - {related for related, *_ in delays})
+    if missing:
+        raise VerilogError(f"{cell.name}: {liberty_path} has no arc from {', '.join(missing)}")
+    return delays
+
+
+def module_text(cell, delays=()):
     signals = [port for port in cell.ports if port not in SUPPLIES]
     lines = ["`celldefine", f"module {cell.name} ("]
 
@@ -379,14 +427,37 @@ def module_text(cell):
     if cell.assignments:
         lines.append("")
         lines += [_statement(assignment) for assignment in cell.assignments]
+
+    # Write the delays at the nominal slew and load of the typical corner
+    if delays:
+        lines += ["", "    specify"]
+        lines += [f"        ({related} => {output}) = ({rise:.3f}, {fall:.3f});"
+                  for related, output, rise, fall in sorted(delays)]
+        lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def write_verilog(cell_files, out, template=None):
-    """Write the models of cell_files into out and return its path"""
+def _nominal(path):
+    from everyfinger.characterise import CharacteriseError, setup
+
+    try:
+        return setup.read_grid(path).nominal
+    except CharacteriseError as error:
+        raise VerilogError(str(error)) from None
+
+
+def write_verilog(cell_files, out, template=None, liberty=None):
+    """Write the models of cell_files into out and return its path.
+
+    With a Liberty file, each logic cell gets a specify block of its delays."""
     template = template or rule_table.load()
     cells = [read_cell(path, template=template) for path in cell_files]
+    delays = {}
+    if liberty is not None:
+        for path, cell in zip(cell_files, cells):
+            if cell.kind not in NO_LOGIC:
+                delays[cell.name] = specify_delays(cell, liberty, _nominal(path))
     if not cells:
         raise VerilogError("no cell files to write")
     names = [cell.name for cell in cells]
@@ -394,13 +465,15 @@ def write_verilog(cell_files, out, template=None):
         if names.count(name) > 1:
             raise VerilogError(f"cell {name} is given twice")
 
-    parts = [f"// {template.name} functional models, written by evf verilog",
-             "",
+    parts = [f"// {template.name} functional models, written by evf verilog"]
+    if liberty is not None:
+        parts.append(f"// Delays from {Path(liberty).name} at each cell's nominal input slew and load")
+    parts += ["",
              "`timescale 1ns / 1ps",
              "`default_nettype none",
              ""]
     for cell in sorted(cells, key=lambda cell: cell.name):
-        parts.append(module_text(cell))
+        parts.append(module_text(cell, delays.get(cell.name, ())))
     parts.append("`default_nettype wire")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -414,6 +487,8 @@ def main(argv=None):
     parser.add_argument("--cells-dir", type=Path, default=ROOT / "cells")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--template", type=Path, default=None)
+    parser.add_argument("--liberty", type=Path, required=True,
+                        help="typical-corner Liberty file whose delays go into the specify blocks")
     args = parser.parse_args(argv)
 
     try:
@@ -426,7 +501,7 @@ def main(argv=None):
             raise VerilogError(f"no cell files in {args.cells_dir}")
         out = args.build / "verilog" / f"{template.name}.v"
         print(f"evf verilog: writing {len(files)} models to {out}")
-        write_verilog(files, out, template)
+        write_verilog(files, out, template, args.liberty)
     except (VerilogError, rule_table.TemplateError) as error:
         print(f"evf verilog: error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 // evf16 functional models, written by evf verilog
+// Delays from evf16__tt_025C_1v80.lib at each cell's nominal input slew and load
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -46,6 +47,10 @@ module evf16__inv_4 (
 `endif
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.228, 0.159);
+    endspecify
 endmodule
 `endcelldefine
 

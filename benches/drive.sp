@@ -1,0 +1,34 @@
+* evf16 drive: each cell's worse-edge delay at the specification's slew and load
+*
+* A straight input ramp with a 0.2 ns slew from 20% to 80% lasts 0.2 / 0.6 ns.
+* Delays are taken at 50% of the swing. The input rises at 0.1 ns and falls
+* at 3.1 ns, so each output edge has 3 ns to settle.
+
+.param ramp = {0.2n / 0.6}
+.param first = 0.1n
+.param second = 3.1n
+
+* inv_4, 100 fF
+xinv_4 inv_4_a 0 0 vdd vdd inv_4_y evf16__inv_4
+vinv_4_a inv_4_a 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+cinv_4_y inv_4_y 0 100f
+
+vvdd vdd 0 {vdd}
+
+.control
+tran 1p 6.1n 0 1p
+let half = v(vdd)[0] / 2
+meas tran inv_4_fall trig v(inv_4_a) val=$&half rise=1 targ v(inv_4_y) val=$&half fall=1
+meas tran inv_4_rise trig v(inv_4_a) val=$&half fall=1 targ v(inv_4_y) val=$&half rise=1
+
+* Print each edge, then the worse of the two
+let inv_4_a_y_rise_ps = inv_4_rise * 1e12
+let inv_4_a_y_fall_ps = inv_4_fall * 1e12
+if inv_4_rise > inv_4_fall
+  let inv_4_a_y_ps = inv_4_a_y_rise_ps
+else
+  let inv_4_a_y_ps = inv_4_a_y_fall_ps
+end
+print inv_4_a_y_rise_ps inv_4_a_y_fall_ps inv_4_a_y_ps
+.endc
+.end

@@ -1,0 +1,5 @@
+"""Characterisation"""
+
+
+class CharacteriseError(RuntimeError):
+    pass

@@ -1,0 +1,293 @@
+"""Characterisation runs and the corner Liberty files"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from everyfinger import lef, netlist, verilog
+from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, setup
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+LIMITS = Path("signoff") / "evf16.limits.toml"
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
+                        r"unable to open|no such command|undefined parameter|could not find a valid modelname|"
+                        r"too (few|many) parameters|unknown (subckt|model)", re.I | re.M)
+LOG_TAIL = 20
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+
+
+@dataclass
+class Job:
+    cell: object
+    corner: object
+    grid: object
+    arcs: list
+    states: list
+    folder: Path
+
+
+def area(lef_path):
+    """Width times height from a cell's LEF, in um2"""
+    try:
+        text = Path(lef_path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {lef_path} for the cell's area: {error.strerror}") from None
+    sizes = SIZE.findall(text)
+    if len(sizes) != 1:
+        raise CharacteriseError(f"{lef_path} has {len(sizes)} SIZE lines, expected 1")
+    return round(math.prod(size_numbers(lef_path, sizes[0])), 6)
+
+
+def size_numbers(lef_path, words):
+    """Width and height of a SIZE line, both positive numbers"""
+    try:
+        numbers = tuple(float(value) for value in words)
+    except ValueError:
+        numbers = ()
+    if len(numbers) != 2 or not all(math.isfinite(value) and value > 0 for value in numbers):
+        raise CharacteriseError(f"{lef_path}: SIZE {' BY '.join(words)} is not two positive numbers")
+    return numbers
+
+
+def check_netlist(path, cell):
+    """The extracted netlist holds the cell with the ports of its model"""
+    try:
+        subckts = netlist.parse(path)
+    except netlist.NetlistError as error:
+        raise CharacteriseError(f"extracted netlist of {cell.name}: {error}") from None
+    found = [subckt for subckt in subckts if subckt.name == cell.name]
+    if len(found) != 1:
+        raise CharacteriseError(f"{path} holds no .subckt {cell.name}")
+    if sorted(found[0].ports) != sorted(cell.ports):
+        raise CharacteriseError(f"{path}: ports {' '.join(found[0].ports)} differ from the model's "
+                                f"{' '.join(cell.ports)}")
+    if not found[0].devices:
+        raise CharacteriseError(f"{path}: {cell.name} has no transistor")
+    return found[0]
+
+
+def _tail(text):
+    return "\n".join(text.rstrip().splitlines()[-LOG_TAIL:])
+
+
+def simulate(job, ngspice):
+    """Run one deck in its own folder; any error in the log stops the run"""
+    log = job.folder / "ngspice.log"
+    with open(log, "w") as stream:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=job.folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env={**os.environ, "SPICE_USERINIT_DIR": str(job.folder.resolve())})
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit status {result.returncode}"
+        raise CharacteriseError(f"ngspice failed on {job.cell.name} at {job.corner.name} ({reason}); "
+                                f"{log} ends:\n{_tail(text)}")
+
+
+def prepare(job, netlist_path, pdk_root):
+    if job.folder.exists():
+        shutil.rmtree(job.folder)
+    job.folder.mkdir(parents=True)
+    (job.folder / ".spiceinit").write_text(deck.SPICEINIT)
+    text = deck.deck_text(job.cell, netlist_path, job.corner, job.arcs, job.states, job.grid, pdk_root)
+    (job.folder / "deck.sp").write_text(text)
+
+
+def _table(values, points, figure):
+    table = [[None] * (1 + max(point.column for point in points)) for _ in range(1 + max(point.row for point in points))]
+    for point in points:
+        table[point.row][point.column] = figure(values[(point.row, point.column)])
+    return table
+
+
+def figures(job, cell_area, footprint):
+    """The cell's Liberty figures from the files of a finished run"""
+    vdd = job.corner.vdd
+    leakage = [measure.supply_power(job.folder / deck.state_name(index), vdd) for index in range(len(job.states))]
+    by_state = {tuple(sorted(levels.items())): power for levels, power in zip(job.states, leakage)}
+    points = deck.points(job.grid)
+    outputs = {}
+    capacitance = {}
+    nominal = job.grid.nominal_index()
+
+    for index, arc in enumerate(job.arcs):
+        low = by_state[tuple(sorted({**arc.side_levels, arc.related: 0}.items()))]
+        high = by_state[tuple(sorted({**arc.side_levels, arc.related: 1}.items()))]
+        measured = {}
+        for point in points:
+            measured[(point.row, point.column)] = measure.arc_point(
+                job.folder / deck.wave_name(index, point), arc, point, job.grid, vdd, low, high)
+
+        # Keep the slowest side state at every point and edge
+        key = (arc.related, arc.output)
+        merged = outputs.setdefault(arc.output, {}).setdefault(key, {"related": arc.related, "sense": arc.sense,
+                                                                     "edges": {}})
+        for place, edges in measured.items():
+            for edge_name, edge in edges.items():
+                kept = merged["edges"].get((place, edge_name))
+                if kept is None or edge.delay > kept.delay:
+                    merged["edges"][(place, edge_name)] = edge
+
+        # Input capacitance at the nominal point, the largest over side states
+        edges = measured[nominal]
+        rising, falling = (edges["fall"], edges["rise"]) if arc.sense == arcs.NEGATIVE else (edges["rise"], edges["fall"])
+        rise_capacitance, fall_capacitance = rising.charge / vdd, -falling.charge / vdd
+        old = capacitance.get(arc.related, (0.0, 0.0))
+        capacitance[arc.related] = (max(old[0], rise_capacitance), max(old[1], fall_capacitance))
+
+    functions = {assignment.output: liberty.expression(assignment.expression) for assignment in job.cell.assignments}
+    output_pins = []
+    for output in job.cell.outputs:
+        pin_arcs = []
+        for (related, _), merged in sorted(outputs.get(output, {}).items()):
+            entry = {"related": related, "sense": merged["sense"]}
+            for edge_name in ("rise", "fall"):
+                edges = {place: edge for (place, name), edge in merged["edges"].items() if name == edge_name}
+                entry[f"delay_{edge_name}"] = _table(edges, points, lambda edge: edge.delay)
+                entry[f"slew_{edge_name}"] = _table(edges, points, lambda edge: edge.slew)
+                entry[f"energy_{edge_name}"] = _table(edges, points, lambda edge: edge.energy)
+            pin_arcs.append(entry)
+        output_pins.append({"name": output, "function": functions[output], "arcs": pin_arcs})
+
+    return {
+        "name": job.cell.name,
+        "area": cell_area,
+        "footprint": footprint,
+        "slews": list(job.grid.slews),
+        "loads": list(job.grid.loads),
+        "nominal": list(job.grid.nominal),
+        "max_transition": job.grid.slews[-1],
+        "max_capacitance": job.grid.loads[-1],
+        "leakage": [(arcs.when(levels), power) for levels, power in zip(job.states, leakage)],
+        "inputs": [{"name": pin, "rise_capacitance": capacitance[pin][0], "fall_capacitance": capacitance[pin][1]}
+                   for pin in job.cell.inputs],
+        "outputs": output_pins,
+    }
+
+
+def _processes():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def run_jobs(jobs, ngspice, processes=None, log=print, label="evf characterise"):
+    """One ngspice process per cell and corner, one thread each, as many at once as there are cores"""
+    workers = min(processes or _processes(), len(jobs))
+    log(f"{label}: {len(jobs)} runs on {workers} processes")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {pool.submit(simulate, job, ngspice): job for job in jobs}
+        failures = []
+        for future, job in running.items():
+            try:
+                future.result()
+                log(f"{label}: {job.cell.name} at {job.corner.name} simulated")
+            except CharacteriseError as error:
+                failures.append(str(error))
+    if failures:
+        raise CharacteriseError("\n".join(failures))
+
+
+def find_ngspice():
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CharacteriseError("ngspice is not on PATH; install ngspice 45 to characterise")
+    return ngspice
+
+
+def characterise(cell_files, corners, build, pdk_root, library, processes=None, log=print):
+    """Characterise every logic cell at every corner and write one Liberty file per corner"""
+    ngspice = find_ngspice()
+    build = Path(build)
+    cells = [verilog.read_cell(path) for path in cell_files]
+    areas = {cell.name: area(build / "lef" / "cells" / f"{cell.name}.lef") for cell in cells}
+
+    jobs = []
+    for path, cell in zip(cell_files, cells):
+        if cell.kind in verilog.NO_LOGIC:
+            continue
+        netlist_path = build / "extracted" / f"{cell.name}.spice"
+        check_netlist(netlist_path, cell)
+        grid = setup.read_grid(path)
+        cell_arcs = arcs.find_arcs(cell)
+        for corner in corners:
+            job = Job(cell, corner, grid, cell_arcs, arcs.states(cell), build / "char" / corner.name / cell.name)
+            prepare(job, netlist_path, pdk_root)
+            jobs.append(job)
+    if not jobs:
+        raise CharacteriseError("no cell with logic to characterise")
+
+    run_jobs(jobs, ngspice, processes, log)
+
+    # Figures, then one Liberty file per corner
+    written = []
+    families = {path.stem: _family(path) for path in cell_files}
+    for corner in corners:
+        entries = []
+        for cell in cells:
+            footprint = f"{library}__{families[cell.name]}" if families[cell.name] else None
+            if cell.kind in verilog.NO_LOGIC:
+                entries.append({"name": cell.name, "area": areas[cell.name]})
+                continue
+            job = next(job for job in jobs if job.cell.name == cell.name and job.corner.name == corner.name)
+            entry = figures(job, areas[cell.name], footprint)
+            (job.folder / "figures.json").write_text(json.dumps(entry, indent=1) + "\n")
+            entries.append(entry)
+        path = liberty.write_library(build / "lib" / corner.lib_name, corner, entries)
+        log(f"evf characterise: wrote {path}")
+        written.append(path)
+    return written
+
+
+def _family(path):
+    try:
+        return tomllib.loads(Path(path).read_text()).get("family")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read the family of {path}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="evf characterise",
+                                     description="Simulate each cell at each corner and write the Liberty files.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every file in cells/)")
+    parser.add_argument("--cells-dir", type=Path, default=ROOT / "cells")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--limits", type=Path, default=ROOT / LIMITS, help="file whose [[corner]] entries to use")
+    parser.add_argument("--corner", action="append", help="only this corner (may be given again)")
+    parser.add_argument("--processes", type=int, help="parallel ngspice processes (default: the cores given)")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = setup.read_corners(args.limits)
+        if args.corner:
+            unknown = sorted(set(args.corner) - {corner.name for corner in corners})
+            if unknown:
+                raise CharacteriseError(f"no corner {unknown[0]} in {args.limits}")
+            corners = [corner for corner in corners if corner.name in args.corner]
+        if args.cells:
+            files = [args.cells_dir / f"{name}.toml" for name in args.cells]
+        else:
+            files = sorted(args.cells_dir.glob("*.toml"))
+        if not files:
+            raise CharacteriseError(f"no cell files in {args.cells_dir}")
+        library = corners[0].library.split("__")[0]
+        characterise(files, corners, args.build, lef.pdk_root(), library, args.processes)
+    except (CharacteriseError, verilog.VerilogError, lef.LefError) as error:
+        print(f"evf characterise: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

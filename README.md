@@ -11,7 +11,7 @@ Sizing may trim a device by up to the rule table's `sizing.trim_share` (1%) wher
 On a fresh machine of the project's kind, from the repository root:
 
 ```
-make          # builds every cell: schematic, GDS, LEF, Verilog under build/
+make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog under build/
 make test     # unit tests, the build, then the whole sign-off
 ```
 
@@ -22,7 +22,7 @@ make test     # unit tests, the build, then the whole sign-off
 | tool | use |
 | --- | --- |
 | `signoff` | the project's sign-off command (kind `cells`, kit `sky130`) |
-| Magic, Netgen, KLayout, ngspice | LEF, and the checks that `signoff` runs |
+| Magic, Netgen, KLayout, ngspice 45 | LEF, characterisation, the datasheet pictures, and the checks that `signoff` runs |
 | SKY130A under `$PDK_ROOT` (default `/opt/pdk`) | technology, models and the kit's cells for comparison |
 | PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, networkx, klayout, gdstk, pytest | installed into `.venv` from PyPI |
 
@@ -31,6 +31,30 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/evf16.toml` means t
 ## Drawing backend
 
 Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcell `StdCellCanvas` configured from the rule table. Devices come from `layout_primitive`, and contacts and vias from `add_wire`. PDKMaster's SKY130 technology has no npc layer, no tap layer and none of the kit's label layers, so those are added to the exported layout afterwards. Where PDKMaster fails on a cell, the gdstk backend draws the same placement and routes. Each cell's report (`build/report/NAME.txt`, committed under `reports/cells/`) names the backend that drew it.
+
+## Characterisation
+
+`evf characterise` simulates each cell with ngspice on the netlist that `signoff extract signoff/evf16.toml CELL` writes from its layout (`build/extracted/`), with the kit's `libs.tech/combined` models, at every corner of the limits file: tt (1.80 V, 25 C) and ss (1.60 V, 100 C). One ngspice process handles one cell at one corner in its own folder under `build/char/CORNER/CELL/`, with one thread, and as many processes run at once as there are cores. The results are `build/lib/evf16__tt_025C_1v80.lib` and `build/lib/evf16__ss_100C_1v60.lib`, which `make views` copies to `lib/`.
+
+Each cell file sets its table grid in `[characterise]`: five input slews and five loads, the nominal point, and how long each edge is given to settle (`settle_ns` plus `settle_ns_per_pf` times the load). The grid never depends on the machine, because a different grid would change the Liberty. Each grid point is one transient in which the input rises and then falls, each edge a straight ramp that lasts the slew divided by 0.6. The figures are taken as follows.
+
+| figure | method |
+| --- | --- |
+| delay | input at 50% to output at 50% |
+| slew | output from 20% to 80% of the swing |
+| input capacitance | charge from the input source over the swing, at the nominal point, for each edge |
+| leakage | supply power at each input state (`leakage_power` with `when`), and their mean as `cell_leakage_power` |
+| internal energy | supply energy over the edge, less leakage and, where the supply charges the load, the load's C V^2 |
+
+Where a side input can take several states in which an input switches the output, every state is simulated and the slowest is kept at each point. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. A three-state output, or an input that is not unate, is refused for now (`signoff/pending`).
+
+`evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point.
+
+## Benches and datasheets
+
+`benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. `signoff` supplies the models and the extracted cells.
+
+`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz`. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. The datasheets are documents and are not part of CI.
 
 ## Netlists
 
@@ -48,7 +72,9 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf order FILE [--cell NAME]` | prints the gate column order and the diffusion break count of one subcircuit of a netlist |
 | `evf orders`, or `make orders` | orders every cell of the kit's `sky130_fd_sc_hd` CDL and writes `reports/order/sky130_fd_sc_hd.md` |
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
-| `evf verilog` | writes the functional Verilog models |
+| `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
+| `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
+| `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
 
 ## Repository
 
@@ -58,10 +84,12 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `netlists/` | family netlists at drive 1 |
 | `cells/` | one file a cell: family, drive and stage factors, or tap and fill |
 | `everyfinger/` | the synthesiser and its views |
-| `lef/`, `verilog/`, `reports/cells/` | committed views, copied from `build/` by `make views` |
+| `lef/`, `lib/`, `verilog/`, `reports/cells/` | committed views, copied from `build/` by `make views` |
+| `benches/` | the sign-off's own benches |
+| `doc/cells/` | datasheets, written by `make datasheets` |
 | `reports/order/` | the kit ordering study, written by `make orders` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, their netlists and fault patches; `tests/cases/split/` holds test cells with split gate columns and their sign-off configuration |
+| `tests/` | unit tests, their netlists and fault patches; `tests/cases/split/` holds test cells with split gate columns and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
 | `doc/` | the design review table and the CI budget |
 
-The committed views are written only by `make views`, which you run after a change. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
+The committed views are written only by `make views`, which you run after a change. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
