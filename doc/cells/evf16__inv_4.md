@@ -1,0 +1,48 @@
+# evf16__inv_4
+
+<!-- Written by evf datasheet (make datasheets); edit the generator, not this file. -->
+
+`evf16__inv_4` computes `Y = !A`. It is 2.300 um wide and 5.440 um tall. The table sets it beside `sky130_fd_sc_hd__inv_4`, the kit's cell of the same function and drive.
+
+![evf16__inv_4](evf16__inv_4.png)
+
+## Figures
+
+| figure | unit | corner | `evf16__inv_4` | `sky130_fd_sc_hd__inv_4` | run |
+| --- | --- | --- | --- | --- | --- |
+| area | um2 | | 12.512 | 6.256 | LEF |
+| delay, worse edge | ps | tt | 228.0 | 291.9 | drive |
+| delay, worse edge | ps | ss | 273.9 | 376.4 | drive |
+| delay, output rising | ps | tt | 228.0 | 291.9 | drive |
+| delay, output rising | ps | ss | 273.9 | 376.4 | drive |
+| delay, output falling | ps | tt | 158.6 | 164.6 | drive |
+| delay, output falling | ps | ss | 208.1 | 219.9 | drive |
+| delay, output rising | ps | tt | 228.0 | 291.9 | characterise |
+| delay, output rising | ps | ss | 273.9 | 376.4 | characterise |
+| delay, output falling | ps | tt | 158.6 | 164.6 | characterise |
+| delay, output falling | ps | ss | 208.1 | 219.9 | characterise |
+| delay, output rising | ps | tt |  | 289.1 | kit Liberty |
+| delay, output rising | ps | ss |  | 412.1 | kit Liberty |
+| delay, output falling | ps | tt |  | 163.2 | kit Liberty |
+| delay, output falling | ps | ss |  | 263.1 | kit Liberty |
+| output slew, rising | ps | tt | 214.1 | 273.1 | characterise |
+| output slew, rising | ps | ss | 268.7 | 373.8 | characterise |
+| output slew, falling | ps | tt | 118.9 | 123.9 | characterise |
+| output slew, falling | ps | ss | 159.1 | 172.8 | characterise |
+| input capacitance | fF | tt | 9.231 | 9.601 | characterise |
+| input capacitance | fF | ss | 9.069 | 9.395 | characterise |
+| internal energy, rise plus fall | fJ | tt | 22.2 | 20.0 | characterise |
+| internal energy, rise plus fall | fJ | ss | 18.9 | 17.1 | characterise |
+| leakage, mean of the input states | nW | tt | 0.667 | 0.006 | characterise |
+| leakage, mean of the input states | nW | ss | 3.149 | 0.014 | characterise |
+
+## Runs
+
+Every figure comes from one run of `make datasheets` at commit cce8ddb on 2026-12-19. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+
+| run | what it is |
+| --- | --- |
+| drive | `benches/drive.sp`, the sign-off's drive bench: a straight input ramp of 0.2 ns from 20% to 80%, a 100 fF load, delay at 50% |
+| characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point (0.2 ns, 0.1 pF) of its 5 x 5 grid; leakage is the mean over every input state |
+| kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
+| LEF | width times height of the LEF macro |
