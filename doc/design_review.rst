@@ -31,12 +31,12 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The build wrote straight into the committed views, so ``rebuilt`` compared a file with itself.
      - high
      - Every stage writes under ``build/``. ``make views`` copies into ``lef/``, ``verilog/`` and ``reports/`` and is never run by CI. ``[[rebuilt]]`` pairs each committed view with its built twin.
-     - ``[[rebuilt]]`` for the LEF and Verilog in ``signoff/evf16.toml``. The fault that doubles a committed delay comes with the Liberty (``brief:fault:committed_delay_doubled``).
+     - ``[[rebuilt]]`` for the LEF, the Liberty and the Verilog in ``signoff/evf16.toml``. The ``[[fault]]`` ``committed_delay_doubled`` applies ``tests/faults/committed_delay_doubled.patch`` (written by ``tests/faults/committed_delay_doubled.py`` from ``lib/``), which doubles the typical ``cell_rise`` of inv_4 at 0.2 ns and 0.1 pF, and must fail ``rebuilt``. It did, and ``faults`` passed, in the ``.ci/time-steps`` runs of 2026-12-19 at commit e4395ea (see ``doc/ci_budget.md``).
    * - 5
      - One ngspice process per table loaded the models 128 times, and the 2-core total reached 60 to 90 minutes.
      - high
      - One process per cell and corner, a fixed time step, 3 x 3 constraint tables, and a grid fixed in each cell file.
-     - The characteriser is not built yet (``brief:view:liberty``). ``doc/ci_budget.md`` records this build's steps on 8 and on 2 cores.
+     - ``evf characterise`` runs one ngspice process per cell and corner with a fixed largest step, and reads each grid from the cell file (``tests/test_characterise.py::test_inv_4_grid`` and ``test_bad_grids``). Constraint tables come with ``dfxtp_4``. ``doc/ci_budget.md`` records the characterisation of inv_4 at both corners: 10.6 s on 8 cores and 14.1 s on 2 (the ``.ci/time-steps`` runs at commit e4395ea).
    * - 6
      - ``signoff`` does not simulate disable arcs or compare an output pin's capacitance, so a wrong characteriser would pass.
      - high

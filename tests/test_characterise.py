@@ -485,3 +485,13 @@ def test_specify_delays_without_cell(tmp_path):
     cell = make_cell(tmp_path, "evft__inv_1", "Y = !A")
     with pytest.raises(verilog.VerilogError, match="has no cell evft__inv_1"):
         verilog.specify_delays(cell, TT_LIBERTY, (0.2, 0.1))
+
+
+# Slowest side state
+
+def test_slower_keeps_the_larger_delay_in_both_orders():
+    fast = measure.Edge(delay=0.1, slew=0.2, energy=0.01, charge=0.005)
+    slow = measure.Edge(delay=0.3, slew=0.1, energy=0.02, charge=0.004)
+    assert measure.slower(None, fast) is fast
+    assert measure.slower(fast, slow) is slow
+    assert measure.slower(slow, fast) is slow

@@ -79,6 +79,11 @@ def _number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
+def _share(value, reference):
+    change = 100 * (value - reference) / reference
+    return f"{abs(change):.0f}% {'slower' if change > 0 else 'faster'}"
+
+
 def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day):
     """results: {corner name: {'own': {...}, 'kit': {...}}}"""
     own_size, kit_size = sizes
@@ -112,6 +117,17 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day):
             digits = 3 if key in ("capacitance_ff", "leakage_nw") else 1
             values = [_number(value, digits) if value is not None else "" for value in (own, kit)]
             lines.append(f"| {label} | {unit} | {corner} | {values[0]} | {values[1]} | {source} |")
+    lines += ["", "## Notes", ""]
+    for corner, pair in results.items():
+        own, kit = pair["own"], pair["kit"]
+        lines.append(f"At {corner}, the worse edge of `{cell.name}` is {_share(own['drive_ps'], kit['drive_ps'])} "
+                     f"than that of `{kit_cell}` on the same bench, and its leakage is "
+                     f"{own['leakage_nw'] / kit['leakage_nw']:.3g} times the kit cell's. The kit's own Liberty gives "
+                     f"{kit['kit_rise_ps']:.1f} ps rising and {kit['kit_fall_ps']:.1f} ps falling where the bench gives "
+                     f"{kit['drive_rise_ps']:.1f} ps and {kit['drive_fall_ps']:.1f} ps on the kit cell.")
+        lines.append("")
+    lines.append(f"`{cell.name}` takes {own_size[0] * own_size[1] / (kit_size[0] * kit_size[1]):.3g} times the "
+                 "kit cell's area.")
     lines += ["", "## Runs", "",
               f"Every figure comes from one run of `make datasheets` at commit {commit} on {day}. "
               "Both cells were extracted from their layouts with `signoff extract` and simulated with "

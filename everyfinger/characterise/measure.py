@@ -35,6 +35,13 @@ def worse(rise, fall):
     return ("fall", fall) if fall > rise else ("rise", rise)
 
 
+def slower(kept, edge):
+    """The edge with the larger delay, where kept may be None"""
+    if kept is None or edge.delay > kept.delay:
+        return edge
+    return kept
+
+
 def read_columns(path, columns):
     """Rows of a wrdata file, checked for shape and numbers"""
     path = Path(path)

@@ -134,9 +134,7 @@ def figures(job, cell_area, footprint):
                                                                      "edges": {}})
         for place, edges in measured.items():
             for edge_name, edge in edges.items():
-                kept = merged["edges"].get((place, edge_name))
-                if kept is None or edge.delay > kept.delay:
-                    merged["edges"][(place, edge_name)] = edge
+                merged["edges"][(place, edge_name)] = measure.slower(merged["edges"].get((place, edge_name)), edge)
 
         # Input capacitance at the nominal point, the largest over side states
         edges = measured[nominal]
