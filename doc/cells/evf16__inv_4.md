@@ -36,9 +36,17 @@
 | leakage, mean of the input states | nW | tt | 0.667 | 0.006 | characterise |
 | leakage, mean of the input states | nW | ss | 3.149 | 0.014 | characterise |
 
+## Notes
+
+At tt, the worse edge of `evf16__inv_4` is 22% faster than that of `sky130_fd_sc_hd__inv_4` on the same bench, and its leakage is 114 times the kit cell's. The kit's own Liberty gives 289.1 ps rising and 163.2 ps falling where the bench gives 291.9 ps and 164.6 ps on the kit cell.
+
+At ss, the worse edge of `evf16__inv_4` is 27% faster than that of `sky130_fd_sc_hd__inv_4` on the same bench, and its leakage is 232 times the kit cell's. The kit's own Liberty gives 412.1 ps rising and 263.1 ps falling where the bench gives 376.4 ps and 219.9 ps on the kit cell.
+
+`evf16__inv_4` takes 2 times the kit cell's area.
+
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit cce8ddb on 2026-12-19. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 0254387 with uncommitted changes on 2026-12-19. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
