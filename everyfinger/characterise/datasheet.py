@@ -64,12 +64,14 @@ def kit_table_delays(pdk_root, corner, kit_cell, related, output, nominal):
     return tuple(1000 * liberty.interpolate(timing.one(table), *nominal) for table in ("cell_rise", "cell_fall"))
 
 
-def _commit():
+def _commit(out_dir):
+    """The commit of the sources, leaving out the datasheets that the run rewrites"""
+    leave_out = f":(exclude){Path(out_dir).resolve().relative_to(ROOT)}" if Path(out_dir).resolve().is_relative_to(ROOT) else "."
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               cwd=ROOT, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, cwd=ROOT, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", leave_out],
+                               capture_output=True, text=True, cwd=ROOT, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise CharacteriseError("cannot read the commit that the datasheet run is made at") from None
     return head + (" with uncommitted changes" if dirty else "")
@@ -206,7 +208,7 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     sizes = (macro_size(build / "lef" / "cells" / f"{cell_name}.lef", cell_name),
              macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
     page = out_dir / f"{cell_name}.md"
-    write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(), datetime.date.today().isoformat())
+    write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(out_dir), datetime.date.today().isoformat())
     print(f"{WRITER}: wrote {page}")
     return page
 
