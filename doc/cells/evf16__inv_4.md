@@ -46,7 +46,7 @@ At ss, the worse edge of `evf16__inv_4` is 27% faster than that of `sky130_fd_sc
 
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit 0254387 with uncommitted changes on 2026-12-19. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit f979949 on 2026-12-19. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
