@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,13 @@ Two rounds of reading the plan found the cases below. The first round found case
      - low
      - Both are methods of the rule table (``Template.finger_span``, ``Template.licon_rows``), and routing and drawing call them there.
      - ``tests/test_geometry.py::test_drawing_takes_only_names_from_the_router`` and the span and licon tests in ``tests/test_template.py``.
+   * - C1
+     - The first Liberty was characterised on a ``build/extracted/evf16__inv_4.spice`` left from the 7-site layout, so ``arcs`` found fall delays up to 19% and one leakage state 37% away from fresh runs on the netlist of the current layout.
+     - high
+     - ``make`` remakes ``build/extracted/CELL.spice`` with ``signoff extract`` whenever the cell's GDS changes, and ``evf characterise`` depends on it. ``evf characterise`` checks that the netlist holds the cell with the ports of its model and at least one transistor.
+     - ``signoff run`` passes ``arcs`` (42 items, within 0.2% on delay and slew at every point it simulates) in the ``.ci/time-steps`` runs at commit e4395ea. ``tests/test_characterise.py::test_bad_netlists``.
+   * - C2
+     - Unit tests written against the characteriser found that a ``[[corner]]`` entry that is not a table crashed the reader, that a LEF SIZE of ``nan`` or a negative width gave a Liberty area, and that a cell with an input that is not unate (a multiplexer's select) is refused as a whole.
+     - medium
+     - The reader refuses an entry that is not a table, and a SIZE must be two positive finite numbers. Non-unate inputs are left for ``mux2i_4``.
+     - ``tests/test_characterise.py::test_bad_corners`` and ``test_bad_area``. ``test_mux_arcs`` is an expected failure until then (``brief:char:non_unate_arcs``).

@@ -1,13 +1,12 @@
 """Own benches outside sign-off"""
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from everyfinger.characterise import CharacteriseError, deck
-from everyfinger.characterise.run import LOG_ERRORS, LOG_TAIL
+from everyfinger.characterise.run import batch, find_ngspice
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -49,26 +48,14 @@ def figures(log_text):
 
 def run(bench, corner, netlists, folder, pdk_root, rename=None):
     """Run a bench at one corner in its own folder and return its printed figures"""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CharacteriseError("ngspice is not on PATH; install ngspice 45 to run the benches")
+    ngspice = find_ngspice()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(deck.SPICEINIT)
     (folder / "bench.sp").write_text(deck_text(bench, corner, netlists, pdk_root, rename))
-    log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())})
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit status {result.returncode}"
-        tail = "\n".join(text.rstrip().splitlines()[-LOG_TAIL:])
-        raise CharacteriseError(f"ngspice failed on {bench} at {corner.name} ({reason}); {log} ends:\n{tail}")
-    return figures(text)
+    return figures(batch(ngspice, folder, "bench.sp", f"{bench} at {corner.name}"))
 
 
 def extract(config, cell, folder):

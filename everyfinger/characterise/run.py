@@ -79,19 +79,23 @@ def _tail(text):
     return "\n".join(text.rstrip().splitlines()[-LOG_TAIL:])
 
 
-def simulate(job, ngspice):
-    """Run one deck in its own folder; any error in the log stops the run"""
-    log = job.folder / "ngspice.log"
+def batch(ngspice, folder, deck_name, what):
+    """Run one deck in batch in its own folder and return the log; any error in the log stops the run"""
+    log = Path(folder) / "ngspice.log"
     with open(log, "w") as stream:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=job.folder, stdout=stream,
+        result = subprocess.run([ngspice, "-b", deck_name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                env={**os.environ, "SPICE_USERINIT_DIR": str(job.folder.resolve())})
+                                env={**os.environ, "SPICE_USERINIT_DIR": str(Path(folder).resolve())})
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
     if result.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise CharacteriseError(f"ngspice failed on {job.cell.name} at {job.corner.name} ({reason}); "
-                                f"{log} ends:\n{_tail(text)}")
+        raise CharacteriseError(f"ngspice failed on {what} ({reason}); {log} ends:\n{_tail(text)}")
+    return text
+
+
+def simulate(job, ngspice):
+    batch(ngspice, job.folder, "deck.sp", f"{job.cell.name} at {job.corner.name}")
 
 
 def prepare(job, netlist_path, pdk_root):
