@@ -44,7 +44,7 @@ build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/evf16.toml $* --out build/extract/$* --to build/extracted
 
 # Liberty at every corner of the limits file, one ngspice process per cell and corner
-$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) $(wildcard everyfinger/characterise/*.py) signoff/evf16.limits.toml | $(EVF)
+$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) $(addprefix everyfinger/characterise/,__init__.py arcs.py deck.py liberty.py measure.py run.py setup.py) signoff/evf16.limits.toml | $(EVF)
 	$(EVF) characterise
 
 lib: $(LIBS)

@@ -98,7 +98,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Both are methods of the rule table (``Template.finger_span``, ``Template.licon_rows``), and routing and drawing call them there.
      - ``tests/test_geometry.py::test_drawing_takes_only_names_from_the_router`` and the span and licon tests in ``tests/test_template.py``.
    * - C1
-     - The first Liberty was characterised on a ``build/extracted/evf16__inv_4.spice`` left from the 7-site layout, so ``arcs`` found fall delays up to 19% and leakage states up to 37% away from fresh runs on the netlist of the current layout.
+     - The first Liberty was characterised on a ``build/extracted/evf16__inv_4.spice`` left from the 7-site layout, so ``arcs`` found fall delays up to 19% and leakage states up to 37% away from fresh runs on the netlist of the current layout (``signoff run --only liberty,logic,arcs`` on the working tree before commit cce8ddb).
      - high
      - ``make`` remakes ``build/extracted/CELL.spice`` with ``signoff extract`` whenever the cell's GDS changes, and ``evf characterise`` depends on it. ``evf characterise`` checks that the netlist holds the cell with the ports of its model and at least one transistor.
      - ``signoff run`` passes ``arcs`` (42 items, every simulated delay and slew within 0.6% of the table) in the ``.ci/time-steps`` runs at commit e4395ea. ``tests/test_characterise.py::test_bad_netlists``.

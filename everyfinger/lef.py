@@ -1,6 +1,7 @@
 """LEF views"""
 
 import argparse
+import math
 import os
 import shutil
 import subprocess
@@ -129,6 +130,27 @@ def read_macros(path):
     if macro is not None:
         raise LefError(f"{path}: MACRO {macro.name} has no END {macro.name}")
     return macros
+
+
+def macro_size(path, name):
+    """(width, height) of one MACRO of a LEF file, both positive numbers"""
+    try:
+        macros = [macro for macro in read_macros(path) if macro.name == name]
+    except OSError as error:
+        raise LefError(f"cannot read {path}: {error.strerror}") from None
+    if len(macros) != 1:
+        raise LefError(f"{path} has {len(macros)} MACRO {name}, expected 1")
+    sizes = [line.replace(";", " ").split() for line in macros[0].lines if line.split()[:1] == ["SIZE"]]
+    if len(sizes) != 1:
+        raise LefError(f"{path}: MACRO {name} has {len(sizes)} SIZE lines, expected 1")
+    words = sizes[0]
+    try:
+        numbers = (float(words[1]), float(words[3])) if len(words) == 4 and words[2] == "BY" else ()
+    except ValueError:
+        numbers = ()
+    if len(numbers) != 2 or not all(math.isfinite(value) and value > 0 for value in numbers):
+        raise LefError(f"{path}: {' '.join(words)} is not two positive numbers")
+    return numbers
 
 
 def check_written(name, out):

@@ -379,12 +379,13 @@ MACRO evft__inv_1
 def test_area(tmp_path):
     path = tmp_path / "evft__inv_1.lef"
     path.write_text(LEF.format(size="  SIZE 1.38 BY 2.72 ;\n"))
-    assert run.area(path) == pytest.approx(3.7536)
+    assert run.area(path, "evft__inv_1") == pytest.approx(3.7536)
 
 
 @pytest.mark.parametrize("size, message", [
     (None, "cannot read"),
     ("", "has 0 SIZE lines, expected 1"),
+    ("  SIZE 1.38 ;\n", "is not two positive numbers"),
     ("  SIZE 1.38 BY 2.72 ;\n  SIZE 1.38 BY 2.72 ;\n", "has 2 SIZE lines, expected 1"),
     ("  SIZE 1.3x BY 2.72 ;\n", "is not two positive numbers"),
     ("  SIZE nan BY 2.72 ;\n", "is not two positive numbers"),
@@ -395,7 +396,7 @@ def test_bad_area(tmp_path, size, message):
     if size is not None:
         path.write_text(LEF.format(size=size))
     with pytest.raises(CharacteriseError, match=message):
-        run.area(path)
+        run.area(path, "evft__inv_1")
 
 
 NETLIST = """\

@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import datetime
-import re
 import shutil
 import subprocess
 import sys
@@ -19,21 +18,6 @@ KIT_LIB = Path("sky130A") / "libs.ref" / KIT / "lib"
 PICTURE = Path(__file__).resolve().parent.parent / "klayout" / "picture.py"
 LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WRITER = "evf datasheet"
-
-
-def macro_size(lef_path, name):
-    """(width, height) of one MACRO in a LEF file"""
-    try:
-        text = Path(lef_path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {lef_path}: {error.strerror}") from None
-    block = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
-    if not block:
-        raise CharacteriseError(f"{lef_path} has no MACRO {name}")
-    sizes = run.SIZE.findall(block[1])
-    if len(sizes) != 1:
-        raise CharacteriseError(f"{lef_path}: MACRO {name} has {len(sizes)} SIZE lines, expected 1")
-    return run.size_numbers(lef_path, sizes[0])
 
 
 def at_nominal(figures):
@@ -205,8 +189,8 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
         raise CharacteriseError("klayout is not on PATH, and the datasheet's picture comes from klayout -zz")
     subprocess.run([klayout, "-zz", "-r", str(PICTURE), "-rd", f"gds={build / 'gds' / f'{cell_name}.gds'}",
                     "-rd", f"png={picture}", "-rd", f"lyp={Path(pdk_root) / LAYER_PROPERTIES}"], check=True)
-    sizes = (macro_size(build / "lef" / "cells" / f"{cell_name}.lef", cell_name),
-             macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
+    sizes = (lef.macro_size(build / "lef" / "cells" / f"{cell_name}.lef", cell_name),
+             lef.macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
     page = out_dir / f"{cell_name}.md"
     write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(out_dir), datetime.date.today().isoformat())
     print(f"{WRITER}: wrote {page}")

@@ -22,7 +22,6 @@ LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulati
                         r"unable to open|no such command|undefined parameter|could not find a valid modelname|"
                         r"too (few|many) parameters|unknown (subckt|model)", re.I | re.M)
 LOG_TAIL = 20
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
 @dataclass
@@ -35,27 +34,12 @@ class Job:
     folder: Path
 
 
-def area(lef_path):
-    """Width times height from a cell's LEF, in um2"""
+def area(lef_path, name):
+    """Width times height of the cell's LEF macro, in um2"""
     try:
-        text = Path(lef_path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {lef_path} for the cell's area: {error.strerror}") from None
-    sizes = SIZE.findall(text)
-    if len(sizes) != 1:
-        raise CharacteriseError(f"{lef_path} has {len(sizes)} SIZE lines, expected 1")
-    return round(math.prod(size_numbers(lef_path, sizes[0])), 6)
-
-
-def size_numbers(lef_path, words):
-    """Width and height of a SIZE line, both positive numbers"""
-    try:
-        numbers = tuple(float(value) for value in words)
-    except ValueError:
-        numbers = ()
-    if len(numbers) != 2 or not all(math.isfinite(value) and value > 0 for value in numbers):
-        raise CharacteriseError(f"{lef_path}: SIZE {' BY '.join(words)} is not two positive numbers")
-    return numbers
+        return round(math.prod(lef.macro_size(lef_path, name)), 6)
+    except lef.LefError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def check_netlist(path, cell):
@@ -213,7 +197,7 @@ def characterise(cell_files, corners, build, pdk_root, library, processes=None, 
     ngspice = find_ngspice()
     build = Path(build)
     cells = [verilog.read_cell(path) for path in cell_files]
-    areas = {cell.name: area(build / "lef" / "cells" / f"{cell.name}.lef") for cell in cells}
+    areas = {cell.name: area(build / "lef" / "cells" / f"{cell.name}.lef", cell.name) for cell in cells}
 
     jobs = []
     for path, cell in zip(cell_files, cells):

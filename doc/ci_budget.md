@@ -17,8 +17,8 @@ The figures below come from `.ci/time-steps`, which clones the repository afresh
 | signoff | `signoff run signoff/evf16.toml`, whole, with the committed-delay fault | 9.5 s | 13.7 s |
 | total | | 125.3 s | 133.1 s |
 
-Each `evf synth` spends most of its time importing PDKMaster and the SKY130 technology, which is why synthesis hardly speeds up on more cores. A characterisation run spends about 5 s loading the models and the rest on 25 grid points. The two corners run side by side, so on 2 cores the step takes about as long as the slower corner, and each later cell adds two more runs. Install times depend on how quickly PyPI answers: the same step took 51.2 s and 56.9 s in the runs at commit 9879cad.
+Each `evf synth` spends most of its time importing PDKMaster and the SKY130 technology, which is why synthesis hardly speeds up on more cores. Each characterisation run loads the models once and then simulates the 25 points of its grid. The two corners run side by side, so on 2 cores the step takes about as long as the slower corner, and each later cell adds two more runs. Install times depend on how quickly PyPI answers: the same step took 51.2 s and 56.9 s in the runs at commit 9879cad.
 
-The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b) and the datasheets (`make datasheets`, 40 s on 8 cores for inv_4 at commit cce8ddb) are not part of CI.
+The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b) and the datasheets (`make datasheets`, 40.5 s on 8 cores for inv_4 in one timed run of `evf datasheet` on the tree just before commit cce8ddb) are not part of CI.
 
 The plan's estimate for the whole library is about 49 minutes on 2 cores, most of it characterisation of the larger cells, their setup and hold tables, and the block.
