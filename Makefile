@@ -2,7 +2,9 @@
 
 PYTHON ?= python3
 VENV := .venv
-EVF := $(VENV)/bin/evf
+ENV := $(VENV)/bin/evf
+# Run the working tree's package, so a patched copy of the project runs its own code
+EVF := $(VENV)/bin/python -m everyfinger.cli
 PYTEST := $(VENV)/bin/pytest
 export PDK_ROOT ?= /opt/pdk
 
@@ -16,19 +18,19 @@ TYPICAL := build/lib/evf16__tt_025C_1v80.lib
 SPLIT := tests/cases/split
 SPLIT_CELLS := evf16__clkinvsplit_1 evf16__einvsplit_1 evf16__stacksplit_1
 
-.PHONY: all gds lef lib verilog views test unit cases signoff orders datasheets clean
+.PHONY: all gds lef lib verilog views test unit cases three-state signoff orders datasheets clean
 
 all: gds lef lib verilog
 
 # Python environment from PyPI
-$(EVF): pyproject.toml
+$(ENV): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
 # Cells: schematic, GDS and synthesis report
-build/gds/%.gds: cells/%.toml template/evf16.toml $(wildcard netlists/*.sp) $(wildcard everyfinger/*.py) | $(EVF)
+build/gds/%.gds: cells/%.toml template/evf16.toml $(wildcard netlists/*.sp) $(wildcard everyfinger/*.py) | $(ENV)
 	$(EVF) synth $*
 
 gds: $(GDS)
@@ -44,12 +46,12 @@ build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/evf16.toml $* --out build/extract/$* --to build/extracted
 
 # Liberty at every corner of the limits file, one ngspice process per cell and corner
-$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) $(addprefix everyfinger/characterise/,__init__.py arcs.py deck.py liberty.py measure.py run.py setup.py) signoff/evf16.limits.toml | $(EVF)
+$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) $(addprefix everyfinger/characterise/,__init__.py arcs.py deck.py liberty.py measure.py run.py setup.py) signoff/evf16.limits.toml | $(ENV)
 	$(EVF) characterise
 
 lib: $(LIBS)
 
-build/verilog/evf16.v: $(TYPICAL) $(wildcard cells/*.toml) everyfinger/verilog.py | $(EVF)
+build/verilog/evf16.v: $(TYPICAL) $(wildcard cells/*.toml) everyfinger/verilog.py | $(ENV)
 	$(EVF) verilog --liberty $(TYPICAL)
 
 verilog: build/verilog/evf16.v
@@ -64,7 +66,11 @@ views: all
 	mkdir -p reports/cells
 	cp $(CELLS:%=build/report/%.txt) reports/cells/
 
-unit: | $(EVF)
+# Off-state capacitance and one disable delay of each three-state cell against their hand values
+three-state: $(LIBS) | $(ENV)
+	$(EVF) three-state
+
+unit: build/extracted/evf16__einvp_8.spice | $(ENV)
 	$(PYTEST) -q tests
 
 # Test cells with split gate columns: drawn checks only, beside the library's tap
@@ -76,10 +82,10 @@ cases: build/gds/evf16__tap_2.gds build/lef/evf16.lef
 signoff: all
 	signoff run signoff/evf16.toml
 
-test: unit cases signoff
+test: unit cases three-state signoff
 
 # Kit ordering study, a report rather than a test
-orders: | $(EVF)
+orders: | $(ENV)
 	$(EVF) orders --command "make orders"
 
 # Datasheets beside the kit's cells, documents rather than tests

@@ -2,7 +2,8 @@
 *
 * A straight input ramp with a 0.2 ns slew from 20% to 80% lasts 0.2 / 0.6 ns.
 * Delays are taken at 50% of the swing. The input rises at 0.1 ns and falls
-* at 3.1 ns, so each output edge has 3 ns to settle.
+* at 3.1 ns, so each output edge has 3 ns to settle. The three-state cells
+* are held enabled, and every cell sees the same input ramp.
 
 .param ramp = {0.2n / 0.6}
 .param first = 0.1n
@@ -13,13 +14,31 @@ xinv_4 inv_4_a 0 0 vdd vdd inv_4_y evf16__inv_4
 vinv_4_a inv_4_a 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
 cinv_4_y inv_4_y 0 100f
 
+* einvp_8 with TE high, 200 fF
+xeinvp_8 einvp_8_a vdd 0 0 vdd vdd einvp_8_z evf16__einvp_8
+veinvp_8_a einvp_8_a 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+ceinvp_8_z einvp_8_z 0 200f
+
+* ebufn_8 with TE_B low, 200 fF
+xebufn_8 ebufn_8_a 0 0 0 vdd vdd ebufn_8_z evf16__ebufn_8
+vebufn_8_a ebufn_8_a 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+cebufn_8_z ebufn_8_z 0 200f
+
 vvdd vdd 0 {vdd}
 
 .control
 tran 1p 6.1n 0 1p
 let half = v(vdd)[0] / 2
+
+* Inverting cells
 meas tran inv_4_fall trig v(inv_4_a) val=$&half rise=1 targ v(inv_4_y) val=$&half fall=1
 meas tran inv_4_rise trig v(inv_4_a) val=$&half fall=1 targ v(inv_4_y) val=$&half rise=1
+meas tran einvp_8_fall trig v(einvp_8_a) val=$&half rise=1 targ v(einvp_8_z) val=$&half fall=1
+meas tran einvp_8_rise trig v(einvp_8_a) val=$&half fall=1 targ v(einvp_8_z) val=$&half rise=1
+
+* Non-inverting cell
+meas tran ebufn_8_rise trig v(ebufn_8_a) val=$&half rise=1 targ v(ebufn_8_z) val=$&half rise=1
+meas tran ebufn_8_fall trig v(ebufn_8_a) val=$&half fall=1 targ v(ebufn_8_z) val=$&half fall=1
 
 * Print each edge, then the worse of the two
 let inv_4_a_y_rise_ps = inv_4_rise * 1e12
@@ -30,5 +49,23 @@ else
   let inv_4_a_y_ps = inv_4_a_y_fall_ps
 end
 print inv_4_a_y_rise_ps inv_4_a_y_fall_ps inv_4_a_y_ps
+
+let einvp_8_a_z_rise_ps = einvp_8_rise * 1e12
+let einvp_8_a_z_fall_ps = einvp_8_fall * 1e12
+if einvp_8_rise > einvp_8_fall
+  let einvp_8_a_z_ps = einvp_8_a_z_rise_ps
+else
+  let einvp_8_a_z_ps = einvp_8_a_z_fall_ps
+end
+print einvp_8_a_z_rise_ps einvp_8_a_z_fall_ps einvp_8_a_z_ps
+
+let ebufn_8_a_z_rise_ps = ebufn_8_rise * 1e12
+let ebufn_8_a_z_fall_ps = ebufn_8_fall * 1e12
+if ebufn_8_rise > ebufn_8_fall
+  let ebufn_8_a_z_ps = ebufn_8_a_z_rise_ps
+else
+  let ebufn_8_a_z_ps = ebufn_8_a_z_fall_ps
+end
+print ebufn_8_a_z_rise_ps ebufn_8_a_z_fall_ps ebufn_8_a_z_ps
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T5, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, and the own three-state checks. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Two poly contacts in one column on rows k = 6 and k = 7 were 0.07 um apart (poly.2 needs 0.21 um).
      - high
      - Strips at 0.30 to 1.59 um (N) and 2.90 to 5.14 um (P), psdm from 2.76 um, nwell from 2.40 um, and poly contacts on rows k = 5 and k = 7. Track k = 6 between the pads of a split column is closed to every net.
-     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad).
+     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad). einvp_8 and ebufn_8 each have four split enable columns and pass drc, abutment, lvs and lef in ``signoff run signoff/evf16.toml`` on the working tree before the commit that added them.
    * - 3
      - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
      - high
      - The fold fault skips the last finger in ``draw.py``, the A0/A1 fault exchanges gate nets in the layout only, and the enable fault exchanges the enable and its complement in the layout only. The schematic is written by ``sizing.py``, which shares no code with folding or drawing.
-     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The three ``[[fault]]`` entries come with their cells (``brief:fault:*``).
+     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The ``[[fault]]`` entries ``ebufn_8_fold_skipped`` (a ``draw.py`` patch that leaves out the last finger of XN1, so the layout has W = 3.87 um against 5.16 um) and ``ebufn_8_enable_sense`` (a ``synth.py`` patch that exchanges TE and TE_B on XN0 and XP0 after the schematic is written) both fail ``lvs:evf16__ebufn_8``, and ``faults`` passed 3 of 3 in ``signoff run signoff/evf16.toml`` on the working tree before the commit that added them. ``tests/test_faults.py`` checks that each patch begins as a deliberate test bug and applies to a copy. The A0/A1 fault comes with mux2i_4 (``brief:fault:mux2i_4_a0_a1_swap``).
    * - 4
      - The build wrote straight into the committed views, so ``rebuilt`` compared a file with itself.
      - high
@@ -41,7 +41,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - ``signoff`` does not simulate disable arcs or compare an output pin's capacitance, so a wrong characteriser would pass.
      - high
      - Own checks of Z's off-state capacitance against the extracted junction and wiring capacitance, and of one disable delay against its hand value.
-     - Not built yet (``brief:check:offstate_capacitance``, ``brief:check:disable_delay``).
+     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and one disable delay with its hand value (within 20%). All eight figures passed on the working tree before the commit that added the check: capacitance 12% under the sum, delays 5% (einvp_8) and 12 to 13% (ebufn_8) over. ``tests/test_threestate.py`` simulates einvp_8 at the check's grid point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and the copy with swapped disable tables gives a delay 2.2 times the hand value, which fails.
    * - 7
      - Yosys' ``tribuf`` leaves ``$_TBUF_`` cells that no mapper turns into library cells.
      - medium
@@ -56,12 +56,12 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A 1 kOhm load for the disable delay overpowers a drive-8 stack at ss, so the enabled output rests near mid-rail and a 10% change from the rail has happened before the enable moves.
      - high
      - The disable measurement uses a load resistor that keeps the enabled output within 5% of its rail at ss, measures the 10% change from the settled level, and compares with the hand value at the smallest load.
-     - Not built yet (``review:R1:disable_load``).
+     - The cell files set 40 kOhm to VPWR for a low output and 80 kOhm to VGND for a high one. The characteriser stops when an enabled output rests more than 5% of the swing from its rail, at every corner, and measures the 10% change from where it rested. The hand comparison is made at the largest load rather than the smallest (case T3). ``tests/test_threestate.py::test_enable_held_wrong_is_refused`` shows the rest check stopping a run.
    * - R2
      - The off-state bench left A unstated, so with A low the NMOS data device is off too and a leaking enable device is never seen.
      - high
      - The ``offstate`` bench measures Z at 0 V and at VDD with A at 0 and at 1 in each disabled cell, and prints the largest of the four magnitudes.
-     - Not built yet (``review:R2:offstate_data_states``).
+     - ``benches/offstate.sp`` holds each cell at the four A and Z states and prints the largest magnitude. ``tests/test_bench.py::test_offstate_bench_holds_every_state`` reads the deck, and ``test_offstate_figure_is_the_largest_magnitude`` runs it on resistor stand-ins where each state in turn leaks most. ``signoff sim signoff/evf16.toml offstate --corner ss`` gave 4.65 nA for both cells (the pfet stack with A at 0 and Z at 0 V), against 100 nA.
    * - R3
      - A series gate beside a split gate column has no legal row for its own poly contact at a 0.46 um pitch.
      - high
@@ -107,3 +107,28 @@ Two rounds of reading the plan found the cases below. The first round found case
      - medium
      - The reader refuses an entry that is not a table, and a SIZE must be two positive finite numbers. Non-unate inputs are left for ``mux2i_4``.
      - ``tests/test_characterise.py::test_bad_corners`` and ``test_bad_area``. ``test_mux_arcs`` is an expected failure until then (``brief:char:non_unate_arcs``).
+   * - T1
+     - The first three-state transient stopped with "timestep too small" at its first step, with ``abstol=1e-15`` in the characteriser's options.
+     - medium
+     - The characteriser keeps ngspice's default ``abstol`` (1 pA) and ``gmin=1e-15``, which sets its leakage figures.
+     - ``make lib`` characterises all three logic cells at both corners. ``signoff run`` passes ``arcs`` (140 items) on the working tree before the commit that added the three-state cells.
+   * - T2
+     - An enable delay taken with the output held at the other rail by a switch until the edge was up to 21% slower than the sign-off's own simulation (ebufn_8 at ss, TE_B to Z rising, 1.5 ns slew and 1 fF), because the node inside the output stack sat at its DC level rather than where a driven bus leaves it.
+     - high
+     - Before each enabling edge the output drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released.
+     - ``signoff run --only liberty,logic,arcs`` passed 53, 13 and 140 items on the working tree before the commit that added the three-state cells.
+   * - T3
+     - At the smallest load the disable delay was 36 to 100% over the hand value ``R C ln(...)``. The disabling gates' overlap and channel charge kick the floating output away from the load's rail, by 0.18 V (10% of the swing) in ebufn_8 at tt with 1 fF, so the 10% change takes far longer than the time constant says.
+     - medium
+     - The hand comparison is made at the largest load of the grid (0.3 pF), where the kick is under 1% of the swing, and the hand value includes the overlap part of the kick. This departs from case R1's suggestion of the smallest load.
+     - ``make three-state``: delays 5 to 13% over their hand values at 0.3 pF. The remaining excess is the channel charge of the turning-off devices, which the hand value leaves out.
+   * - T4
+     - OpenSTA warned that the disable arcs had no ``rise_transition`` and ``fall_transition``, so ``liberty`` failed.
+     - low
+     - Disable arcs carry scalar zero transitions, since the output floats.
+     - ``signoff run --only liberty`` passes 53 items.
+   * - T5
+     - ``.venv/bin/evf`` is an editable install of the working tree it was made in, so a fault build in a copy of the project would run the original code and plant nothing.
+     - high
+     - The Makefile runs ``.venv/bin/python -m everyfinger.cli`` from the project root, which imports the copy's own package.
+     - The two ebufn_8 faults fail ``lvs:evf16__ebufn_8`` in the sign-off's copies (``faults`` 3 of 3).

@@ -38,6 +38,11 @@ def _characterise(args):
     return run.main(args.arguments)
 
 
+def _three_state(args):
+    from everyfinger.characterise import threestate
+    return threestate.main(args.arguments)
+
+
 def _datasheet(args):
     from everyfinger.characterise import datasheet
     return datasheet.main(args.arguments)
@@ -78,10 +83,16 @@ def _parser():
                                     add_help=False)
     datasheet.add_argument("arguments", nargs=argparse.REMAINDER)
     datasheet.set_defaults(handler=_datasheet)
+
+    three_state = commands.add_parser("three-state", help="check three-state figures against hand values",
+                                      add_help=False)
+    three_state.add_argument("arguments", nargs=argparse.REMAINDER)
+    three_state.set_defaults(handler=_three_state)
     return parser
 
 
-PASSED_ON = {"lef": _lef, "verilog": _verilog, "characterise": _characterise, "datasheet": _datasheet}
+PASSED_ON = {"lef": _lef, "verilog": _verilog, "characterise": _characterise, "datasheet": _datasheet,
+             "three-state": _three_state}
 
 
 def main(argv=None):

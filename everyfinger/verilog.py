@@ -382,21 +382,37 @@ def _statement(assignment):
 
 
 def specify_delays(cell, liberty_path, nominal):
-    """(related, output, rise ns, fall ns) of each arc, from the Liberty tables at the nominal slew and load"""
+    """(related, output, delays) of each path, from the Liberty tables at the nominal slew and load.
+
+    A combinational path has (rise, fall). A path from a three-state enable has Verilog's six
+    delays (01, 10, 0z, z1, 1z, z0): the enable tables for a driven edge, the disable tables for
+    an edge into high impedance."""
     from everyfinger.characterise import CharacteriseError, liberty
 
     try:
         group = liberty.cell_group(liberty_path, cell.name)
-        delays = []
+        paths = {}
         for output in cell.outputs:
             pin = group.one("pin", output)
             for timing in pin.all("timing"):
                 related = timing.attributes.get("related_pin", [""])[0]
+                kind = timing.attributes.get("timing_type", ["combinational"])[0]
                 rise = liberty.interpolate(timing.one("cell_rise"), *nominal)
                 fall = liberty.interpolate(timing.one("cell_fall"), *nominal)
-                delays.append((related, output, rise, fall))
+                paths.setdefault((related, output), {})[kind] = (rise, fall)
     except CharacteriseError as error:
         raise VerilogError(f"{cell.name}: no delays from {liberty_path}: {error}") from None
+
+    delays = []
+    for (related, output), kinds in sorted(paths.items()):
+        if set(kinds) == {"combinational"}:
+            delays.append((related, output, kinds["combinational"]))
+        elif set(kinds) == {"three_state_enable", "three_state_disable"}:
+            (to_one, to_zero), (from_zero, from_one) = kinds["three_state_enable"], kinds["three_state_disable"]
+            delays.append((related, output, (to_one, to_zero, from_zero, to_one, from_one, to_zero)))
+        else:
+            raise VerilogError(f"{cell.name}: {liberty_path} gives {related} to {output} the timing types "
+                               f"{', '.join(sorted(kinds))}, which make no specify path")
     missing = sorted(set(cell.inputs) - {related for related, *_ in delays})
     if missing:
         raise VerilogError(f"{cell.name}: {liberty_path} has no arc from {', '.join(missing)}")
@@ -431,8 +447,8 @@ def module_text(cell, delays=()):
     # Write the delays at the nominal slew and load of the typical corner
     if delays:
         lines += ["", "    specify"]
-        lines += [f"        ({related} => {output}) = ({rise:.3f}, {fall:.3f});"
-                  for related, output, rise, fall in sorted(delays)]
+        lines += [f"        ({related} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});"
+                  for related, output, values in sorted(delays)]
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"

@@ -1,4 +1,4 @@
-"""Drive bench and the kit comparison"""
+"""Own benches and the kit comparison"""
 
 from pathlib import Path
 
@@ -9,10 +9,12 @@ from everyfinger.characterise import CharacteriseError, bench, datasheet, setup
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "drive.sp"
+OFFSTATE = ROOT / "benches" / "offstate.sp"
 CONFIG = ROOT / "signoff" / "evf16.toml"
 CORNERS = {corner.name: corner for corner in setup.read_corners(ROOT / "signoff" / "evf16.limits.toml")}
 KIT_CELL = "sky130_fd_sc_hd__inv_4"
 NOMINAL = (0.2, 0.1)
+SETTLE_PS = 3000
 
 INVERTER = """\
 * inverter with one weak device
@@ -22,25 +24,76 @@ XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={nfet} l=0.15
 .ends
 """
 
+THREE_STATE = """\
+* three-state stand-ins with one weak device in each output stack
+.subckt evf16__einvp_8 A TE VGND VNB VPB VPWR Z
+XPE TE_B TE VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XNE TE_B TE VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP0 P TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w={stack_pfet} l=0.15
+XP1 Z A P VPB sky130_fd_pr__pfet_01v8 w={stack_pfet} l=0.15
+XN1 Z A N VNB sky130_fd_pr__nfet_01v8 w={stack_nfet} l=0.15
+XN0 N TE VGND VNB sky130_fd_pr__nfet_01v8 w={stack_nfet} l=0.15
+.ends
 
-@pytest.mark.parametrize("slow, pfet, nfet", [("rise", 0.42, 4.0), ("fall", 8.0, 0.42)])
-def test_drive_bench_prints_the_worse_edge(tmp_path, slow, pfet, nfet):
-    netlist = tmp_path / "inverter.spice"
-    netlist.write_text(INVERTER.format(pfet=pfet, nfet=nfet))
+.subckt evf16__ebufn_8 A TE_B VGND VNB VPB VPWR Z
+XPE TE TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XNE TE TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XPA A_B A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XNA A_B A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP0 P TE_B VPWR VPB sky130_fd_pr__pfet_01v8 w={stack_pfet} l=0.15
+XP1 Z A_B P VPB sky130_fd_pr__pfet_01v8 w={stack_pfet} l=0.15
+XN1 Z A_B N VNB sky130_fd_pr__nfet_01v8 w={stack_nfet} l=0.15
+XN0 N TE VGND VNB sky130_fd_pr__nfet_01v8 w={stack_nfet} l=0.15
+.ends
+"""
+
+# Off-state cells, their ports and the enable level that disables them
+PORTS = {"einvp_8": ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
+         "ebufn_8": ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")}
+DISABLED = {"einvp_8": ("TE", "0"), "ebufn_8": ("TE_B", "vdd")}
+STATES = [(0, 0), (1, 0), (0, 1), (1, 1)]
+
+LEAKY = """\
+.subckt evf16__{cell} {ports}
+EAB A_B VGND VPWR A 1
+RA Z A {ra:g}
+RB Z A_B {rb:g}
+RP Z VPWR {rp:g}
+RG Z VGND {rg:g}
+.ends
+"""
+
+
+def drive_fixture(folder, name, pfet, nfet, stack_pfet, stack_nfet):
+    path = folder / name
+    path.write_text(INVERTER.format(pfet=pfet, nfet=nfet) + "\n"
+                    + THREE_STATE.format(stack_pfet=stack_pfet, stack_nfet=stack_nfet))
+    return path
+
+
+# Drive bench
+
+@pytest.mark.parametrize("slow, pfet, nfet, stack_pfet, stack_nfet",
+                         [("rise", 0.42, 4.0, 2.0, 16.0), ("fall", 8.0, 0.42, 32.0, 1.0)])
+def test_drive_bench_prints_the_worse_edge(tmp_path, slow, pfet, nfet, stack_pfet, stack_nfet):
+    netlist = drive_fixture(tmp_path, "cells.spice", pfet, nfet, stack_pfet, stack_nfet)
     printed = bench.run(BENCH, CORNERS["tt"], [netlist], tmp_path / "run", lef.pdk_root())
-    rise, fall = printed["inv_4_a_y_rise_ps"], printed["inv_4_a_y_fall_ps"]
-    print(f"weak {slow}: rise {rise:.1f} ps, fall {fall:.1f} ps, worse {printed['inv_4_a_y_ps']:.1f} ps")
 
-    # The fixture must make the named edge the slower one, by a clear margin
-    slower, faster = (rise, fall) if slow == "rise" else (fall, rise)
-    assert slower > 1.5 * faster
-    assert printed["inv_4_a_y_ps"] == slower
+    # Every cell's weak device must slow its output's named edge, by a clear margin
+    for prefix in ("inv_4_a_y", "einvp_8_a_z", "ebufn_8_a_z"):
+        rise, fall = printed[f"{prefix}_rise_ps"], printed[f"{prefix}_fall_ps"]
+        print(f"{prefix}, weak {slow}: rise {rise:.1f} ps, fall {fall:.1f} ps, worse {printed[f'{prefix}_ps']:.1f} ps")
+        slower, faster = (rise, fall) if slow == "rise" else (fall, rise)
+        assert 0 < faster
+        assert 1.5 * faster < slower < SETTLE_PS
+        assert printed[f"{prefix}_ps"] == slower
 
 
-def test_drive_bench_fails_without_the_cell(tmp_path):
-    netlist = tmp_path / "other.spice"
-    netlist.write_text(INVERTER.format(pfet=1, nfet=1).replace("evf16__inv_4", "evf16__other_1"))
-    with pytest.raises(CharacteriseError, match="ngspice failed"):
+@pytest.mark.parametrize("missing", ["evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8"])
+def test_drive_bench_fails_without_the_cell(tmp_path, missing):
+    netlist = drive_fixture(tmp_path, "cells.spice", 1, 1, 4, 4)
+    netlist.write_text(netlist.read_text().replace(missing, "evf16__other_1"))
+    with pytest.raises(CharacteriseError, match=f"ngspice failed.*unknown subckt.*{missing}"):
         bench.run(BENCH, CORNERS["tt"], [netlist], tmp_path / "run", lef.pdk_root())
 
 
@@ -53,13 +106,118 @@ def test_kit_inverter_on_the_bench_matches_the_kit_liberty(tmp_path):
     """The bench on the kit's extracted inv_4 against the kit's own tt table, within 10%.
 
     At 0.2 ns and 0.1 pF the kit's rise delay is 1.8 times its fall delay, so a
-    swapped edge or a factor of 2 falls far outside the band."""
+    swapped edge or a factor of 2 falls far outside the band. The three-state
+    cells of the bench run on their stand-ins."""
     pdk_root = lef.pdk_root()
     netlist = bench.extract(CONFIG, KIT_CELL, tmp_path / "kit")
-    printed = bench.run(BENCH, CORNERS["tt"], [netlist], tmp_path / "run", pdk_root, {"evf16__inv_4": KIT_CELL})
+    stand_ins = tmp_path / "three_state.spice"
+    stand_ins.write_text(THREE_STATE.format(stack_pfet=8, stack_nfet=4))
+    printed = bench.run(BENCH, CORNERS["tt"], [netlist, stand_ins], tmp_path / "run", pdk_root,
+                        {"evf16__inv_4": KIT_CELL})
     rise, fall = datasheet.kit_table_delays(pdk_root, CORNERS["tt"], KIT_CELL, "A", "Y", NOMINAL)
     print(f"kit inv_4 at tt: bench rise {printed['inv_4_a_y_rise_ps']:.1f} ps, fall {printed['inv_4_a_y_fall_ps']:.1f} ps;"
           f" kit Liberty rise {rise:.1f} ps, fall {fall:.1f} ps")
     assert printed["inv_4_a_y_rise_ps"] == pytest.approx(rise, rel=0.10)
     assert printed["inv_4_a_y_fall_ps"] == pytest.approx(fall, rel=0.10)
     assert printed["inv_4_a_y_ps"] == pytest.approx(max(rise, fall), rel=0.10)
+
+
+# Off-state bench
+
+def circuit_lines(path):
+    """Element lines of a deck up to its .control block, as lists of words"""
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".control":
+            break
+        lines.append(words)
+    return lines
+
+
+def test_offstate_bench_holds_every_state():
+    lines = circuit_lines(OFFSTATE)
+    sources = {}
+    for words in lines:
+        if words[0].lower().startswith("v") and len(words) == 4 and words[2] == "0":
+            sources.setdefault(words[1], []).append(words[3])
+
+    # Check each cell once in each state, disabled, with Z held by its own source
+    for cell, ports in PORTS.items():
+        enable, level = DISABLED[cell]
+        states = []
+        outputs = []
+        for words in lines:
+            if not words[0].lower().startswith("x") or words[-1] != f"evf16__{cell}":
+                continue
+            assert len(words) == len(ports) + 2, f"{words[0]} has {len(words) - 2} pins"
+            pins = dict(zip(ports, words[1:-1]))
+            assert (pins["VGND"], pins["VNB"], pins["VPB"], pins["VPWR"]) == ("0", "0", "vdd", "vdd")
+            assert pins[enable] == level, f"{words[0]} is not disabled"
+            assert pins["A"] in ("0", "vdd")
+            assert sources.get(pins["Z"], []) in (["0"], ["{vdd}"]), f"{words[0]}: Z is not held by one source"
+            outputs.append(pins["Z"])
+            states.append((int(pins["A"] == "vdd"), int(sources[pins["Z"]] == ["{vdd}"])))
+        print(f"{cell}: states (A, Z) {sorted(states)}")
+        assert sorted(states) == sorted(STATES)
+        assert len(set(outputs)) == len(outputs)
+
+    # Check that both figures are printed
+    printed = {word for line in OFFSTATE.read_text().lower().splitlines()
+               if line.split()[:1] == ["print"] for word in line.split()[1:]}
+    assert {"einvp_8_z_na", "ebufn_8_z_na"} <= printed
+
+
+def leaky_resistors(state):
+    """Resistances that make the given (A, Z) state leak most, by a clear margin"""
+    a, z = state
+    data, other_data = ("ra", "rb") if a != z else ("rb", "ra")
+    rail, other_rail = ("rp", "rg") if z == 0 else ("rg", "rp")
+    return {data: 10e6, rail: 20e6, other_data: 40e6, other_rail: 80e6}
+
+
+def into_z_na(state, resistors, vdd):
+    """Current into Z by Ohm's law, with A_B at VDD minus A"""
+    a, z = state
+    a_level, z_level = a * vdd, z * vdd
+    amps = ((z_level - a_level) / resistors["ra"] + (z_level - (vdd - a_level)) / resistors["rb"]
+            + (z_level - vdd) / resistors["rp"] + z_level / resistors["rg"])
+    return amps * 1e9
+
+
+@pytest.mark.parametrize("chosen", [dict(zip(PORTS, pair)) for pair in zip(STATES, reversed(STATES))],
+                         ids=lambda chosen: "-".join(f"{cell}_a{a}_z{z}" for cell, (a, z) in chosen.items()))
+def test_offstate_figure_is_the_largest_magnitude(tmp_path, chosen):
+    corner = CORNERS["tt"]
+    netlist = tmp_path / "leaky.spice"
+    netlist.write_text("* stand-ins whose Z leaks through resistors\n" + "".join(
+        LEAKY.format(cell=cell, ports=" ".join(PORTS[cell]), **leaky_resistors(state))
+        for cell, state in chosen.items()))
+    printed = bench.run(OFFSTATE, corner, [netlist], tmp_path / "run", lef.pdk_root())
+
+    for cell, state in chosen.items():
+        expected = {each: into_z_na(each, leaky_resistors(state), corner.vdd) for each in STATES}
+        figure = printed[f"{cell}_z_na"]
+        print(f"{cell}, leakiest a{state[0]} z{state[1]}: figure {figure:.1f} nA, by hand "
+              + ", ".join(f"a{a} z{z} {value:.1f} nA" for (a, z), value in expected.items()))
+
+        # The fixture must make the chosen state the clear largest
+        magnitudes = sorted(abs(value) for value in expected.values())
+        assert abs(expected[state]) == magnitudes[-1] > 1.2 * magnitudes[-2]
+
+        for (a, z), value in expected.items():
+            assert printed[f"{cell}_a{a}_z{z}_na"] == pytest.approx(value, rel=1e-3)
+        assert figure == pytest.approx(abs(expected[state]), rel=1e-3)
+
+
+@pytest.mark.parametrize("missing", ["einvp_8", "ebufn_8"])
+def test_offstate_bench_fails_without_the_cell(tmp_path, missing):
+    netlist = tmp_path / "leaky.spice"
+    netlist.write_text("* one stand-in renamed\n" + "".join(
+        LEAKY.format(cell="other_1" if cell == missing else cell, ports=" ".join(PORTS[cell]),
+                     **leaky_resistors((0, 0)))
+        for cell in PORTS))
+    with pytest.raises(CharacteriseError, match=f"ngspice failed.*unknown subckt.*evf16__{missing}"):
+        bench.run(OFFSTATE, CORNERS["tt"], [netlist], tmp_path / "run", lef.pdk_root())

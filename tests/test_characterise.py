@@ -121,7 +121,6 @@ def test_mux_arcs(tmp_path):
 
 @pytest.mark.parametrize("name, function, message", [
     ("evft__xor2_1", "Y = A ^ B", "A to Y is not unate"),
-    ("evft__einvp_1", "Z = TE ? !A : z", "three-state output Z is not characterised yet"),
     ("evft__conb_1", "HI = 1, LO = 0", "no input switches an output"),
 ])
 def test_cells_without_arcs(tmp_path, name, function, message):
@@ -479,7 +478,7 @@ def test_specify_delays_match_liberty():
     assert (match[1], match[2]) == (f"{rise:.3f}", f"{fall:.3f}")
 
     cell = verilog.read_cell(INV_4)
-    assert verilog.specify_delays(cell, TT_LIBERTY, nominal) == [("A", "Y", rise, fall)]
+    assert verilog.specify_delays(cell, TT_LIBERTY, nominal) == [("A", "Y", (rise, fall))]
 
 
 def test_specify_delays_without_cell(tmp_path):

@@ -284,3 +284,31 @@ def test_contact_without_finger_fails():
     assert placement.columns[0].kind == CONTACT
     with pytest.raises(RouteError, match="contact column 0 has no finger beside it"):
         route(placement, T)
+
+
+# The library's three-state cells, from family netlist to routes
+
+@pytest.mark.parametrize("name, enable", [("evf16__einvp_8", ("TE", "TE_B")), ("evf16__ebufn_8", ("TE", "TE_B"))])
+def test_three_state_cells_share_diffusion_and_route(name, enable):
+    from pathlib import Path
+    from everyfinger import euler, fold, netlist, sizing
+
+    root = Path(__file__).resolve().parent.parent
+    spec = sizing.load_cell(name, root)
+    sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
+    fingers = fold.fold(sized, T)
+    order = euler.order(fingers, ports=sized.ports)
+    placement = place(name, order, T, ports=sized.ports)
+    routing = route(placement, T)
+    print(f"{name}: {len(placement.columns)} columns, {order.breaks} breaks, {routing.passes} router passes")
+
+    # Four fingers a side in the output stack, in one strip a row
+    assert order.breaks == 0
+    assert sum(1 for finger in fingers if finger.device == "XN1") == 4
+    assert sum(1 for finger in fingers if finger.device == "XP1") == 4
+
+    # Enable columns carry the enable on their N half and its complement on their P half
+    split = [column for column in order.columns if column.split]
+    assert len(split) == 4
+    assert {(column.n_gate, column.p_gate) for column in split} == {enable}
+    assert routing.passes <= RIP_UP_PASSES

@@ -5,6 +5,70 @@
 `default_nettype none
 
 `celldefine
+module evf16__ebufn_8 (
+`ifdef USE_POWER_PINS
+    A, TE_B, VGND, VNB, VPB, VPWR, Z
+`else
+    A, TE_B, Z
+`endif
+);
+    input  A;
+    input  TE_B;
+    output Z;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    bufif0 (Z, A, TE_B);
+
+    specify
+        (A => Z) = (0.284, 0.256);
+        (TE_B => Z) = (0.244, 0.232, 0.694, 0.244, 1.306, 0.232);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module evf16__einvp_8 (
+`ifdef USE_POWER_PINS
+    A, TE, VGND, VNB, VPB, VPWR, Z
+`else
+    A, TE, Z
+`endif
+);
+    input  A;
+    input  TE;
+    output Z;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    notif1 (Z, A, TE);
+
+    specify
+        (A => Z) = (0.233, 0.142);
+        (TE => Z) = (0.285, 0.134, 0.586, 0.285, 1.456, 0.134);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module evf16__fill_1 (
 `ifdef USE_POWER_PINS
     VGND, VNB, VPB, VPWR

@@ -8,6 +8,9 @@ from everyfinger.characterise import CharacteriseError
 
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
 
 
 @dataclass(frozen=True)
@@ -16,6 +19,13 @@ class Arc:
     output: str
     sense: str
     side: tuple
+    kind: str = COMBINATIONAL
+    enabling: int = 1     # level of the related input that drives the output (three-state arcs)
+    driven: int = 0       # level the output is driven to while enabled (three-state arcs)
+
+    @property
+    def three_state(self):
+        return self.kind != COMBINATIONAL
 
     @property
     def side_levels(self):
@@ -23,7 +33,8 @@ class Arc:
 
     def label(self):
         held = " ".join(f"{pin}={level}" for pin, level in self.side)
-        return f"{self.related} to {self.output}" + (f" with {held}" if held else "")
+        what = {COMBINATIONAL: "", ENABLE: " enable", DISABLE: " disable"}[self.kind]
+        return f"{self.related} to {self.output}{what}" + (f" with {held}" if held else "")
 
 
 def states(cell):
@@ -37,7 +48,10 @@ def when(levels):
 
 
 def find_arcs(cell):
-    """Each input to each output, for every side state in which the input alone switches the output"""
+    """Each input to each output, for every side state in which the input alone switches the output.
+
+    An input that takes the output between a level and high impedance gives an
+    enable and a disable arc for each side state."""
     arcs = []
     for assignment in cell.assignments:
         for related in cell.inputs:
@@ -47,10 +61,15 @@ def find_arcs(cell):
                 side = dict(zip(others, levels))
                 low = verilog.evaluate(assignment.expression, {**side, related: 0})
                 high = verilog.evaluate(assignment.expression, {**side, related: 1})
-                if verilog.HIGH_Z in (low, high):
-                    raise CharacteriseError(f"{cell.name}: three-state output {assignment.output} "
-                                            "is not characterised yet")
                 if low == high:
+                    continue
+                if verilog.HIGH_Z in (low, high):
+                    enabling = 1 if low == verilog.HIGH_Z else 0
+                    driven = high if enabling else low
+                    on, off = (POSITIVE, NEGATIVE) if enabling else (NEGATIVE, POSITIVE)
+                    for kind, sense in ((ENABLE, on), (DISABLE, off)):
+                        arcs.append(Arc(related, assignment.output, sense, tuple(sorted(side.items())),
+                                        kind, enabling, driven))
                     continue
                 sense = POSITIVE if high == 1 else NEGATIVE
                 senses.add(sense)
@@ -61,3 +80,29 @@ def find_arcs(cell):
     if not arcs:
         raise CharacteriseError(f"{cell.name}: no input switches an output")
     return arcs
+
+
+def three_state_condition(cell, output):
+    """The input states in which output is high impedance, as a Liberty condition, or None"""
+    assignment = next(assignment for assignment in cell.assignments if assignment.output == output)
+    floating = [levels for levels in states(cell)
+                if verilog.evaluate(assignment.expression, levels) == verilog.HIGH_Z]
+    if not floating:
+        return None
+
+    # Keep only the inputs that decide whether the output floats
+    deciding = [pin for pin in cell.inputs
+                if any((verilog.evaluate(assignment.expression, {**levels, pin: 1 - levels[pin]})
+                        == verilog.HIGH_Z) != (levels in floating) for levels in states(cell))]
+    terms = sorted({when({pin: levels[pin] for pin in deciding}) for levels in floating})
+    return terms[0] if len(terms) == 1 else "(" + ")|(".join(terms) + ")"
+
+
+def floating_states(cell):
+    """(output, input levels) of every state in which a three-state output floats"""
+    found = []
+    for assignment in cell.assignments:
+        for levels in states(cell):
+            if verilog.evaluate(assignment.expression, levels) == verilog.HIGH_Z:
+                found.append((assignment.output, levels))
+    return found

@@ -1,9 +1,10 @@
 """ngspice decks for one cell at one corner"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from everyfinger.characterise import CharacteriseError
+from everyfinger.characterise.arcs import COMBINATIONAL, DISABLE, ENABLE
 
 MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 HIGH_SUPPLIES = ("VPWR", "VPB")
@@ -17,7 +18,23 @@ LEAD_NS = 0.05
 
 # Largest time step as a share of each half window, and the print step below it
 STEPS_PER_HALF = 2000
-OPTIONS = "reltol=1e-4 abstol=1e-15 gmin=1e-15"
+OPTIONS = "reltol=1e-4 gmin=1e-15"
+
+# Before an enabling edge the output drives its level, is disabled, and is pulled to the
+# other rail through a switch and resistor for PULL_TAUS time constants, then released
+PULL_KOHM = 5.0
+PULL_TAUS = 5
+DISABLE_RAMP_NS = 0.02
+RELEASE_NS = 0.2
+HOLD_MODEL = f".model swhold sw vt=0.5 vh=0.2 ron={PULL_KOHM * 1e3:g} roff=1e15"
+OPEN = 1e15
+
+# Time constants of a disable or pull resistor are taken with the load and this much of the cell's own
+OWN_PF = 0.05
+
+# Off-state capacitance: Z is swept from rail to rail through the hold switch
+SWEEP_NS = 1.0
+SWEEP_SETTLE_NS = 1.0
 
 SPICEINIT = """\
 set ngbehavior=hsa
@@ -32,6 +49,7 @@ class Point:
     column: int
     slew: float
     load: float
+    lead: float = LEAD_NS     # ns before the first measured edge
 
     @property
     def ramp(self):
@@ -42,16 +60,14 @@ class Point:
         return self.ramp + grid.settle_ns + grid.settle_ns_per_pf * self.load
 
     def first_edge(self):
-        return LEAD_NS
+        return self.lead
 
     def second_edge(self, grid):
-        return LEAD_NS + self.half(grid)
+        return self.lead + self.half(grid)
 
     def stop(self, grid):
-        return LEAD_NS + 2 * self.half(grid)
+        return self.lead + 2 * self.half(grid)
 
-    def max_step(self, grid):
-        return self.half(grid) / STEPS_PER_HALF
 
 
 def points(grid):
@@ -74,6 +90,20 @@ def state_name(state_index):
     return f"state{state_index}.txt"
 
 
+def capacitance_name(output, levels):
+    held = "_".join(f"{pin}{level}" for pin, level in sorted(levels.items()))
+    return f"offcap_{output.lower()}_{held}.txt"
+
+
+def sweep_times():
+    """Windows of the rising and the falling sweep of an off-state capacitance run, in ns.
+
+    Each window runs from the start of its ramp until the output has settled after it."""
+    rise_start = SWEEP_SETTLE_NS
+    fall_start = rise_start + SWEEP_NS + SWEEP_SETTLE_NS
+    return (rise_start, fall_start), (fall_start, fall_start + SWEEP_NS + SWEEP_SETTLE_NS)
+
+
 def _ns(value):
     return f"{value:.9g}n"
 
@@ -83,18 +113,86 @@ def _constant(level, vdd):
     return f"[ 0 {volts:.9g} 1 {volts:.9g} ]"
 
 
-def _pulse(point, grid, vdd):
-    """Input rises at the first edge and falls at the second, each a straight ramp"""
-    first, second, ramp = point.first_edge(), point.second_edge(grid), point.ramp
-    corners = [(0, 0), (first, 0), (first + ramp, vdd), (second, vdd), (second + ramp, 0)]
+def _wave(corners):
     return "[ " + " ".join(f"{_ns(time)} {volts:.9g}" for time, volts in corners) + " ]"
 
 
-def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root):
-    """Leakage of every input state, then one transient per arc and grid point"""
+def _pulse(point, grid, vdd, start=0):
+    """Input leaves its start level at the first edge and returns at the second, each a straight ramp"""
+    first, second, ramp = point.first_edge(), point.second_edge(grid), point.ramp
+    low, high = (vdd, 0) if start else (0, vdd)
+    return _wave([(0, low), (first, low), (first + ramp, high), (second, high), (second + ramp, low)])
+
+
+def _pull_window(start, end):
+    """Hold switch control: closed from start to end"""
+    return _wave([(0, 0), (start, 0), (start + 0.001, 1), (end, 1), (end + 0.001, 0)])
+
+
+def pull_window(point):
+    """Start and end of the pull to the other rail before an enabling edge, in ns"""
+    start = LEAD_NS + DISABLE_RAMP_NS + RELEASE_NS
+    return start, start + PULL_TAUS * PULL_KOHM * (point.load + OWN_PF)
+
+
+def after_pull(point):
+    """The grid point with its first edge moved past the pull to the other rail"""
+    return replace(point, lead=pull_window(point)[1] + RELEASE_NS)
+
+
+def _enable_pulse(point, grid, vdd, enabling):
+    """Enabled, disabled at once, enabled at the first edge and disabled again at the second"""
+    on, off = (vdd, 0) if enabling else (0, vdd)
+    first, second, ramp = point.first_edge(), point.second_edge(grid), point.ramp
+    return _wave([(0, on), (LEAD_NS, on), (LEAD_NS + DISABLE_RAMP_NS, off), (first, off), (first + ramp, on),
+                  (second, on), (second + ramp, off)])
+
+
+def _sweep(vdd):
+    (rise_start, _), (fall_start, _) = sweep_times()
+    return _wave([(0, 0), (rise_start, 0), (rise_start + SWEEP_NS, vdd), (fall_start, vdd),
+                  (fall_start + SWEEP_NS, 0)])
+
+
+def _three_state_setup(arc, point, load_kohm, vdd):
+    """Hold switch, hold level and load resistor of one three-state transient"""
+    out = node(arc.output)
+    other = 1 - arc.driven
+    if arc.kind == ENABLE:
+        # Output pulled to the other rail while disabled, and released before the enabling edge
+        return [f"alter @vhold_{out}[pwl] = {_pull_window(*pull_window(point))}",
+                f"alter @vzhold_{out}[pwl] = {_constant(other, vdd)}",
+                f"alter rload_{out} = {OPEN:g}"]
+
+    # Enabled output works against a resistor to the other rail
+    return [f"alter @vhold_{out}[pwl] = {_constant(0, vdd)}",
+            f"alter @vzload_{out}[pwl] = {_constant(other, vdd)}",
+            f"alter rload_{out} = {load_kohm[arc.driven] * 1e3:.9g}"]
+
+
+def _plain_setup(output):
+    out = node(output)
+    return [f"alter @vhold_{out}[pwl] = {_constant(0, 1)}", f"alter rload_{out} = {OPEN:g}"]
+
+
+
+
+def disable_stop(point, grid, load_kohm):
+    """End of a disable transient, in ns: only its first edge is measured"""
+    return point.first_edge() + point.ramp + grid.settle_ns + load_kohm * (point.load + OWN_PF)
+
+
+def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root, three_state=()):
+    """Leakage of every input state, one transient per arc and grid point, and off-state capacitances.
+
+    three_state lists (output, disabled input levels) for each off-state capacitance run."""
     missing = sorted(set(HIGH_SUPPLIES + LOW_SUPPLIES) - set(cell.ports))
     if missing:
         raise CharacteriseError(f"{cell.name} has no supply port {', '.join(missing)}")
+    floating = sorted({arc.output for arc in arcs if arc.kind != COMBINATIONAL})
+    if floating and grid.disable_load_kohm is None:
+        raise CharacteriseError(f"{cell.name} has a three-state output but its cell file sets no "
+                                "characterise.disable_load_kohm")
     vdd = corner.vdd
     lines = [f"* {cell.name} at {corner.name}, written by evf characterise",
              f'.lib "{Path(pdk_root) / MODELS}" {corner.process}',
@@ -105,6 +203,17 @@ def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root):
              f"vvdd vdd 0 {vdd:g}"]
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs]
+
+    # Three-state outputs: a hold switch to a set level, and a load resistor to a set rail
+    for pin in floating:
+        out = node(pin)
+        lines += [f"shold_{out} {out} zhold_{out} hold_{out} 0 swhold",
+                  f"vhold_{out} hold_{out} 0 pwl(0 0 1 0)",
+                  f"vzhold_{out} zhold_{out} 0 pwl(0 0 1 0)",
+                  f"rload_{out} {out} zload_{out} {OPEN:g}",
+                  f"vzload_{out} zload_{out} 0 pwl(0 0 1 0)"]
+    if floating:
+        lines.append(HOLD_MODEL)
     lines += [f".option {OPTIONS}", ".control", "set wr_singlescale"]
 
     # Leakage of each input state
@@ -112,15 +221,43 @@ def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root):
         lines += [f"alter @v{node(pin)}[pwl] = {_constant(level, vdd)}" for pin, level in levels.items()]
         lines += ["op", f"wrdata {state_name(index)} i(vvdd)", "destroy all"]
 
-    # One transient per arc and point, the related input rising then falling
+    # One transient per arc and point: the related input leaves its start level and returns
     for index, arc in enumerate(arcs):
         lines += [f"alter @v{node(pin)}[pwl] = {_constant(level, vdd)}" for pin, level in arc.side]
         probes = f"v({node(arc.related)}) v({node(arc.output)}) i(vvdd) i(v{node(arc.related)})"
         for point in points(grid):
-            lines += [f"alter @v{node(arc.related)}[pwl] = {_pulse(point, grid, vdd)}",
+            if arc.kind == ENABLE:
+                point = after_pull(point)
+                setup = _three_state_setup(arc, point, grid.disable_load_kohm, vdd)
+                stop = point.stop(grid)
+                pulse = _enable_pulse(point, grid, vdd, arc.enabling)
+            elif arc.kind == DISABLE:
+                setup = _three_state_setup(arc, point, grid.disable_load_kohm, vdd)
+                stop = disable_stop(point, grid, grid.disable_load_kohm[arc.driven])
+                pulse = _pulse(point, grid, vdd, arc.enabling)
+            else:
+                setup = _plain_setup(arc.output) if arc.output in floating else []
+                stop = point.stop(grid)
+                pulse = _pulse(point, grid, vdd)
+            step = (stop - point.first_edge()) / (2 * STEPS_PER_HALF)
+            lines += setup
+            lines += [f"alter @v{node(arc.related)}[pwl] = {pulse}",
                       f"alter cload_{node(arc.output)} = {point.load:.9g}p",
-                      f"tran {_ns(point.max_step(grid) / 10)} {_ns(point.stop(grid))} 0 {_ns(point.max_step(grid))}",
+                      f"tran {_ns(step / 10)} {_ns(stop)} 0 {_ns(step)}",
                       f"wrdata {wave_name(index, point)} {probes}",
                       "destroy all"]
+
+    # Off-state capacitance: the output swept through the closed hold switch, the load taken away
+    stop = sweep_times()[1][1]
+    for output, levels in three_state:
+        out = node(output)
+        lines += [f"alter @v{node(pin)}[pwl] = {_constant(level, vdd)}" for pin, level in sorted(levels.items())]
+        lines += [f"alter @vhold_{out}[pwl] = {_constant(1, 1)}",
+                  f"alter @vzhold_{out}[pwl] = {_sweep(vdd)}",
+                  f"alter rload_{out} = {OPEN:g}",
+                  f"alter cload_{out} = 1e-21",
+                  f"tran {_ns(SWEEP_NS / STEPS_PER_HALF / 10)} {_ns(stop)} 0 {_ns(SWEEP_NS / STEPS_PER_HALF)}",
+                  f"wrdata {capacitance_name(output, levels)} v({out}) i(vzhold_{out})",
+                  "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

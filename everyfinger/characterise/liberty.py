@@ -50,6 +50,16 @@ def expression(node):
     raise CharacteriseError(f"cannot write {node!r} as a Liberty function")
 
 
+def driven_function(node):
+    """Liberty function of an output: a three-state output's function is its value while driven"""
+    if isinstance(node, verilog.Choice):
+        if isinstance(node.low, verilog.HighZ):
+            return expression(node.high)
+        if isinstance(node.high, verilog.HighZ):
+            return expression(node.low)
+    return expression(node)
+
+
 def _operand(node):
     text = expression(node)
     if isinstance(node, (verilog.Port, verilog.Constant, verilog.Not)):
@@ -172,6 +182,9 @@ def _cell(writer, figures):
         writer.open(f'pin ("{pin["name"]}")')
         writer.attribute("direction", "output")
         writer.attribute("function", pin["function"], True)
+        if pin.get("three_state"):
+            writer.attribute("three_state", pin["three_state"], True)
+            writer.attribute("capacitance", number(pin["capacitance"]))
         writer.attribute("max_capacitance", number(figures["max_capacitance"]))
         writer.attribute("related_power_pin", "VPWR", True)
         writer.attribute("related_ground_pin", "VGND", True)
@@ -188,6 +201,29 @@ def _cell(writer, figures):
             for edge in ("rise", "fall"):
                 writer.table(f"{edge}_power", ENERGY_TEMPLATE, figures["slews"], figures["loads"],
                              arc[f"energy_{edge}"])
+            writer.close()
+
+        # Enable and disable arcs; a disable arc's output slew is zero, since the output floats
+        for arc in pin.get("three_state_arcs", []):
+            writer.open("timing ()")
+            writer.attribute("related_pin", arc["related"], True)
+            writer.attribute("timing_sense", arc["sense"])
+            writer.attribute("timing_type", arc["type"])
+            disable = arc["type"] == "three_state_disable"
+            for table, figure, edge in TABLES:
+                if disable and figure == "slew":
+                    writer.open(f'{table} ("scalar")')
+                    writer.line('values ("0") ;')
+                    writer.close()
+                else:
+                    writer.table(table, DELAY_TEMPLATE, figures["slews"], figures["loads"], arc[f"{figure}_{edge}"])
+            writer.close()
+        for power in pin.get("three_state_power", []):
+            writer.open("internal_power ()")
+            writer.attribute("related_pin", power["related"], True)
+            writer.attribute("when", power["when"], True)
+            for edge in ("rise", "fall"):
+                writer.table(f"{edge}_power", ENERGY_TEMPLATE, figures["slews"], figures["loads"], power[edge])
             writer.close()
         writer.close()
     writer.close()

@@ -12,6 +12,14 @@ from everyfinger.characterise.deck import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW
 
 # An output must be within this share of the swing of its rail before an edge and at the end of its window
 SETTLED = 0.01
+
+# An enabled output against its disable load must rest this close to its rail, and the
+# disable delay ends when the output has moved this share of the swing from where it rested
+DISABLE_REST = 0.05
+DISABLE_CHANGE = 0.1
+
+# A floating output may be kicked by charge from the disabling gates, by up to this share of the swing
+FLOAT_KICK = 0.25
 NS = 1e-9
 PF = 1e-12
 PJ = 1e-12
@@ -129,25 +137,37 @@ def edge(data, start, end, vdd, output_rises, load_pf, leak_before, leak_after, 
     slew_end = crossing(time, output, second * vdd, output_rises, start, end, f"{what}: the output")
 
     # Energy from the supply, less leakage and the load's charge where the supply gives it
+    internal, charge = _internal(data, start, end, vdd, source_middle, leak_before, leak_after)
+    energy = internal - (load_pf * vdd * vdd if output_rises else 0.0)
+    return Edge(delay=(output_middle - source_middle) / NS, slew=(slew_end - slew_start) / NS,
+                energy=energy, charge=charge)
+
+
+def _internal(data, start, end, vdd, source_middle, leak_before, leak_after):
+    """Supply energy less leakage in pJ, and the charge into the related input in pC, over [start, end]"""
+    time, _, _, supply, source_current = data.T
     drawn = -vdd * integral(time, supply, start, end)
     leakage = (leak_before * (source_middle - start) + leak_after * (end - source_middle)) * NW
-    energy = drawn - leakage - (load_pf * PF * vdd * vdd if output_rises else 0.0)
     charge = -integral(time, source_current, start, end)
-    return Edge(delay=(output_middle - source_middle) / NS, slew=(slew_end - slew_start) / NS,
-                energy=energy / PJ, charge=charge / PF)
+    return (drawn - leakage) / PJ, charge / PF
+
+
+def _waves(path, stop):
+    data = read_columns(path, WAVE_COLUMNS)
+    time = data[:, 0]
+    if time[-1] < stop * (1 - 1e-6):
+        raise CharacteriseError(f"{path}: ngspice stopped at {time[-1] / NS:.4g} ns, before {stop / NS:.4g} ns")
+    if np.any(np.diff(time) <= 0):
+        raise CharacteriseError(f"{path}: time does not increase")
+    return data
 
 
 def arc_point(path, arc, point, grid, vdd, leak_low, leak_high):
     """Both edges of one transient: {'rise': Edge, 'fall': Edge}, keyed by the output's direction.
 
     leak_low and leak_high are the leakage powers with the related input low and high."""
-    data = read_columns(path, WAVE_COLUMNS)
-    time = data[:, 0]
     stop = point.stop(grid) * NS
-    if time[-1] < stop * (1 - 1e-6):
-        raise CharacteriseError(f"{path}: ngspice stopped at {time[-1] / NS:.4g} ns, before {stop / NS:.4g} ns")
-    if np.any(np.diff(time) <= 0):
-        raise CharacteriseError(f"{path}: time does not increase")
+    data = _waves(path, stop)
     first, second = point.first_edge() * NS, point.second_edge(grid) * NS
     negative = arc.sense == NEGATIVE
     what = f"{arc.label()} at slew {point.slew:g} ns, load {point.load:g} pF"
@@ -161,3 +181,77 @@ def arc_point(path, arc, point, grid, vdd, leak_low, leak_high):
     if negative:
         return {"rise": input_down, "fall": input_up}
     return {"rise": input_up, "fall": input_down}
+
+
+@dataclass(frozen=True)
+class Enable:
+    edge: Edge              # the enabling edge, output from the other rail to its driven level
+    disable_energy: float   # pJ, internal, on the disabling edge with the output left floating
+    disable_charge: float   # pC into the related input on the disabling edge
+
+
+def enable_point(path, arc, point, grid, vdd, leak_disabled, leak_enabled):
+    """Enabling edge with the output held at the other rail until then, and the disabling edge after it"""
+    stop = point.stop(grid) * NS
+    data = _waves(path, stop)
+    first, second = point.first_edge() * NS, point.second_edge(grid) * NS
+    what = f"{arc.label()} at slew {point.slew:g} ns, load {point.load:g} pF"
+    enable = edge(data, first, second, vdd, arc.driven == 1, point.load, leak_disabled, leak_enabled,
+                  f"{what}, enabling")
+
+    # Output floats at its driven level after the disabling edge
+    time, source, output = data[:, 0], data[:, 1], data[:, 2]
+    driven = vdd if arc.driven else 0.0
+    drift = np.max(np.abs(output[time >= second] - driven))
+    if drift > FLOAT_KICK * vdd:
+        raise CharacteriseError(f"{what}: the output moves {drift:.4g} V from {driven:g} V once disabled, "
+                                f"more than {FLOAT_KICK:.0%} of the swing")
+    middle = crossing(time, source, DELAY_LEVEL * vdd, arc.enabling == 0, second, stop, f"{what}: the input")
+    energy, charge = _internal(data, second, stop, vdd, middle, leak_enabled, leak_disabled)
+    if charge * enable.charge >= 0:
+        raise CharacteriseError(f"{what}: the input takes no charge on one of its edges "
+                                f"({enable.charge:.4g} and {charge:.4g} pC)")
+    return Enable(enable, energy, charge)
+
+
+def disable_point(path, arc, point, grid, vdd, stop_ns):
+    """Disable delay in ns: input at 50% to the output moving DISABLE_CHANGE of the swing from its rest.
+
+    The output is driven against a resistor to the other rail, so it rests near its rail while
+    enabled and moves towards the other rail once the driver lets go."""
+    stop = stop_ns * NS
+    data = _waves(path, stop)
+    time, source, output = data[:, 0], data[:, 1], data[:, 2]
+    first = point.first_edge() * NS
+    what = f"{arc.label()} at slew {point.slew:g} ns, load {point.load:g} pF"
+    rail = vdd if arc.driven else 0.0
+    rest = level_at(time, output, first)
+    if abs(rest - rail) > DISABLE_REST * vdd:
+        raise CharacteriseError(f"{what}: the enabled output rests at {rest:.4g} V against its disable load, "
+                                f"more than {DISABLE_REST:.0%} of the swing from {rail:g} V; "
+                                "raise pull_up_kohm or pull_down_kohm")
+    towards_high = arc.driven == 0
+    target = rest + (DISABLE_CHANGE * vdd if towards_high else -DISABLE_CHANGE * vdd)
+    source_middle = crossing(time, source, DELAY_LEVEL * vdd, arc.enabling == 0, first, stop, f"{what}: the input")
+    moved = crossing(time, output, target, towards_high, first, stop, f"{what}: the output")
+    return (moved - source_middle) / NS
+
+
+def off_capacitance(path, vdd, sweeps):
+    """Capacitance of a floating output in pF, by charge over swing on its rising and falling sweep"""
+    data = read_columns(path, 3)
+    time, output, current = data.T
+    (rise_start, rise_end), (fall_start, fall_end) = sweeps
+    if time[-1] < fall_end * NS * (1 - 1e-6):
+        raise CharacteriseError(f"{path}: ngspice stopped at {time[-1] / NS:.4g} ns, before {fall_end:.4g} ns")
+    found = []
+    for start, end, sign in ((rise_start, rise_end, 1), (fall_start, fall_end, -1)):
+        swing = level_at(time, output, end * NS) - level_at(time, output, start * NS)
+        if abs(abs(swing) - vdd) > SETTLED * vdd or swing * sign < 0:
+            raise CharacteriseError(f"{path}: the output moves {swing:.4g} V on a sweep of {sign * vdd:g} V")
+        # The sweep source's current flows out of its positive node into the output
+        charge = -integral(time, current, start * NS, end * NS)
+        found.append(charge / swing / PF)
+    if min(found) <= 0:
+        raise CharacteriseError(f"{path}: a sweep gives no capacitance ({found[0]:.4g} and {found[1]:.4g} pF)")
+    return tuple(found)

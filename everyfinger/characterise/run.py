@@ -32,6 +32,7 @@ class Job:
     arcs: list
     states: list
     folder: Path
+    floating: list = ()    # (output, disabled input levels) of each off-state capacitance run
 
 
 def area(lef_path, name):
@@ -87,7 +88,8 @@ def prepare(job, netlist_path, pdk_root):
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
     (job.folder / ".spiceinit").write_text(deck.SPICEINIT)
-    text = deck.deck_text(job.cell, netlist_path, job.corner, job.arcs, job.states, job.grid, pdk_root)
+    text = deck.deck_text(job.cell, netlist_path, job.corner, job.arcs, job.states, job.grid, pdk_root,
+                          job.floating)
     (job.folder / "deck.sp").write_text(text)
 
 
@@ -96,6 +98,18 @@ def _table(values, points, figure):
     for point in points:
         table[point.row][point.column] = figure(values[(point.row, point.column)])
     return table
+
+
+def merge_slower(kept, new):
+    """The slower of two figures at every place, where each is an Edge or a delay in ns"""
+    def delay(value):
+        return value.delay if isinstance(value, measure.Edge) else value
+    return {place: value if place not in kept or delay(value) > delay(kept[place]) else kept[place]
+            for place, value in new.items()}
+
+
+def _power_table(edges, points):
+    return _table(edges, points, lambda value: value)
 
 
 def figures(job, cell_area, footprint):
@@ -108,13 +122,52 @@ def figures(job, cell_area, footprint):
     capacitance = {}
     nominal = job.grid.nominal_index()
 
+    def leak(arc, level):
+        return by_state[tuple(sorted({**arc.side_levels, arc.related: level}.items()))]
+
+    def note_capacitance(pin, rising_charge, falling_charge):
+        old = capacitance.get(pin, (0.0, 0.0))
+        capacitance[pin] = (max(old[0], rising_charge / vdd), max(old[1], -falling_charge / vdd))
+
+    three_state = {}
     for index, arc in enumerate(job.arcs):
-        low = by_state[tuple(sorted({**arc.side_levels, arc.related: 0}.items()))]
-        high = by_state[tuple(sorted({**arc.side_levels, arc.related: 1}.items()))]
-        measured = {}
-        for point in points:
-            measured[(point.row, point.column)] = measure.arc_point(
-                job.folder / deck.wave_name(index, point), arc, point, job.grid, vdd, low, high)
+        wave = {(point.row, point.column): job.folder / deck.wave_name(index, point) for point in points}
+        found = three_state.setdefault(arc.output, {"enable": {}, "disable": {}, "power": {}})
+
+        if arc.kind == arcs.ENABLE:
+            disabled, enabled = leak(arc, 1 - arc.enabling), leak(arc, arc.enabling)
+            measured = {place: measure.enable_point(wave[place], arc, deck.after_pull(point), job.grid, vdd,
+                                                    disabled, enabled)
+                        for place, point in zip(wave, points)}
+            edge_name = "rise" if arc.driven else "fall"
+            # Keep the slowest data state at each point
+            kept = found["enable"].setdefault(arc.related, {"sense": arc.sense, "edges": {}})["edges"]
+            kept[edge_name] = merge_slower(kept.get(edge_name, {}), {place: result.edge
+                                                                     for place, result in measured.items()})
+
+            # Enabling and disabling energy of this data state, keyed by the output's direction
+            other_name = "fall" if arc.driven else "rise"
+            found["power"][(arc.related, arcs.when(arc.side_levels))] = {
+                edge_name: {place: result.edge.energy for place, result in measured.items()},
+                other_name: {place: result.disable_energy for place, result in measured.items()}}
+
+            result = measured[nominal]
+            charges = (result.edge.charge, result.disable_charge)
+            note_capacitance(arc.related, max(charges), min(charges))
+            continue
+
+        if arc.kind == arcs.DISABLE:
+            edge_name = "fall" if arc.driven else "rise"
+            load = job.grid.disable_load_kohm[arc.driven]
+            delays = {place: measure.disable_point(wave[place], arc, point, job.grid, vdd,
+                                                   deck.disable_stop(point, job.grid, load))
+                      for place, point in zip(wave, points)}
+            kept = found["disable"].setdefault(arc.related, {"sense": arc.sense, "edges": {}})["edges"]
+            kept[edge_name] = merge_slower(kept.get(edge_name, {}), delays)
+            continue
+
+        measured = {place: measure.arc_point(wave[place], arc, point, job.grid, vdd, leak(arc, 0), leak(arc, 1))
+                    for place, point in zip(wave, points)}
 
         # Keep the slowest side state at every point and edge
         key = (arc.related, arc.output)
@@ -127,11 +180,15 @@ def figures(job, cell_area, footprint):
         # Input capacitance at the nominal point, the largest over side states
         edges = measured[nominal]
         rising, falling = (edges["fall"], edges["rise"]) if arc.sense == arcs.NEGATIVE else (edges["rise"], edges["fall"])
-        rise_capacitance, fall_capacitance = rising.charge / vdd, -falling.charge / vdd
-        old = capacitance.get(arc.related, (0.0, 0.0))
-        capacitance[arc.related] = (max(old[0], rise_capacitance), max(old[1], fall_capacitance))
+        note_capacitance(arc.related, rising.charge, falling.charge)
 
-    functions = {assignment.output: liberty.expression(assignment.expression) for assignment in job.cell.assignments}
+    # Off-state capacitance of each three-state output, the largest over disabled states
+    off = {}
+    for output, levels in job.floating:
+        rising, falling = measure.off_capacitance(job.folder / deck.capacitance_name(output, levels), vdd,
+                                                  deck.sweep_times())
+        off[output] = max(off.get(output, 0.0), (rising + falling) / 2)
+
     output_pins = []
     for output in job.cell.outputs:
         pin_arcs = []
@@ -143,7 +200,13 @@ def figures(job, cell_area, footprint):
                 entry[f"slew_{edge_name}"] = _table(edges, points, lambda edge: edge.slew)
                 entry[f"energy_{edge_name}"] = _table(edges, points, lambda edge: edge.energy)
             pin_arcs.append(entry)
-        output_pins.append({"name": output, "function": functions[output], "arcs": pin_arcs})
+        pin = {"name": output, "function": liberty.driven_function(
+                   next(a for a in job.cell.assignments if a.output == output).expression),
+               "arcs": pin_arcs}
+        condition = arcs.three_state_condition(job.cell, output)
+        if condition:
+            pin.update(_three_state_entries(three_state.get(output), points, condition, off.get(output), output))
+        output_pins.append(pin)
 
     return {
         "name": job.cell.name,
@@ -159,6 +222,33 @@ def figures(job, cell_area, footprint):
                    for pin in job.cell.inputs],
         "outputs": output_pins,
     }
+
+
+def _three_state_entries(found, points, condition, off_capacitance, output):
+    """Liberty entries of a three-state output: its condition, off-state capacitance and arcs"""
+    if not found or not found["enable"] or not found["disable"]:
+        raise CharacteriseError(f"{output} floats when {condition} but no enable or disable arc was simulated")
+    if off_capacitance is None:
+        raise CharacteriseError(f"{output} floats when {condition} but its off-state capacitance was not simulated")
+    timing = []
+    for kind, key in ((arcs.ENABLE, "enable"), (arcs.DISABLE, "disable")):
+        for related, entry in sorted(found[key].items()):
+            missing = {"rise", "fall"} - set(entry["edges"])
+            if missing:
+                raise CharacteriseError(f"{related} to {output}: no {key} {missing.pop()} edge was simulated")
+            tables = {}
+            for edge_name, by_place in entry["edges"].items():
+                if kind == arcs.ENABLE:
+                    tables[f"delay_{edge_name}"] = _table(by_place, points, lambda edge: edge.delay)
+                    tables[f"slew_{edge_name}"] = _table(by_place, points, lambda edge: edge.slew)
+                else:
+                    tables[f"delay_{edge_name}"] = _table(by_place, points, lambda delay: delay)
+            timing.append({"related": related, "sense": entry["sense"], "type": kind, **tables})
+    power = [{"related": related, "when": when, "rise": _power_table(edges["rise"], points),
+              "fall": _power_table(edges["fall"], points)}
+             for (related, when), edges in sorted(found["power"].items())]
+    return {"three_state": condition, "capacitance": off_capacitance, "three_state_arcs": timing,
+            "three_state_power": power}
 
 
 def _processes():
@@ -207,8 +297,10 @@ def characterise(cell_files, corners, build, pdk_root, library, processes=None, 
         check_netlist(netlist_path, cell)
         grid = setup.read_grid(path)
         cell_arcs = arcs.find_arcs(cell)
+        floating = arcs.floating_states(cell)
         for corner in corners:
-            job = Job(cell, corner, grid, cell_arcs, arcs.states(cell), build / "char" / corner.name / cell.name)
+            job = Job(cell, corner, grid, cell_arcs, arcs.states(cell), build / "char" / corner.name / cell.name,
+                      floating)
             prepare(job, netlist_path, pdk_root)
             jobs.append(job)
     if not jobs:

@@ -1,0 +1,391 @@
+"""Own checks of three-state figures that sign-off does not simulate"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from everyfinger import lef, verilog
+from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, run, setup
+
+# Liberty figure against the hand value, as a share of the hand value
+CAPACITANCE_BAND = 0.25
+DELAY_BAND = 0.2
+
+# The disable delay is checked at the smallest slew and the largest load of the grid. At small loads
+# the charge that the disabling gates put onto the floating output moves it by up to a tenth of
+# the swing, which the hand value does not describe.
+DEVICE_KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+FF = 1e-15
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str          # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    parameters: str    # w, l, ad, pd, as, ps as written
+
+
+@dataclass(frozen=True)
+class Extracted:
+    devices: tuple
+    wires: tuple       # (net, net, farads)
+
+
+def read_extracted(path, name):
+    """Transistors and wiring capacitors of one subcircuit of an extracted netlist"""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
+
+    # Join continuation lines
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise CharacteriseError(f"{path}:{number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append((number, line.strip()))
+
+    devices, wires, inside, found = [], [], False, False
+    for number, line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            found = found or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head.startswith("x"):
+            model = next((word for word in words[1:] if word in DEVICE_KINDS), None)
+            if model is None or words.index(model) != 5:
+                raise CharacteriseError(f"{path}:{number}: not a transistor of {', '.join(DEVICE_KINDS)}: {line}")
+            parameters = words[6:]
+            if not all(re.fullmatch(r"\w+=\S+", word) for word in parameters):
+                raise CharacteriseError(f"{path}:{number}: cannot read the parameters of {words[0]}")
+            devices.append(Device(words[0], DEVICE_KINDS[model], words[1], words[2], words[3], words[4], model,
+                                  " ".join(parameters)))
+        elif head.startswith("c"):
+            try:
+                value = float(words[3])
+            except (IndexError, ValueError):
+                raise CharacteriseError(f"{path}:{number}: cannot read the capacitor {line}") from None
+            if len(words) != 4 or not math.isfinite(value) or value < 0:
+                raise CharacteriseError(f"{path}:{number}: cannot read the capacitor {line}")
+            wires.append((words[1], words[2], value))
+        else:
+            raise CharacteriseError(f"{path}:{number}: an element that is neither a transistor nor a "
+                                    f"capacitor: {line}")
+    if not found:
+        raise CharacteriseError(f"{path} holds no .subckt {name}")
+    if not devices:
+        raise CharacteriseError(f"{path}: {name} has no transistor")
+    return Extracted(tuple(devices), tuple(wires))
+
+
+def net_levels(extracted, levels):
+    """Logic level of every net that the inputs and rails settle, by switch-level propagation"""
+    known = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0, **levels}
+    changed = True
+    while changed:
+        changed = False
+        for device in extracted.devices:
+            if not _conducts(device, known):
+                continue
+            for near, far in ((device.drain, device.source), (device.source, device.drain)):
+                if near not in known and far in ("VPWR", "VGND"):
+                    known[near] = 1 if far == "VPWR" else 0
+                    changed = True
+    return known
+
+
+def _conducts(device, known):
+    level = known.get(device.gate)
+    return level == (1 if device.kind == "n" else 0)
+
+
+def floating_group(extracted, output, known):
+    """The nets joined to a floating output through conducting transistors"""
+    group, frontier = {output}, [output]
+    while frontier:
+        net = frontier.pop()
+        for device in extracted.devices:
+            if not _conducts(device, known):
+                continue
+            for near, far in ((device.drain, device.source), (device.source, device.drain)):
+                if near == net and far not in group:
+                    if far in ("VPWR", "VGND"):
+                        raise CharacteriseError(f"{output} is driven to {far} through {device.name} in this "
+                                                "state, so it does not float")
+                    group.add(far)
+                    frontier.append(far)
+    return group
+
+
+def wiring(extracted, group):
+    """Wiring capacitance between the group and every other net, in F"""
+    return sum(value for first, second, value in extracted.wires if (first in group) != (second in group))
+
+
+def device_deck(extracted, group, known, corner, pdk_root, vdd):
+    """A deck that prints the capacitances of every transistor touching the group, at three group voltages"""
+    touching = [device for device in extracted.devices if group & {device.drain, device.source}]
+    lines = ["* device capacitances, written by evf three-state",
+             f'.lib "{Path(pdk_root) / deck.MODELS}" {corner.process}',
+             f".temp {corner.temp:g}",
+             "vgroup group 0 0", f"vhigh high 0 {vdd:g}"]
+    probes = []
+    for index, device in enumerate(touching):
+        def node(net):
+            if net in group:
+                return "group"
+            return "high" if known.get(net, 0 if device.kind == "n" else 1) else "0"
+        bulk = "high" if device.kind == "p" else "0"
+        instance = f"xc{index}"
+        lines.append(f"{instance} {node(device.drain)} {node(device.gate)} {node(device.source)} {bulk} "
+                     f"{device.model} {device.parameters}")
+        vector = f"@m.{instance}.m{device.model}"
+        probes += [f"{vector}[{name}]" for name in ("capbd", "capbs", "cgdo", "cgso", "cdd", "cds", "csd", "css")]
+    lines += [".control"]
+    for bias in (0, vdd / 2, vdd):
+        lines += [f"alter vgroup = {bias:.9g}", "op"]
+        lines += [f"print {probe}" for probe in probes]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return touching, "\n".join(lines) + "\n"
+
+
+def device_capacitance(touching, group, printed, vdd):
+    """Junction, overlap and channel capacitance of the transistors on the group, in F, averaged over the swing"""
+    per_bias = [0.0, 0.0, 0.0]
+    for index, device in enumerate(touching):
+        vector = f"@m.xc{index}.m{device.model}"
+        for bias in range(3):
+            def value(name):
+                key = f"{vector}[{name}]"
+                values = printed.get(key)
+                if values is None or len(values) != 3:
+                    raise CharacteriseError(f"ngspice printed no {key} at each of the three group voltages")
+                return values[bias]
+            drain, source = device.drain in group, device.source in group
+            total = 0.0
+            if drain:
+                total += value("capbd") + value("cgdo") + value("cdd")
+            if source:
+                total += value("capbs") + value("cgso") + value("css")
+            if drain and source:
+                total += value("cds") + value("csd")
+            per_bias[bias] += abs(total)
+
+    # Simpson's rule over the swing
+    return (per_bias[0] + 4 * per_bias[1] + per_bias[2]) / 6
+
+
+def read_printed(text):
+    """Values printed as name = number, in order, for each name"""
+    printed = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1].startswith("@"):
+            try:
+                printed.setdefault(match[1].lower(), []).append(float(match[2]))
+            except ValueError:
+                raise CharacteriseError(f"ngspice printed '{line.strip()}', which is not a number") from None
+    return {key: values for key, values in printed.items()}
+
+
+@dataclass(frozen=True)
+class Hand:
+    capacitance: float   # F, of the floating group
+    coupling: float      # F, overlap from the enable input into the group
+    group: frozenset
+
+
+def hand_values(extracted, output, levels, enable, corner, pdk_root, folder, ngspice):
+    """Capacitance of the floating output in one disabled state, and the enable input's overlap into it"""
+    known = net_levels(extracted, levels)
+    group = floating_group(extracted, output, known)
+    touching, text = device_deck(extracted, group, known, corner, pdk_root, corner.vdd)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+    (folder / "devices.sp").write_text(text)
+    printed = read_printed(run.batch(ngspice, folder, "devices.sp", f"the device capacitances in {folder}"))
+    devices = device_capacitance(touching, group, printed, corner.vdd)
+
+    # Overlap of the enable input's gates onto the group, which the disabling edge kicks
+    coupling = 0.0
+    for index, device in enumerate(touching):
+        if device.gate != enable:
+            continue
+        vector = f"@m.xc{index}.m{device.model}"
+        if device.drain in group:
+            coupling += printed[f"{vector}[cgdo]"][0]
+        if device.source in group:
+            coupling += printed[f"{vector}[cgso]"][0]
+    return Hand(wiring(extracted, group) + devices, coupling, frozenset(group))
+
+
+def disable_delay(resistance_kohm, load_pf, hand, vdd, driven, enabling):
+    """Hand value of a disable delay in ns.
+
+    The driver lets go at once, the enable input's overlap kicks the floating output away from
+    the other rail, and the load resistor then pulls it there with time constant R C."""
+    capacitance = load_pf * 1e-12 + hand.capacitance
+    rail, other = (vdd, 0.0) if driven else (0.0, vdd)
+    towards = 1 if other > rail else -1
+    disabling_step = vdd if enabling == 0 else -vdd
+    start = rail + disabling_step * hand.coupling / capacitance
+    target = rail + towards * measure_change() * vdd
+    tau = resistance_kohm * 1e3 * capacitance
+    return tau * math.log((other - start) / (other - target)) / 1e-9
+
+
+def measure_change():
+    from everyfinger.characterise.measure import DISABLE_CHANGE
+    return DISABLE_CHANGE
+
+
+def within(value, hand, band):
+    return hand > 0 and abs(value - hand) <= band * hand
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: str
+    corner: str
+    figure: str
+    table: float
+    hand: float
+    band: float
+    unit: str
+
+    @property
+    def passed(self):
+        return within(self.table, self.hand, self.band)
+
+    def text(self):
+        share = (self.table / self.hand - 1) if self.hand > 0 else math.nan
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{verdict}  {self.cell} {self.corner} {self.figure}: Liberty {self.table:.4g} {self.unit}, "
+                f"hand {self.hand:.4g} {self.unit} ({share:+.1%}, allowed {self.band:.0%})")
+
+
+def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, folder, ngspice):
+    """Rows comparing the Liberty's off-state capacitance and one disable delay with their hand values"""
+    grid = setup.read_grid(cell_file)
+    extracted = read_extracted(extracted_path, cell.name)
+    group = liberty.cell_group(liberty_path, cell.name)
+    rows = []
+    for output in cell.outputs:
+        condition = arcs.three_state_condition(cell, output)
+        if condition is None:
+            continue
+        pin = group.one("pin", output)
+        if pin.attributes.get("three_state", [None])[0] != condition:
+            raise CharacteriseError(f"{liberty_path}: {cell.name} pin {output} does not float when {condition}")
+        try:
+            table_capacitance = float(pin.attributes["capacitance"][0])
+        except (KeyError, ValueError):
+            raise CharacteriseError(f"{liberty_path}: {cell.name} pin {output} has no capacitance") from None
+
+        # Hand capacitance of every disabled state, the largest compared as the Liberty keeps the largest
+        disables = [arc for arc in arcs.find_arcs(cell) if arc.kind == arcs.DISABLE and arc.output == output]
+        floating = [levels for pin, levels in arcs.floating_states(cell) if pin == output]
+        hands = {}
+        for index, levels in enumerate(floating):
+            enable = disables[0].related
+            hands[tuple(sorted(levels.items()))] = hand_values(
+                extracted, output, levels, enable, corner, pdk_root, Path(folder) / f"state{index}", ngspice)
+        rows.append(Row(cell.name, corner.name, f"{output} off-state capacitance", table_capacitance,
+                        max(hand.capacitance for hand in hands.values()) / 1e-12, CAPACITANCE_BAND, "pF"))
+
+        # Disable delay of the edge whose driver the enable input turns off directly
+        for arc in disables:
+            disabled = {**arc.side_levels, arc.related: 1 - arc.enabling}
+            hand = hands[tuple(sorted(disabled.items()))]
+            if hand.coupling > 0:
+                break
+        else:
+            raise CharacteriseError(f"{cell.name}: the enable input gates no transistor on the floating {output}")
+        timing = next((timing for timing in pin.all("timing")
+                       if timing.attributes.get("related_pin") == [arc.related]
+                       and timing.attributes.get("timing_type") == [arcs.DISABLE]), None)
+        if timing is None:
+            raise CharacteriseError(f"{liberty_path}: {cell.name} has no disable arc from {arc.related}")
+        table_name = "cell_fall" if arc.driven else "cell_rise"
+        slew, load = grid.slews[0], grid.loads[-1]
+        table_delay = liberty.interpolate(timing.one(table_name), slew, load)
+        hand_delay = disable_delay(grid.disable_load_kohm[arc.driven], load, hand, corner.vdd, arc.driven,
+                                   arc.enabling)
+        edge = "1 to Z" if arc.driven else "0 to Z"
+        rows.append(Row(cell.name, corner.name, f"{arc.related} disable {edge} ({table_name}) at {slew:g} ns, "
+                        f"{load:g} pF", table_delay, hand_delay, DELAY_BAND, "ns"))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="evf three-state",
+                                     description="Compare each three-state output's off-state capacitance and "
+                                                 "one disable delay in the Liberty files with their hand values.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell with a three-state output)")
+    parser.add_argument("--cells-dir", type=Path, default=run.ROOT / "cells")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--limits", type=Path, default=run.ROOT / run.LIMITS)
+    args = parser.parse_args(argv)
+
+    try:
+        ngspice = run.find_ngspice()
+        corners = setup.read_corners(args.limits)
+        files = ([args.cells_dir / f"{name}.toml" for name in args.cells] if args.cells
+                 else sorted(args.cells_dir.glob("*.toml")))
+        checked = []
+        for path in files:
+            cell = verilog.read_cell(path)
+            if cell.kind in verilog.NO_LOGIC or not any(arcs.three_state_condition(cell, output)
+                                                       for output in cell.outputs):
+                if args.cells:
+                    raise CharacteriseError(f"{cell.name} has no three-state output")
+                continue
+            checked.append((path, cell))
+        if not checked:
+            raise CharacteriseError(f"no cell with a three-state output in {args.cells_dir}")
+
+        rows = []
+        for path, cell in checked:
+            for corner in corners:
+                print(f"evf three-state: {cell.name} at {corner.name} ...", flush=True)
+                found = check_cell(cell, path, args.build / "lib" / corner.lib_name, corner,
+                                   args.build / "extracted" / f"{cell.name}.spice", lef.pdk_root(),
+                                   args.build / "three-state" / corner.name / cell.name, ngspice)
+                for row in found:
+                    print(row.text(), flush=True)
+                rows += found
+    except (CharacteriseError, verilog.VerilogError, lef.LefError) as error:
+        print(f"evf three-state: error: {error}", file=sys.stderr)
+        return 1
+    failed = [row for row in rows if not row.passed]
+    if failed:
+        print(f"evf three-state: {len(failed)} of {len(rows)} figures are off their hand values", file=sys.stderr)
+        return 1
+    print(f"evf three-state: {len(rows)} figures within their bands")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,277 @@
+"""Off-state capacitance and disable delay against their hand values"""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from everyfinger import lef, verilog
+from everyfinger.characterise import CharacteriseError, liberty, run, setup, threestate
+
+ROOT = Path(__file__).resolve().parent.parent
+EINVP = ROOT / "cells" / "evf16__einvp_8.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "evf16__einvp_8.spice"
+CORNERS = {corner.name: corner for corner in setup.read_corners(ROOT / "signoff" / "evf16.limits.toml")}
+FAULTS = ROOT / "tests" / "faults"
+
+# Three-state inverter in the form that signoff extract writes, with two wiring capacitors
+EXTRACTED_TEXT = """\
+* evft__einv_1, extracted
+.subckt evft__einv_1 A TE VGND VNB VPB VPWR Z
+X0 n1 TE VGND VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.6 as=0.2 ps=1.6 w=0.65 l=0.15
+X1 Z A n1 VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.6 as=0.2 ps=1.6 w=0.65 l=0.15
+X2 p1 te_b VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6
++ as=0.3 ps=2.6 w=1 l=0.15
+X3 Z A p1 VPB sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15
+X4 te_b TE VGND VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.6 as=0.2 ps=1.6 w=0.42 l=0.15
+X5 te_b TE VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.2 pd=1.6 as=0.2 ps=1.6 w=0.64 l=0.15
+Cw0 Z VGND 1e-15
+Cw1 Z n1 2e-15
+Cw2 n1 VGND 3e-15
+Cw3 A TE 4e-15
+.ends
+"""
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    path = tmp_path / "einv.spice"
+    path.write_text(EXTRACTED_TEXT)
+    return threestate.read_extracted(path, "evft__einv_1")
+
+
+# Extracted netlist
+
+def test_read_extracted(extracted):
+    assert [device.name for device in extracted.devices] == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert extracted.devices[2].parameters == "ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15"
+    assert extracted.devices[3].kind == "p" and extracted.devices[1].kind == "n"
+    assert len(extracted.wires) == 4
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Cw3 A TE 4e-15", "Cw3 A TE four"), "cannot read the capacitor"),
+    (("Cw3 A TE 4e-15", "Cw3 A TE -4e-15"), "cannot read the capacitor"),
+    (("Cw3 A TE 4e-15", "R0 A TE 100"), "neither a transistor nor a capacitor"),
+    (("sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as", "sky130_fd_pr__pfet_01v8_hvt ad=0.3 pd=2.6 as"), "not a transistor"),
+    (("+ as=0.3", "+ as 0.3"), "cannot read the parameters"),
+    (("evft__einv_1 A TE", "evft__other_1 A TE"), "holds no .subckt evft__einv_1"),
+])
+def test_bad_extracted_netlists(tmp_path, change, message):
+    path = tmp_path / "bad.spice"
+    path.write_text(EXTRACTED_TEXT.replace(*change))
+    with pytest.raises(CharacteriseError, match=message):
+        threestate.read_extracted(path, "evft__einv_1")
+
+
+def test_missing_extracted_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read the extracted netlist"):
+        threestate.read_extracted(tmp_path / "none.spice", "evft__einv_1")
+
+
+# Switch-level states and the floating group
+
+def test_enable_inverter_is_followed(extracted):
+    assert threestate.net_levels(extracted, {"A": 1, "TE": 0})["te_b"] == 1
+    assert threestate.net_levels(extracted, {"A": 1, "TE": 1})["te_b"] == 0
+
+
+@pytest.mark.parametrize("data, joined", [(1, {"Z", "n1"}), (0, {"Z", "p1"})])
+def test_floating_group_takes_the_conducting_data_device(extracted, data, joined):
+    known = threestate.net_levels(extracted, {"A": data, "TE": 0})
+    assert threestate.floating_group(extracted, "Z", known) == joined
+
+
+def test_driven_output_does_not_float(extracted):
+    known = threestate.net_levels(extracted, {"A": 1, "TE": 1})
+    with pytest.raises(CharacteriseError, match="does not float"):
+        threestate.floating_group(extracted, "Z", known)
+
+
+def test_wiring_counts_only_capacitors_that_leave_the_group(extracted):
+    assert threestate.wiring(extracted, {"Z", "n1"}) == pytest.approx(4e-15)
+    assert threestate.wiring(extracted, {"Z"}) == pytest.approx(3e-15)
+
+
+def test_printed_values_are_numbers():
+    printed = threestate.read_printed("@m.xc0.m[capbd] = 1e-15\n@m.xc0.m[capbd] = 2e-15\nother = 3\n")
+    assert printed == {"@m.xc0.m[capbd]": [1e-15, 2e-15]}
+    with pytest.raises(CharacteriseError, match="not a number"):
+        threestate.read_printed("@m.xc0.m[capbd] = nothing\n")
+
+
+# Hand disable delay
+
+@pytest.mark.parametrize("driven, enabling", [(0, 1), (1, 0), (0, 0), (1, 1)])
+def test_disable_delay_without_coupling_is_a_tenth_of_the_swing_through_rc(driven, enabling):
+    hand = threestate.Hand(capacitance=20e-15, coupling=0.0, group=frozenset({"Z"}))
+    delay = threestate.disable_delay(40, 0.3, hand, 1.8, driven, enabling)
+    assert delay == pytest.approx(40e3 * 0.32e-12 * math.log(1 / 0.9) / 1e-9)
+    assert delay == pytest.approx(1.349, abs=0.001)
+
+
+@pytest.mark.parametrize("driven, enabling", [(0, 1), (1, 0)])
+def test_disabling_kick_pushes_the_output_away_from_the_load(driven, enabling):
+    """An active-high enable falls and pulls a low output lower; an active-low one rises and pushes a high one higher"""
+    plain = threestate.Hand(capacitance=20e-15, coupling=0.0, group=frozenset({"Z"}))
+    kicked = threestate.Hand(capacitance=20e-15, coupling=2e-15, group=frozenset({"Z"}))
+    assert threestate.disable_delay(40, 0.001, kicked, 1.8, driven, enabling) > \
+        1.2 * threestate.disable_delay(40, 0.001, plain, 1.8, driven, enabling)
+
+
+# Bands
+
+@pytest.mark.parametrize("value, hand, band, passed", [
+    (1.2499, 1.0, 0.25, True), (1.2501, 1.0, 0.25, False),
+    (0.7501, 1.0, 0.25, True), (0.7499, 1.0, 0.25, False),
+    (1.0, 0.0, 0.25, False), (1.0, -1.0, 0.25, False),
+])
+def test_band_edges(value, hand, band, passed):
+    row = threestate.Row("cell", "tt", "figure", value, hand, band, "ns")
+    assert row.passed is passed
+    assert row.text().startswith("pass" if passed else "FAIL")
+
+
+# The check on the library's own cell
+
+def _need_extracted():
+    if not EXTRACTED.exists():
+        pytest.fail(f"{EXTRACTED} is missing; make builds it before the unit tests")
+
+
+def test_einvp_8_matches_its_hand_values(tmp_path):
+    _need_extracted()
+    corner = CORNERS["tt"]
+    rows = threestate.check_cell(verilog.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
+                                 EXTRACTED, lef.pdk_root(), tmp_path, run.find_ngspice())
+    for row in rows:
+        print(row.text())
+    assert [row.passed for row in rows] == [True, True]
+    assert "cell_rise" in rows[1].figure
+
+
+@pytest.mark.parametrize("attribute, message", [
+    ("three_state", "does not float when !TE"),
+    ("capacitance", "has no capacitance"),
+])
+def test_garbled_liberty_fails(tmp_path, attribute, message):
+    _need_extracted()
+    corner = CORNERS["tt"]
+    source = (ROOT / "lib" / corner.lib_name).read_text()
+
+    # Rename the attribute in einvp_8's Z pin only
+    pin = source.index('pin ("Z")', source.index('cell ("evf16__einvp_8")'))
+    end = source.index("timing ()", pin)
+    broken = source[:pin] + source[pin:end].replace(f"{attribute} :", f"{attribute}_taken_out :", 1) + source[end:]
+    assert broken != source
+    path = tmp_path / corner.lib_name
+    path.write_text(broken)
+    with pytest.raises(CharacteriseError, match=message):
+        threestate.check_cell(verilog.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
+                              tmp_path / "run", run.find_ngspice())
+
+
+# Patched copies of the characteriser, simulated at the check's grid point only
+
+DRIVER = """\
+import dataclasses, json, sys
+from pathlib import Path
+from everyfinger import lef, verilog
+from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, run, setup
+
+cell_file, netlist, limits, corner_name, folder, out = sys.argv[1:]
+corner = next(corner for corner in setup.read_corners(limits) if corner.name == corner_name)
+cell = verilog.read_cell(cell_file)
+full = setup.read_grid(cell_file)
+point = (full.slews[0], full.loads[-1])
+grid = dataclasses.replace(full, slews=point[:1], loads=point[1:], nominal=point)
+job = run.Job(cell, corner, grid, arcs.find_arcs(cell), arcs.states(cell), Path(folder), arcs.floating_states(cell))
+run.prepare(job, netlist, lef.pdk_root())
+run.simulate(job, run.find_ngspice())
+result = {"capacitance": [], "liberty": None}
+for output, levels in job.floating:
+    try:
+        found = measure.off_capacitance(job.folder / deck.capacitance_name(output, levels), corner.vdd,
+                                        deck.sweep_times())
+        result["capacitance"].append(list(found))
+    except CharacteriseError as error:
+        result["capacitance"].append(str(error))
+try:
+    liberty.write_library(out, corner, [run.figures(job, 1.0, None)])
+    result["liberty"] = out
+except CharacteriseError as error:
+    result["refused"] = str(error)
+print("RESULT " + json.dumps(result))
+"""
+
+
+def _patched_copy(tmp_path, patch):
+    """The package copied to tmp_path, with the deliberate test bug applied; None for a clean copy"""
+    copy = tmp_path / "copy"
+    for folder in ("everyfinger", "template", "netlists", "cells"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        text = (FAULTS / patch).read_text()
+        assert text.startswith("Deliberate test bug")
+        result = subprocess.run(["patch", "-p1", "--batch"], input=text, text=True, cwd=copy,
+                                capture_output=True)
+        assert result.returncode == 0, f"{patch} does not apply: {result.stdout}{result.stderr}"
+    return copy
+
+
+def _characterise_copy(tmp_path, patch):
+    copy = _patched_copy(tmp_path, patch)
+    corner = CORNERS["tt"]
+    out = tmp_path / corner.lib_name
+    result = subprocess.run([sys.executable, "-c", DRIVER, str(copy / "cells" / EINVP.name), str(EXTRACTED),
+                             str(ROOT / "signoff" / "evf16.limits.toml"), corner.name, str(tmp_path / "char"),
+                             str(out)],
+                            cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True,
+                            text=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("RESULT ")]
+    assert result.returncode == 0 and lines, f"the copy's run crashed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    found = json.loads(lines[-1][len("RESULT "):])
+    print(f"{patch or 'clean copy'}: {found}")
+    return found
+
+
+def _check(tmp_path, path):
+    corner = CORNERS["tt"]
+    rows = threestate.check_cell(verilog.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
+                                 tmp_path / "check", run.find_ngspice())
+    for row in rows:
+        print(row.text())
+    return rows
+
+
+def test_clean_copy_passes_at_the_check_point(tmp_path):
+    _need_extracted()
+    found = _characterise_copy(tmp_path, None)
+    assert found["liberty"], found.get("refused")
+    assert all(isinstance(entry, list) for entry in found["capacitance"])
+    assert [row.passed for row in _check(tmp_path, Path(found["liberty"]))] == [True, True]
+
+
+def test_enable_held_wrong_is_refused(tmp_path):
+    """Both measurements refuse a copy that holds the enable at the wrong level"""
+    _need_extracted()
+    found = _characterise_copy(tmp_path, "three_state_enable_held_wrong.patch")
+    assert found["liberty"] is None
+    assert "rests at" in found["refused"] and "against its disable load" in found["refused"]
+    assert found["capacitance"] and all(isinstance(entry, str) and "on a sweep" in entry
+                                        for entry in found["capacitance"])
+
+
+def test_swapped_disable_tables_fail_the_delay_check(tmp_path):
+    """The swap leaves the capacitance alone, so only the delay row fails"""
+    _need_extracted()
+    found = _characterise_copy(tmp_path, "three_state_disable_swapped.patch")
+    assert found["liberty"], found.get("refused")
+    capacitance, delay = _check(tmp_path, Path(found["liberty"]))
+    assert capacitance.passed
+    assert not delay.passed and delay.table > 1.5 * delay.hand

@@ -15,7 +15,7 @@ make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog unde
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, draws the split-column test cells under `tests/cases/split/` and runs the drawn checks on them (`make cases`), and ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, draws the split-column test cells under `tests/cases/split/` and runs the drawn checks on them (`make cases`), compares the three-state figures with their hand values (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -46,13 +46,33 @@ Each cell file sets its table grid in `[characterise]`: five input slews and fiv
 | leakage | supply power at each input state (`leakage_power` with `when`), and their mean as `cell_leakage_power` |
 | internal energy | supply energy over the edge, less leakage and, where the supply charges the load, the load's C V^2 |
 
-Where a side input can take several states in which an input switches the output, every state is simulated and the slowest is kept at each point. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. A three-state output, or an input that is not unate, is refused for now (`signoff/pending`).
+Where a side input can take several states in which an input switches the output, every state is simulated and the slowest is kept at each point. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. An input that is not unate is refused for now (`signoff/pending`).
 
-`evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point.
+### Three-state outputs
+
+A three-state output (`Z` of einvp_8 and ebufn_8) carries `three_state` in the Liberty, with its function while driven, and gets enable and disable arcs from its enable input beside the data arc. Each is simulated at every grid point, once for each data level.
+
+| figure | method |
+| --- | --- |
+| enable delay and slew | The output first drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released. The enable input then moves with the point's slew, and the delay runs from its 50% crossing to the output's. |
+| disable delay | The output drives its level against a resistor to the other rail, `pull_up_kohm` for a low output and `pull_down_kohm` for a high one (cell file). The delay runs from the enable input's 50% crossing until the output has moved 10% of the swing from where it rested. `cell_rise` is the 0 to Z edge and `cell_fall` the 1 to Z edge. Transitions are written as zero. |
+| off-state capacitance | With the cell disabled, the output is swept from rail to rail and back through a closed switch, and the charge is divided by the swing. The pin's `capacitance` is the largest over the data levels. |
+| enable pin energy | `internal_power` with `when` on the data level: the enabling edge, less the load's C V^2 where the supply charges it, and the disabling edge with the output floating |
+
+The disable loads must keep the enabled output within 5% of its rail, and a run stops when the output rests farther away. They are 40 kOhm and 80 kOhm for both cells, which leave it within 1.5% at ss. The disable delay therefore contains the resistor's time constant: about 0.105 R C at large loads.
+
+`signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) compares both with hand values at each corner:
+
+- The off-state capacitance must lie within 25% of the capacitance summed from the extracted netlist: the wiring capacitors that leave the floating net and every net joined to it through a conducting transistor, and the junction, overlap and channel capacitance of each transistor on those nets, which one ngspice operating point at 0, VDD/2 and VDD gives from the device models and is averaged over the swing.
+- The disable delay whose driver the enable input turns off directly (einvp_8 0 to Z, ebufn_8 1 to Z) must lie within 20% of R C ln(...) for a 10% change, where C is the load plus the hand capacitance and the start level includes the kick of the enable input's overlap capacitance. It is taken at the smallest slew and the largest load. At small loads the charge that the disabling gates put onto the floating output moves it by up to a tenth of the swing (0.18 V in ebufn_8 at tt with 1 fF), which the hand value does not describe.
+
+The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the check's grid point. With the enable held at the wrong level, both the disable and the off-state capacitance measurements refuse the run. With the rise and fall disable tables swapped, the disable delay is 2.2 times its hand value and the check fails.
+
+`evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point. A path from a three-state enable takes Verilog's six delays (01, 10, 0z, z1, 1z, z0), from the enable tables for a driven edge and from the disable tables for an edge into high impedance. Three-state outputs are written as `bufif` and `notif` gates.
 
 ## Benches and datasheets
 
-`benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. `signoff` supplies the models and the extracted cells.
+`benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. The three-state cells are held enabled. `benches/offstate.sp` is the `offstate` bench. It disables einvp_8 and ebufn_8, holds Z at 0 V and at VDD with A at 0 and at 1, and prints each of the four currents into Z and the largest magnitude (`einvp_8_z_na`). `signoff` supplies the models and the extracted cells.
 
 `make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz`. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. The datasheets are documents and are not part of CI.
 
@@ -74,6 +94,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
 | `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
+| `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance and one disable delay in `build/lib/` with their hand values |
 | `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
 
 ## Repository
