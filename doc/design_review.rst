@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T5, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, and the own three-state checks. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ Two rounds of reading the plan found the cases below. The first round found case
      - high
      - The Makefile runs ``.venv/bin/python -m everyfinger.cli`` from the project root, which imports the copy's own package.
      - The two ebufn_8 faults fail ``lvs:evf16__ebufn_8`` in the sign-off's copies (``faults`` 3 of 3).
+   * - T6
+     - The router joined its search ends in the order of a Python set of grid nodes, and A* breaks ties by edge order, so einvp_8's TE route moved from one run to the next with the string hash seed. A fresh clone then built a different einvp_8, and ``rebuilt`` failed on the LEF, the Verilog and three Liberty entries (``.ci/time-steps`` at commit e06e9aa).
+     - high
+     - The router adds the search ends in sorted order.
+     - ``tests/test_route.py::test_routes_do_not_depend_on_the_hash_seed`` routes einvp_8 under four hash seeds and finds one routing; the router before the fix gave four.

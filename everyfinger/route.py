@@ -263,10 +263,11 @@ def _route_net(grid, net, terminals, taken):
         graph = nx.subgraph_view(grid.graph, filter_node=usable).copy()
         graph.add_node("source")
         graph.add_node("sink")
-        for node in tree:
+        # Join the ends in sorted order, because A* breaks ties by the order of the edges
+        for node in sorted(tree):
             if node in graph:
                 graph.add_edge("source", node, cost=0.0)
-        for node in target:
+        for node in sorted(target):
             if node in graph:
                 graph.add_edge(node, "sink", cost=0.0)
 

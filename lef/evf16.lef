@@ -128,19 +128,19 @@ MACRO evf16__ebufn_8
   END Z
   OBS
       LAYER li1 ;
-        RECT 1.985 4.335 2.155 4.915 ;
-        RECT 3.825 4.335 3.995 4.915 ;
-        RECT 5.665 4.335 5.835 4.915 ;
-        RECT 7.505 4.335 7.675 4.915 ;
-        RECT 1.985 4.165 2.615 4.335 ;
-        RECT 3.365 4.165 3.995 4.335 ;
-        RECT 5.205 4.165 5.835 4.335 ;
-        RECT 7.045 4.165 7.675 4.335 ;
         RECT 0.190 2.635 0.360 4.045 ;
-        RECT 1.985 2.885 2.155 4.165 ;
-        RECT 3.825 2.885 3.995 4.165 ;
-        RECT 5.665 2.885 5.835 4.165 ;
-        RECT 7.505 2.885 7.675 4.165 ;
+        RECT 1.985 3.995 2.155 4.915 ;
+        RECT 3.825 3.995 3.995 4.915 ;
+        RECT 5.665 3.995 5.835 4.915 ;
+        RECT 7.505 3.995 7.675 4.915 ;
+        RECT 1.985 3.825 2.615 3.995 ;
+        RECT 3.365 3.825 3.995 3.995 ;
+        RECT 5.205 3.825 5.835 3.995 ;
+        RECT 7.045 3.825 7.675 3.995 ;
+        RECT 1.985 2.885 2.155 3.825 ;
+        RECT 3.825 2.885 3.995 3.825 ;
+        RECT 5.665 2.885 5.835 3.825 ;
+        RECT 7.505 2.885 7.675 3.825 ;
         RECT 0.190 2.465 1.235 2.635 ;
         RECT 0.190 0.835 0.360 2.465 ;
         RECT 1.065 1.955 1.235 2.465 ;
@@ -170,15 +170,15 @@ MACRO evf16__ebufn_8
         RECT 7.045 0.425 7.675 0.595 ;
         RECT 9.300 0.455 9.470 4.705 ;
       LAYER met1 ;
-        RECT 2.385 4.320 2.675 4.365 ;
-        RECT 3.305 4.320 3.595 4.365 ;
-        RECT 5.145 4.320 5.435 4.365 ;
-        RECT 6.985 4.320 7.275 4.365 ;
-        RECT 2.385 4.180 7.275 4.320 ;
-        RECT 2.385 4.135 2.675 4.180 ;
-        RECT 3.305 4.135 3.595 4.180 ;
-        RECT 5.145 4.135 5.435 4.180 ;
-        RECT 6.985 4.135 7.275 4.180 ;
+        RECT 2.385 3.980 2.675 4.025 ;
+        RECT 3.305 3.980 3.595 4.025 ;
+        RECT 5.145 3.980 5.435 4.025 ;
+        RECT 6.985 3.980 7.275 4.025 ;
+        RECT 2.385 3.840 7.275 3.980 ;
+        RECT 2.385 3.795 2.675 3.840 ;
+        RECT 3.305 3.795 3.595 3.840 ;
+        RECT 5.145 3.795 5.435 3.840 ;
+        RECT 6.985 3.795 7.275 3.840 ;
         RECT 4.685 1.940 4.975 1.985 ;
         RECT 9.240 1.940 9.530 1.985 ;
         RECT 4.685 1.800 9.530 1.940 ;
@@ -297,12 +297,12 @@ MACRO evf16__einvp_8
         RECT 4.745 3.315 4.915 4.915 ;
         RECT 4.285 3.145 4.915 3.315 ;
         RECT 4.745 2.885 4.915 3.145 ;
-        RECT 2.905 1.275 3.075 2.295 ;
-        RECT 4.745 1.275 4.915 1.450 ;
-        RECT 2.905 1.105 3.535 1.275 ;
-        RECT 4.285 1.105 4.915 1.275 ;
-        RECT 2.905 0.440 3.075 1.105 ;
-        RECT 4.745 0.440 4.915 1.105 ;
+        RECT 2.905 0.935 3.075 2.295 ;
+        RECT 4.745 0.935 4.915 1.450 ;
+        RECT 2.905 0.765 3.535 0.935 ;
+        RECT 4.285 0.765 4.915 0.935 ;
+        RECT 2.905 0.440 3.075 0.765 ;
+        RECT 4.745 0.440 4.915 0.765 ;
       LAYER met1 ;
         RECT 2.845 3.300 3.135 3.345 ;
         RECT 4.225 3.300 4.515 3.345 ;
@@ -311,11 +311,11 @@ MACRO evf16__einvp_8
         RECT 4.225 3.115 4.515 3.160 ;
         RECT 2.920 2.325 3.060 3.115 ;
         RECT 2.845 2.095 3.135 2.325 ;
-        RECT 3.305 1.260 3.595 1.305 ;
-        RECT 4.225 1.260 4.515 1.305 ;
-        RECT 3.305 1.120 4.515 1.260 ;
-        RECT 3.305 1.075 3.595 1.120 ;
-        RECT 4.225 1.075 4.515 1.120 ;
+        RECT 3.305 0.920 3.595 0.965 ;
+        RECT 4.225 0.920 4.515 0.965 ;
+        RECT 3.305 0.780 4.515 0.920 ;
+        RECT 3.305 0.735 3.595 0.780 ;
+        RECT 4.225 0.735 4.515 0.780 ;
     END
   END Z
   OBS
@@ -347,16 +347,12 @@ MACRO evf16__einvp_8
         RECT 7.045 2.385 7.215 2.465 ;
         RECT 7.965 2.385 8.135 2.465 ;
         RECT 3.365 2.125 5.835 2.295 ;
-        RECT 1.985 0.935 2.155 1.450 ;
-        RECT 1.985 0.765 2.615 0.935 ;
-        RECT 1.985 0.440 2.155 0.765 ;
+        RECT 1.985 0.440 2.155 1.450 ;
         RECT 3.825 0.440 3.995 1.450 ;
-        RECT 5.665 0.935 5.835 1.450 ;
-        RECT 7.505 0.935 7.675 1.450 ;
-        RECT 5.205 0.765 5.835 0.935 ;
-        RECT 7.045 0.765 7.675 0.935 ;
-        RECT 5.665 0.440 5.835 0.765 ;
-        RECT 7.505 0.440 7.675 0.765 ;
+        RECT 5.665 1.275 5.835 1.450 ;
+        RECT 5.205 1.105 5.835 1.275 ;
+        RECT 5.665 0.440 5.835 1.105 ;
+        RECT 7.505 0.440 7.675 1.450 ;
       LAYER met1 ;
         RECT 2.385 3.640 2.675 3.685 ;
         RECT 3.305 3.640 3.595 3.685 ;
@@ -367,15 +363,15 @@ MACRO evf16__einvp_8
         RECT 3.305 3.455 3.595 3.500 ;
         RECT 5.145 3.455 5.435 3.500 ;
         RECT 6.985 3.455 7.275 3.500 ;
-        RECT 2.385 0.920 2.675 0.965 ;
-        RECT 3.765 0.920 4.055 0.965 ;
-        RECT 5.145 0.920 5.435 0.965 ;
-        RECT 6.985 0.920 7.275 0.965 ;
-        RECT 2.385 0.780 7.275 0.920 ;
-        RECT 2.385 0.735 2.675 0.780 ;
-        RECT 3.765 0.735 4.055 0.780 ;
-        RECT 5.145 0.735 5.435 0.780 ;
-        RECT 6.985 0.735 7.275 0.780 ;
+        RECT 1.925 1.260 2.215 1.305 ;
+        RECT 3.765 1.260 4.055 1.305 ;
+        RECT 5.145 1.260 5.435 1.305 ;
+        RECT 7.445 1.260 7.735 1.305 ;
+        RECT 1.925 1.120 7.735 1.260 ;
+        RECT 1.925 1.075 2.215 1.120 ;
+        RECT 3.765 1.075 4.055 1.120 ;
+        RECT 5.145 1.075 5.435 1.120 ;
+        RECT 7.445 1.075 7.735 1.120 ;
   END
 END evf16__einvp_8
 

@@ -99,9 +99,9 @@ library ("evf16__ss_100C_1v60") {
         }
         pin ("TE_B") {
             direction : input ;
-            capacitance : 0.0144966 ;
-            rise_capacitance : 0.0139463 ;
-            fall_capacitance : 0.0150469 ;
+            capacitance : 0.0145029 ;
+            rise_capacitance : 0.0139515 ;
+            fall_capacitance : 0.0150542 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -110,7 +110,7 @@ library ("evf16__ss_100C_1v60") {
             direction : output ;
             function : "A" ;
             three_state : "TE_B" ;
-            capacitance : 0.0241736 ;
+            capacitance : 0.0241491 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -121,38 +121,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.110521, 0.130037, 0.189422, 0.303063, 0.675149", \
-                            "0.126985, 0.146469, 0.205817, 0.319526, 0.691783", \
-                            "0.188608, 0.207654, 0.266136, 0.379773, 0.752725", \
-                            "0.298999, 0.320661, 0.379753, 0.49241, 0.865073", \
-                            "0.43745, 0.466095, 0.532413, 0.644436, 1.01554") ;
+                    values ("0.11058, 0.130087, 0.189463, 0.3031, 0.675184", \
+                            "0.127043, 0.146519, 0.205859, 0.319563, 0.691818", \
+                            "0.188666, 0.207705, 0.266179, 0.379811, 0.752761", \
+                            "0.299069, 0.320717, 0.379799, 0.492452, 0.865113", \
+                            "0.437539, 0.466162, 0.532462, 0.644482, 1.01558") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0447205, 0.0674166, 0.144742, 0.301461, 0.823612", \
-                            "0.0447256, 0.0674259, 0.144745, 0.301461, 0.823612", \
-                            "0.0457696, 0.0680554, 0.144878, 0.301466, 0.823611", \
-                            "0.0585567, 0.0784307, 0.148972, 0.302406, 0.823639", \
-                            "0.0802808, 0.101775, 0.164025, 0.30734, 0.824925") ;
+                    values ("0.0447436, 0.0674366, 0.14476, 0.301479, 0.82363", \
+                            "0.0447488, 0.067446, 0.144763, 0.301479, 0.82363", \
+                            "0.0457918, 0.068076, 0.144897, 0.301484, 0.823629", \
+                            "0.0585801, 0.0784474, 0.148989, 0.302424, 0.823658", \
+                            "0.0803126, 0.10179, 0.164037, 0.307356, 0.824943") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.143031, 0.158925, 0.198641, 0.262856, 0.460714", \
-                            "0.158736, 0.174629, 0.214366, 0.278621, 0.476605", \
-                            "0.221133, 0.236859, 0.276464, 0.340869, 0.539154", \
-                            "0.35391, 0.372329, 0.416057, 0.483051, 0.681988", \
-                            "0.515922, 0.540114, 0.595204, 0.670958, 0.874482") ;
+                    values ("0.143093, 0.158974, 0.198676, 0.262887, 0.460742", \
+                            "0.158798, 0.174678, 0.214401, 0.278651, 0.476633", \
+                            "0.221194, 0.236908, 0.276499, 0.3409, 0.539182", \
+                            "0.353984, 0.372386, 0.416097, 0.483084, 0.682019", \
+                            "0.516014, 0.540186, 0.595252, 0.670996, 0.874518") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0350922, 0.047343, 0.0845455, 0.158527, 0.414951", \
-                            "0.0350987, 0.047353, 0.084552, 0.158529, 0.414949", \
-                            "0.0353301, 0.0476559, 0.08481, 0.158628, 0.414952", \
-                            "0.0479333, 0.0598692, 0.0946622, 0.164515, 0.415857", \
-                            "0.0727391, 0.0866527, 0.121578, 0.185644, 0.42438") ;
+                    values ("0.0351343, 0.0473785, 0.0845774, 0.158558, 0.414983", \
+                            "0.0351402, 0.0473886, 0.0845842, 0.15856, 0.41498", \
+                            "0.0353715, 0.0476909, 0.0848418, 0.158659, 0.414984", \
+                            "0.0479704, 0.0598995, 0.09469, 0.164544, 0.415887", \
+                            "0.0727741, 0.0866775, 0.121596, 0.185665, 0.424408") ;
                 }
             }
             internal_power () {
@@ -160,20 +160,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0453534, 0.0463735, 0.0485708, 0.0502333, 0.0514535", \
-                            "0.0449879, 0.0459801, 0.0481468, 0.0498525, 0.0511051", \
-                            "0.0442942, 0.0448831, 0.0464477, 0.0481809, 0.049974", \
-                            "0.0451447, 0.0452559, 0.0459411, 0.0471877, 0.0491992", \
-                            "0.0495089, 0.0491829, 0.0489777, 0.0493921, 0.0508877") ;
+                    values ("0.0453498, 0.0463692, 0.0485643, 0.0502253, 0.0514448", \
+                            "0.0449844, 0.0459758, 0.0481403, 0.0498445, 0.0510964", \
+                            "0.0442895, 0.0448782, 0.0464418, 0.0481737, 0.0499657", \
+                            "0.0451384, 0.04525, 0.0459351, 0.0471811, 0.0491914", \
+                            "0.0495008, 0.0491758, 0.0489712, 0.0493856, 0.0508803") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0533953, 0.0545944, 0.0570611, 0.0588476, 0.0601406", \
-                            "0.0529408, 0.0541235, 0.056597, 0.0584065, 0.0597162", \
-                            "0.0522166, 0.0531282, 0.0553214, 0.0573118, 0.059034", \
-                            "0.0533474, 0.0535764, 0.0548896, 0.0567711, 0.0591004", \
-                            "0.0593017, 0.0585183, 0.0584842, 0.0596179, 0.0619059") ;
+                    values ("0.0534732, 0.0546725, 0.0571379, 0.0589232, 0.0602155", \
+                            "0.0530187, 0.0542017, 0.0566738, 0.0584822, 0.0597911", \
+                            "0.0522941, 0.0532061, 0.0553983, 0.0573876, 0.059109", \
+                            "0.053421, 0.0536524, 0.0549662, 0.0568471, 0.0591756", \
+                            "0.0593668, 0.0585899, 0.0585597, 0.0596938, 0.0619812") ;
                 }
             }
             timing () {
@@ -183,38 +183,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0538163, 0.0717341, 0.1286, 0.239789, 0.606994", \
-                            "0.0700349, 0.0879721, 0.144868, 0.256124, 0.623544", \
-                            "0.107215, 0.130834, 0.193501, 0.305219, 0.672906", \
-                            "0.14197, 0.185446, 0.28513, 0.426293, 0.800855", \
-                            "0.113302, 0.198407, 0.379189, 0.601448, 1.07704") ;
+                    values ("0.0538058, 0.0717186, 0.128578, 0.239762, 0.606962", \
+                            "0.0700259, 0.0879583, 0.144848, 0.2561, 0.623515", \
+                            "0.107191, 0.130807, 0.193476, 0.305193, 0.672877", \
+                            "0.141921, 0.185393, 0.285084, 0.426255, 0.800822", \
+                            "0.113229, 0.198329, 0.379119, 0.601389, 1.07699") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0423015, 0.0663985, 0.144944, 0.301583, 0.82362", \
-                            "0.0424493, 0.0664266, 0.14493, 0.301578, 0.823618", \
-                            "0.059851, 0.081221, 0.151074, 0.301942, 0.823619", \
-                            "0.117216, 0.141756, 0.213099, 0.342121, 0.827083", \
-                            "0.246724, 0.275119, 0.35817, 0.498675, 0.923198") ;
+                    values ("0.0423329, 0.0664228, 0.144961, 0.3016, 0.823638", \
+                            "0.0424801, 0.0664503, 0.144947, 0.301595, 0.823636", \
+                            "0.0598687, 0.0812427, 0.151095, 0.301959, 0.823637", \
+                            "0.117193, 0.141752, 0.213115, 0.342145, 0.827104", \
+                            "0.246639, 0.275074, 0.358164, 0.498692, 0.923227") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.120409, 0.134131, 0.171532, 0.235472, 0.432347", \
-                            "0.135173, 0.148903, 0.186314, 0.250272, 0.447251", \
-                            "0.196525, 0.210379, 0.247911, 0.311926, 0.508959", \
-                            "0.302635, 0.31998, 0.362317, 0.429672, 0.628828", \
-                            "0.417863, 0.441913, 0.495454, 0.571047, 0.776722") ;
+                    values ("0.120469, 0.134184, 0.171576, 0.235513, 0.432386", \
+                            "0.135232, 0.148954, 0.186357, 0.250312, 0.447289", \
+                            "0.196584, 0.21043, 0.247954, 0.311965, 0.508996", \
+                            "0.302713, 0.320045, 0.36237, 0.429719, 0.628873", \
+                            "0.417975, 0.442004, 0.495523, 0.571107, 0.776778") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0309891, 0.0437041, 0.0832292, 0.159034, 0.415483", \
-                            "0.0309987, 0.043704, 0.0832234, 0.159033, 0.415483", \
-                            "0.0315625, 0.044066, 0.0833838, 0.159102, 0.415494", \
-                            "0.0422927, 0.0539079, 0.0908999, 0.164151, 0.416944", \
-                            "0.062325, 0.0740137, 0.109345, 0.178224, 0.422901") ;
+                    values ("0.0310356, 0.0437467, 0.0832645, 0.159067, 0.415514", \
+                            "0.031045, 0.0437457, 0.0832593, 0.159065, 0.415515", \
+                            "0.0316074, 0.0441069, 0.083419, 0.159135, 0.415526", \
+                            "0.0423388, 0.0539497, 0.0909356, 0.164185, 0.416976", \
+                            "0.0623796, 0.0740582, 0.109383, 0.178258, 0.422934") ;
                 }
             }
             timing () {
@@ -224,11 +224,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.241298, 0.283092, 0.412622, 0.662241, 1.49883", \
-                            "0.262234, 0.305065, 0.438976, 0.694731, 1.53992", \
-                            "0.308307, 0.349725, 0.483616, 0.74389, 1.59722", \
-                            "0.389234, 0.427486, 0.556011, 0.814487, 1.66988", \
-                            "0.505293, 0.543039, 0.666409, 0.915788, 1.76098") ;
+                    values ("0.241421, 0.283198, 0.412686, 0.662258, 1.4988", \
+                            "0.262382, 0.305205, 0.439098, 0.694834, 1.54", \
+                            "0.308455, 0.349869, 0.483752, 0.744019, 1.59735", \
+                            "0.38937, 0.427621, 0.55615, 0.814623, 1.67001", \
+                            "0.505441, 0.543182, 0.666551, 0.91593, 1.76112") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -236,11 +236,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.538318, 0.671966, 0.937047, 1.45587, 3.16903", \
-                            "0.523448, 0.611569, 0.885741, 1.41028, 3.12917", \
-                            "0.447203, 0.533617, 0.811945, 1.34635, 3.07742", \
-                            "0.41716, 0.502667, 0.755026, 1.26928, 2.99055", \
-                            "0.444698, 0.516712, 0.758909, 1.25305, 2.89776") ;
+                    values ("0.538303, 0.671715, 0.936813, 1.45565, 3.16881", \
+                            "0.523123, 0.611261, 0.885458, 1.41001, 3.12892", \
+                            "0.446885, 0.533305, 0.811649, 1.34607, 3.07715", \
+                            "0.4168, 0.50239, 0.754745, 1.269, 2.99028", \
+                            "0.444351, 0.516319, 0.758562, 1.25278, 2.89749") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -252,20 +252,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.0193749, -0.0193956, -0.0192084, -0.0187542, -0.017736", \
-                            "-0.0205129, -0.0206954, -0.020915, -0.0208593, -0.0203014", \
-                            "-0.021584, -0.0217843, -0.0220785, -0.0221955, -0.0220002", \
-                            "-0.02184, -0.0220036, -0.0222541, -0.022378, -0.022298", \
-                            "-0.0202042, -0.020344, -0.0205593, -0.0206729, -0.02063") ;
+                    values ("-0.0193705, -0.0193917, -0.0192059, -0.0187534, -0.0177378", \
+                            "-0.0205147, -0.0206977, -0.0209184, -0.0208639, -0.020308", \
+                            "-0.0215908, -0.0217914, -0.0220865, -0.0222043, -0.0220102", \
+                            "-0.0218495, -0.0220135, -0.0222645, -0.0223889, -0.0223098", \
+                            "-0.0202152, -0.0203552, -0.0205709, -0.0206849, -0.0206424") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0788169, 0.0788725, 0.0790016, 0.079164, 0.0794562", \
-                            "0.0782959, 0.0783477, 0.0784728, 0.0786231, 0.0788747", \
-                            "0.0780644, 0.0781134, 0.0782341, 0.0783776, 0.0786145", \
-                            "0.0789438, 0.0789897, 0.0791, 0.0792317, 0.079454", \
-                            "0.0818856, 0.0819254, 0.0820188, 0.0821299, 0.0823273") ;
+                    values ("0.0789032, 0.0789589, 0.0790889, 0.0792529, 0.0795477", \
+                            "0.0783821, 0.078434, 0.07856, 0.0787119, 0.0789664", \
+                            "0.0781504, 0.0781995, 0.0783212, 0.0784663, 0.078706", \
+                            "0.0790302, 0.079076, 0.0791871, 0.0793203, 0.0795453", \
+                            "0.0819727, 0.0820124, 0.0821063, 0.0822186, 0.0824186") ;
                 }
             }
             internal_power () {
@@ -274,20 +274,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0836312, 0.0836462, 0.0836885, 0.0834362, 0.0810118", \
-                            "0.0831154, 0.0831272, 0.0831664, 0.0829007, 0.0804324", \
-                            "0.0828679, 0.0828793, 0.0829178, 0.08265, 0.0801722", \
-                            "0.0837098, 0.0837199, 0.0837572, 0.0834895, 0.0810108", \
-                            "0.0866061, 0.0865998, 0.0866232, 0.0863504, 0.0838726") ;
+                    values ("0.0836483, 0.0836639, 0.0837076, 0.0834565, 0.0810329", \
+                            "0.0831324, 0.0831449, 0.0831854, 0.0829209, 0.0804537", \
+                            "0.0828849, 0.082897, 0.0829368, 0.0826703, 0.0801935", \
+                            "0.0837271, 0.0837378, 0.0837766, 0.0835101, 0.0810325", \
+                            "0.0866239, 0.0866182, 0.0866431, 0.0863715, 0.0838949") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.020221, -0.0192193, -0.0175092, -0.0163368, -0.015432", \
-                            "-0.0215118, -0.0205813, -0.0189327, -0.0177417, -0.0168089", \
-                            "-0.0231431, -0.0224286, -0.0208984, -0.0194731, -0.0181081", \
-                            "-0.0236998, -0.0232132, -0.0221142, -0.0208428, -0.0190861", \
-                            "-0.0221844, -0.0218245, -0.0210372, -0.0201256, -0.0185596") ;
+                    values ("-0.0202254, -0.0192235, -0.0175138, -0.0163423, -0.0154383", \
+                            "-0.0215184, -0.0205877, -0.0189392, -0.0177487, -0.0168166", \
+                            "-0.0231514, -0.0224368, -0.0209064, -0.0194811, -0.0181163", \
+                            "-0.0237089, -0.0232222, -0.0221232, -0.0208517, -0.0190947", \
+                            "-0.0221935, -0.0218336, -0.0210464, -0.0201349, -0.0185687") ;
                 }
             }
         }
@@ -335,18 +335,18 @@ library ("evf16__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.0183625 ;
-            rise_capacitance : 0.0183625 ;
-            fall_capacitance : 0.0183626 ;
+            capacitance : 0.0183509 ;
+            rise_capacitance : 0.0183509 ;
+            fall_capacitance : 0.0183509 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
         }
         pin ("TE") {
             direction : input ;
-            capacitance : 0.0116554 ;
-            rise_capacitance : 0.012217 ;
-            fall_capacitance : 0.0110938 ;
+            capacitance : 0.0116907 ;
+            rise_capacitance : 0.0122502 ;
+            fall_capacitance : 0.0111312 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -355,7 +355,7 @@ library ("evf16__ss_100C_1v60") {
             direction : output ;
             function : "!A" ;
             three_state : "!TE" ;
-            capacitance : 0.0234316 ;
+            capacitance : 0.0234294 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -366,38 +366,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0360012, 0.0543691, 0.111723, 0.223703, 0.594531", \
-                            "0.0478435, 0.0652056, 0.123228, 0.236496, 0.608451", \
-                            "0.081527, 0.110191, 0.175557, 0.287442, 0.66018", \
-                            "0.118649, 0.166554, 0.27946, 0.430086, 0.802793", \
-                            "0.161425, 0.230217, 0.398587, 0.633879, 1.13222") ;
+                    values ("0.0359866, 0.054352, 0.111702, 0.22368, 0.594508", \
+                            "0.0478318, 0.0651916, 0.123209, 0.236475, 0.608427", \
+                            "0.0815085, 0.110176, 0.175543, 0.287425, 0.660159", \
+                            "0.118623, 0.166532, 0.279443, 0.430072, 0.802776", \
+                            "0.16139, 0.230188, 0.398564, 0.633861, 1.13221") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0362571, 0.0604994, 0.139942, 0.29712, 0.819126", \
-                            "0.0369146, 0.0597144, 0.139779, 0.297097, 0.819125", \
-                            "0.0659624, 0.0900023, 0.150668, 0.296693, 0.819123", \
-                            "0.115249, 0.152864, 0.239161, 0.359627, 0.821849", \
-                            "0.194176, 0.248721, 0.380955, 0.557931, 0.96162") ;
+                    values ("0.0362453, 0.0604869, 0.139929, 0.297108, 0.819114", \
+                            "0.0369056, 0.0597016, 0.139767, 0.297085, 0.819114", \
+                            "0.0659508, 0.0899922, 0.150659, 0.296681, 0.819111", \
+                            "0.115231, 0.152851, 0.239152, 0.359619, 0.821838", \
+                            "0.194152, 0.248701, 0.380942, 0.557921, 0.961613") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0241412, 0.0338818, 0.0640896, 0.12316, 0.319052", \
-                            "0.037804, 0.0479102, 0.0789824, 0.138713, 0.335158", \
-                            "0.0653537, 0.0861363, 0.133049, 0.196544, 0.3936", \
-                            "0.0968468, 0.133351, 0.216208, 0.324695, 0.551105", \
-                            "0.126771, 0.184401, 0.315876, 0.489457, 0.847961") ;
+                    values ("0.0241292, 0.0338695, 0.0640769, 0.123148, 0.319039", \
+                            "0.0377938, 0.0479003, 0.078972, 0.138702, 0.335148", \
+                            "0.0653398, 0.0861243, 0.133039, 0.196534, 0.39359", \
+                            "0.0968269, 0.133335, 0.216195, 0.324684, 0.551095", \
+                            "0.126743, 0.184378, 0.315859, 0.489443, 0.847951") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0169183, 0.02878, 0.067967, 0.146094, 0.406343", \
-                            "0.0193941, 0.0294421, 0.0679449, 0.146094, 0.406348", \
-                            "0.0414882, 0.0550932, 0.0878766, 0.151537, 0.406344", \
-                            "0.0848259, 0.107688, 0.159193, 0.229973, 0.431837", \
-                            "0.161257, 0.197208, 0.277239, 0.383098, 0.61511") ;
+                    values ("0.0169147, 0.0287765, 0.0679635, 0.146091, 0.406339", \
+                            "0.0193913, 0.029439, 0.0679412, 0.14609, 0.406344", \
+                            "0.0414835, 0.0550895, 0.0878741, 0.151533, 0.40634", \
+                            "0.0848177, 0.107683, 0.159189, 0.229971, 0.431834", \
+                            "0.161243, 0.197199, 0.277233, 0.383095, 0.615107") ;
                 }
             }
             internal_power () {
@@ -405,20 +405,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0444738, 0.0458788, 0.0471798, 0.0477043, 0.0480038", \
-                            "0.042137, 0.0431671, 0.0452327, 0.0467469, 0.0478612", \
-                            "0.0429755, 0.0429609, 0.0434268, 0.0445864, 0.0465118", \
-                            "0.0495429, 0.0486537, 0.0471709, 0.0461165, 0.0459902", \
-                            "0.0674235, 0.0652511, 0.0612955, 0.0573289, 0.0521588") ;
+                    values ("0.0444589, 0.0458627, 0.0471629, 0.0476857, 0.0479857", \
+                            "0.0421238, 0.043153, 0.0452169, 0.0467294, 0.0478412", \
+                            "0.0429634, 0.0429485, 0.0434136, 0.0445714, 0.0464946", \
+                            "0.0495315, 0.0486419, 0.0471586, 0.0461035, 0.0459753", \
+                            "0.0674129, 0.0652399, 0.0612837, 0.0573167, 0.0521456") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.00373295, -0.00261893, -0.00167967, -0.00132078, -0.00110882", \
-                            "-0.0064547, -0.00495499, -0.00266411, -0.00139577, -0.000580739", \
-                            "-0.00773333, -0.00719898, -0.00542385, -0.00338999, -0.00137722", \
-                            "-0.00301618, -0.00404742, -0.00492893, -0.00449349, -0.00262505", \
-                            "0.0137692, 0.0105799, 0.00515183, 0.00136137, -0.000859562") ;
+                    values ("-0.00373218, -0.00261854, -0.00167959, -0.00132081, -0.00110894", \
+                            "-0.00645315, -0.00495378, -0.00266351, -0.0013955, -0.000580672", \
+                            "-0.00773102, -0.00719697, -0.00542239, -0.00338907, -0.00137685", \
+                            "-0.003013, -0.00404465, -0.00492671, -0.00449179, -0.00262411", \
+                            "0.0137734, 0.0105835, 0.00515469, 0.00136371, -0.000857942") ;
                 }
             }
             timing () {
@@ -428,38 +428,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.118556, 0.137229, 0.194696, 0.306019, 0.67343", \
-                            "0.134796, 0.153475, 0.210953, 0.322295, 0.689837", \
-                            "0.196231, 0.215129, 0.272778, 0.384168, 0.751765", \
-                            "0.301658, 0.32329, 0.384079, 0.496323, 0.864232", \
-                            "0.43451, 0.462431, 0.531894, 0.647734, 1.01641") ;
+                    values ("0.118862, 0.137517, 0.194973, 0.306296, 0.67371", \
+                            "0.135102, 0.153763, 0.211229, 0.322571, 0.690116", \
+                            "0.196545, 0.215422, 0.273056, 0.384446, 0.752045", \
+                            "0.301971, 0.323568, 0.384343, 0.496616, 0.864525", \
+                            "0.434878, 0.462729, 0.532136, 0.647974, 1.01669") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0440508, 0.0661697, 0.142145, 0.297519, 0.819126", \
-                            "0.0440677, 0.0661769, 0.142147, 0.297519, 0.819127", \
-                            "0.0449064, 0.0667134, 0.142321, 0.297548, 0.819127", \
-                            "0.0538694, 0.0741311, 0.146254, 0.298756, 0.819196", \
-                            "0.0735859, 0.092185, 0.15857, 0.303978, 0.81976") ;
+                    values ("0.0439229, 0.0660943, 0.142114, 0.297504, 0.819115", \
+                            "0.0439393, 0.0661014, 0.142116, 0.297505, 0.819114", \
+                            "0.0447579, 0.066627, 0.142288, 0.297534, 0.819115", \
+                            "0.0536664, 0.0740245, 0.146251, 0.298773, 0.819183", \
+                            "0.0732401, 0.0919725, 0.158487, 0.303978, 0.819822") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0259286, 0.0348204, 0.0641265, 0.122652, 0.316674", \
-                            "0.0414591, 0.0507092, 0.0800746, 0.138645, 0.332823", \
-                            "0.0727406, 0.0889741, 0.128493, 0.190398, 0.384825", \
-                            "0.104293, 0.136792, 0.20872, 0.302334, 0.520303", \
-                            "0.100139, 0.163375, 0.29577, 0.455997, 0.773164") ;
+                    values ("0.0259045, 0.0347979, 0.0641041, 0.12263, 0.316652", \
+                            "0.0414586, 0.0507155, 0.0800814, 0.138652, 0.332828", \
+                            "0.0727782, 0.0890073, 0.128517, 0.190418, 0.384843", \
+                            "0.104372, 0.136855, 0.208765, 0.302368, 0.520323", \
+                            "0.100304, 0.163498, 0.295847, 0.456052, 0.7732") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0172533, 0.0287192, 0.0676584, 0.145928, 0.406342", \
-                            "0.0191078, 0.0296241, 0.0676905, 0.145926, 0.406338", \
-                            "0.0370684, 0.0480507, 0.0811458, 0.150356, 0.406335", \
-                            "0.0802385, 0.0957345, 0.13637, 0.203856, 0.425249", \
-                            "0.167379, 0.189053, 0.24502, 0.328932, 0.55184") ;
+                    values ("0.0172696, 0.0287233, 0.0676571, 0.145926, 0.406338", \
+                            "0.0191245, 0.0296304, 0.0676897, 0.145925, 0.406334", \
+                            "0.0370646, 0.0480373, 0.0811299, 0.150348, 0.406332", \
+                            "0.0801883, 0.0956895, 0.136342, 0.203835, 0.425234", \
+                            "0.167222, 0.188934, 0.244953, 0.328894, 0.551815") ;
                 }
             }
             timing () {
@@ -469,11 +469,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.222929, 0.263453, 0.394098, 0.650825, 1.50193", \
-                            "0.192021, 0.234027, 0.368958, 0.629465, 1.48374", \
-                            "0.173217, 0.208994, 0.334705, 0.591884, 1.44689", \
-                            "0.152314, 0.188254, 0.309283, 0.558783, 1.38862", \
-                            "0.173134, 0.207857, 0.318533, 0.539707, 1.33738") ;
+                    values ("0.223879, 0.264395, 0.395031, 0.651757, 1.50286", \
+                            "0.192891, 0.234894, 0.369796, 0.630271, 1.48452", \
+                            "0.174057, 0.209847, 0.335581, 0.592731, 1.44768", \
+                            "0.152595, 0.188602, 0.309854, 0.559675, 1.38946", \
+                            "0.173273, 0.208018, 0.31877, 0.540106, 1.33827") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -481,11 +481,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.573049, 0.656891, 0.927284, 1.44855, 3.16331", \
-                            "0.605999, 0.672776, 0.944226, 1.46622, 3.18206", \
-                            "0.631175, 0.716245, 0.988536, 1.51374, 3.23291", \
-                            "0.709217, 0.791256, 1.05969, 1.58564, 3.3097", \
-                            "0.823271, 0.900509, 1.15747, 1.67536, 3.39543") ;
+                    values ("0.570784, 0.657661, 0.929345, 1.45194, 3.16777", \
+                            "0.599885, 0.673437, 0.946064, 1.46946, 3.18681", \
+                            "0.631834, 0.717113, 0.99006, 1.5163, 3.23708", \
+                            "0.71074, 0.79286, 1.06155, 1.58794, 3.31315", \
+                            "0.824354, 0.901822, 1.15955, 1.67785, 3.39846") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -497,20 +497,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0520046, 0.0520136, 0.0520593, 0.0518168, 0.0493912", \
-                            "0.0516184, 0.0516284, 0.0516736, 0.0514296, 0.048997", \
-                            "0.051125, 0.0511358, 0.0511806, 0.0509353, 0.048498", \
-                            "0.0513732, 0.0513851, 0.0514287, 0.0511813, 0.0487406", \
-                            "0.0533899, 0.0534054, 0.0534494, 0.0531978, 0.0507515") ;
+                    values ("0.05219, 0.0521991, 0.0522457, 0.0520038, 0.0495799", \
+                            "0.051804, 0.051814, 0.0518599, 0.0516164, 0.0491855", \
+                            "0.0513108, 0.0513214, 0.0513666, 0.0511217, 0.048686", \
+                            "0.0515591, 0.0515705, 0.0516141, 0.0513674, 0.0489282", \
+                            "0.053576, 0.053591, 0.0536349, 0.0533838, 0.050939") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0137781, 0.0146257, 0.0161282, 0.0172075, 0.0180309", \
-                            "0.0133775, 0.0142285, 0.0157561, 0.0168479, 0.0176648", \
-                            "0.0128399, 0.0136258, 0.0151121, 0.0162752, 0.0171984", \
-                            "0.0129725, 0.0136245, 0.0149515, 0.0161722, 0.0173655", \
-                            "0.0151543, 0.0157017, 0.0168549, 0.0180221, 0.0193986") ;
+                    values ("0.0136045, 0.0144613, 0.0159995, 0.0171258, 0.0180005", \
+                            "0.0132013, 0.0140591, 0.0156166, 0.0167534, 0.017625", \
+                            "0.0126671, 0.0134587, 0.0149646, 0.0161611, 0.0171393", \
+                            "0.0128085, 0.0134673, 0.0148091, 0.0160492, 0.0172833", \
+                            "0.0149965, 0.015552, 0.01672, 0.0179012, 0.0193021") ;
                 }
             }
             internal_power () {
@@ -519,20 +519,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0124869, 0.0123995, 0.0123398, 0.0124831, 0.013012", \
-                            "0.0119108, 0.011886, 0.0119182, 0.0121024, 0.0126485", \
-                            "0.0114123, 0.0114067, 0.0114775, 0.0116856, 0.01223", \
-                            "0.0118145, 0.0117982, 0.0118267, 0.0119636, 0.0123832", \
-                            "0.014242, 0.0142203, 0.0142244, 0.0143136, 0.0146322") ;
+                    values ("0.0125038, 0.0124142, 0.0123509, 0.012492, 0.0130188", \
+                            "0.0119263, 0.0118996, 0.0119287, 0.012111, 0.0126556", \
+                            "0.0114267, 0.0114196, 0.0114878, 0.0116941, 0.0122372", \
+                            "0.0118279, 0.0118102, 0.0118366, 0.011972, 0.0123903", \
+                            "0.0142546, 0.0142317, 0.0142338, 0.0143216, 0.0146392") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.033923, 0.0339656, 0.0340351, 0.0341044, 0.034238", \
-                            "0.0335595, 0.033602, 0.0336687, 0.0337336, 0.0338552", \
-                            "0.0330948, 0.0331355, 0.0331977, 0.0332575, 0.033369", \
-                            "0.0333945, 0.0334293, 0.0334794, 0.033528, 0.0336257", \
-                            "0.0355775, 0.0355831, 0.0355973, 0.0356155, 0.0356772") ;
+                    values ("0.0339398, 0.0339826, 0.0340525, 0.0341224, 0.034257", \
+                            "0.0335767, 0.0336191, 0.033686, 0.0337515, 0.0338741", \
+                            "0.0331124, 0.0331528, 0.033215, 0.0332752, 0.0333876", \
+                            "0.0334125, 0.0334469, 0.033497, 0.0335459, 0.0336444", \
+                            "0.0355953, 0.0356008, 0.0356153, 0.0356339, 0.0356965") ;
                 }
             }
         }

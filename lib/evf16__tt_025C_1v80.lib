@@ -99,9 +99,9 @@ library ("evf16__tt_025C_1v80") {
         }
         pin ("TE_B") {
             direction : input ;
-            capacitance : 0.0145822 ;
-            rise_capacitance : 0.0140333 ;
-            fall_capacitance : 0.0151312 ;
+            capacitance : 0.0145885 ;
+            rise_capacitance : 0.0140386 ;
+            fall_capacitance : 0.0151384 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -110,7 +110,7 @@ library ("evf16__tt_025C_1v80") {
             direction : output ;
             function : "A" ;
             three_state : "TE_B" ;
-            capacitance : 0.0225333 ;
+            capacitance : 0.0225086 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -121,38 +121,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0763595, 0.090819, 0.135942, 0.222909, 0.507113", \
-                            "0.0910459, 0.105447, 0.150403, 0.237386, 0.521801", \
-                            "0.13936, 0.153733, 0.197641, 0.28409, 0.568984", \
-                            "0.20006, 0.217762, 0.262675, 0.347787, 0.631923", \
-                            "0.25128, 0.274517, 0.327872, 0.412834, 0.694849") ;
+                    values ("0.0764025, 0.0908565, 0.135974, 0.222937, 0.50714", \
+                            "0.0910889, 0.105485, 0.150435, 0.237415, 0.521828", \
+                            "0.139405, 0.153772, 0.197675, 0.284121, 0.569012", \
+                            "0.200116, 0.217805, 0.26271, 0.34782, 0.631955", \
+                            "0.251347, 0.274569, 0.327908, 0.412869, 0.694883") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0312849, 0.0487163, 0.108532, 0.22918, 0.63066", \
-                            "0.0312929, 0.0487299, 0.108536, 0.229181, 0.630657", \
-                            "0.0346814, 0.0508771, 0.108959, 0.229191, 0.630656", \
-                            "0.0465128, 0.0618182, 0.113467, 0.230335, 0.630938", \
-                            "0.0632221, 0.0818844, 0.12979, 0.236034, 0.632222") ;
+                    values ("0.0313014, 0.0487309, 0.108546, 0.229194, 0.630673", \
+                            "0.0313092, 0.0487446, 0.10855, 0.229194, 0.630671", \
+                            "0.0346967, 0.0508911, 0.108973, 0.229204, 0.63067", \
+                            "0.0465336, 0.0618294, 0.113479, 0.230348, 0.630952", \
+                            "0.0632518, 0.0819004, 0.129797, 0.236046, 0.632235") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.101499, 0.112759, 0.13974, 0.181414, 0.305427", \
-                            "0.116422, 0.127664, 0.154641, 0.196348, 0.320473", \
-                            "0.176374, 0.187585, 0.214577, 0.256455, 0.380822", \
-                            "0.282609, 0.297257, 0.330603, 0.376823, 0.503162", \
-                            "0.417491, 0.435993, 0.479074, 0.536042, 0.669611") ;
+                    values ("0.101544, 0.112794, 0.139764, 0.181434, 0.305445", \
+                            "0.116467, 0.127698, 0.154665, 0.196368, 0.320491", \
+                            "0.176419, 0.18762, 0.214601, 0.256475, 0.380841", \
+                            "0.282666, 0.297301, 0.330632, 0.376846, 0.503184", \
+                            "0.417554, 0.436044, 0.479109, 0.536067, 0.669634") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0242013, 0.032294, 0.0556448, 0.100929, 0.258364", \
-                            "0.024212, 0.0323148, 0.0556646, 0.100938, 0.258356", \
-                            "0.0255248, 0.0334105, 0.0563672, 0.101252, 0.258404", \
-                            "0.0397418, 0.0485183, 0.0706118, 0.111339, 0.261528", \
-                            "0.0599667, 0.0704411, 0.0966164, 0.135913, 0.27311") ;
+                    values ("0.0242308, 0.0323173, 0.0556642, 0.100949, 0.258383", \
+                            "0.0242407, 0.0323372, 0.055684, 0.100957, 0.258375", \
+                            "0.0255521, 0.0334332, 0.0563864, 0.10127, 0.258423", \
+                            "0.0397671, 0.048538, 0.0706247, 0.111354, 0.261547", \
+                            "0.059981, 0.0704555, 0.096625, 0.13592, 0.273124") ;
                 }
             }
             internal_power () {
@@ -160,20 +160,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0548609, 0.0560785, 0.0590465, 0.0615575, 0.0635347", \
-                            "0.0543261, 0.055454, 0.0582055, 0.0607406, 0.0628632", \
-                            "0.0540825, 0.054477, 0.0559623, 0.0581347, 0.0610004", \
-                            "0.0572419, 0.0569967, 0.0571329, 0.0581884, 0.0607413", \
-                            "0.0685845, 0.0676606, 0.0665219, 0.0661622, 0.0673002") ;
+                    values ("0.0548555, 0.0560728, 0.0590385, 0.0615475, 0.0635237", \
+                            "0.0543206, 0.0554481, 0.0581977, 0.0607309, 0.0628523", \
+                            "0.0540749, 0.0544698, 0.0559548, 0.058126, 0.0609902", \
+                            "0.0572321, 0.0569878, 0.0571248, 0.0581801, 0.0607318", \
+                            "0.0685715, 0.06765, 0.0665128, 0.0661536, 0.067291") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0670297, 0.0683843, 0.0713668, 0.0735639, 0.0751763", \
-                            "0.0662517, 0.0675483, 0.0704971, 0.0727388, 0.0744049", \
-                            "0.0658623, 0.0666274, 0.0690254, 0.0715202, 0.073886", \
-                            "0.0712543, 0.0704597, 0.0712716, 0.0732944, 0.0761651", \
-                            "0.0875359, 0.0844637, 0.0822273, 0.0829314, 0.0853967") ;
+                    values ("0.0671258, 0.0684824, 0.0714638, 0.0736596, 0.0752711", \
+                            "0.0663478, 0.0676463, 0.0705942, 0.0728345, 0.0744997", \
+                            "0.0659566, 0.0667245, 0.0691224, 0.0716161, 0.073981", \
+                            "0.071334, 0.0705508, 0.0713675, 0.0733902, 0.0762602", \
+                            "0.0875981, 0.0845405, 0.0823203, 0.0830267, 0.0854918") ;
                 }
             }
             timing () {
@@ -183,38 +183,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0394254, 0.0528825, 0.0959286, 0.180621, 0.460678", \
-                            "0.0544292, 0.0679923, 0.111083, 0.195824, 0.47605", \
-                            "0.0849157, 0.105529, 0.158074, 0.244272, 0.524772", \
-                            "0.107314, 0.147976, 0.237571, 0.357185, 0.653018", \
-                            "0.0680881, 0.146266, 0.309997, 0.508252, 0.911143") ;
+                    values ("0.0394188, 0.0528714, 0.0959126, 0.180602, 0.460656", \
+                            "0.0544224, 0.0679819, 0.111069, 0.195807, 0.47603", \
+                            "0.084891, 0.105502, 0.15805, 0.244252, 0.524751", \
+                            "0.107271, 0.14793, 0.23753, 0.357152, 0.652993", \
+                            "0.0680242, 0.1462, 0.309938, 0.508202, 0.911107") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0298658, 0.0482369, 0.108663, 0.229225, 0.630662", \
-                            "0.0306632, 0.0485371, 0.108688, 0.229225, 0.630663", \
-                            "0.0505739, 0.0675206, 0.119177, 0.231515, 0.630666", \
-                            "0.107044, 0.126843, 0.183073, 0.283021, 0.641409", \
-                            "0.225284, 0.249341, 0.31926, 0.432983, 0.760285") ;
+                    values ("0.0298871, 0.0482534, 0.108676, 0.229238, 0.630676", \
+                            "0.0306847, 0.0485538, 0.1087, 0.229238, 0.630677", \
+                            "0.0505759, 0.0675308, 0.119192, 0.23153, 0.63068", \
+                            "0.107012, 0.126831, 0.183079, 0.283038, 0.641426", \
+                            "0.225203, 0.249294, 0.319246, 0.432989, 0.760306") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0839852, 0.0936284, 0.118503, 0.159722, 0.283452", \
-                            "0.098252, 0.107905, 0.132789, 0.174022, 0.297846", \
-                            "0.154032, 0.164544, 0.190352, 0.231966, 0.356015", \
-                            "0.236321, 0.25103, 0.28355, 0.329647, 0.456937", \
-                            "0.337195, 0.357336, 0.400556, 0.456348, 0.591655") ;
+                    values ("0.0840276, 0.0936643, 0.118533, 0.159749, 0.283476", \
+                            "0.0982931, 0.107939, 0.132817, 0.174048, 0.29787", \
+                            "0.154077, 0.16458, 0.190381, 0.231992, 0.356039", \
+                            "0.236383, 0.25108, 0.283588, 0.32968, 0.456967", \
+                            "0.337282, 0.357404, 0.400606, 0.456391, 0.591694") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0210581, 0.0288445, 0.0533597, 0.100364, 0.258735", \
-                            "0.0210701, 0.0288485, 0.053356, 0.100363, 0.258741", \
-                            "0.023837, 0.0311327, 0.0545989, 0.100861, 0.258842", \
-                            "0.0361301, 0.0432897, 0.0651149, 0.10818, 0.261483", \
-                            "0.0532768, 0.0610877, 0.0840378, 0.125047, 0.269191") ;
+                    values ("0.0210892, 0.0288726, 0.0533824, 0.100384, 0.258753", \
+                            "0.0211011, 0.0288759, 0.0533792, 0.100384, 0.25876", \
+                            "0.0238678, 0.0311607, 0.0546214, 0.100881, 0.258862", \
+                            "0.036167, 0.0433205, 0.0651378, 0.108201, 0.261502", \
+                            "0.0533182, 0.0611239, 0.084064, 0.125069, 0.269212") ;
                 }
             }
             timing () {
@@ -224,11 +224,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.214102, 0.257026, 0.389296, 0.640554, 1.4764", \
-                            "0.232028, 0.275147, 0.410606, 0.668704, 1.51463", \
-                            "0.257845, 0.299271, 0.43329, 0.694439, 1.54859", \
-                            "0.30086, 0.339306, 0.465935, 0.723688, 1.57849", \
-                            "0.341758, 0.379013, 0.503266, 0.753233, 1.59562") ;
+                    values ("0.214222, 0.257128, 0.389353, 0.640557, 1.47635", \
+                            "0.232177, 0.275289, 0.410734, 0.668815, 1.51472", \
+                            "0.25799, 0.299412, 0.433423, 0.694565, 1.54871", \
+                            "0.300989, 0.339432, 0.466061, 0.723816, 1.57861", \
+                            "0.341897, 0.379151, 0.5034, 0.753364, 1.59576") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -236,11 +236,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.535323, 0.638331, 0.902557, 1.4194, 3.12571", \
-                            "0.484389, 0.573322, 0.848949, 1.37352, 3.08807", \
-                            "0.411125, 0.496031, 0.772256, 1.30619, 3.03506", \
-                            "0.374373, 0.459411, 0.715466, 1.22714, 2.94377", \
-                            "0.384041, 0.456215, 0.69801, 1.19476, 2.84369") ;
+                    values ("0.5353, 0.638066, 0.902314, 1.41916, 3.12548", \
+                            "0.48406, 0.57301, 0.848663, 1.37325, 3.08782", \
+                            "0.410814, 0.495725, 0.771963, 1.30591, 3.03479", \
+                            "0.374013, 0.459087, 0.715194, 1.22686, 2.9435", \
+                            "0.383655, 0.455843, 0.697672, 1.19449, 2.84343") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -252,20 +252,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.0253072, -0.0253664, -0.0252372, -0.0248384, -0.0239769", \
-                            "-0.0267374, -0.027039, -0.0274791, -0.0276399, -0.0273327", \
-                            "-0.0279893, -0.028244, -0.0286383, -0.0288713, -0.0289034", \
-                            "-0.0275289, -0.0277324, -0.0280513, -0.0282508, -0.0283312", \
-                            "-0.0223813, -0.0225554, -0.0228272, -0.0229994, -0.0230812") ;
+                    values ("-0.025301, -0.0253606, -0.0252323, -0.0248347, -0.0239761", \
+                            "-0.0267399, -0.027042, -0.0274831, -0.0276448, -0.0273386", \
+                            "-0.027998, -0.028253, -0.0286481, -0.0288818, -0.0289145", \
+                            "-0.0275409, -0.0277446, -0.0280639, -0.0282638, -0.0283446", \
+                            "-0.0223948, -0.0225691, -0.0228413, -0.0230138, -0.0230958") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.100017, 0.100074, 0.100198, 0.100355, 0.100636", \
-                            "0.0992262, 0.0992811, 0.0994029, 0.0995411, 0.0997782", \
-                            "0.0994524, 0.0995066, 0.0996252, 0.0997577, 0.0999776", \
-                            "0.102089, 0.102142, 0.102253, 0.102376, 0.102583", \
-                            "0.109511, 0.109562, 0.109665, 0.109775, 0.109963") ;
+                    values ("0.100121, 0.100178, 0.100303, 0.100462, 0.100745", \
+                            "0.0993299, 0.0993847, 0.0995075, 0.0996475, 0.0998877", \
+                            "0.0995558, 0.0996099, 0.0997295, 0.0998637, 0.100087", \
+                            "0.102192, 0.102245, 0.102357, 0.102482, 0.102692", \
+                            "0.109616, 0.109667, 0.10977, 0.109881, 0.110072") ;
                 }
             }
             internal_power () {
@@ -274,20 +274,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.103986, 0.104002, 0.104039, 0.103715, 0.100651", \
-                            "0.10321, 0.103223, 0.103256, 0.102914, 0.0997926", \
-                            "0.103429, 0.103442, 0.103474, 0.10313, 0.0999961", \
-                            "0.106054, 0.106058, 0.106085, 0.10574, 0.102605", \
-                            "0.113551, 0.113503, 0.11348, 0.113115, 0.10997") ;
+                    values ("0.104007, 0.104024, 0.104062, 0.10374, 0.100677", \
+                            "0.103231, 0.103244, 0.103279, 0.102939, 0.0998182", \
+                            "0.10345, 0.103463, 0.103497, 0.103155, 0.100022", \
+                            "0.106075, 0.10608, 0.106109, 0.105765, 0.102631", \
+                            "0.113573, 0.113525, 0.113504, 0.113141, 0.109997") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.0262641, -0.0249854, -0.0228751, -0.0214781, -0.0203909", \
-                            "-0.0280679, -0.0268988, -0.0248262, -0.0233353, -0.0221748", \
-                            "-0.0299651, -0.0291269, -0.0273213, -0.0255625, -0.0237794", \
-                            "-0.0297919, -0.0292172, -0.0279726, -0.0265473, -0.0244189", \
-                            "-0.0247101, -0.0242671, -0.0233581, -0.022365, -0.0206523") ;
+                    values ("-0.02627, -0.024991, -0.0228813, -0.0214855, -0.0203999", \
+                            "-0.0280766, -0.0269071, -0.0248347, -0.0233444, -0.0221847", \
+                            "-0.0299756, -0.0291372, -0.0273315, -0.0255727, -0.0237898", \
+                            "-0.029803, -0.0292283, -0.0279837, -0.0265584, -0.0244299", \
+                            "-0.0247211, -0.024278, -0.0233693, -0.0223765, -0.0206638") ;
                 }
             }
         }
@@ -335,18 +335,18 @@ library ("evf16__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.0186882 ;
-            rise_capacitance : 0.0186882 ;
-            fall_capacitance : 0.0186882 ;
+            capacitance : 0.0186766 ;
+            rise_capacitance : 0.0186766 ;
+            fall_capacitance : 0.0186766 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
         }
         pin ("TE") {
             direction : input ;
-            capacitance : 0.0119701 ;
-            rise_capacitance : 0.0125642 ;
-            fall_capacitance : 0.0113761 ;
+            capacitance : 0.0120069 ;
+            rise_capacitance : 0.0126003 ;
+            fall_capacitance : 0.0114135 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -355,7 +355,7 @@ library ("evf16__tt_025C_1v80") {
             direction : output ;
             function : "!A" ;
             three_state : "!TE" ;
-            capacitance : 0.0217918 ;
+            capacitance : 0.0217896 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -366,38 +366,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0258778, 0.0402759, 0.0848774, 0.170729, 0.453865", \
-                            "0.0386565, 0.0516763, 0.0955871, 0.182355, 0.466736", \
-                            "0.0656774, 0.0904038, 0.147527, 0.232795, 0.516446", \
-                            "0.106383, 0.14361, 0.235713, 0.364158, 0.657833", \
-                            "0.175155, 0.225981, 0.353377, 0.541753, 0.963968") ;
+                    values ("0.0258676, 0.0402636, 0.0848621, 0.170712, 0.453848", \
+                            "0.0386467, 0.0516669, 0.0955747, 0.18234, 0.466719", \
+                            "0.0656629, 0.0903914, 0.147516, 0.232784, 0.516432", \
+                            "0.106364, 0.143594, 0.2357, 0.364147, 0.657822", \
+                            "0.175131, 0.22596, 0.353361, 0.541739, 0.963957") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0258047, 0.044531, 0.10556, 0.226291, 0.627641", \
-                            "0.0295709, 0.0451973, 0.105347, 0.22627, 0.627636", \
-                            "0.053943, 0.0752457, 0.124538, 0.22932, 0.627633", \
-                            "0.0945854, 0.126308, 0.203588, 0.308863, 0.642922", \
-                            "0.170553, 0.210458, 0.31807, 0.475806, 0.818592") ;
+                    values ("0.025796, 0.044522, 0.105551, 0.226282, 0.627633", \
+                            "0.0295653, 0.04519, 0.105338, 0.226262, 0.627628", \
+                            "0.0539327, 0.0752371, 0.124532, 0.229312, 0.627625", \
+                            "0.0945713, 0.126296, 0.203579, 0.308857, 0.642915", \
+                            "0.170536, 0.210443, 0.318059, 0.475798, 0.818587") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0155659, 0.0217234, 0.0406673, 0.0775246, 0.19963", \
-                            "0.0254881, 0.0340296, 0.0541493, 0.0914044, 0.213868", \
-                            "0.0350673, 0.0523442, 0.0913666, 0.142313, 0.26642", \
-                            "0.0319572, 0.0612631, 0.127778, 0.216269, 0.400586", \
-                            "-0.00220542, 0.042722, 0.145537, 0.282844, 0.573444") ;
+                    values ("0.015559, 0.0217163, 0.0406599, 0.0775171, 0.199623", \
+                            "0.0254808, 0.034023, 0.0541429, 0.0913978, 0.213861", \
+                            "0.0350571, 0.0523354, 0.0913593, 0.142306, 0.266413", \
+                            "0.0319423, 0.0612511, 0.127769, 0.216261, 0.400579", \
+                            "-0.00222681, 0.0427052, 0.145525, 0.282834, 0.573436") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.00979277, 0.0171676, 0.0415152, 0.090048, 0.251729", \
-                            "0.0150658, 0.021426, 0.0421649, 0.0900498, 0.251733", \
-                            "0.0340388, 0.0453261, 0.0712088, 0.108788, 0.25256", \
-                            "0.0725405, 0.0908966, 0.132557, 0.189443, 0.318637", \
-                            "0.146483, 0.173449, 0.235771, 0.320203, 0.506417") ;
+                    values ("0.00979041, 0.0171654, 0.0415129, 0.0900458, 0.251727", \
+                            "0.0150632, 0.0214243, 0.0421628, 0.0900476, 0.251731", \
+                            "0.0340348, 0.0453232, 0.0712068, 0.108786, 0.252558", \
+                            "0.0725336, 0.0908917, 0.132554, 0.189441, 0.318635", \
+                            "0.146473, 0.173441, 0.235767, 0.3202, 0.506415") ;
                 }
             }
             internal_power () {
@@ -405,20 +405,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0533057, 0.0555617, 0.0581562, 0.0593155, 0.060004", \
-                            "0.0512251, 0.0520734, 0.0544367, 0.0568579, 0.0590739", \
-                            "0.0554955, 0.0549451, 0.0543626, 0.0547247, 0.056772", \
-                            "0.0722801, 0.0701746, 0.0665277, 0.0630691, 0.0595353", \
-                            "0.115116, 0.110503, 0.10212, 0.0936595, 0.0807759") ;
+                    values ("0.0532876, 0.0555418, 0.0581343, 0.0592915, 0.0599811", \
+                            "0.0512093, 0.0520567, 0.0544179, 0.0568365, 0.0590499", \
+                            "0.0554807, 0.0549299, 0.0543467, 0.0547072, 0.0567515", \
+                            "0.0722665, 0.0701603, 0.0665126, 0.0630534, 0.059518", \
+                            "0.115103, 0.11049, 0.102105, 0.0936446, 0.0807601") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.00675859, -0.00511622, -0.00363056, -0.00306029, -0.0025971", \
-                            "-0.0100155, -0.00830131, -0.00534247, -0.00350652, -0.00227363", \
-                            "-0.0097909, -0.00986429, -0.00845254, -0.00617574, -0.00351947", \
-                            "0.00450276, 0.00079582, -0.0041215, -0.00560209, -0.00449886", \
-                            "0.0464343, 0.0389788, 0.0239942, 0.0109842, 0.00184402") ;
+                    values ("-0.00675745, -0.00511556, -0.0036304, -0.0030603, -0.00259721", \
+                            "-0.0100136, -0.0082997, -0.00534158, -0.0035061, -0.00227352", \
+                            "-0.00978759, -0.00986157, -0.00845057, -0.00617444, -0.0035189", \
+                            "0.00450771, 0.000799978, -0.00411845, -0.0055998, -0.00449752", \
+                            "0.0464407, 0.0389843, 0.0239985, 0.0109875, 0.00184623") ;
                 }
             }
             timing () {
@@ -428,38 +428,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0810848, 0.0949991, 0.138304, 0.223035, 0.50321", \
-                            "0.0957349, 0.109653, 0.152965, 0.237711, 0.518005", \
-                            "0.141975, 0.156546, 0.200412, 0.285238, 0.565587", \
-                            "0.197749, 0.215256, 0.262284, 0.347843, 0.628399", \
-                            "0.243802, 0.267563, 0.323367, 0.412726, 0.694045") ;
+                    values ("0.0813049, 0.0952083, 0.138509, 0.223241, 0.503417", \
+                            "0.0959551, 0.109862, 0.153169, 0.237916, 0.518213", \
+                            "0.1422, 0.156762, 0.200623, 0.285447, 0.565798", \
+                            "0.197971, 0.215446, 0.262457, 0.348032, 0.628623", \
+                            "0.244076, 0.267775, 0.323533, 0.412886, 0.694231") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0306877, 0.0477182, 0.106529, 0.226409, 0.627637", \
-                            "0.0306971, 0.0477218, 0.10653, 0.226409, 0.62764", \
-                            "0.0328897, 0.0493231, 0.107126, 0.226498, 0.627638", \
-                            "0.0420282, 0.0569056, 0.110978, 0.227563, 0.62773", \
-                            "0.0598978, 0.0740386, 0.123413, 0.233057, 0.628284") ;
+                    values ("0.0305978, 0.0476683, 0.10651, 0.2264, 0.627627", \
+                            "0.0306065, 0.0476721, 0.106512, 0.2264, 0.627631", \
+                            "0.032801, 0.0492777, 0.107109, 0.226487, 0.627629", \
+                            "0.0418607, 0.0568068, 0.110963, 0.227609, 0.627755", \
+                            "0.0596252, 0.0738639, 0.123338, 0.233047, 0.628342") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0171211, 0.0226813, 0.0409169, 0.0773525, 0.198191", \
-                            "0.0279711, 0.0350181, 0.0540955, 0.0905796, 0.211576", \
-                            "0.0404379, 0.0549445, 0.0880235, 0.133779, 0.257118", \
-                            "0.0302054, 0.0593283, 0.122366, 0.202054, 0.368162", \
-                            "-0.0532136, 0.00271441, 0.118007, 0.256308, 0.52408") ;
+                    values ("0.0171137, 0.0226753, 0.0409111, 0.0773474, 0.198186", \
+                            "0.0279804, 0.0350271, 0.0541046, 0.0905892, 0.211585", \
+                            "0.0404641, 0.0549673, 0.0880417, 0.133793, 0.257128", \
+                            "0.0302587, 0.0593711, 0.122396, 0.202077, 0.368178", \
+                            "-0.0531011, 0.00279887, 0.11806, 0.256345, 0.524105") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0101126, 0.0171635, 0.0412824, 0.0899233, 0.251731", \
-                            "0.0145131, 0.0203778, 0.042083, 0.0899128, 0.251734", \
-                            "0.0333514, 0.041367, 0.0631997, 0.102732, 0.252846", \
-                            "0.0732482, 0.0855035, 0.117158, 0.165073, 0.297336", \
-                            "0.151463, 0.168386, 0.213904, 0.281377, 0.441392") ;
+                    values ("0.0101249, 0.0171666, 0.0412816, 0.0899222, 0.251729", \
+                            "0.0145216, 0.0203774, 0.0420819, 0.0899119, 0.251732", \
+                            "0.0333439, 0.0413568, 0.0631905, 0.102723, 0.252841", \
+                            "0.0732046, 0.0854689, 0.117137, 0.16506, 0.297323", \
+                            "0.151338, 0.168296, 0.213852, 0.281348, 0.441377") ;
                 }
             }
             timing () {
@@ -469,11 +469,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.20328, 0.245319, 0.377776, 0.635015, 1.48415", \
-                            "0.172821, 0.214714, 0.350822, 0.613486, 1.46886", \
-                            "0.170469, 0.205824, 0.330917, 0.586081, 1.43943", \
-                            "0.185554, 0.221002, 0.340384, 0.590071, 1.41478", \
-                            "0.277324, 0.311149, 0.419778, 0.643818, 1.4435") ;
+                    values ("0.20411, 0.246129, 0.378556, 0.635778, 1.48491", \
+                            "0.173608, 0.215505, 0.351587, 0.614211, 1.46954", \
+                            "0.171208, 0.206598, 0.331717, 0.586867, 1.44017", \
+                            "0.185805, 0.221321, 0.340936, 0.590879, 1.41557", \
+                            "0.277443, 0.311292, 0.419995, 0.644213, 1.44431") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -481,11 +481,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.525951, 0.612065, 0.882265, 1.40205, 3.11183", \
-                            "0.539356, 0.625699, 0.896974, 1.41765, 3.12805", \
-                            "0.572607, 0.657536, 0.930067, 1.45555, 3.17146", \
-                            "0.634968, 0.717119, 0.985966, 1.51227, 3.2339", \
-                            "0.739798, 0.817718, 1.07647, 1.59524, 3.31487") ;
+                    values ("0.526219, 0.612776, 0.884305, 1.4055, 3.11654", \
+                            "0.539606, 0.62629, 0.898697, 1.42079, 3.13274", \
+                            "0.573481, 0.658579, 0.931637, 1.45801, 3.17547", \
+                            "0.636678, 0.718886, 0.987917, 1.51457, 3.23717", \
+                            "0.740758, 0.818901, 1.07839, 1.59773, 3.31777") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -497,20 +497,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.063404, 0.0634092, 0.0634435, 0.0631241, 0.0600506", \
-                            "0.0628578, 0.0628646, 0.0628983, 0.0625765, 0.0594924", \
-                            "0.0623696, 0.0623779, 0.0624116, 0.0620889, 0.0589989", \
-                            "0.0634601, 0.0634701, 0.0635046, 0.0631796, 0.0600848", \
-                            "0.0690022, 0.0690302, 0.0690855, 0.06877, 0.0656742") ;
+                    values ("0.0636375, 0.0636428, 0.0636777, 0.0633588, 0.0602869", \
+                            "0.0630916, 0.0630982, 0.0631323, 0.0628109, 0.0597283", \
+                            "0.0626034, 0.0626111, 0.0626449, 0.0623226, 0.0592337", \
+                            "0.0636937, 0.0637029, 0.0637371, 0.0634127, 0.0603191", \
+                            "0.0692358, 0.0692629, 0.0693176, 0.0690025, 0.0659083") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0169835, 0.0180663, 0.0199306, 0.0212216, 0.0221815", \
-                            "0.0162861, 0.0173651, 0.0192591, 0.0205767, 0.0215395", \
-                            "0.015825, 0.0167767, 0.018578, 0.0200181, 0.0211945", \
-                            "0.0174519, 0.0182381, 0.0198264, 0.0213113, 0.0228218", \
-                            "0.0238299, 0.0244971, 0.0258793, 0.0272795, 0.0289757") ;
+                    values ("0.0167625, 0.0178561, 0.0197658, 0.0211169, 0.0221421", \
+                            "0.016064, 0.017151, 0.0190817, 0.0204557, 0.0214879", \
+                            "0.0156106, 0.01657, 0.0183944, 0.0198723, 0.0211154", \
+                            "0.0172484, 0.0180439, 0.019651, 0.0211574, 0.0227129", \
+                            "0.023633, 0.0243111, 0.0257121, 0.0271285, 0.0288504") ;
                 }
             }
             internal_power () {
@@ -519,20 +519,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.015246, 0.0151183, 0.014962, 0.0149983, 0.0153649", \
-                            "0.0143175, 0.0142663, 0.0142401, 0.0143419, 0.0147586", \
-                            "0.0140364, 0.0139955, 0.013983, 0.0140838, 0.0144589", \
-                            "0.0159954, 0.0159502, 0.0159114, 0.015954, 0.0161945", \
-                            "0.0226306, 0.0225821, 0.0225301, 0.0225445, 0.0227084") ;
+                    values ("0.0152665, 0.0151359, 0.0149754, 0.0150092, 0.0153748", \
+                            "0.0143362, 0.0142828, 0.014253, 0.0143526, 0.0147676", \
+                            "0.0140537, 0.0140109, 0.0139956, 0.0140944, 0.014468", \
+                            "0.0160115, 0.0159646, 0.0159232, 0.0159642, 0.0162035", \
+                            "0.0226458, 0.0225957, 0.0225414, 0.0225543, 0.022717") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.041428, 0.0414642, 0.0415131, 0.041549, 0.0416269", \
-                            "0.0409017, 0.0409388, 0.0409859, 0.0410189, 0.0410845", \
-                            "0.0404236, 0.0404593, 0.0405047, 0.0405363, 0.0405967", \
-                            "0.0415649, 0.041585, 0.0416103, 0.0416316, 0.0416859", \
-                            "0.0473734, 0.0473471, 0.0473127, 0.0472934, 0.0473147") ;
+                    values ("0.0414498, 0.0414862, 0.0415355, 0.041572, 0.041651", \
+                            "0.040924, 0.0409609, 0.0410082, 0.0410416, 0.0411083", \
+                            "0.0404463, 0.0404815, 0.0405268, 0.0405588, 0.0406202", \
+                            "0.0415874, 0.0416071, 0.0416326, 0.0416544, 0.0417097", \
+                            "0.0473941, 0.0473681, 0.0473346, 0.0473163, 0.047339") ;
                 }
             }
         }

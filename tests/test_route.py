@@ -312,3 +312,34 @@ def test_three_state_cells_share_diffusion_and_route(name, enable):
     assert len(split) == 4
     assert {(column.n_gate, column.p_gate) for column in split} == {enable}
     assert routing.passes <= RIP_UP_PASSES
+
+
+ROUTES = """\
+from pathlib import Path
+from everyfinger import euler, fold, netlist, place, route, sizing, template
+rules = template.load()
+spec = sizing.load_cell("evf16__einvp_8", Path({root!r}))
+sized = sizing.size(netlist.read(spec.netlist, rules), spec, rules)
+order = euler.order(fold.fold(sized, rules), ports=sized.ports)
+routing = route.route(place.place("evf16__einvp_8", order, rules, ports=sized.ports), rules)
+for net, (nodes, edges) in sorted(routing.paths.items()):
+    print(net, sorted(nodes), sorted(tuple(sorted(edge)) for edge in edges))
+"""
+
+
+def test_routes_do_not_depend_on_the_hash_seed():
+    """Set order of string tuples changes with PYTHONHASHSEED, and A* breaks ties by edge order"""
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    found = set()
+    for seed in ("1", "2", "3", "4"):
+        result = subprocess.run([sys.executable, "-c", ROUTES.format(root=str(root))], capture_output=True,
+                                text=True, env={**os.environ, "PYTHONHASHSEED": seed, "PYTHONPATH": str(root)},
+                                check=True)
+        found.add(result.stdout)
+    print(f"{len(found)} distinct routings over 4 hash seeds")
+    assert len(found) == 1

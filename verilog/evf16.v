@@ -31,7 +31,7 @@ module evf16__ebufn_8 (
 
     specify
         (A => Z) = (0.284, 0.256);
-        (TE_B => Z) = (0.244, 0.232, 0.694, 0.244, 1.306, 0.232);
+        (TE_B => Z) = (0.244, 0.232, 0.695, 0.244, 1.306, 0.232);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module evf16__einvp_8 (
 
     specify
         (A => Z) = (0.233, 0.142);
-        (TE => Z) = (0.285, 0.134, 0.586, 0.285, 1.456, 0.134);
+        (TE => Z) = (0.285, 0.134, 0.587, 0.285, 1.458, 0.134);
     endspecify
 endmodule
 `endcelldefine
