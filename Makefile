@@ -91,6 +91,8 @@ orders: | $(ENV)
 # Datasheets beside the kit's cells, documents rather than tests
 datasheets: all
 	$(EVF) datasheet evf16__inv_4 --kit sky130_fd_sc_hd__inv_4
+	$(EVF) datasheet evf16__einvp_8 --kit sky130_fd_sc_hd__einvp_8
+	$(EVF) datasheet evf16__ebufn_8 --kit sky130_fd_sc_hd__ebufn_8
 
 clean:
 	rm -rf build $(SPLIT)/build

@@ -3,12 +3,13 @@
 import argparse
 import dataclasses
 import datetime
+import math
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from everyfinger import lef, verilog
+from everyfinger import lef, netlist, verilog
 from everyfinger.characterise import CharacteriseError, arcs, bench, liberty, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -18,15 +19,25 @@ KIT_LIB = Path("sky130A") / "libs.ref" / KIT / "lib"
 PICTURE = Path(__file__).resolve().parent.parent / "klayout" / "picture.py"
 LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WRITER = "evf datasheet"
+DRIVE = ROOT / "benches" / "drive.sp"
+OFFSTATE = ROOT / "benches" / "offstate.sp"
+
+# Figures that each bench prints: datasheet key, then the bench's name for it
+BENCH_FIGURES = {
+    "drive": (("drive_ps", "{short}_{related}_{output}_ps"), ("drive_rise_ps", "{short}_{related}_{output}_rise_ps"),
+              ("drive_fall_ps", "{short}_{related}_{output}_fall_ps")),
+    "offstate": (("offstate_na", "{short}_{three_state}_na"),),
+}
 
 
 def at_nominal(figures):
-    """Figures of the first arc's tables and the input pins at the grid's nominal point"""
+    """Figures of the first output's data arc and the input pins at the grid's nominal point"""
     row, column = figures["slews"].index(figures["nominal"][0]), figures["loads"].index(figures["nominal"][1])
-    arc = figures["outputs"][0]["arcs"][0]
+    output_pin = figures["outputs"][0]
+    arc = output_pin["arcs"][0]
     leakage = [value for _, value in figures["leakage"]]
     inputs = figures["inputs"]
-    return {
+    values = {
         "capacitance_ff": 1000 * max((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2 for pin in inputs),
         "table_rise_ps": 1000 * arc["delay_rise"][row][column],
         "table_fall_ps": 1000 * arc["delay_fall"][row][column],
@@ -35,6 +46,24 @@ def at_nominal(figures):
         "energy_fj": 1000 * (arc["energy_rise"][row][column] + arc["energy_fall"][row][column]),
         "leakage_nw": sum(leakage) / len(leakage),
     }
+    if not output_pin.get("three_state"):
+        return values
+
+    # One enable and one disable arc of the three-state output
+    found = {}
+    for kind in (arcs.ENABLE, arcs.DISABLE):
+        entries = [entry for entry in output_pin["three_state_arcs"] if entry["type"] == kind]
+        if len(entries) != 1:
+            raise CharacteriseError(f"{figures['name']}: {output_pin['name']} has {len(entries)} {kind} arcs, "
+                                    "and the datasheet shows exactly one")
+        found[kind] = entries[0]
+    values.update(
+        off_capacitance_ff=1000 * output_pin["capacitance"],
+        enable_rise_ps=1000 * found[arcs.ENABLE]["delay_rise"][row][column],
+        enable_fall_ps=1000 * found[arcs.ENABLE]["delay_fall"][row][column],
+        disable_rise_ps=1000 * found[arcs.DISABLE]["delay_rise"][row][column],
+        disable_fall_ps=1000 * found[arcs.DISABLE]["delay_fall"][row][column])
+    return values
 
 
 def kit_table_delays(pdk_root, corner, kit_cell, related, output, nominal):
@@ -46,6 +75,110 @@ def kit_table_delays(pdk_root, corner, kit_cell, related, output, nominal):
     if timing is None:
         raise CharacteriseError(f"{path}: {kit_cell} has no arc from {related} to {output}")
     return tuple(1000 * liberty.interpolate(timing.one(table), *nominal) for table in ("cell_rise", "cell_fall"))
+
+
+def _shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def _elements(bench_path):
+    """Element lines of a bench ahead of its .control block, as lists of words"""
+    try:
+        lines = Path(bench_path).read_text().splitlines()[1:]
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the bench {bench_path}: {error.strerror}") from None
+    elements = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if elements:
+                elements[-1] += line.strip()[1:].split()
+            continue
+        if words[0].lower() == ".control":
+            break
+        elements.append(words)
+    return elements
+
+
+def _instances(bench_path):
+    """(nodes, subcircuit) of each X line of a bench"""
+    found = []
+    for words in _elements(bench_path):
+        if words[0][0] not in "xX":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 2:
+            raise CharacteriseError(f"{_shown(bench_path)}: {words[0]} names no subcircuit")
+        found.append((positional[:-1], positional[-1]))
+    return found
+
+
+def bench_netlists(bench_path, cells_dir, build, swap=None):
+    """Netlist of every cell the bench instantiates, in the order of first use.
+
+    A cell's own extracted netlist is used unless swap gives another for it."""
+    swap = swap or {}
+    defined = {words[1] for words in _elements(bench_path) if words[0].lower() == ".subckt" and len(words) > 1}
+    names = list(dict.fromkeys(name for _, name in _instances(bench_path) if name not in defined))
+    unused = sorted(set(swap) - set(names))
+    if unused:
+        raise CharacteriseError(f"{_shown(bench_path)} never instantiates {unused[0]}")
+
+    # Each cell's extracted netlist, or its swap
+    netlists = []
+    for name in names:
+        if name in swap:
+            netlists.append(Path(swap[name]))
+            continue
+        if not (Path(cells_dir) / f"{name}.toml").is_file():
+            raise CharacteriseError(f"{_shown(bench_path)} instantiates {name}, which has no cell file in {cells_dir}")
+        path = Path(build) / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise CharacteriseError(f"{_shown(bench_path)} instantiates {name}, and its extracted netlist {path} "
+                                    "is missing (make lib writes it)")
+        netlists.append(path)
+    return netlists
+
+
+def bench_load_ff(bench_path, cell_name, ports, output):
+    """Capacitance in fF from the cell's output to ground in the bench, which holds the cell once"""
+    found = [nodes for nodes, name in _instances(bench_path) if name == cell_name]
+    if len(found) != 1:
+        raise CharacteriseError(f"{_shown(bench_path)} instantiates {cell_name} {len(found)} times, not once")
+    if len(found[0]) != len(ports):
+        raise CharacteriseError(f"{_shown(bench_path)}: {cell_name} has {len(found[0])} pins, not {len(ports)}")
+    node = found[0][list(ports).index(output)]
+
+    # Exactly one capacitor from that node to ground
+    loads = [words for words in _elements(bench_path)
+             if words[0][0] in "cC" and len(words) >= 4 and sorted(words[1:3]) == sorted([node, "0"])]
+    if len(loads) != 1:
+        raise CharacteriseError(f"{_shown(bench_path)} has {len(loads)} capacitors from {node} to 0, not one")
+    match = netlist.VALUE.match(loads[0][3])
+    if not match:
+        raise CharacteriseError(f"{_shown(bench_path)}: {loads[0][0]} has the value {loads[0][3]}, not a number")
+    farads = float(match[1]) * float(netlist.SUFFIXES[match[2].lower()] if match[2] else 1)
+    if farads <= 0:
+        raise CharacteriseError(f"{_shown(bench_path)}: {loads[0][0]} has the value {loads[0][3]}, not a positive one")
+    return 1e15 * farads
+
+
+def bench_values(printed, bench_name, names, model_name, corner_name):
+    """The datasheet's figures from what a bench printed; each must be there and finite"""
+    values = {}
+    for key, template in BENCH_FIGURES[bench_name]:
+        name = template.format(**names).lower()
+        value = printed.get(name)
+        if value is None:
+            raise CharacteriseError(f"benches/{bench_name}.sp printed no {name} for {model_name} at {corner_name}")
+        if not math.isfinite(value):
+            raise CharacteriseError(f"benches/{bench_name}.sp printed {name} = {value} for {model_name} "
+                                    f"at {corner_name}")
+        values[key] = value
+    return values
 
 
 def _commit(out_dir):
@@ -70,9 +203,48 @@ def _share(value, reference):
     return f"{abs(change):.0f}% {'slower' if change > 0 else 'faster'}"
 
 
-def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day):
-    """results: {corner name: {'own': {...}, 'kit': {...}}}"""
+def _rows(output):
+    """(label, unit, key, run, digits, sides) of each figure row"""
+    both, kit_only = ("own", "kit"), ("kit",)
+    rows = [
+        ("delay, worse edge", "ps", "drive_ps", "drive", 1, both),
+        ("delay, output rising", "ps", "drive_rise_ps", "drive", 1, both),
+        ("delay, output falling", "ps", "drive_fall_ps", "drive", 1, both),
+        ("delay, output rising", "ps", "table_rise_ps", "characterise", 1, both),
+        ("delay, output falling", "ps", "table_fall_ps", "characterise", 1, both),
+        ("delay, output rising", "ps", "kit_rise_ps", "kit Liberty", 1, kit_only),
+        ("delay, output falling", "ps", "kit_fall_ps", "kit Liberty", 1, kit_only),
+        ("output slew, rising", "ps", "slew_rise_ps", "characterise", 1, both),
+        ("output slew, falling", "ps", "slew_fall_ps", "characterise", 1, both),
+        ("input capacitance", "fF", "capacitance_ff", "characterise", 3, both),
+        ("internal energy, rise plus fall", "fJ", "energy_fj", "characterise", 1, both),
+        ("leakage, mean of the input states", "nW", "leakage_nw", "characterise", 3, both),
+    ]
+    if output is None:
+        return rows
+    return rows + [
+        (f"off-state capacitance of {output}", "fF", "off_capacitance_ff", "characterise", 3, both),
+        ("enable delay, output rising", "ps", "enable_rise_ps", "characterise", 1, both),
+        ("enable delay, output falling", "ps", "enable_fall_ps", "characterise", 1, both),
+        (f"disable delay, 0 to {output}", "ps", "disable_rise_ps", "characterise", 1, both),
+        (f"disable delay, 1 to {output}", "ps", "disable_fall_ps", "characterise", 1, both),
+        (f"current into {output} while disabled, largest", "nA", "offstate_na", "offstate", 3, both),
+    ]
+
+
+def three_state_output(cell):
+    """The cell's three-state output, or None"""
+    outputs = list(dict.fromkeys(output for output, _ in arcs.floating_states(cell)))
+    if len(outputs) > 1:
+        raise CharacteriseError(f"{cell.name} has {len(outputs)} three-state outputs, and a datasheet shows one")
+    return outputs[0] if outputs else None
+
+
+def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, grid, load_ff, corners):
+    """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given"""
     own_size, kit_size = sizes
+    output = three_state_output(cell)
+    slew, load = grid.nominal
     lines = [f"# {cell.name}", "",
              f"<!-- Written by {WRITER} (make datasheets); edit the generator, not this file. -->", "",
              f"`{cell.name}` computes `{cell.function}`. It is {own_size[0]:.3f} um wide and "
@@ -83,51 +255,71 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day):
              "| figure | unit | corner | " + f"`{cell.name}` | `{kit_cell}` | run |",
              "| --- | --- | --- | --- | --- | --- |",
              f"| area | um2 | | {own_size[0] * own_size[1]:.3f} | {kit_size[0] * kit_size[1]:.3f} | LEF |"]
-    rows = (
-        ("delay, worse edge", "ps", "drive_ps", "drive"),
-        ("delay, output rising", "ps", "drive_rise_ps", "drive"),
-        ("delay, output falling", "ps", "drive_fall_ps", "drive"),
-        ("delay, output rising", "ps", "table_rise_ps", "characterise"),
-        ("delay, output falling", "ps", "table_fall_ps", "characterise"),
-        ("delay, output rising", "ps", "kit_rise_ps", "kit Liberty"),
-        ("delay, output falling", "ps", "kit_fall_ps", "kit Liberty"),
-        ("output slew, rising", "ps", "slew_rise_ps", "characterise"),
-        ("output slew, falling", "ps", "slew_fall_ps", "characterise"),
-        ("input capacitance", "fF", "capacitance_ff", "characterise"),
-        ("internal energy, rise plus fall", "fJ", "energy_fj", "characterise"),
-        ("leakage, mean of the input states", "nW", "leakage_nw", "characterise"),
-    )
-    for label, unit, key, source in rows:
+
+    # One row a figure and corner, refusing a missing figure
+    for label, unit, key, source, digits, sides in _rows(output):
         for corner, pair in results.items():
-            own, kit = pair["own"].get(key), pair["kit"].get(key)
-            digits = 3 if key in ("capacitance_ff", "leakage_nw") else 1
-            values = [_number(value, digits) if value is not None else "" for value in (own, kit)]
+            values = []
+            for side in ("own", "kit"):
+                value = pair[side].get(key)
+                if side in sides and value is None:
+                    raise CharacteriseError(f"{cell.name} at {corner}: no {key} for the {side} cell")
+                values.append(_number(value, digits) if side in sides else "")
             lines.append(f"| {label} | {unit} | {corner} | {values[0]} | {values[1]} | {source} |")
+
+    # Notes. The kit's Liberty is set beside the characterisation, because the bench's load can differ from the
+    # nominal point.
     lines += ["", "## Notes", ""]
     for corner, pair in results.items():
         own, kit = pair["own"], pair["kit"]
         lines.append(f"At {corner}, the worse edge of `{cell.name}` is {_share(own['drive_ps'], kit['drive_ps'])} "
                      f"than that of `{kit_cell}` on the same bench, and its leakage is "
-                     f"{own['leakage_nw'] / kit['leakage_nw']:.3g} times the kit cell's. The kit's own Liberty gives "
-                     f"{kit['kit_rise_ps']:.1f} ps rising and {kit['kit_fall_ps']:.1f} ps falling where the bench gives "
-                     f"{kit['drive_rise_ps']:.1f} ps and {kit['drive_fall_ps']:.1f} ps on the kit cell.")
+                     f"{own['leakage_nw'] / kit['leakage_nw']:.3g} times the kit cell's. At {slew:g} ns and "
+                     f"{load:g} pF, the kit's own Liberty gives {kit['kit_rise_ps']:.1f} ps rising and "
+                     f"{kit['kit_fall_ps']:.1f} ps falling where the characterisation gives "
+                     f"{kit['table_rise_ps']:.1f} ps and {kit['table_fall_ps']:.1f} ps on the kit cell.")
         lines.append("")
     lines.append(f"`{cell.name}` takes {own_size[0] * own_size[1] / (kit_size[0] * kit_size[1]):.3g} times the "
                  "kit cell's area.")
+
+    # Runs, with the three-state methods only where they apply
+    enabled = ", with the enable asserted" if output else ""
+    runs = [f"| drive | `benches/drive.sp`, the sign-off's drive bench: a straight input ramp of 0.2 ns from "
+            f"20% to 80%, a {load_ff:g} fF load{enabled}, delay at 50% |"]
+    if output:
+        runs.append(f"| offstate | `benches/offstate.sp`, the sign-off's offstate bench: the cell disabled, with "
+                    f"{output} held at 0 V and at VDD and A at 0 and at 1, and the largest magnitude of the four "
+                    f"currents into {output} |")
+    runs.append(f"| characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point "
+                f"({slew:g} ns, {load:g} pF) of its 5 x 5 grid; leakage is the mean over every input state |")
+    if output:
+        if grid.disable_load_kohm is None:
+            raise CharacteriseError(f"{cell.name} has a three-state output but no pull_up_kohm and pull_down_kohm")
+        pull_up, pull_down = grid.disable_load_kohm
+        runs.append(f"| disable delay | in `evf characterise`, the output drives its level against a resistor to "
+                    f"the other rail ({pull_up:g} kOhm for a low output and {pull_down:g} kOhm for a high one, "
+                    "`pull_up_kohm` and `pull_down_kohm` of the cell file), and the delay runs from the enable "
+                    "input's 50% crossing until the output has moved 10% of the swing from where it rested |")
+    runs += [f"| kit Liberty | the kit's own Liberty of that corner, interpolated at {slew:g} ns and {load:g} pF |",
+             "| LEF | width times height of the LEF macro |"]
+    named = [f"{corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)" for corner in corners]
+    at = " and ".join([", ".join(named[:-1]), named[-1]]) if len(named) > 1 else named[0]
     lines += ["", "## Runs", "",
               f"Every figure comes from one run of `make datasheets` at commit {commit} on {day}. "
               "Both cells were extracted from their layouts with `signoff extract` and simulated with "
-              "ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).",
+              f"ngspice 45 and the kit's `libs.tech/combined` models, at {at}.",
               "",
               "| run | what it is |",
-              "| --- | --- |",
-              "| drive | `benches/drive.sp`, the sign-off's drive bench: a straight input ramp of 0.2 ns from "
-              "20% to 80%, a 100 fF load, delay at 50% |",
-              "| characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point "
-              "(0.2 ns, 0.1 pF) of its 5 x 5 grid; leakage is the mean over every input state |",
-              "| kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |",
-              "| LEF | width times height of the LEF macro |", ""]
+              "| --- | --- |"] + runs + [""]
     Path(path).write_text("\n".join(lines))
+
+
+def draw_picture(gds, picture, pdk_root):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise CharacteriseError("klayout is not on PATH, and the datasheet's picture comes from klayout -zz")
+    subprocess.run([klayout, "-zz", "-r", str(PICTURE), "-rd", f"gds={gds}", "-rd", f"png={picture}",
+                    "-rd", f"lyp={Path(pdk_root) / LAYER_PROPERTIES}"], check=True)
 
 
 def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_root, processes=None):
@@ -145,54 +337,69 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     own_netlist = build / "extracted" / f"{cell_name}.spice"
     kit_netlist = bench.extract(config, kit_cell, work / "kit")
     kit = dataclasses.replace(cell, name=kit_cell)
-    run.check_netlist(own_netlist, cell)
-    run.check_netlist(kit_netlist, kit)
+    ports = tuple(run.check_netlist(own_netlist, cell).ports)
+    kit_ports = tuple(run.check_netlist(kit_netlist, kit).ports)
 
-    # Characterise both cells at every corner
+    # Benches connect pins by position, so the kit cell must list its ports in the same order
+    if kit_ports != ports:
+        raise CharacteriseError(f"{kit_netlist} lists the ports of {kit_cell} as {' '.join(kit_ports)}, "
+                                f"and the benches connect them as {' '.join(ports)}")
+
+    # Netlists of every cell on each bench, for the own and the kit run
+    output = three_state_output(cell)
+    benches = {"drive": DRIVE, "offstate": OFFSTATE} if output else {"drive": DRIVE}
+    netlists = {}
+    for name, path in benches.items():
+        netlists[(name, "own")] = bench_netlists(path, cells_dir, build)
+        netlists[(name, "kit")] = bench_netlists(path, cells_dir, build, {cell_name: kit_netlist})
+    others = {path for paths in netlists.values() for path in paths} - {own_netlist, kit_netlist}
+    for path in sorted(others):
+        run.check_netlist(path, verilog.read_cell(Path(cells_dir) / f"{path.stem}.toml"))
+
+    # Characterise both cells at every corner, with the off-state runs of a three-state output
     cell_arcs = arcs.find_arcs(cell)
+    data_arc = next((arc for arc in cell_arcs if arc.kind == arcs.COMBINATIONAL), None)
+    if data_arc is None:
+        raise CharacteriseError(f"{cell_name} has no data arc to compare with the kit cell")
+    load_ff = bench_load_ff(DRIVE, cell_name, ports, data_arc.output)
     jobs = {}
     for corner in corners:
         for key, model, netlist_path in (("own", cell, own_netlist), ("kit", kit, kit_netlist)):
-            job = run.Job(model, corner, grid, cell_arcs, arcs.states(model), work / corner.name / key)
+            job = run.Job(model, corner, grid, cell_arcs, arcs.states(model), work / corner.name / key,
+                          arcs.floating_states(model))
             run.prepare(job, netlist_path, pdk_root)
             jobs[(corner.name, key)] = job
     run.run_jobs(list(jobs.values()), run.find_ngspice(), processes, label=WRITER)
 
-    # Drive bench on both, and the kit's own tables
+    # Benches on both, and the kit's own tables
     results = {}
-    short = cell_name.split("__", 1)[1]
-    related, output = cell_arcs[0].related, cell_arcs[0].output
+    related, data_output = data_arc.related, data_arc.output
+    names = {"short": cell_name.split("__", 1)[1], "related": related, "output": data_output, "three_state": output}
     for corner in corners:
         results[corner.name] = {}
-        for key, model, netlist_path in (("own", cell, own_netlist), ("kit", kit, kit_netlist)):
-            figures = run.figures(jobs[(corner.name, key)], 0.0, None)
-            values = at_nominal(figures)
+        for key, model in (("own", cell), ("kit", kit)):
+            values = at_nominal(run.figures(jobs[(corner.name, key)], 0.0, None))
             rename = {cell_name: kit_cell} if key == "kit" else None
-            printed = bench.run(ROOT / "benches" / "drive.sp", corner, [netlist_path],
-                                work / corner.name / f"drive_{key}", pdk_root, rename)
-            names = [f"{short}_{related.lower()}_{output.lower()}_{suffix}" for suffix in ("ps", "rise_ps", "fall_ps")]
-            missing = [name for name in names if name not in printed]
-            if missing:
-                raise CharacteriseError(f"benches/drive.sp printed no {missing[0]} for {model.name} at {corner.name}")
-            values.update(drive_ps=printed[names[0]], drive_rise_ps=printed[names[1]], drive_fall_ps=printed[names[2]])
+            for name, path in benches.items():
+                printed = bench.run(path, corner, netlists[(name, key)], work / corner.name / f"{name}_{key}",
+                                    pdk_root, rename)
+                values.update(bench_values(printed, name, names, model.name, corner.name))
             if key == "kit":
                 values["kit_rise_ps"], values["kit_fall_ps"] = kit_table_delays(
-                    pdk_root, corner, kit_cell, related, output, grid.nominal)
+                    pdk_root, corner, kit_cell, related, data_output, grid.nominal)
             results[corner.name][key] = values
-            print(f"{WRITER}: {model.name} at {corner.name}: worse-edge delay {values['drive_ps']:.1f} ps")
+            print(f"{WRITER}: {model.name} at {corner.name}: worse-edge delay {values['drive_ps']:.1f} ps"
+                  + (f", off-state current {values['offstate_na']:.3f} nA" if output else ""))
 
     # Picture and page
     out_dir.mkdir(parents=True, exist_ok=True)
     picture = out_dir / f"{cell_name}.png"
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        raise CharacteriseError("klayout is not on PATH, and the datasheet's picture comes from klayout -zz")
-    subprocess.run([klayout, "-zz", "-r", str(PICTURE), "-rd", f"gds={build / 'gds' / f'{cell_name}.gds'}",
-                    "-rd", f"png={picture}", "-rd", f"lyp={Path(pdk_root) / LAYER_PROPERTIES}"], check=True)
+    draw_picture(build / "gds" / f"{cell_name}.gds", picture, pdk_root)
     sizes = (lef.macro_size(build / "lef" / "cells" / f"{cell_name}.lef", cell_name),
              lef.macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
     page = out_dir / f"{cell_name}.md"
-    write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(out_dir), datetime.date.today().isoformat())
+    write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(out_dir), datetime.date.today().isoformat(),
+                   grid, load_ff, corners)
     print(f"{WRITER}: wrote {page}")
     return page
 

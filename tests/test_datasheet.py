@@ -1,0 +1,369 @@
+"""Datasheet netlists, figures and pages"""
+
+from pathlib import Path
+
+import pytest
+
+from everyfinger import lef, verilog
+from everyfinger.characterise import CharacteriseError, arcs, bench, datasheet, run, setup
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+LIMITS = ROOT / run.LIMITS
+DRIVE = ROOT / "benches" / "drive.sp"
+OFFSTATE = ROOT / "benches" / "offstate.sp"
+ORDER = ("evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8")
+KIT = {"evf16__inv_4": "sky130_fd_sc_hd__inv_4", "evf16__einvp_8": "sky130_fd_sc_hd__einvp_8",
+       "evf16__ebufn_8": "sky130_fd_sc_hd__ebufn_8"}
+PORTS = {"evf16__inv_4": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+         "evf16__einvp_8": ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
+         "evf16__ebufn_8": ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")}
+SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
+LOADS = [0.001, 0.01, 0.04, 0.1, 0.3]
+NOMINAL = (2, 3)
+THREE_STATE_KEYS = ("off_capacitance_ff", "enable_rise_ps", "enable_fall_ps", "disable_rise_ps", "disable_fall_ps",
+                    "offstate_na")
+KEYS = ("drive_ps", "drive_rise_ps", "drive_fall_ps", "table_rise_ps", "table_fall_ps", "kit_rise_ps",
+        "kit_fall_ps", "slew_rise_ps", "slew_fall_ps", "capacitance_ff", "energy_fj", "leakage_nw")
+
+
+def read_cell(name):
+    return verilog.read_cell(CELLS / f"{name}.toml")
+
+
+def subckt_text(name, ports):
+    return (f"* {name} stand-in\n.subckt {name} {' '.join(ports)}\n"
+            f"X0 {ports[-1]} A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+
+
+def extracted(build, names=ORDER):
+    """Stand-in extracted netlists of the bench cells"""
+    folder = build / "extracted"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        (folder / f"{name}.spice").write_text(subckt_text(name, PORTS[name]))
+    return {name: folder / f"{name}.spice" for name in names}
+
+
+def table(value):
+    """A 5 x 5 table in ns or pF that holds value only at the nominal point"""
+    rows = [[9.0] * len(LOADS) for _ in SLEWS]
+    rows[NOMINAL[0]][NOMINAL[1]] = value
+    return rows
+
+
+def made_up_figures(cell, three_state_arcs=None):
+    """Figures shaped as run.figures returns them, with a known value at the nominal point"""
+    pin = {"name": cell.outputs[0], "arcs": [{
+        "related": "A", "delay_rise": table(0.101), "delay_fall": table(0.102), "slew_rise": table(0.103),
+        "slew_fall": table(0.104), "energy_rise": table(0.005), "energy_fall": table(0.006)}]}
+    if arcs.floating_states(cell):
+        if three_state_arcs is None:
+            three_state_arcs = [
+                {"type": arcs.ENABLE, "related": "TE", "delay_rise": table(0.201), "delay_fall": table(0.202),
+                 "slew_rise": table(0.203), "slew_fall": table(0.204)},
+                {"type": arcs.DISABLE, "related": "TE", "delay_rise": table(0.301), "delay_fall": table(0.302)}]
+        pin.update(three_state="!TE", capacitance=0.0042, three_state_arcs=three_state_arcs, three_state_power=[])
+    return {"name": cell.name, "slews": SLEWS, "loads": LOADS, "nominal": [0.2, 0.1],
+            "leakage": [("!A", 1.0), ("A", 3.0)],
+            "inputs": [{"name": "A", "rise_capacitance": 0.002, "fall_capacitance": 0.004},
+                       {"name": "TE", "rise_capacitance": 0.001, "fall_capacitance": 0.001}],
+            "outputs": [pin]}
+
+
+def made_up_results(three_state):
+    """Every figure unequal across keys, corners and cells"""
+    keys = KEYS + (THREE_STATE_KEYS if three_state else ())
+    return {corner: {side: {key: 100.0 * (index + 1) + 10.0 * corner_index + side_index + 0.375
+                            for index, key in enumerate(keys)}
+                     for side_index, side in enumerate(("own", "kit"))}
+            for corner_index, corner in enumerate(("tt", "ss"))}
+
+
+def page(tmp_path, name, results=None, corners=None):
+    cell = read_cell(name)
+    three_state = bool(arcs.floating_states(cell))
+    path = tmp_path / f"{name}.md"
+    datasheet.write_markdown(path, cell, KIT[name], ((2.3, 5.44), (1.38, 2.72)), tmp_path / f"{name}.png",
+                             results or made_up_results(three_state), "abc1234", "2026-01-01",
+                             setup.read_grid(CELLS / f"{name}.toml"), 200 if three_state else 100,
+                             corners or setup.read_corners(LIMITS))
+    return path.read_text()
+
+
+# Netlists on the benches
+
+@pytest.mark.parametrize("path, names", [(DRIVE, ORDER), (OFFSTATE, ORDER[1:])], ids=["drive", "offstate"])
+def test_own_run_gets_every_cell_on_the_bench(tmp_path, path, names):
+    netlists = extracted(tmp_path / "build")
+    found = datasheet.bench_netlists(path, CELLS, tmp_path / "build")
+    print(f"{path.name}: {[netlist.name for netlist in found]}")
+    assert found == [netlists[name] for name in names]
+
+
+@pytest.mark.parametrize("path, names, cell", [(DRIVE, ORDER, name) for name in ORDER]
+                         + [(OFFSTATE, ORDER[1:], name) for name in ORDER[1:]],
+                         ids=lambda value: value.name if isinstance(value, Path) else str(value))
+def test_kit_run_swaps_only_its_cell(tmp_path, path, names, cell):
+    netlists = extracted(tmp_path / "build")
+    kit_netlist = tmp_path / "kit" / f"{KIT[cell]}.spice"
+    found = datasheet.bench_netlists(path, CELLS, tmp_path / "build", {cell: kit_netlist})
+    print(f"{path.name}, kit {cell}: {[netlist.name for netlist in found]}")
+    assert found == [kit_netlist if name == cell else netlists[name] for name in names]
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    extracted(tmp_path / "build", ORDER[:2])
+    with pytest.raises(CharacteriseError, match="instantiates evf16__ebufn_8.*extracted netlist.*missing"):
+        datasheet.bench_netlists(DRIVE, CELLS, tmp_path / "build")
+
+
+def test_swap_of_a_cell_off_the_bench_fails(tmp_path):
+    extracted(tmp_path / "build")
+    with pytest.raises(CharacteriseError, match="never instantiates evf16__inv_4"):
+        datasheet.bench_netlists(OFFSTATE, CELLS, tmp_path / "build", {"evf16__inv_4": tmp_path / "kit.spice"})
+
+
+def test_bench_cell_without_a_cell_file_fails(tmp_path):
+    extracted(tmp_path / "build")
+    path = tmp_path / "bench.sp"
+    path.write_text(DRIVE.read_text().replace("vdd vdd inv_4_y evf16__inv_4", "vdd vdd inv_4_y evf16__nocell_4"))
+    with pytest.raises(CharacteriseError, match="instantiates evf16__nocell_4, which has no cell file"):
+        datasheet.bench_netlists(path, CELLS, tmp_path / "build")
+
+
+def test_subcircuit_defined_in_the_bench_needs_no_netlist(tmp_path):
+    netlists = extracted(tmp_path / "build")
+    path = tmp_path / "bench.sp"
+    path.write_text("* bench\n.subckt pair a b\n+ c\nr1 a b 1k\n.ends\nx1 n1 n2\n+ n3 pair\n"
+                    + "\n".join(DRIVE.read_text().splitlines()[1:]))
+    assert datasheet.bench_netlists(path, CELLS, tmp_path / "build") == [netlists[name] for name in ORDER]
+
+
+# Drive bench load
+
+@pytest.mark.parametrize("name, load_ff", [("evf16__inv_4", 100), ("evf16__einvp_8", 200), ("evf16__ebufn_8", 200)])
+def test_drive_load_of_each_cell(name, load_ff):
+    cell = read_cell(name)
+    found = datasheet.bench_load_ff(DRIVE, name, PORTS[name], cell.outputs[0])
+    print(f"{name}: {found:g} fF on the drive bench")
+    assert found == pytest.approx(load_ff)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("cinv_4_y inv_4_y 0 100x", "value 100x, not a number"),
+    ("cinv_4_y inv_4_y 0 0", "value 0, not a positive one"),
+    ("* no load", "0 capacitors from inv_4_y to 0"),
+    ("cinv_4_y inv_4_y 0 100f\ncinv_4_z 0 inv_4_y 50f", "2 capacitors from inv_4_y to 0"),
+])
+def test_garbled_drive_load_fails(tmp_path, line, message):
+    path = tmp_path / "bench.sp"
+    path.write_text(DRIVE.read_text().replace("cinv_4_y inv_4_y 0 100f", line))
+    with pytest.raises(CharacteriseError, match=message):
+        datasheet.bench_load_ff(path, "evf16__inv_4", PORTS["evf16__inv_4"], "Y")
+
+
+@pytest.mark.parametrize("name, times", [("evf16__inv_4", 0), ("evf16__einvp_8", 4)])
+def test_drive_load_needs_the_cell_once(name, times):
+    with pytest.raises(CharacteriseError, match=f"instantiates {name} {times} times, not once"):
+        datasheet.bench_load_ff(OFFSTATE, name, PORTS[name], "Z")
+
+
+# Bench figures
+
+NAMES = {"short": "einvp_8", "related": "A", "output": "Z", "three_state": "Z"}
+
+
+def test_bench_figures_are_read():
+    printed = bench.figures("einvp_8_a_z_rise_ps = 2.1e+02\neinvp_8_a_z_fall_ps = 180\neinvp_8_a_z_ps = 210\n"
+                            "einvp_8_z_na = 0.25\n")
+    assert datasheet.bench_values(printed, "drive", NAMES, "evf16__einvp_8", "tt") == {
+        "drive_ps": 210, "drive_rise_ps": 210, "drive_fall_ps": 180}
+    assert datasheet.bench_values(printed, "offstate", NAMES, "evf16__einvp_8", "tt") == {"offstate_na": 0.25}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("ebufn_8_z_na = 0.5\n", "offstate.sp printed no einvp_8_z_na for evf16__einvp_8 at ss"),
+    ("einvp_8_z_na = garbage\n", "offstate.sp printed no einvp_8_z_na for evf16__einvp_8 at ss"),
+    ("einvp_8_z_na = nan\n", "offstate.sp printed einvp_8_z_na = nan for evf16__einvp_8 at ss"),
+    ("einvp_8_z_na = inf\n", "offstate.sp printed einvp_8_z_na = inf for evf16__einvp_8 at ss"),
+])
+def test_missing_or_garbled_bench_figure_fails(log, message):
+    with pytest.raises(CharacteriseError, match=message):
+        datasheet.bench_values(bench.figures(log), "offstate", NAMES, "evf16__einvp_8", "ss")
+
+
+# Figures at the nominal point
+
+def test_three_state_figures_at_nominal():
+    values = datasheet.at_nominal(made_up_figures(read_cell("evf16__einvp_8")))
+    print(f"einvp_8 at nominal: {values}")
+    expected = {"table_rise_ps": 101, "table_fall_ps": 102, "slew_rise_ps": 103, "slew_fall_ps": 104, "energy_fj": 11,
+                "capacitance_ff": 3, "leakage_nw": 2, "off_capacitance_ff": 4.2, "enable_rise_ps": 201,
+                "enable_fall_ps": 202, "disable_rise_ps": 301, "disable_fall_ps": 302}
+    assert values == pytest.approx(expected)
+
+
+def test_driven_output_has_no_three_state_figures():
+    values = datasheet.at_nominal(made_up_figures(read_cell("evf16__inv_4")))
+    assert not set(THREE_STATE_KEYS) & set(values)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_enable_arcs_other_than_one_fail(count):
+    enable = {"type": arcs.ENABLE, "related": "TE", "delay_rise": table(0.2), "delay_fall": table(0.2)}
+    disable = {"type": arcs.DISABLE, "related": "TE", "delay_rise": table(0.3), "delay_fall": table(0.3)}
+    figures = made_up_figures(read_cell("evf16__einvp_8"), [enable] * count + [disable])
+    with pytest.raises(CharacteriseError, match=f"Z has {count} three_state_enable arcs"):
+        datasheet.at_nominal(figures)
+
+
+# Pages
+
+def row(label, unit, corner, own, kit, run_name):
+    return f"| {label} | {unit} | {corner} | {own} | {kit} | {run_name} |"
+
+
+def test_three_state_page_has_its_rows(tmp_path):
+    results = made_up_results(True)
+    text = page(tmp_path, "evf16__einvp_8", results)
+    print(text)
+    for label, unit, key, run_name, digits in (
+            ("off-state capacitance of Z", "fF", "off_capacitance_ff", "characterise", 3),
+            ("enable delay, output rising", "ps", "enable_rise_ps", "characterise", 1),
+            ("enable delay, output falling", "ps", "enable_fall_ps", "characterise", 1),
+            ("disable delay, 0 to Z", "ps", "disable_rise_ps", "characterise", 1),
+            ("disable delay, 1 to Z", "ps", "disable_fall_ps", "characterise", 1),
+            ("current into Z while disabled, largest", "nA", "offstate_na", "offstate", 3)):
+        for corner in ("tt", "ss"):
+            own, kit = (f"{results[corner][side][key]:.{digits}f}" for side in ("own", "kit"))
+            assert text.count(row(label, unit, corner, own, kit, run_name)) == 1
+    assert "a 200 fF load, with the enable asserted" in text
+    kit = results["ss"]["kit"]
+    assert (f"the kit's own Liberty gives {kit['kit_rise_ps']:.1f} ps rising and {kit['kit_fall_ps']:.1f} ps falling "
+            f"where the characterisation gives {kit['table_rise_ps']:.1f} ps and {kit['table_fall_ps']:.1f} ps") in text
+    assert "| offstate | `benches/offstate.sp`" in text
+    assert "(40 kOhm for a low output and 80 kOhm for a high one" in text
+    assert "moved 10% of the swing from where it rested" in text
+
+
+def layout(text):
+    """(figure, unit, corner, run) of each row of the figure table, and the runs named below it"""
+    rows = [[word.strip() for word in line.split("|")[1:-1]] for line in text.splitlines() if line.startswith("| ")]
+    figures = [(words[0], words[1], words[2], words[5]) for words in rows if len(words) == 6]
+    runs = [words[0] for words in rows if len(words) == 2]
+    return figures, runs
+
+
+def test_inverter_page_keeps_its_rows(tmp_path):
+    results = made_up_results(False)
+    text = page(tmp_path, "evf16__inv_4", results)
+    print(text)
+    assert layout(text) == layout((ROOT / "doc" / "cells" / "evf16__inv_4.md").read_text())
+    for word in ("off-state", "enable", "disable", "offstate", "kOhm"):
+        assert word not in text
+    assert "a 100 fF load, delay at 50%" in text
+    assert "models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C)." in text
+    assert row("delay, output rising", "ps", "ss", "", f"{results['ss']['kit']['kit_rise_ps']:.1f}",
+               "kit Liberty") in text
+    assert row("leakage, mean of the input states", "nW", "tt", f"{results['tt']['own']['leakage_nw']:.3f}",
+               f"{results['tt']['kit']['leakage_nw']:.3f}", "characterise") in text
+
+
+@pytest.mark.parametrize("count, sentence", [
+    (1, "at tt (1.80 V, 25 C)."),
+    (3, "at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C)."),
+])
+def test_runs_name_the_corners_given(tmp_path, count, sentence):
+    corners = setup.read_corners(LIMITS) + [setup.Corner("ff", "ff", 1.95, -40.0, "evf16__ff_n40C_1v95")]
+    text = page(tmp_path, "evf16__inv_4", corners=corners[:count])
+    assert f"`libs.tech/combined` models, {sentence}" in text
+
+
+@pytest.mark.parametrize("side", ["own", "kit"])
+def test_page_without_a_three_state_figure_fails(tmp_path, side):
+    results = made_up_results(True)
+    del results["ss"][side]["disable_fall_ps"]
+    with pytest.raises(CharacteriseError, match=f"evf16__ebufn_8 at ss: no disable_fall_ps for the {side} cell"):
+        page(tmp_path, "evf16__ebufn_8", results)
+
+
+# The whole run, with the simulations and drawings left out
+
+@pytest.fixture
+def stubbed(tmp_path, monkeypatch):
+    """make() with recorders in place of ngspice, signoff, klayout and the kit's files"""
+    calls = {"jobs": [], "benches": []}
+
+    def extract(config, cell, folder):
+        folder.mkdir(parents=True)
+        path = folder / f"{cell}.spice"
+        own = next(name for name, kit in KIT.items() if kit == cell)
+        path.write_text(subckt_text(cell, calls.get("kit_ports", PORTS[own])))
+        return path
+
+    def bench_run(path, corner, netlists, folder, pdk_root, rename=None):
+        calls["benches"].append((Path(path).name, corner.name, list(netlists), rename))
+        printed = {}
+        for name in ORDER:
+            short, output = name.split("__")[1], PORTS[name][-1].lower()
+            printed.update({f"{short}_a_{output}_ps": 250.0, f"{short}_a_{output}_rise_ps": 250.0,
+                            f"{short}_a_{output}_fall_ps": 200.0, f"{short}_{output}_na": 0.5})
+        return printed
+
+    monkeypatch.setattr(bench, "extract", extract)
+    monkeypatch.setattr(bench, "run", bench_run)
+    monkeypatch.setattr(run, "prepare", lambda job, netlist_path, pdk_root: calls["jobs"].append((job, netlist_path)))
+    monkeypatch.setattr(run, "run_jobs", lambda jobs, ngspice, processes=None, label="": None)
+    monkeypatch.setattr(run, "find_ngspice", lambda: "ngspice")
+    monkeypatch.setattr(run, "figures", lambda job, cell_area, footprint: made_up_figures(job.cell))
+    monkeypatch.setattr(datasheet, "kit_table_delays", lambda *arguments: (240.0, 190.0))
+    monkeypatch.setattr(datasheet, "draw_picture", lambda gds, picture, pdk_root: None)
+    monkeypatch.setattr(datasheet, "_commit", lambda out_dir: "abc1234")
+    monkeypatch.setattr(lef, "macro_size", lambda path, name: (2.3, 5.44))
+    calls["netlists"] = extracted(tmp_path / "build")
+    calls["make"] = lambda name: datasheet.make(name, KIT[name], CELLS, tmp_path / "build", tmp_path / "out", LIMITS,
+                                                None, "/opt/pdk")
+    return calls
+
+
+@pytest.mark.parametrize("name", ORDER)
+def test_make_gives_every_run_its_netlists(stubbed, name):
+    page_path = stubbed["make"](name)
+    own = stubbed["netlists"]
+    kit = page_path.parent.parent / "build" / "datasheet" / name / "kit" / f"{KIT[name]}.spice"
+    three_state = name != "evf16__inv_4"
+
+    # Characterisation of both cells at both corners, with the off-state runs of a three-state output
+    jobs = stubbed["jobs"]
+    assert sorted((job.corner.name, job.cell.name) for job, _ in jobs) == sorted(
+        (corner, cell) for corner in ("tt", "ss") for cell in (name, KIT[name]))
+    for job, netlist_path in jobs:
+        assert netlist_path == (own[name] if job.cell.name == name else kit)
+        assert [output for output, _ in job.floating] == (["Z", "Z"] if three_state else [])
+        assert list(job.floating) == arcs.floating_states(job.cell)
+
+    # Every bench at both corners, the kit's cell swapped in and renamed on the kit run
+    on_drive = [own[cell] for cell in ORDER]
+    on_offstate = [own[cell] for cell in ORDER[1:]]
+    expected = []
+    for corner in ("tt", "ss"):
+        for rename in (None, {name: KIT[name]}):
+            benches = [("drive.sp", on_drive)] + ([("offstate.sp", on_offstate)] if three_state else [])
+            for bench_name, netlists in benches:
+                swapped = [kit if rename and path == own[name] else path for path in netlists]
+                expected.append((bench_name, corner, swapped, rename))
+    for call in stubbed["benches"]:
+        print(f"{call[0]} at {call[1]}: {[path.name for path in call[2]]}, rename {call[3]}")
+    assert stubbed["benches"] == expected
+
+    text = page_path.read_text()
+    assert ("| current into Z while disabled, largest | nA | ss | 0.500 | 0.500 | offstate |" in text) == three_state
+    assert f"a {200 if three_state else 100} fF load" in text
+
+
+def test_kit_ports_in_another_order_fail(stubbed):
+    stubbed["kit_ports"] = ("TE", "A", "VGND", "VNB", "VPB", "VPWR", "Z")
+    with pytest.raises(CharacteriseError, match="ports of sky130_fd_sc_hd__einvp_8 as TE A VGND"):
+        stubbed["make"]("evf16__einvp_8")
+    assert not stubbed["jobs"] and not stubbed["benches"]
