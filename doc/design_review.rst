@@ -21,12 +21,12 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Two poly contacts in one column on rows k = 6 and k = 7 were 0.07 um apart (poly.2 needs 0.21 um).
      - high
      - Strips at 0.30 to 1.59 um (N) and 2.90 to 5.14 um (P), psdm from 2.76 um, nwell from 2.40 um, and poly contacts on rows k = 5 and k = 7. Track k = 6 between the pads of a split column is closed to every net.
-     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad). einvp_8 and ebufn_8 each have four split enable columns and pass drc, abutment, lvs and lef in ``signoff run signoff/evf16.toml`` on the working tree before the commit that added them.
+     - ``tests/test_route.py::test_split_column_routes`` routes a split column. ``make cases`` draws three test cells with split columns under ``tests/cases/split/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs of 2026-12-19 at commit 9879cad). einvp_8 and ebufn_8 each have four split enable columns and pass drc, abutment, lvs and lef in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` run on 8 cores at commit b4447eb).
    * - 3
      - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
      - high
      - The fold fault skips the last finger in ``draw.py``, the A0/A1 fault exchanges gate nets in the layout only, and the enable fault exchanges the enable and its complement in the layout only. The schematic is written by ``sizing.py``, which shares no code with folding or drawing.
-     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The ``[[fault]]`` entries ``ebufn_8_fold_skipped`` (a ``draw.py`` patch that leaves out the last finger of XN1, so the layout has W = 3.87 um against 5.16 um) and ``ebufn_8_enable_sense`` (a ``synth.py`` patch that exchanges TE and TE_B on XN0 and XP0 after the schematic is written) both fail ``lvs:evf16__ebufn_8``, and ``faults`` passed 3 of 3 in ``signoff run signoff/evf16.toml`` on the working tree before the commit that added them. ``tests/test_faults.py`` checks that each patch begins as a deliberate test bug and applies to a copy. The A0/A1 fault comes with mux2i_4 (``brief:fault:mux2i_4_a0_a1_swap``).
+     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The ``[[fault]]`` entries ``ebufn_8_fold_skipped`` (a ``draw.py`` patch that leaves out the last finger of XN1, so the layout has W = 3.87 um against 5.16 um) and ``ebufn_8_enable_sense`` (a ``synth.py`` patch that exchanges TE and TE_B on XN0 and XP0 after the schematic is written) both fail ``lvs:evf16__ebufn_8``, and ``faults`` passed 3 of 3 in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). ``tests/test_faults.py`` checks that each patch begins as a deliberate test bug and applies to a copy. The A0/A1 fault comes with mux2i_4 (``brief:fault:mux2i_4_a0_a1_swap``).
    * - 4
      - The build wrote straight into the committed views, so ``rebuilt`` compared a file with itself.
      - high
@@ -41,7 +41,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - ``signoff`` does not simulate disable arcs or compare an output pin's capacitance, so a wrong characteriser would pass.
      - high
      - Own checks of Z's off-state capacitance against the extracted junction and wiring capacitance, and of one disable delay against its hand value.
-     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and one disable delay with its hand value (within 20%). All eight figures passed on the working tree before the commit that added the check: capacitance 12% under the sum, delays 5% (einvp_8) and 12 to 13% (ebufn_8) over. ``tests/test_threestate.py`` simulates einvp_8 at the check's grid point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and the copy with swapped disable tables gives a delay 2.2 times the hand value, which fails.
+     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and one disable delay with its hand value (within 20%). All eight figures passed in the ``.ci/time-steps`` run on 8 cores at commit b4447eb: capacitance 12 to 13% under the sum, delays 5 to 6% (einvp_8) and 12 to 13% (ebufn_8) over. ``tests/test_threestate.py`` simulates einvp_8 at the check's grid point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and the copy with swapped disable tables gives a delay 2.2 times the hand value, which fails.
    * - 7
      - Yosys' ``tribuf`` leaves ``$_TBUF_`` cells that no mapper turns into library cells.
      - medium
@@ -61,7 +61,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The off-state bench left A unstated, so with A low the NMOS data device is off too and a leaking enable device is never seen.
      - high
      - The ``offstate`` bench measures Z at 0 V and at VDD with A at 0 and at 1 in each disabled cell, and prints the largest of the four magnitudes.
-     - ``benches/offstate.sp`` holds each cell at the four A and Z states and prints the largest magnitude. ``tests/test_bench.py::test_offstate_bench_holds_every_state`` reads the deck, and ``test_offstate_figure_is_the_largest_magnitude`` runs it on resistor stand-ins where each state in turn leaks most. ``signoff sim signoff/evf16.toml offstate --corner ss`` gave 4.65 nA for both cells (the pfet stack with A at 0 and Z at 0 V), against 100 nA.
+     - ``benches/offstate.sp`` holds each cell at the four A and Z states and prints the largest magnitude. ``tests/test_bench.py::test_offstate_bench_holds_every_state`` reads the deck, and ``test_offstate_figure_is_the_largest_magnitude`` runs it on resistor stand-ins where each state in turn leaks most. ``signoff run`` gave 4.65 nA for both cells at ss against 100 nA (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). ``signoff sim signoff/evf16.toml offstate --corner ss``, run on the layouts of commit e06e9aa, printed the four currents and put the largest in the pfet stack with A at 0 and Z at 0 V.
    * - R3
      - A series gate beside a split gate column has no legal row for its own poly contact at a 0.46 um pitch.
      - high
@@ -111,12 +111,12 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The first three-state transient stopped with "timestep too small" at its first step, with ``abstol=1e-15`` in the characteriser's options.
      - medium
      - The characteriser keeps ngspice's default ``abstol`` (1 pA) and ``gmin=1e-15``, which sets its leakage figures.
-     - ``make lib`` characterises all three logic cells at both corners. ``signoff run`` passes ``arcs`` (140 items) on the working tree before the commit that added the three-state cells.
+     - ``make lib`` characterises all three logic cells at both corners. ``signoff run`` passes ``arcs`` (140 items) in the ``.ci/time-steps`` run on 8 cores at commit b4447eb.
    * - T2
      - An enable delay taken with the output held at the other rail by a switch until the edge was up to 21% slower than the sign-off's own simulation (ebufn_8 at ss, TE_B to Z rising, 1.5 ns slew and 1 fF), because the node inside the output stack sat at its DC level rather than where a driven bus leaves it.
      - high
      - Before each enabling edge the output drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released.
-     - ``signoff run --only liberty,logic,arcs`` passed 53, 13 and 140 items on the working tree before the commit that added the three-state cells.
+     - ``signoff run`` passed ``liberty``, ``logic`` and ``arcs`` with 53, 13 and 140 items in the ``.ci/time-steps`` run on 8 cores at commit b4447eb.
    * - T3
      - At the smallest load the disable delay was 36 to 100% over the hand value ``R C ln(...)``. The disabling gates' overlap and channel charge kick the floating output away from the load's rail, by 0.18 V (10% of the swing) in ebufn_8 at tt with 1 fF, so the 10% change takes far longer than the time constant says.
      - medium
