@@ -38,15 +38,15 @@
 
 ## Notes
 
-At tt, the worse edge of `evf16__inv_4` is 22% faster than that of `sky130_fd_sc_hd__inv_4` on the same bench, and its leakage is 114 times the kit cell's. The kit's own Liberty gives 289.1 ps rising and 163.2 ps falling where the bench gives 291.9 ps and 164.6 ps on the kit cell.
+At tt, the worse edge of `evf16__inv_4` is 22% faster than that of `sky130_fd_sc_hd__inv_4` on the same bench, and its leakage is 114 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 289.1 ps rising and 163.2 ps falling where the characterisation gives 291.9 ps and 164.6 ps on the kit cell.
 
-At ss, the worse edge of `evf16__inv_4` is 27% faster than that of `sky130_fd_sc_hd__inv_4` on the same bench, and its leakage is 232 times the kit cell's. The kit's own Liberty gives 412.1 ps rising and 263.1 ps falling where the bench gives 376.4 ps and 219.9 ps on the kit cell.
+At ss, the worse edge of `evf16__inv_4` is 27% faster than that of `sky130_fd_sc_hd__inv_4` on the same bench, and its leakage is 232 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 412.1 ps rising and 263.1 ps falling where the characterisation gives 376.4 ps and 219.9 ps on the kit cell.
 
 `evf16__inv_4` takes 2 times the kit cell's area.
 
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit f979949 on 2026-12-19. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 38c6db6 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
