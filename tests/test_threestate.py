@@ -275,3 +275,20 @@ def test_swapped_disable_tables_fail_the_delay_check(tmp_path):
     capacitance, delay = _check(tmp_path, Path(found["liberty"]))
     assert capacitance.passed
     assert not delay.passed and delay.table > 1.5 * delay.hand
+
+
+def test_device_capacitance_needs_every_printed_value(extracted):
+    group = {"Z", "n1"}
+    known = threestate.net_levels(extracted, {"A": 1, "TE": 0})
+    touching, text = threestate.device_deck(extracted, group, known, CORNERS["tt"], "/pdk", 1.8)
+    assert [device.name for device in touching] == ["X0", "X1", "X3"]
+    assert "xc1 group high group 0 sky130_fd_pr__nfet_01v8" in text
+    printed = {f"@m.xc{index}.m{device.model}[{name}]": [1e-15, 1e-15, 1e-15]
+               for index, device in enumerate(touching)
+               for name in ("capbd", "capbs", "cgdo", "cgso", "cdd", "cds", "csd", "css")}
+
+    # X0 has its drain on the group, X1 both ends, X3 its drain: 3 + 3 + 3 + 2 + 3 values of 1 fF
+    assert threestate.device_capacitance(touching, group, printed, 1.8) == pytest.approx(14e-15)
+    del printed["@m.xc1.msky130_fd_pr__nfet_01v8[csd]"]
+    with pytest.raises(CharacteriseError, match="printed no @m.xc1"):
+        threestate.device_capacitance(touching, group, printed, 1.8)

@@ -9,17 +9,14 @@ from pathlib import Path
 
 from everyfinger import lef, verilog
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, run, setup
+from everyfinger.characterise.measure import DISABLE_CHANGE
 
 # Liberty figure against the hand value, as a share of the hand value
 CAPACITANCE_BAND = 0.25
 DELAY_BAND = 0.2
 
-# The disable delay is checked at the smallest slew and the largest load of the grid. At small loads
-# the charge that the disabling gates put onto the floating output moves it by up to a tenth of
-# the swing, which the hand value does not describe.
 DEVICE_KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
-FF = 1e-15
 
 
 @dataclass(frozen=True)
@@ -206,7 +203,7 @@ def read_printed(text):
                 printed.setdefault(match[1].lower(), []).append(float(match[2]))
             except ValueError:
                 raise CharacteriseError(f"ngspice printed '{line.strip()}', which is not a number") from None
-    return {key: values for key, values in printed.items()}
+    return printed
 
 
 @dataclass(frozen=True)
@@ -251,14 +248,9 @@ def disable_delay(resistance_kohm, load_pf, hand, vdd, driven, enabling):
     towards = 1 if other > rail else -1
     disabling_step = vdd if enabling == 0 else -vdd
     start = rail + disabling_step * hand.coupling / capacitance
-    target = rail + towards * measure_change() * vdd
+    target = rail + towards * DISABLE_CHANGE * vdd
     tau = resistance_kohm * 1e3 * capacitance
     return tau * math.log((other - start) / (other - target)) / 1e-9
-
-
-def measure_change():
-    from everyfinger.characterise.measure import DISABLE_CHANGE
-    return DISABLE_CHANGE
 
 
 def within(value, hand, band):
@@ -328,6 +320,9 @@ def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, 
                        and timing.attributes.get("timing_type") == [arcs.DISABLE]), None)
         if timing is None:
             raise CharacteriseError(f"{liberty_path}: {cell.name} has no disable arc from {arc.related}")
+        # Check at the smallest slew and the largest load. At small loads the charge that the disabling
+        # gates put onto the floating output moves it by up to a tenth of the swing, which the hand
+        # value does not describe.
         table_name = "cell_fall" if arc.driven else "cell_rise"
         slew, load = grid.slews[0], grid.loads[-1]
         table_delay = liberty.interpolate(timing.one(table_name), slew, load)
