@@ -200,7 +200,7 @@ def test_offstate_figure_is_the_largest_magnitude(tmp_path, chosen):
     for cell, state in chosen.items():
         expected = {each: into_z_na(each, leaky_resistors(state), corner.vdd) for each in STATES}
         figure = printed[f"{cell}_z_na"]
-        print(f"{cell}, leakiest a{state[0]} z{state[1]}: figure {figure:.1f} nA, by hand "
+        print(f"{cell}, leakiest a{state[0]} z{state[1]}: figure {figure:.1f} nA, from Ohm's law "
               + ", ".join(f"a{a} z{z} {value:.1f} nA" for (a, z), value in expected.items()))
 
         # The fixture must make the chosen state the clear largest
