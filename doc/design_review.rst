@@ -41,7 +41,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - ``signoff`` does not simulate disable arcs or compare an output pin's capacitance, so a wrong characteriser would pass.
      - high
      - Own checks of Z's off-state capacitance against the extracted junction and wiring capacitance, and of one disable delay against its hand value.
-     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and one disable delay with its hand value (within 20%). All eight figures passed in the ``.ci/time-steps`` run on 8 cores at commit b4447eb: capacitance 12 to 13% under the sum, delays 5 to 6% (einvp_8) and 12 to 13% (ebufn_8) over. ``tests/test_threestate.py`` simulates einvp_8 at the check's grid point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and the copy with swapped disable tables gives a delay 2.2 times the hand value, which fails.
+     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and one disable delay with its hand value (within 20%). All eight figures passed in the ``.ci/time-steps`` run on 8 cores at commit b4447eb: capacitance 12 to 13% under the sum, delays 5 to 6% (einvp_8) and 12 to 13% (ebufn_8) over. ``tests/test_threestate.py`` simulates einvp_8 at the check's grid point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and the copy with swapped disable tables gives a delay 2.2 times the hand value, which fails (``pytest -s tests/test_threestate.py`` on the working tree before commit e06e9aa).
    * - 7
      - Yosys' ``tribuf`` leaves ``$_TBUF_`` cells that no mapper turns into library cells.
      - medium
@@ -61,7 +61,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The off-state bench left A unstated, so with A low the NMOS data device is off too and a leaking enable device is never seen.
      - high
      - The ``offstate`` bench measures Z at 0 V and at VDD with A at 0 and at 1 in each disabled cell, and prints the largest of the four magnitudes.
-     - ``benches/offstate.sp`` holds each cell at the four A and Z states and prints the largest magnitude. ``tests/test_bench.py::test_offstate_bench_holds_every_state`` reads the deck, and ``test_offstate_figure_is_the_largest_magnitude`` runs it on resistor stand-ins where each state in turn leaks most. ``signoff run`` gave 4.65 nA for both cells at ss against 100 nA (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). ``signoff sim signoff/evf16.toml offstate --corner ss``, run on the layouts of commit e06e9aa, printed the four currents and put the largest in the pfet stack with A at 0 and Z at 0 V.
+     - ``benches/offstate.sp`` holds each cell at the four A and Z states and prints the largest magnitude. ``tests/test_bench.py::test_offstate_bench_holds_every_state`` reads the deck, and ``test_offstate_figure_is_the_largest_magnitude`` runs it on resistor stand-ins where each state in turn leaks most. ``signoff run`` gave 4.65 nA for both cells at ss against 100 nA (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). ``signoff sim signoff/evf16.toml offstate --corner ss``, run on the working tree before commit e06e9aa, printed the four currents and put the largest in the pfet stack with A at 0 and Z at 0 V.
    * - R3
      - A series gate beside a split gate column has no legal row for its own poly contact at a 0.46 um pitch.
      - high
@@ -113,15 +113,15 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The characteriser keeps ngspice's default ``abstol`` (1 pA) and ``gmin=1e-15``, which sets its leakage figures.
      - ``make lib`` characterises all three logic cells at both corners. ``signoff run`` passes ``arcs`` (140 items) in the ``.ci/time-steps`` run on 8 cores at commit b4447eb.
    * - T2
-     - An enable delay taken with the output held at the other rail by a switch until the edge was up to 21% slower than the sign-off's own simulation (ebufn_8 at ss, TE_B to Z rising, 1.5 ns slew and 1 fF), because the node inside the output stack sat at its DC level rather than where a driven bus leaves it.
+     - An enable delay taken with the output held at the other rail by a switch until the edge was up to 21% slower than the sign-off's own simulation (ebufn_8 at ss, TE_B to Z rising, 1.5 ns slew and 1 fF, in ``signoff run --only liberty,logic,arcs`` on the working tree before commit e06e9aa), because the node inside the output stack sat at its DC level rather than where a driven bus leaves it.
      - high
      - Before each enabling edge the output drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released.
      - ``signoff run`` passed ``liberty``, ``logic`` and ``arcs`` with 53, 13 and 140 items in the ``.ci/time-steps`` run on 8 cores at commit b4447eb.
    * - T3
-     - At the smallest load the disable delay was 36 to 100% over the hand value ``R C ln(...)``. The disabling gates' overlap and channel charge kick the floating output away from the load's rail, by 0.18 V (10% of the swing) in ebufn_8 at tt with 1 fF, so the 10% change takes far longer than the time constant says.
+     - At the smallest load the disable delay was 36 to 100% over the hand value ``R C ln(...)`` (``evf three-state`` on the working tree before commit e06e9aa). The disabling gates' overlap and channel charge kick the floating output away from the load's rail, by 0.18 V (10% of the swing) in ebufn_8 at tt with 1 fF, so the 10% change takes far longer than the time constant says.
      - medium
      - The hand comparison is made at the largest load of the grid (0.3 pF), where the kick is under 1% of the swing, and the hand value includes the overlap part of the kick. This departs from case R1's suggestion of the smallest load.
-     - ``make three-state``: delays 5 to 13% over their hand values at 0.3 pF. The remaining excess is the channel charge of the turning-off devices, which the hand value leaves out.
+     - ``make three-state``: delays 5 to 13% over their hand values at 0.3 pF (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). The remaining excess is the channel charge of the turning-off devices, which the hand value leaves out.
    * - T4
      - OpenSTA warned that the disable arcs had no ``rise_transition`` and ``fall_transition``, so ``liberty`` failed.
      - low

@@ -374,6 +374,9 @@ def main(argv=None):
     except (CharacteriseError, verilog.VerilogError, lef.LefError) as error:
         print(f"evf three-state: error: {error}", file=sys.stderr)
         return 1
+    if not rows:
+        print("evf three-state: error: no figure was compared", file=sys.stderr)
+        return 1
     failed = [row for row in rows if not row.passed]
     if failed:
         print(f"evf three-state: {len(failed)} of {len(rows)} figures are off their hand values", file=sys.stderr)

@@ -59,14 +59,14 @@ A three-state output (`Z` of einvp_8 and ebufn_8) carries `three_state` in the L
 | off-state capacitance | With the cell disabled, the output is swept from rail to rail and back through a closed switch, and the charge is divided by the swing. The pin's `capacitance` is the largest over the data levels. |
 | enable pin energy | `internal_power` with `when` on the data level: the enabling edge, less the load's C V^2 where the supply charges it, and the disabling edge with the output floating |
 
-The disable loads must keep the enabled output within 5% of its rail, and a run stops when the output rests farther away. They are 40 kOhm and 80 kOhm for both cells, which leave it within 1.5% at ss. The disable delay therefore contains the resistor's time constant: about 0.105 R C at large loads.
+The disable loads must keep the enabled output within 5% of its rail, and a run stops when the output rests farther away. They are 40 kOhm and 80 kOhm for both cells. An ngspice operating point of the extracted cells of commit 207a92c at ss puts a low output 1.23% and a high one 1.38% of the swing from its rail. The disable delay therefore contains the resistor's time constant: about 0.105 R C at large loads.
 
 `signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) compares both with hand values at each corner:
 
 - The off-state capacitance must lie within 25% of the capacitance summed from the extracted netlist: the wiring capacitors that leave the floating net and every net joined to it through a conducting transistor, and the junction, overlap and channel capacitance of each transistor on those nets, which one ngspice operating point at 0, VDD/2 and VDD gives from the device models and is averaged over the swing.
-- The disable delay whose driver the enable input turns off directly (einvp_8 0 to Z, ebufn_8 1 to Z) must lie within 20% of R C ln(...) for a 10% change, where C is the load plus the hand capacitance and the start level includes the kick of the enable input's overlap capacitance. It is taken at the smallest slew and the largest load. At small loads the charge that the disabling gates put onto the floating output moves it by up to a tenth of the swing (0.18 V in ebufn_8 at tt with 1 fF), which the hand value does not describe.
+- The disable delay whose driver the enable input turns off directly (einvp_8 0 to Z, ebufn_8 1 to Z) must lie within 20% of R C ln(...) for a 10% change, where C is the load plus the hand capacitance and the start level includes the kick of the enable input's overlap capacitance. It is taken at the smallest slew and the largest load. At small loads the charge that the disabling gates put onto the floating output moves it by up to a tenth of the swing (0.18 V in ebufn_8 at tt with 1 fF), which the hand value does not describe (the `evf characterise` waveforms on the working tree before commit e06e9aa).
 
-The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the check's grid point. With the enable held at the wrong level, both the disable and the off-state capacitance measurements refuse the run. With the rise and fall disable tables swapped, the disable delay is 2.2 times its hand value and the check fails.
+The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the check's grid point. With the enable held at the wrong level, both the disable and the off-state capacitance measurements refuse the run. With the rise and fall disable tables swapped, the disable delay is 2.2 times its hand value and the check fails (120% over, printed by `pytest -s tests/test_threestate.py` on the working tree before commit e06e9aa).
 
 `evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point. A path from a three-state enable takes Verilog's six delays (01, 10, 0z, z1, 1z, z0), from the enable tables for a driven edge and from the disable tables for an edge into high impedance. Three-state outputs are written as `bufif` and `notif` gates.
 
