@@ -15,10 +15,15 @@ EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 LIBS := build/lib/evf16__tt_025C_1v80.lib build/lib/evf16__ss_100C_1v60.lib
 TYPICAL := build/lib/evf16__tt_025C_1v80.lib
 
-SPLIT := tests/cases/split
-SPLIT_CELLS := evf16__clkinvsplit_1 evf16__einvsplit_1 evf16__stacksplit_1
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+SITE := evf16site
+TAP := evf16__tap_2
+PINS := build/pins
 
-.PHONY: all gds lef lib verilog views test unit cases three-state signoff orders datasheets clean
+CASES := tests/cases/drawn
+CASE_CELLS := $(sort $(basename $(notdir $(wildcard $(CASES)/cells/*.toml))))
+
+.PHONY: all gds lef lib verilog views test unit cases pins three-state signoff orders datasheets clean
 
 all: gds lef lib verilog
 
@@ -75,14 +80,28 @@ unit: build/extracted/evf16__einvp_8.spice | $(ENV)
 
 # Test cells with split gate columns: drawn checks only, beside the library's tap
 cases: build/gds/evf16__tap_2.gds build/lef/evf16.lef
-	$(EVF) synth --root $(SPLIT) $(SPLIT_CELLS)
-	$(EVF) lef --build $(SPLIT)/build --cells-dir $(SPLIT)/none $(SPLIT_CELLS)
-	signoff run $(SPLIT)/signoff.toml --only drc,abutment,lvs,lef
+	$(EVF) synth --root $(CASES) $(CASE_CELLS)
+	$(EVF) lef --build $(CASES)/build --cells-dir $(CASES)/none $(CASE_CELLS)
+	signoff run $(CASES)/signoff.toml --only drc,abutment,lvs,lef
+
+# Pin access of every row cell in all four orientations, placed and routed by OpenROAD
+pins: build/lef/evf16.lef | $(ENV)
+	@mkdir -p $(PINS)
+	@rm -f $(PINS)/openroad.log $(PINS)/drc.rpt $(PINS)/pins.def $(PINS)/tracks.tcl
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python flow/pins_top.py build/lef/evf16.lef $(LOGIC) --tap $(TAP) \
+	  --out $(PINS)/pins_top.v --tracks $(PINS)/tracks.tcl
+	@echo "pins: running OpenROAD, log in $(PINS)/openroad.log"
+	@(TECH_LEF=$(TECH_LEF) SITE_LEF=build/lef/$(SITE).lef SC_LEF=build/lef/evf16.lef \
+	  NETLIST=$(PINS)/pins_top.v TRACKS=$(PINS)/tracks.tcl RUN_DIR=$(PINS) \
+	  PLACE_SITE=$(SITE) TAP_CELL_NAME=$(TAP) \
+	  openroad -exit -no_init -no_splash -threads 1 flow/pins.tcl 2>&1; \
+	  echo "pins: openroad exited with $$?") | tee $(PINS)/openroad.log | grep '^pins:'; \
+	$(VENV)/bin/python flow/pins_check.py $(PINS)/openroad.log $(PINS)/drc.rpt
 
 signoff: all
 	signoff run signoff/evf16.toml
 
-test: unit cases three-state signoff
+test: unit cases pins three-state signoff
 
 # Kit ordering study, a report rather than a test
 orders: | $(ENV)
@@ -95,4 +114,4 @@ datasheets: all
 	$(EVF) datasheet evf16__ebufn_8 --kit sky130_fd_sc_hd__ebufn_8
 
 clean:
-	rm -rf build $(SPLIT)/build
+	rm -rf build $(CASES)/build

@@ -101,6 +101,7 @@ def _pdkmaster_layout(geometry, template):
     tap_enclosure = prp.Enclosure((template.rule("licon.5a"), template.rule("licon.7"))).tall()
     poly_enclosure = prp.Enclosure((template.rule("licon.8"), template.rule("licon.8a"))).tall()
     li_enclosure = prp.Enclosure((0.0, template.rule("li.5"))).tall()
+    pad_li_enclosure = prp.Enclosure((0.0, template.rule("li.5"))).wide()
     m1_enclosure = prp.Enclosure((template.rule("m1.4"), template.rule("m1.5"))).wide()
     for cut in geometry.cuts:
         net = nets[cut.net]
@@ -110,7 +111,7 @@ def _pdkmaster_layout(geometry, template):
         elif cut.bottom == "poly":
             layouter.add_wire(net=net, wire=licon, x=cut.x, y=cut.y, bottom=poly, rows=1,
                               columns=1, bottom_enclosure=poly_enclosure,
-                              top_enclosure=li_enclosure)
+                              top_enclosure=pad_li_enclosure)
         else:
             in_well = cut.kind == "pmos" if cut.bottom == "diff" else cut.net == "VPB"
             kind = cut.kind

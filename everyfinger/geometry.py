@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from .place import CONTACT, EMPTY, GATE
-from .route import LI1, MET1
+from .place import CONTACT, GATE, NODE
+from .route import LI1
 
 
 @dataclass
@@ -102,13 +102,23 @@ def frame(geometry, template, wells=True):
     geometry.add("boundary", 0.0, 0.0, width, height)
 
 
+def _node_at(columns, index, kind, step):
+    """Nearest column on one side of a gate that carries a diffusion node of kind"""
+    index += step
+    while 0 <= index < len(columns):
+        column = columns[index]
+        if column.kind in (CONTACT, NODE) and column.net(kind) is not None:
+            return column
+        index += step
+    return None
+
+
 def _diffusion(geometry, placement, template, routing):
     t = template
     columns = placement.columns
-    half_pitch = t.tracks.vertical_pitch
-    poly_ext = t.rule("poly.8")
+    pitch = t.columns.pitch
     l_half = t.nmos.l / 2
-    contact_half = t.rule("licon.1") / 2 + t.rule("licon.5a")
+    contact_half = t.derived.contact_half_width
 
     for index, column in enumerate(columns):
         if column.kind != GATE:
@@ -120,15 +130,22 @@ def _diffusion(geometry, placement, template, routing):
                 continue
             y0, y1 = t.finger_span(kind, finger.w)
 
-            # Between two gates with no column between them the width steps at the
-            # midpoint, so that each gate sees its own finger's W
-            x_left, x_right = columns[index - 1].x, columns[index + 1].x
-            edge_left = (x_left + column.x) / 2 if columns[index - 1].kind == GATE else x_left
-            edge_right = (x_right + column.x) / 2 if columns[index + 1].kind == GATE else x_right
-            geometry.add("diff", t.snap(edge_left), y0, t.snap(edge_right), y1, None)
+            # A node beside a narrower neighbour keeps its height, so this finger starts past it
+            edges = []
+            for step in (-1, 1):
+                node = _node_at(columns, index, kind, step)
+                if node is None:
+                    raise ValueError(f"{placement.name}: gate at slot {column.slot} has no "
+                                     f"{kind} diffusion node on one side")
+                far = abs(node.slot - column.slot) > 1
+                edges.append(node.x - step * contact_half if far else node.x)
+            geometry.add("diff", t.snap(edges[0]), y0, t.snap(edges[1]), y1, None)
             geometry.transistors.append(Transistor(
                 kind=kind, x=column.x, y0=y0, y1=y1, gate=finger.gate, left=left, right=right,
-                sd_width=t.snap(min(column.x - x_left, x_right - column.x) - l_half)))
+                sd_width=t.snap(pitch - l_half)))
+
+    for net, kind, slot, x, y0, y1 in routing.nodes:
+        geometry.add("diff", x - contact_half, y0, x + contact_half, y1, None)
 
     for strip in routing.strips:
         geometry.add("diff", strip.x - contact_half, strip.y0, strip.x + contact_half,
@@ -148,54 +165,74 @@ def _gates(geometry, placement, template, routing):
     poly_ext = t.rule("poly.8")
     pad_x = t.rule("licon.1") / 2 + t.rule("licon.8")
     pad_y = t.rule("licon.1") / 2 + t.rule("licon.8a")
-    li_pad_y = t.rule("licon.1") / 2 + t.rule("li.5")
-    pads = {}
-    for pad in routing.pads:
-        pads.setdefault(pad.track, []).append(pad)
+    bar_half = t.rule("licon.1") / 2
+    npc = t.rule("licon.15")
+    low_row, high_row = t.middle.poly_contact_rows
+
+    # Poly reach of each gate in each contact row: a pad or a bar
+    reach = {}
+    for bar in routing.bars:
+        for slot in bar.slots:
+            half = pad_y if slot in bar.licons else bar_half
+            reach[(slot, bar.row)] = (bar.net, half)
 
     for column in placement.gate_columns():
         gate = column.gate
-        own = pads.get(column.track, [])
-        bar_y = [bar[3] for bar in routing.bars if bar[1] <= column.x <= bar[2]]
         n_span = t.finger_span("nmos", gate.n.w) if gate.n else None
         p_span = t.finger_span("pmos", gate.p.w) if gate.p else None
+        rows = {row: reach[(column.slot, row)] for row in (low_row, high_row)
+                if (column.slot, row) in reach}
+        if not rows:
+            raise ValueError(f"{placement.name}: gate at slot {column.slot} has no poly contact")
         if gate.split:
-            low = min(own, key=lambda p: p.y)
-            high = max(own, key=lambda p: p.y)
-            geometry.add("poly", column.x - l_half, n_span[0] - poly_ext,
-                         column.x + l_half, low.y + pad_y, gate.n_gate)
-            geometry.add("poly", column.x - l_half, high.y - pad_y,
+            low_net, low_half = rows[low_row]
+            high_net, high_half = rows[high_row]
+            geometry.add("poly", column.x - l_half, n_span[0] - poly_ext, column.x + l_half,
+                         t.track_y(low_row) + low_half, gate.n_gate)
+            geometry.add("poly", column.x - l_half, t.track_y(high_row) - high_half,
                          column.x + l_half, p_span[1] + poly_ext, gate.p_gate)
             continue
-        ys = [p.y for p in own] + bar_y
-        lo = n_span[0] - poly_ext if n_span else min(ys) - pad_y
-        hi = p_span[1] + poly_ext if p_span else max(ys) + pad_y
+        lows = [t.track_y(row) - half for row, (_, half) in rows.items()]
+        highs = [t.track_y(row) + half for row, (_, half) in rows.items()]
+        lo = n_span[0] - poly_ext if n_span else min(lows)
+        hi = p_span[1] + poly_ext if p_span else max(highs)
         geometry.add("poly", column.x - l_half, lo, column.x + l_half, hi,
                      gate.n_gate or gate.p_gate)
 
-    bar_half = t.rule("licon.1") / 2
-    for net, x0, x1, y in routing.bars:
-        geometry.add("poly", x0 - l_half, y - bar_half, x1 + l_half, y + bar_half, net)
+    for bar in routing.bars:
+        y = t.track_y(bar.row)
+        if len(bar.slots) > 1:
+            geometry.add("poly", t.column_x(bar.slots[0]) - l_half, y - bar_half,
+                         t.column_x(bar.slots[-1]) + l_half, y + bar_half, bar.net)
 
-    npc = t.rule("licon.15")
-    for pad in routing.pads:
-        geometry.add("poly", pad.x - pad_x, pad.y - pad_y, pad.x + pad_x, pad.y + pad_y, pad.net)
-        geometry.cuts.append(Cut("licon", pad.x, pad.y, pad.net, "poly"))
-        geometry.add("li1", pad.x - t.rule("li.1") / 2, pad.y - li_pad_y,
-                     pad.x + t.rule("li.1") / 2, pad.y + li_pad_y, pad.net)
-        geometry.single_contacts.append(
-            f"{pad.net}: poly contact at x = {pad.x:.3f}, y = {pad.y:.3f} has one licon")
+        # Pads, filled between neighbouring licons so that no notch is left
+        for group in bar.groups():
+            geometry.add("poly", t.column_x(group[0]) - pad_x, y - pad_y,
+                         t.column_x(group[-1]) + pad_x, y + pad_y, bar.net)
+            geometry.add("li1", *t.pad_li1(bar.row, group), bar.net)
+            for slot in group:
+                geometry.cuts.append(Cut("licon", t.column_x(slot), y, bar.net, "poly"))
+        if len(bar.licons) < 2:
+            geometry.single_contacts.append(
+                f"{bar.net}: poly contact at x = {t.column_x(bar.licons[0]):.3f}, y = {y:.3f} "
+                f"has one licon ({_single_reason(bar, placement)})")
 
     # One npc band over both contact rows keeps npc.2 between neighbouring pads
-    if routing.pads:
-        low_y = t.track_y(t.middle.poly_contact_rows[0]) - t.rule("licon.1") / 2 - npc
-        high_y = t.track_y(t.middle.poly_contact_rows[1]) + t.rule("licon.1") / 2 + npc
+    if routing.bars:
+        low_y = t.track_y(low_row) - t.rule("licon.1") / 2 - npc
+        high_y = t.track_y(high_row) + t.rule("licon.1") / 2 + npc
         geometry.add("npc", 0.0, low_y, geometry.width, high_y)
+
+
+def _single_reason(bar, placement):
+    if len(bar.slots) > 1:
+        return "its other gates stand beside pads of other nets"
+    gate = placement.at(bar.slots[0]).gate
+    return "half of a split column" if gate.split else "a lone gate"
 
 
 def _routes(geometry, placement, template, routing):
     t = template
-    xs = [column.x for column in placement.columns]
     li_half = t.rule("li.1") / 2
     m1_half = t.rule("m1.1") / 2
     cut_half = t.rule("ct.1") / 2
@@ -209,26 +246,47 @@ def _routes(geometry, placement, template, routing):
         for a, b in edges:
             if a[0] != b[0]:
                 m, k = a[1], a[2]
-                x, y = xs[m], t.track_y(k)
+                x, y = t.column_x(m), t.track_y(k)
                 geometry.cuts.append(Cut("mcon", x, y, net, "li1"))
                 geometry.add("li1", x - li_half, y - li_half, x + li_half, y + li_half, net)
                 geometry.add("met1", x - m1_long, y - m1_short, x + m1_long, y + m1_short, net)
                 continue
             half = li_half if a[0] == LI1 else m1_half
             layer = "li1" if a[0] == LI1 else "met1"
-            xa, ya = xs[a[1]], t.track_y(a[2])
-            xb, yb = xs[b[1]], t.track_y(b[2])
+            xa, ya = t.column_x(a[1]), t.track_y(a[2])
+            xb, yb = t.column_x(b[1]), t.track_y(b[2])
             geometry.add(layer, min(xa, xb) - half, min(ya, yb) - half,
                          max(xa, xb) + half, max(ya, yb) + half, net)
 
-    # Pins sit on the track crossing itself, which an outer contact column misses by its inset
+    # Pins on track crossings
     box = t.pins.min_size / 2
     for net, node in sorted(routing.pins.items()):
-        x, y = t.track_x(node[1]), t.track_y(node[2])
-        geometry.add("li1", min(x, xs[node[1]]) - li_half, y - li_half,
-                     max(x, xs[node[1]]) + li_half, y + li_half, net)
+        x, y = t.column_x(node[1]), t.track_y(node[2])
+        geometry.add("li1", x - li_half, y - li_half, x + li_half, y + li_half, net)
         geometry.labels.append(Label("li1_label", "li1_pin", net, x, y,
                                      (x - box, y - box, x + box, y + box)))
+
+
+def _gap(a, b):
+    dx = max(0.0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0.0, b.y0 - a.y1, a.y0 - b.y1)
+    return dx, dy
+
+
+def fill_notches(geometry, layer, space, width):
+    """Fill the gap between two shapes of one net that face each other closer than the
+    spacing rule, which a via pad beside its own net's jog leaves"""
+    rects = [r for r in geometry.rects if r.layer == layer and r.net]
+    for a, b in [(a, b) for i, a in enumerate(rects) for b in rects[i + 1:] if a.net == b.net]:
+        dx, dy = _gap(a, b)
+        if dx > 1e-9 and dy < 1e-9 and dx < space - 1e-9:
+            y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+            if y1 - y0 >= width - 1e-9:
+                geometry.add(layer, min(a.x1, b.x1), y0, max(a.x0, b.x0), y1, a.net)
+        elif dy > 1e-9 and dx < 1e-9 and dy < space - 1e-9:
+            x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+            if x1 - x0 >= width - 1e-9:
+                geometry.add(layer, x0, min(a.y1, b.y1), x1, max(a.y0, b.y0), a.net)
 
 
 def logic_cell(placement, routing, template):
@@ -237,6 +295,8 @@ def logic_cell(placement, routing, template):
     _diffusion(geometry, placement, template, routing)
     _gates(geometry, placement, template, routing)
     _routes(geometry, placement, template, routing)
+    fill_notches(geometry, "li1", template.rule("li.3"), template.rule("li.1"))
+    fill_notches(geometry, "met1", template.rule("m1.2"), template.rule("m1.1"))
     return geometry
 
 

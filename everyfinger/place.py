@@ -1,13 +1,22 @@
 """Column placement"""
 
+import math
 from collections import Counter
 from dataclasses import dataclass, field
 
 from .model import GateColumn
 
 CONTACT = "contact"
+NODE = "node"
 GATE = "gate"
 EMPTY = "empty"
+
+# Reasons for an empty half site
+WIDTH_STEP = "width step"
+SPLIT_NEIGHBOUR = "pad beside a split column"
+BREAK = "diffusion break"
+
+KINDS = ("nmos", "pmos")
 
 
 class PlaceError(ValueError):
@@ -16,13 +25,41 @@ class PlaceError(ValueError):
 
 @dataclass
 class Column:
-    track: int
+    slot: int
     x: float
     kind: str
     n_net: str | None = None
     p_net: str | None = None
+    n_contact: bool = False
+    p_contact: bool = False
     gate: GateColumn | None = None
     chain: int = 0
+    reason: str = ""
+
+    def net(self, kind):
+        return self.n_net if kind == "nmos" else self.p_net
+
+    def contacted(self, kind):
+        return self.n_contact if kind == "nmos" else self.p_contact
+
+
+@dataclass(frozen=True)
+class Bar:
+    """Poly in one contact row joining the gates of one net that sit side by side"""
+    net: str
+    row: int
+    slots: tuple
+    licons: tuple
+
+    def groups(self):
+        """Licons grouped where neighbouring gates both carry one"""
+        found = []
+        for slot in self.licons:
+            if found and slot - found[-1][-1] == 2:
+                found[-1].append(slot)
+            else:
+                found.append([slot])
+        return found
 
 
 @dataclass
@@ -32,13 +69,41 @@ class Placement:
     columns: list
     ports: tuple = ()
     breaks: int = 0
+    bars: list = field(default_factory=list)
+    pitch: float = 0.23
     notes: list = field(default_factory=list)
+
+    @property
+    def slots(self):
+        """Half sites across the cell, both sides included"""
+        return round(self.width / self.pitch)
 
     def gate_columns(self):
         return [c for c in self.columns if c.kind == GATE]
 
     def contact_columns(self):
         return [c for c in self.columns if c.kind == CONTACT]
+
+    def node_columns(self):
+        return [c for c in self.columns if c.kind in (CONTACT, NODE)]
+
+    def at(self, slot):
+        return next((c for c in self.columns if c.slot == slot), None)
+
+
+@dataclass
+class _Joint:
+    """Diffusion between two neighbouring gates of a chain"""
+    nets: dict
+    contacts: dict
+    sides: dict
+    reason: str = ""
+
+
+class _NeedGap(Exception):
+    def __init__(self, index):
+        super().__init__(index)
+        self.index = index
 
 
 def _terminal_counts(order):
@@ -62,16 +127,40 @@ def _needs_contact(net, shared_here, counts, gates, ports):
     return counts[net] > shared_here
 
 
-def _needs_own_pad(column):
-    return column.n is not None or column.p is not None
+def _finger(column, kind):
+    return column.n if kind == "nmos" else column.p
 
 
-def place(name, order, template, ports=()):
-    """Give every gate, contact and empty column its track"""
-    ports = set(ports)
+def _joint(left, right, counts, gates, ports):
+    nets, contacts, sides = {}, {}, {}
+    step = False
+    for kind in KINDS:
+        a, b = _finger(left, kind), _finger(right, kind)
+        left_net = left.n_right if kind == "nmos" else left.p_right
+        right_net = right.n_left if kind == "nmos" else right.p_left
+        if a and b:
+            nets[kind] = left_net
+            contacts[kind] = _needs_contact(left_net, 2, counts, gates, ports)
+            if abs(a.w - b.w) > 1e-9:
+                # The contact column goes beside the narrow finger
+                step = True
+                sides[kind] = "left" if a.w < b.w else "right"
+        elif a:
+            nets[kind], contacts[kind], sides[kind] = left_net, True, "left"
+        elif b:
+            nets[kind], contacts[kind], sides[kind] = right_net, True, "right"
+    forced = [side for side in sides.values()]
+    for kind in nets:
+        sides.setdefault(kind, forced[0] if forced else "left")
+    return _Joint(nets, contacts, sides, WIDTH_STEP if step else "")
+
+
+def _check(name, order):
     if not order.chains:
         raise PlaceError(f"{name}: the order has no gate column")
-    for chain in order.chains:
+    for index, chain in enumerate(order.chains):
+        if not chain:
+            raise PlaceError(f"{name}: chain {index} is empty")
         for column in chain:
             if column.n is None and column.p is None:
                 raise PlaceError(f"{name}: a gate column has neither an N nor a P finger")
@@ -80,62 +169,270 @@ def place(name, order, template, ports=()):
                               ("P", left.p and right.p and left.p_right, right.p_left)):
                 if a and a != b:
                     raise PlaceError(f"{name}: {row} diffusion {a} meets {b} with no break")
-    counts, gates = _terminal_counts(order)
-    tracks = []
 
-    for chain_index, chain in enumerate(order.chains):
-        if not chain:
-            raise PlaceError(f"{name}: chain {chain_index} is empty")
 
-        # Break track between chains
-        if chain_index > 0:
-            for _ in range(template.diffusion.break_tracks):
-                tracks.append(Column(0, 0.0, EMPTY, chain=chain_index))
+# Poly contacts
 
-        first = chain[0]
-        tracks.append(Column(0, 0.0, CONTACT, first.n_left if first.n else None,
-                             first.p_left if first.p else None, chain=chain_index))
+def _row_nets(gates, rows, runs, chosen):
+    """Gate net in each contact row of each gate, as far as rows are chosen"""
+    low, high = rows
+    nets = []
+    for gate in gates:
+        if gate.split:
+            nets.append({low: gate.n_gate, high: gate.p_gate})
+        else:
+            nets.append({})
+    for run, row in zip(runs, chosen):
+        for index in run:
+            nets[index] = {row: gates[index].n_gate or gates[index].p_gate}
+    return nets
 
-        for position, column in enumerate(chain):
-            tracks.append(Column(0, 0.0, GATE, gate=column, chain=chain_index))
-            if position == len(chain) - 1:
+
+def _neighbours(index, close, count):
+    found = []
+    if index > 0 and close[index - 1]:
+        found.append(index - 1)
+    if index + 1 < count and close[index]:
+        found.append(index + 1)
+    return found
+
+
+def _contested(index, row, net, nets, close):
+    return [j for j in _neighbours(index, close, len(nets)) if nets[j].get(row) not in (None, net)]
+
+
+def _full_runs(gates):
+    runs = []
+    for index, gate in enumerate(gates):
+        if gate.split:
+            continue
+        net = gate.n_gate or gate.p_gate
+        previous = runs[-1] if runs else None
+        if previous and previous[-1] == index - 1 and not gates[index - 1].split and (
+                gates[index - 1].n_gate or gates[index - 1].p_gate) == net:
+            previous.append(index)
+        else:
+            runs.append([index])
+    return runs
+
+
+def _choose_rows(gates, close, rows):
+    """Contact row of each run of whole gate columns, from left to right"""
+    runs = _full_runs(gates)
+    chosen = []
+    for position, run in enumerate(runs):
+        net = gates[run[0]].n_gate or gates[run[0]].p_gate
+        best = None
+        for preference, row in enumerate(rows):
+            nets = _row_nets(gates, rows, runs[:position], chosen)
+            safe = sum(1 for index in run if not [
+                j for j in _contested(index, row, net, nets, close) if j not in run])
+            merge = sum(1 for j in (run[0] - 1, run[-1] + 1)
+                        if 0 <= j < len(gates) and nets[j].get(row) == net)
+            score = (safe > 0, min(safe, 2), merge, -preference)
+            if best is None or score > best[0]:
+                best = (score, row)
+        chosen.append(best[1])
+    return runs, chosen
+
+
+def _bar_runs(nets, rows):
+    """Maximal runs of neighbouring gates with one net in a row"""
+    found = []
+    for row in rows:
+        current = []
+        for index, table in enumerate(nets):
+            net = table.get(row)
+            if current and net is not None and net == nets[current[-1]].get(row) \
+                    and current[-1] == index - 1:
+                current.append(index)
+                continue
+            if current:
+                found.append((row, current))
+            current = [index] if net is not None else []
+        if current:
+            found.append((row, current))
+    return found
+
+
+def _by_centre(run, candidates):
+    centre = (run[0] + run[-1]) / 2
+    return sorted(candidates, key=lambda index: (abs(index - centre), index))
+
+
+def _plan_bars(gates, close, rows):
+    """Bars and their licons; raise _NeedGap where a pad cannot stand beside its neighbour"""
+    runs, chosen = _choose_rows(gates, close, rows)
+    nets = _row_nets(gates, rows, runs, chosen)
+    bars = _bar_runs(nets, rows)
+    licons = {}
+
+    def conflicts(index, row, net):
+        return [j for j in _neighbours(index, close, len(gates))
+                if licons.get((j, row)) not in (None, net)]
+
+    def place_licon(index, row, net, chosen_here):
+        licons[(index, row)] = net
+        chosen_here.append(index)
+
+    # Take the positions that no neighbour of another net can contest
+    taken = {}
+    for key, (row, run) in enumerate(bars):
+        net = nets[run[0]][row]
+        safe = [index for index in run if not _contested(index, row, net, nets, close)]
+        here = []
+        pairs = [index for index in safe
+                 if index + 1 in safe and index + 1 in run and close[index]]
+        if pairs:
+            first = _by_centre(run, pairs)[0]
+            place_licon(first, row, net, here)
+            place_licon(first + 1, row, net, here)
+        else:
+            for index in _by_centre(run, safe)[:2]:
+                place_licon(index, row, net, here)
+        taken[key] = here
+
+    # Give every bar without a licon one that its neighbours leave free
+    for key, (row, run) in enumerate(bars):
+        if taken[key]:
+            continue
+        net = nets[run[0]][row]
+        free = [index for index in run if not conflicts(index, row, net)]
+        if not free:
+            index = _by_centre(run, run)[0]
+            neighbour = conflicts(index, row, net)[0]
+            raise _NeedGap(min(index, neighbour))
+        place_licon(_by_centre(run, free)[0], row, net, taken[key])
+
+    # Add a second licon where it fits
+    for key, (row, run) in enumerate(bars):
+        if len(taken[key]) != 1 or len(run) < 2:
+            continue
+        net = nets[run[0]][row]
+        first = taken[key][0]
+        beside = [j for j in (first - 1, first + 1) if j in run]
+        rest = [j for j in _by_centre(run, run) if j not in beside and j != first]
+        for index in beside + rest:
+            if not conflicts(index, row, net):
+                place_licon(index, row, net, taken[key])
                 break
-            after = chain[position + 1]
 
-            # Shared nodes on each row
-            n_shared = column.n_right if (column.n and after.n) else None
-            p_shared = column.p_right if (column.p and after.p) else None
-            n_end = column.n_right if (column.n and not after.n) else None
-            p_end = column.p_right if (column.p and not after.p) else None
-            n_start = after.n_left if (after.n and not column.n) else None
-            p_start = after.p_left if (after.p and not column.p) else None
+    return [(nets[run[0]][row], row, run, sorted(taken[key]))
+            for key, (row, run) in enumerate(bars)]
 
-            n_contact = n_end or n_start or (
-                n_shared if _needs_contact(n_shared, 2, counts, gates, ports) else None)
-            p_contact = p_end or p_start or (
-                p_shared if _needs_contact(p_shared, 2, counts, gates, ports) else None)
-            if n_contact or p_contact:
-                tracks.append(Column(0, 0.0, CONTACT, n_contact, p_contact, chain=chain_index))
-            elif column.split and _needs_own_pad(after) or after.split and _needs_own_pad(column):
-                # Split column beside a series gate: both pad rows are taken, so
-                # the neighbour's pad needs a free track between them
-                tracks.append(Column(0, 0.0, EMPTY, n_shared, p_shared, chain=chain_index))
 
-        last = chain[-1]
-        tracks.append(Column(0, 0.0, CONTACT, last.n_right if last.n else None,
-                             last.p_right if last.p else None, chain=chain_index))
+# Placement
 
-    # Coordinates, outer contact columns moved inward
-    pitch = template.tracks.vertical_pitch
-    width = template.snap(len(tracks) * pitch)
-    inset = template.diffusion.outer_contact_inset
-    for index, column in enumerate(tracks):
-        column.track = index
-        column.x = template.track_x(index)
-        if column.kind == CONTACT and index == 0:
-            column.x = template.snap(column.x + inset)
-        elif column.kind == CONTACT and index == len(tracks) - 1:
-            column.x = template.snap(column.x - inset)
+def _gate_sequence(order, counts, gates, ports):
+    sequence, joints = [], []
+    for chain_index, chain in enumerate(order.chains):
+        for position, column in enumerate(chain):
+            sequence.append((chain_index, column))
+            if position + 1 < len(chain):
+                joints.append(_joint(column, chain[position + 1], counts, gates, ports))
+            else:
+                joints.append(None)
+    return sequence, joints
 
-    return Placement(name=name, width=width, columns=tracks, ports=tuple(sorted(ports)),
-                     breaks=order.breaks)
+
+def _node_column(slot, x, joint, side, chain):
+    kinds = [kind for kind in joint.nets if joint.sides[kind] == side]
+    if not kinds:
+        return Column(slot, x, EMPTY, chain=chain, reason=joint.reason)
+    column = Column(slot, x, NODE, chain=chain)
+    for kind in kinds:
+        if kind == "nmos":
+            column.n_net, column.n_contact = joint.nets[kind], joint.contacts[kind]
+        else:
+            column.p_net, column.p_contact = joint.nets[kind], joint.contacts[kind]
+    if column.n_contact or column.p_contact:
+        column.kind = CONTACT
+    return column
+
+
+def _end_column(slot, x, column, side, chain):
+    end = Column(slot, x, CONTACT, chain=chain)
+    if column.n:
+        end.n_net, end.n_contact = (column.n_left if side == "left" else column.n_right), True
+    if column.p:
+        end.p_net, end.p_contact = (column.p_left if side == "left" else column.p_right), True
+    return end
+
+
+def _columns(order, joints, template):
+    pitch = template.columns.pitch
+    first = round(template.derived.outer_contact_x / pitch)
+    columns = []
+    slot = first
+    index = 0
+    for chain_index, chain in enumerate(order.chains):
+        if chain_index:
+            for _ in range(template.derived.break_pitches - 1):
+                slot += 1
+                columns.append(Column(slot, template.column_x(slot), EMPTY, chain=chain_index,
+                                      reason=BREAK))
+            slot += 1
+        columns.append(_end_column(slot, template.column_x(slot), chain[0], "left", chain_index))
+        for position, gate in enumerate(chain):
+            slot += 1
+            columns.append(Column(slot, template.column_x(slot), GATE, gate=gate,
+                                  chain=chain_index))
+            joint = joints[index]
+            index += 1
+            if joint is None:
+                continue
+            slot += 1
+            if joint.reason:
+                columns.append(_node_column(slot, template.column_x(slot), joint, "left",
+                                            chain_index))
+                slot += 1
+                columns.append(_node_column(slot, template.column_x(slot), joint, "right",
+                                            chain_index))
+            else:
+                both = _Joint(joint.nets, joint.contacts, {kind: "left" for kind in joint.nets})
+                columns.append(_node_column(slot, template.column_x(slot), both, "left",
+                                            chain_index))
+        slot += 1
+        columns.append(_end_column(slot, template.column_x(slot), chain[-1], "right",
+                                   chain_index))
+    return columns, slot
+
+
+def place(name, order, template, ports=()):
+    """Put every gate and diffusion node on its half site, with poly bars and contacts"""
+    ports = set(ports)
+    _check(name, order)
+    counts, gates = _terminal_counts(order)
+    sequence, joints = _gate_sequence(order, counts, gates, ports)
+    rows = tuple(template.middle.poly_contact_rows)
+    gate_columns = [column for _, column in sequence]
+
+    # Part neighbouring gates until every bar has a licon
+    for _ in range(len(sequence) + 1):
+        close = [joint is not None and not joint.reason for joint in joints]
+        try:
+            plan = _plan_bars(gate_columns, close, rows)
+            break
+        except _NeedGap as need:
+            joint = joints[need.index]
+            joint.reason = SPLIT_NEIGHBOUR
+            for kind in joint.nets:
+                joint.sides[kind] = joint.sides.get(kind, "left")
+    else:
+        raise PlaceError(f"{name}: no poly contact plan after parting every gate")
+
+    columns, last = _columns(order, joints, template)
+
+    # Round the placement up to whole sites, one site past the last contact column
+    site = template.row.site_width
+    pitch = template.columns.pitch
+    sites = math.ceil(round((last + 2) * pitch / site, 6))
+    width = template.snap(sites * site)
+
+    gate_slots = [column.slot for column in columns if column.kind == GATE]
+    bars = [Bar(net, row, tuple(gate_slots[i] for i in run), tuple(gate_slots[i] for i in licons))
+            for net, row, run, licons in plan]
+    notes = [f"empty half site at x = {column.x:.3f} um: {column.reason}"
+             for column in columns if column.kind == EMPTY]
+    return Placement(name=name, width=width, columns=columns, ports=tuple(sorted(ports)),
+                     breaks=order.breaks, bars=bars, pitch=pitch, notes=notes)

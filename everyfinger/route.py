@@ -4,14 +4,17 @@ from dataclasses import dataclass, field
 
 import networkx as nx
 
-from .place import CONTACT, EMPTY, GATE
+from .place import CONTACT, GATE, NODE
 
 LI1 = "li1"
 MET1 = "met1"
 BLOCKED = "#blocked"
 
 SUPPLY = {"nmos": "VGND", "pmos": "VPWR"}
-COST = {"li1_step": 1.0, "met1_step": 3.0, "via": 8.0, "crowd": 4.0}
+WELLS = ("VNB", "VPB")
+# Costs per step: a horizontal step is half a site, a vertical one a track
+COST = {"li1_step": 0.5, "li1_rise": 1.0, "met1_step": 1.5, "met1_rise": 3.0, "via": 8.0,
+        "crowd": 4.0}
 RIP_UP_PASSES = 20
 
 
@@ -24,7 +27,7 @@ class Strip:
     """Contacted diffusion under one contact column"""
     net: str
     kind: str
-    track: int
+    slot: int
     x: float
     y0: float
     y1: float
@@ -35,18 +38,18 @@ class Strip:
 
 @dataclass
 class Pad:
-    """Poly contact on a gate column"""
+    """One poly licon of a bar"""
     net: str
-    track: int
+    slot: int
     row: int
     x: float
     y: float
-    half: str = "both"
 
 
 @dataclass
 class Routing:
     strips: list = field(default_factory=list)
+    nodes: list = field(default_factory=list)
     pads: list = field(default_factory=list)
     bars: list = field(default_factory=list)
     supplies: list = field(default_factory=list)
@@ -55,98 +58,53 @@ class Routing:
     passes: int = 0
 
 
-def _column_heights(placement, template):
-    """Diffusion span of each row at each contact or empty column"""
+def node_heights(placement, template):
+    """Diffusion span of each row at each diffusion node, from the fingers one column away"""
     spans = {}
-    columns = placement.columns
-    for index, column in enumerate(columns):
-        if column.kind == GATE:
-            continue
-        for kind, net in (("nmos", column.n_net), ("pmos", column.p_net)):
-            if net is None:
+    gates = {column.slot: column.gate for column in placement.columns if column.kind == GATE}
+    for column in placement.node_columns():
+        for kind in ("nmos", "pmos"):
+            if column.net(kind) is None:
                 continue
             widths = []
-            for side in (index - 1, index + 1):
-                if 0 <= side < len(columns) and columns[side].kind == GATE:
-                    finger = columns[side].gate.n if kind == "nmos" else columns[side].gate.p
-                    if finger is not None:
-                        widths.append(finger.w)
+            for slot in (column.slot - 1, column.slot + 1):
+                gate = gates.get(slot)
+                finger = (gate.n if kind == "nmos" else gate.p) if gate else None
+                if finger is not None:
+                    widths.append(finger.w)
             if not widths:
-                raise RouteError(f"{placement.name}: contact column {index} has no finger beside it")
-            spans[(index, kind)] = template.finger_span(kind, max(widths))
+                raise RouteError(f"{placement.name}: diffusion node at slot {column.slot} "
+                                 f"has no finger beside it")
+            spans[(column.slot, kind)] = template.finger_span(kind, max(widths))
     return spans
 
 
 def _strips(placement, template):
     half = template.rule("licon.1") / 2
     enclosure = template.rule("li.5")
-    strips = []
-    for (index, kind), (y0, y1) in sorted(_column_heights(placement, template).items()):
-        column = placement.columns[index]
-        if column.kind != CONTACT:
+    tracks = [template.track_y(k) for k in range(template.tracks.first_signal,
+                                                 template.tracks.last_signal + 1)]
+    strips, nodes = [], []
+    by_slot = {column.slot: column for column in placement.columns}
+    for (slot, kind), (y0, y1) in sorted(node_heights(placement, template).items()):
+        column = by_slot[slot]
+        net = column.net(kind)
+        if not column.contacted(kind):
+            nodes.append((net, kind, slot, column.x, y0, y1))
             continue
-        net = column.n_net if kind == "nmos" else column.p_net
         rows = template.licon_rows(y0, y1)
         li_y0 = template.snap(rows[0] - half - enclosure)
         li_y1 = template.snap(rows[-1] + half + enclosure)
 
         # Stretch a short contact's li1 over the nearest whole track crossing
-        tracks = [template.track_y(k) for k in range(template.tracks.first_signal,
-                                                     template.tracks.last_signal + 1)]
         if not any(li_y0 - 1e-9 <= y - half and y + half <= li_y1 + 1e-9 for y in tracks):
             centre = (li_y0 + li_y1) / 2
             nearest = min(tracks, key=lambda y: abs(y - centre))
             li_y0 = min(li_y0, template.snap(nearest - half))
             li_y1 = max(li_y1, template.snap(nearest + half))
-        strips.append(Strip(net=net, kind=kind, track=index, x=column.x, y0=y0, y1=y1,
+        strips.append(Strip(net=net, kind=kind, slot=slot, x=column.x, y0=y0, y1=y1,
                             licons=rows, li_y0=li_y0, li_y1=li_y1))
-    return strips
-
-
-def _gate_groups(placement):
-    """Runs of whole gate columns on one net with no other gate between"""
-    groups = []
-    current = []
-    for column in placement.columns:
-        if column.kind != GATE:
-            continue
-        gate = column.gate
-        net = None if gate.split else (gate.n_gate or gate.p_gate)
-        if current and net is not None and net == current[-1][1]:
-            current.append((column, net))
-            continue
-        if current:
-            groups.append(current)
-        current = [(column, net)]
-    if current:
-        groups.append(current)
-    return groups
-
-
-def _pads_and_bars(placement, template):
-    low, high = template.middle.poly_contact_rows
-    pads, bars = [], []
-    used = {}
-    for group in _gate_groups(placement):
-        first, net = group[0]
-        if net is None:
-            gate = first.gate
-            pads.append(Pad(gate.n_gate, first.track, low, first.x, template.track_y(low), "nmos"))
-            pads.append(Pad(gate.p_gate, first.track, high, first.x, template.track_y(high), "pmos"))
-            used[first.track] = {low, high}
-            continue
-
-        # Pick the row that the neighbouring gates leave free
-        row = low
-        for neighbour in (first.track - 1, first.track + 1):
-            if row in used.get(neighbour, set()):
-                row = high
-        pads.append(Pad(net, first.track, row, first.x, template.track_y(row)))
-        for column, _ in group:
-            used[column.track] = {row}
-        if len(group) > 1:
-            bars.append((net, group[0][0].x, group[-1][0].x, template.track_y(row)))
-    return pads, bars
+    return strips, nodes
 
 
 class Grid:
@@ -155,21 +113,27 @@ class Grid:
         self.placement = placement
         self.first = template.tracks.first_signal
         self.last = template.tracks.last_signal
-        self.xs = [column.x for column in placement.columns]
+        # Half sites strictly inside the cell
+        self.slots = list(range(1, placement.slots))
         self.graph = nx.Graph()
+        self.keep = template.rule("li.3") + template.raw["yield"]["margin"]
         self.owner = {}
+        self.metal = {}
         self.terminals = {}
-        for m in range(len(self.xs)):
+        for m in self.slots:
             for k in range(self.first, self.last + 1):
                 for layer in (LI1, MET1):
                     self.graph.add_node((layer, m, k))
                 self.graph.add_edge((LI1, m, k), (MET1, m, k), cost=COST["via"])
-                if m + 1 < len(self.xs):
+                if m + 1 in self.slots:
                     self.graph.add_edge((LI1, m, k), (LI1, m + 1, k), cost=COST["li1_step"])
                     self.graph.add_edge((MET1, m, k), (MET1, m + 1, k), cost=COST["met1_step"])
                 if k + 1 <= self.last:
-                    self.graph.add_edge((LI1, m, k), (LI1, m, k + 1), cost=COST["li1_step"])
-                    self.graph.add_edge((MET1, m, k), (MET1, m, k + 1), cost=COST["met1_step"])
+                    self.graph.add_edge((LI1, m, k), (LI1, m, k + 1), cost=COST["li1_rise"])
+                    self.graph.add_edge((MET1, m, k), (MET1, m, k + 1), cost=COST["met1_rise"])
+
+    def x(self, m):
+        return self.template.column_x(m)
 
     def y(self, k):
         return self.template.track_y(k)
@@ -177,7 +141,7 @@ class Grid:
     def claim(self, node, net, placement_name="cell"):
         if node not in self.graph:
             layer, m, k = node
-            if 0 <= m < len(self.xs) and layer in (LI1, MET1):
+            if m in self.slots and layer in (LI1, MET1):
                 return
             raise RouteError(f"{placement_name}: {node} is not a node of the grid")
         holder = self.owner.get(node)
@@ -185,13 +149,12 @@ class Grid:
             raise RouteError(f"{placement_name}: {node} is wanted by {holder} and {net}")
         self.owner[node] = net
 
-    def block_li1_span(self, m, y0, y1, net):
-        """Reserve the li1 nodes of a track that a vertical li1 shape of net comes near"""
-        keep = self.template.rule("li.3") + self.template.rule("li.1") / 2
-        for k in range(self.first, self.last + 1):
-            y = self.y(k)
-            if y0 - keep < y < y1 + keep:
-                self.claim((LI1, m, k), net, self.placement.name)
+    def hold(self, node, net):
+        """Keep other nets off a node; a node that two nets keep is nobody's"""
+        if node not in self.graph:
+            return
+        holder = self.owner.get(node)
+        self.owner[node] = net if holder in (None, net) else BLOCKED
 
     def usable(self, net):
         return lambda node: self.owner.get(node) in (None, net) or not isinstance(node, tuple)
@@ -199,68 +162,154 @@ class Grid:
 
 def _build(placement, template):
     routing = Routing()
-    routing.strips = _strips(placement, template)
-    routing.pads, routing.bars = _pads_and_bars(placement, template)
+    routing.strips, routing.nodes = _strips(placement, template)
+    routing.bars = list(placement.bars)
+    for bar in routing.bars:
+        for slot in bar.licons:
+            routing.pads.append(Pad(bar.net, slot, bar.row, template.column_x(slot),
+                                    template.track_y(bar.row)))
     grid = Grid(placement, template)
     rail_half = template.rails.width / 2
+    li_half = template.rule("li.1") / 2
     height = template.row.height
 
-    # Supply contacts straight to their rail
+    # Rails
+    for net, y in (("VGND", 0.0), ("VPWR", height)):
+        _keep_off(grid, net, 0.0, y - li_half, placement.width, y + li_half)
+
+    # Supply contacts straight to their rail, the others as terminals
     for strip in routing.strips:
+        x0, x1 = strip.x - li_half, strip.x + li_half
         if strip.net == SUPPLY[strip.kind]:
             if strip.kind == "nmos":
                 routing.supplies.append((strip.net, strip.x, 0.0, strip.li_y1))
-                grid.block_li1_span(strip.track, -rail_half, strip.li_y1, strip.net)
+                _keep_off(grid, strip.net, x0, 0.0, x1, strip.li_y1)
             else:
                 routing.supplies.append((strip.net, strip.x, strip.li_y0, height))
-                grid.block_li1_span(strip.track, strip.li_y0, height + rail_half, strip.net)
-        else:
-            grid.block_li1_span(strip.track, strip.li_y0, strip.li_y1, strip.net)
-            half = template.rule("li.1") / 2
-            nodes = {(LI1, strip.track, k) for k in range(grid.first, grid.last + 1)
-                     if strip.li_y0 - 1e-9 <= grid.y(k) - half
-                     and grid.y(k) + half <= strip.li_y1 + 1e-9}
-            if not nodes:
-                raise RouteError(f"{placement.name}: the {strip.kind} contact of {strip.net} "
-                                 f"on column {strip.track} reaches no track")
-            grid.terminals.setdefault(strip.net, []).append(nodes)
+                _keep_off(grid, strip.net, x0, strip.li_y0, x1, height)
+            continue
+        _keep_off(grid, strip.net, x0, strip.li_y0, x1, strip.li_y1)
+        nodes = {(LI1, strip.slot, k) for k in range(grid.first, grid.last + 1)
+                 if strip.li_y0 - 1e-9 <= grid.y(k) - li_half
+                 and grid.y(k) + li_half <= strip.li_y1 + 1e-9}
+        if not nodes:
+            raise RouteError(f"{placement.name}: the {strip.kind} contact of {strip.net} "
+                             f"at slot {strip.slot} reaches no track")
+        grid.terminals.setdefault(strip.net, []).append(nodes)
 
-    # Poly pads: a vertical li1 pad also shields the tracks above and below. Between
-    # the two pads of a split column that track is too close to both, so no net gets it.
-    reach = {}
-    for pad in routing.pads:
-        for k in (pad.row - 1, pad.row + 1):
-            reach.setdefault((LI1, pad.track, k), set()).add(pad.net)
-    for pad in routing.pads:
-        grid.claim((LI1, pad.track, pad.row), pad.net, placement.name)
-        grid.terminals.setdefault(pad.net, []).append({(LI1, pad.track, pad.row)})
-    for node, nets in sorted(reach.items()):
-        grid.claim(node, nets.pop() if len(nets) == 1 else BLOCKED, placement.name)
+    # Poly contacts: each bar is one terminal, its licons joined through the poly
+    for bar in routing.bars:
+        nodes = set()
+        for group in bar.groups():
+            _keep_off(grid, bar.net, *template.pad_li1(bar.row, group))
+            nodes |= {(LI1, slot, bar.row) for slot in group}
+        for node in nodes:
+            if grid.owner.get(node) != bar.net:
+                raise RouteError(f"{placement.name}: the poly contact of {bar.net} at "
+                                 f"{node} is held by {grid.owner.get(node)}")
+        grid.terminals.setdefault(bar.net, []).append(nodes)
     return routing, grid
+
+
+def _keep_off(grid, net, x0, y0, x1, y1):
+    """Hold the li1 nodes that a fixed li1 shape covers or comes within spacing of"""
+    half = grid.template.rule("li.1") / 2
+    for m in grid.slots:
+        x = grid.x(m)
+        dx = max(0.0, x0 - (x + half), (x - half) - x1)
+        if dx >= grid.keep - 1e-9:
+            continue
+        for k in range(grid.first, grid.last + 1):
+            y = grid.y(k)
+            dy = max(0.0, y0 - (y + half), (y - half) - y1)
+            if (dx * dx + dy * dy) ** 0.5 >= grid.keep - 1e-9:
+                continue
+            node = (LI1, m, k)
+            if dx < 1e-9 and dy < 1e-9:
+                # A shape's own nodes are its net's, whoever else keeps clear of them
+                if grid.metal.get(node) in (None, net):
+                    grid.metal[node] = net
+                    grid.owner[node] = net
+                else:
+                    grid.owner[node] = BLOCKED
+            elif grid.metal.get(node) in (None, net):
+                grid.hold(node, net)
 
 
 def _heuristic(targets):
     def estimate(a, b):
         if not isinstance(a, tuple):
             return 0.0
-        return min(abs(a[1] - t[1]) + abs(a[2] - t[2]) for t in targets)
+        return min(abs(a[1] - t[1]) * COST["li1_step"] + abs(a[2] - t[2]) * COST["li1_rise"]
+                   for t in targets)
     return estimate
 
 
-def _route_net(grid, net, terminals, taken):
-    usable = lambda node: (not isinstance(node, tuple)) or (
-        grid.owner.get(node) in (None, net) and taken.get(node) in (None, net))
-    tree = set(terminals[0])
-    edges = []
-    remaining = [set(t) for t in terminals[1:]]
-    while remaining:
-        remaining.sort(key=lambda t: min(abs(a[1] - b[1]) + abs(a[2] - b[2])
-                                          for a in t for b in tree))
-        target = remaining.pop(0)
-        if target & tree:
-            tree |= target
-            continue
-        graph = nx.subgraph_view(grid.graph, filter_node=usable).copy()
+class _Pass:
+    """Routes of one pass: metal by node, vias by place, and met1 that pins keep free"""
+
+    def __init__(self, grid):
+        self.grid = grid
+        self.taken = {}
+        self.vias = {}
+        self.reserved = {}
+
+    def other(self, table, node, net):
+        return table.get(node) not in (None, net)
+
+    def usable(self, net):
+        grid = self.grid
+
+        def check(node):
+            if not isinstance(node, tuple):
+                return True
+            if grid.owner.get(node) not in (None, net):
+                return False
+            if self.other(self.taken, node, net) or self.other(self.reserved, node, net):
+                return False
+            # Wires on neighbouring half sites of one row would be too close
+            layer, m, k = node
+            return not any(self.other(self.taken, (layer, side, k), net) or
+                           self.other(grid.metal, (layer, side, k), net)
+                           for side in (m - 1, m + 1))
+        return check
+
+    def via_free(self, m, k, net):
+        """A via's met1 pad is wider than a wire, so other vias keep off the rows beside it"""
+        return not any(self.vias.get((m + dm, k + dk)) not in (None, net)
+                       for dm in (-1, 0, 1) for dk in (-1, 0, 1) if (dm, dk) != (0, 0))
+
+    def crowded(self, node, net):
+        layer, m, k = node
+        count = 0
+        for dm, dk in ((0, -1), (0, 1), (-1, -1), (-1, 1), (1, -1), (1, 1)):
+            near = (layer, m + dm, k + dk)
+            if self.other(self.taken, near, net) or self.other(self.grid.metal, near, net):
+                count += 1
+        return count
+
+    def route_net(self, net, terminals):
+        grid = self.grid
+        usable = self.usable(net)
+        tree = set(terminals[0])
+        edges = []
+        remaining = [set(t) for t in terminals[1:]]
+        while remaining:
+            remaining.sort(key=lambda t: min(abs(a[1] - b[1]) + abs(a[2] - b[2])
+                                              for a in t for b in tree))
+            target = remaining.pop(0)
+            if target & tree:
+                tree |= target
+                continue
+            path = self._search(net, tree, target, usable)
+            if path is None:
+                return None
+            edges.extend(zip(path, path[1:]))
+            tree |= set(path) | target
+        return tree, edges
+
+    def _search(self, net, tree, target, usable):
+        graph = nx.subgraph_view(self.grid.graph, filter_node=usable).copy()
         graph.add_node("source")
         graph.add_node("sink")
         # Join the ends in sorted order, because A* breaks ties by the order of the edges
@@ -271,15 +320,14 @@ def _route_net(grid, net, terminals, taken):
             if node in graph:
                 graph.add_edge(node, "sink", cost=0.0)
 
-        # Crowding: a li1 run beside another net's li1 loses the yield margin
         def weight(a, b, data):
             cost = data["cost"]
+            if isinstance(a, tuple) and isinstance(b, tuple) and a[0] != b[0]:
+                if not self.via_free(a[1], a[2], net):
+                    return None
             for node in (a, b):
-                if isinstance(node, tuple) and node[0] == LI1:
-                    for k in (node[2] - 1, node[2] + 1):
-                        other = taken.get((LI1, node[1], k)) or grid.owner.get((LI1, node[1], k))
-                        if other not in (None, net):
-                            cost += COST["crowd"] / 2
+                if isinstance(node, tuple):
+                    cost += COST["crowd"] / 2 * self.crowded(node, net)
             return cost
 
         try:
@@ -287,54 +335,116 @@ def _route_net(grid, net, terminals, taken):
                                  weight=weight)
         except nx.NetworkXNoPath:
             return None
-        nodes = path[1:-1]
-        edges.extend(zip(nodes, nodes[1:]))
-        tree |= set(nodes) | target
-    return tree, edges
+        return path[1:-1]
+
+    def commit(self, net, tree, edges):
+        for node in tree:
+            self.taken[node] = net
+        for a, b in edges:
+            if a[0] != b[0]:
+                self.vias[(a[1], a[2])] = net
+
+    def pin_room(self, node, net):
+        """An outside router's mcon and met1 on a pin need the met1 of its row beside it"""
+        _, m, k = node
+        for side in (m - 1, m, m + 1):
+            near = (MET1, side, k)
+            if self.grid.owner.get(near) not in (None, net):
+                return False
+            if self.other(self.taken, near, net) or self.other(self.reserved, near, net):
+                return False
+        return self.via_free(m, k, net) and self.vias.get((m, k)) in (None, net)
+
+    def stub(self, node, net, edges):
+        """li1 edge that gives a pin landing only a via the area of li.6, or None if it has li1"""
+        grid = self.grid
+        _, m, k = node
+        if grid.metal.get(node) == net or any(
+                node in edge and edge[0][0] == edge[1][0] == LI1 for edge in edges):
+            return None
+        usable = self.usable(net)
+        inward = sorted((m - 1, m + 1), key=lambda side: abs(side - len(grid.slots) / 2))
+        for side in inward:
+            near = (LI1, side, k)
+            if near in grid.graph and usable(near):
+                return (node, near)
+        return False
+
+    def pin(self, net, tree, edges):
+        """Pick the pin of a port on a pin track and keep its met1 free; route to one if needed"""
+        grid = self.grid
+        on_track = lambda node: node[0] == LI1 and node[1] % 2 == 1
+        candidates = [node for node in sorted(tree) if on_track(node)
+                      and self.pin_room(node, net) and self.stub(node, net, edges) is not False]
+        if not candidates:
+            usable = self.usable(net)
+            targets = {node for node in grid.graph if isinstance(node, tuple) and on_track(node)
+                       and usable(node) and self.pin_room(node, net)
+                       and self.stub(node, net, edges) is not False}
+            if not targets:
+                return None
+            path = self._search(net, tree, targets, usable)
+            if path is None:
+                return None
+            edges.extend(zip(path, path[1:]))
+            tree |= set(path)
+            self.commit(net, tree, edges)
+            candidates = [node for node in path if node in targets
+                          and self.stub(node, net, edges) is not False]
+            if not candidates:
+                return None
+        fixed = lambda node: grid.metal.get(node) == net
+        node = min(candidates, key=lambda node: (not fixed(node), node[1], node[2]))
+        stub = self.stub(node, net, edges)
+        if stub:
+            edges.append(stub)
+            tree.add(stub[1])
+            self.commit(net, tree, edges)
+        for side in (node[1] - 1, node[1], node[1] + 1):
+            self.reserved[(MET1, side, node[2])] = net
+        return node
 
 
 def route(placement, template):
     routing, grid = _build(placement, template)
+    ports = [net for net in placement.ports if net not in SUPPLY.values() and net not in WELLS]
+    for net in ports:
+        if net not in grid.terminals:
+            raise RouteError(f"{placement.name}: port {net} has no li1 for its pin")
     nets = sorted(grid.terminals, key=lambda n: (-len(grid.terminals[n]), n))
+    tried = set()
     for attempt in range(1, RIP_UP_PASSES + 1):
-        taken = {}
-        paths = {}
+        # Every pass routes the nets in a new order, and an order repeats no outcome
+        state = _Pass(grid)
+        paths, pins = {}, {}
         failed = None
         for net in nets:
-            result = _route_net(grid, net, grid.terminals[net], taken)
+            result = state.route_net(net, grid.terminals[net])
             if result is None:
                 failed = net
                 break
             tree, edges = result
-            for node in tree:
-                taken[node] = net
+            state.commit(net, tree, edges)
+            if net in ports:
+                pin = state.pin(net, tree, edges)
+                if pin is None:
+                    failed = net
+                    break
+                pins[net] = pin
             paths[net] = (tree, edges)
         if failed is None:
             routing.paths = paths
+            routing.pins = pins
             routing.passes = attempt
             break
-        # Rip up everything and route the failed net first
-        nets.remove(failed)
-        nets.insert(0, failed)
-    else:
-        raise RouteError(f"{placement.name}: net {failed} cannot be routed "
-                         f"after {RIP_UP_PASSES} rip-up passes")
-
-    # Pins on li1 track crossings
-    for net in placement.ports:
-        if net in SUPPLY.values() or net in ("VNB", "VPB"):
-            continue
-        candidates = []
-        outer = (0, len(placement.columns) - 1)
-        for pad in routing.pads:
-            if pad.net == net:
-                candidates.append((0, (LI1, pad.track, pad.row)))
-        if net in routing.paths:
-            tree, _ = routing.paths[net]
-            for node in sorted(tree):
-                if node[0] == LI1:
-                    candidates.append((2 if node[1] in outer else 1, node))
-        if not candidates:
-            raise RouteError(f"{placement.name}: port {net} has no li1 for its pin")
-        routing.pins[net] = min(candidates)[1]
+        # Rip up everything and route the failed net earlier, in an order not yet tried
+        tried.add(tuple(nets))
+        rest = [net for net in nets if net != failed]
+        untried = [order for order in (rest[:position] + [failed] + rest[position:]
+                                       for position in range(len(nets)))
+                   if tuple(order) not in tried]
+        if not untried or attempt == RIP_UP_PASSES:
+            raise RouteError(f"{placement.name}: net {failed} cannot be routed "
+                             f"after {attempt} rip-up passes")
+        nets = untried[0]
     return routing

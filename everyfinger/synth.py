@@ -82,7 +82,9 @@ def synth_cell(name, root, build, template):
             widths = sorted({finger.w for finger in fingers if finger.device == device.name})
             report.append(f"device {device.name} {device.kind} W {device.w:.3f} um in "
                           f"{count} fingers of {', '.join(f'{w:.3f}' for w in widths)} um")
-        report.append(f"columns {len(placement.columns)}, diffusion breaks {order.breaks}")
+        report.append(f"columns {len(placement.columns)} on half sites, "
+                      f"diffusion breaks {order.breaks}")
+        report.extend(placement.notes)
         report.append(f"router passes {routing.passes}")
 
     gds = build / "gds" / f"{name}.gds"

@@ -41,6 +41,7 @@ SCHEMA = {
     "tracks": {"horizontal_offset": NUMBER, "vertical_offset": NUMBER,
                "vertical_pitch": NUMBER, "first_signal": INTEGER,
                "last_signal": INTEGER},
+    "columns": {"pitch": NUMBER},
     "rails": {"width": NUMBER, "mcon_pitch": NUMBER},
     "nmos": {"device": STRING, "diff_bottom": NUMBER, "diff_top": NUMBER,
              "min_w": NUMBER, "l": NUMBER},
@@ -48,8 +49,7 @@ SCHEMA = {
              "min_w": NUMBER, "l": NUMBER},
     "middle": {"poly_contact_rows": INT_LIST, "implant_boundary": NUMBER,
                "nwell_bottom": NUMBER, "nwell_overhang": NUMBER},
-    "diffusion": {"side_clearance": NUMBER, "outer_contact_inset": NUMBER,
-                  "break_tracks": INTEGER},
+    "diffusion": {"side_clearance": NUMBER},
     "pins": {"min_size": NUMBER},
     "yield": {"margin": NUMBER, "doubled_contacts": BOOL},
     "sizing": {"trim_share": NUMBER},
@@ -58,6 +58,7 @@ SCHEMA = {
     "derived": {"track_count": INTEGER, "top_signal_y": NUMBER,
                 "nmos_max_w": NUMBER, "pmos_max_w": NUMBER,
                 "poly_contact_y": NUMBER_LIST, "outer_contact_x": NUMBER,
+                "contact_half_width": NUMBER, "break_pitches": INTEGER,
                 "break_gap": NUMBER},
 }
 
@@ -151,6 +152,10 @@ class Template:
         t = self.raw["tracks"]
         return round(t["vertical_offset"] + t["vertical_pitch"] * m, 6)
 
+    def column_x(self, slot):
+        """x of a half-site column slot, counted from the cell's left side"""
+        return round(self.raw["columns"]["pitch"] * slot, 6)
+
     def snap(self, value):
         grid = self.raw["grid"]
         return round(round(value / grid) * grid, 6)
@@ -170,6 +175,14 @@ class Template:
         bottom = self.raw["pmos"]["diff_bottom"]
         return bottom, self.snap(bottom + w)
 
+    def pad_li1(self, row, slots):
+        """li1 over the poly licons of one group, with li.5 on the left and right only"""
+        half_x = self.rule("licon.1") / 2 + self.rule("li.5")
+        half_y = self.rule("li.1") / 2
+        y = self.track_y(row)
+        return (self.column_x(slots[0]) - half_x, y - half_y,
+                self.column_x(slots[-1]) + half_x, y + half_y)
+
     def licon_rows(self, y0, y1):
         """Centres of the licons that fit, centred, in a diffusion span from y0 to y1"""
         size = self.rule("licon.1")
@@ -185,15 +198,19 @@ class Template:
 def _check_derived(raw):
     row, tracks, derived = raw["row"], raw["tracks"], raw["derived"]
     rules = raw["rules"]
+    pitch = raw["columns"]["pitch"]
+    contact_half = rules["licon.1"] / 2 + rules["licon.5a"]
+    break_span = rules["difftap.3"] + raw["yield"]["margin"] + 2 * contact_half
+    break_pitches = math.ceil(break_span / pitch - 1e-9)
     expect = {
         "track_count": round(row["height"] / row["track_pitch"]),
         "top_signal_y": tracks["horizontal_offset"] + row["track_pitch"] * tracks["last_signal"],
         "nmos_max_w": raw["nmos"]["diff_top"] - raw["nmos"]["diff_bottom"],
         "pmos_max_w": raw["pmos"]["diff_top"] - raw["pmos"]["diff_bottom"],
-        "outer_contact_x": (raw["diffusion"]["side_clearance"] + rules["licon.5a"]
-                            + rules["licon.1"] / 2),
-        "break_gap": ((1 + raw["diffusion"]["break_tracks"]) * tracks["vertical_pitch"]
-                      - rules["licon.1"] - 2 * rules["licon.5a"]),
+        "outer_contact_x": row["site_width"],
+        "contact_half_width": contact_half,
+        "break_pitches": break_pitches,
+        "break_gap": break_pitches * pitch - 2 * contact_half,
     }
     for key, value in expect.items():
         if not _close(derived[key], value):
@@ -211,6 +228,11 @@ def _check_derived(raw):
             f"template key 'row.tracks' is {row['tracks']} but the height gives {derived['track_count']}")
     if not _close(row["site_width"], tracks["vertical_pitch"]):
         raise TemplateError("template key 'row.site_width' must equal 'tracks.vertical_pitch'")
+    if not _close(2 * pitch, row["site_width"]):
+        raise TemplateError("template key 'columns.pitch' must be half of 'row.site_width'")
+    if derived["outer_contact_x"] - contact_half < raw["diffusion"]["side_clearance"] - 1e-9:
+        raise TemplateError("the outer contact columns leave less than "
+                            "'diffusion.side_clearance' of diffusion to the cell side")
     share = raw["sizing"]["trim_share"]
     if not 0 <= share < 1:
         raise TemplateError(f"template key 'sizing.trim_share' is {share}, not a share from 0 up to 1")

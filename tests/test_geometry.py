@@ -15,6 +15,7 @@ from everyfinger.route import LI1, route
 T = rule_table.load()
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 SIDE = T.diffusion.side_clearance
+OUTER = T.derived.outer_contact_x - T.derived.contact_half_width
 SLACK = 1e-6
 
 
@@ -111,10 +112,11 @@ def test_diffusion_inside_sides(name):
     assert layer(cell, "diff")
     assert side_faults(cell) == []
 
-    # Check that the outer contacts meet the clearance exactly
+    # Check that the outer contacts sit on the first and last inner site edge
     xs = [x for r in layer(cell, "diff") for x in (r.x0, r.x1)]
-    assert min(xs) == pytest.approx(SIDE)
-    assert max(xs) == pytest.approx(cell.width - SIDE)
+    assert min(xs) == pytest.approx(OUTER)
+    # A break leaves the columns after it off their parity, and the width rounds up
+    assert cell.width - max(xs) in (pytest.approx(OUTER), pytest.approx(OUTER + T.columns.pitch))
 
 
 def test_tap_inside_sides():
@@ -160,7 +162,7 @@ def test_uncontacted_node_keeps_diffusion():
     """nand2's n1 runs under a contact column that only contacts P"""
     _, cell = build("nand2")
     rects = [r for r in layer(cell, "diff") if r.y1 <= T.nmos.diff_top + SLACK]
-    assert spans(rects) == [[pytest.approx(SIDE), pytest.approx(cell.width - SIDE)]]
+    assert spans(rects) == [[pytest.approx(OUTER), pytest.approx(cell.width - OUTER)]]
     assert not [c for c in cell.cuts if c.net == "n1"]
 
 
@@ -211,7 +213,7 @@ def test_cuts_on_their_columns(name):
 
 def test_cut_check():
     placement, cell = build("inv_4")
-    [cut] = [c for c in cell.cuts if c.bottom == "poly"]
+    cut = next(c for c in cell.cuts if c.bottom == "poly")
     cut.x = T.snap(cut.x + T.grid)
     assert cut_faults(cell, placement) == [cut]
     cut.x = T.snap(cut.x - T.grid)
@@ -221,7 +223,8 @@ def test_cut_check():
     # Move a diffusion licon to the other row's net
     licon = next(c for c in cell.cuts if c.bottom == "diff" and c.net == "VGND")
     licon.net = "VPWR"
-    assert cut_faults(cell, placement) == [licon, cut]
+    faults = cut_faults(cell, placement)
+    assert len(faults) == 2 and licon in faults and cut in faults
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -297,6 +300,27 @@ def test_labels_sit_on_their_pin_centres(make):
     for label in cell.labels:
         x0, y0, x1, y1 = label.pin
         assert (label.x, label.y) == (pytest.approx((x0 + x1) / 2), pytest.approx((y0 + y1) / 2)), label
+
+
+@pytest.mark.parametrize("name", ["evf16__einvp_8", "evf16__ebufn_8"])
+def test_row_7_pad_keeps_the_margin_from_the_p_strips(name):
+    """A 0.33 um wide, 0.17 um high pad li1 ends 0.25 um below a 2 um P strip's li1 (H4)"""
+    from test_route import library_cell
+
+    placement = library_cell(name)
+    routing = route(placement, T)
+    cell = logic_cell(placement, routing, T)
+    high = T.middle.poly_contact_rows[1]
+    pads = [r for r in layer(cell, "li1") if r.y0 < T.track_y(high) < r.y1
+            and r.x1 - r.x0 >= T.rule("licon.1") + 2 * T.rule("li.5") - SLACK]
+    assert pads
+    strips = [r for r in layer(cell, "li1") if r.y0 >= T.pmos.diff_bottom - 0.1]
+    keep = T.rule("li.3") + T.raw["yield"]["margin"]
+    for pad in pads:
+        assert pad.y1 - pad.y0 == pytest.approx(T.rule("li.1"))
+        for strip in strips:
+            if strip.net != pad.net and strip.x0 < pad.x1 and strip.x1 > pad.x0:
+                assert strip.y0 - pad.y1 >= keep - SLACK, (pad, strip)
 
 
 def test_npc_band_encloses_both_pad_rows():

@@ -4,20 +4,24 @@ import pytest
 
 from everyfinger import template as rule_table
 from everyfinger.model import Finger, GateColumn, Order
-from everyfinger.place import CONTACT, EMPTY, GATE, PlaceError, place
+from everyfinger.place import (BREAK, CONTACT, EMPTY, GATE, NODE, SPLIT_NEIGHBOUR, WIDTH_STEP,
+                               PlaceError, place)
 
 T = rule_table.load()
-PITCH = T.tracks.vertical_pitch
-PORTS = ("A", "B", "CLK", "CLK_B", "D", "Y", "VGND", "VNB", "VPB", "VPWR")
+PITCH = T.columns.pitch
+SITE = T.row.site_width
+LOW, HIGH = T.middle.poly_contact_rows
+PORTS = ("A", "B", "CLK", "CLK_B", "D", "TE", "TE_B", "Y", "VGND", "VNB", "VPB", "VPWR")
 
 
-def column(n=None, p=None):
+def column(n=None, p=None, wn=None, wp=None):
     """Gate column from the (left, gate, right) nets of each half"""
-    def finger(kind, half):
+    def finger(kind, half, w):
         left, gate, right = half
         return Finger(f"X{kind[0]}_{gate}_{left}_{right}", 0, kind, right, gate, left,
-                      T.min_w(kind))
-    return GateColumn(n=finger("nmos", n) if n else None, p=finger("pmos", p) if p else None,
+                      w or T.min_w(kind))
+    return GateColumn(n=finger("nmos", n, wn) if n else None,
+                      p=finger("pmos", p, wp) if p else None,
                       n_left=n[0] if n else None, n_right=n[2] if n else None,
                       p_left=p[0] if p else None, p_right=p[2] if p else None)
 
@@ -26,9 +30,41 @@ def layout(placement):
     return [(c.kind, c.n_net, c.p_net) for c in placement.columns]
 
 
-INV_4 = [column(("VGND", "A", "Y"), ("VPWR", "A", "Y")),
-         column(("Y", "A", "VGND"), ("Y", "A", "VPWR")),
-         column(("VGND", "A", "Y"), ("VPWR", "A", "Y"))]
+def kinds(placement):
+    return [c.kind for c in placement.columns]
+
+
+def inverter(gate="A", out="Y", flip=False, wn=None, wp=None):
+    n = ("VGND", gate, out) if not flip else (out, gate, "VGND")
+    p = ("VPWR", gate, out) if not flip else (out, gate, "VPWR")
+    return column(n, p, wn, wp)
+
+
+def pad_faults(placement):
+    """Licons of different nets in one row on gates one contacted pitch apart (poly.2)"""
+    licons = {(slot, bar.row): bar.net for bar in placement.bars for slot in bar.licons}
+    return [(slot, row) for (slot, row), net in licons.items()
+            if licons.get((slot + 2, row)) not in (None, net)]
+
+
+def check_bars(placement):
+    """Every gate half in one bar of its own net, and every bar with a licon on its gates"""
+    gates = {c.slot: c.gate for c in placement.gate_columns()}
+    for bar in placement.bars:
+        assert bar.licons and set(bar.licons) <= set(bar.slots), bar
+        for slot in bar.slots:
+            gate = gates[slot]
+            if gate.split:
+                assert bar.net == (gate.n_gate if bar.row == LOW else gate.p_gate), bar
+            else:
+                assert bar.net == (gate.n_gate or gate.p_gate), bar
+    for slot, gate in gates.items():
+        rows = [bar.row for bar in placement.bars if slot in bar.slots]
+        assert sorted(rows) == ([LOW, HIGH] if gate.split else rows) and len(rows) == (
+            2 if gate.split else 1), (slot, rows)
+    assert pad_faults(placement) == []
+
+
 NAND2 = [column(("VGND", "A", "n1"), ("VPWR", "A", "Y")),
          column(("n1", "B", "Y"), ("Y", "B", "VPWR"))]
 SERIES = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
@@ -38,120 +74,212 @@ CLOCKED = column(("n1", "CLK", "Y"), ("p1", "CLK_B", "Y"))
 
 
 def test_rule_table_values():
-    assert T.derived.outer_contact_x == pytest.approx(0.275)
-    assert T.diffusion.side_clearance == pytest.approx(0.15)
-    assert T.diffusion.outer_contact_inset == pytest.approx(0.045)
-    assert T.diffusion.break_tracks == 1
-    assert PITCH == pytest.approx(0.46)
+    assert PITCH == pytest.approx(0.23)
+    assert T.derived.outer_contact_x == pytest.approx(SITE)
+    assert T.derived.contact_half_width == pytest.approx(0.125)
+    assert T.derived.break_pitches == 3
+    assert T.derived.break_gap == pytest.approx(0.44)
+    assert T.derived.break_gap >= T.rule("difftap.3") + T.raw["yield"]["margin"]
 
 
-def test_inv_4():
-    placement = place("inv_4", Order([INV_4]), T, ports=PORTS)
-    assert layout(placement) == [
-        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, "Y", "Y"), (GATE, None, None),
-        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, "Y", "Y")]
-    assert placement.width == pytest.approx(7 * PITCH)
-    assert [c.track for c in placement.columns] == list(range(7))
-    assert [c.gate for c in placement.gate_columns()] == INV_4
+@pytest.mark.parametrize("gates", [1, 2, 3, 4])
+def test_chain_of_g_gates_takes_g_plus_two_sites(gates):
+    chain = [inverter(flip=index % 2 == 1) for index in range(gates)]
+    placement = place("inv", Order([chain]), T, ports=PORTS)
+    print(f"{gates} gates: {placement.width:.3f} um")
+    assert placement.width == pytest.approx((gates + 2) * SITE)
+    assert kinds(placement) == [CONTACT] + [GATE, CONTACT] * gates
 
-    # Check the outer contacts inset from both sides, the rest on their tracks
-    first, *inner, last = placement.columns
+    # Check contacts on the site edges and gates on the pin tracks between them
+    for c in placement.columns:
+        assert c.x == pytest.approx(c.slot * PITCH)
+        assert c.slot % 2 == (1 if c.kind == GATE else 0)
+    first, last = placement.columns[0], placement.columns[-1]
     assert first.x == pytest.approx(T.derived.outer_contact_x)
     assert placement.width - last.x == pytest.approx(T.derived.outer_contact_x)
-    assert first.x == pytest.approx(T.track_x(0) + T.diffusion.outer_contact_inset)
-    for c in inner:
-        assert c.x == pytest.approx(T.track_x(c.track))
+    assert first.x - T.derived.contact_half_width >= T.diffusion.side_clearance
+
+
+def test_inv_4_bar_carries_two_licons():
+    placement = place("inv_4", Order([[inverter(), inverter(flip=True)]]), T, ports=PORTS)
+    assert layout(placement) == [
+        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, "Y", "Y"), (GATE, None, None),
+        (CONTACT, "VGND", "VPWR")]
+    [bar] = placement.bars
+    assert (bar.net, bar.slots, bar.licons) == ("A", (3, 5), (3, 5))
+    check_bars(placement)
 
 
 @pytest.mark.parametrize("count", [2, 3])
-def test_one_empty_track_per_break(count):
-    chains = [[column(("VGND", "A", "Y"), ("VPWR", "A", "Y"))] for _ in range(count)]
+def test_break_parts_contacts_by_three_pitches(count):
+    chains = [[inverter()] for _ in range(count)]
     order = Order(chains)
     placement = place("chains", order, T, ports=PORTS)
-    kinds = [c.kind for c in placement.columns]
-    assert kinds.count(EMPTY) == order.breaks * T.diffusion.break_tracks == count - 1
-    assert kinds == ([CONTACT, GATE, CONTACT] + [EMPTY]) * (count - 1) + [CONTACT, GATE, CONTACT]
+    empty = [c for c in placement.columns if c.kind == EMPTY]
+    assert len(empty) == order.breaks * (T.derived.break_pitches - 1) == 2 * (count - 1)
+    assert {c.reason for c in empty} == {BREAK}
     assert placement.breaks == count - 1
-    assert placement.width == pytest.approx(len(kinds) * PITCH)
 
-    # Check that diffusion stops at the break and its contacts stay on their tracks
-    for index, c in enumerate(placement.columns):
-        if c.kind != EMPTY:
-            continue
-        before, after = placement.columns[index - 1], placement.columns[index + 1]
-        assert (c.n_net, c.p_net) == (None, None)
-        assert before.chain + 1 == after.chain
-        assert before.x == pytest.approx(T.track_x(before.track))
-        assert after.x == pytest.approx(T.track_x(after.track))
-        assert after.x - before.x == pytest.approx((1 + T.diffusion.break_tracks) * PITCH)
+    # Check that the contact columns on either side of a break are 0.69 um apart
+    contacts = [c for c in placement.columns if c.kind == CONTACT]
+    for before, after in zip(contacts[1::2], contacts[2::2]):
+        assert after.chain == before.chain + 1
+        assert after.x - before.x == pytest.approx(T.derived.break_pitches * PITCH)
+        assert after.x - before.x - 2 * T.derived.contact_half_width == pytest.approx(
+            T.derived.break_gap)
+
+    # Round up to whole sites: 2 gates and a break are 3 + 2 + 1.5 sites
+    last = placement.columns[-1]
+    assert placement.width == pytest.approx(-(-(last.slot + 2) // 2) * SITE)
+    print(f"{count} chains: {placement.width / SITE:.0f} sites")
 
 
-def test_nand2_series_node_needs_no_n_contact():
+def test_nand2_series_node_keeps_its_slot():
     """n1 joins only the two N fingers, but the P side between them is Y"""
     placement = place("nand2", Order([NAND2]), T, ports=PORTS)
     assert layout(placement) == [
-        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, None, "Y"), (GATE, None, None),
+        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, "n1", "Y"), (GATE, None, None),
         (CONTACT, "Y", "VPWR")]
-    assert placement.width == pytest.approx(5 * PITCH)
+    middle = placement.columns[2]
+    assert (middle.n_contact, middle.p_contact) == (False, True)
+    assert placement.width == pytest.approx(4 * SITE)
+
+    # Neighbouring gates take both rows
+    assert sorted(bar.row for bar in placement.bars) == [LOW, HIGH]
+    check_bars(placement)
 
 
-def test_series_on_both_rows_packs_gates():
+def test_series_on_both_rows_leaves_an_uncontacted_slot():
     placement = place("series", Order([SERIES]), T, ports=PORTS)
     assert layout(placement) == [
-        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (GATE, None, None), (CONTACT, "Y", "Y")]
+        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (NODE, "n1", "p1"), (GATE, None, None),
+        (CONTACT, "Y", "Y")]
     gates = placement.gate_columns()
-    assert gates[1].x - gates[0].x == pytest.approx(PITCH)
-    assert placement.width == pytest.approx(4 * PITCH)
+    assert gates[1].x - gates[0].x == pytest.approx(SITE)
+    assert placement.width == pytest.approx(4 * SITE)
+    check_bars(placement)
 
 
 @pytest.mark.parametrize("extra, ports, expect", [
-    ([], PORTS + ("n1",), ("n1", None)),
-    ([], PORTS + ("p1",), (None, "p1")),
-    ([[column(("VGND", "n1", "Y"), ("VPWR", "n1", "Y"))]], PORTS, ("n1", None)),
-    ([[column(("VGND", "A", "n1"))]], PORTS, ("n1", None)),
-    ([[column(p=("VPWR", "A", "p1"))]], PORTS, (None, "p1")),
+    ([], PORTS + ("n1",), (True, False)),
+    ([], PORTS + ("p1",), (False, True)),
+    ([[inverter("n1")]], PORTS, (True, False)),
+    ([[column(("VGND", "A", "n1"))]], PORTS, (True, False)),
+    ([[column(p=("VPWR", "A", "p1"))]], PORTS, (False, True)),
 ], ids=["n1 port", "p1 port", "n1 gate net", "n1 third finger", "p1 third finger"])
 def test_shared_node_that_needs_a_contact(extra, ports, expect):
     placement = place("series", Order([SERIES] + extra), T, ports=ports)
-    assert layout(placement)[:4] == [
-        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT,) + expect, (GATE, None, None)]
+    middle = placement.columns[2]
+    assert (middle.kind, middle.n_net, middle.p_net) == (CONTACT, "n1", "p1")
+    assert (middle.n_contact, middle.p_contact) == expect
+
+
+@pytest.mark.parametrize("narrow", ["left", "right"])
+def test_width_step_leaves_a_half_site(narrow):
+    """A narrow finger's endcap would be 0.03 um from the wide strip (poly.4)"""
+    small, wide = T.min_w("nmos"), T.max_w("nmos")
+    widths = (small, wide) if narrow == "left" else (wide, small)
+    chain = [inverter("A", "B", flip=True, wn=widths[0]), inverter("B", "Y", wn=widths[1])]
+    placement = place("step", Order([chain]), T, ports=PORTS)
+    print(layout(placement))
+    slots = {c.slot: c for c in placement.columns}
+    gates = placement.gate_columns()
+    assert gates[1].slot - gates[0].slot == 3
+
+    # Check that the node sits beside the narrow finger and the empty slot beside the wide one
+    near = gates[0].slot + 1 if narrow == "left" else gates[1].slot - 1
+    far = gates[0].slot + 2 if narrow == "left" else gates[1].slot - 2
+    assert (slots[near].kind, slots[near].n_net, slots[near].p_net) == (CONTACT, "VGND", "VPWR")
+    assert (slots[far].kind, slots[far].reason) == (EMPTY, WIDTH_STEP)
+
+    # Check that the following columns leave their parity and the width rounds up
+    assert gates[1].slot % 2 == 0
+    assert placement.width == pytest.approx(5 * SITE)
+    check_bars(placement)
+
+
+def test_width_steps_facing_opposite_ways_take_one_node_column_each():
+    chain = [inverter("A", "B", flip=True, wn=T.min_w("nmos"), wp=T.max_w("pmos")),
+             inverter("B", "Y", wn=T.max_w("nmos"), wp=T.min_w("pmos"))]
+    placement = place("cross", Order([chain]), T, ports=PORTS)
+    assert layout(placement)[2:4] == [(CONTACT, "VGND", None), (CONTACT, None, "VPWR")]
+
+
+def test_equal_widths_need_no_step():
+    chain = [inverter("A", "B", flip=True, wn=T.max_w("nmos")),
+             inverter("B", "Y", wn=T.max_w("nmos"))]
+    placement = place("even", Order([chain]), T, ports=PORTS)
+    assert EMPTY not in kinds(placement)
 
 
 @pytest.mark.parametrize("chain", [[DATA, CLOCKED], [
     column(("Y", "CLK", "n1"), ("Y", "CLK_B", "p1")),
     column(("n1", "D", "VGND"), ("p1", "D", "VPWR"))]], ids=["split right", "split left"])
-def test_split_column_beside_series_gate(chain):
-    """Both pad rows of the split column are taken, so the neighbour's pad needs a track"""
+def test_lone_gate_beside_split_column_of_other_nets(chain):
+    """Both pad rows of the split column are taken, so the lone gate's pad needs room"""
     placement = place("clocked", Order([chain]), T, ports=PORTS)
-    kinds = [c.kind for c in placement.columns]
-    assert kinds == [CONTACT, GATE, EMPTY, GATE, CONTACT]
-    assert layout(placement)[2] == (EMPTY, "n1", "p1")
-    assert placement.columns[3].x - placement.columns[1].x == pytest.approx(2 * PITCH)
-    assert placement.width == pytest.approx(5 * PITCH)
+    empty = [c for c in placement.columns if c.kind == EMPTY]
+    assert [c.reason for c in empty] == [SPLIT_NEIGHBOUR]
+    gates = placement.gate_columns()
+    assert gates[1].x - gates[0].x == pytest.approx(3 * PITCH)
+    assert placement.width == pytest.approx(5 * SITE)
+    check_bars(placement)
 
 
-@pytest.mark.parametrize("ports, expect", [
-    (PORTS + ("n1",), ("n1", None)),
-    (PORTS + ("p1",), (None, "p1")),
-    (PORTS + ("n1", "p1"), ("n1", "p1")),
-])
-def test_split_column_with_contact_between(ports, expect):
-    placement = place("clocked", Order([[DATA, CLOCKED]]), T, ports=ports)
-    assert layout(placement) == [
-        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT,) + expect, (GATE, None, None),
-        (CONTACT, "Y", "Y")]
+def test_gate_run_beside_split_column_puts_its_licons_away():
+    """A run of data gates needs no half site: its licons stand on the gates away from the split"""
+    split = column(("VGND", "TE", "n1"), ("VPWR", "TE_B", "p1"))
+    data = [column(("n1", "A", "Y"), ("p1", "A", "Y")),
+            column(("Y", "A", "n1"), ("Y", "A", "p1")),
+            column(("n1", "A", "Y"), ("p1", "A", "Y"))]
+    placement = place("run", Order([[split] + data]), T, ports=PORTS)
+    assert EMPTY not in kinds(placement)
+    [bar] = [bar for bar in placement.bars if bar.net == "A"]
+    assert bar.licons == (bar.slots[1], bar.slots[2])
+    check_bars(placement)
 
 
-def test_two_split_columns_get_a_track_between():
+def test_gate_beside_split_column_of_its_own_net_joins_its_bar():
+    split = column(("VGND", "TE", "n1"), ("VPWR", "TE_B", "p1"))
+    enable = column(("n1", "TE", "Y"), ("p1", "TE", "Y"))
+    placement = place("joined", Order([[split, enable]]), T, ports=PORTS)
+    assert EMPTY not in kinds(placement)
+    bars = {(bar.net, bar.row): bar.slots for bar in placement.bars}
+    assert bars[("TE", LOW)] == (3, 5)
+    check_bars(placement)
+
+
+def test_two_split_columns_of_crossed_nets_are_parted():
     first = column(("VGND", "CLK", "n1"), ("VPWR", "CLK_B", "p1"))
     second = column(("n1", "CLK_B", "Y"), ("p1", "CLK", "Y"))
     placement = place("split", Order([[first, second]]), T, ports=PORTS)
-    assert layout(placement)[2] == (EMPTY, "n1", "p1")
+    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [SPLIT_NEIGHBOUR]
+    check_bars(placement)
+
+
+def test_split_columns_of_one_pair_share_bars():
+    chain = [column(("VGND", "TE", "n1"), ("VPWR", "TE_B", "p1")),
+             column(("n1", "TE", "VGND"), ("p1", "TE_B", "VPWR")),
+             column(("VGND", "TE", "n1"), ("VPWR", "TE_B", "p1"))]
+    placement = place("enables", Order([chain]), T, ports=PORTS + ("n1", "p1"))
+    assert EMPTY not in kinds(placement)
+    bars = sorted((bar.net, bar.row, bar.slots, len(bar.licons)) for bar in placement.bars)
+    assert bars == [("TE", LOW, (3, 5, 7), 2), ("TE_B", HIGH, (3, 5, 7), 2)]
+    check_bars(placement)
+
+
+def test_pad_check_finds_crossed_pads():
+    """The test's own check of poly.2 between pads"""
+    placement = place("series", Order([SERIES]), T, ports=PORTS)
+    bars = placement.bars
+    assert pad_faults(placement) == []
+    placement.bars = [type(bar)(bar.net, LOW, bar.slots, bar.licons) for bar in bars]
+    assert pad_faults(placement) == [(3, LOW)]
 
 
 def test_empty_chain_fails():
     with pytest.raises(PlaceError, match="chain 1 is empty"):
-        place("broken", Order([INV_4, []]), T, ports=PORTS)
+        place("broken", Order([[inverter()], []]), T, ports=PORTS)
 
 
 def test_empty_order_fails():

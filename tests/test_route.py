@@ -8,7 +8,7 @@ from everyfinger import template as rule_table
 from everyfinger.model import Finger, GateColumn, Order
 from everyfinger.place import CONTACT, place
 from everyfinger.geometry import logic_cell
-from everyfinger.route import LI1, MET1, RIP_UP_PASSES, Grid, RouteError, route
+from everyfinger.route import BLOCKED, LI1, MET1, RIP_UP_PASSES, Grid, RouteError, route
 
 T = rule_table.load()
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -45,13 +45,13 @@ def inv_1():
 def strip_nodes(strip):
     """li1 track crossings that a strip's li1 covers whole"""
     half = T.rule("li.1") / 2
-    return {(LI1, strip.track, k)
+    return {(LI1, strip.slot, k)
             for k in range(T.tracks.first_signal, T.tracks.last_signal + 1)
             if strip.li_y0 - 1e-9 <= T.track_y(k) - half and T.track_y(k) + half <= strip.li_y1 + 1e-9}
 
 
 def components(routing, net):
-    """Connected pieces of a net's route, with each strip's li1 joining its crossings"""
+    """Connected pieces of a net's route, with each strip's li1 and each bar joining its nodes"""
     tree, edges = routing.paths[net]
     graph = nx.Graph()
     graph.add_nodes_from(tree)
@@ -60,23 +60,21 @@ def components(routing, net):
         if strip.net == net:
             covered = sorted(strip_nodes(strip) & tree)
             graph.add_edges_from(zip(covered, covered[1:]))
+    for bar in routing.bars:
+        if bar.net == net:
+            pads = sorted((LI1, slot, bar.row) for slot in bar.licons)
+            graph.add_edges_from(zip(pads, pads[1:]))
     return list(nx.connected_components(graph))
 
 
-def on_track_crossing(placement, node):
-    layer, m, k = node
-    return (layer == LI1 and T.tracks.first_signal <= k <= T.tracks.last_signal
-            and placement.columns[m].x == pytest.approx(T.track_x(m)))
-
-
-def wall_in(monkeypatch, net, kind, track, other):
+def wall_in(monkeypatch, net, kind, slot, other):
     """Give other every free node around one strip of net, met1 included"""
     build = router._build
 
     def walled(placement, template):
         routing, grid = build(placement, template)
         strip = next(s for s in routing.strips
-                     if (s.net, s.kind, s.track) == (net, kind, track))
+                     if (s.net, s.kind, s.slot) == (net, kind, slot))
         region = set(strip_nodes(strip))
         frontier = list(region)
         while frontier:
@@ -94,90 +92,160 @@ def wall_in(monkeypatch, net, kind, track, other):
     monkeypatch.setattr(router, "_build", walled)
 
 
-# The supply straps' li1 keep-out reaches half a rail width past the cell edge, and
-# every signal track lies inside the cell, so a longer reach claims no other node.
+def library_cell(name):
+    from pathlib import Path
+    from everyfinger import euler, fold, netlist, sizing
+
+    root = Path(__file__).resolve().parent.parent
+    spec = sizing.load_cell(name, root)
+    sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
+    order = euler.order(fold.fold(sized, T), ports=sized.ports)
+    return place(name, order, T, ports=sized.ports)
+
+
+LIBRARY = ["evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8"]
+
+
+def routed(name):
+    placement = library_cell(name)
+    print(f"routing {name}")
+    return placement, route(placement, T)
+
+
 def test_inv_4():
     placement = inv_4()
     print("routing inv_4")
     routing = route(placement, T)
     assert 1 <= routing.passes <= RIP_UP_PASSES
 
-    # Check that every Y strip joins one li1 tree
+    # Check that every Y strip joins one tree
     y_strips = [s for s in routing.strips if s.net == "Y"]
     assert len(y_strips) == 4
     tree, _ = routing.paths["Y"]
     for strip in y_strips:
-        assert strip_nodes(strip) & tree, f"Y strip on column {strip.track} is not reached"
+        assert strip_nodes(strip) & tree, f"Y strip at slot {strip.slot} is not reached"
     assert len(components(routing, "Y")) == 1
-    assert all(node[0] == LI1 for node in tree)
 
     # Keep the supplies out of the router
     assert {s.net for s in routing.strips if s.net != "Y"} == {"VGND", "VPWR"}
     assert "VGND" not in routing.paths and "VPWR" not in routing.paths
     assert len(routing.supplies) == 4
 
-    # Check A's pin on its pad and the bar over the three gates
-    [pad] = [p for p in routing.pads if p.net == "A"]
-    assert routing.pins["A"] == (LI1, pad.track, pad.row)
+    # Check the bar over the three gates, with two licons side by side
     gates = placement.gate_columns()
-    assert [(b[0], b[1], b[2]) for b in routing.bars] == [("A", gates[0].x, gates[-1].x)]
+    [bar] = routing.bars
+    assert (bar.net, bar.slots) == ("A", tuple(g.slot for g in gates))
+    assert len(bar.licons) == 2 and bar.licons[1] - bar.licons[0] == 2
     assert set(routing.pins) == {"A", "Y"}
 
 
-def test_pins_on_track_crossings():
-    placement = inv_4()
-    routing = route(placement, T)
+@pytest.mark.parametrize("name", LIBRARY)
+def test_pins_on_pin_tracks(name):
+    placement, routing = routed(name)
     for net, node in routing.pins.items():
-        assert on_track_crossing(placement, node), f"{net} pin {node}"
+        layer, slot, k = node
+        x = T.column_x(slot)
+        assert layer == LI1 and T.tracks.first_signal <= k <= T.tracks.last_signal
+        assert any(abs(x - T.track_x(m)) < 1e-9 for m in range(placement.slots)), (net, node)
+        tree, _ = routing.paths[net]
+        assert node in tree, f"{net} pin {node} is not on its route"
 
 
-def test_pin_on_outer_contact_is_drawn_on_a_track():
+def test_pin_label_sits_on_its_track_crossing():
     placement = inv_1()
     routing = route(placement, T)
     drawn = logic_cell(placement, routing, T)
-    label = next(label for label in drawn.labels if label.text == "Y")
-    node = routing.pins["Y"]
-    assert (label.x, label.y) == (T.track_x(node[1]), T.track_y(node[2]))
+    for net, node in routing.pins.items():
+        label = next(label for label in drawn.labels if label.text == net)
+        assert (label.x, label.y) == (T.column_x(node[1]), T.track_y(node[2]))
 
 
-def test_nand2_pads_and_output():
-    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "Y")),
-             column(("n1", "B", "Y"), ("Y", "B", "VPWR"))]
-    placement = place("nand2", Order([chain]), T, ports=ports("A", "B", "Y"))
+@pytest.mark.parametrize("name", LIBRARY)
+def test_pin_keeps_met1_beside_it_free(name):
+    """An outside router's mcon on a pin needs the met1 0.23 um to either side (H5)"""
+    placement, routing = routed(name)
+    for net, (layer, slot, k) in routing.pins.items():
+        for other, (tree, _) in routing.paths.items():
+            if other == net:
+                continue
+            near = {(MET1, side, k) for side in (slot - 1, slot, slot + 1)}
+            assert not near & tree, f"{other} runs on met1 beside pin {net} at {(slot, k)}"
+
+
+def test_pin_room_refuses_met1_of_another_net_beside_it():
+    placement = inv_4()
+    routing, grid = router._build(placement, T)
+    state = router._Pass(grid)
+    node = (LI1, 3, 9)
+    assert state.pin_room(node, "A")
+    state.taken[(MET1, 4, 9)] = "Y"
+    assert not state.pin_room(node, "A")
+    assert state.pin_room(node, "Y")
+    state.taken.clear()
+    state.taken[(MET1, 5, 9)] = "Y"
+    assert state.pin_room(node, "A")
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_poly_contact_holds_its_rows_and_neighbours(name):
+    """A pad's li1 is 0.33 um wide, so rows k - 1 to k + 1 on its column and both
+    neighbours stay clear of other nets (H3)"""
+    placement = library_cell(name)
+    routing, grid = router._build(placement, T)
+
+    # A node that a strip of another net already covers stays that strip's
+    def held(pad):
+        return {(LI1, slot, k) for slot in (pad.slot - 1, pad.slot, pad.slot + 1)
+                for k in (pad.row - 1, pad.row, pad.row + 1)
+                if grid.metal.get((LI1, slot, k)) in (None, pad.net)}
+
+    for pad in routing.pads:
+        for node in held(pad):
+            assert grid.owner.get(node) in (pad.net, BLOCKED), (pad, node)
     routing = route(placement, T)
-    assert {p.net: p.track for p in routing.pads} == {"A": 1, "B": 3}
-    assert [(s.net, s.kind) for s in routing.strips if s.net == "Y"] == [
-        ("Y", "pmos"), ("Y", "nmos")]
-    assert len(components(routing, "Y")) == 1
+    for pad in routing.pads:
+        for other, (tree, _) in routing.paths.items():
+            if other != pad.net:
+                assert not held(pad) & tree, f"{other} enters the nodes held by {pad}"
 
 
-# Pad rows are picked from left to right, so the gate on a pad's right never has a row yet
-# and only the one on its left can move it to the upper row.
-def test_neighbouring_pads_take_both_rows():
-    """Gates 0.46 um apart cannot both have a pad on one row (poly.2)"""
-    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
-             column(("n1", "B", "Y"), ("p1", "B", "Y"))]
-    routing = route(place("series", Order([chain]), T, ports=ports("A", "B", "Y")), T)
-    rows = {p.net: p.row for p in routing.pads}
-    assert sorted(rows.values()) == sorted(T.middle.poly_contact_rows)
+def test_held_nodes_reach_no_further():
+    """Two columns away a pad's li1 is 0.21 um clear, past li.3 and the margin"""
+    placement = inv_4()
+    routing, grid = router._build(placement, T)
+    [bar] = routing.bars
+    row = bar.row
+    right = max(bar.licons) + 2
+    assert grid.owner.get((LI1, right, row)) is None
+    assert grid.owner.get((LI1, right - 1, row)) == "A"
 
 
-def test_split_column_routes():
-    split = column(("VGND", "TE", "Y"), ("VPWR", "TE_B", "Y"))
-    routing = route(place("einv", Order([[split]]), T, ports=ports("TE", "TE_B", "Y")), T)
-    low, high = T.middle.poly_contact_rows
-    assert {(p.net, p.row) for p in routing.pads} == {("TE", low), ("TE_B", high)}
+@pytest.mark.parametrize("name", LIBRARY)
+def test_no_two_nets_on_neighbouring_half_sites(name):
+    """li1 or met1 wires of two nets 0.23 um apart in one row would break li.3 or m1.2"""
+    placement, routing = routed(name)
+    used = {}
+    for net, (tree, _) in routing.paths.items():
+        for node in tree:
+            used[node] = net
+    faults = [(a, used[(a[0], a[1] + 1, a[2])]) for a in used
+              if used.get((a[0], a[1] + 1, a[2])) not in (None, used[a])]
+    assert faults == []
 
 
-@pytest.mark.parametrize("widths", [(WIDE["nmos"], T.min_w("nmos")),
-                                    (T.min_w("nmos"), WIDE["nmos"])])
-def test_strip_follows_wider_finger(widths):
-    left, right = widths
-    chain = [column(("VGND", "A", "Y"), wn=left), column(("Y", "A", "VGND"), wn=right)]
-    routing = route(place("unequal", Order([chain]), T, ports=ports("A", "Y")), T)
-    [strip] = [s for s in routing.strips if s.net == "Y"]
-    assert (strip.y0, strip.y1) == T.finger_span("nmos", max(widths))
-    assert len(strip.licons) == len(T.licon_rows(strip.y0, strip.y1)) > 1
+@pytest.mark.parametrize("name", LIBRARY)
+def test_vias_of_two_nets_keep_apart(name):
+    """A via's met1 pad is 0.29 x 0.23 um, so vias of two nets never sit one row or column apart"""
+    placement, routing = routed(name)
+    vias = {}
+    for net, (_, edges) in routing.paths.items():
+        for a, b in edges:
+            if a[0] != b[0]:
+                vias[(a[1], a[2])] = net
+    faults = [(place, near) for place, net in vias.items()
+              for near in [(place[0] + dm, place[1] + dk) for dm in (-1, 0, 1) for dk in (-1, 0, 1)]
+              if near != place and vias.get(near) not in (None, net)]
+    assert faults == []
 
 
 def test_short_strip_reaches_a_track():
@@ -186,58 +254,94 @@ def test_short_strip_reaches_a_track():
         assert strip_nodes(strip), f"{strip.net} {strip.kind} strip covers no track crossing"
 
 
+@pytest.mark.parametrize("widths", [(WIDE["nmos"], T.min_w("nmos")),
+                                    (T.min_w("nmos"), WIDE["nmos"])])
+def test_strip_beside_a_width_step_takes_the_narrow_finger(widths):
+    left, right = widths
+    chain = [column(("A_B", "A", "VGND"), wn=left), column(("VGND", "A_B", "Y"), wn=right)]
+    placement = place("step", Order([chain]), T, ports=ports("A", "Y"))
+    routing = route(placement, T)
+    [strip] = [s for s in routing.strips if s.net == "VGND"]
+    assert (strip.y0, strip.y1) == T.finger_span("nmos", min(widths))
+    assert len(strip.licons) == len(T.licon_rows(strip.y0, strip.y1))
+
+
 def test_walled_in_net_names_it(monkeypatch):
     attempts = {}
-    route_net = router._route_net
+    route_net = router._Pass.route_net
 
-    def counted(grid, net, terminals, taken):
-        result = route_net(grid, net, terminals, taken)
+    def counted(self, net, terminals):
+        result = route_net(self, net, terminals)
         attempts[net] = attempts.get(net, 0) + (result is None)
         return result
 
-    monkeypatch.setattr(router, "_route_net", counted)
+    monkeypatch.setattr(router._Pass, "route_net", counted)
     placement = inv_4()
-    last = len(placement.columns) - 1
-    wall_in(monkeypatch, "Y", "nmos", last, "VGND")
-    with pytest.raises(RouteError, match=rf"inv_4: net Y cannot be routed after {RIP_UP_PASSES}"):
+    last = placement.columns[-1].slot
+    first = placement.columns[0].slot
+    y_slot = next(c.slot for c in placement.columns if c.n_net == "Y")
+    wall_in(monkeypatch, "Y", "nmos", y_slot, "VGND")
+
+    # Both orders of the two nets fail, and no third is left to try
+    with pytest.raises(RouteError, match=r"inv_4: net Y cannot be routed after 2 rip-up passes"):
         route(placement, T)
-    assert attempts["Y"] == RIP_UP_PASSES
+    assert attempts["Y"] == 2
+    assert first < y_slot < last
 
 
-def test_failed_net_goes_first_on_next_pass(monkeypatch):
-    route_net = router._route_net
+def test_failed_net_goes_earlier_on_next_pass(monkeypatch):
+    route_net = router._Pass.route_net
     order = []
 
-    def fail_once(grid, net, terminals, taken):
+    def fail_once(self, net, terminals):
         order.append(net)
         if net == "A" and order.count("A") == 1:
             return None
-        return route_net(grid, net, terminals, taken)
+        return route_net(self, net, terminals)
 
-    monkeypatch.setattr(router, "_route_net", fail_once)
+    monkeypatch.setattr(router._Pass, "route_net", fail_once)
     routing = route(inv_4(), T)
     assert order == ["Y", "A", "A", "Y"]
     assert routing.passes == 2
     assert len(components(routing, "Y")) == 1
 
 
+def test_orders_already_tried_are_not_tried_again(monkeypatch):
+    """Two nets that each fail after the other would swap for ever"""
+    route_net = router._Pass.route_net
+    orders, current = [], []
+
+    def fail_second(self, net, terminals):
+        current.append(net)
+        if len(current) == 2:
+            orders.append(tuple(current))
+            current.clear()
+            return None
+        return route_net(self, net, terminals)
+
+    monkeypatch.setattr(router._Pass, "route_net", fail_second)
+    with pytest.raises(RouteError, match="after 2 rip-up passes"):
+        route(inv_4(), T)
+    assert orders == [("Y", "A"), ("A", "Y")]
+
+
 def test_li1_wall_sends_net_to_met1(monkeypatch):
     placement = inv_4()
     build = router._build
-    middle = 4
+    y_slot = next(c.slot for c in placement.columns if c.n_net == "Y")
+    middle = T.middle.poly_contact_rows[0] + 1
 
     def walled(placement, template):
         routing, grid = build(placement, template)
         for k in range(grid.first, grid.last + 1):
-            if grid.owner.get((LI1, middle, k)) is None:
-                grid.claim((LI1, middle, k), "VGND")
+            if grid.owner.get((LI1, y_slot, k)) is None:
+                grid.claim((LI1, y_slot, k), "VGND")
         return routing, grid
 
     monkeypatch.setattr(router, "_build", walled)
     routing = route(placement, T)
     tree, edges = routing.paths["Y"]
-    assert any(node[0] == MET1 and node[1] == middle for node in tree)
-    assert not any(node[0] == LI1 and node[1] == middle for node in tree)
+    assert any(node[0] == MET1 and node[1] == y_slot and node[2] == middle for node in tree)
     assert len(components(routing, "Y")) == 1
 
 
@@ -251,15 +355,29 @@ def test_claim_by_two_nets_fails():
     assert grid.owner[node] == "Y"
 
 
-def test_grid_joins_each_track_to_the_next():
-    grid = Grid(inv_1(), T)
+def test_hold_by_two_nets_blocks():
+    grid = Grid(inv_4(), T)
+    node = (LI1, 3, T.tracks.first_signal)
+    grid.hold(node, "Y")
+    grid.hold(node, "Y")
+    assert grid.owner[node] == "Y"
+    grid.hold(node, "A")
+    assert grid.owner[node] == BLOCKED
+
+
+def test_grid_covers_the_half_sites_inside_the_cell():
+    placement = inv_1()
+    grid = Grid(placement, T)
     first, last = T.tracks.first_signal, T.tracks.last_signal
-    for m in range(len(grid.xs)):
+    assert grid.slots == list(range(1, placement.slots))
+    for m in grid.slots:
         for layer in (LI1, MET1):
             for k in range(first, last):
                 assert grid.graph.has_edge((layer, m, k), (layer, m, k + 1)), (layer, m, k)
             assert (layer, m, first - 1) not in grid.graph
             assert (layer, m, last + 1) not in grid.graph
+    assert (LI1, 0, first) not in grid.graph
+    assert (LI1, placement.slots, first) not in grid.graph
 
 
 def test_claim_off_the_grid():
@@ -267,22 +385,22 @@ def test_claim_off_the_grid():
     first, last = T.tracks.first_signal, T.tracks.last_signal
 
     # Drop a claim past the outer tracks
-    grid.claim((LI1, 0, last + 1), "A")
-    grid.claim((MET1, 0, first - 1), "A")
+    grid.claim((LI1, 1, last + 1), "A")
+    grid.claim((MET1, 1, first - 1), "A")
     assert grid.owner == {}
 
     # Refuse a column or layer that the grid lacks
-    for node in ((LI1, len(grid.xs), first), (LI1, -1, first), ("met2", 0, first)):
+    for node in ((LI1, grid.slots[-1] + 1, first), (LI1, 0, first), ("met2", 1, first)):
         with pytest.raises(RouteError, match="is not a node of the grid"):
             grid.claim(node, "A", "inv_1")
 
 
-def test_contact_without_finger_fails():
+def test_node_without_finger_fails():
     placement = place("p_only", Order([[column(p=("VPWR", "A", "Y"))]]), T,
                       ports=ports("A", "Y"))
     placement.columns[0].n_net = "VGND"
     assert placement.columns[0].kind == CONTACT
-    with pytest.raises(RouteError, match="contact column 0 has no finger beside it"):
+    with pytest.raises(RouteError, match="diffusion node at slot 2 has no finger beside it"):
         route(placement, T)
 
 
