@@ -49,24 +49,24 @@ library ("evf16__ss_100C_1v60") {
     }
 
     cell ("evf16__ebufn_8") {
-        area : 52.5504 ;
+        area : 32.5312 ;
         cell_footprint : "evf16__ebuf" ;
-        cell_leakage_power : 6.15609 ;
+        cell_leakage_power : 6.14274 ;
         leakage_power () {
             when : "!A&!TE_B" ;
-            value : 12.5721 ;
+            value : 12.5664 ;
         }
         leakage_power () {
             when : "!A&TE_B" ;
-            value : 2.92551 ;
+            value : 2.90068 ;
         }
         leakage_power () {
             when : "A&!TE_B" ;
-            value : 3.14899 ;
+            value : 3.13959 ;
         }
         leakage_power () {
             when : "A&TE_B" ;
-            value : 5.97778 ;
+            value : 5.96428 ;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground ;
@@ -90,18 +90,18 @@ library ("evf16__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.00446523 ;
-            rise_capacitance : 0.00446522 ;
-            fall_capacitance : 0.00446524 ;
+            capacitance : 0.00447318 ;
+            rise_capacitance : 0.00447317 ;
+            fall_capacitance : 0.00447319 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
         }
         pin ("TE_B") {
             direction : input ;
-            capacitance : 0.0145029 ;
-            rise_capacitance : 0.0139515 ;
-            fall_capacitance : 0.0150542 ;
+            capacitance : 0.0141036 ;
+            rise_capacitance : 0.0137671 ;
+            fall_capacitance : 0.01444 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -110,7 +110,7 @@ library ("evf16__ss_100C_1v60") {
             direction : output ;
             function : "A" ;
             three_state : "TE_B" ;
-            capacitance : 0.0241491 ;
+            capacitance : 0.0185837 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -121,38 +121,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.11058, 0.130087, 0.189463, 0.3031, 0.675184", \
-                            "0.127043, 0.146519, 0.205859, 0.319563, 0.691818", \
-                            "0.188666, 0.207705, 0.266179, 0.379811, 0.752761", \
-                            "0.299069, 0.320717, 0.379799, 0.492452, 0.865113", \
-                            "0.437539, 0.466162, 0.532462, 0.644482, 1.01558") ;
+                    values ("0.0974598, 0.117934, 0.177872, 0.29161, 0.663632", \
+                            "0.113912, 0.134353, 0.194228, 0.30804, 0.680248", \
+                            "0.175153, 0.195193, 0.254029, 0.367736, 0.740681", \
+                            "0.279596, 0.303814, 0.36388, 0.476569, 0.849241", \
+                            "0.409306, 0.441828, 0.510826, 0.622991, 0.994117") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0447436, 0.0674366, 0.14476, 0.301479, 0.82363", \
-                            "0.0447488, 0.067446, 0.144763, 0.301479, 0.82363", \
-                            "0.0457918, 0.068076, 0.144897, 0.301484, 0.823629", \
-                            "0.0585801, 0.0784474, 0.148989, 0.302424, 0.823658", \
-                            "0.0803126, 0.10179, 0.164037, 0.307356, 0.824943") ;
+                    values ("0.0347063, 0.0573409, 0.134424, 0.291125, 0.813258", \
+                            "0.0347082, 0.0573501, 0.134427, 0.291126, 0.81326", \
+                            "0.0363517, 0.0582623, 0.134598, 0.291133, 0.813259", \
+                            "0.0491456, 0.0694792, 0.138941, 0.292126, 0.813315", \
+                            "0.0684853, 0.0923044, 0.154297, 0.29695, 0.814607") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.143093, 0.158974, 0.198676, 0.262887, 0.460742", \
-                            "0.158798, 0.174678, 0.214401, 0.278651, 0.476633", \
-                            "0.221194, 0.236908, 0.276499, 0.3409, 0.539182", \
-                            "0.353984, 0.372386, 0.416097, 0.483084, 0.682019", \
-                            "0.516014, 0.540186, 0.595252, 0.670996, 0.874518") ;
+                    values ("0.129083, 0.146428, 0.187019, 0.251155, 0.44884", \
+                            "0.144772, 0.162109, 0.202718, 0.266897, 0.46471", \
+                            "0.207261, 0.224377, 0.264798, 0.329144, 0.527279", \
+                            "0.334569, 0.355232, 0.400538, 0.467739, 0.66661", \
+                            "0.487446, 0.514605, 0.572218, 0.648383, 0.851517") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0351343, 0.0473785, 0.0845774, 0.158558, 0.414983", \
-                            "0.0351402, 0.0473886, 0.0845842, 0.15856, 0.41498", \
-                            "0.0353715, 0.0476909, 0.0848418, 0.158659, 0.414984", \
-                            "0.0479704, 0.0598995, 0.09469, 0.164544, 0.415887", \
-                            "0.0727741, 0.0866775, 0.121596, 0.185665, 0.424408") ;
+                    values ("0.0283589, 0.0411614, 0.0784555, 0.152478, 0.409312", \
+                            "0.0283626, 0.0411722, 0.078465, 0.15248, 0.409309", \
+                            "0.0285896, 0.0415015, 0.0787556, 0.152585, 0.409318", \
+                            "0.0413357, 0.0541792, 0.0890872, 0.158795, 0.410305", \
+                            "0.0642193, 0.0796661, 0.115456, 0.17921, 0.418299") ;
                 }
             }
             internal_power () {
@@ -160,20 +160,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0453498, 0.0463692, 0.0485643, 0.0502253, 0.0514448", \
-                            "0.0449844, 0.0459758, 0.0481403, 0.0498445, 0.0510964", \
-                            "0.0442895, 0.0448782, 0.0464418, 0.0481737, 0.0499657", \
-                            "0.0451384, 0.04525, 0.0459351, 0.0471811, 0.0491914", \
-                            "0.0495008, 0.0491758, 0.0489712, 0.0493856, 0.0508803") ;
+                    values ("0.0374562, 0.0385814, 0.0410232, 0.0427496, 0.0439291", \
+                            "0.0370852, 0.0381793, 0.0405692, 0.0423451, 0.0435639", \
+                            "0.0365915, 0.0371943, 0.0388401, 0.0406331, 0.0424256", \
+                            "0.0377239, 0.0377743, 0.038439, 0.0397047, 0.0417152", \
+                            "0.0424016, 0.0419204, 0.0416272, 0.0420271, 0.0435202") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0534732, 0.0546725, 0.0571379, 0.0589232, 0.0602155", \
-                            "0.0530187, 0.0542017, 0.0566738, 0.0584822, 0.0597911", \
-                            "0.0522941, 0.0532061, 0.0553983, 0.0573876, 0.059109", \
-                            "0.053421, 0.0536524, 0.0549662, 0.0568471, 0.0591756", \
-                            "0.0593668, 0.0585899, 0.0585597, 0.0596938, 0.0619812") ;
+                    values ("0.0469434, 0.0482588, 0.0510106, 0.052873, 0.0541391", \
+                            "0.0464853, 0.0477767, 0.0505287, 0.0524182, 0.0537049", \
+                            "0.0458927, 0.0468339, 0.049202, 0.0512909, 0.0530253", \
+                            "0.0474923, 0.0475452, 0.0488572, 0.050798, 0.0531431", \
+                            "0.0540571, 0.0528096, 0.0525773, 0.0537226, 0.0560259") ;
                 }
             }
             timing () {
@@ -183,38 +183,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0538058, 0.0717186, 0.128578, 0.239762, 0.606962", \
-                            "0.0700259, 0.0879583, 0.144848, 0.2561, 0.623515", \
-                            "0.107191, 0.130807, 0.193476, 0.305193, 0.672877", \
-                            "0.141921, 0.185393, 0.285084, 0.426255, 0.800822", \
-                            "0.113229, 0.198329, 0.379119, 0.601389, 1.07699") ;
+                    values ("0.0423203, 0.0606836, 0.11755, 0.228637, 0.595906", \
+                            "0.0581596, 0.0765472, 0.133451, 0.244609, 0.612089", \
+                            "0.0891271, 0.115516, 0.180994, 0.292758, 0.660492", \
+                            "0.108386, 0.159939, 0.267484, 0.412307, 0.788311", \
+                            "0.0500009, 0.152783, 0.35095, 0.581958, 1.06338") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0423329, 0.0664228, 0.144961, 0.3016, 0.823638", \
-                            "0.0424801, 0.0664503, 0.144947, 0.301595, 0.823636", \
-                            "0.0598687, 0.0812427, 0.151095, 0.301959, 0.823637", \
-                            "0.117193, 0.141752, 0.213115, 0.342145, 0.827104", \
-                            "0.246639, 0.275074, 0.358164, 0.498692, 0.923227") ;
+                    values ("0.0317957, 0.0560448, 0.134363, 0.291055, 0.813255", \
+                            "0.0321978, 0.0560982, 0.134347, 0.291055, 0.813256", \
+                            "0.0511609, 0.0733658, 0.141995, 0.291617, 0.813255", \
+                            "0.108533, 0.133763, 0.206081, 0.334642, 0.817249", \
+                            "0.238049, 0.266019, 0.351077, 0.492564, 0.915945") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.120469, 0.134184, 0.171576, 0.235513, 0.432386", \
-                            "0.135232, 0.148954, 0.186357, 0.250312, 0.447289", \
-                            "0.196584, 0.21043, 0.247954, 0.311965, 0.508996", \
-                            "0.302713, 0.320045, 0.36237, 0.429719, 0.628873", \
-                            "0.417975, 0.442004, 0.495523, 0.571107, 0.776778") ;
+                    values ("0.112647, 0.127427, 0.165765, 0.22997, 0.426766", \
+                            "0.127071, 0.141855, 0.1802, 0.244424, 0.441328", \
+                            "0.188102, 0.203081, 0.241583, 0.305886, 0.502864", \
+                            "0.290132, 0.309772, 0.354031, 0.422177, 0.621663", \
+                            "0.399265, 0.427044, 0.483976, 0.560957, 0.767301") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0310356, 0.0437467, 0.0832645, 0.159067, 0.415514", \
-                            "0.031045, 0.0437457, 0.0832593, 0.159065, 0.415515", \
-                            "0.0316074, 0.0441069, 0.083419, 0.159135, 0.415526", \
-                            "0.0423388, 0.0539497, 0.0909356, 0.164185, 0.416976", \
-                            "0.0623796, 0.0740582, 0.109383, 0.178258, 0.422934") ;
+                    values ("0.0240159, 0.0377703, 0.077953, 0.153662, 0.409957", \
+                            "0.0240214, 0.0377675, 0.0779473, 0.153658, 0.409958", \
+                            "0.0246755, 0.0381584, 0.0781073, 0.15373, 0.409972", \
+                            "0.0353475, 0.0481366, 0.0858999, 0.159206, 0.411637", \
+                            "0.0540638, 0.0674489, 0.104163, 0.17325, 0.4178") ;
                 }
             }
             timing () {
@@ -224,11 +224,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.241421, 0.283198, 0.412686, 0.662258, 1.4988", \
-                            "0.262382, 0.305205, 0.439098, 0.694834, 1.54", \
-                            "0.308455, 0.349869, 0.483752, 0.744019, 1.59735", \
-                            "0.38937, 0.427621, 0.55615, 0.814623, 1.67001", \
-                            "0.505441, 0.543182, 0.666551, 0.91593, 1.76112") ;
+                    values ("0.198263, 0.241492, 0.375028, 0.628855, 1.47072", \
+                            "0.221024, 0.265726, 0.403889, 0.664359, 1.5153", \
+                            "0.271987, 0.31442, 0.450099, 0.712531, 1.57033", \
+                            "0.355454, 0.394725, 0.524656, 0.783594, 1.64071", \
+                            "0.466536, 0.507063, 0.63167, 0.882749, 1.73072") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -236,11 +236,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.538303, 0.671715, 0.936813, 1.45565, 3.16881", \
-                            "0.523123, 0.611261, 0.885458, 1.41001, 3.12892", \
-                            "0.446885, 0.533305, 0.811649, 1.34607, 3.07715", \
-                            "0.4168, 0.50239, 0.754745, 1.269, 2.99028", \
-                            "0.444351, 0.516319, 0.758562, 1.25278, 2.89749") ;
+                    values ("0.473204, 0.556666, 0.821849, 1.33991, 3.0515", \
+                            "0.407533, 0.49762, 0.773222, 1.29753, 3.01547", \
+                            "0.342932, 0.428921, 0.706018, 1.2388, 2.96765", \
+                            "0.316141, 0.400067, 0.659012, 1.16937, 2.88565", \
+                            "0.37737, 0.440305, 0.674707, 1.15858, 2.7997") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -252,20 +252,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.0193705, -0.0193917, -0.0192059, -0.0187534, -0.0177378", \
-                            "-0.0205147, -0.0206977, -0.0209184, -0.0208639, -0.020308", \
-                            "-0.0215908, -0.0217914, -0.0220865, -0.0222043, -0.0220102", \
-                            "-0.0218495, -0.0220135, -0.0222645, -0.0223889, -0.0223098", \
-                            "-0.0202152, -0.0203552, -0.0205709, -0.0206849, -0.0206424") ;
+                    values ("-0.019159, -0.0191986, -0.0190297, -0.018669, -0.0178538", \
+                            "-0.0205629, -0.0208134, -0.0210874, -0.0210785, -0.0206829", \
+                            "-0.0216739, -0.021967, -0.0223494, -0.0225047, -0.0223893", \
+                            "-0.0219254, -0.0221876, -0.0225374, -0.0227018, -0.0226734", \
+                            "-0.0202421, -0.0204795, -0.0207932, -0.0209397, -0.0209151") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0789032, 0.0789589, 0.0790889, 0.0792529, 0.0795477", \
-                            "0.0783821, 0.078434, 0.07856, 0.0787119, 0.0789664", \
-                            "0.0781504, 0.0781995, 0.0783212, 0.0784663, 0.078706", \
-                            "0.0790302, 0.079076, 0.0791871, 0.0793203, 0.0795453", \
-                            "0.0819727, 0.0820124, 0.0821063, 0.0822186, 0.0824186") ;
+                    values ("0.0744641, 0.0745046, 0.0746262, 0.0747972, 0.0750854", \
+                            "0.0738406, 0.0738775, 0.0739966, 0.0741525, 0.0744096", \
+                            "0.073538, 0.0735732, 0.0736906, 0.0738435, 0.0740909", \
+                            "0.0743822, 0.0744162, 0.0745264, 0.0746724, 0.0749133", \
+                            "0.0773113, 0.0773403, 0.077436, 0.0775649, 0.0777885") ;
                 }
             }
             internal_power () {
@@ -274,44 +274,44 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0836483, 0.0836639, 0.0837076, 0.0834565, 0.0810329", \
-                            "0.0831324, 0.0831449, 0.0831854, 0.0829209, 0.0804537", \
-                            "0.0828849, 0.082897, 0.0829368, 0.0826703, 0.0801935", \
-                            "0.0837271, 0.0837378, 0.0837766, 0.0835101, 0.0810325", \
-                            "0.0866239, 0.0866182, 0.0866431, 0.0863715, 0.0838949") ;
+                    values ("0.0763291, 0.0763509, 0.0764246, 0.0762672, 0.0740157", \
+                            "0.0757244, 0.0757424, 0.0758123, 0.0756413, 0.0733478", \
+                            "0.0754412, 0.0754585, 0.0755281, 0.0753561, 0.0730538", \
+                            "0.0763294, 0.0763451, 0.0764155, 0.0762464, 0.0739487", \
+                            "0.0793226, 0.0793074, 0.079359, 0.0791873, 0.0768965") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.0202254, -0.0192235, -0.0175138, -0.0163423, -0.0154383", \
-                            "-0.0215184, -0.0205877, -0.0189392, -0.0177487, -0.0168166", \
-                            "-0.0231514, -0.0224368, -0.0209064, -0.0194811, -0.0181163", \
-                            "-0.0237089, -0.0232222, -0.0221232, -0.0208517, -0.0190947", \
-                            "-0.0221935, -0.0218336, -0.0210464, -0.0201349, -0.0185687") ;
+                    values ("-0.0191188, -0.0182264, -0.0168695, -0.0160432, -0.0154243", \
+                            "-0.0205783, -0.0197329, -0.0183526, -0.0174484, -0.0167873", \
+                            "-0.0222533, -0.0216404, -0.0203424, -0.0191565, -0.018053", \
+                            "-0.0227612, -0.0223714, -0.0214866, -0.0204333, -0.0189456", \
+                            "-0.0211398, -0.0208687, -0.0202815, -0.0195695, -0.0182618") ;
                 }
             }
         }
     }
 
     cell ("evf16__einvp_8") {
-        area : 47.5456 ;
+        area : 30.0288 ;
         cell_footprint : "evf16__einv" ;
-        cell_leakage_power : 4.60071 ;
+        cell_leakage_power : 4.58842 ;
         leakage_power () {
             when : "!A&!TE" ;
-            value : 0.0349478 ;
+            value : 0.0215215 ;
         }
         leakage_power () {
             when : "!A&TE" ;
-            value : 2.89437 ;
+            value : 2.88611 ;
         }
         leakage_power () {
             when : "A&!TE" ;
-            value : 0.0693693 ;
+            value : 0.0455215 ;
         }
         leakage_power () {
             when : "A&TE" ;
-            value : 15.4041 ;
+            value : 15.4005 ;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground ;
@@ -335,18 +335,18 @@ library ("evf16__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.0183509 ;
-            rise_capacitance : 0.0183509 ;
-            fall_capacitance : 0.0183509 ;
+            capacitance : 0.0182615 ;
+            rise_capacitance : 0.0182615 ;
+            fall_capacitance : 0.0182615 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
         }
         pin ("TE") {
             direction : input ;
-            capacitance : 0.0116907 ;
-            rise_capacitance : 0.0122502 ;
-            fall_capacitance : 0.0111312 ;
+            capacitance : 0.0116318 ;
+            rise_capacitance : 0.0121758 ;
+            fall_capacitance : 0.0110877 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -355,7 +355,7 @@ library ("evf16__ss_100C_1v60") {
             direction : output ;
             function : "!A" ;
             three_state : "!TE" ;
-            capacitance : 0.0234294 ;
+            capacitance : 0.018516 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -366,38 +366,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0359866, 0.054352, 0.111702, 0.22368, 0.594508", \
-                            "0.0478318, 0.0651916, 0.123209, 0.236475, 0.608427", \
-                            "0.0815085, 0.110176, 0.175543, 0.287425, 0.660159", \
-                            "0.118623, 0.166532, 0.279443, 0.430072, 0.802776", \
-                            "0.16139, 0.230188, 0.398564, 0.633861, 1.13221") ;
+                    values ("0.0306655, 0.0498379, 0.107679, 0.219737, 0.590569", \
+                            "0.0431565, 0.0605023, 0.118785, 0.232228, 0.604251", \
+                            "0.0706353, 0.102507, 0.171178, 0.283022, 0.655835", \
+                            "0.100533, 0.152895, 0.271018, 0.424804, 0.798397", \
+                            "0.13545, 0.210172, 0.385165, 0.624858, 1.12733") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0362453, 0.0604869, 0.139929, 0.297108, 0.819114", \
-                            "0.0369056, 0.0597016, 0.139767, 0.297085, 0.819114", \
-                            "0.0659508, 0.0899922, 0.150659, 0.296681, 0.819111", \
-                            "0.115231, 0.152851, 0.239152, 0.359619, 0.821838", \
-                            "0.194152, 0.248701, 0.380942, 0.557921, 0.961613") ;
+                    values ("0.0284359, 0.052626, 0.131968, 0.289072, 0.811041", \
+                            "0.0306668, 0.0520925, 0.131812, 0.28905, 0.811042", \
+                            "0.0573447, 0.0834717, 0.144296, 0.288869, 0.811039", \
+                            "0.101361, 0.142571, 0.232654, 0.35394, 0.814122", \
+                            "0.174754, 0.233372, 0.370877, 0.551155, 0.955644") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0241292, 0.0338695, 0.0640769, 0.123148, 0.319039", \
-                            "0.0377938, 0.0479003, 0.078972, 0.138702, 0.335148", \
-                            "0.0653398, 0.0861243, 0.133039, 0.196534, 0.39359", \
-                            "0.0968269, 0.133335, 0.216195, 0.324684, 0.551095", \
-                            "0.126743, 0.184378, 0.315859, 0.489443, 0.847951") ;
+                    values ("0.0214234, 0.0315559, 0.0619733, 0.121083, 0.31698", \
+                            "0.0342688, 0.0453633, 0.076686, 0.136507, 0.332984", \
+                            "0.0573988, 0.0804673, 0.129801, 0.194244, 0.391349", \
+                            "0.0826413, 0.123083, 0.209989, 0.320769, 0.548834", \
+                            "0.104377, 0.168049, 0.305739, 0.482817, 0.844315") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0169147, 0.0287765, 0.0679635, 0.146091, 0.406339", \
-                            "0.0193913, 0.029439, 0.0679412, 0.14609, 0.406344", \
-                            "0.0414835, 0.0550895, 0.0878741, 0.151533, 0.40634", \
-                            "0.0848177, 0.107683, 0.159189, 0.229971, 0.431834", \
-                            "0.161243, 0.197199, 0.277233, 0.383095, 0.615107") ;
+                    values ("0.0129256, 0.02478, 0.0639359, 0.142047, 0.402286", \
+                            "0.0166344, 0.0259502, 0.0639284, 0.142048, 0.402293", \
+                            "0.0361859, 0.0511989, 0.0851823, 0.147971, 0.40229", \
+                            "0.0757267, 0.10125, 0.155129, 0.226977, 0.428387", \
+                            "0.147046, 0.187099, 0.271027, 0.378845, 0.612234") ;
                 }
             }
             internal_power () {
@@ -405,20 +405,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0444589, 0.0458627, 0.0471629, 0.0476857, 0.0479857", \
-                            "0.0421238, 0.043153, 0.0452169, 0.0467294, 0.0478412", \
-                            "0.0429634, 0.0429485, 0.0434136, 0.0445714, 0.0464946", \
-                            "0.0495315, 0.0486419, 0.0471586, 0.0461035, 0.0459753", \
-                            "0.0674129, 0.0652399, 0.0612837, 0.0573167, 0.0521456") ;
+                    values ("0.0398801, 0.0419288, 0.0435965, 0.0441833, 0.0445019", \
+                            "0.0379289, 0.0390707, 0.0414018, 0.0430649, 0.0442401", \
+                            "0.0392356, 0.0391657, 0.0396021, 0.0408079, 0.0428218", \
+                            "0.0461796, 0.0451191, 0.0434934, 0.0423798, 0.0422572", \
+                            "0.064611, 0.062076, 0.0578034, 0.0536989, 0.0484428") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.00373218, -0.00261854, -0.00167959, -0.00132081, -0.00110894", \
-                            "-0.00645315, -0.00495378, -0.00266351, -0.0013955, -0.000580672", \
-                            "-0.00773102, -0.00719697, -0.00542239, -0.00338907, -0.00137685", \
-                            "-0.003013, -0.00404465, -0.00492671, -0.00449179, -0.00262411", \
-                            "0.0137734, 0.0105835, 0.00515469, 0.00136371, -0.000857942") ;
+                    values ("-0.00788788, -0.00624005, -0.0050286, -0.00462048, -0.00440018", \
+                            "-0.0107119, -0.00892901, -0.00625278, -0.00485366, -0.00399615", \
+                            "-0.0115023, -0.0110151, -0.00915761, -0.00699265, -0.00488567", \
+                            "-0.00607742, -0.00741583, -0.00852532, -0.00811805, -0.00618685", \
+                            "0.0115481, 0.00786002, 0.00188218, -0.00214428, -0.00443424") ;
                 }
             }
             timing () {
@@ -428,38 +428,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.118862, 0.137517, 0.194973, 0.306296, 0.67371", \
-                            "0.135102, 0.153763, 0.211229, 0.322571, 0.690116", \
-                            "0.196545, 0.215422, 0.273056, 0.384446, 0.752045", \
-                            "0.301971, 0.323568, 0.384343, 0.496616, 0.864525", \
-                            "0.434878, 0.462729, 0.532136, 0.647974, 1.01669") ;
+                    values ("0.107607, 0.126752, 0.184446, 0.29578, 0.663204", \
+                            "0.123734, 0.142885, 0.200588, 0.311939, 0.679493", \
+                            "0.18452, 0.204037, 0.261985, 0.37339, 0.740996", \
+                            "0.285776, 0.308922, 0.370787, 0.483248, 0.851207", \
+                            "0.411947, 0.443022, 0.51497, 0.631492, 1.00037") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0439229, 0.0660943, 0.142114, 0.297504, 0.819115", \
-                            "0.0439393, 0.0661014, 0.142116, 0.297505, 0.819114", \
-                            "0.0447579, 0.066627, 0.142288, 0.297534, 0.819115", \
-                            "0.0536664, 0.0740245, 0.146251, 0.298773, 0.819183", \
-                            "0.0732401, 0.0919725, 0.158487, 0.303978, 0.819822") ;
+                    values ("0.0362924, 0.0583846, 0.134172, 0.289448, 0.811044", \
+                            "0.0363074, 0.0583907, 0.134173, 0.289449, 0.811041", \
+                            "0.0374606, 0.0591047, 0.134395, 0.289482, 0.811044", \
+                            "0.047149, 0.0672171, 0.138762, 0.290847, 0.811137", \
+                            "0.067032, 0.0857352, 0.151604, 0.296243, 0.811801") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0259045, 0.0347979, 0.0641041, 0.12263, 0.316652", \
-                            "0.0414586, 0.0507155, 0.0800814, 0.138652, 0.332828", \
-                            "0.0727782, 0.0890073, 0.128517, 0.190418, 0.384843", \
-                            "0.104372, 0.136855, 0.208765, 0.302368, 0.520323", \
-                            "0.100304, 0.163498, 0.295847, 0.456052, 0.7732") ;
+                    values ("0.0215753, 0.0304581, 0.059782, 0.118386, 0.312429", \
+                            "0.0361006, 0.0459056, 0.0753303, 0.133975, 0.328168", \
+                            "0.0628902, 0.0810605, 0.122566, 0.185375, 0.379859", \
+                            "0.0853829, 0.122576, 0.199438, 0.295665, 0.515215", \
+                            "0.064454, 0.13793, 0.280478, 0.445917, 0.76667") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0172696, 0.0287233, 0.0676571, 0.145926, 0.406338", \
-                            "0.0191245, 0.0296304, 0.0676897, 0.145925, 0.406334", \
-                            "0.0370646, 0.0480373, 0.0811299, 0.150348, 0.406332", \
-                            "0.0801883, 0.0956895, 0.136342, 0.203835, 0.425234", \
-                            "0.167222, 0.188934, 0.244953, 0.328894, 0.551815") ;
+                    values ("0.0132458, 0.0247604, 0.0637695, 0.141994, 0.402289", \
+                            "0.0159217, 0.0261186, 0.0638092, 0.141993, 0.402293", \
+                            "0.0330255, 0.0448396, 0.0785106, 0.14697, 0.402288", \
+                            "0.0736288, 0.0909391, 0.133339, 0.201328, 0.421888", \
+                            "0.156478, 0.181279, 0.240564, 0.325898, 0.549228") ;
                 }
             }
             timing () {
@@ -469,11 +469,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.223879, 0.264395, 0.395031, 0.651757, 1.50286", \
-                            "0.192891, 0.234894, 0.369796, 0.630271, 1.48452", \
-                            "0.174057, 0.209847, 0.335581, 0.592731, 1.44768", \
-                            "0.152595, 0.188602, 0.309854, 0.559675, 1.38946", \
-                            "0.173273, 0.208018, 0.31877, 0.540106, 1.33827") ;
+                    values ("0.190761, 0.232295, 0.363196, 0.61903, 1.4677", \
+                            "0.161187, 0.204057, 0.339482, 0.599327, 1.4515", \
+                            "0.140657, 0.182671, 0.308215, 0.563628, 1.41575", \
+                            "0.124735, 0.160707, 0.282343, 0.533795, 1.36005", \
+                            "0.145566, 0.181609, 0.293788, 0.516054, 1.3115") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -481,11 +481,11 @@ library ("evf16__ss_100C_1v60") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.570784, 0.657661, 0.929345, 1.45194, 3.16777", \
-                            "0.599885, 0.673437, 0.946064, 1.46946, 3.18681", \
-                            "0.631834, 0.717113, 0.99006, 1.5163, 3.23708", \
-                            "0.71074, 0.79286, 1.06155, 1.58794, 3.31315", \
-                            "0.824354, 0.901822, 1.15955, 1.67785, 3.39846") ;
+                    values ("0.503419, 0.59132, 0.864274, 1.38592, 3.09823", \
+                            "0.519649, 0.608122, 0.882906, 1.40667, 3.12338", \
+                            "0.565736, 0.652116, 0.926639, 1.45355, 3.17428", \
+                            "0.646194, 0.728577, 0.997688, 1.52437, 3.2496", \
+                            "0.760366, 0.837679, 1.09488, 1.61241, 3.33282") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -497,20 +497,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.05219, 0.0521991, 0.0522457, 0.0520038, 0.0495799", \
-                            "0.051804, 0.051814, 0.0518599, 0.0516164, 0.0491855", \
-                            "0.0513108, 0.0513214, 0.0513666, 0.0511217, 0.048686", \
-                            "0.0515591, 0.0515705, 0.0516141, 0.0513674, 0.0489282", \
-                            "0.053576, 0.053591, 0.0536349, 0.0533838, 0.050939") ;
+                    values ("0.047994, 0.0480175, 0.0480967, 0.0479349, 0.0456406", \
+                            "0.0475602, 0.0475846, 0.0476629, 0.0474993, 0.0451978", \
+                            "0.0470348, 0.0470597, 0.0471369, 0.046971, 0.0446644", \
+                            "0.047303, 0.0473271, 0.0474026, 0.0472327, 0.0449207", \
+                            "0.0493784, 0.0494059, 0.0494781, 0.049301, 0.04698") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0136045, 0.0144613, 0.0159995, 0.0171258, 0.0180005", \
-                            "0.0132013, 0.0140591, 0.0156166, 0.0167534, 0.017625", \
-                            "0.0126671, 0.0134587, 0.0149646, 0.0161611, 0.0171393", \
-                            "0.0128085, 0.0134673, 0.0148091, 0.0160492, 0.0172833", \
-                            "0.0149965, 0.015552, 0.01672, 0.0179012, 0.0193021") ;
+                    values ("0.0134243, 0.0143498, 0.0158807, 0.0168901, 0.017607", \
+                            "0.0129521, 0.013877, 0.0154331, 0.0164615, 0.0171856", \
+                            "0.0123658, 0.0132084, 0.0147092, 0.0158197, 0.0166717", \
+                            "0.0124713, 0.0131693, 0.0145126, 0.0156978, 0.0168386", \
+                            "0.014657, 0.0152455, 0.0164179, 0.01756, 0.0188893") ;
                 }
             }
             internal_power () {
@@ -519,20 +519,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0125038, 0.0124142, 0.0123509, 0.012492, 0.0130188", \
-                            "0.0119263, 0.0118996, 0.0119287, 0.012111, 0.0126556", \
-                            "0.0114267, 0.0114196, 0.0114878, 0.0116941, 0.0122372", \
-                            "0.0118279, 0.0118102, 0.0118366, 0.011972, 0.0123903", \
-                            "0.0142546, 0.0142317, 0.0142338, 0.0143216, 0.0146392") ;
+                    values ("0.0118142, 0.0117605, 0.0118019, 0.0120361, 0.0125757", \
+                            "0.0112324, 0.0112392, 0.0113617, 0.0116265, 0.01218", \
+                            "0.010746, 0.0107655, 0.0109123, 0.0111927, 0.011748", \
+                            "0.0111395, 0.0111377, 0.0112215, 0.0114253, 0.0118908", \
+                            "0.013591, 0.0135782, 0.0136205, 0.0137614, 0.0141324") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0339398, 0.0339826, 0.0340525, 0.0341224, 0.034257", \
-                            "0.0335767, 0.0336191, 0.033686, 0.0337515, 0.0338741", \
-                            "0.0331124, 0.0331528, 0.033215, 0.0332752, 0.0333876", \
-                            "0.0334125, 0.0334469, 0.033497, 0.0335459, 0.0336444", \
-                            "0.0355953, 0.0356008, 0.0356153, 0.0356339, 0.0356965") ;
+                    values ("0.0297094, 0.0297514, 0.0298431, 0.0299531, 0.0301415", \
+                            "0.0293065, 0.0293473, 0.0294335, 0.0295372, 0.0297105", \
+                            "0.028817, 0.0288548, 0.0289321, 0.0290258, 0.0291873", \
+                            "0.0291542, 0.0291774, 0.0292354, 0.0293102, 0.0294517", \
+                            "0.0314189, 0.0314096, 0.0314168, 0.0314494, 0.0315445") ;
                 }
             }
         }
@@ -563,16 +563,16 @@ library ("evf16__ss_100C_1v60") {
     }
 
     cell ("evf16__inv_4") {
-        area : 12.512 ;
+        area : 10.0096 ;
         cell_footprint : "evf16__inv" ;
-        cell_leakage_power : 3.14901 ;
+        cell_leakage_power : 3.14634 ;
         leakage_power () {
             when : "!A" ;
-            value : 0.0212256 ;
+            value : 0.0173986 ;
         }
         leakage_power () {
             when : "A" ;
-            value : 6.27679 ;
+            value : 6.27528 ;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground ;
@@ -596,9 +596,9 @@ library ("evf16__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.00906853 ;
-            rise_capacitance : 0.00906846 ;
-            fall_capacitance : 0.0090686 ;
+            capacitance : 0.0091851 ;
+            rise_capacitance : 0.00918505 ;
+            fall_capacitance : 0.00918516 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -616,38 +616,38 @@ library ("evf16__ss_100C_1v60") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0206726, 0.0375657, 0.0905734, 0.195269, 0.543474", \
-                            "0.0358045, 0.053116, 0.106429, 0.211558, 0.560177", \
-                            "0.0627988, 0.100247, 0.169295, 0.273919, 0.62272", \
-                            "0.0917141, 0.158304, 0.288255, 0.439897, 0.791363", \
-                            "0.121824, 0.221157, 0.429551, 0.685842, 1.17347") ;
+                    values ("0.0182422, 0.0354407, 0.0885563, 0.193268, 0.541477", \
+                            "0.0326781, 0.0509965, 0.104376, 0.209542, 0.558177", \
+                            "0.0557473, 0.0962171, 0.16725, 0.27188, 0.620707", \
+                            "0.079831, 0.150857, 0.284267, 0.437493, 0.789333", \
+                            "0.104655, 0.209789, 0.422887, 0.681703, 1.17127") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0158887, 0.0388402, 0.115353, 0.268365, 0.778393", \
-                            "0.0216366, 0.0398851, 0.115353, 0.268364, 0.778393", \
-                            "0.0508866, 0.075224, 0.129897, 0.26873, 0.778392", \
-                            "0.0979144, 0.145356, 0.229314, 0.334872, 0.78095", \
-                            "0.173208, 0.248387, 0.395656, 0.560149, 0.919022") ;
+                    values ("0.0128882, 0.0358565, 0.112374, 0.265387, 0.775416", \
+                            "0.0200823, 0.0372386, 0.112375, 0.265387, 0.775416", \
+                            "0.0464581, 0.0727987, 0.127581, 0.265818, 0.775416", \
+                            "0.0895595, 0.140603, 0.226961, 0.332809, 0.778066", \
+                            "0.161094, 0.240391, 0.391495, 0.557719, 0.916818") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.015993, 0.0267643, 0.0606629, 0.127783, 0.351134", \
-                            "0.0294812, 0.042867, 0.0771931, 0.144573, 0.36816", \
-                            "0.0530288, 0.0822664, 0.137637, 0.208103, 0.431799", \
-                            "0.0805216, 0.133769, 0.235623, 0.356794, 0.60267", \
-                            "0.107118, 0.192565, 0.359555, 0.560536, 0.95074") ;
+                    values ("0.0145161, 0.0254685, 0.0594168, 0.126543, 0.349891", \
+                            "0.0270688, 0.0415265, 0.075928, 0.143326, 0.366919", \
+                            "0.0477184, 0.079171, 0.136006, 0.206845, 0.430554", \
+                            "0.070883, 0.128055, 0.232558, 0.354911, 0.601418", \
+                            "0.0919355, 0.183291, 0.354449, 0.557359, 0.949012") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.00895246, 0.0221736, 0.0663104, 0.154596, 0.44888", \
-                            "0.014544, 0.0244457, 0.0663102, 0.154594, 0.448884", \
-                            "0.0355513, 0.0530736, 0.0874932, 0.159105, 0.448884", \
-                            "0.0757416, 0.106924, 0.166076, 0.239141, 0.466451", \
-                            "0.147699, 0.197996, 0.293532, 0.409078, 0.644195") ;
+                    values ("0.00719709, 0.0204284, 0.064571, 0.152856, 0.447147", \
+                            "0.0129689, 0.023038, 0.0645713, 0.152858, 0.447144", \
+                            "0.0323151, 0.0512038, 0.0863324, 0.157531, 0.447146", \
+                            "0.0699988, 0.103633, 0.164258, 0.23793, 0.464898", \
+                            "0.138659, 0.192665, 0.290632, 0.407209, 0.64307") ;
                 }
             }
             internal_power () {
@@ -655,20 +655,20 @@ library ("evf16__ss_100C_1v60") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0210184, 0.0219135, 0.0224497, 0.0226202, 0.0226764", \
-                            "0.0201062, 0.0206861, 0.0216338, 0.0221804, 0.0225326", \
-                            "0.0209315, 0.0207959, 0.020956, 0.0214324, 0.0220987", \
-                            "0.0250126, 0.024071, 0.0228731, 0.0221799, 0.0220094", \
-                            "0.0358653, 0.0336748, 0.0304866, 0.0277488, 0.0247513") ;
+                    values ("0.019263, 0.0204105, 0.0210304, 0.0212133, 0.021283", \
+                            "0.0185388, 0.0191613, 0.0201825, 0.0207607, 0.0211263", \
+                            "0.0195194, 0.0193438, 0.0194963, 0.0199906, 0.0206812", \
+                            "0.0237755, 0.0227089, 0.0214467, 0.0207374, 0.0205761", \
+                            "0.0348798, 0.0324475, 0.0291198, 0.026333, 0.0233138") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.00274295, -0.00199889, -0.00161748, -0.00151103, -0.00144554", \
-                            "-0.00426216, -0.00329334, -0.00224388, -0.0018094, -0.00157147", \
-                            "-0.0043655, -0.0041689, -0.00332545, -0.00253218, -0.00188563", \
-                            "-0.00112097, -0.00226781, -0.0029955, -0.00285972, -0.00222971", \
-                            "0.00915573, 0.0059236, 0.00191256, -0.000232671, -0.00137822") ;
+                    values ("-0.00462372, -0.00365044, -0.00320681, -0.0030924, -0.00302701", \
+                            "-0.00609564, -0.00501137, -0.0038577, -0.00339763, -0.0031511", \
+                            "-0.0059967, -0.00583944, -0.00496618, -0.0041393, -0.00347168", \
+                            "-0.00246142, -0.00381188, -0.00461773, -0.0044803, -0.00382818", \
+                            "0.00818482, 0.00460622, 0.000366033, -0.00183817, -0.00298792") ;
                 }
             }
         }

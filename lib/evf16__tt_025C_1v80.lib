@@ -49,24 +49,24 @@ library ("evf16__tt_025C_1v80") {
     }
 
     cell ("evf16__ebufn_8") {
-        area : 52.5504 ;
+        area : 32.5312 ;
         cell_footprint : "evf16__ebuf" ;
-        cell_leakage_power : 1.26863 ;
+        cell_leakage_power : 1.26862 ;
         leakage_power () {
             when : "!A&!TE_B" ;
             value : 2.66791 ;
         }
         leakage_power () {
             when : "!A&TE_B" ;
-            value : 0.550485 ;
+            value : 0.550471 ;
         }
         leakage_power () {
             when : "A&!TE_B" ;
-            value : 0.65563 ;
+            value : 0.655625 ;
         }
         leakage_power () {
             when : "A&TE_B" ;
-            value : 1.20048 ;
+            value : 1.20046 ;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground ;
@@ -90,18 +90,18 @@ library ("evf16__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.00454452 ;
-            rise_capacitance : 0.00454451 ;
-            fall_capacitance : 0.00454454 ;
+            capacitance : 0.00455246 ;
+            rise_capacitance : 0.00455245 ;
+            fall_capacitance : 0.00455248 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
         }
         pin ("TE_B") {
             direction : input ;
-            capacitance : 0.0145885 ;
-            rise_capacitance : 0.0140386 ;
-            fall_capacitance : 0.0151384 ;
+            capacitance : 0.0141872 ;
+            rise_capacitance : 0.0138533 ;
+            fall_capacitance : 0.0145211 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -110,7 +110,7 @@ library ("evf16__tt_025C_1v80") {
             direction : output ;
             function : "A" ;
             three_state : "TE_B" ;
-            capacitance : 0.0225086 ;
+            capacitance : 0.0175711 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -121,38 +121,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0764025, 0.0908565, 0.135974, 0.222937, 0.50714", \
-                            "0.0910889, 0.105485, 0.150435, 0.237415, 0.521828", \
-                            "0.139405, 0.153772, 0.197675, 0.284121, 0.569012", \
-                            "0.200116, 0.217805, 0.26271, 0.34782, 0.631955", \
-                            "0.251347, 0.274569, 0.327908, 0.412869, 0.694883") ;
+                    values ("0.0679319, 0.082943, 0.128366, 0.215402, 0.499552", \
+                            "0.0826241, 0.0975795, 0.142794, 0.229844, 0.514227", \
+                            "0.129494, 0.144798, 0.188959, 0.275421, 0.560298", \
+                            "0.185384, 0.20522, 0.25105, 0.336165, 0.620318", \
+                            "0.23108, 0.256694, 0.312213, 0.397392, 0.67949") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0313014, 0.0487309, 0.108546, 0.229194, 0.630673", \
-                            "0.0313092, 0.0487446, 0.10855, 0.229194, 0.630671", \
-                            "0.0346967, 0.0508911, 0.108973, 0.229204, 0.63067", \
-                            "0.0465336, 0.0618294, 0.113479, 0.230348, 0.630952", \
-                            "0.0632518, 0.0819004, 0.129797, 0.236046, 0.632235") ;
+                    values ("0.0245443, 0.041838, 0.101474, 0.222101, 0.623564", \
+                            "0.024549, 0.0418515, 0.101479, 0.222101, 0.623563", \
+                            "0.0285557, 0.0444354, 0.102, 0.222119, 0.623563", \
+                            "0.0392144, 0.0557297, 0.106637, 0.223265, 0.623856", \
+                            "0.0541475, 0.0745907, 0.123138, 0.228935, 0.625166") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.101544, 0.112794, 0.139764, 0.181434, 0.305445", \
-                            "0.116467, 0.127698, 0.154665, 0.196368, 0.320491", \
-                            "0.176419, 0.18762, 0.214601, 0.256475, 0.380841", \
-                            "0.282666, 0.297301, 0.330632, 0.376846, 0.503184", \
-                            "0.417554, 0.436044, 0.479109, 0.536067, 0.669634") ;
+                    values ("0.0923833, 0.104648, 0.132188, 0.173745, 0.297553", \
+                            "0.107328, 0.119563, 0.147091, 0.188681, 0.312604", \
+                            "0.166906, 0.179248, 0.206842, 0.24863, 0.3728", \
+                            "0.268362, 0.284591, 0.319258, 0.365637, 0.491751", \
+                            "0.397759, 0.418125, 0.462825, 0.520153, 0.653173") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0242308, 0.0323173, 0.0556642, 0.100949, 0.258383", \
-                            "0.0242407, 0.0323372, 0.055684, 0.100957, 0.258375", \
-                            "0.0255521, 0.0334332, 0.0563864, 0.10127, 0.258423", \
-                            "0.0397671, 0.048538, 0.0706247, 0.111354, 0.261547", \
-                            "0.059981, 0.0704555, 0.096625, 0.13592, 0.273124") ;
+                    values ("0.0199519, 0.028515, 0.0519765, 0.0972871, 0.255068", \
+                            "0.0199589, 0.0285345, 0.0520004, 0.0972958, 0.255079", \
+                            "0.0217179, 0.0299933, 0.0528594, 0.0976621, 0.255109", \
+                            "0.0350547, 0.0446258, 0.0671914, 0.107737, 0.258206", \
+                            "0.0539368, 0.0652031, 0.0922488, 0.131565, 0.269024") ;
                 }
             }
             internal_power () {
@@ -160,20 +160,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0548555, 0.0560728, 0.0590385, 0.0615475, 0.0635237", \
-                            "0.0543206, 0.0554481, 0.0581977, 0.0607309, 0.0628523", \
-                            "0.0540749, 0.0544698, 0.0559548, 0.058126, 0.0609902", \
-                            "0.0572321, 0.0569878, 0.0571248, 0.0581801, 0.0607318", \
-                            "0.0685715, 0.06765, 0.0665128, 0.0661536, 0.067291") ;
+                    values ("0.0459229, 0.0472142, 0.0504339, 0.0530247, 0.0549446", \
+                            "0.0453946, 0.0465945, 0.0495398, 0.0521563, 0.0542429", \
+                            "0.0454841, 0.0458332, 0.047334, 0.0495504, 0.0524076", \
+                            "0.0489887, 0.0486133, 0.048674, 0.0497282, 0.0522768", \
+                            "0.0609385, 0.0596634, 0.058376, 0.0579811, 0.059118") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0671258, 0.0684824, 0.0714638, 0.0736596, 0.0752711", \
-                            "0.0663478, 0.0676463, 0.0705942, 0.0728345, 0.0744997", \
-                            "0.0659566, 0.0667245, 0.0691224, 0.0716161, 0.073981", \
-                            "0.071334, 0.0705508, 0.0713675, 0.0733902, 0.0762602", \
-                            "0.0875981, 0.0845405, 0.0823203, 0.0830267, 0.0854918") ;
+                    values ("0.0596839, 0.0610917, 0.0643687, 0.0666426, 0.068222", \
+                            "0.0589314, 0.0602589, 0.0634795, 0.0658042, 0.0674451", \
+                            "0.0588573, 0.0594912, 0.0620002, 0.0645875, 0.0669621", \
+                            "0.0651867, 0.0637393, 0.0643823, 0.0664494, 0.0693303", \
+                            "0.0822329, 0.0783473, 0.0755085, 0.0761973, 0.0786796") ;
                 }
             }
             timing () {
@@ -183,38 +183,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0394188, 0.0528714, 0.0959126, 0.180602, 0.460656", \
-                            "0.0544224, 0.0679819, 0.111069, 0.195807, 0.47603", \
-                            "0.084891, 0.105502, 0.15805, 0.244252, 0.524751", \
-                            "0.107271, 0.14793, 0.23753, 0.357152, 0.652993", \
-                            "0.0680242, 0.1462, 0.309938, 0.508202, 0.911107") ;
+                    values ("0.0315788, 0.0452931, 0.0882932, 0.172916, 0.453045", \
+                            "0.0459541, 0.0599788, 0.10306, 0.187732, 0.468017", \
+                            "0.070512, 0.0939411, 0.148879, 0.235768, 0.516372", \
+                            "0.0796268, 0.127484, 0.224101, 0.346958, 0.644497", \
+                            "0.0168015, 0.11004, 0.287878, 0.493342, 0.901241") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0298871, 0.0482534, 0.108676, 0.229238, 0.630676", \
-                            "0.0306847, 0.0485538, 0.1087, 0.229238, 0.630677", \
-                            "0.0505759, 0.0675308, 0.119192, 0.23153, 0.63068", \
-                            "0.107012, 0.126831, 0.183079, 0.283038, 0.641426", \
-                            "0.225203, 0.249294, 0.319246, 0.432989, 0.760306") ;
+                    values ("0.0227051, 0.0411354, 0.101383, 0.222002, 0.623561", \
+                            "0.0244179, 0.0417446, 0.101422, 0.222004, 0.623561", \
+                            "0.0448075, 0.0620593, 0.113438, 0.224787, 0.623559", \
+                            "0.100943, 0.121168, 0.178271, 0.278253, 0.634967", \
+                            "0.219031, 0.242059, 0.31364, 0.428541, 0.75586") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0840276, 0.0936643, 0.118533, 0.159749, 0.283476", \
-                            "0.0982931, 0.107939, 0.132817, 0.174048, 0.29787", \
-                            "0.154077, 0.16458, 0.190381, 0.231992, 0.356039", \
-                            "0.236383, 0.25108, 0.283588, 0.32968, 0.456967", \
-                            "0.337282, 0.357404, 0.400606, 0.456391, 0.591694") ;
+                    values ("0.079506, 0.0899505, 0.115502, 0.156952, 0.280663", \
+                            "0.093498, 0.103948, 0.129507, 0.170974, 0.294789", \
+                            "0.148474, 0.160118, 0.186827, 0.228749, 0.352833", \
+                            "0.2275, 0.244165, 0.278409, 0.325219, 0.452892", \
+                            "0.324681, 0.347664, 0.393413, 0.45038, 0.586306") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0210892, 0.0288726, 0.0533824, 0.100384, 0.258753", \
-                            "0.0211011, 0.0288759, 0.0533792, 0.100384, 0.25876", \
-                            "0.0238678, 0.0311607, 0.0546214, 0.100881, 0.258862", \
-                            "0.036167, 0.0433205, 0.0651378, 0.108201, 0.261502", \
-                            "0.0533182, 0.0611239, 0.084064, 0.125069, 0.269212") ;
+                    values ("0.0167409, 0.0252774, 0.0503506, 0.097379, 0.255639", \
+                            "0.0167477, 0.0252781, 0.0503456, 0.0973797, 0.255638", \
+                            "0.0196769, 0.0277055, 0.051651, 0.0979109, 0.25575", \
+                            "0.0311766, 0.0394025, 0.0621418, 0.105395, 0.258663", \
+                            "0.0469441, 0.0560229, 0.0804879, 0.122058, 0.266291") ;
                 }
             }
             timing () {
@@ -224,11 +224,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.214222, 0.257128, 0.389353, 0.640557, 1.47635", \
-                            "0.232177, 0.275289, 0.410734, 0.668815, 1.51472", \
-                            "0.25799, 0.299412, 0.433423, 0.694565, 1.54871", \
-                            "0.300989, 0.339432, 0.466061, 0.723816, 1.57861", \
-                            "0.341897, 0.379151, 0.5034, 0.753364, 1.59576") ;
+                    values ("0.176301, 0.22034, 0.3561, 0.611867, 1.45359", \
+                            "0.196618, 0.241517, 0.380479, 0.642708, 1.49436", \
+                            "0.228622, 0.270952, 0.406256, 0.66881, 1.52625", \
+                            "0.271826, 0.311305, 0.440881, 0.699299, 1.55499", \
+                            "0.310292, 0.348787, 0.473819, 0.725616, 1.57204") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -236,11 +236,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.5353, 0.638066, 0.902314, 1.41916, 3.12548", \
-                            "0.48406, 0.57301, 0.848663, 1.37325, 3.08782", \
-                            "0.410814, 0.495725, 0.771963, 1.30591, 3.03479", \
-                            "0.374013, 0.459087, 0.715194, 1.22686, 2.9435", \
-                            "0.383655, 0.455843, 0.697672, 1.19449, 2.84343") ;
+                    values ("0.448201, 0.531703, 0.795897, 1.312, 3.01691", \
+                            "0.379052, 0.469294, 0.745759, 1.26989, 2.98353", \
+                            "0.317261, 0.4015, 0.67599, 1.20794, 2.93426", \
+                            "0.285792, 0.367577, 0.627945, 1.13627, 2.84808", \
+                            "0.314142, 0.385915, 0.622994, 1.10929, 2.75462") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -252,20 +252,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.025301, -0.0253606, -0.0252323, -0.0248347, -0.0239761", \
-                            "-0.0267399, -0.027042, -0.0274831, -0.0276448, -0.0273386", \
-                            "-0.027998, -0.028253, -0.0286481, -0.0288818, -0.0289145", \
-                            "-0.0275409, -0.0277446, -0.0280639, -0.0282638, -0.0283446", \
-                            "-0.0223948, -0.0225691, -0.0228413, -0.0230138, -0.0230958") ;
+                    values ("-0.0250721, -0.0251569, -0.0250301, -0.0246999, -0.0239811", \
+                            "-0.0267518, -0.0271424, -0.0276428, -0.0278221, -0.0276073", \
+                            "-0.0279944, -0.0283701, -0.0288758, -0.0291452, -0.029217", \
+                            "-0.0275042, -0.0278368, -0.0282827, -0.0285268, -0.0286315", \
+                            "-0.0222756, -0.0225805, -0.0229832, -0.0231987, -0.0232833") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.100121, 0.100178, 0.100303, 0.100462, 0.100745", \
-                            "0.0993299, 0.0993847, 0.0995075, 0.0996475, 0.0998877", \
-                            "0.0995558, 0.0996099, 0.0997295, 0.0998637, 0.100087", \
-                            "0.102192, 0.102245, 0.102357, 0.102482, 0.102692", \
-                            "0.109616, 0.109667, 0.10977, 0.109881, 0.110072") ;
+                    values ("0.0949901, 0.0950337, 0.0951533, 0.0953151, 0.095591", \
+                            "0.094061, 0.0941013, 0.0942191, 0.0943682, 0.0946169", \
+                            "0.0942151, 0.094255, 0.094373, 0.0945203, 0.094762", \
+                            "0.0968253, 0.0968648, 0.0969762, 0.0971169, 0.0973509", \
+                            "0.104252, 0.10429, 0.104393, 0.104522, 0.10474") ;
                 }
             }
             internal_power () {
@@ -274,40 +274,40 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.104007, 0.104024, 0.104062, 0.10374, 0.100677", \
-                            "0.103231, 0.103244, 0.103279, 0.102939, 0.0998182", \
-                            "0.10345, 0.103463, 0.103497, 0.103155, 0.100022", \
-                            "0.106075, 0.10608, 0.106109, 0.105765, 0.102631", \
-                            "0.113573, 0.113525, 0.113504, 0.113141, 0.109997") ;
+                    values ("0.0955969, 0.0956203, 0.0956898, 0.09547, 0.0926027", \
+                            "0.0947058, 0.0947242, 0.0947887, 0.0945516, 0.0916287", \
+                            "0.0949207, 0.0949392, 0.0950045, 0.0947674, 0.0918362", \
+                            "0.0976398, 0.0976437, 0.0977025, 0.0974684, 0.0945448", \
+                            "0.105273, 0.105185, 0.105173, 0.104916, 0.101984") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.02627, -0.024991, -0.0228813, -0.0214855, -0.0203999", \
-                            "-0.0280766, -0.0269071, -0.0248347, -0.0233444, -0.0221847", \
-                            "-0.0299756, -0.0291372, -0.0273315, -0.0255727, -0.0237898", \
-                            "-0.029803, -0.0292283, -0.0279837, -0.0265584, -0.0244299", \
-                            "-0.0247211, -0.024278, -0.0233693, -0.0223765, -0.0206638") ;
+                    values ("-0.024878, -0.023751, -0.0220845, -0.021097, -0.0203767", \
+                            "-0.0268518, -0.0258121, -0.0240808, -0.0229296, -0.0220836", \
+                            "-0.0287569, -0.0280626, -0.0265653, -0.0251032, -0.0236383", \
+                            "-0.0285075, -0.0280643, -0.0270954, -0.0259371, -0.0241371", \
+                            "-0.0232592, -0.0229324, -0.0222841, -0.0215412, -0.0201379") ;
                 }
             }
         }
     }
 
     cell ("evf16__einvp_8") {
-        area : 47.5456 ;
+        area : 30.0288 ;
         cell_footprint : "evf16__einv" ;
-        cell_leakage_power : 0.942023 ;
+        cell_leakage_power : 0.942015 ;
         leakage_power () {
             when : "!A&!TE" ;
-            value : 0.000573969 ;
+            value : 0.000562394 ;
         }
         leakage_power () {
             when : "!A&TE" ;
-            value : 0.550436 ;
+            value : 0.550431 ;
         }
         leakage_power () {
             when : "A&!TE" ;
-            value : 0.0024726 ;
+            value : 0.00245976 ;
         }
         leakage_power () {
             when : "A&TE" ;
@@ -335,18 +335,18 @@ library ("evf16__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.0186766 ;
-            rise_capacitance : 0.0186766 ;
-            fall_capacitance : 0.0186766 ;
+            capacitance : 0.0185872 ;
+            rise_capacitance : 0.0185872 ;
+            fall_capacitance : 0.0185872 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
         }
         pin ("TE") {
             direction : input ;
-            capacitance : 0.0120069 ;
-            rise_capacitance : 0.0126003 ;
-            fall_capacitance : 0.0114135 ;
+            capacitance : 0.0119433 ;
+            rise_capacitance : 0.0125177 ;
+            fall_capacitance : 0.0113689 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -355,7 +355,7 @@ library ("evf16__tt_025C_1v80") {
             direction : output ;
             function : "!A" ;
             three_state : "!TE" ;
-            capacitance : 0.0217896 ;
+            capacitance : 0.0175028 ;
             max_capacitance : 0.3 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -366,38 +366,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0258676, 0.0402636, 0.0848621, 0.170712, 0.453848", \
-                            "0.0386467, 0.0516669, 0.0955747, 0.18234, 0.466719", \
-                            "0.0656629, 0.0903914, 0.147516, 0.232784, 0.516432", \
-                            "0.106364, 0.143594, 0.2357, 0.364147, 0.657822", \
-                            "0.175131, 0.22596, 0.353361, 0.541739, 0.963957") ;
+                    values ("0.022347, 0.0371846, 0.082196, 0.168137, 0.451294", \
+                            "0.0347467, 0.0487417, 0.0926809, 0.179557, 0.464014", \
+                            "0.0577536, 0.0846559, 0.144165, 0.229962, 0.513628", \
+                            "0.0945494, 0.134424, 0.229603, 0.360169, 0.655018", \
+                            "0.158992, 0.21328, 0.344463, 0.535335, 0.960264") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.025796, 0.044522, 0.105551, 0.226282, 0.627633", \
-                            "0.0295653, 0.04519, 0.105338, 0.226262, 0.627628", \
-                            "0.0539327, 0.0752371, 0.124532, 0.229312, 0.627625", \
-                            "0.0945713, 0.126296, 0.203579, 0.308857, 0.642915", \
-                            "0.170536, 0.210443, 0.318059, 0.475798, 0.818587") ;
+                    values ("0.0206232, 0.0393059, 0.100264, 0.22095, 0.622281", \
+                            "0.0261652, 0.0407305, 0.100079, 0.220933, 0.622281", \
+                            "0.0472582, 0.0703049, 0.120731, 0.224453, 0.622281", \
+                            "0.0850567, 0.118602, 0.19854, 0.305388, 0.638116", \
+                            "0.159176, 0.200505, 0.310578, 0.470529, 0.814916") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.015559, 0.0217163, 0.0406599, 0.0775171, 0.199623", \
-                            "0.0254808, 0.034023, 0.0541429, 0.0913978, 0.213861", \
-                            "0.0350571, 0.0523354, 0.0913593, 0.142306, 0.266413", \
-                            "0.0319423, 0.0612511, 0.127769, 0.216261, 0.400579", \
-                            "-0.00222681, 0.0427052, 0.145525, 0.282834, 0.573436") ;
+                    values ("0.0140903, 0.0204475, 0.0395188, 0.0764007, 0.198479", \
+                            "0.022786, 0.0321858, 0.0529037, 0.0902038, 0.212686", \
+                            "0.0293429, 0.0482362, 0.0889369, 0.140816, 0.265204", \
+                            "0.0221283, 0.0541913, 0.123398, 0.213402, 0.399027", \
+                            "-0.0170687, 0.031797, 0.138674, 0.278231, 0.570776") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.00979041, 0.0171654, 0.0415129, 0.0900458, 0.251727", \
-                            "0.0150632, 0.0214243, 0.0421628, 0.0900476, 0.251731", \
-                            "0.0340348, 0.0453232, 0.0712068, 0.108786, 0.252558", \
-                            "0.0725336, 0.0908917, 0.132554, 0.189441, 0.318635", \
-                            "0.146473, 0.173441, 0.235767, 0.3202, 0.506415") ;
+                    values ("0.0076663, 0.0150412, 0.0393705, 0.0878984, 0.249581", \
+                            "0.0129269, 0.01998, 0.0401888, 0.0878939, 0.249577", \
+                            "0.0302001, 0.0425817, 0.0694018, 0.107201, 0.250486", \
+                            "0.0663289, 0.0864765, 0.129717, 0.18744, 0.317098", \
+                            "0.137858, 0.166855, 0.23158, 0.317254, 0.504506") ;
                 }
             }
             internal_power () {
@@ -405,20 +405,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0532876, 0.0555418, 0.0581343, 0.0592915, 0.0599811", \
-                            "0.0512093, 0.0520567, 0.0544179, 0.0568365, 0.0590499", \
-                            "0.0554807, 0.0549299, 0.0543467, 0.0547072, 0.0567515", \
-                            "0.0722665, 0.0701603, 0.0665126, 0.0630534, 0.059518", \
-                            "0.115103, 0.11049, 0.102105, 0.0936446, 0.0807601") ;
+                    values ("0.0483481, 0.0512187, 0.0543433, 0.0556184, 0.0563015", \
+                            "0.0470033, 0.0478619, 0.050376, 0.0529657, 0.0552893", \
+                            "0.0517587, 0.0510966, 0.0504215, 0.0507741, 0.0528971", \
+                            "0.0691431, 0.066685, 0.0627823, 0.0592146, 0.0556319", \
+                            "0.112819, 0.107612, 0.0986529, 0.0899619, 0.0769288") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.00675745, -0.00511556, -0.0036304, -0.0030603, -0.00259721", \
-                            "-0.0100136, -0.0082997, -0.00534158, -0.0035061, -0.00227352", \
-                            "-0.00978759, -0.00986157, -0.00845057, -0.00617444, -0.0035189", \
-                            "0.00450771, 0.000799978, -0.00411845, -0.0055998, -0.00449752", \
-                            "0.0464407, 0.0389843, 0.0239985, 0.0109875, 0.00184623") ;
+                    values ("-0.011449, -0.00923896, -0.00740925, -0.00677393, -0.006413", \
+                            "-0.014676, -0.0127446, -0.00941614, -0.0074255, -0.00613705", \
+                            "-0.0136574, -0.0140035, -0.0126278, -0.0102425, -0.00748038", \
+                            "0.00189229, -0.00242766, -0.0079957, -0.00964727, -0.00851545", \
+                            "0.0449524, 0.0367617, 0.0208431, 0.00724294, -0.00216016") ;
                 }
             }
             timing () {
@@ -428,38 +428,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0813049, 0.0952083, 0.138509, 0.223241, 0.503417", \
-                            "0.0959551, 0.109862, 0.153169, 0.237916, 0.518213", \
-                            "0.1422, 0.156762, 0.200623, 0.285447, 0.565798", \
-                            "0.197971, 0.215446, 0.262457, 0.348032, 0.628623", \
-                            "0.244076, 0.267775, 0.323533, 0.412886, 0.694231") ;
+                    values ("0.0741337, 0.0883251, 0.131735, 0.216484, 0.496701", \
+                            "0.0887182, 0.102914, 0.146329, 0.231092, 0.511427", \
+                            "0.133701, 0.148844, 0.193006, 0.27787, 0.558262", \
+                            "0.186146, 0.205049, 0.253042, 0.338801, 0.619492", \
+                            "0.227259, 0.253734, 0.311656, 0.401681, 0.683248") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0305978, 0.0476683, 0.10651, 0.2264, 0.627627", \
-                            "0.0306065, 0.0476721, 0.106512, 0.2264, 0.627631", \
-                            "0.032801, 0.0492777, 0.107109, 0.226487, 0.627629", \
-                            "0.0418607, 0.0568068, 0.110963, 0.227609, 0.627755", \
-                            "0.0596252, 0.0738639, 0.123338, 0.233047, 0.628342") ;
+                    values ("0.0255639, 0.0425356, 0.101225, 0.221061, 0.622281", \
+                            "0.0255718, 0.0425391, 0.101226, 0.221061, 0.622279", \
+                            "0.0282022, 0.0444296, 0.101932, 0.221167, 0.622281", \
+                            "0.0377449, 0.0525275, 0.106076, 0.222357, 0.622426", \
+                            "0.0554491, 0.0697111, 0.118896, 0.227984, 0.623022") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0171137, 0.0226753, 0.0409111, 0.0773474, 0.198186", \
-                            "0.0279804, 0.0350271, 0.0541046, 0.0905892, 0.211585", \
-                            "0.0404641, 0.0549673, 0.0880417, 0.133793, 0.257128", \
-                            "0.0302587, 0.0593711, 0.122396, 0.202077, 0.368178", \
-                            "-0.0531011, 0.00279887, 0.11806, 0.256345, 0.524105") ;
+                    values ("0.0146947, 0.020255, 0.0385053, 0.0749965, 0.195859", \
+                            "0.0242775, 0.0318738, 0.0513947, 0.0879538, 0.208977", \
+                            "0.0331056, 0.0492622, 0.0840956, 0.130765, 0.254434", \
+                            "0.0160398, 0.0489778, 0.115835, 0.197571, 0.365087", \
+                            "-0.0797989, -0.015802, 0.107182, 0.249331, 0.519808") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0101249, 0.0171666, 0.0412816, 0.0899222, 0.251729", \
-                            "0.0145216, 0.0203774, 0.0420819, 0.0899119, 0.251732", \
-                            "0.0333439, 0.0413568, 0.0631905, 0.102723, 0.252841", \
-                            "0.0732046, 0.0854689, 0.117137, 0.16506, 0.297323", \
-                            "0.151338, 0.168296, 0.213852, 0.281348, 0.441377") ;
+                    values ("0.00797969, 0.0150552, 0.0392229, 0.0878475, 0.249575", \
+                            "0.0127317, 0.0188663, 0.0402246, 0.08784, 0.249583", \
+                            "0.03038, 0.0391421, 0.0616873, 0.101267, 0.250789", \
+                            "0.0680523, 0.0815925, 0.114743, 0.163396, 0.295847", \
+                            "0.142862, 0.161846, 0.209919, 0.278749, 0.439608") ;
                 }
             }
             timing () {
@@ -469,11 +469,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.20411, 0.246129, 0.378556, 0.635778, 1.48491", \
-                            "0.173608, 0.215505, 0.351587, 0.614211, 1.46954", \
-                            "0.171208, 0.206598, 0.331717, 0.586867, 1.44017", \
-                            "0.185805, 0.221321, 0.340936, 0.590879, 1.41557", \
-                            "0.277443, 0.311292, 0.419995, 0.644213, 1.44431") ;
+                    values ("0.175862, 0.219215, 0.35253, 0.60935, 1.45671", \
+                            "0.148637, 0.190819, 0.326958, 0.58912, 1.4426", \
+                            "0.144779, 0.185169, 0.309734, 0.563578, 1.41459", \
+                            "0.163094, 0.198809, 0.319652, 0.569702, 1.39211", \
+                            "0.255243, 0.290243, 0.400462, 0.625006, 1.42244") ;
                 }
                 rise_transition ("scalar") {
                     values ("0") ;
@@ -481,11 +481,11 @@ library ("evf16__tt_025C_1v80") {
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.526219, 0.612776, 0.884305, 1.4055, 3.11654", \
-                            "0.539606, 0.62629, 0.898697, 1.42079, 3.13274", \
-                            "0.573481, 0.658579, 0.931637, 1.45801, 3.17547", \
-                            "0.636678, 0.718886, 0.987917, 1.51457, 3.23717", \
-                            "0.740758, 0.818901, 1.07839, 1.59773, 3.31777") ;
+                    values ("0.467531, 0.555788, 0.82886, 1.34973, 3.05883", \
+                            "0.481234, 0.56959, 0.843937, 1.36642, 3.07804", \
+                            "0.516288, 0.602248, 0.876613, 1.40364, 3.1212", \
+                            "0.580779, 0.663277, 0.932784, 1.45981, 3.18255", \
+                            "0.685917, 0.76397, 1.02322, 1.5421, 3.26209") ;
                 }
                 fall_transition ("scalar") {
                     values ("0") ;
@@ -497,20 +497,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0636375, 0.0636428, 0.0636777, 0.0633588, 0.0602869", \
-                            "0.0630916, 0.0630982, 0.0631323, 0.0628109, 0.0597283", \
-                            "0.0626034, 0.0626111, 0.0626449, 0.0623226, 0.0592337", \
-                            "0.0636937, 0.0637029, 0.0637371, 0.0634127, 0.0603191", \
-                            "0.0692358, 0.0692629, 0.0693176, 0.0690025, 0.0659083") ;
+                    values ("0.059157, 0.0591782, 0.0592491, 0.0590202, 0.0561013", \
+                            "0.0585527, 0.0585754, 0.0586456, 0.0584142, 0.0554834", \
+                            "0.0580374, 0.0580614, 0.0581312, 0.0578982, 0.054961", \
+                            "0.0591717, 0.0591978, 0.0592668, 0.0590301, 0.0560864", \
+                            "0.0648261, 0.0648698, 0.0649598, 0.0647299, 0.0617842") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0167625, 0.0178561, 0.0197658, 0.0211169, 0.0221421", \
-                            "0.016064, 0.017151, 0.0190817, 0.0204557, 0.0214879", \
-                            "0.0156106, 0.01657, 0.0183944, 0.0198723, 0.0211154", \
-                            "0.0172484, 0.0180439, 0.019651, 0.0211574, 0.0227129", \
-                            "0.023633, 0.0243111, 0.0257121, 0.0271285, 0.0288504") ;
+                    values ("0.0166026, 0.017767, 0.0196521, 0.020864, 0.021714", \
+                            "0.0158236, 0.0169768, 0.0188863, 0.0201302, 0.0209971", \
+                            "0.015309, 0.0163146, 0.0181194, 0.0195026, 0.0206125", \
+                            "0.0169246, 0.0177565, 0.0193533, 0.0207964, 0.0222519", \
+                            "0.0233262, 0.0240357, 0.0254304, 0.0267985, 0.0284409") ;
                 }
             }
             internal_power () {
@@ -519,20 +519,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0152665, 0.0151359, 0.0149754, 0.0150092, 0.0153748", \
-                            "0.0143362, 0.0142828, 0.014253, 0.0143526, 0.0147676", \
-                            "0.0140537, 0.0140109, 0.0139956, 0.0140944, 0.014468", \
-                            "0.0160115, 0.0159646, 0.0159232, 0.0159642, 0.0162035", \
-                            "0.0226458, 0.0225957, 0.0225414, 0.0225543, 0.022717") ;
+                    values ("0.0144778, 0.0143975, 0.0143766, 0.0145579, 0.0150242", \
+                            "0.0135565, 0.0135401, 0.0136258, 0.013856, 0.0143831", \
+                            "0.0132735, 0.0132576, 0.0133346, 0.0135501, 0.0140505", \
+                            "0.0152263, 0.0151939, 0.0152129, 0.0153431, 0.0157188", \
+                            "0.0218953, 0.0218565, 0.021847, 0.0219266, 0.0222067") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0414498, 0.0414862, 0.0415355, 0.041572, 0.041651", \
-                            "0.040924, 0.0409609, 0.0410082, 0.0410416, 0.0411083", \
-                            "0.0404463, 0.0404815, 0.0405268, 0.0405588, 0.0406202", \
-                            "0.0415874, 0.0416071, 0.0416326, 0.0416544, 0.0417097", \
-                            "0.0473941, 0.0473681, 0.0473346, 0.0473163, 0.047339") ;
+                    values ("0.0365543, 0.0365917, 0.0366667, 0.0367541, 0.0369204", \
+                            "0.035981, 0.0360182, 0.0360894, 0.0361708, 0.0363208", \
+                            "0.035481, 0.0355156, 0.0355816, 0.0356587, 0.0358001", \
+                            "0.0366834, 0.0366955, 0.0367355, 0.0367973, 0.0369274", \
+                            "0.0426378, 0.0425981, 0.042572, 0.0425873, 0.0426732") ;
                 }
             }
         }
@@ -563,12 +563,12 @@ library ("evf16__tt_025C_1v80") {
     }
 
     cell ("evf16__inv_4") {
-        area : 12.512 ;
+        area : 10.0096 ;
         cell_footprint : "evf16__inv" ;
-        cell_leakage_power : 0.66744 ;
+        cell_leakage_power : 0.667438 ;
         leakage_power () {
             when : "!A" ;
-            value : 0.00138261 ;
+            value : 0.00138071 ;
         }
         leakage_power () {
             when : "A" ;
@@ -596,9 +596,9 @@ library ("evf16__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.00923135 ;
-            rise_capacitance : 0.00923129 ;
-            fall_capacitance : 0.00923141 ;
+            capacitance : 0.00934792 ;
+            rise_capacitance : 0.00934787 ;
+            fall_capacitance : 0.00934797 ;
             max_transition : 1.5 ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
@@ -616,38 +616,38 @@ library ("evf16__tt_025C_1v80") {
                 cell_rise ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0156783, 0.0290044, 0.0707065, 0.152634, 0.424776", \
-                            "0.0287679, 0.044321, 0.0857199, 0.16798, 0.440555", \
-                            "0.0506055, 0.0829757, 0.145024, 0.227962, 0.500117", \
-                            "0.0837346, 0.13491, 0.24325, 0.377185, 0.662522", \
-                            "0.139419, 0.21057, 0.36952, 0.582093, 1.01193") ;
+                    values ("0.0141336, 0.0276092, 0.0694018, 0.15135, 0.423495", \
+                            "0.0263554, 0.0429883, 0.0843902, 0.166677, 0.439269", \
+                            "0.0457754, 0.0800439, 0.143455, 0.226649, 0.498816", \
+                            "0.0764817, 0.130056, 0.240394, 0.375394, 0.661214", \
+                            "0.129697, 0.203737, 0.365135, 0.579155, 1.01029") ;
                 }
                 rise_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0114757, 0.0295469, 0.0897704, 0.210201, 0.611619", \
-                            "0.0198174, 0.0327174, 0.0897706, 0.210199, 0.611621", \
-                            "0.0430854, 0.0668201, 0.112348, 0.214125, 0.61162", \
-                            "0.0826339, 0.123487, 0.20396, 0.298184, 0.626005", \
-                            "0.158766, 0.212583, 0.339506, 0.497048, 0.805466") ;
+                    values ("0.00951499, 0.027601, 0.0878279, 0.208259, 0.609681", \
+                            "0.0181202, 0.0311822, 0.0878289, 0.208259, 0.609682", \
+                            "0.039531, 0.0648681, 0.110992, 0.212336, 0.609682", \
+                            "0.0772972, 0.119844, 0.202061, 0.296958, 0.624234", \
+                            "0.152574, 0.207475, 0.336264, 0.495086, 0.804153") ;
                 }
                 cell_fall ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0112701, 0.0186333, 0.041672, 0.0871947, 0.238637", \
-                            "0.019609, 0.0317321, 0.0563952, 0.102073, 0.253671", \
-                            "0.0266675, 0.0517371, 0.100095, 0.158576, 0.310118", \
-                            "0.0217364, 0.0647065, 0.149454, 0.253795, 0.461217", \
-                            "-0.0113704, 0.0539771, 0.186401, 0.352445, 0.687647") ;
+                    values ("0.0104512, 0.0179062, 0.0409764, 0.0865035, 0.237945", \
+                            "0.0178011, 0.0306998, 0.055689, 0.101377, 0.25298", \
+                            "0.0229309, 0.0495198, 0.0988993, 0.157833, 0.309424", \
+                            "0.0153804, 0.0608549, 0.147288, 0.252428, 0.46046", \
+                            "-0.0206841, 0.0480265, 0.18297, 0.350216, 0.686391") ;
                 }
                 fall_transition ("delay_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.00560858, 0.0144713, 0.0440574, 0.103235, 0.300498", \
-                            "0.0125055, 0.0203755, 0.0447923, 0.103236, 0.300506", \
-                            "0.0305373, 0.0461419, 0.0763349, 0.118931, 0.300502", \
-                            "0.0673496, 0.0929, 0.144358, 0.208823, 0.352767", \
-                            "0.140443, 0.177021, 0.254819, 0.355142, 0.562188") ;
+                    values ("0.00462465, 0.0134972, 0.0430868, 0.102267, 0.299535", \
+                            "0.0113166, 0.0196597, 0.0438851, 0.102268, 0.299529", \
+                            "0.0281893, 0.0447547, 0.0755476, 0.118166, 0.299534", \
+                            "0.0636284, 0.0906062, 0.143019, 0.207944, 0.352021", \
+                            "0.135735, 0.173599, 0.252787, 0.353768, 0.561377") ;
                 }
             }
             internal_power () {
@@ -655,20 +655,20 @@ library ("evf16__tt_025C_1v80") {
                 rise_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("0.0250991, 0.0264589, 0.027536, 0.0279189, 0.0280923", \
-                            "0.0246161, 0.0250175, 0.0260998, 0.0270149, 0.0277371", \
-                            "0.0276528, 0.0269547, 0.0263223, 0.0263573, 0.0270463", \
-                            "0.0385804, 0.0362927, 0.0331818, 0.0307025, 0.0285224", \
-                            "0.0659921, 0.0612275, 0.0541291, 0.0477233, 0.0391643") ;
+                    values ("0.0233647, 0.0249454, 0.0261436, 0.0265523, 0.0267248", \
+                            "0.0231375, 0.0235379, 0.0246674, 0.0256226, 0.0263689", \
+                            "0.0263646, 0.0255768, 0.0249043, 0.024942, 0.0256573", \
+                            "0.0375847, 0.0350512, 0.031823, 0.0293046, 0.0271163", \
+                            "0.0653474, 0.0602131, 0.0528651, 0.046375, 0.037767") ;
                 }
                 fall_power ("energy_template_5x5") {
                     index_1 ("0.01, 0.05, 0.2, 0.6, 1.5") ;
                     index_2 ("0.001, 0.01, 0.04, 0.1, 0.3") ;
-                    values ("-0.00458493, -0.00350537, -0.00290396, -0.00273245, -0.00265097", \
-                            "-0.00628073, -0.0052188, -0.00383718, -0.00319289, -0.00282144", \
-                            "-0.00505073, -0.00559351, -0.00503677, -0.00414051, -0.00326876", \
-                            "0.00474625, 0.000752607, -0.00286209, -0.0037054, -0.00344897", \
-                            "0.0316771, 0.0237193, 0.0113527, 0.00373228, -0.000594666") ;
+                    values ("-0.00667161, -0.00535188, -0.00467139, -0.00448854, -0.00440067", \
+                            "-0.00825741, -0.00711858, -0.00563487, -0.00495888, -0.00457531", \
+                            "-0.00667009, -0.00740372, -0.00685671, -0.00592957, -0.00503198", \
+                            "0.00364776, -0.000765918, -0.00463094, -0.005503, -0.00522823", \
+                            "0.0310591, 0.0226022, 0.00978495, 0.00198327, -0.0023834") ;
                 }
             }
         }

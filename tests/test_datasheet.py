@@ -1,5 +1,6 @@
 """Datasheet netlists, figures and pages"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -80,14 +81,14 @@ def made_up_results(three_state):
             for corner_index, corner in enumerate(("tt", "ss"))}
 
 
-def page(tmp_path, name, results=None, corners=None):
+def page(tmp_path, name, results=None, corners=None, sizes=((2.3, 5.44), (1.38, 2.72)), earlier=None):
     cell = read_cell(name)
     three_state = bool(arcs.floating_states(cell))
     path = tmp_path / f"{name}.md"
-    datasheet.write_markdown(path, cell, KIT[name], ((2.3, 5.44), (1.38, 2.72)), tmp_path / f"{name}.png",
+    datasheet.write_markdown(path, cell, KIT[name], sizes, tmp_path / f"{name}.png",
                              results or made_up_results(three_state), "abc1234", "2026-01-01",
                              setup.read_grid(CELLS / f"{name}.toml"), 200 if three_state else 100,
-                             corners or setup.read_corners(LIMITS))
+                             corners or setup.read_corners(LIMITS), earlier)
     return path.read_text()
 
 
@@ -250,7 +251,7 @@ def test_three_state_page_has_its_rows(tmp_path):
 def layout(text):
     """(figure, unit, corner, run) of each row of the figure table, and the runs named below it"""
     rows = [[word.strip() for word in line.split("|")[1:-1]] for line in text.splitlines() if line.startswith("| ")]
-    figures = [(words[0], words[1], words[2], words[5]) for words in rows if len(words) == 6]
+    figures = [(words[0], words[1], words[2], words[-1]) for words in rows if len(words) in (6, 7)]
     runs = [words[0] for words in rows if len(words) == 2]
     return figures, runs
 
@@ -259,7 +260,15 @@ def test_inverter_page_keeps_its_rows(tmp_path):
     results = made_up_results(False)
     text = page(tmp_path, "evf16__inv_4", results)
     print(text)
-    assert layout(text) == layout((ROOT / "doc" / "cells" / "evf16__inv_4.md").read_text())
+
+    # The committed page may predate the sites row, so it is checked on its own
+    figures, runs = layout(text)
+    committed_figures, committed_runs = layout((ROOT / "doc" / "cells" / "evf16__inv_4.md").read_text())
+    area = figures.index(datasheet.AREA_ROW)
+    assert figures[area + 1] == datasheet.SITES_ROW
+    assert [key for key in figures if key != datasheet.SITES_ROW] == [
+        key for key in committed_figures if key != datasheet.SITES_ROW]
+    assert runs == committed_runs
     for word in ("off-state", "enable", "disable", "offstate", "kOhm"):
         assert word not in text
     assert "a 100 fF load, delay at 50%" in text
@@ -367,3 +376,184 @@ def test_kit_ports_in_another_order_fail(stubbed):
     with pytest.raises(CharacteriseError, match="ports of sky130_fd_sc_hd__einvp_8 as TE A VGND"):
         stubbed["make"]("evf16__einvp_8")
     assert not stubbed["jobs"] and not stubbed["benches"]
+
+
+# Width in sites
+
+@pytest.mark.parametrize("sizes, own, kit", [
+    (((2.3, 5.44), (1.38, 2.72)), 5, 3),
+    (((5.52, 5.44), (8.28, 2.72)), 12, 18),
+], ids=["stand-in", "einvp_8"])
+def test_sites_row_of_whole_widths(tmp_path, sizes, own, kit):
+    text = page(tmp_path, "evf16__einvp_8", sizes=sizes)
+    lines = text.splitlines()
+    area = lines.index(next(line for line in lines if line.startswith("| area |")))
+    print(lines[area + 1])
+    assert lines[area + 1] == f"| width | sites |  | {own} | {kit} | LEF |"
+    assert f"`evf16__einvp_8` takes {own} sites and `sky130_fd_sc_hd__einvp_8` {kit}." in text
+
+
+@pytest.mark.parametrize("sizes, message", [
+    (((5.75, 5.44), (8.28, 2.72)), r"evf16__einvp_8 is 5\.750 um wide, which is 12\.500 sites of evf16site"),
+    (((5.52, 5.44), (8.30, 2.72)), r"sky130_fd_sc_hd__einvp_8 is 8\.300 um wide, which is 18\.043 sites of unithd"),
+], ids=["own", "kit"])
+def test_width_off_the_site_grid_fails(tmp_path, sizes, message):
+    print(f"widths {sizes[0][0]} um and {sizes[1][0]} um on 0.46 um sites")
+    with pytest.raises(CharacteriseError, match=message):
+        page(tmp_path, "evf16__einvp_8", sizes=sizes)
+
+
+# Figures of the page that a run replaces
+
+EINVP = "evf16__einvp_8"
+EARLIER_HEAD = f"| figure | unit | corner | `{EINVP}` | `sky130_fd_sc_hd__einvp_8` | run |"
+EARLIER_RUNS = ("Every figure comes from one run of `make datasheets` at commit 38c6db6 on 2026-12-20. Both cells "
+                "were extracted from their layouts.")
+
+
+def earlier_page(tmp_path, rows, head=EARLIER_HEAD, runs=EARLIER_RUNS):
+    """A replaced page that holds only the given figure rows"""
+    width = head.count("|") - 1
+    text = "\n".join([f"# {EINVP}", "", "## Figures", "", head, "|" + " --- |" * width] + rows
+                     + ["", "## Notes", "", "Nothing to note.", "", "## Runs", "", runs, ""])
+    path = tmp_path / "earlier" / f"{EINVP}.md"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def figure_row(text, label, unit, corner, run_name):
+    """Cells of one row of a page's figure table"""
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.split("|")[1:-1]]
+        if len(cells) in (6, 7) and (cells[0], cells[1], cells[2], cells[-1]) == (label, unit, corner, run_name):
+            return cells
+    return None
+
+
+def test_earlier_figures_fill_their_own_column(tmp_path):
+    path = earlier_page(tmp_path, [
+        "| area | um2 | | 47.546 | 22.522 | LEF |",
+        "| delay, worse edge | ps | tt | 374.6 | 504.2 | drive |",
+        "| delay, worse edge | ps | ff | 301.0 | 402.0 | drive |"])
+    earlier = datasheet.read_earlier(path, EINVP)
+    print(f"read {earlier.values} at {earlier.commit} on {earlier.day}")
+    assert (earlier.commit, earlier.day) == ("38c6db6", "2026-12-20")
+    text = page(tmp_path, EINVP, earlier=earlier)
+    print(text)
+
+    # A column after ours, holding the earlier figure of each row, or nothing
+    assert f"| figure | unit | corner | `{EINVP}` | `{EINVP}` at 38c6db6 | `sky130_fd_sc_hd__einvp_8` | run |" in text
+    assert figure_row(text, "area", "um2", "", "LEF")[3:6] == ["12.512", "47.546", "3.754"]
+    assert figure_row(text, "delay, worse edge", "ps", "tt", "drive")[4] == "374.6"
+    assert figure_row(text, "width", "sites", "", "LEF")[4] == ""
+    assert figure_row(text, "delay, worse edge", "ps", "ss", "drive")[4] == ""
+    assert figure_row(text, "delay, worse edge", "ps", "ff", "drive") is None
+    assert "301.0" not in text
+    assert ("Every figure comes from one run of `make datasheets` at commit abc1234 on 2026-01-01, except those "
+            f"under `{EINVP}` at 38c6db6, which were read from the page that this run replaced and come from its run "
+            "at commit 38c6db6 on 2026-12-20.") in text
+
+
+def test_page_with_an_earlier_column_gives_back_only_its_own(tmp_path):
+    first = datasheet.read_earlier(earlier_page(tmp_path, ["| delay, worse edge | ps | tt | 374.6 | 504.2 | drive |"]),
+                                   EINVP)
+    text = page(tmp_path, EINVP, earlier=first)
+    path = tmp_path / "again.md"
+    path.write_text(text)
+    earlier = datasheet.read_earlier(path, EINVP)
+    print(f"read back at {earlier.commit}: {earlier.values}")
+    assert (earlier.commit, earlier.day) == ("abc1234", "2026-01-01")
+    assert earlier.values[("delay, worse edge", "ps", "tt", "drive")] == "100.4"
+    assert earlier.values[("delay, worse edge", "ps", "ss", "drive")] == "110.4"
+    assert "374.6" not in earlier.values.values()
+
+
+@pytest.mark.parametrize("delay, energy, expected", [
+    ("80.0", "917.0", ("worse edge of `evf16__einvp_8` is 25.5% slower than at commit 38c6db6 "
+                       "(100.4 ps against 80.0 ps)",
+                       "internal energy of `evf16__einvp_8` is 20.0% higher than at commit 38c6db6 "
+                       "(1100.4 fJ against 917.0 fJ)")),
+    ("125.5", "1376.0", ("worse edge of `evf16__einvp_8` is 20.0% faster than at commit 38c6db6 "
+                         "(100.4 ps against 125.5 ps)",
+                         "internal energy of `evf16__einvp_8` is 20.0% lower than at commit 38c6db6 "
+                         "(1100.4 fJ against 1376.0 fJ)")),
+], ids=["earlier faster", "earlier slower"])
+def test_notes_give_the_change_against_the_earlier_page(tmp_path, delay, energy, expected):
+    # Worked by hand from the printed 100.4 ps and 1100.4 fJ at tt: (100.4 - 80) / 80 = 25.5%,
+    # (100.4 - 125.5) / 125.5 = -20.0%, (1100.4 - 917) / 917 = 20.0% and (1100.4 - 1376) / 1376 = -20.0%
+    path = earlier_page(tmp_path, [
+        "| area | um2 | | 25.024 | 22.522 | LEF |",
+        "| width | sites | | 10 | 18 | LEF |",
+        f"| delay, worse edge | ps | tt | {delay} | 504.2 | drive |",
+        "| delay, worse edge | ps | ss | 110.4 | 702.1 | drive |",
+        f"| internal energy, rise plus fall | fJ | tt | {energy} | 39.5 | characterise |"])
+    text = page(tmp_path, EINVP, earlier=datasheet.read_earlier(path, EINVP))
+    notes = text.split("## Notes")[1].split("## Runs")[0]
+    print(notes)
+    assert f"`{EINVP}` covers 12.512 um2, against 25.024 at commit 38c6db6." in notes
+    assert f"`{EINVP}` takes 5 sites, against 10 at commit 38c6db6." in notes
+    assert f"At tt, the {expected[0]}." in notes
+    assert f"At tt, the {expected[1]}." in notes
+    assert notes.count("than at commit") == 2
+
+
+def test_unchanged_figures_give_no_note(tmp_path):
+    path = earlier_page(tmp_path, ["| area | um2 | | 12.512 | 22.522 | LEF |", "| width | sites | | 5 | 18 | LEF |",
+                                   "| delay, worse edge | ps | tt | 100.4 | 504.2 | drive |"])
+    text = page(tmp_path, EINVP, earlier=datasheet.read_earlier(path, EINVP))
+    notes = text.split("## Notes")[1].split("## Runs")[0]
+    print(notes)
+    assert "against" not in notes and "38c6db6" not in notes
+
+
+def line_of(path, fragment):
+    return 1 + next(index for index, line in enumerate(path.read_text().splitlines()) if fragment in line)
+
+
+GOOD_ROW = "| delay, worse edge | ps | tt | 374.6 | 504.2 | drive |"
+
+
+@pytest.mark.parametrize("rows, head, runs, fragment, message", [
+    ([GOOD_ROW, "| delay, worse edge | ps | ss | 474.1 | 702.1 | drive | extra |"], EARLIER_HEAD, EARLIER_RUNS,
+     "| extra |", "the row has 7 cells, and the header has 6"),
+    ([GOOD_ROW], EARLIER_HEAD.replace(EINVP, "evf16__ebufn_8", 1), EARLIER_RUNS, "| figure |",
+     "the figure table shows `evf16__ebufn_8`, not `evf16__einvp_8`"),
+    ([GOOD_ROW], EARLIER_HEAD, EARLIER_RUNS.replace(" at commit 38c6db6", ""), "## Runs",
+     "the Runs section names 0 commits"),
+    ([GOOD_ROW.replace("374.6", "fast")], EARLIER_HEAD, EARLIER_RUNS, "| fast |",
+     "fast under `evf16__einvp_8` is not a number"),
+    ([GOOD_ROW, GOOD_ROW.replace("504.2", "504.3")], EARLIER_HEAD, EARLIER_RUNS, "| 504.3 |",
+     "the row delay, worse edge, ps, tt, drive comes twice"),
+], ids=["extra cell", "other cell", "no commit", "not a number", "twice"])
+def test_unreadable_earlier_page_fails(tmp_path, rows, head, runs, fragment, message):
+    path = earlier_page(tmp_path, rows, head, runs)
+    line = line_of(path, fragment)
+    print(f"expecting {path.name}:{line}: {message}")
+    with pytest.raises(CharacteriseError, match=f"{path.name}:{line}: {re.escape(message)}"):
+        datasheet.read_earlier(path, EINVP)
+
+
+def test_make_reads_the_page_it_replaces(stubbed):
+    first = stubbed["make"](EINVP).read_text()
+    print(first)
+    assert figure_row(first, "delay, worse edge", "ps", "tt", "drive") == [
+        "delay, worse edge", "ps", "tt", "250.0", "250.0", "drive"]
+    assert "replaced" not in first and "at abc1234 |" not in first
+
+    # A second run carries the first run's figures in their own column
+    second = stubbed["make"](EINVP).read_text()
+    print(second)
+    assert f"| `{EINVP}` | `{EINVP}` at abc1234 | `sky130_fd_sc_hd__einvp_8` |" in second
+    assert figure_row(second, "delay, worse edge", "ps", "tt", "drive")[3:6] == ["250.0", "250.0", "250.0"]
+
+
+def test_make_stops_on_an_unreadable_page_before_simulating(stubbed, tmp_path):
+    path = tmp_path / "out" / f"{EINVP}.md"
+    path.parent.mkdir()
+    path.write_text(EARLIER_HEAD.replace(EINVP, "evf16__ebufn_8", 1) + "\n")
+    print(f"{path.name} names evf16__ebufn_8")
+    with pytest.raises(CharacteriseError, match=f"{EINVP}.md:1: the figure table shows `evf16__ebufn_8`"):
+        stubbed["make"](EINVP)
+    assert not stubbed["jobs"] and not stubbed["benches"]
+    assert path.read_text().startswith("| figure |")

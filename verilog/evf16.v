@@ -30,8 +30,8 @@ module evf16__ebufn_8 (
     bufif0 (Z, A, TE_B);
 
     specify
-        (A => Z) = (0.284, 0.256);
-        (TE_B => Z) = (0.244, 0.232, 0.695, 0.244, 1.306, 0.232);
+        (A => Z) = (0.275, 0.249);
+        (TE_B => Z) = (0.236, 0.229, 0.669, 0.236, 1.208, 0.229);
     endspecify
 endmodule
 `endcelldefine
@@ -62,8 +62,8 @@ module evf16__einvp_8 (
     notif1 (Z, A, TE);
 
     specify
-        (A => Z) = (0.233, 0.142);
-        (TE => Z) = (0.285, 0.134, 0.587, 0.285, 1.458, 0.134);
+        (A => Z) = (0.230, 0.141);
+        (TE => Z) = (0.278, 0.131, 0.564, 0.278, 1.404, 0.131);
     endspecify
 endmodule
 `endcelldefine
@@ -113,7 +113,7 @@ module evf16__inv_4 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.228, 0.159);
+        (A => Y) = (0.227, 0.158);
     endspecify
 endmodule
 `endcelldefine

@@ -4,12 +4,13 @@ import argparse
 import dataclasses
 import datetime
 import math
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from everyfinger import lef, netlist, verilog
+from everyfinger import lef, netlist, template, verilog
 from everyfinger.characterise import CharacteriseError, arcs, bench, liberty, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -21,6 +22,18 @@ LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A
 WRITER = "evf datasheet"
 DRIVE = ROOT / "benches" / "drive.sp"
 OFFSTATE = ROOT / "benches" / "offstate.sp"
+
+# The kit's cell LEF names its site but does not define it (its tech LEF does), so the unithd width is stated here
+KIT_SITE = "unithd"
+KIT_SITE_WIDTH = 0.46  # um
+
+# Page parts that the next run reads back
+TABLE_HEAD = ("figure", "unit", "corner")
+RUNS_HEADING = "## Runs"
+RUN_COMMIT = re.compile(r"one run of `make datasheets` at commit ([0-9a-f]{7,40}(?: with uncommitted changes)?) "
+                        r"on (\d{4}-\d{2}-\d{2})")
+AREA_ROW = ("area", "um2", "", "LEF")
+SITES_ROW = ("width", "sites", "", "LEF")
 
 # Figures that each bench prints: datasheet key, then the bench's name for it
 BENCH_FIGURES = {
@@ -194,6 +207,97 @@ def _commit(out_dir):
     return head + (" with uncommitted changes" if dirty else "")
 
 
+@dataclasses.dataclass
+class Earlier:
+    """Our cell's column of the page that a run replaces, by (figure, unit, corner, run)"""
+    path: Path
+    commit: str
+    day: str
+    values: dict
+    line_numbers: dict
+
+
+def _cells(line):
+    return [cell.strip() for cell in line.strip()[1:-1].split("|")]
+
+
+def read_earlier(path, cell_name):
+    """Our cell's figures and the commit of an earlier page, refusing one that cannot be read whole"""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the earlier page {path}: {error.strerror}") from None
+
+    # Find the figure table
+    heads = [index for index, line in enumerate(lines)
+             if line.startswith("|") and tuple(_cells(line)[:3]) == TABLE_HEAD]
+    if len(heads) != 1:
+        raise CharacteriseError(f"{path} has {len(heads)} figure tables, not one")
+    start = heads[0]
+    head = _cells(lines[start])
+    width = len(head)
+    if width not in (6, 7) or head[-1] != "run" or not lines[start].rstrip().endswith("|"):
+        raise CharacteriseError(f"{path}:{start + 1}: the figure table's header is not "
+                                "figure, unit, corner, our cell, the kit cell and run")
+    if head[3] != f"`{cell_name}`":
+        raise CharacteriseError(f"{path}:{start + 1}: the figure table shows {head[3]}, not `{cell_name}`")
+    if width == 7 and not head[4].startswith(f"`{cell_name}` at "):
+        raise CharacteriseError(f"{path}:{start + 1}: the figure table's fifth column is {head[4]}, "
+                                f"not `{cell_name}` at an earlier commit")
+    if start + 1 >= len(lines) or _cells(lines[start + 1]) != ["---"] * width:
+        raise CharacteriseError(f"{path}:{start + 2}: the figure table's header is not followed by its rule")
+
+    # Read our cell's column, leaving behind any earlier column that the page carries
+    values, line_numbers = {}, {}
+    index = start + 2
+    while index < len(lines) and lines[index].startswith("|"):
+        line = lines[index]
+        cells = _cells(line)
+        if not line.rstrip().endswith("|") or len(cells) != width:
+            raise CharacteriseError(f"{path}:{index + 1}: the row has {len(cells)} cells, and the header "
+                                    f"has {width}")
+        key = (cells[0], cells[1], cells[2], cells[-1])
+        if key in values:
+            raise CharacteriseError(f"{path}:{index + 1}: the row {', '.join(key)} comes twice")
+        if cells[3]:
+            try:
+                number = float(cells[3])
+            except ValueError:
+                number = math.nan
+            if not math.isfinite(number):
+                raise CharacteriseError(f"{path}:{index + 1}: {cells[3]} under `{cell_name}` is not a number")
+        values[key] = cells[3]
+        line_numbers[key] = index + 1
+        index += 1
+    if not values:
+        raise CharacteriseError(f"{path}:{start + 1}: the figure table holds no rows")
+
+    # Find the commit of the earlier run
+    runs = [index for index, line in enumerate(lines) if line.strip() == RUNS_HEADING]
+    if len(runs) != 1:
+        raise CharacteriseError(f"{path} has {len(runs)} {RUNS_HEADING} sections, not one")
+    section = []
+    for line in lines[runs[0] + 1:]:
+        if line.startswith("## "):
+            break
+        section.append(line)
+    found = [match for match in map(RUN_COMMIT.search, section) if match]
+    if len(found) != 1:
+        raise CharacteriseError(f"{path}:{runs[0] + 1}: the Runs section names {len(found)} commits of "
+                                "`make datasheets`, not one")
+    return Earlier(path, found[0][1], found[0][2], values, line_numbers)
+
+
+def sites(width, site_width, cell_name, site):
+    """Width in whole sites; a cell that ends off the site grid is refused"""
+    count = width / site_width
+    if abs(count - round(count)) > 1e-6:
+        raise CharacteriseError(f"{cell_name} is {width:.3f} um wide, which is {count:.3f} sites of {site} "
+                                f"({site_width:g} um), not a whole number")
+    return round(count)
+
+
 def _number(value, digits=1):
     return f"{value:.{digits}f}"
 
@@ -201,6 +305,18 @@ def _number(value, digits=1):
 def _share(value, reference):
     change = 100 * (value - reference) / reference
     return f"{abs(change):.0f}% {'slower' if change > 0 else 'faster'}"
+
+
+def _change(value, earlier, key, words):
+    """Change against an earlier figure, such as '3.2% faster', or None when it rounds to nothing"""
+    reference = float(earlier.values[key])
+    if reference == 0:
+        raise CharacteriseError(f"{earlier.path}:{earlier.line_numbers[key]}: the earlier {key[0]} is 0, "
+                                "and a change cannot be given against it")
+    change = 100 * (value - reference) / reference
+    if f"{abs(change):.1f}" == "0.0":
+        return None
+    return f"{abs(change):.1f}% {words[0] if change > 0 else words[1]}"
 
 
 def _rows(output):
@@ -240,11 +356,18 @@ def three_state_output(cell):
     return outputs[0] if outputs else None
 
 
-def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, grid, load_ff, corners):
-    """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given"""
+def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, grid, load_ff, corners,
+                   earlier=None):
+    """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given; earlier: the replaced page"""
     own_size, kit_size = sizes
     output = three_state_output(cell)
     slew, load = grid.nominal
+    row = template.load().row
+    own_sites = sites(own_size[0], row.site_width, cell.name, row.site)
+    kit_sites = sites(kit_size[0], KIT_SITE_WIDTH, kit_cell, KIT_SITE)
+
+    # Head the table, with the replaced page's column of our cell after ours
+    earlier_head = f" `{cell.name}` at {earlier.commit} |" if earlier else ""
     lines = [f"# {cell.name}", "",
              f"<!-- Written by {WRITER} (make datasheets); edit the generator, not this file. -->", "",
              f"`{cell.name}` computes `{cell.function}`. It is {own_size[0]:.3f} um wide and "
@@ -252,11 +375,12 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, g
              "function and drive.", "",
              f"![{cell.name}]({picture.name})", "",
              "## Figures", "",
-             "| figure | unit | corner | " + f"`{cell.name}` | `{kit_cell}` | run |",
-             "| --- | --- | --- | --- | --- | --- |",
-             f"| area | um2 | | {own_size[0] * own_size[1]:.3f} | {kit_size[0] * kit_size[1]:.3f} | LEF |"]
+             "| " + " | ".join(TABLE_HEAD) + f" | `{cell.name}` |{earlier_head} `{kit_cell}` | run |",
+             "|" + " --- |" * (7 if earlier else 6)]
 
     # One row a figure and corner, refusing a missing figure
+    shown = {AREA_ROW: (f"{own_size[0] * own_size[1]:.3f}", f"{kit_size[0] * kit_size[1]:.3f}"),
+             SITES_ROW: (str(own_sites), str(kit_sites))}
     for label, unit, key, source, digits, sides in _rows(output):
         for corner, pair in results.items():
             values = []
@@ -265,7 +389,10 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, g
                 if side in sides and value is None:
                     raise CharacteriseError(f"{cell.name} at {corner}: no {key} for the {side} cell")
                 values.append(_number(value, digits) if side in sides else "")
-            lines.append(f"| {label} | {unit} | {corner} | {values[0]} | {values[1]} | {source} |")
+            shown[(label, unit, corner, source)] = tuple(values)
+    for (label, unit, corner, source), (own, kit) in shown.items():
+        earlier_cell = f" {earlier.values.get((label, unit, corner, source), '')} |" if earlier else ""
+        lines.append(f"| {label} | {unit} | {corner} | {own} |{earlier_cell} {kit} | {source} |")
 
     # Notes. The kit's Liberty is set beside the characterisation, because the bench's load can differ from the
     # nominal point.
@@ -279,8 +406,34 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, g
                      f"{kit['kit_fall_ps']:.1f} ps falling where the characterisation gives "
                      f"{kit['table_rise_ps']:.1f} ps and {kit['table_fall_ps']:.1f} ps on the kit cell.")
         lines.append("")
-    lines.append(f"`{cell.name}` takes {own_size[0] * own_size[1] / (kit_size[0] * kit_size[1]):.3g} times the "
+    own_site_area, kit_site_area = row.site_width * own_size[1], KIT_SITE_WIDTH * kit_size[1]
+    lines.append(f"`{cell.name}` takes {own_sites} sites and `{kit_cell}` {kit_sites}. A site of `{row.site}` "
+                 f"holds {own_site_area / kit_site_area:.3g} times the area of a `{KIT_SITE}` site, so "
+                 f"`{cell.name}` takes {own_size[0] * own_size[1] / (kit_size[0] * kit_size[1]):.3g} times the "
                  "kit cell's area.")
+
+    # Compare with the replaced page, in the figures as printed
+    if earlier:
+        changes = []
+        for key, unit in ((AREA_ROW, "um2"), (SITES_ROW, "sites")):
+            before = earlier.values.get(key, "")
+            if before and float(before) != float(shown[key][0]):
+                verb = "covers" if key == AREA_ROW else "takes"
+                changes.append(f"`{cell.name}` {verb} {shown[key][0]} {unit}, against {before} at commit "
+                               f"{earlier.commit}.")
+        for corner in results:
+            for label, unit, source, what, words in (
+                    ("delay, worse edge", "ps", "drive", "worse edge", ("slower", "faster")),
+                    ("internal energy, rise plus fall", "fJ", "characterise", "internal energy", ("higher", "lower"))):
+                key = (label, unit, corner, source)
+                if not earlier.values.get(key):
+                    continue
+                change = _change(float(shown[key][0]), earlier, key, words)
+                if change:
+                    changes.append(f"At {corner}, the {what} of `{cell.name}` is {change} than at commit "
+                                   f"{earlier.commit} ({shown[key][0]} {unit} against {earlier.values[key]} {unit}).")
+        if changes:
+            lines += ["", " ".join(changes)]
 
     # Runs, with the three-state methods only where they apply
     enabled = ", with the enable asserted" if output else ""
@@ -301,11 +454,14 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, g
                     "`pull_up_kohm` and `pull_down_kohm` of the cell file), and the delay runs from the enable "
                     "input's 50% crossing until the output has moved 10% of the swing from where it rested |")
     runs += [f"| kit Liberty | the kit's own Liberty of that corner, interpolated at {slew:g} ns and {load:g} pF |",
-             "| LEF | width times height of the LEF macro |"]
+             f"| LEF | width times height of the LEF macro, and its width over the site width ({row.site_width:g} um "
+             f"for `{row.site}` and {KIT_SITE_WIDTH:g} um for the kit's `{KIT_SITE}`) |"]
     named = [f"{corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)" for corner in corners]
     at = " and ".join([", ".join(named[:-1]), named[-1]]) if len(named) > 1 else named[0]
-    lines += ["", "## Runs", "",
-              f"Every figure comes from one run of `make datasheets` at commit {commit} on {day}. "
+    replaced = (f", except those under `{cell.name}` at {earlier.commit}, which were read from the page that this "
+                f"run replaced and come from its run at commit {earlier.commit} on {earlier.day}") if earlier else ""
+    lines += ["", RUNS_HEADING, "",
+              f"Every figure comes from one run of `make datasheets` at commit {commit} on {day}{replaced}. "
               "Both cells were extracted from their layouts with `signoff extract` and simulated with "
               f"ngspice 45 and the kit's `libs.tech/combined` models, at {at}.",
               "",
@@ -328,6 +484,10 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     grid = setup.read_grid(cell_file)
     corners = setup.read_corners(limits)
     build, out_dir = Path(build), Path(out_dir)
+    page = out_dir / f"{cell_name}.md"
+    earlier = read_earlier(page, cell_name) if page.exists() else None
+    if earlier:
+        print(f"{WRITER}: read the figures of commit {earlier.commit} from {page}")
     work = build / "datasheet" / cell_name
     if work.exists():
         shutil.rmtree(work)
@@ -397,9 +557,8 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     draw_picture(build / "gds" / f"{cell_name}.gds", picture, pdk_root)
     sizes = (lef.macro_size(build / "lef" / "cells" / f"{cell_name}.lef", cell_name),
              lef.macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
-    page = out_dir / f"{cell_name}.md"
     write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(out_dir), datetime.date.today().isoformat(),
-                   grid, load_ff, corners)
+                   grid, load_ff, corners, earlier)
     print(f"{WRITER}: wrote {page}")
     return page
 
@@ -418,7 +577,8 @@ def main(argv=None):
     try:
         make(args.cell, args.kit, args.cells_dir, args.build, args.out, args.limits, args.config,
              lef.pdk_root(), args.processes)
-    except (CharacteriseError, verilog.VerilogError, lef.LefError, subprocess.CalledProcessError) as error:
+    except (CharacteriseError, verilog.VerilogError, lef.LefError, template.TemplateError,
+            subprocess.CalledProcessError) as error:
         print(f"{WRITER}: error: {error}", file=sys.stderr)
         return 1
     return 0

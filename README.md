@@ -1,10 +1,36 @@
 # every-finger
 
-every-finger is a cell layout synthesiser for SKY130 and the `evf16` standard-cell library that it draws. You give it a transistor netlist at drive 1 and a cell file with the drive of each stage, and it sizes the devices, folds wide devices into fingers, orders the gate columns along Euler trails so that neighbouring fingers share diffusion, places every column on a 0.46 um track, routes the nets on li1 and met1, and draws the cell. The library is aimed at bus drivers and multiplexers that must survive relaxed yield rules, so every cell keeps a spacing margin and doubles its contacts where they fit.
+every-finger is a cell layout synthesiser for SKY130 and the `evf16` standard-cell library that it draws. You give it a transistor netlist at drive 1 and a cell file with the drive of each stage, and it sizes the devices, folds wide devices into fingers, orders the gate columns along Euler trails so that neighbouring fingers share diffusion, places gate and contact columns alternately on half sites, routes the nets on li1 and met1, and draws the cell. The library is aimed at bus drivers and multiplexers that must survive relaxed yield rules, so every cell keeps a spacing margin and doubles its contacts where they fit.
 
 The cells are 5.44 um tall (16 tracks of 0.34 um) on the site `evf16site` (0.46 x 5.44 um). Every layout number comes from one rule table, `template/evf16.toml`.
 
-Sizing may trim a device by up to the rule table's `sizing.trim_share` (1%) where that lets it fold into one finger fewer. The trimmed W is what the schematic holds, and the cell's report prints each trim. `inv_4` is the case in point: its nfet of 2.6 um becomes two fingers of 1.29 um rather than three, and the cell takes 5 sites rather than 7 (the reports in `reports/cells/` at commits 5fa29ac and 60d211f, written by `evf synth`).
+Sizing may trim a device by up to the rule table's `sizing.trim_share` (1%) where that lets it fold into one finger fewer. The trimmed W is what the schematic holds, and the cell's report prints each trim. `inv_4` is the case in point: its nfet of 2.6 um becomes two fingers of 1.29 um rather than three (the reports in `reports/cells/` at commits 5fa29ac and 60d211f, written by `evf synth`).
+
+## Column grid
+
+Gate columns and contact columns alternate on half sites of 0.23 um. Contact columns sit on the site edges (x = 0.46 m) and gates on the pin tracks between them (x = 0.23 + 0.46 m), so the contacted gate pitch is 0.46 um, as in the kit's cells. The outer contact columns sit on the first and last inner site edge, which leaves 0.335 um of diffusion to each cell side, and a chain of g gates takes g + 2 sites. A diffusion node between two gates of one series stack may go without licons, but it keeps its slot.
+
+The placer leaves one empty half site in three places. The columns after it then sit off their usual parity, and the cell width is rounded up to whole sites.
+
+| where | why |
+| --- | --- |
+| neighbouring fingers differ in W | the narrow finger's poly endcap would be 0.03 um from the wide strip (poly.4). The contact column goes beside the narrow finger, at its height |
+| a gate's only pad would stand beside a split column that carries neither of its nets | pads 0.27 um wide on gates 0.46 um apart are 0.19 um apart (poly.2) |
+| a diffusion break | the contact columns on either side are 0.69 um apart, for 0.44 um of diffusion spacing (difftap.3 plus the margin) |
+
+Gates of one net that sit side by side are joined by a poly bar in a contact row (k = 5 or k = 7), and the bar carries two licons where they fit, on neighbouring gates whose pads merge. A gate whose bar cannot take a licon beside its neighbours' pads is parted from them by the empty half site above. A split column, whose N and P halves carry different gate nets, is contacted on row 5 below and row 7 above. A pad's li1 is 0.33 um wide and 0.17 um high.
+
+The router works on a grid of half sites and tracks, on li1 and met1. Every strip, strap, rail and pad holds the li1 nodes that a wire of another net could not use with li.3 plus the margin to spare, which for a pad is rows k - 1 to k + 1 on its own column and both neighbours. Two nets never run on neighbouring half sites of one row, on either layer, and vias of different nets keep one node apart. A pin is an li1 shape on a pin track crossing, and it holds the met1 of its own node and of the nodes 0.23 um to either side, so that a router outside the cell has room to drop an mcon on it. Nets are routed one at a time, and after a failure every net is ripped up and the failed one moves earlier, in an order not yet tried, for at most 20 passes.
+
+`make pins` checks the pins from outside. OpenROAD places every row cell in all four orientations in two rows of `evf16site` beside `tap_2`, ties each signal pin to a port of its own, and routes them with `detailed_route` on li1 to met5. The target fails when a pin has no access point, or when a violation or an unrouted net is left.
+
+| cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| `evf16__inv_4` | 4 | 10.010 | `sky130_fd_sc_hd__inv_4` | 5 | 6.256 | 1.60 |
+| `evf16__einvp_8` | 12 | 30.029 | `sky130_fd_sc_hd__einvp_8` | 18 | 22.522 | 1.33 |
+| `evf16__ebufn_8` | 13 | 32.531 | `sky130_fd_sc_hd__ebufn_8` | 21 | 26.275 | 1.24 |
+
+An `evf16site` is 5.44 um tall and the kit's `unithd` 2.72 um, so one of our sites holds the area of two of the kit's. On the whole-track grid (the reports in `reports/cells/` at commit 89a509f) the same cells took 5, 19 and 21 sites.
 
 ## Quick start
 
@@ -15,7 +41,7 @@ make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog unde
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, draws the split-column test cells under `tests/cases/split/` and runs the drawn checks on them (`make cases`), compares the three-state figures with their hand values (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their hand values (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -23,6 +49,7 @@ make test     # unit tests, the build, then the whole sign-off
 | --- | --- |
 | `signoff` | the project's sign-off command (kind `cells`, kit `sky130`) |
 | Magic, Netgen, KLayout, ngspice 45 | LEF, characterisation, the datasheet pictures, and the checks that `signoff` runs |
+| OpenROAD | `make pins` |
 | SKY130A under `$PDK_ROOT` (default `/opt/pdk`) | technology, models and the kit's cells for comparison |
 | PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, networkx, klayout, gdstk, pytest | installed into `.venv` from PyPI |
 
@@ -95,6 +122,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
 | `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
 | `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance and one disable delay in `build/lib/` with their hand values |
+| `make pins` | places every row cell in all four orientations with OpenROAD and routes each of its pins, and fails on a pin without an access point |
 | `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
 
 ## Repository
@@ -110,7 +138,8 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `doc/cells/` | datasheets, written by `make datasheets` |
 | `reports/order/` | the kit ordering study, written by `make orders` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, their netlists and fault patches; `tests/cases/split/` holds test cells with split gate columns and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
+| `tests/` | unit tests, their netlists and fault patches; `tests/cases/drawn/` holds drawn test cells (split columns, width steps, a break) and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
+| `flow/` | OpenROAD scripts: the pin access check of `make pins` |
 | `doc/` | the design review table and the CI budget |
 
 The committed views are written only by `make views`, which you run after a change. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
