@@ -81,9 +81,6 @@ class Placement:
     def gate_columns(self):
         return [c for c in self.columns if c.kind == GATE]
 
-    def contact_columns(self):
-        return [c for c in self.columns if c.kind == CONTACT]
-
     def node_columns(self):
         return [c for c in self.columns if c.kind in (CONTACT, NODE)]
 

@@ -156,9 +156,6 @@ class Grid:
         holder = self.owner.get(node)
         self.owner[node] = net if holder in (None, net) else BLOCKED
 
-    def usable(self, net):
-        return lambda node: self.owner.get(node) in (None, net) or not isinstance(node, tuple)
-
 
 def _build(placement, template):
     routing = Routing()
@@ -169,7 +166,6 @@ def _build(placement, template):
             routing.pads.append(Pad(bar.net, slot, bar.row, template.column_x(slot),
                                     template.track_y(bar.row)))
     grid = Grid(placement, template)
-    rail_half = template.rails.width / 2
     li_half = template.rule("li.1") / 2
     height = template.row.height
 

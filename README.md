@@ -32,6 +32,14 @@ The router works on a grid of half sites and tracks, on li1 and met1. Every stri
 
 An `evf16site` is 5.44 um tall and the kit's `unithd` 2.72 um, so one of our sites holds the area of two of the kit's. On the whole-track grid (the reports in `reports/cells/` at commit 89a509f) the same cells took 5, 19 and 21 sites.
 
+The smaller cells are also a little faster and use less energy, because their diffusion and wiring are shorter. The table gives the worse-edge delay of the `drive` bench at ss and the internal energy of a rising and a falling edge at tt (0.2 ns, 0.1 pF), from the datasheets of `make datasheets` at commit 657cd8b, beside those of the whole-track cells at commit 38c6db6 and of the kit's cells.
+
+| cell | delay at ss (ps) | at 38c6db6 | kit | energy at tt (fJ) | at 38c6db6 | kit |
+| --- | --- | --- | --- | --- | --- | --- |
+| `evf16__inv_4` | 271.9 | 273.9 | 376.4 | 19.0 | 22.2 | 20.0 |
+| `evf16__einvp_8` | 469.8 | 474.1 | 702.1 | 40.5 | 48.5 | 39.5 |
+| `evf16__ebufn_8` | 554.7 | 566.8 | 787.1 | 114.1 | 129.7 | 118.7 |
+
 ## Quick start
 
 On a fresh machine of the project's kind, from the repository root:
@@ -142,4 +150,4 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `flow/` | OpenROAD scripts: the pin access check of `make pins` |
 | `doc/` | the design review table and the CI budget |
 
-The committed views are written only by `make views`, which you run after a change. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
+The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` on commit ab57b6c. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.

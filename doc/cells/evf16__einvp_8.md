@@ -2,63 +2,66 @@
 
 <!-- Written by evf datasheet (make datasheets); edit the generator, not this file. -->
 
-`evf16__einvp_8` computes `Z = TE ? !A : z`. It is 8.740 um wide and 5.440 um tall. The table sets it beside `sky130_fd_sc_hd__einvp_8`, the kit's cell of the same function and drive.
+`evf16__einvp_8` computes `Z = TE ? !A : z`. It is 5.520 um wide and 5.440 um tall. The table sets it beside `sky130_fd_sc_hd__einvp_8`, the kit's cell of the same function and drive.
 
 ![evf16__einvp_8](evf16__einvp_8.png)
 
 ## Figures
 
-| figure | unit | corner | `evf16__einvp_8` | `sky130_fd_sc_hd__einvp_8` | run |
-| --- | --- | --- | --- | --- | --- |
-| area | um2 | | 47.546 | 22.522 | LEF |
-| delay, worse edge | ps | tt | 374.6 | 504.2 | drive |
-| delay, worse edge | ps | ss | 474.1 | 702.1 | drive |
-| delay, output rising | ps | tt | 374.6 | 504.2 | drive |
-| delay, output rising | ps | ss | 474.1 | 702.1 | drive |
-| delay, output falling | ps | tt | 205.3 | 217.7 | drive |
-| delay, output falling | ps | ss | 295.3 | 321.8 | drive |
-| delay, output rising | ps | tt | 232.8 | 306.2 | characterise |
-| delay, output rising | ps | ss | 287.4 | 414.3 | characterise |
-| delay, output falling | ps | tt | 142.3 | 149.6 | characterise |
-| delay, output falling | ps | ss | 196.5 | 210.2 | characterise |
-| delay, output rising | ps | tt |  | 355.0 | kit Liberty |
-| delay, output rising | ps | ss |  | 488.5 | kit Liberty |
-| delay, output falling | ps | tt |  | 171.6 | kit Liberty |
-| delay, output falling | ps | ss |  | 263.0 | kit Liberty |
-| output slew, rising | ps | tt | 229.3 | 294.9 | characterise |
-| output slew, rising | ps | ss | 296.7 | 421.4 | characterise |
-| output slew, falling | ps | tt | 108.8 | 114.1 | characterise |
-| output slew, falling | ps | ss | 151.5 | 165.8 | characterise |
-| input capacitance | fF | tt | 18.677 | 18.927 | characterise |
-| input capacitance | fF | ss | 18.351 | 18.517 | characterise |
-| internal energy, rise plus fall | fJ | tt | 48.5 | 39.5 | characterise |
-| internal energy, rise plus fall | fJ | ss | 41.2 | 34.0 | characterise |
-| leakage, mean of the input states | nW | tt | 0.942 | 0.007 | characterise |
-| leakage, mean of the input states | nW | ss | 4.601 | 0.026 | characterise |
-| off-state capacitance of Z | fF | tt | 21.790 | 17.627 | characterise |
-| off-state capacitance of Z | fF | ss | 23.429 | 18.280 | characterise |
-| enable delay, output rising | ps | tt | 285.4 | 360.3 | characterise |
-| enable delay, output rising | ps | ss | 384.4 | 516.2 | characterise |
-| enable delay, output falling | ps | tt | 133.8 | 138.2 | characterise |
-| enable delay, output falling | ps | ss | 190.4 | 200.2 | characterise |
-| disable delay, 0 to Z | ps | tt | 586.9 | 549.7 | characterise |
-| disable delay, 0 to Z | ps | ss | 592.7 | 551.1 | characterise |
-| disable delay, 1 to Z | ps | tt | 1458.0 | 1464.0 | characterise |
-| disable delay, 1 to Z | ps | ss | 1516.3 | 1520.7 | characterise |
-| current into Z while disabled, largest | nA | tt | 0.612 | 0.038 | offstate |
-| current into Z while disabled, largest | nA | ss | 4.653 | 0.062 | offstate |
+| figure | unit | corner | `evf16__einvp_8` | `evf16__einvp_8` at 38c6db6 | `sky130_fd_sc_hd__einvp_8` | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| area | um2 |  | 30.029 | 47.546 | 22.522 | LEF |
+| width | sites |  | 12 |  | 18 | LEF |
+| delay, worse edge | ps | tt | 371.8 | 374.6 | 504.2 | drive |
+| delay, worse edge | ps | ss | 469.8 | 474.1 | 702.1 | drive |
+| delay, output rising | ps | tt | 371.8 | 374.6 | 504.2 | drive |
+| delay, output rising | ps | ss | 469.8 | 474.1 | 702.1 | drive |
+| delay, output falling | ps | tt | 204.1 | 205.3 | 217.7 | drive |
+| delay, output falling | ps | ss | 293.0 | 295.3 | 321.8 | drive |
+| delay, output rising | ps | tt | 230.0 | 232.8 | 306.2 | characterise |
+| delay, output rising | ps | ss | 283.0 | 287.4 | 414.3 | characterise |
+| delay, output falling | ps | tt | 140.8 | 142.3 | 149.6 | characterise |
+| delay, output falling | ps | ss | 194.2 | 196.5 | 210.2 | characterise |
+| delay, output rising | ps | tt |  |  | 355.0 | kit Liberty |
+| delay, output rising | ps | ss |  |  | 488.5 | kit Liberty |
+| delay, output falling | ps | tt |  |  | 171.6 | kit Liberty |
+| delay, output falling | ps | ss |  |  | 263.0 | kit Liberty |
+| output slew, rising | ps | tt | 224.5 | 229.3 | 294.9 | characterise |
+| output slew, rising | ps | ss | 288.9 | 296.7 | 421.4 | characterise |
+| output slew, falling | ps | tt | 107.2 | 108.8 | 114.1 | characterise |
+| output slew, falling | ps | ss | 148.0 | 151.5 | 165.8 | characterise |
+| input capacitance | fF | tt | 18.587 | 18.677 | 18.927 | characterise |
+| input capacitance | fF | ss | 18.261 | 18.351 | 18.517 | characterise |
+| internal energy, rise plus fall | fJ | tt | 40.5 | 48.5 | 39.5 | characterise |
+| internal energy, rise plus fall | fJ | ss | 33.8 | 41.2 | 34.0 | characterise |
+| leakage, mean of the input states | nW | tt | 0.942 | 0.942 | 0.007 | characterise |
+| leakage, mean of the input states | nW | ss | 4.588 | 4.601 | 0.026 | characterise |
+| off-state capacitance of Z | fF | tt | 17.503 | 21.790 | 17.627 | characterise |
+| off-state capacitance of Z | fF | ss | 18.516 | 23.429 | 18.280 | characterise |
+| enable delay, output rising | ps | tt | 277.9 | 285.4 | 360.3 | characterise |
+| enable delay, output rising | ps | ss | 373.4 | 384.4 | 516.2 | characterise |
+| enable delay, output falling | ps | tt | 130.8 | 133.8 | 138.2 | characterise |
+| enable delay, output falling | ps | ss | 185.4 | 190.4 | 200.2 | characterise |
+| disable delay, 0 to Z | ps | tt | 563.6 | 586.9 | 549.7 | characterise |
+| disable delay, 0 to Z | ps | ss | 563.6 | 592.7 | 551.1 | characterise |
+| disable delay, 1 to Z | ps | tt | 1403.6 | 1458.0 | 1464.0 | characterise |
+| disable delay, 1 to Z | ps | ss | 1453.5 | 1516.3 | 1520.7 | characterise |
+| current into Z while disabled, largest | nA | tt | 0.612 | 0.612 | 0.038 | offstate |
+| current into Z while disabled, largest | nA | ss | 4.647 | 4.653 | 0.062 | offstate |
 
 ## Notes
 
 At tt, the worse edge of `evf16__einvp_8` is 26% faster than that of `sky130_fd_sc_hd__einvp_8` on the same bench, and its leakage is 127 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 355.0 ps rising and 171.6 ps falling where the characterisation gives 306.2 ps and 149.6 ps on the kit cell.
 
-At ss, the worse edge of `evf16__einvp_8` is 32% faster than that of `sky130_fd_sc_hd__einvp_8` on the same bench, and its leakage is 179 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 488.5 ps rising and 263.0 ps falling where the characterisation gives 414.3 ps and 210.2 ps on the kit cell.
+At ss, the worse edge of `evf16__einvp_8` is 33% faster than that of `sky130_fd_sc_hd__einvp_8` on the same bench, and its leakage is 179 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 488.5 ps rising and 263.0 ps falling where the characterisation gives 414.3 ps and 210.2 ps on the kit cell.
 
-`evf16__einvp_8` takes 2.11 times the kit cell's area.
+`evf16__einvp_8` takes 12 sites and `sky130_fd_sc_hd__einvp_8` 18. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__einvp_8` takes 1.33 times the kit cell's area.
+
+`evf16__einvp_8` covers 30.029 um2, against 47.546 at commit 38c6db6. At tt, the worse edge of `evf16__einvp_8` is 0.7% faster than at commit 38c6db6 (371.8 ps against 374.6 ps). At tt, the internal energy of `evf16__einvp_8` is 16.5% lower than at commit 38c6db6 (40.5 fJ against 48.5 fJ). At ss, the worse edge of `evf16__einvp_8` is 0.9% faster than at commit 38c6db6 (469.8 ps against 474.1 ps). At ss, the internal energy of `evf16__einvp_8` is 18.0% lower than at commit 38c6db6 (33.8 fJ against 41.2 fJ).
 
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit 38c6db6 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 657cd8b on 2026-12-20, except those under `evf16__einvp_8` at 38c6db6, which were read from the page that this run replaced and come from its run at commit 38c6db6 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
@@ -67,4 +70,4 @@ Every figure comes from one run of `make datasheets` at commit 38c6db6 on 2026-1
 | characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point (0.2 ns, 0.1 pF) of its 5 x 5 grid; leakage is the mean over every input state |
 | disable delay | in `evf characterise`, the output drives its level against a resistor to the other rail (40 kOhm for a low output and 80 kOhm for a high one, `pull_up_kohm` and `pull_down_kohm` of the cell file), and the delay runs from the enable input's 50% crossing until the output has moved 10% of the swing from where it rested |
 | kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
-| LEF | width times height of the LEF macro |
+| LEF | width times height of the LEF macro, and its width over the site width (0.46 um for `evf16site` and 0.46 um for the kit's `unithd`) |
