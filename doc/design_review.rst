@@ -21,7 +21,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Two poly contacts in one column on rows k = 6 and k = 7 were 0.07 um apart (poly.2 needs 0.21 um).
      - high
      - Strips at 0.30 to 1.59 um (N) and 2.90 to 5.14 um (P), psdm from 2.76 um, nwell from 2.40 um, and poly contacts on rows k = 5 and k = 7. Track k = 6 between the pads of a split column is closed to every net.
-     - ``make cases`` draws the test cells with split columns under ``tests/cases/drawn/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs named in ``doc/ci_budget.md``). einvp_8 and ebufn_8 each have four split enable columns and pass drc, abutment, lvs and lef in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` run on 8 cores at commit b4447eb).
+     - ``make cases`` draws the test cells with split columns under ``tests/cases/drawn/`` and runs ``signoff run --only drc,abutment,lvs,lef`` on them; all pass (the ``.ci/time-steps`` runs on 8 and 2 cores at commit 0c4ff5a, see ``doc/ci_budget.md``). einvp_8 and ebufn_8 each have four split enable columns and pass drc, abutment, lvs and lef in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` run on 8 cores at commit b4447eb).
    * - 3
      - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
      - high
@@ -141,17 +141,17 @@ Two rounds of reading the plan found the cases below. The first round found case
      - einvp_8's enable inverter finger (N 0.84 um) shares a supply contact column with a stack finger (N 1.29 um) 0.46 um away, so the narrow gate's endcap comes 0.03 um from the wide strip (poly.4 needs 0.075 um). ebufn_8 fails the same way at both inverters.
      - high
      - Where neighbouring fingers differ in W, ``place.py`` leaves one empty half site beside the wide finger and puts the contact column beside the narrow one, drawn at its height. Where the N and P steps face opposite ways, each row gets a node column of its own. einvp_8 comes to 12 sites.
-     - ``tests/test_place.py::test_width_step_leaves_a_half_site`` (narrow finger on either side) and ``test_width_steps_facing_opposite_ways_take_one_node_column_each``. The test cells ``evf16__bufstep_1`` and ``evf16__stepcross_1`` pass drc, abutment, lvs and lef in ``make cases``, and einvp_8 and ebufn_8 pass them in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` runs named in ``doc/ci_budget.md``).
+     - ``tests/test_place.py::test_width_step_leaves_a_half_site`` (narrow finger on either side) and ``test_width_steps_facing_opposite_ways_take_one_node_column_each``. The test cells ``evf16__bufstep_1`` and ``evf16__stepcross_1`` pass drc, abutment, lvs and lef in ``make cases``, and einvp_8 and ebufn_8 pass them in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` runs on 8 and 2 cores at commit 0c4ff5a, see ``doc/ci_budget.md``).
    * - H2
      - A data finger beside a split column that carries neither of its nets has no row for its pad: pads 0.27 um wide on gates 0.46 um apart are 0.19 um apart (poly.2 needs 0.21 um), and only rows k = 5 and k = 7 fit.
      - high
      - ``place.py`` plans every poly bar and its licons before it gives out slots. A run of gates puts its licons on the gates away from other nets' pads, and one empty half site parts two gates only where a bar has no licon left that its neighbours allow. einvp_8 and ebufn_8 need no such half site, because their data runs are four gates long.
-     - ``tests/test_place.py::test_lone_gate_beside_split_column_of_other_nets`` (split column on either side), ``test_gate_run_beside_split_column_puts_its_licons_away``, ``test_two_split_columns_of_crossed_nets_are_parted`` and a check of every placement's pads against poly.2. The test cells ``evf16__clkinvsplit_1``, ``evf16__einvsplit_1``, ``evf16__einvsplit_4`` and ``evf16__stacksplit_1`` pass drc, abutment, lvs and lef in ``make cases``.
+     - ``tests/test_place.py::test_lone_gate_beside_split_column_of_other_nets`` (split column on either side), ``test_gate_run_beside_split_column_puts_its_licons_away``, ``test_two_split_columns_of_crossed_nets_are_parted`` and a check of every placement's pads against poly.2. The test cells ``evf16__clkinvsplit_1``, ``evf16__einvsplit_1``, ``evf16__einvsplit_4`` and ``evf16__stacksplit_1`` pass drc, abutment, lvs and lef in ``make cases`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H3
      - inv_4's pad on A has li1 up to y = 2.035, and Y's column beside it is held only at row 5, so a route through rows 4 or 6 passes 0.108 um from the pad (li.3 needs 0.17 um) at the cost of a clean route.
      - high
      - Every fixed li1 shape (strip, supply strap, rail, pad) holds for its net each li1 node whose wire would come within li.3 plus the margin, and a node that two nets would hold is closed. For a pad that is rows k - 1 to k + 1 on its own column and both neighbours.
-     - ``tests/test_route.py::test_poly_contact_holds_its_rows_and_neighbours`` (inv_4, einvp_8 and ebufn_8, before and after routing) and ``test_held_nodes_reach_no_further``. drc passes for every cell in ``signoff run``.
+     - ``tests/test_route.py::test_poly_contact_holds_its_rows_and_neighbours`` (inv_4, einvp_8 and ebufn_8, before and after routing) and ``test_held_nodes_reach_no_further``. drc passes for every cell in ``signoff run`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H4
      - 2.0 um P strips start their li1 at y = 2.885, and a row-7 pad 0.33 um tall ends at 2.715, so the gap is 0.18 um against 0.20 um (li.3 plus the margin).
      - medium
@@ -161,24 +161,24 @@ Two rounds of reading the plan found the cases below. The first round found case
      - inv_4's Y crosses the middle band on met1 beside A's pads, so an outside router finds no room for met1 over an access mcon on A. On the whole-track grid OpenROAD's ``detailed_route`` stopped with DRT-0073 on pin A of einvp_8 and ebufn_8.
      - medium
      - Two wires of different nets never take neighbouring half sites of one row, on li1 or on met1, and each pin holds the met1 of its own node and of the nodes 0.23 um to either side. A pin sits on a pin track (x = 0.23 + 0.46 m), and one that only lands a via gets an li1 stub for li.6.
-     - ``tests/test_route.py::test_pin_keeps_met1_beside_it_free``, ``test_pin_room_refuses_met1_of_another_net_beside_it``, ``test_no_two_nets_on_neighbouring_half_sites`` and ``test_pins_on_pin_tracks``. ``make pins`` places every row cell in all four orientations in rows of ``evf16site`` beside tap_2 and has OpenROAD route every pin on li1 to met5: on the whole-track cells of commit 89a509f it stopped with DRT-0073 on A of einvp_8 and ebufn_8; on the half-site cells every pin is reached and no violation is left (the ``.ci/time-steps`` runs named in ``doc/ci_budget.md``).
+     - ``tests/test_route.py::test_pin_keeps_met1_beside_it_free``, ``test_pin_room_refuses_met1_of_another_net_beside_it``, ``test_no_two_nets_on_neighbouring_half_sites`` and ``test_pins_on_pin_tracks``. ``make pins`` places every row cell in all four orientations in rows of ``evf16site`` beside tap_2 and has OpenROAD route every pin on li1 to met5: on the whole-track cells of commit 89a509f it stopped with DRT-0073 on A of einvp_8 and ebufn_8 in all four orientations (``make pins`` on a copy of that commit, run while the check was written); on the half-site cells every pin is reached and no violation is left (the ``.ci/time-steps`` runs on 8 and 2 cores at commit 0c4ff5a, see ``doc/ci_budget.md``).
    * - H6
      - A via's met1 pad (0.29 x 0.23 um) beside a jog of its own net left a notch 0.015 um wide, and two vias of different nets one row apart came 0.11 um apart (m1.2 needs 0.14 um). einvp_8 failed m1.2 in the first half-site drawing.
      - high
      - The router keeps vias of different nets out of the eight nodes around a via, and the drawing fills a gap narrower than the spacing rule between two facing shapes of one net.
-     - ``tests/test_route.py::test_vias_of_two_nets_keep_apart``. drc passes for einvp_8 in ``signoff run``.
+     - ``tests/test_route.py::test_vias_of_two_nets_keep_apart``. drc passes for einvp_8 in ``signoff run`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H7
      - PDKMaster drew each poly licon's li1 enclosure tall, 0.33 um high, under a pad drawn 0.33 um wide, and the tall part came 0.108 um from a route on row 6 (li.3). inv_4 and einvp_8 failed li.3 in the first half-site drawing.
      - high
      - The poly licon's li1 enclosure is drawn wide, the same shape as the pad.
-     - drc passes for every cell in ``signoff run``.
+     - drc passes for every cell in ``signoff run`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H8
      - A pin reached only through a via had 0.0289 um2 of li1 (li.6 needs 0.0561 um2), in the test cell einvsplit_4. Widening it to 0.33 um put it 0.065 um from the cell side, and abutted cells failed li.3.
      - medium
      - A pin that only lands a via gets an li1 stub to the neighbouring half site toward the cell's middle, and a pin that has no room for one is not chosen.
-     - ``make cases`` passes drc and abutment for ``evf16__einvsplit_4``.
+     - ``make cases`` passes drc and abutment for ``evf16__einvsplit_4`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H9
      - The router moved a failed net to the front of the next pass, so two nets that each failed after the other swapped for all 20 passes, and einvsplit_4 did not route.
      - medium
      - Each pass moves the failed net only as far forward as gives an order not yet tried, and the router stops when none is left.
-     - ``tests/test_route.py::test_orders_already_tried_are_not_tried_again`` and ``test_walled_in_net_names_it``. ``evf16__einvsplit_4`` routes in two passes.
+     - ``tests/test_route.py::test_orders_already_tried_are_not_tried_again`` and ``test_walled_in_net_names_it``. ``evf16__einvsplit_4`` routes in two passes (``evf synth`` on the working tree before commit ab57b6c).

@@ -109,7 +109,7 @@ The tests apply two deliberate test bugs to a copy of the characteriser and simu
 
 `benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. The three-state cells are held enabled. `benches/offstate.sp` is the `offstate` bench. It disables einvp_8 and ebufn_8, holds Z at 0 V and at VDD with A at 0 and at 1, and prints each of the four currents into Z and the largest magnitude (`einvp_8_z_na`). `signoff` supplies the models and the extracted cells.
 
-`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8 and ebufn_8. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells. The datasheets are documents and are not part of CI.
+`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8 and ebufn_8. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. The datasheets are documents and are not part of CI.
 
 ## Netlists
 
