@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, worked by hand on inv_4, einvp_8, mux2i_4, a diffusion break and the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

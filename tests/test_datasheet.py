@@ -480,7 +480,7 @@ def test_page_with_an_earlier_column_gives_back_only_its_own(tmp_path):
                          "(1100.4 fJ against 1376.0 fJ)")),
 ], ids=["earlier faster", "earlier slower"])
 def test_notes_give_the_change_against_the_earlier_page(tmp_path, delay, energy, expected):
-    # Worked by hand from the printed 100.4 ps and 1100.4 fJ at tt: (100.4 - 80) / 80 = 25.5%,
+    # Worked out from the printed 100.4 ps and 1100.4 fJ at tt: (100.4 - 80) / 80 = 25.5%,
     # (100.4 - 125.5) / 125.5 = -20.0%, (1100.4 - 917) / 917 = 20.0% and (1100.4 - 1376) / 1376 = -20.0%
     path = earlier_page(tmp_path, [
         "| area | um2 | | 25.024 | 22.522 | LEF |",
