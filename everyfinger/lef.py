@@ -132,17 +132,11 @@ def read_macros(path):
     return macros
 
 
-def macro_size(path, name):
-    """(width, height) of one MACRO of a LEF file, both positive numbers"""
-    try:
-        macros = [macro for macro in read_macros(path) if macro.name == name]
-    except OSError as error:
-        raise LefError(f"cannot read {path}: {error.strerror}") from None
-    if len(macros) != 1:
-        raise LefError(f"{path} has {len(macros)} MACRO {name}, expected 1")
-    sizes = [line.replace(";", " ").split() for line in macros[0].lines if line.split()[:1] == ["SIZE"]]
+def _size(path, what, lines):
+    """(width, height) from the one SIZE line of a LEF block, both positive numbers"""
+    sizes = [line.replace(";", " ").split() for line in lines if line.split()[:1] == ["SIZE"]]
     if len(sizes) != 1:
-        raise LefError(f"{path}: MACRO {name} has {len(sizes)} SIZE lines, expected 1")
+        raise LefError(f"{path}: {what} has {len(sizes)} SIZE lines, expected 1")
     words = sizes[0]
     try:
         numbers = (float(words[1]), float(words[3])) if len(words) == 4 and words[2] == "BY" else ()
@@ -151,6 +145,59 @@ def macro_size(path, name):
     if len(numbers) != 2 or not all(math.isfinite(value) and value > 0 for value in numbers):
         raise LefError(f"{path}: {' '.join(words)} is not two positive numbers")
     return numbers
+
+
+def _macro(path, name):
+    try:
+        macros = [macro for macro in read_macros(path) if macro.name == name]
+    except OSError as error:
+        raise LefError(f"cannot read {path}: {error.strerror}") from None
+    if len(macros) != 1:
+        raise LefError(f"{path} has {len(macros)} MACRO {name}, expected 1")
+    return macros[0]
+
+
+def macro_size(path, name):
+    """(width, height) of one MACRO of a LEF file, both positive numbers"""
+    return _size(path, f"MACRO {name}", _macro(path, name).lines)
+
+
+def macro_site(path, name):
+    """Name of the SITE that one MACRO of a LEF file stands on"""
+    sites = [line.replace(";", " ").split() for line in _macro(path, name).lines
+             if line.split()[:1] == ["SITE"]]
+    if len(sites) != 1 or len(sites[0]) != 2:
+        raise LefError(f"{path}: MACRO {name} names {len(sites)} SITE lines, expected one with a name")
+    return sites[0][1]
+
+
+def site_size(path, name):
+    """(width, height) of one SITE of a LEF file, both positive numbers"""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise LefError(f"cannot read {path}: {error.strerror}") from None
+
+    # Collect the lines of each block of that site, past the SITE references inside macros
+    blocks, block, macro = [], None, None
+    for line in lines:
+        words = line.replace(";", " ").split()
+        if macro is not None:
+            macro = None if words == ["END", macro] else macro
+        elif block is None and len(words) == 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif block is None and words == ["SITE", name]:
+            block = []
+        elif block is not None and words == ["END", name]:
+            blocks.append(block)
+            block = None
+        elif block is not None:
+            block.append(line)
+    if block is not None:
+        raise LefError(f"{path}: SITE {name} has no END {name}")
+    if len(blocks) != 1:
+        raise LefError(f"{path} has {len(blocks)} SITE {name}, expected 1")
+    return _size(path, f"SITE {name}", blocks[0])
 
 
 def check_written(name, out):

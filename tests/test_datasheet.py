@@ -19,6 +19,8 @@ KIT = {"evf16__inv_4": "sky130_fd_sc_hd__inv_4", "evf16__einvp_8": "sky130_fd_sc
 PORTS = {"evf16__inv_4": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
          "evf16__einvp_8": ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
          "evf16__ebufn_8": ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")}
+# Stand-in for the kit's site, which a real run reads from the kit's technology LEF
+KIT_SITE = ("unithd", 0.46)
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.001, 0.01, 0.04, 0.1, 0.3]
 NOMINAL = (2, 3)
@@ -85,7 +87,7 @@ def page(tmp_path, name, results=None, corners=None, sizes=((2.3, 5.44), (1.38, 
     cell = read_cell(name)
     three_state = bool(arcs.floating_states(cell))
     path = tmp_path / f"{name}.md"
-    datasheet.write_markdown(path, cell, KIT[name], sizes, tmp_path / f"{name}.png",
+    datasheet.write_markdown(path, cell, KIT[name], sizes, KIT_SITE, tmp_path / f"{name}.png",
                              results or made_up_results(three_state), "abc1234", "2026-01-01",
                              setup.read_grid(CELLS / f"{name}.toml"), 200 if three_state else 100,
                              corners or setup.read_corners(LIMITS), earlier)

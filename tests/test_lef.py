@@ -159,3 +159,67 @@ def test_evf_lef_passes_leading_options_on(monkeypatch):
     monkeypatch.setattr(lef, "main", lambda argv: seen.append(argv) or 0)
     assert cli.main(["lef", "--build", "elsewhere", "evf16__inv_4"]) == 0
     assert seen == [["--build", "elsewhere", "evf16__inv_4"]]
+
+
+SITES_LEF = """\
+SITE small
+  CLASS CORE ;
+  SIZE 0.46 BY 2.72 ;
+END small
+
+SITE tall
+  SIZE 0.46 BY 5.44 ;
+END tall
+
+MACRO cell_2
+  SITE small ;
+  SIZE 0.92 BY 2.72 ;
+END cell_2
+"""
+
+
+def test_site_size_and_macro_site(tmp_path):
+    path = tmp_path / "sites.lef"
+    path.write_text(SITES_LEF)
+    assert lef.site_size(path, "small") == (0.46, 2.72)
+    assert lef.site_size(path, "tall") == (0.46, 5.44)
+    assert lef.macro_site(path, "cell_2") == "small"
+
+
+def test_kit_site_from_its_technology_lef():
+    root = lef.pdk_root()
+    library = root / "sky130A/libs.ref/sky130_fd_sc_hd"
+    site = lef.macro_site(library / "lef/sky130_fd_sc_hd.lef", "sky130_fd_sc_hd__einvp_8")
+    print(f"kit einvp_8 stands on {site}")
+    assert site == "unithd"
+    width, height = lef.site_size(library / "techlef/sky130_fd_sc_hd__nom.tlef", site)
+    assert (width, height) == (0.46, 2.72)
+
+
+@pytest.mark.parametrize("text, name, message", [
+    (SITES_LEF, "wide", "has 0 SITE wide"),
+    (SITES_LEF + SITES_LEF.split("MACRO")[0], "small", "has 2 SITE small"),
+    ("SITE small\n  SIZE 0.46 BY 2.72 ;\n", "small", "has no END small"),
+    ("SITE small\n  CLASS CORE ;\nEND small\n", "small", "has 0 SIZE lines"),
+    ("SITE small\n  SIZE 0.46 2.72 ;\nEND small\n", "small", "is not two positive numbers"),
+    ("SITE small\n  SIZE 0 BY 2.72 ;\nEND small\n", "small", "is not two positive numbers"),
+], ids=["missing", "twice", "no end", "no size", "no BY", "zero width"])
+def test_bad_site_fails(tmp_path, text, name, message):
+    path = tmp_path / "sites.lef"
+    path.write_text(text)
+    with pytest.raises(lef.LefError, match=message):
+        lef.site_size(path, name)
+
+
+@pytest.mark.parametrize("line", ["", "  SITE ;\n", "  SITE small ;\n  SITE tall ;\n"],
+                         ids=["none", "no name", "two"])
+def test_bad_macro_site_fails(tmp_path, line):
+    path = tmp_path / "cell.lef"
+    path.write_text(f"MACRO cell_2\n{line}  SIZE 0.92 BY 2.72 ;\nEND cell_2\n")
+    with pytest.raises(lef.LefError, match="SITE lines, expected one"):
+        lef.macro_site(path, "cell_2")
+
+
+def test_missing_site_file_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="cannot read"):
+        lef.site_size(tmp_path / "none.lef", "small")

@@ -16,16 +16,14 @@ from everyfinger.characterise import CharacteriseError, arcs, bench, liberty, ru
 ROOT = Path(__file__).resolve().parent.parent.parent
 KIT = "sky130_fd_sc_hd"
 KIT_LEF = Path("sky130A") / "libs.ref" / KIT / "lef" / f"{KIT}.lef"
+# The kit's cell LEF names its site, and its technology LEF defines it
+KIT_TECH_LEF = Path("sky130A") / "libs.ref" / KIT / "techlef" / f"{KIT}__nom.tlef"
 KIT_LIB = Path("sky130A") / "libs.ref" / KIT / "lib"
 PICTURE = Path(__file__).resolve().parent.parent / "klayout" / "picture.py"
 LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WRITER = "evf datasheet"
 DRIVE = ROOT / "benches" / "drive.sp"
 OFFSTATE = ROOT / "benches" / "offstate.sp"
-
-# The kit's cell LEF names its site but does not define it (its tech LEF does), so the unithd width is stated here
-KIT_SITE = "unithd"
-KIT_SITE_WIDTH = 0.46  # um
 
 # Page parts that the next run reads back
 TABLE_HEAD = ("figure", "unit", "corner")
@@ -356,15 +354,17 @@ def three_state_output(cell):
     return outputs[0] if outputs else None
 
 
-def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, grid, load_ff, corners,
+def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, commit, day, grid, load_ff, corners,
                    earlier=None):
-    """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given; earlier: the replaced page"""
+    """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given; kit_site: (name, width) of
+    the kit cell's site; earlier: the replaced page"""
     own_size, kit_size = sizes
+    kit_site_name, kit_site_width = kit_site
     output = three_state_output(cell)
     slew, load = grid.nominal
     row = template.load().row
     own_sites = sites(own_size[0], row.site_width, cell.name, row.site)
-    kit_sites = sites(kit_size[0], KIT_SITE_WIDTH, kit_cell, KIT_SITE)
+    kit_sites = sites(kit_size[0], kit_site_width, kit_cell, kit_site_name)
 
     # Head the table, with the replaced page's column of our cell after ours
     earlier_head = f" `{cell.name}` at {earlier.commit} |" if earlier else ""
@@ -406,9 +406,9 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, g
                      f"{kit['kit_fall_ps']:.1f} ps falling where the characterisation gives "
                      f"{kit['table_rise_ps']:.1f} ps and {kit['table_fall_ps']:.1f} ps on the kit cell.")
         lines.append("")
-    own_site_area, kit_site_area = row.site_width * own_size[1], KIT_SITE_WIDTH * kit_size[1]
+    own_site_area, kit_site_area = row.site_width * own_size[1], kit_site_width * kit_size[1]
     lines.append(f"`{cell.name}` takes {own_sites} sites and `{kit_cell}` {kit_sites}. A site of `{row.site}` "
-                 f"holds {own_site_area / kit_site_area:.3g} times the area of a `{KIT_SITE}` site, so "
+                 f"holds {own_site_area / kit_site_area:.3g} times the area of a `{kit_site_name}` site, so "
                  f"`{cell.name}` takes {own_size[0] * own_size[1] / (kit_size[0] * kit_size[1]):.3g} times the "
                  "kit cell's area.")
 
@@ -455,7 +455,7 @@ def write_markdown(path, cell, kit_cell, sizes, picture, results, commit, day, g
                     "input's 50% crossing until the output has moved 10% of the swing from where it rested |")
     runs += [f"| kit Liberty | the kit's own Liberty of that corner, interpolated at {slew:g} ns and {load:g} pF |",
              f"| LEF | width times height of the LEF macro, and its width over the site width ({row.site_width:g} um "
-             f"for `{row.site}` and {KIT_SITE_WIDTH:g} um for the kit's `{KIT_SITE}`) |"]
+             f"for `{row.site}` and {kit_site_width:g} um for the kit's `{kit_site_name}`) |"]
     named = [f"{corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)" for corner in corners]
     at = " and ".join([", ".join(named[:-1]), named[-1]]) if len(named) > 1 else named[0]
     replaced = (f", except those under `{cell.name}` at {earlier.commit}, which were read from the page that this "
@@ -557,7 +557,9 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     draw_picture(build / "gds" / f"{cell_name}.gds", picture, pdk_root)
     sizes = (lef.macro_size(build / "lef" / "cells" / f"{cell_name}.lef", cell_name),
              lef.macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
-    write_markdown(page, cell, kit_cell, sizes, picture, results, _commit(out_dir), datetime.date.today().isoformat(),
+    kit_site_name = lef.macro_site(Path(pdk_root) / KIT_LEF, kit_cell)
+    kit_site = (kit_site_name, lef.site_size(Path(pdk_root) / KIT_TECH_LEF, kit_site_name)[0])
+    write_markdown(page, cell, kit_cell, sizes, kit_site, picture, results, _commit(out_dir), datetime.date.today().isoformat(),
                    grid, load_ff, corners, earlier)
     print(f"{WRITER}: wrote {page}")
     return page
