@@ -96,7 +96,7 @@ pins: build/lef/evf16.lef | $(ENV)
 	  PLACE_SITE=$(SITE) TAP_CELL_NAME=$(TAP) \
 	  openroad -exit -no_init -no_splash -threads 1 flow/pins.tcl 2>&1; \
 	  echo "pins: openroad exited with $$?") | tee $(PINS)/openroad.log | grep '^pins:'; \
-	$(VENV)/bin/python flow/pins_check.py $(PINS)/openroad.log $(PINS)/drc.rpt
+	$(VENV)/bin/python flow/pins_check.py $(PINS)/openroad.log $(PINS)/drc.rpt --cells $(LOGIC)
 
 signoff: all
 	signoff run signoff/evf16.toml

@@ -17,6 +17,7 @@ OUTCOME = re.compile(r"pins: (finished|openroad exited)\b")
 VIOLATION = re.compile(r"violation type: (.+)$")
 LAYER = re.compile(r"bbox = .* on Layer (\S+)")
 TAIL = 15
+ORIENTATIONS = ("N", "FN", "FS", "S")
 
 
 def count_violations(report):
@@ -42,7 +43,7 @@ def violation_summary(report):
     return describe(count_violations(report))
 
 
-def check(log, report):
+def check(log, report, cells):
     """Failures found in the OpenROAD log, with the number of routed nets"""
     try:
         lines = Path(log).read_text(errors="replace").splitlines()
@@ -50,12 +51,13 @@ def check(log, report):
         return [f"cannot read the OpenROAD log {log}: {error.strerror}"], 0
 
     # Collect the placements and the outcome
-    placed, access, unrouted, errors, garbled = {}, {}, [], [], []
+    placed, orientations, access, unrouted, errors, garbled = {}, {}, {}, [], [], []
     exits, finishes = [], []
     for line in lines:
         line = line.rstrip()
         if match := PLACED.match(line):
             placed[match.group(1)] = match.group(3)
+            orientations.setdefault(match.group(2), set()).add(match.group(3))
         elif match := EXITED.match(line):
             exits.append(int(match.group(1)))
         elif match := FINISHED.match(line):
@@ -108,6 +110,12 @@ def check(log, report):
         failures.append("OpenROAD stopped before routing was finished; last lines of "
                         f"{log}:\n" + "\n".join(lines[-TAIL:]))
 
+    # Check that every row cell stood in every orientation
+    for cell in cells:
+        missing = [name for name in ORIENTATIONS if name not in orientations.get(cell, set())]
+        if missing:
+            failures.append(f"{cell} was not placed {' '.join(missing)} in {log}")
+
     # Check the exit
     if exited is None:
         failures.append(f"{log} holds no exit status of OpenROAD")
@@ -122,9 +130,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=CHECKER, description="Judge the pin access run.")
     parser.add_argument("log", type=Path, help="OpenROAD log")
     parser.add_argument("report", type=Path, help="detailed routing violation report")
+    parser.add_argument("--cells", nargs="+", required=True, help="row cells that must stand in every orientation")
     args = parser.parse_args(argv)
 
-    failures, nets = check(args.log, args.report)
+    failures, nets = check(args.log, args.report, args.cells)
     for failure in failures:
         print(f"{CHECKER}: error: {failure}", file=sys.stderr)
     if failures:

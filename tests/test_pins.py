@@ -205,7 +205,7 @@ def judge(tmp_path, capsys, log, report=""):
     for path, text in zip(paths, (log, report)):
         if text is not None:
             path.write_text(text)
-    code = pins_check.main([str(path) for path in paths])
+    code = pins_check.main([str(path) for path in paths] + ["--cells", "evf16__inv_4"])
     output = capsys.readouterr()
     message = output.out + output.err
     print(message.strip())
@@ -242,6 +242,25 @@ def test_violation_limit_is_zero(tmp_path, capsys, violations, report, expected)
     if expected:
         assert "left 1 violations" in message
         assert "Metal Spacing on met1 (1)" in message
+
+
+@pytest.mark.parametrize("dropped", ["FN", "S"])
+def test_cell_missing_an_orientation_fails(tmp_path, capsys, dropped):
+    line = next(line for line in PLACEMENTS.splitlines() if f"evf16__inv_4 {dropped} " in line)
+    code, message = judge(tmp_path, capsys, CLEAN.replace(line + "\n", ""))
+    assert code == 1
+    assert f"evf16__inv_4 was not placed {dropped}" in message
+
+
+def test_cell_missing_from_the_run_fails(tmp_path, capsys):
+    paths = tmp_path / "openroad.log", tmp_path / "drc.rpt"
+    paths[0].write_text(CLEAN)
+    paths[1].write_text("")
+    code = pins_check.main([str(path) for path in paths] + ["--cells", "evf16__inv_4", "evf16__einvp_8"])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert code == 1
+    assert "evf16__einvp_8 was not placed N FN FS S" in message
 
 
 def test_unrouted_net_fails(tmp_path, capsys):
