@@ -144,7 +144,7 @@ def _diffusion(geometry, placement, template, routing):
                 kind=kind, x=column.x, y0=y0, y1=y1, gate=finger.gate, left=left, right=right,
                 sd_width=t.snap(pitch - l_half)))
 
-    for net, kind, slot, x, y0, y1 in routing.nodes:
+    for _, _, _, x, y0, y1 in routing.nodes:
         geometry.add("diff", x - contact_half, y0, x + contact_half, y1, None)
 
     for strip in routing.strips:
@@ -185,8 +185,8 @@ def _gates(geometry, placement, template, routing):
         if not rows:
             raise ValueError(f"{placement.name}: gate at slot {column.slot} has no poly contact")
         if gate.split:
-            low_net, low_half = rows[low_row]
-            high_net, high_half = rows[high_row]
+            _, low_half = rows[low_row]
+            _, high_half = rows[high_row]
             geometry.add("poly", column.x - l_half, n_span[0] - poly_ext, column.x + l_half,
                          t.track_y(low_row) + low_half, gate.n_gate)
             geometry.add("poly", column.x - l_half, t.track_y(high_row) - high_half,

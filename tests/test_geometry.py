@@ -7,7 +7,7 @@ import pytest
 
 from everyfinger import route as router
 from everyfinger import template as rule_table
-from everyfinger.geometry import Geometry, Rect, fill_cell, logic_cell, tap_cell
+from everyfinger.geometry import Geometry, Rect, fill_cell, fill_notches, logic_cell, tap_cell
 from everyfinger.model import Finger, GateColumn, Order
 from everyfinger.place import CONTACT, GATE, place
 from everyfinger.route import LI1, route
@@ -341,3 +341,34 @@ def test_tap_licons_name_their_strip():
     for cut in licons:
         strip = "nmos" if cut.y < T.middle.implant_boundary else "pmos"
         assert (cut.bottom, cut.kind) == ("tap", strip), cut
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("gap, overlap, other, filled", [
+    (0.135, 0.20, "A", True),
+    (0.14, 0.20, "A", False),
+    (0.015, 0.14, "A", True),
+    (0.015, 0.135, "A", False),
+    (0.015, 0.20, "B", False),
+], ids=["just under m1.2", "at m1.2", "overlap at m1.1", "overlap under m1.1", "other net"])
+def test_fill_notches(swap, gap, overlap, other, filled):
+    """A gap under the spacing rule between two shapes of one net is filled across their overlap"""
+    cell = Geometry("notch", 2.0, T.row.height)
+    pair = [Rect("met1", 0.5, 1.0, 0.64, 1.5, "A"),
+            Rect("met1", 0.64 + gap, 1.5 - overlap, 1.0, 1.7, other)]
+    cell.rects = pair[::-1] if swap else pair
+    fill_notches(cell, "met1", T.rule("m1.2"), T.rule("m1.1"))
+    added = cell.rects[2:]
+    print(f"gap {gap} um, overlap {overlap} um: {len(added)} filled")
+    assert bool(added) is filled
+    if filled:
+        [rect] = added
+        assert (rect.x0, rect.x1) == (pytest.approx(0.64), pytest.approx(0.64 + gap))
+        assert (rect.y0, rect.y1) == (pytest.approx(1.5 - overlap), pytest.approx(1.5))
+        assert rect.net == "A"
+
+    # Turn the pair on its side for the vertical case
+    cell = Geometry("notch", 2.0, T.row.height)
+    cell.rects = [Rect("met1", r.y0, r.x0, r.y1, r.x1, r.net) for r in pair]
+    fill_notches(cell, "met1", T.rule("m1.2"), T.rule("m1.1"))
+    assert bool(cell.rects[2:]) is filled

@@ -48,6 +48,40 @@ def test_derived_value_off_by_one_grid_step_fails(tmp_path):
         template.load(path)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("side_clearance = 0.15", "side_clearance = 0.34", "less than 'diffusion.side_clearance'"),
+    ("break_pitches = 3", "break_pitches = 2", r"'derived\.break_pitches' is 2 but the table gives 3"),
+    ("break_gap = 0.44", "break_gap = 0.445", r"'derived\.break_gap' is 0\.445 but the table gives 0\.44"),
+    ("outer_contact_x = 0.46", "outer_contact_x = 0.465", r"'derived\.outer_contact_x' is 0\.465"),
+], ids=["side clearance past the outer contact", "break too short",
+        "break gap off", "outer contact off the site edge"])
+def test_column_grid_keys_fail(tmp_path, old, new, message):
+    path = write_copy(tmp_path, old, new)
+    with pytest.raises(template.TemplateError, match=message):
+        template.load(path)
+
+
+def test_pitch_off_half_a_site_fails(tmp_path):
+    """0.235 um keeps the break at 3 pitches, so only the half-site check refuses it"""
+    path = write_copy(tmp_path, "pitch = 0.23", "pitch = 0.235")
+    path.write_text(path.read_text().replace("break_gap = 0.44", "break_gap = 0.455", 1))
+    with pytest.raises(template.TemplateError, match="'columns.pitch' must be half of 'row.site_width'"):
+        template.load(path)
+
+
+def test_side_clearance_at_the_outer_contact_loads(tmp_path):
+    """The outer contact's diffusion ends 0.335 um from the side, which a clearance of 0.335 allows"""
+    path = write_copy(tmp_path, "side_clearance = 0.15", "side_clearance = 0.335")
+    assert template.load(path).diffusion.side_clearance == 0.335
+
+
+def test_break_takes_the_fewest_pitches_that_keep_the_margin(tmp_path):
+    """difftap.3 plus the margin and two contact half widths is 0.55 um: 3 pitches, and 2 at 0.46 um"""
+    path = write_copy(tmp_path, '"difftap.3" = 0.27', '"difftap.3" = 0.16')
+    with pytest.raises(template.TemplateError, match=r"'derived\.break_pitches' is 3 but the table gives 2"):
+        template.load(path)
+
+
 def test_missing_table_file_fails(tmp_path):
     with pytest.raises(template.TemplateError, match="cannot read the template"):
         template.load(tmp_path / "none.toml")
