@@ -163,17 +163,17 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Two wires of different nets never take neighbouring half sites of one row, on li1 or on met1, and each pin holds the met1 of its own node and of the nodes 0.23 um to either side. A pin sits on a pin track (x = 0.23 + 0.46 m), and one that only lands a via gets an li1 stub for li.6.
      - ``tests/test_route.py::test_pin_keeps_met1_beside_it_free``, ``test_pin_room_refuses_met1_of_another_net_beside_it``, ``test_no_two_nets_on_neighbouring_half_sites`` and ``test_pins_on_pin_tracks``. ``make pins`` places every row cell in all four orientations in rows of ``evf16site`` beside tap_2 and has OpenROAD route every pin on li1 to met5: on the whole-track cells of commit 89a509f it stopped with DRT-0073 on A of einvp_8 and ebufn_8 in all four orientations (``make pins`` on a copy of that commit, run while the check was written); on the half-site cells every pin is reached and no violation is left (the ``.ci/time-steps`` runs on 8 and 2 cores at commit 0c4ff5a, see ``doc/ci_budget.md``).
    * - H6
-     - A via's met1 pad (0.29 x 0.23 um) beside a jog of its own net left a notch 0.015 um wide, and two vias of different nets one row apart came 0.11 um apart (m1.2 needs 0.14 um). einvp_8 failed m1.2 in the first half-site drawing.
+     - A via's met1 pad (0.29 x 0.23 um) beside a jog of its own net left a notch 0.015 um wide, and einvp_8 failed m1.2 in the first half-site drawing (``signoff run --only drc,abutment,lvs,lef`` on the working tree before commit ab57b6c). From the pad sizes, two vias of different nets one row apart would be 0.11 um apart (m1.2 needs 0.14 um).
      - high
      - The router keeps vias of different nets out of the eight nodes around a via, and the drawing fills a gap narrower than the spacing rule between two facing shapes of one net.
      - ``tests/test_route.py::test_vias_of_two_nets_keep_apart``. drc passes for einvp_8 in ``signoff run`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H7
-     - PDKMaster drew each poly licon's li1 enclosure tall, 0.33 um high, under a pad drawn 0.33 um wide, and the tall part came 0.108 um from a route on row 6 (li.3). inv_4 and einvp_8 failed li.3 in the first half-site drawing.
+     - PDKMaster drew each poly licon's li1 enclosure tall, 0.33 um high, under a pad drawn 0.33 um wide, and the tall part came 0.108 um from a route on row 6 (li.3). inv_4 and einvp_8 failed li.3 in the first half-site drawing (``signoff run --only drc,abutment,lvs,lef`` on the working tree before commit ab57b6c).
      - high
      - The poly licon's li1 enclosure is drawn wide, the same shape as the pad.
      - drc passes for every cell in ``signoff run`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H8
-     - A pin reached only through a via had 0.0289 um2 of li1 (li.6 needs 0.0561 um2), in the test cell einvsplit_4. Widening it to 0.33 um put it 0.065 um from the cell side, and abutted cells failed li.3.
+     - A pin reached only through a via had 0.0289 um2 of li1 (li.6 needs 0.0561 um2), in the test cell einvsplit_4. Widening it to 0.33 um put it 0.065 um from the cell side, and abutted cells failed li.3 (both in ``make cases`` on the working tree before commit ab57b6c).
      - medium
      - A pin that only lands a via gets an li1 stub to the neighbouring half site toward the cell's middle, and a pin that has no room for one is not chosen.
      - ``make cases`` passes drc and abutment for ``evf16__einvsplit_4`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).

@@ -24,6 +24,8 @@ The router works on a grid of half sites and tracks, on li1 and met1. Every stri
 
 `make pins` checks the pins from outside. OpenROAD places every row cell in all four orientations in two rows of `evf16site` beside `tap_2`, ties each signal pin to a port of its own, and routes them with `detailed_route` on li1 to met5. The target fails when a pin has no access point, or when a violation or an unrouted net is left.
 
+The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, from `make views` on commit ab57b6c, and of the kit's LEF.
+
 | cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | ratio |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evf16__inv_4` | 4 | 10.010 | `sky130_fd_sc_hd__inv_4` | 5 | 6.256 | 1.60 |
@@ -32,7 +34,7 @@ The router works on a grid of half sites and tracks, on li1 and met1. Every stri
 
 An `evf16site` is 5.44 um tall and the kit's `unithd` 2.72 um, so one of our sites holds the area of two of the kit's. On the whole-track grid (the reports in `reports/cells/` at commit 89a509f) the same cells took 5, 19 and 21 sites.
 
-The smaller cells are also a little faster and use less energy, because their diffusion and wiring are shorter. The table gives the worse-edge delay of the `drive` bench at ss and the internal energy of a rising and a falling edge at tt (0.2 ns, 0.1 pF), from the datasheets of `make datasheets` at commit 657cd8b, beside those of the whole-track cells at commit 38c6db6 and of the kit's cells.
+The smaller cells are also a little faster and use less energy. The table gives the worse-edge delay of the `drive` bench at ss and the internal energy of a rising and a falling edge at tt (0.2 ns, 0.1 pF), from the datasheets of `make datasheets` at commit 657cd8b, beside those of the whole-track cells at commit 38c6db6 and of the kit's cells.
 
 | cell | delay at ss (ps) | at 38c6db6 | kit | energy at tt (fJ) | at 38c6db6 | kit |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -21,7 +21,7 @@ The figures below come from `.ci/time-steps`, which clones the repository afresh
 
 The unit tests run one at a time, so they take as long on 2 cores as on 8. Most of their time goes to ngspice runs, each of which loads the models first: the drive and offstate benches on stand-in cells, the kit's inv_4 on the drive bench, and three characterisations of einvp_8 at one grid point in copies of the characteriser, one of them clean and two with deliberate test bugs. Each three-state cell takes 125 transients a corner, against 25 for inv_4, so characterisation dominates on 2 cores. The six runs share the cores, and on 2 cores the step takes about as long as three three-state runs in a row.
 
-Against the whole-track runs at commits b4447eb (8 cores, 479.4 s) and 1a7f07b (2 cores, 578.5 s), the half-site grid adds `make pins` and four drawn test cells, and about 40 unit tests. Characterisation on 2 cores took 268.0 s against 226.0 s.
+Against the whole-track runs at commits b4447eb (8 cores, 479.4 s) and 1a7f07b (2 cores, 578.5 s), the half-site grid adds `make pins` and four drawn test cells, and the unit tests grew from 516 to 628. Characterisation on 2 cores took 268.0 s against 226.0 s.
 
 The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b) and the datasheets (`make datasheets`, 10 min 17 s on 8 cores at commit 657cd8b) are not part of CI.
 
