@@ -146,7 +146,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A data finger beside a split column that carries neither of its nets has no row for its pad: pads 0.27 um wide on gates 0.46 um apart are 0.19 um apart (poly.2 needs 0.21 um), and only rows k = 5 and k = 7 fit.
      - high
      - ``place.py`` plans every poly bar and its licons before it gives out slots. A run of gates puts its licons on the gates away from other nets' pads, and one empty half site parts two gates only where a bar has no licon left that its neighbours allow. einvp_8 and ebufn_8 need no such half site, because their data runs are four gates long.
-     - ``tests/test_place.py::test_lone_gate_beside_split_column_of_other_nets`` (split column on either side), ``test_gate_run_beside_split_column_puts_its_licons_away``, ``test_two_split_columns_of_crossed_nets_are_parted`` and a check of every placement's pads against poly.2. The test cells ``evf16__clkinvsplit_1``, ``evf16__einvsplit_1``, ``evf16__einvsplit_4`` and ``evf16__stacksplit_1`` pass drc, abutment, lvs and lef in ``make cases`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
+     - ``tests/test_place.py::test_lone_gate_beside_split_column_of_other_nets`` (split column on either side), ``test_gate_run_beside_split_column_puts_its_licons_away``, ``test_two_split_columns_of_crossed_nets_are_parted``, each of which also checks its placement's pads against poly.2 (``pad_faults``, itself tested on crossed pads). The test cells ``evf16__clkinvsplit_1``, ``evf16__einvsplit_1``, ``evf16__einvsplit_4`` and ``evf16__stacksplit_1`` pass drc, abutment, lvs and lef in ``make cases`` (the ``.ci/time-steps`` runs at commit 0c4ff5a).
    * - H3
      - inv_4's pad on A has li1 up to y = 2.035, and Y's column beside it is held only at row 5, so a route through rows 4 or 6 passes 0.108 um from the pad (li.3 needs 0.17 um) at the cost of a clean route.
      - high

@@ -92,15 +92,21 @@ def wall_in(monkeypatch, net, kind, slot, other):
     monkeypatch.setattr(router, "_build", walled)
 
 
-def library_cell(name):
+def library_order(name):
+    """Fingers, gate order and ports of a cell of the library"""
     from pathlib import Path
     from everyfinger import euler, fold, netlist, sizing
 
     root = Path(__file__).resolve().parent.parent
     spec = sizing.load_cell(name, root)
     sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
-    order = euler.order(fold.fold(sized, T), ports=sized.ports)
-    return place(name, order, T, ports=sized.ports)
+    fingers = fold.fold(sized, T)
+    return fingers, euler.order(fingers, ports=sized.ports), sized.ports
+
+
+def library_cell(name):
+    _, order, cell_ports = library_order(name)
+    return place(name, order, T, ports=cell_ports)
 
 
 LIBRARY = ["evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8"]
@@ -408,15 +414,8 @@ def test_node_without_finger_fails():
 
 @pytest.mark.parametrize("name, enable", [("evf16__einvp_8", ("TE", "TE_B")), ("evf16__ebufn_8", ("TE", "TE_B"))])
 def test_three_state_cells_share_diffusion_and_route(name, enable):
-    from pathlib import Path
-    from everyfinger import euler, fold, netlist, sizing
-
-    root = Path(__file__).resolve().parent.parent
-    spec = sizing.load_cell(name, root)
-    sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
-    fingers = fold.fold(sized, T)
-    order = euler.order(fingers, ports=sized.ports)
-    placement = place(name, order, T, ports=sized.ports)
+    fingers, order, cell_ports = library_order(name)
+    placement = place(name, order, T, ports=cell_ports)
     routing = route(placement, T)
     print(f"{name}: {len(placement.columns)} columns, {order.breaks} breaks, {routing.passes} router passes")
 
