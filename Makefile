@@ -23,7 +23,7 @@ PINS := build/pins
 CASES := tests/cases/drawn
 CASE_CELLS := $(sort $(basename $(notdir $(wildcard $(CASES)/cells/*.toml))))
 
-.PHONY: all gds lef lib verilog views test unit cases pins three-state signoff orders datasheets clean
+.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state signoff orders datasheets clean
 
 all: gds lef lib verilog
 
@@ -78,6 +78,10 @@ three-state: $(LIBS) | $(ENV)
 unit: build/extracted/evf16__einvp_8.spice | $(ENV)
 	$(PYTEST) -q tests
 
+# Orderer's diffusion breaks on tests/cases against the brute-force minimum, and the acceptance share
+breaks: | $(ENV)
+	$(EVF) breaks
+
 # Test cells with split gate columns: drawn checks only, beside the library's tap
 cases: build/gds/evf16__tap_2.gds build/lef/evf16.lef
 	$(EVF) synth --root $(CASES) $(CASE_CELLS)
@@ -101,7 +105,7 @@ pins: build/lef/evf16.lef | $(ENV)
 signoff: all
 	signoff run signoff/evf16.toml
 
-test: unit cases pins three-state signoff
+test: unit breaks cases pins three-state signoff
 
 # Kit ordering study, a report rather than a test
 orders: | $(ENV)
@@ -112,6 +116,8 @@ datasheets: all
 	$(EVF) datasheet evf16__inv_4 --kit sky130_fd_sc_hd__inv_4
 	$(EVF) datasheet evf16__einvp_8 --kit sky130_fd_sc_hd__einvp_8
 	$(EVF) datasheet evf16__ebufn_8 --kit sky130_fd_sc_hd__ebufn_8
+	$(EVF) datasheet evf16__mux2i_4 --kit sky130_fd_sc_hd__mux2i_4
+	$(EVF) areas $(CELLS)
 
 clean:
 	rm -rf build $(CASES)/build

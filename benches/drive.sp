@@ -3,7 +3,9 @@
 * A straight input ramp with a 0.2 ns slew from 20% to 80% lasts 0.2 / 0.6 ns.
 * Delays are taken at 50% of the swing. The input rises at 0.1 ns and falls
 * at 3.1 ns, so each output edge has 3 ns to settle. The three-state cells
-* are held enabled, and every cell sees the same input ramp.
+* are held enabled, and every cell sees the same input ramp. mux2i_4 is
+* driven through A0 and through A1, each with the other data input held low
+* and held high, and the worst of those eight edges is its figure.
 
 .param ramp = {0.2n / 0.6}
 .param first = 0.1n
@@ -24,6 +26,20 @@ xebufn_8 ebufn_8_a 0 0 0 vdd vdd ebufn_8_z evf16__ebufn_8
 vebufn_8_a ebufn_8_a 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
 cebufn_8_z ebufn_8_z 0 200f
 
+* mux2i_4 through A0 with S low, and through A1 with S high, 100 fF each
+xmux2i_4_a0l mux2i_4_a0l 0 0 0 0 vdd vdd mux2i_4_y0l evf16__mux2i_4
+vmux2i_4_a0l mux2i_4_a0l 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+cmux2i_4_y0l mux2i_4_y0l 0 100f
+xmux2i_4_a0h mux2i_4_a0h vdd 0 0 0 vdd vdd mux2i_4_y0h evf16__mux2i_4
+vmux2i_4_a0h mux2i_4_a0h 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+cmux2i_4_y0h mux2i_4_y0h 0 100f
+xmux2i_4_a1l 0 mux2i_4_a1l vdd 0 0 vdd vdd mux2i_4_y1l evf16__mux2i_4
+vmux2i_4_a1l mux2i_4_a1l 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+cmux2i_4_y1l mux2i_4_y1l 0 100f
+xmux2i_4_a1h vdd mux2i_4_a1h vdd 0 0 vdd vdd mux2i_4_y1h evf16__mux2i_4
+vmux2i_4_a1h mux2i_4_a1h 0 pwl(0 0 {first} 0 {first + ramp} {vdd} {second} {vdd} {second + ramp} 0)
+cmux2i_4_y1h mux2i_4_y1h 0 100f
+
 vvdd vdd 0 {vdd}
 
 .control
@@ -35,6 +51,14 @@ meas tran inv_4_fall trig v(inv_4_a) val=$&half rise=1 targ v(inv_4_y) val=$&hal
 meas tran inv_4_rise trig v(inv_4_a) val=$&half fall=1 targ v(inv_4_y) val=$&half rise=1
 meas tran einvp_8_fall trig v(einvp_8_a) val=$&half rise=1 targ v(einvp_8_z) val=$&half fall=1
 meas tran einvp_8_rise trig v(einvp_8_a) val=$&half fall=1 targ v(einvp_8_z) val=$&half rise=1
+meas tran mux2i_4_a0l_fall trig v(mux2i_4_a0l) val=$&half rise=1 targ v(mux2i_4_y0l) val=$&half fall=1
+meas tran mux2i_4_a0l_rise trig v(mux2i_4_a0l) val=$&half fall=1 targ v(mux2i_4_y0l) val=$&half rise=1
+meas tran mux2i_4_a0h_fall trig v(mux2i_4_a0h) val=$&half rise=1 targ v(mux2i_4_y0h) val=$&half fall=1
+meas tran mux2i_4_a0h_rise trig v(mux2i_4_a0h) val=$&half fall=1 targ v(mux2i_4_y0h) val=$&half rise=1
+meas tran mux2i_4_a1l_fall trig v(mux2i_4_a1l) val=$&half rise=1 targ v(mux2i_4_y1l) val=$&half fall=1
+meas tran mux2i_4_a1l_rise trig v(mux2i_4_a1l) val=$&half fall=1 targ v(mux2i_4_y1l) val=$&half rise=1
+meas tran mux2i_4_a1h_fall trig v(mux2i_4_a1h) val=$&half rise=1 targ v(mux2i_4_y1h) val=$&half fall=1
+meas tran mux2i_4_a1h_rise trig v(mux2i_4_a1h) val=$&half fall=1 targ v(mux2i_4_y1h) val=$&half rise=1
 
 * Non-inverting cell
 meas tran ebufn_8_rise trig v(ebufn_8_a) val=$&half rise=1 targ v(ebufn_8_z) val=$&half rise=1
@@ -67,5 +91,48 @@ else
   let ebufn_8_a_z_ps = ebufn_8_a_z_fall_ps
 end
 print ebufn_8_a_z_rise_ps ebufn_8_a_z_fall_ps ebufn_8_a_z_ps
+
+* Each side level, the worse level of each input and edge, the worse input of each edge, then the worst
+let mux2i_4_a0l_y_rise_ps = mux2i_4_a0l_rise * 1e12
+let mux2i_4_a0h_y_rise_ps = mux2i_4_a0h_rise * 1e12
+let mux2i_4_a0l_y_fall_ps = mux2i_4_a0l_fall * 1e12
+let mux2i_4_a0h_y_fall_ps = mux2i_4_a0h_fall * 1e12
+let mux2i_4_a1l_y_rise_ps = mux2i_4_a1l_rise * 1e12
+let mux2i_4_a1h_y_rise_ps = mux2i_4_a1h_rise * 1e12
+let mux2i_4_a1l_y_fall_ps = mux2i_4_a1l_fall * 1e12
+let mux2i_4_a1h_y_fall_ps = mux2i_4_a1h_fall * 1e12
+print mux2i_4_a0l_y_rise_ps mux2i_4_a0h_y_rise_ps mux2i_4_a0l_y_fall_ps mux2i_4_a0h_y_fall_ps
+print mux2i_4_a1l_y_rise_ps mux2i_4_a1h_y_rise_ps mux2i_4_a1l_y_fall_ps mux2i_4_a1h_y_fall_ps
+
+let mux2i_4_a0_y_rise_ps = mux2i_4_a0l_y_rise_ps
+if mux2i_4_a0h_y_rise_ps > mux2i_4_a0l_y_rise_ps
+  let mux2i_4_a0_y_rise_ps = mux2i_4_a0h_y_rise_ps
+end
+let mux2i_4_a0_y_fall_ps = mux2i_4_a0l_y_fall_ps
+if mux2i_4_a0h_y_fall_ps > mux2i_4_a0l_y_fall_ps
+  let mux2i_4_a0_y_fall_ps = mux2i_4_a0h_y_fall_ps
+end
+let mux2i_4_a1_y_rise_ps = mux2i_4_a1l_y_rise_ps
+if mux2i_4_a1h_y_rise_ps > mux2i_4_a1l_y_rise_ps
+  let mux2i_4_a1_y_rise_ps = mux2i_4_a1h_y_rise_ps
+end
+let mux2i_4_a1_y_fall_ps = mux2i_4_a1l_y_fall_ps
+if mux2i_4_a1h_y_fall_ps > mux2i_4_a1l_y_fall_ps
+  let mux2i_4_a1_y_fall_ps = mux2i_4_a1h_y_fall_ps
+end
+let mux2i_4_a_y_rise_ps = mux2i_4_a0_y_rise_ps
+if mux2i_4_a1_y_rise_ps > mux2i_4_a0_y_rise_ps
+  let mux2i_4_a_y_rise_ps = mux2i_4_a1_y_rise_ps
+end
+let mux2i_4_a_y_fall_ps = mux2i_4_a0_y_fall_ps
+if mux2i_4_a1_y_fall_ps > mux2i_4_a0_y_fall_ps
+  let mux2i_4_a_y_fall_ps = mux2i_4_a1_y_fall_ps
+end
+let mux2i_4_a_y_ps = mux2i_4_a_y_rise_ps
+if mux2i_4_a_y_fall_ps > mux2i_4_a_y_rise_ps
+  let mux2i_4_a_y_ps = mux2i_4_a_y_fall_ps
+end
+print mux2i_4_a0_y_rise_ps mux2i_4_a0_y_fall_ps mux2i_4_a1_y_rise_ps mux2i_4_a1_y_fall_ps
+print mux2i_4_a_y_rise_ps mux2i_4_a_y_fall_ps mux2i_4_a_y_ps
 .endc
 .end

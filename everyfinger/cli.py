@@ -2,8 +2,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from everyfinger import euler, fold, netlist, orders, sizing, template
+
+ACCEPTANCE_KEY = "brief:order:acceptance"
+ACCEPTANCE_BAR = 90
 
 
 def _order(args):
@@ -11,6 +15,42 @@ def _order(args):
     subckt = orders.pick(netlist.parse(args.netlist), args.netlist, args.cell)
     fingers = orders.fingers(subckt, rules)
     print(euler.format_order(euler.order(fingers, ports=subckt.ports)))
+    return 0
+
+
+def _pending_keys(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise euler.OrderError(f"cannot read the pending list {path}: {error.strerror}") from None
+    rows = [line.split() for line in text.splitlines()]
+    return {words[0] for words in rows if words and not words[0].startswith("#")}
+
+
+def _breaks(args):
+    keys = _pending_keys(args.pending)
+    rules = template.load()
+
+    # Compare each case with its minimum as it is found
+    cases = at_minimum = 0
+    print(f"{'case':<12}{'columns':>8}{'breaks':>8}{'minimum':>8}")
+    for name, columns, breaks, minimum in euler.case_breaks(args.folder, rules):
+        cases += 1
+        at_minimum += breaks == minimum
+        verdict = "" if breaks == minimum else "  miss"
+        print(f"{name:<12}{columns:>8}{breaks:>8}{minimum:>8}{verdict}", flush=True)
+
+    # Integer comparison keeps a share of exactly 90% on the bar
+    met = at_minimum * 100 >= ACCEPTANCE_BAR * cases
+    print(f"acceptance: {at_minimum} of {cases} cases at the minimum "
+          f"({100 * at_minimum / cases:.1f}%), bar {ACCEPTANCE_BAR}%")
+    if not met and ACCEPTANCE_KEY not in keys:
+        print(f"evf: the share is under the bar and {args.pending} has no row {ACCEPTANCE_KEY}", file=sys.stderr)
+        return 1
+    if met and ACCEPTANCE_KEY in keys:
+        print(f"evf: the share meets the bar, so the row {ACCEPTANCE_KEY} must leave {args.pending}",
+              file=sys.stderr)
+        return 1
     return 0
 
 
@@ -38,6 +78,11 @@ def _characterise(args):
     return run.main(args.arguments)
 
 
+def _areas(args):
+    from everyfinger.characterise import datasheet
+    return datasheet.areas_main(args.arguments)
+
+
 def _three_state(args):
     from everyfinger.characterise import threestate
     return threestate.main(args.arguments)
@@ -56,6 +101,12 @@ def _parser():
     order.add_argument("netlist", help="SPICE or CDL file")
     order.add_argument("--cell", help="subcircuit to order when the file holds several")
     order.set_defaults(handler=_order)
+
+    breaks = commands.add_parser("breaks", help="compare the orderer's diffusion breaks with the brute-force minimum")
+    breaks.add_argument("folder", nargs="?", default="tests/cases", help="folder of .sp netlists")
+    breaks.add_argument("--pending", default="signoff/pending", help="pending list that must hold the row "
+                        "brief:order:acceptance exactly while the share is under the bar")
+    breaks.set_defaults(handler=_breaks)
 
     study = commands.add_parser("orders", help="order every cell of the kit's CDL and write the report")
     orders.add_arguments(study)
@@ -84,6 +135,11 @@ def _parser():
     datasheet.add_argument("arguments", nargs=argparse.REMAINDER)
     datasheet.set_defaults(handler=_datasheet)
 
+    areas = commands.add_parser("areas", help="write the page of cell areas beside the kit's cells",
+                                add_help=False)
+    areas.add_argument("arguments", nargs=argparse.REMAINDER)
+    areas.set_defaults(handler=_areas)
+
     three_state = commands.add_parser("three-state", help="check three-state figures against hand values",
                                       add_help=False)
     three_state.add_argument("arguments", nargs=argparse.REMAINDER)
@@ -92,7 +148,7 @@ def _parser():
 
 
 PASSED_ON = {"lef": _lef, "verilog": _verilog, "characterise": _characterise, "datasheet": _datasheet,
-             "three-state": _three_state}
+             "areas": _areas, "three-state": _three_state}
 
 
 def main(argv=None):

@@ -2,9 +2,11 @@
 
 import itertools
 from collections import Counter
+from pathlib import Path
 
 import networkx as nx
 
+from everyfinger import fold, netlist
 from everyfinger.model import GateColumn, Order
 
 # Search nodes per exact phase, after which the best order so far is kept
@@ -424,6 +426,25 @@ def brute_force_breaks(fingers):
     return min(_sequence_breaks(list(sequence))
                for pairing in pairings(n_fingers, p_fingers)
                for sequence in set(itertools.permutations(pairing)))
+
+
+def case_breaks(folder, rules):
+    """Name, gate columns, the orderer's breaks and the brute-force minimum of each netlist in a folder"""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise OrderError(f"{folder} is not a folder")
+    paths = sorted(folder.glob("*.sp"))
+    if not paths:
+        raise OrderError(f"{folder} holds no .sp netlist")
+    for path in paths:
+        subckt = netlist.read(path, rules)
+        try:
+            fingers = fold.fold(subckt, rules)
+            result = order(fingers, subckt.ports)
+            minimum = brute_force_breaks(fingers)
+        except (fold.FoldError, OrderError) as error:
+            raise OrderError(f"{path}: {error}") from None
+        yield path.stem, len(result.columns), result.breaks, minimum
 
 
 def _half(label, finger, left, right):

@@ -35,7 +35,7 @@ class Trim:
     def __str__(self):
         share = (self.w - self.trimmed) / self.w
         return (f"trim {self.device} W {self.w:.3f} um to {self.trimmed:.3f} um ({share:.2%}), "
-                f"{self.fingers} whole fingers rather than {self.fingers + 1}")
+                f"{self.fingers} whole {'finger' if self.fingers == 1 else 'fingers'} rather than {self.fingers + 1}")
 
 
 @dataclass(frozen=True)

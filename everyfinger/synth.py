@@ -81,7 +81,8 @@ def synth_cell(name, root, build, template):
             count = sum(1 for finger in fingers if finger.device == device.name)
             widths = sorted({finger.w for finger in fingers if finger.device == device.name})
             report.append(f"device {device.name} {device.kind} W {device.w:.3f} um in "
-                          f"{count} fingers of {', '.join(f'{w:.3f}' for w in widths)} um")
+                          f"{count} {'finger' if count == 1 else 'fingers'} of "
+                          f"{', '.join(f'{w:.3f}' for w in widths)} um")
         report.append(f"columns {len(placement.columns)} on half sites, "
                       f"diffusion breaks {order.breaks}")
         report.extend(placement.notes)

@@ -384,9 +384,10 @@ def _statement(assignment):
 def specify_delays(cell, liberty_path, nominal):
     """(related, output, delays) of each path, from the Liberty tables at the nominal slew and load.
 
-    A combinational path has (rise, fall). A path from a three-state enable has Verilog's six
-    delays (01, 10, 0z, z1, 1z, z0): the enable tables for a driven edge, the disable tables for
-    an edge into high impedance."""
+    A combinational path has (rise, fall). An input that is not unate, such as a multiplexer's
+    select, has a timing group for each sense, and its one path takes the larger of the two for
+    each output edge. A path from a three-state enable has Verilog's six delays (01, 10, 0z, z1,
+    1z, z0): the enable tables for a driven edge, the disable tables for an edge into high impedance."""
     from everyfinger.characterise import CharacteriseError, liberty
 
     try:
@@ -399,20 +400,23 @@ def specify_delays(cell, liberty_path, nominal):
                 kind = timing.attributes.get("timing_type", ["combinational"])[0]
                 rise = liberty.interpolate(timing.one("cell_rise"), *nominal)
                 fall = liberty.interpolate(timing.one("cell_fall"), *nominal)
-                paths.setdefault((related, output), {})[kind] = (rise, fall)
+                paths.setdefault((related, output), {}).setdefault(kind, []).append((rise, fall))
     except CharacteriseError as error:
         raise VerilogError(f"{cell.name}: no delays from {liberty_path}: {error}") from None
 
     delays = []
     for (related, output), kinds in sorted(paths.items()):
         if set(kinds) == {"combinational"}:
-            delays.append((related, output, kinds["combinational"]))
-        elif set(kinds) == {"three_state_enable", "three_state_disable"}:
-            (to_one, to_zero), (from_zero, from_one) = kinds["three_state_enable"], kinds["three_state_disable"]
+            found = kinds["combinational"]
+            delays.append((related, output, (max(rise for rise, _ in found), max(fall for _, fall in found))))
+        elif (set(kinds) == {"three_state_enable", "three_state_disable"}
+              and all(len(found) == 1 for found in kinds.values())):
+            ((to_one, to_zero),), ((from_zero, from_one),) = kinds["three_state_enable"], kinds["three_state_disable"]
             delays.append((related, output, (to_one, to_zero, from_zero, to_one, from_one, to_zero)))
         else:
-            raise VerilogError(f"{cell.name}: {liberty_path} gives {related} to {output} the timing types "
-                               f"{', '.join(sorted(kinds))}, which make no specify path")
+            listed = ", ".join(f"{len(found)} {kind}" for kind, found in sorted(kinds.items()))
+            raise VerilogError(f"{cell.name}: {liberty_path} gives {related} to {output} the timing groups "
+                               f"{listed}, which make no specify path")
     missing = sorted(set(cell.inputs) - {related for related, *_ in delays})
     if missing:
         raise VerilogError(f"{cell.name}: {liberty_path} has no arc from {', '.join(missing)}")

@@ -448,6 +448,173 @@ MACRO evf16__inv_4
   END Y
 END evf16__inv_4
 
+MACRO evf16__mux2i_4
+  CLASS CORE ;
+  FOREIGN evf16__mux2i_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.980 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE evf16site ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.987000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.515 1.785 5.225 1.955 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.987000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.975 2.465 4.765 2.635 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.480500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.955 2.155 2.295 ;
+        RECT 1.905 1.785 2.695 1.955 ;
+    END
+  END S
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.375 0.085 0.545 1.450 ;
+        RECT 1.295 0.085 1.465 1.450 ;
+        RECT 2.215 0.085 2.385 1.450 ;
+        RECT 0.000 -0.085 5.980 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.205 0.170 5.545 1.720 ;
+        RECT 2.905 -0.085 3.075 0.170 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 2.400 6.170 5.630 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 5.355 5.980 5.525 ;
+        RECT 0.375 2.885 0.545 5.355 ;
+        RECT 1.295 2.885 1.465 5.355 ;
+        RECT 2.215 2.885 2.385 5.355 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 5.980 5.680 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 2.039800 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825 2.885 3.995 4.915 ;
+        RECT 4.745 2.885 4.915 4.915 ;
+        RECT 3.825 0.440 3.995 1.615 ;
+        RECT 4.745 0.440 4.915 1.450 ;
+      LAYER met1 ;
+        RECT 3.765 3.300 4.055 3.345 ;
+        RECT 4.685 3.300 4.975 3.345 ;
+        RECT 3.765 3.160 4.975 3.300 ;
+        RECT 3.765 3.115 4.055 3.160 ;
+        RECT 4.685 3.115 4.975 3.160 ;
+        RECT 3.840 1.645 3.980 3.115 ;
+        RECT 3.765 1.600 4.055 1.645 ;
+        RECT 3.765 1.460 4.900 1.600 ;
+        RECT 3.765 1.415 4.055 1.460 ;
+        RECT 4.760 1.305 4.900 1.460 ;
+        RECT 4.685 1.075 4.975 1.305 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.835 2.885 1.005 5.015 ;
+        RECT 1.755 2.885 1.925 4.915 ;
+        RECT 2.675 2.635 2.845 4.915 ;
+        RECT 3.365 4.675 3.535 4.915 ;
+        RECT 3.135 4.505 3.535 4.675 ;
+        RECT 3.365 2.885 3.535 4.505 ;
+        RECT 4.285 2.885 4.455 5.015 ;
+        RECT 5.205 2.885 5.375 4.915 ;
+        RECT 2.675 2.465 3.075 2.635 ;
+        RECT 0.525 1.785 1.315 1.955 ;
+        RECT 2.905 1.450 3.075 1.615 ;
+        RECT 0.835 0.440 1.005 1.450 ;
+        RECT 1.755 0.440 1.925 1.450 ;
+        RECT 2.675 1.105 3.075 1.450 ;
+        RECT 2.675 0.440 2.845 1.105 ;
+        RECT 3.365 0.440 3.535 1.615 ;
+        RECT 4.285 0.440 4.455 1.450 ;
+        RECT 5.205 1.275 5.375 1.450 ;
+        RECT 5.665 1.275 5.835 3.995 ;
+        RECT 5.205 1.105 5.835 1.275 ;
+        RECT 5.205 0.440 5.375 1.105 ;
+      LAYER met1 ;
+        RECT 0.775 5.000 1.065 5.045 ;
+        RECT 4.225 5.000 4.515 5.045 ;
+        RECT 0.775 4.860 4.515 5.000 ;
+        RECT 0.775 4.815 1.065 4.860 ;
+        RECT 4.225 4.815 4.515 4.860 ;
+        RECT 1.695 4.660 1.985 4.705 ;
+        RECT 3.075 4.660 3.365 4.705 ;
+        RECT 5.145 4.660 5.435 4.705 ;
+        RECT 1.695 4.520 5.435 4.660 ;
+        RECT 1.695 4.475 1.985 4.520 ;
+        RECT 3.075 4.475 3.365 4.520 ;
+        RECT 5.145 4.475 5.435 4.520 ;
+        RECT 5.605 3.980 5.895 4.025 ;
+        RECT 3.380 3.840 5.895 3.980 ;
+        RECT 3.380 3.300 3.520 3.840 ;
+        RECT 5.605 3.795 5.895 3.840 ;
+        RECT 2.460 3.160 3.520 3.300 ;
+        RECT 2.460 2.620 2.600 3.160 ;
+        RECT 0.620 2.480 2.600 2.620 ;
+        RECT 0.620 1.305 0.760 2.480 ;
+        RECT 2.845 2.435 3.135 2.665 ;
+        RECT 1.005 1.940 1.295 1.985 ;
+        RECT 2.920 1.940 3.060 2.435 ;
+        RECT 1.005 1.800 3.060 1.940 ;
+        RECT 1.005 1.755 1.295 1.800 ;
+        RECT 2.920 1.645 3.060 1.800 ;
+        RECT 3.380 1.645 3.520 3.160 ;
+        RECT 2.845 1.415 3.135 1.645 ;
+        RECT 3.305 1.415 3.595 1.645 ;
+        RECT 0.620 1.120 1.065 1.305 ;
+        RECT 0.775 1.075 1.065 1.120 ;
+        RECT 1.695 0.920 1.985 0.965 ;
+        RECT 4.225 0.920 4.515 0.965 ;
+        RECT 1.695 0.780 4.515 0.920 ;
+        RECT 1.695 0.735 1.985 0.780 ;
+        RECT 4.225 0.735 4.515 0.780 ;
+  END
+END evf16__mux2i_4
+
 MACRO evf16__tap_2
   CLASS CORE ;
   FOREIGN evf16__tap_2 ;

@@ -47,6 +47,29 @@ XN0 N TE VGND VNB sky130_fd_pr__nfet_01v8 w={stack_nfet} l=0.15
 .ends
 """
 
+MULTIPLEXER = """\
+* inverting multiplexer stand-in with one weak data path and a side load
+.subckt evf16__mux2i_4 A0 A1 S VGND VNB VPB VPWR Y
+XPS S_B S VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XNS S_B S VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN0 n0 S_B VGND VNB sky130_fd_pr__nfet_01v8 w={n0} l=0.15
+XN1 Y A0 n0 VNB sky130_fd_pr__nfet_01v8 w={n0} l=0.15
+XN2 n1 S VGND VNB sky130_fd_pr__nfet_01v8 w={n1} l=0.15
+XN3 Y A1 n1 VNB sky130_fd_pr__nfet_01v8 w={n1} l=0.15
+XP0 p0 S VPWR VPB sky130_fd_pr__pfet_01v8 w={p0} l=0.15
+XP1 Y A0 p0 VPB sky130_fd_pr__pfet_01v8 w={p0} l=0.15
+XP2 p1 S_B VPWR VPB sky130_fd_pr__pfet_01v8 w={p1} l=0.15
+XP3 Y A1 p1 VPB sky130_fd_pr__pfet_01v8 w={p1} l=0.15
+XL0 Y A1 side0 {side_bulk} sky130_fd_pr__{side_kind}_01v8 w=4 l=0.15
+CL0 side0 VGND {side0}
+XL1 Y A0 side1 {side_bulk} sky130_fd_pr__{side_kind}_01v8 w=4 l=0.15
+CL1 side1 VGND {side1}
+.ends
+"""
+
+MULTIPLEXER_DEFAULTS = {"n0": 4, "n1": 4, "p0": 8, "p1": 8, "side_kind": "nfet", "side_bulk": "VNB",
+                        "side0": "1f", "side1": "1f"}
+
 # Off-state cells, their ports and the enable level that disables them
 PORTS = {"einvp_8": ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
          "ebufn_8": ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")}
@@ -64,10 +87,12 @@ RG Z VGND {rg:g}
 """
 
 
-def drive_fixture(folder, name, pfet, nfet, stack_pfet, stack_nfet):
+def drive_fixture(folder, name, pfet, nfet, stack_pfet, stack_nfet, multiplexer=None):
+    widths = {**MULTIPLEXER_DEFAULTS, **(multiplexer or {})}
     path = folder / name
     path.write_text(INVERTER.format(pfet=pfet, nfet=nfet) + "\n"
-                    + THREE_STATE.format(stack_pfet=stack_pfet, stack_nfet=stack_nfet))
+                    + THREE_STATE.format(stack_pfet=stack_pfet, stack_nfet=stack_nfet) + "\n"
+                    + MULTIPLEXER.format(**widths))
     return path
 
 
@@ -89,7 +114,42 @@ def test_drive_bench_prints_the_worse_edge(tmp_path, slow, pfet, nfet, stack_pfe
         assert printed[f"{prefix}_ps"] == slower
 
 
-@pytest.mark.parametrize("missing", ["evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8"])
+# One weak data path sets the multiplexer's figure, whichever input and edge it is
+@pytest.mark.parametrize("weak, expected", [({"p0": 2}, "mux2i_4_a0_y_rise_ps"),
+                                            ({"n1": 1}, "mux2i_4_a1_y_fall_ps"),
+                                            ({"n0": 1}, "mux2i_4_a0_y_fall_ps"),
+                                            ({"p1": 2}, "mux2i_4_a1_y_rise_ps")])
+def test_drive_bench_takes_the_worst_multiplexer_edge(tmp_path, weak, expected):
+    netlist = drive_fixture(tmp_path, "cells.spice", 1, 1, 4, 4, weak)
+    printed = bench.run(BENCH, CORNERS["tt"], [netlist], tmp_path / "run", lef.pdk_root())
+    edges = {name: printed[name] for name in ("mux2i_4_a0_y_rise_ps", "mux2i_4_a0_y_fall_ps",
+                                              "mux2i_4_a1_y_rise_ps", "mux2i_4_a1_y_fall_ps")}
+    print(f"weak {weak}: {edges}, worst {printed['mux2i_4_a_y_ps']:.1f} ps")
+    assert max(edges, key=edges.get) == expected
+    assert printed["mux2i_4_a_y_ps"] == edges[expected]
+    edge = expected.split("_")[-2]
+    assert printed[f"mux2i_4_a_y_{edge}_ps"] == edges[expected]
+    assert all(1.5 * value < edges[expected] for name, value in edges.items() if name != expected)
+
+
+# A load that the other data input switches onto Y slows one edge at one side level; an nfet
+# switch passes a weak high, so it loads a rising Y, and a pfet switch a falling one
+@pytest.mark.parametrize("side_kind, side_bulk, slower, edge", [("nfet", "VNB", "h", "rise"),
+                                                                ("pfet", "VPB", "l", "fall")])
+def test_drive_bench_takes_the_slower_side_level(tmp_path, side_kind, side_bulk, slower, edge):
+    netlist = drive_fixture(tmp_path, "cells.spice", 1, 1, 4, 4,
+                            {"side_kind": side_kind, "side_bulk": side_bulk, "side0": "200f", "side1": "200f"})
+    printed = bench.run(BENCH, CORNERS["tt"], [netlist], tmp_path / "run", lef.pdk_root())
+    faster = "l" if slower == "h" else "h"
+    for data in ("a0", "a1"):
+        slow = printed[f"mux2i_4_{data}{slower}_y_{edge}_ps"]
+        fast = printed[f"mux2i_4_{data}{faster}_y_{edge}_ps"]
+        print(f"{data} {edge}: side {slower} {slow:.1f} ps, side {faster} {fast:.1f} ps")
+        assert slow > 1.2 * fast
+        assert printed[f"mux2i_4_{data}_y_{edge}_ps"] == slow
+
+
+@pytest.mark.parametrize("missing", ["evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8", "evf16__mux2i_4"])
 def test_drive_bench_fails_without_the_cell(tmp_path, missing):
     netlist = drive_fixture(tmp_path, "cells.spice", 1, 1, 4, 4)
     netlist.write_text(netlist.read_text().replace(missing, "evf16__other_1"))
@@ -107,11 +167,12 @@ def test_kit_inverter_on_the_bench_matches_the_kit_liberty(tmp_path):
 
     At 0.2 ns and 0.1 pF the kit's rise delay is 1.8 times its fall delay, so a
     swapped edge or a factor of 2 falls far outside the band. The three-state
-    cells of the bench run on their stand-ins."""
+    and multiplexer cells of the bench run on their stand-ins."""
     pdk_root = lef.pdk_root()
     netlist = bench.extract(CONFIG, KIT_CELL, tmp_path / "kit")
     stand_ins = tmp_path / "three_state.spice"
-    stand_ins.write_text(THREE_STATE.format(stack_pfet=8, stack_nfet=4))
+    stand_ins.write_text(THREE_STATE.format(stack_pfet=8, stack_nfet=4) + "\n"
+                         + MULTIPLEXER.format(**MULTIPLEXER_DEFAULTS))
     printed = bench.run(BENCH, CORNERS["tt"], [netlist, stand_ins], tmp_path / "run", pdk_root,
                         {"evf16__inv_4": KIT_CELL})
     rise, fall = datasheet.kit_table_delays(pdk_root, CORNERS["tt"], KIT_CELL, "A", "Y", NOMINAL)

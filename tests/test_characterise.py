@@ -108,8 +108,6 @@ def test_nand_arcs(tmp_path):
     assert arcs.states(cell) == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
 
 
-@pytest.mark.xfail(strict=True, reason="find_arcs refuses the whole cell because S is not unate, "
-                                       "so no mux can be characterised")
 def test_mux_arcs(tmp_path):
     cell = make_cell(tmp_path, "evft__mux2_1", "Y = S ? A1 : A0")
     data = [arc for arc in arcs.find_arcs(cell) if arc.related in ("A0", "A1")]
@@ -118,15 +116,58 @@ def test_mux_arcs(tmp_path):
                     arcs.Arc("A1", "Y", arcs.POSITIVE, (("A0", 0), ("S", 1))),
                     arcs.Arc("A1", "Y", arcs.POSITIVE, (("A0", 1), ("S", 1)))]
 
+    # Select S rises Y with A1 high and A0 low, and falls it the other way round
+    select = [arc for arc in arcs.find_arcs(cell) if arc.related == "S"]
+    assert select == [arcs.Arc("S", "Y", arcs.POSITIVE, (("A0", 0), ("A1", 1))),
+                      arcs.Arc("S", "Y", arcs.NEGATIVE, (("A0", 1), ("A1", 0)))]
+
+
+def test_inverting_mux_arcs(tmp_path):
+    cell = make_cell(tmp_path, "evft__mux2i_1", "Y = !(S ? A1 : A0)")
+    found = arcs.find_arcs(cell)
+    print("mux2i arcs:", *(f"{arc.label()} {arc.sense}" for arc in found), sep="\n  ")
+    assert [arc for arc in found if arc.related == "S"] == [
+        arcs.Arc("S", "Y", arcs.NEGATIVE, (("A0", 0), ("A1", 1))),
+        arcs.Arc("S", "Y", arcs.POSITIVE, (("A0", 1), ("A1", 0)))]
+    assert {arc.sense for arc in found if arc.related != "S"} == {arcs.NEGATIVE}
+    assert len(found) == 6
+
+
+def test_exclusive_or_arcs(tmp_path):
+    cell = make_cell(tmp_path, "evft__xor2_1", "Y = A ^ B")
+    assert arcs.find_arcs(cell) == [arcs.Arc("A", "Y", arcs.POSITIVE, (("B", 0),)),
+                                    arcs.Arc("A", "Y", arcs.NEGATIVE, (("B", 1),)),
+                                    arcs.Arc("B", "Y", arcs.POSITIVE, (("A", 0),)),
+                                    arcs.Arc("B", "Y", arcs.NEGATIVE, (("A", 1),))]
+
+
+def test_input_that_never_switches_has_no_arc(tmp_path):
+    cell = make_cell(tmp_path, "evft__or_1", "Y = A | (B & !B)")
+    assert arcs.find_arcs(cell) == [arcs.Arc("A", "Y", arcs.POSITIVE, (("B", 0),)),
+                                    arcs.Arc("A", "Y", arcs.POSITIVE, (("B", 1),))]
+
 
 @pytest.mark.parametrize("name, function, message", [
-    ("evft__xor2_1", "Y = A ^ B", "A to Y is not unate"),
     ("evft__conb_1", "HI = 1, LO = 0", "no input switches an output"),
 ])
 def test_cells_without_arcs(tmp_path, name, function, message):
     cell = make_cell(tmp_path, name, function)
     with pytest.raises(CharacteriseError, match=message):
         arcs.find_arcs(cell)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([{"B": 1, "A": 0}], "!A&B"),
+    ([{"B": 1, "A": 0}, {"B": 0, "A": 1}], "(!A&B)|(A&!B)"),
+    ([{"B": 0, "A": 1}, {"B": 1, "A": 0}], "(!A&B)|(A&!B)"),
+])
+def test_any_of(levels, expected):
+    assert arcs.any_of(levels) == expected
+
+
+def test_any_of_nothing():
+    with pytest.raises(CharacteriseError, match="no input vector"):
+        arcs.any_of([])
 
 
 def test_when():
@@ -335,6 +376,44 @@ def test_liberty_interpolation(written):
             liberty.interpolate(timing.one("cell_rise"), slew, load)
 
 
+def mux_cell():
+    """An inverting mux whose select S has a timing group of each sense"""
+    entries = []
+    for index, (related, sense, when) in enumerate((("A0", arcs.NEGATIVE, None), ("A1", arcs.NEGATIVE, None),
+                                                    ("S", arcs.NEGATIVE, "!A0&A1"), ("S", arcs.POSITIVE, "A0&!A1"))):
+        entry = {"related": related, "sense": sense}
+        if when:
+            entry["power_when"] = when
+        for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall"):
+            entry[key] = values(0.1 * index)
+        entries.append(entry)
+    inputs = [{"name": name, "rise_capacitance": 0.004, "fall_capacitance": 0.005} for name in ("A0", "A1", "S")]
+    return {"name": "evft__mux2i_1", "area": 10.0, "slews": SLEWS, "loads": LOADS, "nominal": [0.2, 0.1],
+            "max_transition": 1.5, "max_capacitance": 0.3, "leakage": [("!A0&!A1&!S", 0.5)],
+            "inputs": inputs, "outputs": [{"name": "Y", "function": "!((S&A1)|(!S&A0))", "arcs": entries}]}
+
+
+def test_liberty_of_a_select_input(tmp_path):
+    path = liberty.write_library(tmp_path / "evft__tt_025C_1v80.lib", TT, [mux_cell()])
+    text = path.read_text()
+    assert text.count('related_pin : "S" ;') == 4
+    assert 'when : "!A0&A1" ;' in text and 'when : "A0&!A1" ;' in text
+
+    # Read the whole library and the cell alone
+    for pin in (liberty.read(path).one("cell", "evft__mux2i_1").one("pin", "Y"),
+                liberty.cell_group(path, "evft__mux2i_1").one("pin", "Y")):
+        timing = [(group.attributes["related_pin"][0], group.attributes["timing_sense"][0])
+                  for group in pin.all("timing")]
+        assert timing == [("A0", arcs.NEGATIVE), ("A1", arcs.NEGATIVE), ("S", arcs.NEGATIVE), ("S", arcs.POSITIVE)]
+        power = [(group.attributes["related_pin"][0], group.attributes.get("when"))
+                 for group in pin.all("internal_power")]
+        assert power == [("A0", None), ("A1", None), ("S", ["!A0&A1"]), ("S", ["A0&!A1"])]
+        negative, positive = pin.all("timing")[2:]
+        for group, offset in ((negative, 0.2), (positive, 0.3)):
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                assert liberty.interpolate(group.one(table), SLEWS[1], LOADS[4]) == pytest.approx(values(offset)[1][4])
+
+
 @pytest.mark.parametrize("text, message", [
     ('library ("x") {\n    cell ("y") {\n        area : 1 ;\n    }\n', "group library is not closed"),
     ('library ("x") {\n    area : 1 ;\n    ) \n}\n', "'\\)' is neither an attribute nor a group"),
@@ -495,3 +574,111 @@ def test_slower_keeps_the_larger_delay_in_both_orders():
     assert measure.slower(None, fast) is fast
     assert measure.slower(fast, slow) is slow
     assert measure.slower(slow, fast) is slow
+
+
+# Slowest side state of each sense
+
+TWO_POINTS = [deck.Point(0, 0, 0.01, 0.001), deck.Point(0, 1, 0.01, 0.01)]
+
+
+def both_edges(rise, fall):
+    """Output edges of one transient, with energies and charges that tell the edges apart"""
+    return {"rise": measure.Edge(delay=rise, slew=2 * rise, energy=10 * rise, charge=0.001),
+            "fall": measure.Edge(delay=fall, slew=2 * fall, energy=10 * fall, charge=-0.001)}
+
+
+def at_every_point(edges, points=TWO_POINTS):
+    return {(point.row, point.column): edges for point in points}
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_each_sense_keeps_its_slowest_side_state(tmp_path, slow_first):
+    cell = make_cell(tmp_path, "evft__xor3_1", "Y = A ^ B ^ C")
+    found = [arc for arc in arcs.find_arcs(cell) if arc.related == "A"]
+    assert [(arc.sense, arc.side_levels) for arc in found] == [
+        (arcs.POSITIVE, {"B": 0, "C": 0}), (arcs.NEGATIVE, {"B": 0, "C": 1}),
+        (arcs.NEGATIVE, {"B": 1, "C": 0}), (arcs.POSITIVE, {"B": 1, "C": 1})]
+
+    # Rise delays by side state; each fall delay is 0.5 less the rise, so the other side state is slower
+    rise = {(0, 0): 0.1, (0, 1): 0.4, (1, 0): 0.2, (1, 1): 0.3}
+    measured = [(arc, at_every_point(both_edges(rise[(arc.side_levels["B"], arc.side_levels["C"])],
+                                                0.5 - rise[(arc.side_levels["B"], arc.side_levels["C"])])))
+                for arc in found]
+    measured.sort(key=lambda pair: pair[1][(0, 0)]["rise"].delay, reverse=slow_first)
+    print("order:", *(f"{arc.label()} rise {edges[(0, 0)]['rise'].delay:g}" for arc, edges in measured), sep="\n  ")
+
+    entries = run.combinational_entries(measured, TWO_POINTS)["Y"]
+    assert [(entry["related"], entry["sense"]) for entry in entries] == [("A", arcs.NEGATIVE), ("A", arcs.POSITIVE)]
+    negative, positive = entries
+    assert negative["delay_rise"] == [[0.4, 0.4]]
+    assert negative["delay_fall"] == [[0.3, 0.3]]
+    assert negative["energy_rise"] == [[4.0, 4.0]]
+    assert negative["energy_fall"] == [[3.0, 3.0]]
+    assert positive["delay_rise"] == [[0.3, 0.3]]
+    assert positive["delay_fall"] == [[0.4, 0.4]]
+    assert positive["slew_fall"] == [[0.8, 0.8]]
+    assert negative["power_when"] == "(!B&C)|(B&!C)"
+    assert positive["power_when"] == "(!B&!C)|(B&C)"
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_unate_pin_keeps_one_entry(tmp_path, slow_first):
+    cell = make_cell(tmp_path, "evft__mux2_1", "Y = S ? A1 : A0")
+    found = [arc for arc in arcs.find_arcs(cell) if arc.related == "A0"]
+    delays = [0.2, 0.35] if slow_first else [0.35, 0.2]
+    measured = [(arc, at_every_point(both_edges(delay, delay))) for arc, delay in zip(found, delays)]
+    (entry,) = run.combinational_entries(measured, TWO_POINTS)["Y"]
+    assert (entry["related"], entry["sense"]) == ("A0", arcs.POSITIVE)
+    assert entry["delay_rise"] == entry["delay_fall"] == [[0.35, 0.35]]
+    assert "power_when" not in entry
+
+
+def test_entries_need_every_point(tmp_path):
+    cell = make_cell(tmp_path, "evft__mux2_1", "Y = S ? A1 : A0")
+    arc = arcs.find_arcs(cell)[0]
+    with pytest.raises(CharacteriseError, match="A0 to Y positive_unate: 1 rise edges were measured, expected 2"):
+        run.combinational_entries([(arc, at_every_point(both_edges(0.1, 0.1), TWO_POINTS[:1]))], TWO_POINTS)
+
+
+SELECT_FIGURES = {
+    # related, sense: rise delay, fall delay, charge on each input edge in pC
+    ("S", arcs.NEGATIVE): (0.20, 0.25, 0.009),
+    ("S", arcs.POSITIVE): (0.30, 0.15, 0.012),
+}
+
+
+def fake_arc_point(path, arc, point, grid, vdd, leak_low, leak_high):
+    """Edges as measure.arc_point keys them, from the table above, slower at each larger slew"""
+    rise, fall, charge = SELECT_FIGURES.get((arc.related, arc.sense), (0.1, 0.1, 0.006))
+    rise, fall = rise + 0.01 * point.row, fall + 0.01 * point.row
+    up = measure.Edge(delay=fall if arc.sense == arcs.NEGATIVE else rise, slew=0.1, energy=0.02, charge=charge)
+    down = measure.Edge(delay=rise if arc.sense == arcs.NEGATIVE else fall, slew=0.1, energy=0.03, charge=-charge)
+    return {"rise": down, "fall": up} if arc.sense == arcs.NEGATIVE else {"rise": up, "fall": down}
+
+
+@pytest.mark.parametrize("order", ["found", "reversed"])
+def test_figures_of_a_select_input(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(measure, "arc_point", fake_arc_point)
+    monkeypatch.setattr(measure, "supply_power", lambda path, vdd: 1.0)
+    cell = make_cell(tmp_path, "evft__mux2i_1", "Y = !(S ? A1 : A0)")
+    found = arcs.find_arcs(cell)
+    if order == "reversed":
+        found = found[::-1]
+    job = run.Job(cell, TT, GRID, found, arcs.states(cell), tmp_path)
+    entry = run.figures(job, 1.0, None)
+
+    (output,) = entry["outputs"]
+    timing = [(arc["related"], arc["sense"], arc.get("power_when")) for arc in output["arcs"]]
+    print("timing groups:", *timing, sep="\n  ")
+    assert timing == [("A0", arcs.NEGATIVE, None), ("A1", arcs.NEGATIVE, None),
+                      ("S", arcs.NEGATIVE, "!A0&A1"), ("S", arcs.POSITIVE, "A0&!A1")]
+    negative, positive = output["arcs"][2:]
+    assert negative["delay_rise"][2][3] == pytest.approx(0.22)
+    assert negative["delay_fall"][2][3] == pytest.approx(0.27)
+    assert positive["delay_rise"][2][3] == pytest.approx(0.32)
+    assert positive["delay_fall"][2][3] == pytest.approx(0.17)
+
+    # Capacitance of S is the larger of its two side states
+    select = next(pin for pin in entry["inputs"] if pin["name"] == "S")
+    assert select["rise_capacitance"] == pytest.approx(0.012 / 1.8)
+    assert select["fall_capacitance"] == pytest.approx(0.012 / 1.8)

@@ -13,12 +13,14 @@ CELLS = ROOT / "cells"
 LIMITS = ROOT / run.LIMITS
 DRIVE = ROOT / "benches" / "drive.sp"
 OFFSTATE = ROOT / "benches" / "offstate.sp"
-ORDER = ("evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8")
+ORDER = ("evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8", "evf16__mux2i_4")
+ON_OFFSTATE = ("evf16__einvp_8", "evf16__ebufn_8")
 KIT = {"evf16__inv_4": "sky130_fd_sc_hd__inv_4", "evf16__einvp_8": "sky130_fd_sc_hd__einvp_8",
-       "evf16__ebufn_8": "sky130_fd_sc_hd__ebufn_8"}
+       "evf16__ebufn_8": "sky130_fd_sc_hd__ebufn_8", "evf16__mux2i_4": "sky130_fd_sc_hd__mux2i_4"}
 PORTS = {"evf16__inv_4": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
          "evf16__einvp_8": ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
-         "evf16__ebufn_8": ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")}
+         "evf16__ebufn_8": ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"),
+         "evf16__mux2i_4": ("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y")}
 # Stand-in for the kit's site, which a real run reads from the kit's technology LEF
 KIT_SITE = ("unithd", 0.46)
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
@@ -96,7 +98,7 @@ def page(tmp_path, name, results=None, corners=None, sizes=((2.3, 5.44), (1.38, 
 
 # Netlists on the benches
 
-@pytest.mark.parametrize("path, names", [(DRIVE, ORDER), (OFFSTATE, ORDER[1:])], ids=["drive", "offstate"])
+@pytest.mark.parametrize("path, names", [(DRIVE, ORDER), (OFFSTATE, ON_OFFSTATE)], ids=["drive", "offstate"])
 def test_own_run_gets_every_cell_on_the_bench(tmp_path, path, names):
     netlists = extracted(tmp_path / "build")
     found = datasheet.bench_netlists(path, CELLS, tmp_path / "build")
@@ -105,7 +107,7 @@ def test_own_run_gets_every_cell_on_the_bench(tmp_path, path, names):
 
 
 @pytest.mark.parametrize("path, names, cell", [(DRIVE, ORDER, name) for name in ORDER]
-                         + [(OFFSTATE, ORDER[1:], name) for name in ORDER[1:]],
+                         + [(OFFSTATE, ON_OFFSTATE, name) for name in ON_OFFSTATE],
                          ids=lambda value: value.name if isinstance(value, Path) else str(value))
 def test_kit_run_swaps_only_its_cell(tmp_path, path, names, cell):
     netlists = extracted(tmp_path / "build")
@@ -145,7 +147,8 @@ def test_subcircuit_defined_in_the_bench_needs_no_netlist(tmp_path):
 
 # Drive bench load
 
-@pytest.mark.parametrize("name, load_ff", [("evf16__inv_4", 100), ("evf16__einvp_8", 200), ("evf16__ebufn_8", 200)])
+@pytest.mark.parametrize("name, load_ff", [("evf16__inv_4", 100), ("evf16__einvp_8", 200), ("evf16__ebufn_8", 200),
+                                           ("evf16__mux2i_4", 100)])
 def test_drive_load_of_each_cell(name, load_ff):
     cell = read_cell(name)
     found = datasheet.bench_load_ff(DRIVE, name, PORTS[name], cell.outputs[0])
@@ -166,10 +169,25 @@ def test_garbled_drive_load_fails(tmp_path, line, message):
         datasheet.bench_load_ff(path, "evf16__inv_4", PORTS["evf16__inv_4"], "Y")
 
 
-@pytest.mark.parametrize("name, times", [("evf16__inv_4", 0), ("evf16__einvp_8", 4)])
-def test_drive_load_needs_the_cell_once(name, times):
-    with pytest.raises(CharacteriseError, match=f"instantiates {name} {times} times, not once"):
-        datasheet.bench_load_ff(OFFSTATE, name, PORTS[name], "Z")
+def test_drive_load_needs_the_cell():
+    with pytest.raises(CharacteriseError, match="never instantiates evf16__inv_4"):
+        datasheet.bench_load_ff(OFFSTATE, "evf16__inv_4", PORTS["evf16__inv_4"], "Z")
+
+
+# The offstate bench holds einvp_8 four times with no load on Z
+def test_drive_load_needs_a_load_at_every_instance():
+    with pytest.raises(CharacteriseError, match="0 capacitors from"):
+        datasheet.bench_load_ff(OFFSTATE, "evf16__einvp_8", PORTS["evf16__einvp_8"], "Z")
+
+
+@pytest.mark.parametrize("changed", ["cmux2i_4_y0l mux2i_4_y0l 0 100f", "cmux2i_4_y1h mux2i_4_y1h 0 100f"])
+def test_drive_load_must_be_the_same_at_every_instance(tmp_path, changed):
+    path = tmp_path / "bench.sp"
+    text = DRIVE.read_text()
+    assert changed in text
+    path.write_text(text.replace(changed, changed.replace("100f", "50f")))
+    with pytest.raises(CharacteriseError, match="loads the 4 instances of evf16__mux2i_4 with 50, 100 fF"):
+        datasheet.bench_load_ff(path, "evf16__mux2i_4", PORTS["evf16__mux2i_4"], "Y")
 
 
 # Bench figures
@@ -210,6 +228,54 @@ def test_three_state_figures_at_nominal():
 def test_driven_output_has_no_three_state_figures():
     values = datasheet.at_nominal(made_up_figures(read_cell("evf16__inv_4")))
     assert not set(THREE_STATE_KEYS) & set(values)
+
+
+def arc_at(related, delay_rise, delay_fall, slew_rise=0.1, slew_fall=0.1, energy=0.005):
+    return {"related": related, "delay_rise": table(delay_rise), "delay_fall": table(delay_fall),
+            "slew_rise": table(slew_rise), "slew_fall": table(slew_fall), "energy_rise": table(energy),
+            "energy_fall": table(energy)}
+
+
+# A multiplexer shows the larger of its two data arcs at each figure, and never its select's
+@pytest.mark.parametrize("first, second", [("A0", "A1"), ("A1", "A0")])
+def test_data_arcs_at_nominal_take_the_larger(first, second):
+    figures = made_up_figures(read_cell("evf16__inv_4"))
+    figures["outputs"][0]["arcs"] = [
+        arc_at(first, 0.30, 0.10, slew_rise=0.20, slew_fall=0.05, energy=0.004),
+        arc_at(second, 0.20, 0.15, slew_rise=0.10, slew_fall=0.09, energy=0.006),
+        arc_at("S", 0.90, 0.90, slew_rise=0.90, slew_fall=0.90, energy=0.090)]
+    if first == "A1":
+        figures["outputs"][0]["arcs"].sort(key=lambda arc: arc["related"])
+    values = datasheet.at_nominal(figures)
+    print(f"{first} first: {values}")
+    assert values["table_rise_ps"] == pytest.approx(300)
+    assert values["table_fall_ps"] == pytest.approx(150)
+    assert values["slew_rise_ps"] == pytest.approx(200)
+    assert values["slew_fall_ps"] == pytest.approx(90)
+    assert values["energy_fj"] == pytest.approx(12)
+
+
+@pytest.mark.parametrize("related, stem", [("A", "A"), ("A0", "A"), ("A1", "A"), ("TE_B", "TE_B"), ("S", "S")])
+def test_data_stem(related, stem):
+    assert datasheet.data_stem(related) == stem
+
+
+# The kit's mux2i_4 tables for A0 and A1 differ, and the larger of each edge is shown
+def test_kit_table_delays_take_the_larger_data_input():
+    corner = setup.read_corners(ROOT / "signoff" / "evf16.limits.toml")[0]
+    pdk_root = lef.pdk_root()
+    one = {pin: datasheet.kit_table_delays(pdk_root, corner, "sky130_fd_sc_hd__mux2i_4", pin, "Y", (0.2, 0.1))
+           for pin in ("A0", "A1")}
+    both = datasheet.kit_table_delays(pdk_root, corner, "sky130_fd_sc_hd__mux2i_4", ["A1", "A0"], "Y", (0.2, 0.1))
+    print(f"kit mux2i_4 at {corner.name}: A0 {one['A0']}, A1 {one['A1']}, shown {both}")
+    assert one["A0"] != one["A1"]
+    assert both == (max(one["A0"][0], one["A1"][0]), max(one["A0"][1], one["A1"][1]))
+
+
+def test_kit_table_delays_refuse_a_select_with_two_arcs():
+    corner = setup.read_corners(ROOT / "signoff" / "evf16.limits.toml")[0]
+    with pytest.raises(CharacteriseError, match="has 2 arcs from S to Y, not one"):
+        datasheet.kit_table_delays(lef.pdk_root(), corner, "sky130_fd_sc_hd__mux2i_4", "S", "Y", (0.2, 0.1))
 
 
 @pytest.mark.parametrize("count", [0, 2])
@@ -343,7 +409,7 @@ def test_make_gives_every_run_its_netlists(stubbed, name):
     page_path = stubbed["make"](name)
     own = stubbed["netlists"]
     kit = page_path.parent.parent / "build" / "datasheet" / name / "kit" / f"{KIT[name]}.spice"
-    three_state = name != "evf16__inv_4"
+    three_state = name in ON_OFFSTATE
 
     # Characterisation of both cells at both corners, with the off-state runs of a three-state output
     jobs = stubbed["jobs"]
@@ -356,7 +422,7 @@ def test_make_gives_every_run_its_netlists(stubbed, name):
 
     # Every bench at both corners, the kit's cell swapped in and renamed on the kit run
     on_drive = [own[cell] for cell in ORDER]
-    on_offstate = [own[cell] for cell in ORDER[1:]]
+    on_offstate = [own[cell] for cell in ON_OFFSTATE]
     expected = []
     for corner in ("tt", "ss"):
         for rename in (None, {name: KIT[name]}):
@@ -559,3 +625,56 @@ def test_make_stops_on_an_unreadable_page_before_simulating(stubbed, tmp_path):
         stubbed["make"](EINVP)
     assert not stubbed["jobs"] and not stubbed["benches"]
     assert path.read_text().startswith("| figure |")
+
+
+# Area page
+
+CELL_LEF = """\
+MACRO {name}
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE {width} BY 5.44 ;
+  SITE evf16site ;
+END {name}
+"""
+
+
+def cell_lefs(folder, widths):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, width in widths.items():
+        (folder / f"{name}.lef").write_text(CELL_LEF.format(name=name, width=width))
+    return folder
+
+
+@pytest.mark.parametrize("name, kit_cell", [("evf16__inv_4", "sky130_fd_sc_hd__inv_4"),
+                                            ("evf16__mux2i_4", "sky130_fd_sc_hd__mux2i_4")])
+def test_kit_twin(name, kit_cell):
+    assert datasheet.kit_twin(name) == kit_cell
+
+
+@pytest.mark.parametrize("name", ["inv_4", "__inv_4", "evf16__"])
+def test_kit_twin_of_a_garbled_name_fails(name):
+    with pytest.raises(CharacteriseError, match="not named LIBRARY__FUNCTION_DRIVE"):
+        datasheet.kit_twin(name)
+
+
+def test_area_page(tmp_path):
+    lefs = cell_lefs(tmp_path / "lef", {"evf16__inv_4": 1.84, "evf16__tap_2": 0.92})
+    page = datasheet.write_areas(tmp_path / "areas.md", ["evf16__inv_4", "evf16__tap_2"], lefs, lef.pdk_root(),
+                                 "abc1234")
+    text = page.read_text()
+    print(text)
+    assert "| `evf16__inv_4` | 4 | 10.010 | `sky130_fd_sc_hd__inv_4` | 5 | 6.256 | 1.60 |" in text
+    assert "| `evf16__tap_2` | 2 | 5.005 | `sky130_fd_sc_hd__tap_2` | 2 | 2.502 | 2.00 |" in text
+    assert "at commit abc1234" in text
+
+
+@pytest.mark.parametrize("widths, cells, message", [
+    ({"evf16__inv_4": 1.84}, ["evf16__inv_4", "evf16__tap_2"], "cannot read"),
+    ({"evf16__nokit_1": 1.84}, ["evf16__nokit_1"], "has 0 MACRO sky130_fd_sc_hd__nokit_1"),
+    ({"evf16__inv_4": 1.85}, ["evf16__inv_4"], "not a whole number"),
+])
+def test_area_page_fails_on_a_missing_or_garbled_cell(tmp_path, widths, cells, message):
+    lefs = cell_lefs(tmp_path / "lef", widths)
+    with pytest.raises((CharacteriseError, lef.LefError), match=message):
+        datasheet.write_areas(tmp_path / "areas.md", cells, lefs, lef.pdk_root(), "abc1234")

@@ -227,3 +227,149 @@ def test_order_says_when_the_node_limit_cut_it(monkeypatch):
     cut = euler.order(CROSSED)
     check_valid(cut, CROSSED)
     assert not cut.complete
+
+
+# Two pass gates with no net in common, so every order has one break
+PASS_GATES = """* Two pass gates with no net in common
+.subckt pass2 A A_B B B_B I0 I1 VNB VPB Z0 Z1
+XN0 Z0 A I0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP0 Z0 A_B I0 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN1 Z1 B I1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 Z1 B_B I1 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+.ends
+"""
+
+
+def test_acceptance():
+    rows = list(euler.case_breaks(CASES, RULES))
+    at_minimum = 0
+    for name, columns, breaks, minimum in rows:
+        print(f"{name}: {columns} columns, {breaks} breaks, minimum {minimum}")
+        if breaks == minimum:
+            at_minimum += 1
+        else:
+            print(f"miss: {name} has {breaks} breaks, the minimum is {minimum}")
+
+        # Fewer breaks than the minimum means the two count differently
+        assert breaks >= minimum, name
+    print(f"acceptance: {at_minimum} of {len(rows)} cases at the minimum ({100 * at_minimum / len(rows):.1f}%)")
+    assert len(rows) >= 20
+
+
+def write_cases(folder, at_minimum, total):
+    folder.mkdir(exist_ok=True)
+    inverter = (CASES / "inv.sp").read_text()
+    for index in range(total):
+        text = inverter if index < at_minimum else PASS_GATES
+        (folder / f"case{index:02}.sp").write_text(text)
+    return folder
+
+
+def write_pending(folder, row):
+    path = folder / "pending"
+    text = "# Open items\nevf16:routed    not built yet\n"
+    if row:
+        text += f"{cli.ACCEPTANCE_KEY}    the share is under the bar\n"
+    path.write_text(text)
+    return path
+
+
+def run_breaks(folder, pending, capsys):
+    status = cli.main(["breaks", str(folder), "--pending", str(pending)])
+    out, err = capsys.readouterr()
+    print(out + err)
+    return status, out, err
+
+
+@pytest.mark.parametrize("at_minimum, total, row, status", [
+    # Exactly on the bar
+    (9, 10, False, 0),
+    (18, 20, False, 0),
+    # Just under the bar
+    (17, 19, False, 1),
+    (17, 19, True, 0),
+    # Met with the row still there
+    (9, 10, True, 1),
+    (10, 10, True, 1),
+    (10, 10, False, 0),
+])
+def test_cli_breaks_share(monkeypatch, capsys, tmp_path, at_minimum, total, row, status):
+    # Let the brute force claim no break, so each pass-gate case is a miss
+    monkeypatch.setattr(euler, "brute_force_breaks", lambda fingers: 0)
+    folder = write_cases(tmp_path / "cases", at_minimum, total)
+    found, out, err = run_breaks(folder, write_pending(tmp_path, row), capsys)
+    assert found == status
+    lines = out.splitlines()
+    assert len(lines) == total + 2
+    assert sum(line.endswith("miss") for line in lines) == total - at_minimum
+    share = f"{100 * at_minimum / total:.1f}%"
+    assert lines[-1] == f"acceptance: {at_minimum} of {total} cases at the minimum ({share}), bar 90%"
+    assert (cli.ACCEPTANCE_KEY in err) == bool(status)
+
+
+@pytest.mark.parametrize("minimum", [0, 2])
+def test_cli_breaks_miss_either_way(monkeypatch, capsys, tmp_path, minimum):
+    # Put the pass gates above a minimum of 0 and both cases below a minimum of 2
+    monkeypatch.setattr(euler, "brute_force_breaks", lambda fingers: minimum)
+    folder = write_cases(tmp_path / "cases", 1, 2)
+    status, out, _ = run_breaks(folder, write_pending(tmp_path, True), capsys)
+    assert status == 0
+    cases = out.splitlines()[1:3]
+    assert [line.endswith("miss") for line in cases] == [minimum != 0, minimum != 1]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* Cut device line\n.subckt cut A VGND VNB VPB VPWR Y\nXN0 Y A VGND VNB\n.ends\n", "cut.sp:3"),
+    ("* Resistor\n.subckt cut A VGND VNB VPB VPWR Y\nR0 Y A 1k\n.ends\n", "cut.sp:3"),
+    ("* No subcircuit\n", "no .subckt"),
+])
+def test_cli_breaks_garbled_netlist_fails(capsys, tmp_path, text, message):
+    folder = write_cases(tmp_path / "cases", 2, 2)
+    (folder / "cut.sp").write_text(text)
+    status, _, err = run_breaks(folder, write_pending(tmp_path, False), capsys)
+    assert status == 1
+    assert message in err
+
+
+@pytest.mark.parametrize("copies, status", [(8, 0), (9, 1)])
+def test_cli_breaks_column_limit(capsys, tmp_path, copies, status):
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    wide = (CASES / "inv.sp").read_text().replace("l=0.15", f"l=0.15 m={copies}")
+    (folder / "wide.sp").write_text(wide)
+    found, out, err = run_breaks(folder, write_pending(tmp_path, False), capsys)
+    assert found == status
+    if status:
+        assert "wide.sp: brute force takes at most 8 columns, not 9" in err
+    else:
+        assert out.splitlines()[1].split() == ["wide", "8", "0", "0"]
+
+
+def test_cli_breaks_empty_folder_fails(capsys, tmp_path):
+    (tmp_path / "cases").mkdir()
+    status, _, err = run_breaks(tmp_path / "cases", write_pending(tmp_path, False), capsys)
+    assert status == 1
+    assert "holds no .sp netlist" in err
+
+
+def test_cli_breaks_missing_folder_fails(capsys, tmp_path):
+    status, _, err = run_breaks(tmp_path / "none", write_pending(tmp_path, False), capsys)
+    assert status == 1
+    assert "is not a folder" in err
+
+
+def test_cli_breaks_missing_pending_fails(capsys, tmp_path):
+    folder = write_cases(tmp_path / "cases", 2, 2)
+    status, _, err = run_breaks(folder, tmp_path / "none", capsys)
+    assert status == 1
+    assert "cannot read the pending list" in err
+
+
+def test_cli_breaks_commented_row_does_not_count(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(euler, "brute_force_breaks", lambda fingers: 0)
+    folder = write_cases(tmp_path / "cases", 1, 2)
+    pending = tmp_path / "pending"
+    pending.write_text(f"# {cli.ACCEPTANCE_KEY}    the share is under the bar\n")
+    status, _, err = run_breaks(folder, pending, capsys)
+    assert status == 1
+    assert "has no row" in err

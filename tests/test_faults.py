@@ -72,11 +72,12 @@ def check_patch(root, relative, scratch):
 FAULTS = fault_patches(CONFIG)
 
 
-def test_faults_name_the_ebufn_8_patches():
+def test_faults_name_the_lvs_patches():
     names = dict(FAULTS)
     print(f"faults with a patch: {', '.join(names)}")
     assert names.get("ebufn_8_fold_skipped") == "tests/faults/ebufn_8_fold_skipped.patch"
     assert names.get("ebufn_8_enable_sense") == "tests/faults/ebufn_8_enable_sense.patch"
+    assert names.get("mux2i_4_a0_a1_swap") == "tests/faults/mux2i_4_a0_a1_swap.patch"
 
 
 @pytest.mark.parametrize("name, relative", FAULTS, ids=[name for name, _ in FAULTS])

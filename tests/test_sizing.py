@@ -160,6 +160,11 @@ def test_trim_to_whole_fingers(tmp_path, factor, w, trimmed):
     assert [trim.w for trim in sized(root).trims if trim.device == "XN0"] == ([w] if w != trimmed else [])
 
 
+@pytest.mark.parametrize("fingers, words", [(1, "1 whole finger rather than 2"), (2, "2 whole fingers rather than 3")])
+def test_trim_names_its_finger_count(fingers, words):
+    assert str(sizing.Trim("XN4", 1.3, 1.29, fingers)).endswith(words)
+
+
 def test_trim_share_comes_from_the_rule_table(tmp_path):
     text = template.DEFAULT.read_text().replace("trim_share = 0.01", "trim_share = 0.0")
     (tmp_path / "evf16.toml").write_text(text)

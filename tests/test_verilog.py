@@ -2,6 +2,7 @@
 
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -83,6 +84,83 @@ def test_tools_read_models(library, tmp_path):
     result = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench")],
                             check=True, capture_output=True, text=True)
     assert result.stdout.split() == ["z1", "10", "01"]
+
+
+# Specify paths from a Liberty file
+
+SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
+LOADS = [0.001, 0.01, 0.04, 0.1, 0.3]
+
+
+def flat(value):
+    return [[value] * len(LOADS) for _ in SLEWS]
+
+
+def mux_liberty(folder, senses, first_type="combinational"):
+    """Liberty of an inverting mux whose S has a timing group for each (sense, when, rise, fall) given"""
+    from everyfinger.characterise import liberty, setup
+
+    entries = [{"related": name, "sense": "negative_unate", "delay_rise": flat(0.1), "delay_fall": flat(0.1)}
+               for name in ("A0", "A1")]
+    entries += [{"related": "S", "sense": sense, "power_when": when, "delay_rise": flat(rise),
+                 "delay_fall": flat(fall)} for (sense, when, rise, fall) in senses]
+    for entry in entries:
+        for key in ("slew_rise", "slew_fall", "energy_rise", "energy_fall"):
+            entry[key] = flat(0.05)
+    cell = {"name": "evft__mux2i_1", "area": 10.0, "slews": SLEWS, "loads": LOADS, "nominal": [0.2, 0.1],
+            "max_transition": 1.5, "max_capacitance": 0.3, "leakage": [("!A0&!A1&!S", 0.5)],
+            "inputs": [{"name": name, "rise_capacitance": 0.004, "fall_capacitance": 0.005}
+                       for name in ("A0", "A1", "S")],
+            "outputs": [{"name": "Y", "function": "!((S&A1)|(!S&A0))", "arcs": entries}]}
+    path = liberty.write_library(Path(folder) / "evft__tt_025C_1v80.lib",
+                                 setup.Corner("tt", "tt", 1.8, 25.0, "evft__tt_025C_1v80"), [cell])
+
+    # Change the type of the first S group
+    text = path.read_text()
+    start = text.index('related_pin : "S" ;')
+    changed = text[start:].replace("timing_type : combinational", f"timing_type : {first_type}", 1)
+    path.write_text(text[:start] + changed)
+    return path
+
+
+def mux_cell(folder):
+    path = Path(folder) / "evft__mux2i_1.toml"
+    path.write_text(f'function = "{SIGNALS["evft__mux2i_1"][0]}"\n')
+    return verilog.read_cell(path)
+
+
+NEGATIVE = ("negative_unate", "!A0&A1")
+POSITIVE = ("positive_unate", "A0&!A1")
+
+
+@pytest.mark.parametrize("senses, expected", [
+    ([(*NEGATIVE, 0.31, 0.22), (*POSITIVE, 0.25, 0.27)], (0.31, 0.27)),
+    ([(*NEGATIVE, 0.25, 0.27), (*POSITIVE, 0.31, 0.22)], (0.31, 0.27)),
+    ([(*NEGATIVE, 0.22, 0.31), (*POSITIVE, 0.27, 0.25)], (0.27, 0.31)),
+    ([(*POSITIVE, 0.31, 0.22), (*NEGATIVE, 0.25, 0.27)], (0.31, 0.27)),
+])
+def test_select_path_takes_the_slower_sense(tmp_path, senses, expected):
+    cell = mux_cell(tmp_path)
+    path = mux_liberty(tmp_path, senses)
+    delays = verilog.specify_delays(cell, path, (0.2, 0.1))
+    print("specify delays:", *delays, sep="\n  ")
+    assert [(related, output) for related, output, _ in delays] == [("A0", "Y"), ("A1", "Y"), ("S", "Y")]
+    assert delays[2][2] == pytest.approx(expected)
+
+    # Compile the model with its specify block
+    text = verilog.module_text(cell, delays)
+    assert f"        (S => Y) = ({expected[0]:.3f}, {expected[1]:.3f});" in text
+    model = tmp_path / "mux2i.v"
+    model.write_text("`timescale 1ns / 1ps\n" + text)
+    subprocess.run([tool("iverilog"), "-o", "/dev/null", str(model)], check=True)
+
+
+def test_select_path_refuses_mixed_timing_types(tmp_path):
+    cell = mux_cell(tmp_path)
+    path = mux_liberty(tmp_path, [(*NEGATIVE, 0.3, 0.3), (*POSITIVE, 0.2, 0.2)], "three_state_enable")
+    with pytest.raises(verilog.VerilogError, match="S to Y the timing groups 1 combinational, "
+                                                  "1 three_state_enable, which make no specify path"):
+        verilog.specify_delays(cell, path, (0.2, 0.1))
 
 
 @pytest.mark.parametrize("function", ["Y = !A &", "Y = A B", "Y = (A", "Y == A", "Y = A $ B", "= A", ""])

@@ -119,6 +119,40 @@ endmodule
 `endcelldefine
 
 `celldefine
+module evf16__mux2i_4 (
+`ifdef USE_POWER_PINS
+    A0, A1, S, VGND, VNB, VPB, VPWR, Y
+`else
+    A0, A1, S, Y
+`endif
+);
+    input  A0;
+    input  A1;
+    input  S;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+
+    assign Y = ~(S ? A1 : A0);
+
+    specify
+        (A0 => Y) = (0.399, 0.218);
+        (A1 => Y) = (0.403, 0.219);
+        (S => Y) = (0.434, 0.284);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module evf16__tap_2 (
 `ifdef USE_POWER_PINS
     VGND, VNB, VPB, VPWR

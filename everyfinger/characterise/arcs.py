@@ -51,12 +51,12 @@ def find_arcs(cell):
     """Each input to each output, for every side state in which the input alone switches the output.
 
     An input that takes the output between a level and high impedance gives an
-    enable and a disable arc for each side state."""
+    enable and a disable arc for each side state. An input that is not unate, such
+    as a multiplexer's select, gives arcs of both senses, each with its own side states."""
     arcs = []
     for assignment in cell.assignments:
         for related in cell.inputs:
             others = [pin for pin in cell.inputs if pin != related]
-            senses = set()
             for levels in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, levels))
                 low = verilog.evaluate(assignment.expression, {**side, related: 0})
@@ -72,14 +72,18 @@ def find_arcs(cell):
                                         kind, enabling, driven))
                     continue
                 sense = POSITIVE if high == 1 else NEGATIVE
-                senses.add(sense)
                 arcs.append(Arc(related, assignment.output, sense, tuple(sorted(side.items()))))
-            if len(senses) > 1:
-                raise CharacteriseError(f"{cell.name}: {related} to {assignment.output} is not unate, "
-                                        "and non-unate arcs are not characterised yet")
     if not arcs:
         raise CharacteriseError(f"{cell.name}: no input switches an output")
     return arcs
+
+
+def any_of(levels_list):
+    """Liberty condition that holds in any of the given input vectors"""
+    terms = sorted({when(levels) for levels in levels_list})
+    if not terms:
+        raise CharacteriseError("no input vector to write as a condition")
+    return terms[0] if len(terms) == 1 else "(" + ")|(".join(terms) + ")"
 
 
 def three_state_condition(cell, output):
@@ -94,8 +98,7 @@ def three_state_condition(cell, output):
     deciding = [pin for pin in cell.inputs
                 if any((verilog.evaluate(assignment.expression, {**levels, pin: 1 - levels[pin]})
                         == verilog.HIGH_Z) != (levels in floating) for levels in states(cell))]
-    terms = sorted({when({pin: levels[pin] for pin in deciding}) for levels in floating})
-    return terms[0] if len(terms) == 1 else "(" + ")|(".join(terms) + ")"
+    return any_of([{pin: levels[pin] for pin in deciding} for levels in floating])
 
 
 def floating_states(cell):

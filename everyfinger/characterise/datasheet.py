@@ -22,6 +22,7 @@ KIT_LIB = Path("sky130A") / "libs.ref" / KIT / "lib"
 PICTURE = Path(__file__).resolve().parent.parent / "klayout" / "picture.py"
 LAYER_PROPERTIES = Path("sky130A") / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WRITER = "evf datasheet"
+AREAS_WRITER = "evf areas"
 DRIVE = ROOT / "benches" / "drive.sp"
 OFFSTATE = ROOT / "benches" / "offstate.sp"
 
@@ -41,20 +42,33 @@ BENCH_FIGURES = {
 }
 
 
+def data_stem(related):
+    """The bench's name of a data input: A0 and A1 share the figures of A"""
+    return re.sub(r"\d+$", "", related)
+
+
 def at_nominal(figures):
-    """Figures of the first output's data arc and the input pins at the grid's nominal point"""
+    """Figures of the first output's data arcs and the input pins at the grid's nominal point.
+
+    The data arcs are those whose input shares the first arc's stem (A0 and A1 of a
+    multiplexer), and each figure is the largest of them."""
     row, column = figures["slews"].index(figures["nominal"][0]), figures["loads"].index(figures["nominal"][1])
     output_pin = figures["outputs"][0]
-    arc = output_pin["arcs"][0]
+    stem = data_stem(output_pin["arcs"][0]["related"])
+    data = [arc for arc in output_pin["arcs"] if data_stem(arc["related"]) == stem]
+
+    def largest(*tables):
+        return 1000 * max(sum(arc[table][row][column] for table in tables) for arc in data)
+
     leakage = [value for _, value in figures["leakage"]]
     inputs = figures["inputs"]
     values = {
         "capacitance_ff": 1000 * max((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2 for pin in inputs),
-        "table_rise_ps": 1000 * arc["delay_rise"][row][column],
-        "table_fall_ps": 1000 * arc["delay_fall"][row][column],
-        "slew_rise_ps": 1000 * arc["slew_rise"][row][column],
-        "slew_fall_ps": 1000 * arc["slew_fall"][row][column],
-        "energy_fj": 1000 * (arc["energy_rise"][row][column] + arc["energy_fall"][row][column]),
+        "table_rise_ps": largest("delay_rise"),
+        "table_fall_ps": largest("delay_fall"),
+        "slew_rise_ps": largest("slew_rise"),
+        "slew_fall_ps": largest("slew_fall"),
+        "energy_fj": largest("energy_rise", "energy_fall"),
         "leakage_nw": sum(leakage) / len(leakage),
     }
     if not output_pin.get("three_state"):
@@ -78,14 +92,19 @@ def at_nominal(figures):
 
 
 def kit_table_delays(pdk_root, corner, kit_cell, related, output, nominal):
-    """(rise, fall) in ps from the kit's own Liberty of the corner"""
+    """(rise, fall) in ps from the kit's own Liberty of the corner, the larger over the related pins"""
     path = Path(pdk_root) / KIT_LIB / f"{KIT}__{corner.library.split('__', 1)[1]}.lib"
     group = liberty.cell_group(path, kit_cell)
-    timing = next((timing for timing in group.one("pin", output).all("timing")
-                   if timing.attributes.get("related_pin") == [related]), None)
-    if timing is None:
-        raise CharacteriseError(f"{path}: {kit_cell} has no arc from {related} to {output}")
-    return tuple(1000 * liberty.interpolate(timing.one(table), *nominal) for table in ("cell_rise", "cell_fall"))
+    pins = [related] if isinstance(related, str) else list(related)
+    found = []
+    for pin in pins:
+        timing = [timing for timing in group.one("pin", output).all("timing")
+                  if timing.attributes.get("related_pin") == [pin]]
+        if len(timing) != 1:
+            raise CharacteriseError(f"{path}: {kit_cell} has {len(timing)} arcs from {pin} to {output}, not one")
+        found.append([1000 * liberty.interpolate(timing[0].one(table), *nominal)
+                      for table in ("cell_rise", "cell_fall")])
+    return tuple(max(values) for values in zip(*found))
 
 
 def _shown(path):
@@ -155,26 +174,33 @@ def bench_netlists(bench_path, cells_dir, build, swap=None):
 
 
 def bench_load_ff(bench_path, cell_name, ports, output):
-    """Capacitance in fF from the cell's output to ground in the bench, which holds the cell once"""
+    """Capacitance in fF from the cell's output to ground in the bench, the same at every instance"""
     found = [nodes for nodes, name in _instances(bench_path) if name == cell_name]
-    if len(found) != 1:
-        raise CharacteriseError(f"{_shown(bench_path)} instantiates {cell_name} {len(found)} times, not once")
-    if len(found[0]) != len(ports):
-        raise CharacteriseError(f"{_shown(bench_path)}: {cell_name} has {len(found[0])} pins, not {len(ports)}")
-    node = found[0][list(ports).index(output)]
+    if not found:
+        raise CharacteriseError(f"{_shown(bench_path)} never instantiates {cell_name}")
+    loads = set()
+    for nodes in found:
+        if len(nodes) != len(ports):
+            raise CharacteriseError(f"{_shown(bench_path)}: {cell_name} has {len(nodes)} pins, not {len(ports)}")
+        node = nodes[list(ports).index(output)]
 
-    # Exactly one capacitor from that node to ground
-    loads = [words for words in _elements(bench_path)
-             if words[0][0] in "cC" and len(words) >= 4 and sorted(words[1:3]) == sorted([node, "0"])]
+        # Exactly one capacitor from that node to ground
+        caps = [words for words in _elements(bench_path)
+                if words[0][0] in "cC" and len(words) >= 4 and sorted(words[1:3]) == sorted([node, "0"])]
+        if len(caps) != 1:
+            raise CharacteriseError(f"{_shown(bench_path)} has {len(caps)} capacitors from {node} to 0, not one")
+        match = netlist.VALUE.match(caps[0][3])
+        if not match:
+            raise CharacteriseError(f"{_shown(bench_path)}: {caps[0][0]} has the value {caps[0][3]}, not a number")
+        farads = float(match[1]) * float(netlist.SUFFIXES[match[2].lower()] if match[2] else 1)
+        if farads <= 0:
+            raise CharacteriseError(f"{_shown(bench_path)}: {caps[0][0]} has the value {caps[0][3]}, "
+                                    "not a positive one")
+        loads.add(round(1e15 * farads, 9))
     if len(loads) != 1:
-        raise CharacteriseError(f"{_shown(bench_path)} has {len(loads)} capacitors from {node} to 0, not one")
-    match = netlist.VALUE.match(loads[0][3])
-    if not match:
-        raise CharacteriseError(f"{_shown(bench_path)}: {loads[0][0]} has the value {loads[0][3]}, not a number")
-    farads = float(match[1]) * float(netlist.SUFFIXES[match[2].lower()] if match[2] else 1)
-    if farads <= 0:
-        raise CharacteriseError(f"{_shown(bench_path)}: {loads[0][0]} has the value {loads[0][3]}, not a positive one")
-    return 1e15 * farads
+        raise CharacteriseError(f"{_shown(bench_path)} loads the {len(found)} instances of {cell_name} with "
+                                f"{', '.join(f'{load:g}' for load in sorted(loads))} fF, and the page shows one load")
+    return loads.pop()
 
 
 def bench_values(printed, bench_name, names, model_name, corner_name):
@@ -533,8 +559,11 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
 
     # Benches on both, and the kit's own tables
     results = {}
-    related, data_output = data_arc.related, data_arc.output
-    names = {"short": cell_name.split("__", 1)[1], "related": related, "output": data_output, "three_state": output}
+    data_output = data_arc.output
+    stem = data_stem(data_arc.related)
+    related = sorted({arc.related for arc in cell_arcs
+                      if arc.kind == arcs.COMBINATIONAL and data_stem(arc.related) == stem})
+    names = {"short": cell_name.split("__", 1)[1], "related": stem, "output": data_output, "three_state": output}
     for corner in corners:
         results[corner.name] = {}
         for key, model in (("own", cell), ("kit", kit)):
@@ -563,6 +592,55 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
                    grid, load_ff, corners, earlier)
     print(f"{WRITER}: wrote {page}")
     return page
+
+
+def kit_twin(cell_name):
+    """The kit's cell of the same function and drive: evf16__inv_4 is sky130_fd_sc_hd__inv_4"""
+    library, separator, short = cell_name.partition("__")
+    if not separator or not library or not short:
+        raise CharacteriseError(f"{cell_name} is not named LIBRARY__FUNCTION_DRIVE")
+    return f"{KIT}__{short}"
+
+
+def write_areas(path, cell_names, lef_dir, pdk_root, commit):
+    """Page of every built cell's width and area beside the kit's cell of the same name"""
+    row = template.load().row
+    kit_lef = Path(pdk_root) / KIT_LEF
+    lines = ["# Cell areas", "",
+             f"<!-- Written by {AREAS_WRITER} (make datasheets); edit the generator, not this file. -->", "",
+             f"Each cell of the library is set beside the kit's cell of the same name. Widths and areas are those "
+             f"of the cells' LEF macros under `{lef_dir}` and of the kit's LEF, at commit {commit}. A site of "
+             f"`{row.site}` is {row.site_width:g} x {row.height:g} um.", "",
+             "| cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | ratio |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name in cell_names:
+        width, height = lef.macro_size(Path(lef_dir) / f"{name}.lef", name)
+        kit_cell = kit_twin(name)
+        kit_width, kit_height = lef.macro_size(kit_lef, kit_cell)
+        kit_site = lef.macro_site(kit_lef, kit_cell)
+        kit_site_width = lef.site_size(Path(pdk_root) / KIT_TECH_LEF, kit_site)[0]
+        area, kit_area = width * height, kit_width * kit_height
+        lines.append(f"| `{name}` | {sites(width, row.site_width, name, row.site)} | {area:.3f} | `{kit_cell}` | "
+                     f"{sites(kit_width, kit_site_width, kit_cell, kit_site)} | {kit_area:.3f} | "
+                     f"{area / kit_area:.2f} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"{AREAS_WRITER}: wrote {path} with {len(cell_names)} cells")
+    return path
+
+
+def areas_main(argv=None):
+    parser = argparse.ArgumentParser(prog=AREAS_WRITER,
+                                     description="Write the page of cell areas beside the kit's cells.")
+    parser.add_argument("cells", nargs="+", help="cell names, such as evf16__inv_4")
+    parser.add_argument("--lef-dir", type=Path, default=Path("build") / "lef" / "cells")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "cells" / "areas.md")
+    args = parser.parse_args(argv)
+    try:
+        write_areas(args.out, args.cells, args.lef_dir, lef.pdk_root(), _commit(args.out.parent))
+    except (CharacteriseError, lef.LefError, template.TemplateError) as error:
+        print(f"{AREAS_WRITER}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None):

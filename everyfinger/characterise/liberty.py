@@ -196,8 +196,12 @@ def _cell(writer, figures):
             for table, figure, edge in TABLES:
                 writer.table(table, DELAY_TEMPLATE, figures["slews"], figures["loads"], arc[f"{figure}_{edge}"])
             writer.close()
+
+            # Name the side states of each sense when a pin has two
             writer.open("internal_power ()")
             writer.attribute("related_pin", arc["related"], True)
+            if arc.get("power_when"):
+                writer.attribute("when", arc["power_when"], True)
             for edge in ("rise", "fall"):
                 writer.table(f"{edge}_power", ENERGY_TEMPLATE, figures["slews"], figures["loads"],
                              arc[f"energy_{edge}"])

@@ -112,13 +112,50 @@ def _power_table(edges, points):
     return _table(edges, points, lambda value: value)
 
 
+def combinational_entries(measured, points):
+    """Liberty entries of each output's combinational arcs, from (arc, {place: {edge name: Edge}}) pairs.
+
+    Each related pin, output and sense gets one entry that keeps the slowest side state at every
+    point and edge. A pin with both senses gives two entries, and the internal power of each
+    carries a when that names the side states of its sense."""
+    merged = {}
+    for arc, edges_by_place in measured:
+        key = (arc.output, arc.related, arc.sense)
+        entry = merged.setdefault(key, {"sides": [], "edges": {}})
+        entry["sides"].append(arc.side_levels)
+        for place, edges in edges_by_place.items():
+            for edge_name, edge in edges.items():
+                entry["edges"][(place, edge_name)] = measure.slower(entry["edges"].get((place, edge_name)), edge)
+
+    # Count the senses of each related pin and output
+    senses = {}
+    for output, related, sense in merged:
+        senses.setdefault((output, related), set()).add(sense)
+
+    entries = {}
+    for (output, related, sense), found in sorted(merged.items()):
+        entry = {"related": related, "sense": sense}
+        if len(senses[(output, related)]) > 1:
+            entry["power_when"] = arcs.any_of(found["sides"])
+        for edge_name in ("rise", "fall"):
+            edges = {place: edge for (place, name), edge in found["edges"].items() if name == edge_name}
+            if len(edges) != len(points):
+                raise CharacteriseError(f"{related} to {output} {sense}: {len(edges)} {edge_name} edges "
+                                        f"were measured, expected {len(points)}")
+            entry[f"delay_{edge_name}"] = _table(edges, points, lambda edge: edge.delay)
+            entry[f"slew_{edge_name}"] = _table(edges, points, lambda edge: edge.slew)
+            entry[f"energy_{edge_name}"] = _table(edges, points, lambda edge: edge.energy)
+        entries.setdefault(output, []).append(entry)
+    return entries
+
+
 def figures(job, cell_area, footprint):
     """The cell's Liberty figures from the files of a finished run"""
     vdd = job.corner.vdd
     leakage = [measure.supply_power(job.folder / deck.state_name(index), vdd) for index in range(len(job.states))]
     by_state = {tuple(sorted(levels.items())): power for levels, power in zip(job.states, leakage)}
     points = deck.points(job.grid)
-    outputs = {}
+    combinational = []
     capacitance = {}
     nominal = job.grid.nominal_index()
 
@@ -168,14 +205,7 @@ def figures(job, cell_area, footprint):
 
         measured = {place: measure.arc_point(wave[place], arc, point, job.grid, vdd, leak(arc, 0), leak(arc, 1))
                     for place, point in zip(wave, points)}
-
-        # Keep the slowest side state at every point and edge
-        key = (arc.related, arc.output)
-        merged = outputs.setdefault(arc.output, {}).setdefault(key, {"related": arc.related, "sense": arc.sense,
-                                                                     "edges": {}})
-        for place, edges in measured.items():
-            for edge_name, edge in edges.items():
-                merged["edges"][(place, edge_name)] = measure.slower(merged["edges"].get((place, edge_name)), edge)
+        combinational.append((arc, measured))
 
         # Input capacitance at the nominal point, the largest over side states
         edges = measured[nominal]
@@ -190,19 +220,11 @@ def figures(job, cell_area, footprint):
         off[output] = max(off.get(output, 0.0), (rising + falling) / 2)
 
     output_pins = []
+    timing = combinational_entries(combinational, points)
     for output in job.cell.outputs:
-        pin_arcs = []
-        for (related, _), merged in sorted(outputs.get(output, {}).items()):
-            entry = {"related": related, "sense": merged["sense"]}
-            for edge_name in ("rise", "fall"):
-                edges = {place: edge for (place, name), edge in merged["edges"].items() if name == edge_name}
-                entry[f"delay_{edge_name}"] = _table(edges, points, lambda edge: edge.delay)
-                entry[f"slew_{edge_name}"] = _table(edges, points, lambda edge: edge.slew)
-                entry[f"energy_{edge_name}"] = _table(edges, points, lambda edge: edge.energy)
-            pin_arcs.append(entry)
         pin = {"name": output, "function": liberty.driven_function(
                    next(a for a in job.cell.assignments if a.output == output).expression),
-               "arcs": pin_arcs}
+               "arcs": timing.get(output, [])}
         condition = arcs.three_state_condition(job.cell, output)
         if condition:
             pin.update(_three_state_entries(three_state.get(output), points, condition, off.get(output), output))
