@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The planned fold and A0/A1 faults could not fail LVS: a fold change in ``fold.py`` moved W by 0.1%, and swapped pins changed no connection.
      - high
      - The fold fault skips the last finger in ``draw.py``, the A0/A1 fault exchanges gate nets in the layout only, and the enable fault exchanges the enable and its complement in the layout only. The schematic is written by ``sizing.py``, which shares no code with folding or drawing.
-     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The ``[[fault]]`` entries ``ebufn_8_fold_skipped`` (a ``draw.py`` patch that leaves out the last finger of XN1, so the layout has W = 3.87 um against 5.16 um) and ``ebufn_8_enable_sense`` (a ``synth.py`` patch that exchanges TE and TE_B on XN0 and XP0 after the schematic is written) both fail ``lvs:evf16__ebufn_8``, and ``faults`` passed 3 of 3 in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). ``tests/test_faults.py`` checks that each patch begins as a deliberate test bug and applies to a copy. The A0/A1 fault comes with mux2i_4 (``brief:fault:mux2i_4_a0_a1_swap``).
+     - ``tests/test_sizing.py`` checks that ``sizing.py`` imports nothing from the layout path. The ``[[fault]]`` entries ``ebufn_8_fold_skipped`` (a ``draw.py`` patch that leaves out the last finger of XN1, so the layout has W = 3.87 um against 5.16 um) and ``ebufn_8_enable_sense`` (a ``synth.py`` patch that exchanges TE and TE_B on XN0 and XP0 after the schematic is written) both fail ``lvs:evf16__ebufn_8``, and ``faults`` passed 3 of 3 in ``signoff run signoff/evf16.toml`` (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). ``tests/test_faults.py`` checks that each patch begins as a deliberate test bug and applies to a copy. The ``[[fault]]`` ``mux2i_4_a0_a1_swap`` (a ``synth.py`` patch that exchanges the gate nets A0 and A1 on every device of mux2i_4 after the schematic is written) fails ``lvs:evf16__mux2i_4``, and ``faults`` passed 4 of 4 (``make test`` on the working tree before commit 5aa3fed).
    * - 4
      - The build wrote straight into the committed views, so ``rebuilt`` compared a file with itself.
      - high
@@ -182,3 +182,23 @@ Two rounds of reading the plan found the cases below. The first round found case
      - medium
      - Each pass moves the failed net only as far forward as gives an order not yet tried, and the router stops when none is left.
      - ``tests/test_route.py::test_orders_already_tried_are_not_tried_again`` and ``test_walled_in_net_names_it``. ``evf16__einvsplit_4`` routes in two passes (``evf synth`` on the working tree before commit ab57b6c).
+   * - M1
+     - The orderer and the brute force pair every finger with one of the same gate before they count breaks. mux2i_4 therefore has no split column and one diffusion break, where split select columns (S_B over S) would need none. On the acceptance set the same rule gives mux2i, mux2 and dlxtp two breaks and xnor2 one, against none for each with split columns (a count over every pairing, run once outside the repository while the acceptance was written).
+     - low
+     - None in the orderer. A break costs three half sites and a data gate beside a split column one, so by a count of half sites both orders of mux2i_4 come to 13 sites. The user guide states the pairing rule as part of the break metric, with the mux2i example.
+     - mux2i_4's report gives 1 break and 13 sites (``evf synth`` on the working tree before commit 5aa3fed). ``evf breaks`` puts the orderer at the minimum on 25 of 25 cases (``make breaks`` in the same ``make test`` run).
+   * - M2
+     - With S low, the rising delay from A0 to Y is 22 ps longer with A1 high than with A1 low (507 against 485 ps at ss), because A1's finger then joins Y to the idle stack's inner node. A bench that held A1 at one level could report the faster case.
+     - medium
+     - ``benches/drive.sp`` drives A0 and A1 each with the other data input held low and held high, and ``mux2i_4_a_y_ps`` is the worst of the eight edges.
+     - ``tests/test_bench.py::test_drive_bench_takes_the_worst_multiplexer_edge`` (one weak path in each of the four input and edge places) and ``test_drive_bench_takes_the_slower_side_level`` (a side load that slows the high level, and one that slows the low level). The figures come from ``signoff sim signoff/evf16.toml drive`` on the working tree before commit 5aa3fed.
+   * - M3
+     - ``evf characterise`` refused the select S, which moves Y up in one side state and down in the other, so mux2i_4 had no Liberty.
+     - high
+     - Arcs are grouped by sense, so S gets a ``positive_unate`` and a ``negative_unate`` timing group, each the slowest of its own side states, and its two ``internal_power`` groups carry a ``when`` of their side states. The Verilog path from S takes the larger sense at each edge.
+     - ``tests/test_characterise.py::test_mux_arcs``, ``test_inverting_mux_arcs``, ``test_each_sense_keeps_its_slowest_side_state`` (in both orders), ``test_figures_of_a_select_input`` and ``test_liberty_of_a_select_input``, and ``tests/test_verilog.py::test_select_path_takes_the_slower_sense``. ``liberty``, ``logic`` and ``arcs`` pass for mux2i_4 at tt and ss (the same ``make test`` run).
+   * - M4
+     - The datasheet read one data arc and one instance of its cell on the drive bench. mux2i_4 has two data inputs and four instances, so its page would have shown A0 alone or stopped.
+     - medium
+     - The page takes the larger of the A0 and A1 arcs at each figure, from the characterisation and from the kit's Liberty, and reads the load from every instance, which must be the same.
+     - ``tests/test_datasheet.py::test_data_arcs_at_nominal_take_the_larger`` (in both orders), ``test_kit_table_delays_take_the_larger_data_input``, ``test_drive_load_must_be_the_same_at_every_instance``.

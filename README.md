@@ -24,13 +24,16 @@ The router works on a grid of half sites and tracks, on li1 and met1. Every stri
 
 `make pins` checks the pins from outside. OpenROAD places every row cell in all four orientations in two rows of `evf16site` beside `tap_2`, ties each signal pin to a port of its own, and routes them with `detailed_route` on li1 to met5. The target fails when a pin has no access point, or when a violation or an unrouted net is left.
 
-The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, from `make views` on commit ab57b6c, and of the kit's LEF.
+The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, and of the kit's LEF. Those of inv_4, einvp_8 and ebufn_8 come from `make views` on commit ab57b6c and are unchanged since, and those of mux2i_4 from `make views` on the working tree before commit 5aa3fed. `doc/cells/areas.md` gives the same table for every cell.
 
 | cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | ratio |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evf16__inv_4` | 4 | 10.010 | `sky130_fd_sc_hd__inv_4` | 5 | 6.256 | 1.60 |
 | `evf16__einvp_8` | 12 | 30.029 | `sky130_fd_sc_hd__einvp_8` | 18 | 22.522 | 1.33 |
 | `evf16__ebufn_8` | 13 | 32.531 | `sky130_fd_sc_hd__ebufn_8` | 21 | 26.275 | 1.24 |
+| `evf16__mux2i_4` | 13 | 32.531 | `sky130_fd_sc_hd__mux2i_4` | 18 | 22.522 | 1.44 |
+
+mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. The orderer pairs every finger with one of the same gate, which puts the select fingers and the S inverter in one chain and the data fingers in another, with one diffusion break between them (its report in `reports/cells/`). By a count of half sites, an order with split select columns (S_B over S) would come to 13 sites as well, because each of its four data gates beside a split column needs an empty half site.
 
 An `evf16site` is 5.44 um tall and the kit's `unithd` 2.72 um, so one of our sites holds the area of two of the kit's. On the whole-track grid (the reports in `reports/cells/` at commit 89a509f) the same cells took 5, 19 and 21 sites.
 
@@ -42,6 +45,33 @@ The smaller cells are also a little faster and use less energy. The table gives 
 | `evf16__einvp_8` | 469.8 | 474.1 | 702.1 | 40.5 | 48.5 | 39.5 |
 | `evf16__ebufn_8` | 554.7 | 566.8 | 787.1 | 114.1 | 129.7 | 118.7 |
 
+## Diffusion breaks
+
+The orderer puts each folded finger in a gate column that holds at most one N and one P finger. It first pairs the fingers so that as many columns as possible hold an N and a P finger on the same gate net, and it uses as many columns as the longer row has fingers. Within those pairings, it looks for the order and finger orientations with the fewest diffusion breaks. After that, it looks for the fewest internal nets split between two strips, which is not part of the count.
+
+Two neighbouring columns are compared row by row, as in the table below. A break cuts both rows, so it counts once even when both rows fail to join. The columns between two breaks form a chain, and the count of an order is its number of chains less one, which is the `breaks:` line of `evf order`.
+
+| in one row, the two columns hold | the row |
+| --- | --- |
+| a finger each, and the right net of the left finger is the left net of the right finger | joins |
+| a finger each, on different nets where they meet | fails to join, which makes a break |
+| a finger in only one of them | is not compared, so a column with only an N or only a P finger leaves a gap in the other row that is not a break |
+
+The brute force tries every pairing with the most same-gate columns, every order of those columns and every orientation of each finger, and keeps the least count. It takes at most 8 gate columns and refuses a longer netlist. Because both sides count only pairings with the most same-gate columns, the minimum is not the least over every pairing. For example, `tests/cases/mux2i.sp` has a minimum of 2 breaks, while an order that puts its select gates into two split columns (S_B over S, then S over S_B) needs none.
+
+The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. The orderer must reach the brute-force minimum on at least 90% of them. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the minimum of each netlist, with `miss` where the two differ, and ends with the share, for example `acceptance: 25 of 25 cases at the minimum (100.0%), bar 90%`. `pytest -s tests/test_euler.py` prints each miss as well.
+
+A miss does not fail the command by itself. The exit status depends on the share and on the row `brief:order:acceptance` in `signoff/pending` (another file can be given with `--pending`).
+
+| share at the minimum | row in the pending list | exit status |
+| --- | --- | --- |
+| 90% or more | absent | 0 |
+| under 90% | present | 0 |
+| 90% or more | present, and must be removed | 1 |
+| under 90% | absent | 1 |
+
+The command also fails when the folder holds no `.sp` netlist, when a netlist cannot be read, folded, ordered or brute-forced, and when the pending list cannot be read.
+
 ## Quick start
 
 On a fresh machine of the project's kind, from the repository root:
@@ -51,7 +81,7 @@ make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog unde
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their hand values (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their hand values (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -83,7 +113,7 @@ Each cell file sets its table grid in `[characterise]`: five input slews and fiv
 | leakage | supply power at each input state (`leakage_power` with `when`), and their mean as `cell_leakage_power` |
 | internal energy | supply energy over the edge, less leakage and, where the supply charges the load, the load's C V^2 |
 
-Where a side input can take several states in which an input switches the output, every state is simulated and the slowest is kept at each point. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. An input that is not unate is refused for now (`signoff/pending`).
+Where a side input can take several states in which an input switches the output, every state is simulated and the slowest is kept at each point. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. An input that is not unate, such as the select S of mux2i_4, switches the output up in some side states and down in others. Every such side state is simulated, and the arcs are grouped by sense, so the Liberty carries two `timing ()` groups for the pin, one `positive_unate` and one `negative_unate`, as the kit's own mux2i_4 does. Each group keeps the slowest of its own side states at every point. The pin's two `internal_power ()` groups carry a `when` that names the side states of their sense (`A0&!A1` and `!A0&A1` for mux2i_4), and its input capacitance is the largest over all side states. An exclusive-OR input is handled in the same way. An input that switches no output in any state gets no arc, and a cell in which no input switches an output is refused.
 
 ### Three-state outputs
 
@@ -105,13 +135,13 @@ The disable loads must keep the enabled output within 5% of its rail, and a run 
 
 The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the check's grid point. With the enable held at the wrong level, both the disable and the off-state capacitance measurements refuse the run. With the rise and fall disable tables swapped, the disable delay is 2.2 times its hand value and the check fails (120% over, printed by `pytest -s tests/test_threestate.py` on the working tree before commit e06e9aa).
 
-`evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point. A path from a three-state enable takes Verilog's six delays (01, 10, 0z, z1, 1z, z0), from the enable tables for a driven edge and from the disable tables for an edge into high impedance. Three-state outputs are written as `bufif` and `notif` gates.
+`evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point. A select input gets one path, whose rise and fall delays are each the larger of its two senses. A path from a three-state enable takes Verilog's six delays (01, 10, 0z, z1, 1z, z0), from the enable tables for a driven edge and from the disable tables for an edge into high impedance. Three-state outputs are written as `bufif` and `notif` gates.
 
 ## Benches and datasheets
 
-`benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. The three-state cells are held enabled. `benches/offstate.sp` is the `offstate` bench. It disables einvp_8 and ebufn_8, holds Z at 0 V and at VDD with A at 0 and at 1, and prints each of the four currents into Z and the largest magnitude (`einvp_8_z_na`). `signoff` supplies the models and the extracted cells.
+`benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. The three-state cells are held enabled. mux2i_4 is driven through A0 with S low and through A1 with S high, each with the other data input held low and held high, because the other input's level moves the rising delay by about 20 ps (at ss, 485 ps with it low and 507 ps with it high for A0, from `signoff sim signoff/evf16.toml drive` on the working tree before commit 5aa3fed). Its figure `mux2i_4_a_y_ps` is the worst of those eight edges. `benches/offstate.sp` is the `offstate` bench. It disables einvp_8 and ebufn_8, holds Z at 0 V and at VDD with A at 0 and at 1, and prints each of the four currents into Z and the largest magnitude (`einvp_8_z_na`). `signoff` supplies the models and the extracted cells.
 
-`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8 and ebufn_8. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. The datasheets are documents and are not part of CI.
+`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8, ebufn_8 and mux2i_4, and `doc/cells/areas.md` (`evf areas`), which sets every cell's width and area beside the kit's cell of the same name. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a cell with two data inputs (A0 and A1 of mux2i_4) each figure of the data arc is the larger of the two, from the characterisation and from the kit's Liberty alike, and the select's arcs are not shown. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. The datasheets are documents and are not part of CI.
 
 ## Netlists
 
@@ -127,6 +157,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | --- | --- |
 | `evf synth [CELL ...]` | builds the schematic, GDS and report of each cell (all cells by default) |
 | `evf order FILE [--cell NAME]` | prints the gate column order and the diffusion break count of one subcircuit of a netlist |
+| `evf breaks [FOLDER]`, or `make breaks` | orders every netlist of `tests/cases/` and prints its breaks beside the brute-force minimum, then the acceptance share |
 | `evf orders`, or `make orders` | orders every cell of the kit's `sky130_fd_sc_hd` CDL and writes `reports/order/sky130_fd_sc_hd.md` |
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
@@ -134,6 +165,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance and one disable delay in `build/lib/` with their hand values |
 | `make pins` | places every row cell in all four orientations with OpenROAD and routes each of its pins, and fails on a pin without an access point |
 | `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
+| `evf areas CELL ...` | writes `doc/cells/areas.md`, each cell's sites and area beside the kit's cell of the same name |
 
 ## Repository
 
