@@ -85,15 +85,22 @@ def made_up_results(three_state):
             for corner_index, corner in enumerate(("tt", "ss"))}
 
 
-def page(tmp_path, name, results=None, corners=None, sizes=((2.3, 5.44), (1.38, 2.72)), earlier=None):
+def page(tmp_path, name, results=None, corners=None, sizes=((2.3, 5.44), (1.38, 2.72)), earlier=None,
+         data_inputs=("A",)):
     cell = read_cell(name)
     three_state = bool(arcs.floating_states(cell))
     path = tmp_path / f"{name}.md"
     datasheet.write_markdown(path, cell, KIT[name], sizes, KIT_SITE, tmp_path / f"{name}.png",
                              results or made_up_results(three_state), "abc1234", "2026-01-01",
                              setup.read_grid(CELLS / f"{name}.toml"), 200 if three_state else 100,
-                             corners or setup.read_corners(LIMITS), earlier)
+                             corners or setup.read_corners(LIMITS), earlier, data_inputs)
     return path.read_text()
+
+
+def test_page_of_two_data_inputs_says_it_shows_the_larger(tmp_path):
+    text = page(tmp_path, "evf16__mux2i_4", data_inputs=("A0", "A1"))
+    assert "the larger of those from A0 and A1 at its row" in text
+    assert "the larger of those from" not in page(tmp_path, "evf16__inv_4")
 
 
 # Netlists on the benches

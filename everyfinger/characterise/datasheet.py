@@ -381,9 +381,9 @@ def three_state_output(cell):
 
 
 def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, commit, day, grid, load_ff, corners,
-                   earlier=None):
+                   earlier=None, data_inputs=("A",)):
     """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given; kit_site: (name, width) of
-    the kit cell's site; earlier: the replaced page"""
+    the kit cell's site; earlier: the replaced page; data_inputs: the inputs whose larger figure is shown"""
     own_size, kit_size = sizes
     kit_site_name, kit_site_width = kit_site
     output = three_state_output(cell)
@@ -431,6 +431,13 @@ def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, comm
                      f"{load:g} pF, the kit's own Liberty gives {kit['kit_rise_ps']:.1f} ps rising and "
                      f"{kit['kit_fall_ps']:.1f} ps falling where the characterisation gives "
                      f"{kit['table_rise_ps']:.1f} ps and {kit['table_fall_ps']:.1f} ps on the kit cell.")
+        lines.append("")
+    if len(data_inputs) > 1:
+        named = " and ".join([", ".join(data_inputs[:-1]), data_inputs[-1]])
+        lines.append(f"Each delay, slew and energy is the larger of those from {named} at its row, on the drive "
+                     "bench, in the characterisation and in the kit's Liberty alike. The drive bench also holds "
+                     "the other data input low and high and takes the slower level. The arcs of the other inputs "
+                     "are not shown.")
         lines.append("")
     own_site_area, kit_site_area = row.site_width * own_size[1], kit_site_width * kit_size[1]
     lines.append(f"`{cell.name}` takes {own_sites} sites and `{kit_cell}` {kit_sites}. A site of `{row.site}` "
@@ -588,8 +595,8 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
              lef.macro_size(Path(pdk_root) / KIT_LEF, kit_cell))
     kit_site_name = lef.macro_site(Path(pdk_root) / KIT_LEF, kit_cell)
     kit_site = (kit_site_name, lef.site_size(Path(pdk_root) / KIT_TECH_LEF, kit_site_name)[0])
-    write_markdown(page, cell, kit_cell, sizes, kit_site, picture, results, _commit(out_dir), datetime.date.today().isoformat(),
-                   grid, load_ff, corners, earlier)
+    write_markdown(page, cell, kit_cell, sizes, kit_site, picture, results, _commit(out_dir),
+                   datetime.date.today().isoformat(), grid, load_ff, corners, earlier, tuple(related))
     print(f"{WRITER}: wrote {page}")
     return page
 
