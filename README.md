@@ -45,6 +45,8 @@ The smaller cells are also a little faster and use less energy. The table gives 
 | `evf16__einvp_8` | 469.8 | 474.1 | 702.1 | 40.5 | 48.5 | 39.5 |
 | `evf16__ebufn_8` | 554.7 | 566.8 | 787.1 | 114.1 | 129.7 | 118.7 |
 
+mux2i_4 was first drawn on half sites. Its datasheet (`evf datasheet evf16__mux2i_4`, the `make datasheets` line for it, at commit fd57582) gives a worse-edge delay at ss of 512.2 ps against 745.0 ps for the kit's cell on the same bench, and an internal energy at tt of 57.7 fJ against 56.1 fJ. Each is the larger of A0 and A1. At 0.2 ns and 0.1 pF the kit's own Liberty gives its cell a rising delay of 687.9 ps at tt, where the characterisation of its extracted layout gives 532.2 ps. For inv_4 the two agree within 1% (289.1 ps and 291.9 ps). The cause of the 29% gap for mux2i_4 was not looked into, and the specification's limit of 1032 ps equals the kit Liberty's rising delay at ss (1032.4 ps).
+
 ## Diffusion breaks
 
 The orderer puts each folded finger in a gate column that holds at most one N and one P finger. It first pairs the fingers so that as many columns as possible hold an N and a P finger on the same gate net, and it uses as many columns as the longer row has fingers. Within those pairings, it looks for the order and finger orientations with the fewest diffusion breaks. After that, it looks for the fewest internal nets split between two strips, which is not part of the count.
