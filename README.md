@@ -59,9 +59,9 @@ Two neighbouring columns are compared row by row, as in the table below. A break
 | a finger each, on different nets where they meet | fails to join, which makes a break |
 | a finger in only one of them | is not compared, so a column with only an N or only a P finger leaves a gap in the other row that is not a break |
 
-The brute force tries every pairing with the most same-gate columns, every order of those columns and every orientation of each finger, and keeps the least count. It takes at most 8 gate columns and refuses a longer netlist. Because both sides count only pairings with the most same-gate columns, the minimum is not the least over every pairing. For example, `tests/cases/mux2i.sp` has a minimum of 2 breaks, while an order that puts its select gates into two split columns (S_B over S, then S over S_B) needs none.
+The brute force tries every pairing with the most same-gate columns, every order of those columns and every orientation of each finger, and keeps the least count. It takes at most 8 gate columns and refuses a longer netlist. Because both sides count only pairings with the most same-gate columns, the minimum is not the least over every pairing. For example, `tests/cases/mux2i.sp` has a minimum of 2 breaks (`make breaks` in `.ci/run` at commit a793e2c). An order that puts its select gates into two split columns (A0, then S_B over S, then S over S_B, then A1) needs none, as a trace of its rows shows: N runs VGND, n0, Y, n1, VGND and P runs VPWR, p0, Y, p1, VPWR without a gap.
 
-The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. The orderer must reach the brute-force minimum on at least 90% of them. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the minimum of each netlist, with `miss` where the two differ, and ends with the share, for example `acceptance: 25 of 25 cases at the minimum (100.0%), bar 90%`. `pytest -s tests/test_euler.py` prints each miss as well.
+The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. The orderer must reach the brute-force minimum on at least 90% of them. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the minimum of each netlist, with `miss` where the two differ, and ends with the share. In `.ci/run` at commit a793e2c it printed `acceptance: 25 of 25 cases at the minimum (100.0%), bar 90%`. `pytest -s tests/test_euler.py` prints each miss as well.
 
 A miss does not fail the command by itself. The exit status depends on the share and on the row `brief:order:acceptance` in `signoff/pending` (another file can be given with `--pending`).
 
