@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from everyfinger import template as rule_table
-from everyfinger import verilog
+from everyfinger import function
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path(__file__).resolve().parent / "magic" / "lef.tcl"
@@ -330,7 +330,7 @@ def _directions(name, cells_dir, template):
     path = Path(cells_dir) / f"{name}.toml"
     if not path.is_file():
         return None
-    return verilog.read_cell(path, template=template).directions()
+    return function.read_cell(path, template=template).directions()
 
 
 def main(argv=None):
@@ -357,7 +357,7 @@ def main(argv=None):
         print(f"{WRITER}: wrote {site}")
         library = write_library_lef(cell_lefs, lef_dir / f"{template.name}.lef")
         print(f"{WRITER}: wrote {library} with {len(cell_lefs)} macros")
-    except (LefError, verilog.VerilogError, rule_table.TemplateError) as error:
+    except (LefError, function.FunctionError, rule_table.TemplateError) as error:
         print(f"{WRITER}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from everyfinger import verilog
+from everyfinger import function, verilog
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,10 +32,10 @@ def grid_text(**changes):
         f"{key} = {value!r}\n" for key, value in table.items() if value is not None)
 
 
-def make_cell(folder, name, function):
+def make_cell(folder, name, text):
     path = Path(folder) / f"{name}.toml"
-    path.write_text(f'function = "{function}"\n')
-    return verilog.read_cell(path)
+    path.write_text(f'function = "{text}"\n')
+    return function.read_cell(path)
 
 
 # Corners
@@ -147,11 +147,11 @@ def test_input_that_never_switches_has_no_arc(tmp_path):
                                     arcs.Arc("A", "Y", arcs.POSITIVE, (("B", 1),))]
 
 
-@pytest.mark.parametrize("name, function, message", [
+@pytest.mark.parametrize("name, text, message", [
     ("evft__conb_1", "HI = 1, LO = 0", "no input switches an output"),
 ])
-def test_cells_without_arcs(tmp_path, name, function, message):
-    cell = make_cell(tmp_path, name, function)
+def test_cells_without_arcs(tmp_path, name, text, message):
+    cell = make_cell(tmp_path, name, text)
     with pytest.raises(CharacteriseError, match=message):
         arcs.find_arcs(cell)
 
@@ -433,9 +433,9 @@ def test_liberty_failures(tmp_path):
 
 
 def test_liberty_expression():
-    (mux,) = verilog.parse_function("Y = S ? A1 : A0")
+    (mux,) = function.parse_function("Y = S ? A1 : A0")
     assert liberty.expression(mux.expression) == "(S&A1)|(!S&A0)"
-    (nand,) = verilog.parse_function("Y = !(A & B)")
+    (nand,) = function.parse_function("Y = !(A & B)")
     assert liberty.expression(nand.expression) == "!(A&B)"
 
 
@@ -556,7 +556,7 @@ def test_specify_delays_match_liberty():
     assert match, "evf16__inv_4 has no specify delay in verilog/evf16.v"
     assert (match[1], match[2]) == (f"{rise:.3f}", f"{fall:.3f}")
 
-    cell = verilog.read_cell(INV_4)
+    cell = function.read_cell(INV_4)
     assert verilog.specify_delays(cell, TT_LIBERTY, nominal) == [("A", "Y", (rise, fall))]
 
 

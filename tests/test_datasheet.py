@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from everyfinger import lef, verilog
+from everyfinger import function, lef
 from everyfinger.characterise import CharacteriseError, arcs, bench, datasheet, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +33,7 @@ KEYS = ("drive_ps", "drive_rise_ps", "drive_fall_ps", "table_rise_ps", "table_fa
 
 
 def read_cell(name):
-    return verilog.read_cell(CELLS / f"{name}.toml")
+    return function.read_cell(CELLS / f"{name}.toml")
 
 
 def subckt_text(name, ports):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from everyfinger import verilog
+from everyfinger import function, verilog
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, setup
 
 VDD = 1.8
@@ -18,10 +18,10 @@ POINT = deck.Point(2, 3, 0.2, 0.1)
 STEP_NS = 0.001
 
 
-def make_cell(folder, name, function):
+def make_cell(folder, name, text):
     path = Path(folder) / f"{name}.toml"
-    path.write_text(f'function = "{function}"\n')
-    return verilog.read_cell(path)
+    path.write_text(f'function = "{text}"\n')
+    return function.read_cell(path)
 
 
 @pytest.fixture
@@ -248,7 +248,7 @@ def test_three_state_liberty(tmp_path):
     assert disable.one("rise_transition").arguments == ["scalar"]
     assert liberty.interpolate(disable.one("cell_fall"), 0.01, 0.3) == pytest.approx(2.104)
     assert [group.attributes.get("when") for group in pin.all("internal_power")] == [None, ["!A"]]
-    assert liberty.driven_function(verilog.parse_function("Z = TE ? !A : z", ("A", "TE", "Z"), "x")[0].expression) \
+    assert liberty.driven_function(function.parse_function("Z = TE ? !A : z", ("A", "TE", "Z"), "x")[0].expression) \
         == "!A"
 
 

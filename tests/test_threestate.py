@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from everyfinger import lef, verilog
+from everyfinger import function, lef
 from everyfinger.characterise import CharacteriseError, liberty, run, setup, threestate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,7 +147,7 @@ def _need_extracted():
 def test_einvp_8_matches_its_hand_values(tmp_path):
     _need_extracted()
     corner = CORNERS["tt"]
-    rows = threestate.check_cell(verilog.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
+    rows = threestate.check_cell(function.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
                                  EXTRACTED, lef.pdk_root(), tmp_path, run.find_ngspice())
     for row in rows:
         print(row.text())
@@ -172,7 +172,7 @@ def test_garbled_liberty_fails(tmp_path, attribute, message):
     path = tmp_path / corner.lib_name
     path.write_text(broken)
     with pytest.raises(CharacteriseError, match=message):
-        threestate.check_cell(verilog.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
+        threestate.check_cell(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
                               tmp_path / "run", run.find_ngspice())
 
 
@@ -181,12 +181,12 @@ def test_garbled_liberty_fails(tmp_path, attribute, message):
 DRIVER = """\
 import dataclasses, json, sys
 from pathlib import Path
-from everyfinger import lef, verilog
+from everyfinger import function, lef
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, run, setup
 
 cell_file, netlist, limits, corner_name, folder, out = sys.argv[1:]
 corner = next(corner for corner in setup.read_corners(limits) if corner.name == corner_name)
-cell = verilog.read_cell(cell_file)
+cell = function.read_cell(cell_file)
 full = setup.read_grid(cell_file)
 point = (full.slews[0], full.loads[-1])
 grid = dataclasses.replace(full, slews=point[:1], loads=point[1:], nominal=point)
@@ -242,7 +242,7 @@ def _characterise_copy(tmp_path, patch):
 
 def _check(tmp_path, path):
     corner = CORNERS["tt"]
-    rows = threestate.check_cell(verilog.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
+    rows = threestate.check_cell(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
                                  tmp_path / "check", run.find_ngspice())
     for row in rows:
         print(row.text())

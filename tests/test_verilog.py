@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from everyfinger import verilog
+from everyfinger import function, verilog
 
 SIGNALS = {
     "evft__inv_1": ("Y = !A", None),
@@ -126,7 +126,7 @@ def mux_liberty(folder, senses, first_type="combinational"):
 def mux_cell(folder):
     path = Path(folder) / "evft__mux2i_1.toml"
     path.write_text(f'function = "{SIGNALS["evft__mux2i_1"][0]}"\n')
-    return verilog.read_cell(path)
+    return function.read_cell(path)
 
 
 NEGATIVE = ("negative_unate", "!A0&A1")
@@ -163,18 +163,18 @@ def test_select_path_refuses_mixed_timing_types(tmp_path):
         verilog.specify_delays(cell, path, (0.2, 0.1))
 
 
-@pytest.mark.parametrize("function", ["Y = !A &", "Y = A B", "Y = (A", "Y == A", "Y = A $ B", "= A", ""])
-def test_garbled_function(function):
-    with pytest.raises(verilog.VerilogError):
-        verilog.parse_function(function, ["A", "B", "Y"], "evft__x_1")
+@pytest.mark.parametrize("text", ["Y = !A &", "Y = A B", "Y = (A", "Y == A", "Y = A $ B", "= A", ""])
+def test_garbled_function(text):
+    with pytest.raises(function.FunctionError):
+        function.parse_function(text, ["A", "B", "Y"], "evft__x_1")
 
 
-@pytest.mark.parametrize("function, message", [
+@pytest.mark.parametrize("text, message", [
     ("Y = !B", "unknown port B"),
     ("Q = !A", "output Q is not a port"),
     ("Y = A & z", "z may only be one branch"),
     ("Y = !VPWR", "supply VPWR cannot be a logic input"),
 ])
-def test_wrong_ports(function, message):
-    with pytest.raises(verilog.VerilogError, match=message):
-        verilog.parse_function(function, ["A", "VGND", "VNB", "VPB", "Y"], "evft__x_1")
+def test_wrong_ports(text, message):
+    with pytest.raises(function.FunctionError, match=message):
+        function.parse_function(text, ["A", "VGND", "VNB", "VPB", "Y"], "evft__x_1")

@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass
 
-from everyfinger import verilog
+from everyfinger import function
 from everyfinger.characterise import CharacteriseError
 
 POSITIVE = "positive_unate"
@@ -59,12 +59,12 @@ def find_arcs(cell):
             others = [pin for pin in cell.inputs if pin != related]
             for levels in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, levels))
-                low = verilog.evaluate(assignment.expression, {**side, related: 0})
-                high = verilog.evaluate(assignment.expression, {**side, related: 1})
+                low = function.evaluate(assignment.expression, {**side, related: 0})
+                high = function.evaluate(assignment.expression, {**side, related: 1})
                 if low == high:
                     continue
-                if verilog.HIGH_Z in (low, high):
-                    enabling = 1 if low == verilog.HIGH_Z else 0
+                if function.HIGH_Z in (low, high):
+                    enabling = 1 if low == function.HIGH_Z else 0
                     driven = high if enabling else low
                     on, off = (POSITIVE, NEGATIVE) if enabling else (NEGATIVE, POSITIVE)
                     for kind, sense in ((ENABLE, on), (DISABLE, off)):
@@ -90,14 +90,14 @@ def three_state_condition(cell, output):
     """The input states in which output is high impedance, as a Liberty condition, or None"""
     assignment = next(assignment for assignment in cell.assignments if assignment.output == output)
     floating = [levels for levels in states(cell)
-                if verilog.evaluate(assignment.expression, levels) == verilog.HIGH_Z]
+                if function.evaluate(assignment.expression, levels) == function.HIGH_Z]
     if not floating:
         return None
 
     # Keep only the inputs that decide whether the output floats
     deciding = [pin for pin in cell.inputs
-                if any((verilog.evaluate(assignment.expression, {**levels, pin: 1 - levels[pin]})
-                        == verilog.HIGH_Z) != (levels in floating) for levels in states(cell))]
+                if any((function.evaluate(assignment.expression, {**levels, pin: 1 - levels[pin]})
+                        == function.HIGH_Z) != (levels in floating) for levels in states(cell))]
     return any_of([{pin: levels[pin] for pin in deciding} for levels in floating])
 
 
@@ -106,6 +106,6 @@ def floating_states(cell):
     found = []
     for assignment in cell.assignments:
         for levels in states(cell):
-            if verilog.evaluate(assignment.expression, levels) == verilog.HIGH_Z:
+            if function.evaluate(assignment.expression, levels) == function.HIGH_Z:
                 found.append((assignment.output, levels))
     return found

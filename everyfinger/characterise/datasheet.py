@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from everyfinger import lef, netlist, template, verilog
+from everyfinger import function, lef, netlist, template
 from everyfinger.characterise import CharacteriseError, arcs, bench, liberty, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -513,7 +513,7 @@ def draw_picture(gds, picture, pdk_root):
 
 def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_root, processes=None):
     cell_file = Path(cells_dir) / f"{cell_name}.toml"
-    cell = verilog.read_cell(cell_file)
+    cell = function.read_cell(cell_file)
     grid = setup.read_grid(cell_file)
     corners = setup.read_corners(limits)
     build, out_dir = Path(build), Path(out_dir)
@@ -547,7 +547,7 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
         netlists[(name, "kit")] = bench_netlists(path, cells_dir, build, {cell_name: kit_netlist})
     others = {path for paths in netlists.values() for path in paths} - {own_netlist, kit_netlist}
     for path in sorted(others):
-        run.check_netlist(path, verilog.read_cell(Path(cells_dir) / f"{path.stem}.toml"))
+        run.check_netlist(path, function.read_cell(Path(cells_dir) / f"{path.stem}.toml"))
 
     # Characterise both cells at every corner, with the off-state runs of a three-state output
     cell_arcs = arcs.find_arcs(cell)
@@ -664,7 +664,7 @@ def main(argv=None):
     try:
         make(args.cell, args.kit, args.cells_dir, args.build, args.out, args.limits, args.config,
              lef.pdk_root(), args.processes)
-    except (CharacteriseError, verilog.VerilogError, lef.LefError, template.TemplateError,
+    except (CharacteriseError, function.FunctionError, lef.LefError, template.TemplateError,
             subprocess.CalledProcessError) as error:
         print(f"{WRITER}: error: {error}", file=sys.stderr)
         return 1

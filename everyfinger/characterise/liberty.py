@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from everyfinger import verilog
+from everyfinger import function
 from everyfinger.characterise import CharacteriseError
 from everyfinger.characterise.deck import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW
 
@@ -36,15 +36,15 @@ def corner_label(corner):
 
 def expression(node):
     """A function as Liberty writes it"""
-    if isinstance(node, verilog.Port):
+    if isinstance(node, function.Port):
         return node.name
-    if isinstance(node, verilog.Constant):
+    if isinstance(node, function.Constant):
         return str(node.value)
-    if isinstance(node, verilog.Not):
+    if isinstance(node, function.Not):
         return f"!{_operand(node.operand)}"
-    if isinstance(node, verilog.Binary):
+    if isinstance(node, function.Binary):
         return f"{_operand(node.left)}{node.operator}{_operand(node.right)}"
-    if isinstance(node, verilog.Choice):
+    if isinstance(node, function.Choice):
         select = _operand(node.select)
         return f"({select}&{_operand(node.high)})|(!{select}&{_operand(node.low)})"
     raise CharacteriseError(f"cannot write {node!r} as a Liberty function")
@@ -52,17 +52,17 @@ def expression(node):
 
 def driven_function(node):
     """Liberty function of an output: a three-state output's function is its value while driven"""
-    if isinstance(node, verilog.Choice):
-        if isinstance(node.low, verilog.HighZ):
+    if isinstance(node, function.Choice):
+        if isinstance(node.low, function.HighZ):
             return expression(node.high)
-        if isinstance(node.high, verilog.HighZ):
+        if isinstance(node.high, function.HighZ):
             return expression(node.low)
     return expression(node)
 
 
 def _operand(node):
     text = expression(node)
-    if isinstance(node, (verilog.Port, verilog.Constant, verilog.Not)):
+    if isinstance(node, (function.Port, function.Constant, function.Not)):
         return text
     return f"({text})"
 

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from everyfinger import lef, netlist, verilog
+from everyfinger import function, lef, netlist
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -308,12 +308,12 @@ def characterise(cell_files, corners, build, pdk_root, library, processes=None, 
     """Characterise every logic cell at every corner and write one Liberty file per corner"""
     ngspice = find_ngspice()
     build = Path(build)
-    cells = [verilog.read_cell(path) for path in cell_files]
+    cells = [function.read_cell(path) for path in cell_files]
     areas = {cell.name: area(build / "lef" / "cells" / f"{cell.name}.lef", cell.name) for cell in cells}
 
     jobs = []
     for path, cell in zip(cell_files, cells):
-        if cell.kind in verilog.NO_LOGIC:
+        if cell.kind in function.NO_LOGIC:
             continue
         netlist_path = build / "extracted" / f"{cell.name}.spice"
         check_netlist(netlist_path, cell)
@@ -337,7 +337,7 @@ def characterise(cell_files, corners, build, pdk_root, library, processes=None, 
         entries = []
         for cell in cells:
             footprint = f"{library}__{families[cell.name]}" if families[cell.name] else None
-            if cell.kind in verilog.NO_LOGIC:
+            if cell.kind in function.NO_LOGIC:
                 entries.append({"name": cell.name, "area": areas[cell.name]})
                 continue
             job = next(job for job in jobs if job.cell.name == cell.name and job.corner.name == corner.name)
@@ -383,7 +383,7 @@ def main(argv=None):
             raise CharacteriseError(f"no cell files in {args.cells_dir}")
         library = corners[0].library.split("__")[0]
         characterise(files, corners, args.build, lef.pdk_root(), library, args.processes)
-    except (CharacteriseError, verilog.VerilogError, lef.LefError) as error:
+    except (CharacteriseError, function.FunctionError, lef.LefError) as error:
         print(f"evf characterise: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from everyfinger import lef, verilog
+from everyfinger import function, lef
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, run, setup
 from everyfinger.characterise.measure import DISABLE_CHANGE
 
@@ -351,8 +351,8 @@ def main(argv=None):
                  else sorted(args.cells_dir.glob("*.toml")))
         checked = []
         for path in files:
-            cell = verilog.read_cell(path)
-            if cell.kind in verilog.NO_LOGIC or not any(arcs.three_state_condition(cell, output)
+            cell = function.read_cell(path)
+            if cell.kind in function.NO_LOGIC or not any(arcs.three_state_condition(cell, output)
                                                        for output in cell.outputs):
                 if args.cells:
                     raise CharacteriseError(f"{cell.name} has no three-state output")
@@ -371,7 +371,7 @@ def main(argv=None):
                 for row in found:
                     print(row.text(), flush=True)
                 rows += found
-    except (CharacteriseError, verilog.VerilogError, lef.LefError) as error:
+    except (CharacteriseError, function.FunctionError, lef.LefError) as error:
         print(f"evf three-state: error: {error}", file=sys.stderr)
         return 1
     if not rows:
