@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import time
 from collections import Counter
@@ -17,6 +18,10 @@ from everyfinger.model import Finger
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CDL = Path("sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl")
 REPORT = ROOT / "reports" / "order" / "sky130_fd_sc_hd.md"
+
+# Commit named by a report written outside a checkout
+NO_CHECKOUT = "unknown (not a git checkout)"
+NO_GIT = "unknown (git not found)"
 
 # Brute-force sequences per cell, about three minutes of one core; past it the minimum is not computed
 SEQUENCE_LIMIT = 1_000_000
@@ -168,13 +173,25 @@ def _ms(value):
 
 
 def commit():
+    """The checked-out commit, or why it is unknown"""
     def git(*arguments):
-        result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
+        try:
+            result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
+        except OSError as error:
+            raise StudyError(f"git {' '.join(arguments)} failed: {error.strerror}") from None
         if result.returncode:
             raise StudyError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
 
-    head = git("rev-parse", "--short", "HEAD")
+    # An unpacked release has no .git, and its host may have no git; any other failure stops the study
+    if shutil.which("git") is None:
+        return NO_GIT
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+    except StudyError as error:
+        if "not a git repository" in str(error):
+            return NO_CHECKOUT
+        raise
     return head + ("-dirty" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 

@@ -1,6 +1,10 @@
 """Datasheet netlists, figures and pages"""
 
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -530,6 +534,17 @@ def test_earlier_figures_fill_their_own_column(tmp_path):
             "at commit 38c6db6 on 2026-12-20.") in text
 
 
+def test_page_written_outside_a_checkout_is_read_back(tmp_path):
+    path = tmp_path / f"{EINVP}.md"
+    cell = read_cell(EINVP)
+    datasheet.write_markdown(path, cell, KIT[EINVP], ((2.3, 5.44), (1.38, 2.72)), KIT_SITE, tmp_path / "cell.png",
+                             made_up_results(True), "unknown (not a git checkout)", "2026-01-01",
+                             setup.read_grid(CELLS / f"{EINVP}.toml"), 200, setup.read_corners(LIMITS))
+    earlier = datasheet.read_earlier(path, EINVP)
+    assert (earlier.commit, earlier.day) == ("unknown (not a git checkout)", "2026-01-01")
+    assert f"| `{EINVP}` at unknown (not a git checkout) |" in page(tmp_path, EINVP, earlier=earlier)
+
+
 def test_page_with_an_earlier_column_gives_back_only_its_own(tmp_path):
     first = datasheet.read_earlier(earlier_page(tmp_path, ["| delay, worse edge | ps | tt | 374.6 | 504.2 | drive |"]),
                                    EINVP)
@@ -685,3 +700,50 @@ def test_area_page_fails_on_a_missing_or_garbled_cell(tmp_path, widths, cells, m
     lefs = cell_lefs(tmp_path / "lef", widths)
     with pytest.raises((CharacteriseError, lef.LefError), match=message):
         datasheet.write_areas(tmp_path / "areas.md", cells, lefs, lef.pdk_root(), "abc1234")
+
+
+# The commit that a page names
+def unpacked(tmp_path, *parts):
+    """A copy of the repository's folders without .git, as an unpacked release holds them"""
+    copy = tmp_path / "release"
+    for part in parts:
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def outside_git(copy):
+    """Environment that runs the copy's package and keeps git from finding a checkout around it"""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("GIT_")}
+    return {**environment, "PYTHONPATH": str(copy), "GIT_CEILING_DIRECTORIES": str(copy.parent)}
+
+
+def test_area_page_outside_a_checkout_names_no_commit(tmp_path):
+    copy = unpacked(tmp_path, "everyfinger", "template")
+    lefs = cell_lefs(tmp_path / "lef", {"evf16__inv_4": 1.84})
+    page = copy / "doc" / "cells" / "areas.md"
+    page.parent.mkdir(parents=True)
+    print(f"running evf areas in {copy}")
+    done = subprocess.run([sys.executable, "-m", "everyfinger.cli", "areas", "evf16__inv_4", "--lef-dir", str(lefs),
+                           "--out", str(page)], cwd=copy, env=outside_git(copy), capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert "and of the kit's LEF, at commit unknown (not a git checkout). A site of" in page.read_text()
+
+
+def test_commit_without_git_is_unknown(monkeypatch):
+    monkeypatch.setattr(datasheet.shutil, "which", lambda name: None)
+    assert datasheet._commit(ROOT / "doc" / "cells") == "unknown (git not found)"
+
+
+def test_commit_marks_uncommitted_changes(monkeypatch):
+    printed = {"rev-parse": "abc1234\n", "status": " M everyfinger/orders.py\n"}
+    monkeypatch.setattr(datasheet.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
+        command, 0, printed[command[1]], ""))
+    assert datasheet._commit(ROOT / "doc" / "cells") == "abc1234 with uncommitted changes"
+
+
+def test_commit_in_a_checkout_fails_on_any_other_git_error(monkeypatch):
+    monkeypatch.setattr(datasheet.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
+        command, 128, "", f"fatal: detected dubious ownership in repository at '{ROOT}'\n"))
+    with pytest.raises(CharacteriseError, match="git rev-parse --short HEAD failed: fatal: detected dubious"):
+        datasheet._commit(ROOT / "doc" / "cells")

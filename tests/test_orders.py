@@ -1,5 +1,9 @@
 """Kit ordering study tests"""
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -184,3 +188,56 @@ def test_orders_command_with_nothing_to_order_fails(tmp_path, capsys, text):
     assert cli.main(["orders", "--cdl", str(path), "--out", str(tmp_path / "study.md"), "--jobs", "1"]) == 1
     assert "holds no cell that the orderer can read" in capsys.readouterr().err
     assert not (tmp_path / "study.md").exists()
+
+
+# The commit that a report names
+def unpacked(tmp_path, *parts):
+    """A copy of the repository's parts without .git, as an unpacked release holds them"""
+    copy = tmp_path / "release"
+    for part in parts:
+        if (ROOT / part).is_dir():
+            shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            (copy / part).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / part, copy / part)
+    return copy
+
+
+def outside_git(copy):
+    """Environment that runs the copy's package and keeps git from finding a checkout around it"""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("GIT_")}
+    return {**environment, "PYTHONPATH": str(copy), "GIT_CEILING_DIRECTORIES": str(copy.parent)}
+
+
+def test_orders_command_outside_a_checkout_names_no_commit(tmp_path):
+    copy = unpacked(tmp_path, "everyfinger", "template", "tests/fixtures/netlists/study.cdl")
+    cdl = copy / "tests" / "fixtures" / "netlists" / "study.cdl"
+    out = tmp_path / "study.md"
+    print(f"running evf orders in {copy}")
+    done = subprocess.run([sys.executable, "-m", "everyfinger.cli", "orders", "--cdl", str(cdl), "--out", str(out),
+                           "--jobs", "2"], cwd=copy, env=outside_git(copy), capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == (f"Written by `evf orders --cdl={cdl} --out={out} --jobs=2` "
+                        "at commit unknown (not a git checkout).")
+    assert "| Cells read | 4 |" in lines
+
+
+def test_commit_without_git_is_unknown(monkeypatch):
+    monkeypatch.setattr(orders.shutil, "which", lambda name: None)
+    assert orders.commit() == "unknown (git not found)"
+
+
+def test_commit_marks_uncommitted_changes(monkeypatch):
+    printed = {"rev-parse": "abc1234\n", "status": " M everyfinger/orders.py\n"}
+    monkeypatch.setattr(orders.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
+        command, 0, printed[command[3]], ""))
+    assert orders.commit() == "abc1234-dirty"
+
+
+def test_commit_in_a_checkout_fails_on_any_other_git_error(monkeypatch):
+    monkeypatch.setattr(orders.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
+        command, 128, "", f"fatal: detected dubious ownership in repository at '{ROOT}'\n"))
+    with pytest.raises(orders.StudyError, match="git rev-parse --short HEAD failed: fatal: detected dubious"):
+        orders.commit()

@@ -29,8 +29,8 @@ OFFSTATE = ROOT / "benches" / "offstate.sp"
 # Page parts that the next run reads back
 TABLE_HEAD = ("figure", "unit", "corner")
 RUNS_HEADING = "## Runs"
-RUN_COMMIT = re.compile(r"one run of `make datasheets` at commit ([0-9a-f]{7,40}(?: with uncommitted changes)?) "
-                        r"on (\d{4}-\d{2}-\d{2})")
+RUN_COMMIT = re.compile(r"one run of `make datasheets` at commit ([0-9a-f]{7,40}(?: with uncommitted changes)?"
+                        r"|unknown \([^)]*\)) on (\d{4}-\d{2}-\d{2})")
 AREA_ROW = ("area", "um2", "", "LEF")
 SITES_ROW = ("width", "sites", "", "LEF")
 
@@ -219,15 +219,30 @@ def bench_values(printed, bench_name, names, model_name, corner_name):
 
 
 def _commit(out_dir):
-    """The commit of the sources, leaving out the datasheets that the run rewrites"""
+    """The commit of the sources, leaving out the datasheets that the run rewrites, or why it is unknown"""
     leave_out = f":(exclude){Path(out_dir).resolve().relative_to(ROOT)}" if Path(out_dir).resolve().is_relative_to(ROOT) else "."
+
+    def git(*arguments):
+        try:
+            result = subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=ROOT)
+        except OSError as error:
+            raise CharacteriseError(f"cannot read the commit that the datasheet run is made at: "
+                                    f"git: {error.strerror}") from None
+        if result.returncode:
+            raise CharacteriseError(f"cannot read the commit that the datasheet run is made at: "
+                                    f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    # An unpacked release has no .git, and its host may have no git; any other failure stops the run
+    if shutil.which("git") is None:
+        return "unknown (git not found)"
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              cwd=ROOT, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", leave_out],
-                               capture_output=True, text=True, cwd=ROOT, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise CharacteriseError("cannot read the commit that the datasheet run is made at") from None
+        head = git("rev-parse", "--short", "HEAD")
+    except CharacteriseError as error:
+        if "not a git repository" in str(error):
+            return "unknown (not a git checkout)"
+        raise
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", leave_out)
     return head + (" with uncommitted changes" if dirty else "")
 
 
