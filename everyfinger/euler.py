@@ -135,15 +135,9 @@ class _Search:
             n_count = self.gate_n[gate] - (gate == n_gate)
             p_count = self.gate_p[gate] - (gate == p_gate)
             possible += min(n_count, p_count) - min(self.gate_n[gate], self.gate_p[gate])
-        if same + possible < self.same_target:
-            return False
-
-        # Leave room to pair the rest
-        n_left = self.n.left - (n_index is not None)
-        p_left = self.p.left - (p_index is not None)
-        pairs = min(n_left, p_left)
-        return (n_left - pairs <= self.n_alone_limit - n_alone
-                and p_left - pairs <= self.p_alone_limit - p_alone)
+        # The alone limits also leave room to pair the rest: every column holds an N or a P finger, so
+        # the fingers left over after pairing are the limits' headroom less the other side's
+        return same + possible >= self.same_target
 
     def options(self):
         found = []

@@ -333,6 +333,20 @@ def test_npc_band_encloses_both_pad_rows():
     assert npc.y1 == pytest.approx(max(pads) + reach)
 
 
+def test_poly_bar_is_one_licon_high():
+    """inv_4's A bar runs across its three gates, licon.1 high on its contact row"""
+    placement, cell = build("inv_4")
+    [bar] = placement.bars
+    half = T.nmos.l / 2
+    [poly] = [r for r in layer(cell, "poly")
+              if r.x0 == pytest.approx(T.column_x(bar.slots[0]) - half)
+              and r.x1 == pytest.approx(T.column_x(bar.slots[-1]) + half)]
+    print(f"bar {bar.net} on row {bar.row}: y {poly.y0:.3f} to {poly.y1:.3f}")
+    y = T.track_y(bar.row)
+    reach = T.rule("licon.1") / 2
+    assert (poly.y0, poly.y1) == (pytest.approx(y - reach), pytest.approx(y + reach))
+
+
 # The drawing picks a tie's implant from its net, so the strip kind shows only in the geometry
 def test_tap_licons_name_their_strip():
     cell = tap_cell("tap_2", 2, T)

@@ -226,6 +226,19 @@ def test_lone_gate_beside_split_column_of_other_nets(chain):
     check_bars(placement)
 
 
+@pytest.mark.parametrize("half", ["nmos", "pmos"])
+def test_gate_with_one_half_beside_split_column_takes_its_own_pad(half):
+    """A lone N or P finger needs a pad as a whole gate does, and room for it beside the split"""
+    split = column(("VGND", "CLK", "n1"), ("VPWR", "CLK_B", "p1"))
+    lone = column(n=("n1", "D", "Y")) if half == "nmos" else column(p=("p1", "D", "Y"))
+    placement = place("lone", Order([[split, lone]]), T, ports=PORTS)
+    print(layout(placement))
+    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [SPLIT_NEIGHBOUR]
+    assert [bar.licons for bar in placement.bars if bar.net == "D"] == [
+        (placement.gate_columns()[1].slot,)]
+    check_bars(placement)
+
+
 def test_gate_run_beside_split_column_puts_its_licons_away():
     """A run of data gates needs no half site: its licons stand on the gates away from the split"""
     split = column(("VGND", "TE", "n1"), ("VPWR", "TE_B", "p1"))

@@ -1,12 +1,15 @@
 """Verilog models"""
 
+import ast
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from everyfinger import function, verilog
+from everyfinger import cli, function, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SIGNALS = {
     "evft__inv_1": ("Y = !A", None),
@@ -163,6 +166,21 @@ def test_select_path_refuses_mixed_timing_types(tmp_path):
         verilog.specify_delays(cell, path, (0.2, 0.1))
 
 
+def test_cli_without_liberty_fails_and_writes_nothing(tmp_path, capsys):
+    """Models without a Liberty would have no specify blocks, so evf verilog refuses to write them"""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "evft__tap_1.toml").write_text('kind = "tap"\n')
+    build = tmp_path / "build"
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["verilog", "--cells-dir", str(cells), "--build", str(build)])
+    err = capsys.readouterr().err
+    print(f"exit {stop.value.code}: {err.strip().splitlines()[-1]}")
+    assert stop.value.code == 2
+    assert "--liberty" in err
+    assert not build.exists()
+
+
 @pytest.mark.parametrize("text", ["Y = !A &", "Y = A B", "Y = (A", "Y == A", "Y = A $ B", "= A", ""])
 def test_garbled_function(text):
     with pytest.raises(function.FunctionError):
@@ -178,3 +196,39 @@ def test_garbled_function(text):
 def test_wrong_ports(text, message):
     with pytest.raises(function.FunctionError, match=message):
         function.parse_function(text, ["A", "VGND", "VNB", "VPB", "Y"], "evft__x_1")
+
+
+# Imports
+
+def _package_imports(path):
+    """The everyfinger modules that one source file imports, as dotted names"""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names if alias.name.startswith("everyfinger."))
+        elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("everyfinger"):
+            for alias in node.names:
+                name = f"{node.module}.{alias.name}"
+                found.add(name if _module_file(name) else node.module)
+    return found
+
+
+def _module_file(name):
+    base = ROOT.joinpath(*name.split("."))
+    for path in (base.with_suffix(".py"), base / "__init__.py"):
+        if path.exists():
+            return path
+    return None
+
+
+def test_characteriser_does_not_reach_the_verilog_writer():
+    start = {f"everyfinger.characterise.{path.stem}" for path in (ROOT / "everyfinger" / "characterise").glob("*.py")}
+    reached, frontier = set(start), list(start)
+    while frontier:
+        path = _module_file(frontier.pop())
+        for name in _package_imports(path) - reached:
+            reached.add(name)
+            frontier.append(name)
+    print("the characteriser reaches", ", ".join(sorted(reached - start)))
+    assert "everyfinger.function" in reached
+    assert "everyfinger.verilog" not in reached
