@@ -51,12 +51,12 @@ build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/evf16.toml $* --out build/extract/$* --to build/extracted
 
 # Liberty at every corner of the limits file, one ngspice process per cell and corner
-$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) $(addprefix everyfinger/characterise/,__init__.py arcs.py deck.py liberty.py measure.py run.py setup.py) signoff/evf16.limits.toml | $(ENV)
+$(LIBS) &: $(EXTRACTED) build/lef/evf16.lef $(wildcard cells/*.toml) everyfinger/function.py $(addprefix everyfinger/characterise/,__init__.py arcs.py deck.py liberty.py measure.py run.py setup.py) signoff/evf16.limits.toml | $(ENV)
 	$(EVF) characterise
 
 lib: $(LIBS)
 
-build/verilog/evf16.v: $(TYPICAL) $(wildcard cells/*.toml) everyfinger/verilog.py | $(ENV)
+build/verilog/evf16.v: $(TYPICAL) $(wildcard cells/*.toml) everyfinger/verilog.py everyfinger/function.py everyfinger/characterise/liberty.py | $(ENV)
 	$(EVF) verilog --liberty $(TYPICAL)
 
 verilog: build/verilog/evf16.v
@@ -71,7 +71,7 @@ views: all
 	mkdir -p reports/cells
 	cp $(CELLS:%=build/report/%.txt) reports/cells/
 
-# Off-state capacitance and one disable delay of each three-state cell against their hand values
+# Off-state capacitance of each three-state cell against its hand value, and its disable delays against a second simulation
 three-state: $(LIBS) | $(ENV)
 	$(EVF) three-state
 

@@ -31,7 +31,7 @@ SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.001, 0.01, 0.04, 0.1, 0.3]
 NOMINAL = (2, 3)
 THREE_STATE_KEYS = ("off_capacitance_ff", "enable_rise_ps", "enable_fall_ps", "disable_rise_ps", "disable_fall_ps",
-                    "offstate_na")
+                    "kit_disable_rise_ps", "kit_disable_fall_ps", "offstate_na")
 KEYS = ("drive_ps", "drive_rise_ps", "drive_fall_ps", "table_rise_ps", "table_fall_ps", "kit_rise_ps",
         "kit_fall_ps", "slew_rise_ps", "slew_fall_ps", "capacitance_ff", "energy_fj", "leakage_nw")
 
@@ -289,6 +289,22 @@ def test_kit_table_delays_refuse_a_select_with_two_arcs():
         datasheet.kit_table_delays(lef.pdk_root(), corner, "sky130_fd_sc_hd__mux2i_4", "S", "Y", (0.2, 0.1))
 
 
+# The kit's einvp_8 has an enable and a disable arc from TE, told apart by their timing type
+def test_kit_disable_delays_of_the_enable():
+    corner = setup.read_corners(ROOT / "signoff" / "evf16.limits.toml")[0]
+    pdk_root = lef.pdk_root()
+    disable = datasheet.kit_table_delays(pdk_root, corner, "sky130_fd_sc_hd__einvp_8", "TE", "Z", (0.2, 0.1),
+                                         arcs.DISABLE)
+    enable = datasheet.kit_table_delays(pdk_root, corner, "sky130_fd_sc_hd__einvp_8", "TE", "Z", (0.2, 0.1),
+                                        arcs.ENABLE)
+    print(f"kit einvp_8 at {corner.name}: disable 0 to Z, 1 to Z {disable}, enable {enable}")
+
+    # The kit's 0 to Z turns off the pull-down directly, so it is the quicker
+    assert disable[0] < disable[1] and disable != enable
+    with pytest.raises(CharacteriseError, match="has 0 arcs from TE to Z, not one"):
+        datasheet.kit_table_delays(pdk_root, corner, "sky130_fd_sc_hd__einvp_8", "TE", "Z", (0.2, 0.1))
+
+
 @pytest.mark.parametrize("count", [0, 2])
 def test_enable_arcs_other_than_one_fail(count):
     enable = {"type": arcs.ENABLE, "related": "TE", "delay_rise": table(0.2), "delay_fall": table(0.2)}
@@ -318,13 +334,20 @@ def test_three_state_page_has_its_rows(tmp_path):
         for corner in ("tt", "ss"):
             own, kit = (f"{results[corner][side][key]:.{digits}f}" for side in ("own", "kit"))
             assert text.count(row(label, unit, corner, own, kit, run_name)) == 1
+
+    # The kit's Liberty disable figures stand beside the characterisation's
+    for label, key in (("disable delay, 0 to Z", "kit_disable_rise_ps"),
+                       ("disable delay, 1 to Z", "kit_disable_fall_ps")):
+        for corner in ("tt", "ss"):
+            assert text.count(row(label, "ps", corner, "", f"{results[corner]['kit'][key]:.1f}", "kit Liberty")) == 1
     assert "a 200 fF load, with the enable asserted" in text
     kit = results["ss"]["kit"]
     assert (f"the kit's own Liberty gives {kit['kit_rise_ps']:.1f} ps rising and {kit['kit_fall_ps']:.1f} ps falling "
             f"where the characterisation gives {kit['table_rise_ps']:.1f} ps and {kit['table_fall_ps']:.1f} ps") in text
     assert "| offstate | `benches/offstate.sp`" in text
-    assert "(40 kOhm for a low output and 80 kOhm for a high one" in text
-    assert "moved 10% of the swing from where it rested" in text
+    assert "Z is held by a source 10% of the swing from the rail it is driven to" in text
+    assert "until the current into Z has fallen to 10% of its value before the edge" in text
+    assert "kOhm" not in text
 
 
 def layout(text):
@@ -368,11 +391,12 @@ def test_runs_name_the_corners_given(tmp_path, count, sentence):
     assert f"`libs.tech/combined` models, {sentence}" in text
 
 
-@pytest.mark.parametrize("side", ["own", "kit"])
-def test_page_without_a_three_state_figure_fails(tmp_path, side):
+@pytest.mark.parametrize("side, key", [("own", "disable_fall_ps"), ("kit", "disable_fall_ps"),
+                                       ("kit", "kit_disable_rise_ps")])
+def test_page_without_a_three_state_figure_fails(tmp_path, side, key):
     results = made_up_results(True)
-    del results["ss"][side]["disable_fall_ps"]
-    with pytest.raises(CharacteriseError, match=f"evf16__ebufn_8 at ss: no disable_fall_ps for the {side} cell"):
+    del results["ss"][side][key]
+    with pytest.raises(CharacteriseError, match=f"evf16__ebufn_8 at ss: no {key} for the {side} cell"):
         page(tmp_path, "evf16__ebufn_8", results)
 
 

@@ -13,7 +13,7 @@ VDD = 1.8
 TT = setup.Corner("tt", "tt", 1.8, 25.0, "evft__tt_025C_1v80")
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.001, 0.01, 0.04, 0.1, 0.3]
-GRID = setup.Grid(tuple(SLEWS), tuple(LOADS), 0.5, 25.0, (0.2, 0.1), (40.0, 80.0))
+GRID = setup.Grid(tuple(SLEWS), tuple(LOADS), 0.5, 25.0, (0.2, 0.1))
 POINT = deck.Point(2, 3, 0.2, 0.1)
 STEP_NS = 0.001
 
@@ -62,7 +62,7 @@ def test_driven_output_has_no_condition(tmp_path):
     assert arcs.floating_states(cell) == []
 
 
-# Disable loads
+# Cell file
 
 def grid_text(**changes):
     table = {"slews_ns": SLEWS, "loads_pf": LOADS, "nominal": [0.2, 0.1], "settle_ns": 0.5, "settle_ns_per_pf": 25}
@@ -71,21 +71,11 @@ def grid_text(**changes):
         f"{key} = {value!r}\n" for key, value in table.items() if value is not None)
 
 
-def test_disable_loads(tmp_path):
+@pytest.mark.parametrize("key", ["pull_up_kohm", "pull_down_kohm"])
+def test_disable_loads_are_gone(tmp_path, key):
     path = tmp_path / "cell.toml"
-    path.write_text(grid_text(pull_up_kohm=40, pull_down_kohm=80.5))
-    assert setup.read_grid(path).disable_load_kohm == (40.0, 80.5)
-    path.write_text(grid_text())
-    assert setup.read_grid(path).disable_load_kohm is None
-
-
-@pytest.mark.parametrize("changes", [{"pull_up_kohm": 40}, {"pull_down_kohm": 80},
-                                     {"pull_up_kohm": 0, "pull_down_kohm": 80},
-                                     {"pull_up_kohm": 40, "pull_down_kohm": "80"}])
-def test_bad_disable_loads(tmp_path, changes):
-    path = tmp_path / "cell.toml"
-    path.write_text(grid_text(**changes))
-    with pytest.raises(CharacteriseError, match="must both be positive numbers"):
+    path.write_text(grid_text(**{key: 40}))
+    with pytest.raises(CharacteriseError, match=f"unknown key characterise.{key}"):
         setup.read_grid(path)
 
 
@@ -95,19 +85,37 @@ def test_three_state_deck(einvp):
     text = deck.deck_text(einvp, "cell.spice", TT, arcs.find_arcs(einvp), arcs.states(einvp), GRID, "/pdk",
                           arcs.floating_states(einvp))
     assert "shold_z z zhold_z hold_z 0 swhold" in text and deck.HOLD_MODEL in text
-    assert text.count("alter rload_z = 40000") == 25 and text.count("alter rload_z = 80000") == 25
     assert "wrdata offcap_z_A0_TE0.txt v(z) i(vzhold_z)" in text
     assert "wrdata offcap_z_A1_TE0.txt v(z) i(vzhold_z)" in text
 
-    # The disable transient of a low output ends one R C past its edge
-    stop = deck.disable_stop(POINT, GRID, 40.0)
-    assert stop == pytest.approx(0.05 + POINT.ramp + 0.5 + 40.0 * (0.1 + deck.OWN_PF))
+    # Each disable arc holds Z a tenth of the swing from its driven rail, at one load a slew
+    assert text.count("alter rload_z = 1\n") == 10
+    assert text.count("alter @vzload_z[pwl] = [ 0 1.62 1 1.62 ]") == 5
+    assert text.count("alter @vzload_z[pwl] = [ 0 0.18 1 0.18 ]") == 5
+    assert text.count("v(te) v(z) i(vzload_z) i(vte)") == 10
+    index = next(index for index, arc in enumerate(arcs.find_arcs(einvp)) if arc.kind == arcs.DISABLE)
+    assert [f"arc{index}_{row}_3.txt" in text for row in range(5)] == [True] * 5
+    assert f"arc{index}_2_2.txt" not in text
+
+    # The other arcs keep the supply current and every point
+    assert text.count("v(a) v(z) i(vvdd) i(va)") == 25
+    assert text.count("v(te) v(z) i(vvdd) i(vte)") == 50
+    assert deck.disable_stop(POINT, GRID) == pytest.approx(0.05 + POINT.ramp + 0.5)
 
 
-def test_three_state_deck_needs_disable_loads(einvp):
-    grid = setup.Grid(tuple(SLEWS), tuple(LOADS), 0.5, 25.0, (0.2, 0.1))
-    with pytest.raises(CharacteriseError, match="sets no characterise.disable_load_kohm"):
-        deck.deck_text(einvp, "cell.spice", TT, arcs.find_arcs(einvp), arcs.states(einvp), grid, "/pdk")
+def test_plain_output_has_no_hold_switch(tmp_path):
+    inverter = make_cell(tmp_path, "evft__inv_1", "Y = !A")
+    text = deck.deck_text(inverter, "cell.spice", TT, arcs.find_arcs(inverter), arcs.states(inverter), GRID, "/pdk")
+    assert text.count("wrdata arc0_") == 25
+    for part in ("shold_", "rload_", "vzload_", deck.HOLD_MODEL):
+        assert part not in text
+
+
+def test_held_levels(einvp):
+    high, low = (arcs.Arc("TE", "Z", arcs.NEGATIVE, (("A", 1 - driven),), arcs.DISABLE, 1, driven)
+                 for driven in (1, 0))
+    assert deck.held_level(high, 1.6) == pytest.approx(1.44)
+    assert deck.held_level(low, 1.6) == pytest.approx(0.16)
 
 
 def test_enabling_edge_comes_after_the_pull():
@@ -120,59 +128,105 @@ def test_enabling_edge_comes_after_the_pull():
 
 # Disable delay
 
-def disable_waves(path, rest, tau_ns, kick=0.0, stop=None, rising_enable=False):
-    """An output resting at rest that decays towards the other rail with tau_ns from the input's middle"""
-    stop = stop or deck.disable_stop(POINT, GRID, 40.0)
-    time = np.arange(math.ceil(stop / STEP_NS) + 1) * STEP_NS
-    ramp = POINT.ramp
-    levels = [0, VDD] if rising_enable else [VDD, 0]
-    source = np.interp(time, [0.05, 0.05 + ramp], levels)
-    middle = 0.05 + ramp / 2
-    other = VDD if rest < VDD / 2 else 0.0
-    start = rest + kick
-    output = np.where(time < middle, rest, other + (start - other) * np.exp(-(time - middle) / tau_ns))
-    zeros = np.zeros_like(time)
-    np.savetxt(path, np.column_stack([time * measure.NS, source, output, zeros, zeros]), fmt="%.12e")
-    return path
-
-
 def disable_arc(driven, enabling=1):
     sense = arcs.NEGATIVE if enabling else arcs.POSITIVE
     return arcs.Arc("TE", "Z", sense, (("A", 1 - driven),), arcs.DISABLE, enabling, driven)
 
 
-@pytest.mark.parametrize("driven, rest", [(0, 0.02), (1, VDD - 0.02)])
-def test_disable_delay_from_the_rest_level(tmp_path, driven, rest):
-    path = disable_waves(tmp_path / "arc.txt", rest, 2.0)
-    delay = measure.disable_point(path, disable_arc(driven), POINT, GRID, VDD, deck.disable_stop(POINT, GRID, 40.0))
+def disable_waves(path, arc, tau_ns=0.05, enabled_ma=0.5, kick=0.0, rest=0.0, held=None, stop=None):
+    """Z held near its driven rail, and the current into it decaying with tau_ns from the enable's middle.
 
-    # A tenth of the swing from where it rested, towards a rail a whole swing from there
-    expected = 2.0 * math.log((VDD - 0.02) / (VDD - 0.02 - 0.1 * VDD))
-    assert delay == pytest.approx(expected, abs=0.002)
+    kick adds a share of the enabled current that rises and decays with the same time constant, as the
+    enable's overlap capacitance gives, and rest is the share left at the end."""
+    stop = stop or deck.disable_stop(POINT, GRID)
+    time = np.arange(math.ceil(stop / STEP_NS) + 1) * STEP_NS
+    ramp = POINT.ramp
+    levels = [VDD, 0] if arc.enabling else [0, VDD]
+    source = np.interp(time, [0.05, 0.05 + ramp], levels)
+    middle = 0.05 + ramp / 2
+    after = np.clip(time - middle, 0, None) / tau_ns
+    share = rest + (1 - rest) * np.exp(-after) + kick * after * np.exp(1 - after)
+    sign = 1 if arc.driven else -1
+    current = sign * enabled_ma * 1e-3 * share
+    level = deck.held_level(arc, VDD) if held is None else held
+    output = np.full_like(time, level)
+    zeros = np.zeros_like(time)
+    np.savetxt(path, np.column_stack([time * measure.NS, source, output, current, zeros]), fmt="%.12e")
+    return path
 
 
-@pytest.mark.parametrize("share, passes", [(0.0499, True), (0.0501, False)])
-def test_disable_rest_limit(tmp_path, share, passes):
-    path = disable_waves(tmp_path / "arc.txt", share * VDD, 2.0)
-    stop = deck.disable_stop(POINT, GRID, 40.0)
+def turn_off(path, arc, stop=None):
+    stop = stop or deck.disable_stop(POINT, GRID)
+    return measure.disable_point(path, arc, POINT, VDD, deck.held_level(arc, VDD), stop)
+
+
+@pytest.mark.parametrize("driven, enabling", [(0, 1), (1, 1), (0, 0), (1, 0)])
+def test_disable_delay_is_the_fall_to_a_tenth_of_the_current(tmp_path, driven, enabling):
+    arc = disable_arc(driven, enabling)
+    delay = turn_off(disable_waves(tmp_path / "arc.txt", arc), arc)
+    assert delay == pytest.approx(0.05 * math.log(10), abs=0.002)
+
+
+def test_overlap_kick_delays_the_turn_off(tmp_path):
+    arc = disable_arc(1)
+    plain = turn_off(disable_waves(tmp_path / "plain.txt", arc), arc)
+    kicked = turn_off(disable_waves(tmp_path / "kicked.txt", arc, kick=1.5), arc)
+    assert kicked > plain + 0.02
+
+
+@pytest.mark.parametrize("rest, passes", [(0.0099, True), (0.0101, False)])
+def test_current_must_die_away_by_the_end(tmp_path, rest, passes):
+    arc = disable_arc(0)
+    path = disable_waves(tmp_path / "arc.txt", arc, rest=rest)
     if passes:
-        assert measure.disable_point(path, disable_arc(0), POINT, GRID, VDD, stop) > 0
+        assert turn_off(path, arc) > 0
         return
-    with pytest.raises(CharacteriseError, match="rests at 0.09018 V against its disable load"):
-        measure.disable_point(path, disable_arc(0), POINT, GRID, VDD, stop)
+    with pytest.raises(CharacteriseError, match="-5.051 uA at the end of the window against -500 uA before the "
+                                                "edge, more than 1% of it"):
+        turn_off(path, arc)
 
 
-def test_disable_without_change(tmp_path):
-    path = disable_waves(tmp_path / "arc.txt", 0.0, 1000.0)
-    with pytest.raises(CharacteriseError, match="does not pass 0.18 V"):
-        measure.disable_point(path, disable_arc(0), POINT, GRID, VDD, deck.disable_stop(POINT, GRID, 40.0))
+@pytest.mark.parametrize("offset, passes", [(0.0179, True), (0.0181, False)])
+def test_z_must_be_held(tmp_path, offset, passes):
+    arc = disable_arc(0)
+    path = disable_waves(tmp_path / "arc.txt", arc, held=deck.held_level(arc, VDD) + offset)
+    if passes:
+        assert turn_off(path, arc) > 0
+        return
+    with pytest.raises(CharacteriseError, match="not held at 0.18 V"):
+        turn_off(path, arc)
+
+
+@pytest.mark.parametrize("driven", [0, 1])
+def test_current_against_the_driven_level_is_refused(tmp_path, driven):
+    arc = disable_arc(driven)
+    path = disable_waves(tmp_path / "arc.txt", disable_arc(1 - driven), held=deck.held_level(arc, VDD))
+    with pytest.raises(CharacteriseError, match="the enabled output drives no current"):
+        turn_off(path, arc)
+
+
+def test_no_current_is_refused(tmp_path):
+    arc = disable_arc(1)
+    with pytest.raises(CharacteriseError, match="drives no current into Z"):
+        turn_off(disable_waves(tmp_path / "arc.txt", arc, enabled_ma=0.0), arc)
 
 
 def test_disable_stopped_early(tmp_path):
-    stop = deck.disable_stop(POINT, GRID, 40.0)
-    path = disable_waves(tmp_path / "arc.txt", 0.0, 2.0, stop=stop - 0.1)
+    arc = disable_arc(0)
+    stop = deck.disable_stop(POINT, GRID)
+    path = disable_waves(tmp_path / "arc.txt", arc, stop=stop - 0.1)
     with pytest.raises(CharacteriseError, match="ngspice stopped"):
-        measure.disable_point(path, disable_arc(0), POINT, GRID, VDD, stop)
+        turn_off(path, arc, stop)
+
+
+def test_garbled_disable_waves(tmp_path):
+    arc = disable_arc(0)
+    path = disable_waves(tmp_path / "arc.txt", arc)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        turn_off(path, arc)
 
 
 # Off-state capacitance

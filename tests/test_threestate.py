@@ -1,4 +1,4 @@
-"""Off-state capacitance and disable delay against their hand values"""
+"""Off-state capacitance against its hand value, and disable delays against a second simulation"""
 
 import json
 import math
@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from everyfinger import function, lef
-from everyfinger.characterise import CharacteriseError, liberty, run, setup, threestate
+from everyfinger.characterise import CharacteriseError, arcs, liberty, run, setup, threestate
 
 ROOT = Path(__file__).resolve().parent.parent
 EINVP = ROOT / "cells" / "evf16__einvp_8.toml"
@@ -52,6 +52,15 @@ def test_read_extracted(extracted):
     assert extracted.devices[2].parameters == "ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15"
     assert extracted.devices[3].kind == "p" and extracted.devices[1].kind == "n"
     assert len(extracted.wires) == 4
+    assert extracted.ports == ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z")
+
+
+def test_reading_stops_at_the_end_of_the_cell(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(EXTRACTED_TEXT + "C9 A VGND 5e-15\n.subckt evft__other_1 A Y\n"
+                    "X9 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nCw9 Y A 5e-15\n.ends\n.end\n")
+    extracted = threestate.read_extracted(path, "evft__einv_1")
+    assert len(extracted.devices) == 6 and len(extracted.wires) == 4
 
 
 @pytest.mark.parametrize("change, message", [
@@ -105,34 +114,57 @@ def test_printed_values_are_numbers():
         threestate.read_printed("@m.xc0.m[capbd] = nothing\n")
 
 
-# Hand disable delay
+# Second simulation of a disable delay
 
-@pytest.mark.parametrize("driven, enabling", [(0, 1), (1, 0), (0, 0), (1, 1)])
-def test_disable_delay_without_coupling_is_a_tenth_of_the_swing_through_rc(driven, enabling):
-    hand = threestate.Hand(capacitance=20e-15, coupling=0.0, group=frozenset({"Z"}))
-    delay = threestate.disable_delay(40, 0.3, hand, 1.8, driven, enabling)
-    assert delay == pytest.approx(40e3 * 0.32e-12 * math.log(1 / 0.9) / 1e-9)
-    assert delay == pytest.approx(1.349, abs=0.001)
+CORNER = setup.Corner("tt", "tt", 1.8, 25.0, "evft__tt_025C_1v80")
 
 
-@pytest.mark.parametrize("driven, enabling", [(0, 1), (1, 0)])
-def test_disabling_kick_pushes_the_output_away_from_the_load(driven, enabling):
-    """An active-high enable falls and pulls a low output lower; an active-low one rises and pushes a high one higher"""
-    plain = threestate.Hand(capacitance=20e-15, coupling=0.0, group=frozenset({"Z"}))
-    kicked = threestate.Hand(capacitance=20e-15, coupling=2e-15, group=frozenset({"Z"}))
-    assert threestate.disable_delay(40, 0.001, kicked, 1.8, driven, enabling) > \
-        1.2 * threestate.disable_delay(40, 0.001, plain, 1.8, driven, enabling)
+@pytest.mark.parametrize("driven, enabling, held, enable_wave, measured", [
+    (0, 1, "0.18", "pwl(0 1.8 0.05n 1.8 0.383333333n 0)", ("v(te)=0.9 fall=1", "i(vheld)=$&limit rise=1")),
+    (1, 1, "1.62", "pwl(0 1.8 0.05n 1.8 0.383333333n 0)", ("v(te)=0.9 fall=1", "i(vheld)=$&limit fall=1")),
+    (1, 0, "1.62", "pwl(0 0 0.05n 0 0.383333333n 1.8)", ("v(te)=0.9 rise=1", "i(vheld)=$&limit fall=1")),
+])
+def test_turn_off_deck(driven, enabling, held, enable_wave, measured):
+    sense = arcs.NEGATIVE if enabling else arcs.POSITIVE
+    arc = arcs.Arc("TE", "Z", sense, (("A", 1 - driven),), arcs.DISABLE, enabling, driven)
+    text = threestate.turn_off_deck("evft__einv_1", "/cells/einv.spice", ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
+                                    arc, CORNER, "/pdk", 0.2)
+    assert "xdut a te 0 0 vdd vdd z evft__einv_1" in text
+    assert f"vin_a a 0 {1.8 * (1 - driven):g}\n" in text
+    assert f"venable te 0 {enable_wave}" in text
+    assert f"vheld z 0 {held}\n" in text
+    assert "let limit = 0.1 * enabled" in text
+    assert f"meas tran middle when {measured[0]}" in text and f"meas tran off when {measured[1]} td=0.05n" in text
+
+
+def test_simulated_delay_is_read_in_ns():
+    assert threestate.simulated_delay("noise\ndelay = 1.991560e-11\n", "run") == pytest.approx(0.0199156)
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("", "printed 0 delays"),
+    ("delay = 1e-11\ndelay = 2e-11\n", "printed 2 delays"),
+    ("delay = soon\n", "which is not a number"),
+    ("delay = nan\n", "printed the delay nan"),
+])
+def test_bad_simulated_delay(printed, message):
+    with pytest.raises(CharacteriseError, match=message):
+        threestate.simulated_delay(printed, "run")
 
 
 # Bands
 
-@pytest.mark.parametrize("value, hand, band, passed", [
-    (1.2499, 1.0, 0.25, True), (1.2501, 1.0, 0.25, False),
-    (0.7501, 1.0, 0.25, True), (0.7499, 1.0, 0.25, False),
-    (1.0, 0.0, 0.25, False), (1.0, -1.0, 0.25, False),
+@pytest.mark.parametrize("value, reference, band, floor, passed", [
+    (1.2499, 1.0, 0.25, 0.0, True), (1.2501, 1.0, 0.25, 0.0, False),
+    (0.7501, 1.0, 0.25, 0.0, True), (0.7499, 1.0, 0.25, 0.0, False),
+    (1.0, 0.0, 0.25, 0.0, False), (1.0, -1.0, 0.25, 0.0, False),
+    (0.0219, 0.02, 0.05, 0.002, True), (0.0221, 0.02, 0.05, 0.002, False),
+    (0.0181, 0.02, 0.05, 0.002, True), (0.0179, 0.02, 0.05, 0.002, False),
+    (0.2099, 0.2, 0.05, 0.002, True), (0.2101, 0.2, 0.05, 0.002, False),
+    (math.nan, 0.2, 0.05, 0.002, False), (0.2, math.nan, 0.05, 0.002, False),
 ])
-def test_band_edges(value, hand, band, passed):
-    row = threestate.Row("cell", "tt", "figure", value, hand, band, "ns")
+def test_band_edges(value, reference, band, floor, passed):
+    row = threestate.Row("cell", "tt", "figure", value, reference, band, "ns", "ngspice", floor)
     assert row.passed is passed
     assert row.text().startswith("pass" if passed else "FAIL")
 
@@ -144,15 +176,15 @@ def _need_extracted():
         pytest.fail(f"{EXTRACTED} is missing; make builds it before the unit tests")
 
 
-def test_einvp_8_matches_its_hand_values(tmp_path):
+def test_einvp_8_matches_its_references(tmp_path):
     _need_extracted()
     corner = CORNERS["tt"]
     rows = threestate.check_cell(function.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
                                  EXTRACTED, lef.pdk_root(), tmp_path, run.find_ngspice())
     for row in rows:
         print(row.text())
-    assert [row.passed for row in rows] == [True, True]
-    assert "cell_rise" in rows[1].figure
+    assert [row.passed for row in rows] == [True, True, True]
+    assert sorted(row.figure.split()[2] for row in rows[1:]) == ["0", "1"]
 
 
 @pytest.mark.parametrize("attribute, message", [
@@ -188,7 +220,7 @@ cell_file, netlist, limits, corner_name, folder, out = sys.argv[1:]
 corner = next(corner for corner in setup.read_corners(limits) if corner.name == corner_name)
 cell = function.read_cell(cell_file)
 full = setup.read_grid(cell_file)
-point = (full.slews[0], full.loads[-1])
+point = full.nominal
 grid = dataclasses.replace(full, slews=point[:1], loads=point[1:], nominal=point)
 job = run.Job(cell, corner, grid, arcs.find_arcs(cell), arcs.states(cell), Path(folder), arcs.floating_states(cell))
 run.prepare(job, netlist, lef.pdk_root())
@@ -254,7 +286,7 @@ def test_clean_copy_passes_at_the_check_point(tmp_path):
     found = _characterise_copy(tmp_path, None)
     assert found["liberty"], found.get("refused")
     assert all(isinstance(entry, list) for entry in found["capacitance"])
-    assert [row.passed for row in _check(tmp_path, Path(found["liberty"]))] == [True, True]
+    assert [row.passed for row in _check(tmp_path, Path(found["liberty"]))] == [True, True, True]
 
 
 def test_enable_held_wrong_is_refused(tmp_path):
@@ -262,19 +294,20 @@ def test_enable_held_wrong_is_refused(tmp_path):
     _need_extracted()
     found = _characterise_copy(tmp_path, "three_state_enable_held_wrong.patch")
     assert found["liberty"] is None
-    assert "rests at" in found["refused"] and "against its disable load" in found["refused"]
+    assert "so the driver has not turned off" in found["refused"]
     assert found["capacitance"] and all(isinstance(entry, str) and "on a sweep" in entry
                                         for entry in found["capacitance"])
 
 
 def test_swapped_disable_tables_fail_the_delay_check(tmp_path):
-    """The swap leaves the capacitance alone, so only the delay row fails"""
+    """The swap leaves the capacitance alone, so only the delay rows fail"""
     _need_extracted()
     found = _characterise_copy(tmp_path, "three_state_disable_swapped.patch")
     assert found["liberty"], found.get("refused")
-    capacitance, delay = _check(tmp_path, Path(found["liberty"]))
+    capacitance, *delays = _check(tmp_path, Path(found["liberty"]))
     assert capacitance.passed
-    assert not delay.passed and delay.table > 1.5 * delay.hand
+    assert [row.passed for row in delays] == [False, False]
+    assert max(row.table / row.reference for row in delays) > 2
 
 
 def test_device_capacitance_needs_every_printed_value(extracted):
@@ -292,3 +325,39 @@ def test_device_capacitance_needs_every_printed_value(extracted):
     del printed["@m.xc1.msky130_fd_pr__nfet_01v8[csd]"]
     with pytest.raises(CharacteriseError, match="printed no @m.xc1"):
         threestate.device_capacitance(touching, group, printed, 1.8)
+
+
+# The command, with the simulations left out. Its progress lines are flushed as they are printed, and no
+# test can tell when a line reaches the terminal, so the flush itself is not checked.
+
+def _command(monkeypatch, tmp_path, passed, names=()):
+    monkeypatch.setattr(run, "find_ngspice", lambda: "ngspice")
+    monkeypatch.setattr(lef, "pdk_root", lambda: Path("/pdk"))
+    seen = []
+
+    def check_cell(cell, *arguments):
+        seen.append(cell.name)
+        return [threestate.Row(cell.name, "tt", "Z figure", 1.0 if passed else 2.0, 1.0, 0.05, "ns")]
+    monkeypatch.setattr(threestate, "check_cell", check_cell)
+    status = threestate.main([*names, "--build", str(tmp_path)])
+    return status, seen
+
+
+@pytest.mark.parametrize("passed, status", [(True, 0), (False, 1)])
+def test_command_status_follows_the_rows(monkeypatch, tmp_path, capsys, passed, status):
+    found, seen = _command(monkeypatch, tmp_path, passed)
+    print(capsys.readouterr())
+    assert found == status
+    assert sorted(set(seen)) == ["evf16__ebufn_8", "evf16__einvp_8"] and len(seen) == 4
+
+
+def test_command_refuses_a_cell_without_a_three_state_output(monkeypatch, tmp_path, capsys):
+    found, seen = _command(monkeypatch, tmp_path, True, ["evf16__inv_4"])
+    assert found == 1 and not seen
+    assert "evf16__inv_4 has no three-state output" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_missing_cell_file(monkeypatch, tmp_path, capsys):
+    found, _ = _command(monkeypatch, tmp_path, True, ["evf16__nothing_1"])
+    assert found == 1
+    assert "cannot read the cell file" in capsys.readouterr().err

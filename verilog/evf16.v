@@ -31,7 +31,7 @@ module evf16__ebufn_8 (
 
     specify
         (A => Z) = (0.275, 0.249);
-        (TE_B => Z) = (0.236, 0.229, 0.669, 0.236, 1.208, 0.229);
+        (TE_B => Z) = (0.236, 0.229, 0.109, 0.236, 0.033, 0.229);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module evf16__einvp_8 (
 
     specify
         (A => Z) = (0.230, 0.141);
-        (TE => Z) = (0.278, 0.131, 0.564, 0.278, 1.404, 0.131);
+        (TE => Z) = (0.278, 0.131, 0.020, 0.278, 0.183, 0.131);
     endspecify
 endmodule
 `endcelldefine

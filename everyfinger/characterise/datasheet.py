@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from everyfinger import function, lef, netlist, template
-from everyfinger.characterise import CharacteriseError, arcs, bench, liberty, run, setup
+from everyfinger.characterise import CharacteriseError, arcs, bench, deck, liberty, measure, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 KIT = "sky130_fd_sc_hd"
@@ -91,17 +91,22 @@ def at_nominal(figures):
     return values
 
 
-def kit_table_delays(pdk_root, corner, kit_cell, related, output, nominal):
-    """(rise, fall) in ps from the kit's own Liberty of the corner, the larger over the related pins"""
+def kit_table_delays(pdk_root, corner, kit_cell, related, output, nominal, kind=arcs.COMBINATIONAL):
+    """(rise, fall) in ps from the kit's own Liberty of the corner, the larger over the related pins.
+
+    kind is the timing_type of the arcs read, for a disable arc 0 to Z and 1 to Z."""
     path = Path(pdk_root) / KIT_LIB / f"{KIT}__{corner.library.split('__', 1)[1]}.lib"
     group = liberty.cell_group(path, kit_cell)
     pins = [related] if isinstance(related, str) else list(related)
     found = []
     for pin in pins:
         timing = [timing for timing in group.one("pin", output).all("timing")
-                  if timing.attributes.get("related_pin") == [pin]]
+                  if timing.attributes.get("related_pin") == [pin]
+                  and timing.attributes.get("timing_type", [arcs.COMBINATIONAL]) == [kind]]
         if len(timing) != 1:
-            raise CharacteriseError(f"{path}: {kit_cell} has {len(timing)} arcs from {pin} to {output}, not one")
+            what = "" if kind == arcs.COMBINATIONAL else f" {kind}"
+            raise CharacteriseError(f"{path}: {kit_cell} has {len(timing)}{what} arcs from {pin} to {output}, "
+                                    "not one")
         found.append([1000 * liberty.interpolate(timing[0].one(table), *nominal)
                       for table in ("cell_rise", "cell_fall")])
     return tuple(max(values) for values in zip(*found))
@@ -383,6 +388,8 @@ def _rows(output):
         ("enable delay, output falling", "ps", "enable_fall_ps", "characterise", 1, both),
         (f"disable delay, 0 to {output}", "ps", "disable_rise_ps", "characterise", 1, both),
         (f"disable delay, 1 to {output}", "ps", "disable_fall_ps", "characterise", 1, both),
+        (f"disable delay, 0 to {output}", "ps", "kit_disable_rise_ps", "kit Liberty", 1, kit_only),
+        (f"disable delay, 1 to {output}", "ps", "kit_disable_fall_ps", "kit Liberty", 1, kit_only),
         (f"current into {output} while disabled, largest", "nA", "offstate_na", "offstate", 3, both),
     ]
 
@@ -494,13 +501,12 @@ def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, comm
     runs.append(f"| characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point "
                 f"({slew:g} ns, {load:g} pF) of its 5 x 5 grid; leakage is the mean over every input state |")
     if output:
-        if grid.disable_load_kohm is None:
-            raise CharacteriseError(f"{cell.name} has a three-state output but no pull_up_kohm and pull_down_kohm")
-        pull_up, pull_down = grid.disable_load_kohm
-        runs.append(f"| disable delay | in `evf characterise`, the output drives its level against a resistor to "
-                    f"the other rail ({pull_up:g} kOhm for a low output and {pull_down:g} kOhm for a high one, "
-                    "`pull_up_kohm` and `pull_down_kohm` of the cell file), and the delay runs from the enable "
-                    "input's 50% crossing until the output has moved 10% of the swing from where it rested |")
+        held, share = round(100 * deck.DISABLE_HELD), round(100 * measure.TURN_OFF_SHARE)
+        runs.append(f"| disable delay | in `evf characterise`, {output} is held by a source {held}% of the swing "
+                    "from the rail it is driven to, and the delay runs from the enable input's 50% crossing until "
+                    f"the current into {output} has fallen to {share}% of its value before the edge. The held "
+                    f"output takes no current from its load, so the figure is the same at every load. The kit's "
+                    "Liberty measures its disable arcs in its own way. |")
     runs += [f"| kit Liberty | the kit's own Liberty of that corner, interpolated at {slew:g} ns and {load:g} pF |",
              f"| LEF | width times height of the LEF macro, and its width over the site width ({row.site_width:g} um "
              f"for `{row.site}` and {kit_site_width:g} um for the kit's `{kit_site_name}`) |"]
@@ -586,6 +592,7 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     related = sorted({arc.related for arc in cell_arcs
                       if arc.kind == arcs.COMBINATIONAL and data_stem(arc.related) == stem})
     names = {"short": cell_name.split("__", 1)[1], "related": stem, "output": data_output, "three_state": output}
+    enable = next((arc.related for arc in cell_arcs if arc.kind == arcs.DISABLE), None)
     for corner in corners:
         results[corner.name] = {}
         for key, model in (("own", cell), ("kit", kit)):
@@ -598,6 +605,9 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
             if key == "kit":
                 values["kit_rise_ps"], values["kit_fall_ps"] = kit_table_delays(
                     pdk_root, corner, kit_cell, related, data_output, grid.nominal)
+                if output:
+                    values["kit_disable_rise_ps"], values["kit_disable_fall_ps"] = kit_table_delays(
+                        pdk_root, corner, kit_cell, enable, output, grid.nominal, arcs.DISABLE)
             results[corner.name][key] = values
             print(f"{WRITER}: {model.name} at {corner.name}: worse-edge delay {values['drive_ps']:.1f} ps"
                   + (f", off-state current {values['offstate_na']:.3f} nA" if output else ""))

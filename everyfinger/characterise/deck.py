@@ -29,8 +29,13 @@ RELEASE_NS = 0.2
 HOLD_MODEL = f".model swhold sw vt=0.5 vh=0.2 ron={PULL_KOHM * 1e3:g} roff=1e15"
 OPEN = 1e15
 
-# Time constants of a disable or pull resistor are taken with the load and this much of the cell's own
+# Time constants of the pull resistor are taken with the load and this much of the cell's own
 OWN_PF = 0.05
+
+# Disable: Z is held by a source this share of the swing from the rail it is driven to, through a
+# resistance small enough that the source sets Z; the driver's current into it is what turns off
+DISABLE_HELD = 0.1
+HELD_OHM = 1.0
 
 # Off-state capacitance: Z is swept from rail to rail through the hold switch
 SWEEP_NS = 1.0
@@ -154,8 +159,13 @@ def _sweep(vdd):
                   (fall_start + SWEEP_NS, 0)])
 
 
-def _three_state_setup(arc, point, load_kohm, vdd):
-    """Hold switch, hold level and load resistor of one three-state transient"""
+def held_level(arc, vdd):
+    """Voltage at which Z is held while a disable arc turns its driver off"""
+    return vdd * (1 - DISABLE_HELD) if arc.driven else vdd * DISABLE_HELD
+
+
+def _three_state_setup(arc, point, vdd):
+    """Hold switch, held level and load resistor of one three-state transient"""
     out = node(arc.output)
     other = 1 - arc.driven
     if arc.kind == ENABLE:
@@ -164,10 +174,11 @@ def _three_state_setup(arc, point, load_kohm, vdd):
                 f"alter @vzhold_{out}[pwl] = {_constant(other, vdd)}",
                 f"alter rload_{out} = {OPEN:g}"]
 
-    # Enabled output works against a resistor to the other rail
+    # Enabled output driving current into Z, which a source holds near the driven rail
+    level = held_level(arc, vdd)
     return [f"alter @vhold_{out}[pwl] = {_constant(0, vdd)}",
-            f"alter @vzload_{out}[pwl] = {_constant(other, vdd)}",
-            f"alter rload_{out} = {load_kohm[arc.driven] * 1e3:.9g}"]
+            f"alter @vzload_{out}[pwl] = [ 0 {level:.9g} 1 {level:.9g} ]",
+            f"alter rload_{out} = {HELD_OHM:g}"]
 
 
 def _plain_setup(output):
@@ -177,9 +188,17 @@ def _plain_setup(output):
 
 
 
-def disable_stop(point, grid, load_kohm):
+def disable_points(grid):
+    """Grid points of a disable transient: one a slew, at the nominal load.
+
+    Z is held by a source, so the load carries no current and every load of a slew has the same delay."""
+    column = grid.nominal_index()[1]
+    return [point for point in points(grid) if point.column == column]
+
+
+def disable_stop(point, grid):
     """End of a disable transient, in ns: only its first edge is measured"""
-    return point.first_edge() + point.ramp + grid.settle_ns + load_kohm * (point.load + OWN_PF)
+    return point.first_edge() + point.ramp + grid.settle_ns
 
 
 def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root, three_state=()):
@@ -190,9 +209,6 @@ def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root, three_st
     if missing:
         raise CharacteriseError(f"{cell.name} has no supply port {', '.join(missing)}")
     floating = sorted({arc.output for arc in arcs if arc.kind != COMBINATIONAL})
-    if floating and grid.disable_load_kohm is None:
-        raise CharacteriseError(f"{cell.name} has a three-state output but its cell file sets no "
-                                "characterise.disable_load_kohm")
     vdd = corner.vdd
     lines = [f"* {cell.name} at {corner.name}, written by evf characterise",
              f'.lib "{Path(pdk_root) / MODELS}" {corner.process}',
@@ -204,7 +220,7 @@ def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root, three_st
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs]
 
-    # Three-state outputs: a hold switch to a set level, and a load resistor to a set rail
+    # Three-state outputs: a hold switch to a set level, and a resistor to a set level
     for pin in floating:
         out = node(pin)
         lines += [f"shold_{out} {out} zhold_{out} hold_{out} 0 swhold",
@@ -225,15 +241,21 @@ def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root, three_st
     for index, arc in enumerate(arcs):
         lines += [f"alter @v{node(pin)}[pwl] = {_constant(level, vdd)}" for pin, level in arc.side]
         probes = f"v({node(arc.related)}) v({node(arc.output)}) i(vvdd) i(v{node(arc.related)})"
-        for point in points(grid):
+        arc_points = points(grid)
+        if arc.kind == DISABLE:
+            # Record the current into the held output in place of the supply's
+            out = node(arc.output)
+            probes = f"v({node(arc.related)}) v({out}) i(vzload_{out}) i(v{node(arc.related)})"
+            arc_points = disable_points(grid)
+        for point in arc_points:
             if arc.kind == ENABLE:
                 point = after_pull(point)
-                setup = _three_state_setup(arc, point, grid.disable_load_kohm, vdd)
+                setup = _three_state_setup(arc, point, vdd)
                 stop = point.stop(grid)
                 pulse = _enable_pulse(point, grid, vdd, arc.enabling)
             elif arc.kind == DISABLE:
-                setup = _three_state_setup(arc, point, grid.disable_load_kohm, vdd)
-                stop = disable_stop(point, grid, grid.disable_load_kohm[arc.driven])
+                setup = _three_state_setup(arc, point, vdd)
+                stop = disable_stop(point, grid)
                 pulse = _pulse(point, grid, vdd, arc.enabling)
             else:
                 setup = _plain_setup(arc.output) if arc.output in floating else []

@@ -13,10 +13,10 @@ from everyfinger.characterise.deck import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW
 # An output must be within this share of the swing of its rail before an edge and at the end of its window
 SETTLED = 0.01
 
-# An enabled output against its disable load must rest this close to its rail, and the
-# disable delay ends when the output has moved this share of the swing from where it rested
-DISABLE_REST = 0.05
-DISABLE_CHANGE = 0.1
+# A disable delay ends when the driver's current into the held output has fallen to this share of
+# its enabled value, and the current must be below the second share by the end of the window
+TURN_OFF_SHARE = 0.1
+TURN_OFF_REST = 0.01
 
 # A floating output may be kicked by charge from the disabling gates, by up to this share of the swing
 FLOAT_KICK = 0.25
@@ -214,27 +214,33 @@ def enable_point(path, arc, point, grid, vdd, leak_disabled, leak_enabled):
     return Enable(enable, energy, charge)
 
 
-def disable_point(path, arc, point, grid, vdd, stop_ns):
-    """Disable delay in ns: input at 50% to the output moving DISABLE_CHANGE of the swing from its rest.
-
-    The output is driven against a resistor to the other rail, so it rests near its rail while
-    enabled and moves towards the other rail once the driver lets go."""
+def disable_point(path, arc, point, vdd, held, stop_ns):
+    """Disable delay in ns: input at 50% to the driver's current into Z falling to TURN_OFF_SHARE of its
+    enabled value, with Z held at held volts"""
     stop = stop_ns * NS
     data = _waves(path, stop)
-    time, source, output = data[:, 0], data[:, 1], data[:, 2]
+    time, source, output, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     first = point.first_edge() * NS
-    what = f"{arc.label()} at slew {point.slew:g} ns, load {point.load:g} pF"
-    rail = vdd if arc.driven else 0.0
-    rest = level_at(time, output, first)
-    if abs(rest - rail) > DISABLE_REST * vdd:
-        raise CharacteriseError(f"{what}: the enabled output rests at {rest:.4g} V against its disable load, "
-                                f"more than {DISABLE_REST:.0%} of the swing from {rail:g} V; "
-                                "raise pull_up_kohm or pull_down_kohm")
-    towards_high = arc.driven == 0
-    target = rest + (DISABLE_CHANGE * vdd if towards_high else -DISABLE_CHANGE * vdd)
+    what = f"{arc.label()} at slew {point.slew:g} ns"
+    if abs(level_at(time, output, first) - held) > SETTLED * vdd:
+        raise CharacteriseError(f"{what}: Z is at {level_at(time, output, first):.4g} V when the enable moves, "
+                                f"not held at {held:.4g} V")
+
+    # A high output drives current out of the cell into the holding source, a low one draws it
+    enabled = level_at(time, current, first)
+    towards = 1 if arc.driven else -1
+    if enabled * towards <= 0:
+        direction = "into" if arc.driven else "out of"
+        raise CharacteriseError(f"{what}: the enabled output drives no current {direction} Z held at "
+                                f"{held:.4g} V ({enabled / 1e-6:.4g} uA)")
+    if abs(current[-1]) > TURN_OFF_REST * abs(enabled):
+        raise CharacteriseError(f"{what}: the current into Z is {current[-1] / 1e-6:.4g} uA at the end of the "
+                                f"window against {enabled / 1e-6:.4g} uA before the edge, more than "
+                                f"{TURN_OFF_REST:.0%} of it, so the driver has not turned off")
+    share = current / enabled
     source_middle = crossing(time, source, DELAY_LEVEL * vdd, arc.enabling == 0, first, stop, f"{what}: the input")
-    moved = crossing(time, output, target, towards_high, first, stop, f"{what}: the output")
-    return (moved - source_middle) / NS
+    off = crossing(time, share, TURN_OFF_SHARE, False, first, stop, f"{what}: the share of the enabled current")
+    return (off - source_middle) / NS
 
 
 def off_capacitance(path, vdd, sweeps):

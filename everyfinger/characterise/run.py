@@ -194,11 +194,12 @@ def figures(job, cell_area, footprint):
             continue
 
         if arc.kind == arcs.DISABLE:
+            # The held output carries no current into its load, so each slew's delay stands in every column
             edge_name = "fall" if arc.driven else "rise"
-            load = job.grid.disable_load_kohm[arc.driven]
-            delays = {place: measure.disable_point(wave[place], arc, point, job.grid, vdd,
-                                                   deck.disable_stop(point, job.grid, load))
-                      for place, point in zip(wave, points)}
+            by_row = {point.row: measure.disable_point(job.folder / deck.wave_name(index, point), arc, point, vdd,
+                                                       deck.held_level(arc, vdd), deck.disable_stop(point, job.grid))
+                      for point in deck.disable_points(job.grid)}
+            delays = {(point.row, point.column): by_row[point.row] for point in points}
             kept = found["disable"].setdefault(arc.related, {"sense": arc.sense, "edges": {}})["edges"]
             kept[edge_name] = merge_slower(kept.get(edge_name, {}), delays)
             continue

@@ -31,7 +31,6 @@ class Grid:
     settle_ns: float
     settle_ns_per_pf: float
     nominal: tuple
-    disable_load_kohm: tuple = None   # (to VPWR for an output driven low, to VGND for one driven high)
 
     @property
     def points(self):
@@ -101,7 +100,7 @@ def read_grid(path):
     table = _load_toml(path, "cell file").get("characterise")
     if not isinstance(table, dict):
         raise CharacteriseError(f"{path} has no [characterise] table")
-    known = {"slews_ns", "loads_pf", "settle_ns", "settle_ns_per_pf", "nominal", "pull_up_kohm", "pull_down_kohm"}
+    known = {"slews_ns", "loads_pf", "settle_ns", "settle_ns_per_pf", "nominal"}
     unknown = sorted(set(table) - known)
     if unknown:
         raise CharacteriseError(f"{path}: unknown key characterise.{unknown[0]}")
@@ -118,12 +117,4 @@ def read_grid(path):
             or float(nominal[0]) not in slews or float(nominal[1]) not in loads):
         raise CharacteriseError(f"{path}: characterise.nominal must be [slew, load], a point of the grid")
 
-    # Disable loads of a three-state output, both or neither
-    pulls = [table.get(key) for key in ("pull_up_kohm", "pull_down_kohm")]
-    disable_load = None
-    if pulls != [None, None]:
-        if not all(_number(value) and value > 0 for value in pulls):
-            raise CharacteriseError(f"{path}: characterise.pull_up_kohm and pull_down_kohm must both be "
-                                    "positive numbers")
-        disable_load = (float(pulls[0]), float(pulls[1]))
-    return Grid(slews, loads, float(settle), float(per_pf), (float(nominal[0]), float(nominal[1])), disable_load)
+    return Grid(slews, loads, float(settle), float(per_pf), (float(nominal[0]), float(nominal[1])))

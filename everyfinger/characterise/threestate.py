@@ -9,11 +9,16 @@ from pathlib import Path
 
 from everyfinger import function, lef
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, run, setup
-from everyfinger.characterise.measure import DISABLE_CHANGE
+from everyfinger.characterise.measure import TURN_OFF_SHARE
 
-# Liberty figure against the hand value, as a share of the hand value
+# Liberty figure against its reference, as a share of the reference, or in ns where that is larger
 CAPACITANCE_BAND = 0.25
-DELAY_BAND = 0.2
+DELAY_BAND = 0.05
+DELAY_FLOOR_NS = 0.002
+
+# Second simulation of a disable delay: time step as a share of the input ramp, and time after it
+STEPS_PER_RAMP = 2000
+AFTER_RAMP_NS = 1.0
 
 DEVICE_KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
@@ -35,6 +40,7 @@ class Device:
 class Extracted:
     devices: tuple
     wires: tuple       # (net, net, farads)
+    ports: tuple = ()
 
 
 def read_extracted(path, name):
@@ -55,12 +61,14 @@ def read_extracted(path, name):
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append((number, line.strip()))
 
-    devices, wires, inside, found = [], [], False, False
+    devices, wires, ports, inside, found = [], [], (), False, False
     for number, line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == name
+            if inside:
+                ports = tuple(words[2:])
             found = found or inside
             continue
         if head == ".ends":
@@ -92,7 +100,7 @@ def read_extracted(path, name):
         raise CharacteriseError(f"{path} holds no .subckt {name}")
     if not devices:
         raise CharacteriseError(f"{path}: {name} has no transistor")
-    return Extracted(tuple(devices), tuple(wires))
+    return Extracted(tuple(devices), tuple(wires), ports)
 
 
 def net_levels(extracted, levels):
@@ -209,12 +217,11 @@ def read_printed(text):
 @dataclass(frozen=True)
 class Hand:
     capacitance: float   # F, of the floating group
-    coupling: float      # F, overlap from the enable input into the group
     group: frozenset
 
 
-def hand_values(extracted, output, levels, enable, corner, pdk_root, folder, ngspice):
-    """Capacitance of the floating output in one disabled state, and the enable input's overlap into it"""
+def hand_values(extracted, output, levels, corner, pdk_root, folder, ngspice):
+    """Capacitance of the floating output in one disabled state"""
     known = net_levels(extracted, levels)
     group = floating_group(extracted, output, known)
     touching, text = device_deck(extracted, group, known, corner, pdk_root, corner.vdd)
@@ -224,37 +231,72 @@ def hand_values(extracted, output, levels, enable, corner, pdk_root, folder, ngs
     (folder / "devices.sp").write_text(text)
     printed = read_printed(run.batch(ngspice, folder, "devices.sp", f"the device capacitances in {folder}"))
     devices = device_capacitance(touching, group, printed, corner.vdd)
-
-    # Overlap of the enable input's gates onto the group, which the disabling edge kicks
-    coupling = 0.0
-    for index, device in enumerate(touching):
-        if device.gate != enable:
-            continue
-        vector = f"@m.xc{index}.m{device.model}"
-        if device.drain in group:
-            coupling += printed[f"{vector}[cgdo]"][0]
-        if device.source in group:
-            coupling += printed[f"{vector}[cgso]"][0]
-    return Hand(wiring(extracted, group) + devices, coupling, frozenset(group))
+    return Hand(wiring(extracted, group) + devices, frozenset(group))
 
 
-def disable_delay(resistance_kohm, load_pf, hand, vdd, driven, enabling):
-    """Hand value of a disable delay in ns.
+def turn_off_deck(cell_name, extracted_path, ports, arc, corner, pdk_root, slew):
+    """A deck in which ngspice's own measurements give one disable delay.
 
-    The driver lets go at once, the enable input's overlap kicks the floating output away from
-    the other rail, and the load resistor then pulls it there with time constant R C."""
-    capacitance = load_pf * 1e-12 + hand.capacitance
-    rail, other = (vdd, 0.0) if driven else (0.0, vdd)
-    towards = 1 if other > rail else -1
-    disabling_step = vdd if enabling == 0 else -vdd
-    start = rail + disabling_step * hand.coupling / capacitance
-    target = rail + towards * DISABLE_CHANGE * vdd
-    tau = resistance_kohm * 1e3 * capacitance
-    return tau * math.log((other - start) / (other - target)) / 1e-9
+    Z is tied to a plain voltage source at the held level, the enable input leaves its enabling level
+    in a straight ramp, and the delay runs from its 50% crossing until the current into the source has
+    fallen to TURN_OFF_SHARE of its value before the edge."""
+    vdd = corner.vdd
+    ramp = slew / (deck.SLEW_HIGH - deck.SLEW_LOW)
+    start = deck.LEAD_NS
+    stop = start + ramp + AFTER_RAMP_NS
+    step = ramp / STEPS_PER_RAMP
+    held = deck.held_level(arc, vdd)
+    on, off = (vdd, 0.0) if arc.enabling else (0.0, vdd)
+    lines = [f"* {cell_name} {arc.label()}, written by evf three-state",
+             f'.lib "{Path(pdk_root) / deck.MODELS}" {corner.process}',
+             f".temp {corner.temp:g}",
+             f'.include "{Path(extracted_path).resolve()}"',
+             f"xdut {' '.join(deck.node(port) for port in ports)} {cell_name}",
+             f"vvdd vdd 0 {vdd:g}"]
+    lines += [f"vin_{deck.node(pin)} {deck.node(pin)} 0 {vdd * level:g}" for pin, level in arc.side]
+    lines += [f"venable {deck.node(arc.related)} 0 pwl(0 {on:g} {start:g}n {on:g} {start + ramp:.9g}n {off:g})",
+              f"vheld {deck.node(arc.output)} 0 {held:.9g}",
+              f".option {deck.OPTIONS}",
+              ".control",
+              f"tran {step / 10:.9g}n {stop:.9g}n 0 {step:.9g}n",
+              f"meas tran enabled find i(vheld) at={start:g}n",
+              f"let limit = {TURN_OFF_SHARE:g} * enabled",
+              f"meas tran middle when v({deck.node(arc.related)})={vdd / 2:.9g} {'fall' if arc.enabling else 'rise'}=1",
+              f"meas tran off when i(vheld)=$&limit {'fall' if arc.driven else 'rise'}=1 td={start:g}n",
+              "let delay = off - middle",
+              "print delay",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def within(value, hand, band):
-    return hand > 0 and abs(value - hand) <= band * hand
+def simulated_delay(printed_text, what):
+    """The delay in ns that a turn-off deck printed"""
+    found = [match[2] for match in (FIGURE.match(line.strip()) for line in printed_text.splitlines())
+             if match and match[1] == "delay"]
+    if len(found) != 1:
+        raise CharacteriseError(f"{what}: ngspice printed {len(found)} delays, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise CharacteriseError(f"{what}: ngspice printed the delay '{found[0]}', which is not a number") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{what}: ngspice printed the delay {value}")
+    return value / 1e-9
+
+
+def turn_off_delay(cell_name, extracted_path, ports, arc, corner, pdk_root, slew, folder, ngspice):
+    """One disable delay in ns from its own simulation"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+    (folder / "turn_off.sp").write_text(turn_off_deck(cell_name, extracted_path, ports, arc, corner, pdk_root, slew))
+    what = f"{cell_name} {arc.label()} at {corner.name}"
+    return simulated_delay(run.batch(ngspice, folder, "turn_off.sp", what), what)
+
+
+def within(value, reference, band, floor=0.0):
+    return (math.isfinite(value) and math.isfinite(reference)
+            and abs(value - reference) <= max(band * abs(reference), floor))
 
 
 @dataclass(frozen=True)
@@ -263,23 +305,27 @@ class Row:
     corner: str
     figure: str
     table: float
-    hand: float
+    reference: float
     band: float
     unit: str
+    source: str = "hand"
+    floor: float = 0.0
 
     @property
     def passed(self):
-        return within(self.table, self.hand, self.band)
+        return within(self.table, self.reference, self.band, self.floor)
 
     def text(self):
-        share = (self.table / self.hand - 1) if self.hand > 0 else math.nan
+        share = (self.table / self.reference - 1) if self.reference != 0 else math.nan
         verdict = "pass" if self.passed else "FAIL"
+        allowed = f"{self.band:.0%}" + (f" or {self.floor:g} {self.unit}" if self.floor else "")
         return (f"{verdict}  {self.cell} {self.corner} {self.figure}: Liberty {self.table:.4g} {self.unit}, "
-                f"hand {self.hand:.4g} {self.unit} ({share:+.1%}, allowed {self.band:.0%})")
+                f"{self.source} {self.reference:.4g} {self.unit} ({share:+.1%}, allowed {allowed})")
 
 
 def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, folder, ngspice):
-    """Rows comparing the Liberty's off-state capacitance and one disable delay with their hand values"""
+    """Rows comparing the Liberty's off-state capacitance with its hand value, and each disable delay at
+    the nominal point with a second simulation"""
     grid = setup.read_grid(cell_file)
     extracted = read_extracted(extracted_path, cell.name)
     group = liberty.cell_group(liberty_path, cell.name)
@@ -297,47 +343,38 @@ def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, 
             raise CharacteriseError(f"{liberty_path}: {cell.name} pin {output} has no capacitance") from None
 
         # Hand capacitance of every disabled state, the largest compared as the Liberty keeps the largest
-        disables = [arc for arc in arcs.find_arcs(cell) if arc.kind == arcs.DISABLE and arc.output == output]
-        floating = [levels for pin, levels in arcs.floating_states(cell) if pin == output]
-        hands = {}
-        for index, levels in enumerate(floating):
-            enable = disables[0].related
-            hands[tuple(sorted(levels.items()))] = hand_values(
-                extracted, output, levels, enable, corner, pdk_root, Path(folder) / f"state{index}", ngspice)
+        floating = [levels for pin_name, levels in arcs.floating_states(cell) if pin_name == output]
+        hands = [hand_values(extracted, output, levels, corner, pdk_root, Path(folder) / f"state{index}", ngspice)
+                 for index, levels in enumerate(floating)]
         rows.append(Row(cell.name, corner.name, f"{output} off-state capacitance", table_capacitance,
-                        max(hand.capacitance for hand in hands.values()) / 1e-12, CAPACITANCE_BAND, "pF"))
+                        max(hand.capacitance for hand in hands) / 1e-12, CAPACITANCE_BAND, "pF"))
 
-        # Disable delay of the edge whose driver the enable input turns off directly
-        for arc in disables:
-            disabled = {**arc.side_levels, arc.related: 1 - arc.enabling}
-            hand = hands[tuple(sorted(disabled.items()))]
-            if hand.coupling > 0:
-                break
-        else:
-            raise CharacteriseError(f"{cell.name}: the enable input gates no transistor on the floating {output}")
-        timing = next((timing for timing in pin.all("timing")
-                       if timing.attributes.get("related_pin") == [arc.related]
-                       and timing.attributes.get("timing_type") == [arcs.DISABLE]), None)
-        if timing is None:
-            raise CharacteriseError(f"{liberty_path}: {cell.name} has no disable arc from {arc.related}")
-        # Check at the smallest slew and the largest load. At small loads the charge that the disabling
-        # gates put onto the floating output moves it by up to a tenth of the swing, which the hand
-        # value does not describe.
-        table_name = "cell_fall" if arc.driven else "cell_rise"
-        slew, load = grid.slews[0], grid.loads[-1]
-        table_delay = liberty.interpolate(timing.one(table_name), slew, load)
-        hand_delay = disable_delay(grid.disable_load_kohm[arc.driven], load, hand, corner.vdd, arc.driven,
-                                   arc.enabling)
-        edge = "1 to Z" if arc.driven else "0 to Z"
-        rows.append(Row(cell.name, corner.name, f"{arc.related} disable {edge} ({table_name}) at {slew:g} ns, "
-                        f"{load:g} pF", table_delay, hand_delay, DELAY_BAND, "ns"))
+        # Each disable edge at the nominal point, against its own simulation
+        disables = [arc for arc in arcs.find_arcs(cell) if arc.kind == arcs.DISABLE and arc.output == output]
+        if not disables:
+            raise CharacteriseError(f"{cell.name}: {output} floats but has no disable arc")
+        slew, load = grid.nominal
+        for index, arc in enumerate(disables):
+            timing = next((timing for timing in pin.all("timing")
+                           if timing.attributes.get("related_pin") == [arc.related]
+                           and timing.attributes.get("timing_type") == [arcs.DISABLE]), None)
+            if timing is None:
+                raise CharacteriseError(f"{liberty_path}: {cell.name} has no disable arc from {arc.related}")
+            table_name = "cell_fall" if arc.driven else "cell_rise"
+            table_delay = liberty.interpolate(timing.one(table_name), slew, load)
+            delay = turn_off_delay(cell.name, extracted_path, extracted.ports, arc, corner, pdk_root, slew,
+                                   Path(folder) / f"turn_off{index}", ngspice)
+            edge = "1 to Z" if arc.driven else "0 to Z"
+            rows.append(Row(cell.name, corner.name, f"{arc.related} disable {edge} ({table_name}) at {slew:g} ns, "
+                            f"{load:g} pF", table_delay, delay, DELAY_BAND, "ns", "ngspice", DELAY_FLOOR_NS))
     return rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evf three-state",
-                                     description="Compare each three-state output's off-state capacitance and "
-                                                 "one disable delay in the Liberty files with their hand values.")
+                                     description="Compare each three-state output's off-state capacitance with "
+                                                 "its hand value, and its disable delays at the nominal point "
+                                                 "with a second simulation.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell with a three-state output)")
     parser.add_argument("--cells-dir", type=Path, default=run.ROOT / "cells")
     parser.add_argument("--build", type=Path, default=Path("build"))
@@ -379,7 +416,7 @@ def main(argv=None):
         return 1
     failed = [row for row in rows if not row.passed]
     if failed:
-        print(f"evf three-state: {len(failed)} of {len(rows)} figures are off their hand values", file=sys.stderr)
+        print(f"evf three-state: {len(failed)} of {len(rows)} figures are off their references", file=sys.stderr)
         return 1
     print(f"evf three-state: {len(rows)} figures within their bands")
     return 0
