@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ Two rounds of reading the plan found the cases below. The first round found case
    * - 6
      - ``signoff`` does not simulate disable arcs or compare an output pin's capacitance, so a wrong characteriser would pass.
      - high
-     - Own checks of Z's off-state capacitance against the extracted junction and wiring capacitance, and of one disable delay against its hand value.
-     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and one disable delay with its hand value (within 20%). All eight figures passed in the ``.ci/time-steps`` run on 8 cores at commit b4447eb: capacitance 12 to 13% under the sum, delays 5 to 6% (einvp_8) and 12 to 13% (ebufn_8) over. ``tests/test_threestate.py`` simulates einvp_8 at the check's grid point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and the copy with swapped disable tables gives a delay 2.2 times the hand value, which fails (``pytest -s tests/test_threestate.py`` on the working tree before commit e06e9aa).
+     - Own checks of Z's off-state capacitance against the extracted junction and wiring capacitance, and of the disable delays against a second simulation (case D1).
+     - ``make three-state`` compares, at tt and ss, each three-state output's capacitance with the sum from the extracted netlist (within 25%) and both disable delays at the nominal point with a deck that ``evf three-state`` writes itself and measures with ngspice's ``meas`` (within 5% or 2 ps). All twelve figures passed on the working tree before commit e0da2e5: capacitance 12 to 13% under the sum, delays 0.1 to 1.0% over. ``tests/test_threestate.py`` simulates einvp_8 at the nominal point in patched copies of the characteriser. The copy that holds the enable at the wrong level is refused by both measurements, and in the copy with swapped disable tables both delay rows fail, 89% under and 817% over (``pytest -s tests/test_threestate.py`` on the same tree).
    * - 7
      - Yosys' ``tribuf`` leaves ``$_TBUF_`` cells that no mapper turns into library cells.
      - medium
@@ -56,7 +56,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A 1 kOhm load for the disable delay overpowers a drive-8 stack at ss, so the enabled output rests near mid-rail and a 10% change from the rail has happened before the enable moves.
      - high
      - The disable measurement uses a load resistor that keeps the enabled output within 5% of its rail at ss, measures the 10% change from the settled level, and compares with the hand value at the smallest load.
-     - The cell files set 40 kOhm to VPWR for a low output and 80 kOhm to VGND for a high one. The characteriser stops when an enabled output rests more than 5% of the swing from its rail, at every corner, and measures the 10% change from where it rested. The hand comparison is made at the largest load rather than the smallest (case T3). ``tests/test_threestate.py::test_enable_held_wrong_is_refused`` shows the rest check stopping a run.
+     - Closed by case D1, which replaced the method. The disable delay no longer works against a load resistor. Z is held by a source a tenth of the swing from its driven rail, so no load can pull the enabled output away from its level, and the 5% rest bound has nothing left to guard. The characteriser stops instead when Z is not at the held level as the enable moves, when the enabled output drives no current towards its rail, or when the current has not fallen below 1% by the end of the window (``tests/test_three_state_characterise.py::test_z_must_be_held``, ``test_current_against_the_driven_level_is_refused``, ``test_current_must_die_away_by_the_end``). The 40 and 80 kOhm loads are used for nothing now. They left the cell files, and a cell file that still sets ``pull_up_kohm`` or ``pull_down_kohm`` is refused (``test_disable_loads_are_gone``).
    * - R2
      - The off-state bench left A unstated, so with A low the NMOS data device is off too and a leaking enable device is never seen.
      - high
@@ -121,7 +121,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - At the smallest load the disable delay was 36 to 100% over the hand value ``R C ln(...)`` (``evf three-state`` on the working tree before commit e06e9aa). The disabling gates' overlap and channel charge kick the floating output away from the load's rail, by 0.18 V (10% of the swing) in ebufn_8 at tt with 1 fF, so the 10% change takes far longer than the time constant says.
      - medium
      - The hand comparison is made at the largest load of the grid (0.3 pF), where the kick is under 1% of the swing, and the hand value includes the overlap part of the kick. This departs from case R1's suggestion of the smallest load.
-     - ``make three-state``: delays 5 to 13% over their hand values at 0.3 pF (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). The remaining excess is the channel charge of the turning-off devices, which the hand value leaves out.
+     - ``make three-state``: delays 5 to 13% over their hand values at 0.3 pF (the ``.ci/time-steps`` run on 8 cores at commit b4447eb). The remaining excess is the channel charge of the turning-off devices, which the hand value leaves out. Case D1 replaced this hand value with a second simulation, so the load no longer enters the check.
    * - T4
      - OpenSTA warned that the disable arcs had no ``rise_transition`` and ``fall_transition``, so ``liberty`` failed.
      - low
@@ -202,3 +202,28 @@ Two rounds of reading the plan found the cases below. The first round found case
      - medium
      - The page takes the larger of the A0 and A1 arcs at each figure, from the characterisation and from the kit's Liberty, and reads the load from every instance, which must be the same.
      - ``tests/test_datasheet.py::test_data_arcs_at_nominal_take_the_larger`` (in both orders), ``test_kit_table_delays_take_the_larger_data_input``, ``test_drive_load_must_be_the_same_at_every_instance``.
+   * - D1
+     - The disable tables measured the time until Z had moved 10% of the swing through a 40 or 80 kOhm resistor, which is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns, against 0.183 ns for its driver to turn off, so a block that hands a bus from one source to the next would be timed more than 1.2 ns too slowly through every disable arc.
+     - high
+     - Z is held by a source a tenth of the swing from the rail it is driven to, and the delay runs from the enable's 50% crossing until the current into Z has fallen to a tenth of its enabled value. The held output takes no current from its load, so each slew is simulated once at the nominal load and fills its row of the 5 x 5 table. ``evf three-state`` compares both disable edges at the nominal point with a second simulation.
+     - ``tests/test_three_state_characterise.py``: ``test_disable_delay_is_the_fall_to_a_tenth_of_the_current`` (both driven levels and both enable senses), the limits of the held level and the end current just inside and just past, a reversed and a missing current, a short and a garbled waveform, and the deck's held levels, probes and points. ``tests/test_threestate.py`` checks the second simulation's deck, its printed delay (missing, doubled, garbled or not finite), and the band's edges. The Liberty of ``make views`` on the working tree before commit e0da2e5 gives 20.1 and 182.7 ps (einvp_8, 0 and 1 to Z) and 108.5 and 32.6 ps (ebufn_8) at tt, where the kit's own Liberty gives 34.7, 228.7, 129.8 and 40.5 ps for its cells.
+   * - D2
+     - During a fast enable edge the enable transistors' overlap capacitance drives current into the held Z beside the driver's. In einvp_8 at ss with a 0.05 ns slew it stays between 11% and 14% of the enabled current until the ramp ends, so the 0 to Z delay of that row (41.7 ps) exceeds that of the 0.2 ns row (16.3 ps).
+     - low
+     - None. The table keeps what the measurement gives, because that charge reaches the bus. The user guide's Three-state section says so.
+     - ``tests/test_three_state_characterise.py::test_overlap_kick_delays_the_turn_off``. The figures are from ``evf characterise`` on the working tree before commit e0da2e5.
+   * - D3
+     - ``evf orders`` and the datasheet writer stopped with ``git rev-parse --short HEAD failed`` in a copy of the repository without ``.git``, such as an unpacked release.
+     - medium
+     - Where git reports no repository, or is not installed, the report and the page give their commit as unknown and carry on. Any other git failure still stops them, and the next datasheet run reads back a page whose commit is unknown.
+     - ``tests/test_orders.py::test_orders_command_outside_a_checkout_names_no_commit`` and ``tests/test_datasheet.py::test_area_page_outside_a_checkout_names_no_commit`` run each command in a copy without ``.git``. ``test_commit_in_a_checkout_fails_on_any_other_git_error`` (both files) and ``tests/test_datasheet.py::test_page_written_outside_a_checkout_is_read_back``.
+   * - D4
+     - The Verilog writer held the cell-function parser that the characteriser imports, and itself imported the characteriser's Liberty reader, so the two modules imported each other.
+     - low
+     - The parser, its nodes, ``evaluate`` and ``read_cell`` moved to ``everyfinger/function.py``. The characteriser and the LEF writer read cells there, and the Verilog writer reads the Liberty through the characteriser's reader, which imports nothing of the Verilog writer.
+     - ``tests/test_verilog.py::test_characteriser_does_not_reach_the_verilog_writer`` follows every import of the characteriser's modules through the package.
+   * - D5
+     - Of 32 mutants over the synthesiser, views and characteriser, 9 passed every unit test.
+     - medium
+     - Each of the 9 is killed, gone with the line it changed, or named beside the nearest test as not observable.
+     - Kills, each shown by applying the change to a copy of the package and running the test there: ``--liberty`` not required (``tests/test_verilog.py::test_cli_without_liberty_fails_and_writes_nothing``), a poly bar twice as tall (``tests/test_geometry.py::test_poly_bar_is_one_licon_high``), a gate with one half left without a pad, now in ``place.py``'s ``_row_nets`` (``tests/test_place.py::test_gate_with_one_half_beside_split_column_takes_its_own_pad``), the disable outputs taken from the wrong arcs (``tests/test_three_state_characterise.py::test_plain_output_has_no_hold_switch``), the extracted-netlist reader running on past ``.ends`` (``tests/test_threestate.py::test_reading_stops_at_the_end_of_the_cell``), and the off-state sweep's swing bound reversed (``test_off_capacitance_keeps_both_sweeps``, which already kills it on the present code). Gone: the orderer's last bound on lone fingers followed from the two limits checked above it, so it never failed and was removed, and the message that named the disable loads left with case D1. Not observable: the flush of ``evf three-state``'s progress lines, named beside ``tests/test_threestate.py::test_command_status_follows_the_rows``. The same ``or`` to ``and`` change on ``place.py``'s ``_full_runs`` line, tried while killing the pad mutant, passed the place, geometry, route, pins and draw tests in a copy. ``tests/test_place.py::test_gate_with_one_half_joins_the_run_of_its_net`` now kills it, shown in a copy the same way.

@@ -4,7 +4,7 @@ import pytest
 
 from everyfinger import template as rule_table
 from everyfinger.model import Finger, GateColumn, Order
-from everyfinger.place import (BREAK, CONTACT, EMPTY, GATE, NODE, SPLIT_NEIGHBOUR, WIDTH_STEP,
+from everyfinger.place import (BREAK, CONTACT, EMPTY, GATE, NODE, SPLIT_NEIGHBOUR, WIDTH_STEP, _full_runs,
                                PlaceError, place)
 
 T = rule_table.load()
@@ -310,3 +310,14 @@ def test_mismatched_shared_node_fails():
              column(("n2", "B", "Y"), ("Y", "B", "VPWR"))]
     with pytest.raises(PlaceError):
         place("garbled", Order([chain]), T, ports=PORTS)
+
+
+@pytest.mark.parametrize("half", ["nmos", "pmos"])
+def test_gate_with_one_half_joins_the_run_of_its_net(half):
+    """Whole gate columns of one net, one of them with a single half, share a run and so a contact row"""
+    whole = column(("VGND", "A", "n1"), ("VPWR", "A", "Y"))
+    lone = column(n=("n1", "A", "Y")) if half == "nmos" else column(p=("Y", "A", "p1"))
+    other = column(("Y", "B", "n2"), ("p1", "B", "VPWR"))
+    runs = _full_runs([whole, lone, other])
+    print(f"runs of A A B with the second {half} only: {runs}")
+    assert runs == [[0, 1], [2]]

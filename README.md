@@ -83,7 +83,7 @@ make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog unde
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their hand values (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their own references (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -124,18 +124,22 @@ A three-state output (`Z` of einvp_8 and ebufn_8) carries `three_state` in the L
 | figure | method |
 | --- | --- |
 | enable delay and slew | The output first drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released. The enable input then moves with the point's slew, and the delay runs from its 50% crossing to the output's. |
-| disable delay | The output drives its level against a resistor to the other rail, `pull_up_kohm` for a low output and `pull_down_kohm` for a high one (cell file). The delay runs from the enable input's 50% crossing until the output has moved 10% of the swing from where it rested. `cell_rise` is the 0 to Z edge and `cell_fall` the 1 to Z edge. Transitions are written as zero. |
+| disable delay | The enabled output drives current into Z, which a source holds 10% of the swing from the rail that Z is driven to (0.18 V for a low output and 1.62 V for a high one at tt). The enable input then moves with the point's slew, and the delay runs from its 50% crossing until the current into Z has fallen to 10% of its value before the edge. `cell_rise` is the 0 to Z edge and `cell_fall` the 1 to Z edge. Transitions are written as zero. |
 | off-state capacitance | With the cell disabled, the output is swept from rail to rail and back through a closed switch, and the charge is divided by the swing. The pin's `capacitance` is the largest over the data levels. |
 | enable pin energy | `internal_power` with `when` on the data level: the enabling edge, less the load's C V^2 where the supply charges it, and the disabling edge with the output floating |
 
-The disable loads must keep the enabled output within 5% of its rail, and a run stops when the output rests farther away. They are 40 kOhm and 80 kOhm for both cells. An ngspice operating point of the extracted cells of commit 207a92c at ss puts a low output 1.23% and a high one 1.38% of the swing from its rail. The disable delay therefore contains the resistor's time constant: about 0.105 R C at large loads.
+A disable arc describes the driver turning off. Z is held by a source, so it cannot move, and the figure belongs to the cell rather than to a load resistor and capacitor. Near its rail the driver works in its linear region, as it does while it holds a bus, and once its current is down to a tenth it no longer holds one. The held output takes no current from its load capacitor, so the disable delay does not depend on the load. Each slew is simulated once, at the nominal load, and its figure fills its row of the 5 x 5 table. A run stops when Z is not at the held level as the enable moves, when the enabled output drives no current towards its rail, or when the current into Z is still above 1% of its enabled value at the end of the window.
 
-`signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) compares both with hand values at each corner:
+During a fast enable edge the enable transistors' overlap capacitance also drives current into Z, on top of the driver's. In einvp_8 at ss with a 0.05 ns slew, the current into Z stays between 11% and 14% of its enabled value until the ramp ends, so that row's 0 to Z delay (41.7 ps) is longer than the 0.2 ns row's (16.3 ps). The table keeps what the measurement gives, because that charge reaches the bus. Figures are from `evf characterise` on the working tree before commit e0da2e5.
+
+Before this method, the delay ran until Z had moved 10% of the swing through a 40 or 80 kOhm resistor to the other rail. That is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns by that method and is 0.183 ns now. The kit's own Liberty gives 0.229 ns for its einvp_8 at that point.
+
+`signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) checks both at each corner:
 
 - The off-state capacitance must lie within 25% of the capacitance summed from the extracted netlist: the wiring capacitors that leave the floating net and every net joined to it through a conducting transistor, and the junction, overlap and channel capacitance of each transistor on those nets, which one ngspice operating point at 0, VDD/2 and VDD gives from the device models and is averaged over the swing.
-- The disable delay whose driver the enable input turns off directly (einvp_8 0 to Z, ebufn_8 1 to Z) must lie within 20% of R C ln(...) for a 10% change, where C is the load plus the hand capacitance and the start level includes the kick of the enable input's overlap capacitance. It is taken at the smallest slew and the largest load. At small loads the charge that the disabling gates put onto the floating output moves it by up to a tenth of the swing (0.18 V in ebufn_8 at tt with 1 fF), which the hand value does not describe (the `evf characterise` waveforms on the working tree before commit e06e9aa).
+- Each disable delay at the nominal point (0.2 ns, 0.1 pF) must lie within 5%, or 2 ps where that is more, of a second simulation. `evf three-state` writes that deck itself from the extracted netlist, with the ports in the order of its `.subckt` line, Z tied straight to a voltage source at the held level and the enable on a straight ramp. ngspice's own `meas` statements take the current before the edge, the enable's 50% crossing and the first time the current passes a tenth of its value. The 0 to Z and 1 to Z delays of each cell differ by a factor of 2.9 to 13.5, so a swapped pair or a doubled figure fails. All twelve figures passed, the delays within 1.0% (`evf three-state` on the working tree before commit e0da2e5).
 
-The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the check's grid point. With the enable held at the wrong level, both the disable and the off-state capacitance measurements refuse the run. With the rise and fall disable tables swapped, the disable delay is 2.2 times its hand value and the check fails (120% over, printed by `pytest -s tests/test_threestate.py` on the working tree before commit e06e9aa).
+The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the nominal point. With the enable held at the wrong level, the off-state capacitance sweeps are refused and the disable measurement stops, because the current into Z grows after the edge. With the rise and fall disable tables swapped, the 1 to Z delay in the Liberty is 89% under its second simulation and the 0 to Z delay 817% over, and both rows fail (`pytest -s tests/test_threestate.py` on the working tree before commit e0da2e5).
 
 `evf verilog --liberty build/lib/evf16__tt_025C_1v80.lib` puts a `specify` block in each model, with the rise and fall delays of the typical tables at the cell's nominal point. A select input gets one path, whose rise and fall delays are each the larger of its two senses. A path from a three-state enable takes Verilog's six delays (01, 10, 0z, z1, 1z, z0), from the enable tables for a driven edge and from the disable tables for an edge into high impedance. Three-state outputs are written as `bufif` and `notif` gates.
 
@@ -143,7 +147,7 @@ The tests apply two deliberate test bugs to a copy of the characteriser and simu
 
 `benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. The three-state cells are held enabled. mux2i_4 is driven through A0 with S low and through A1 with S high, each with the other data input held low and held high, because the other input's level moves the rising delay by about 20 ps (at ss, 485 ps with it low and 507 ps with it high for A0, from `signoff sim signoff/evf16.toml drive` on the working tree before commit 5aa3fed). Its figure `mux2i_4_a_y_ps` is the worst of those eight edges. `benches/offstate.sp` is the `offstate` bench. It disables einvp_8 and ebufn_8, holds Z at 0 V and at VDD with A at 0 and at 1, and prints each of the four currents into Z and the largest magnitude (`einvp_8_z_na`). `signoff` supplies the models and the extracted cells.
 
-`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8, ebufn_8 and mux2i_4, and `doc/cells/areas.md` (`evf areas`), which sets every cell's width and area beside the kit's cell of the same name. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a cell with two data inputs (A0 and A1 of mux2i_4) each figure of the data arc is the larger of the two, from the characterisation and from the kit's Liberty alike, and the select's arcs are not shown. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. The datasheets are documents and are not part of CI.
+`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8, ebufn_8 and mux2i_4, and `doc/cells/areas.md` (`evf areas`), which sets every cell's width and area beside the kit's cell of the same name. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a cell with two data inputs (A0 and A1 of mux2i_4) each figure of the data arc is the larger of the two, from the characterisation and from the kit's Liberty alike, and the select's arcs are not shown. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells, and the kit's Liberty disable delays beside them. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. A page or report written outside a git checkout, from an unpacked release for example, gives its commit as unknown. The datasheets are documents and are not part of CI.
 
 ## Netlists
 
@@ -164,7 +168,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
 | `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
-| `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance and one disable delay in `build/lib/` with their hand values |
+| `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance in `build/lib/` with its hand value, and its disable delays at the nominal point with a second simulation |
 | `make pins` | places every row cell in all four orientations with OpenROAD and routes each of its pins, and fails on a pin without an access point |
 | `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
 | `evf areas CELL ...` | writes `doc/cells/areas.md`, each cell's sites and area beside the kit's cell of the same name |
@@ -176,7 +180,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `template/` | the rule table |
 | `netlists/` | family netlists at drive 1 |
 | `cells/` | one file a cell: family, drive and stage factors, or tap and fill |
-| `everyfinger/` | the synthesiser and its views |
+| `everyfinger/` | the synthesiser and its views; `function.py` reads each cell file's function for the Verilog and LEF writers and the characteriser (`characterise/`), and the Verilog writer reads the Liberty through the characteriser's reader |
 | `lef/`, `lib/`, `verilog/`, `reports/cells/` | committed views, copied from `build/` by `make views` |
 | `benches/` | the sign-off's own benches |
 | `doc/cells/` | datasheets, written by `make datasheets` |
@@ -186,4 +190,4 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `flow/` | OpenROAD scripts: the pin access check of `make pins` |
 | `doc/` | the design review table and the CI budget |
 
-The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` on commit ab57b6c. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
+The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` on the working tree before commit e0da2e5, which changed only the disable tables of the Liberty files and the Verilog delays into high impedance. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
