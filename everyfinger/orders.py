@@ -174,9 +174,11 @@ def _ms(value):
 
 def commit():
     """The checked-out commit, or why it is unknown"""
+    # Run git in the C locale, so that its message for a folder outside a checkout is the English one
     def git(*arguments):
         try:
-            result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
+            result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True,
+                                    env={**os.environ, "LC_ALL": "C"})
         except OSError as error:
             raise StudyError(f"git {' '.join(arguments)} failed: {error.strerror}") from None
         if result.returncode:

@@ -241,3 +241,15 @@ def test_commit_in_a_checkout_fails_on_any_other_git_error(monkeypatch):
         command, 128, "", f"fatal: detected dubious ownership in repository at '{ROOT}'\n"))
     with pytest.raises(orders.StudyError, match="git rev-parse --short HEAD failed: fatal: detected dubious"):
         orders.commit()
+
+
+def test_commit_asks_git_in_the_c_locale(monkeypatch):
+    """The not-a-repository message is matched in English, so git must not answer in another language"""
+    seen = []
+
+    def fake_run(command, **options):
+        seen.append(options.get("env", {}).get("LC_ALL"))
+        return subprocess.CompletedProcess(command, 128, "", "fatal: not a git repository\n")
+    monkeypatch.setattr(orders.subprocess, "run", fake_run)
+    assert orders.commit() == orders.NO_CHECKOUT
+    assert seen == ["C"]

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import datetime
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -227,9 +228,11 @@ def _commit(out_dir):
     """The commit of the sources, leaving out the datasheets that the run rewrites, or why it is unknown"""
     leave_out = f":(exclude){Path(out_dir).resolve().relative_to(ROOT)}" if Path(out_dir).resolve().is_relative_to(ROOT) else "."
 
+    # Run git in the C locale, so that its message for a folder outside a checkout is the English one
     def git(*arguments):
         try:
-            result = subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=ROOT)
+            result = subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=ROOT,
+                                    env={**os.environ, "LC_ALL": "C"})
         except OSError as error:
             raise CharacteriseError(f"cannot read the commit that the datasheet run is made at: "
                                     f"git: {error.strerror}") from None
