@@ -8,46 +8,50 @@
 
 ## Figures
 
-| figure | unit | corner | `evf16__einvp_8` | `evf16__einvp_8` at 38c6db6 | `sky130_fd_sc_hd__einvp_8` | run |
+| figure | unit | corner | `evf16__einvp_8` | `evf16__einvp_8` at 657cd8b | `sky130_fd_sc_hd__einvp_8` | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| area | um2 |  | 30.029 | 47.546 | 22.522 | LEF |
-| width | sites |  | 12 |  | 18 | LEF |
-| delay, worse edge | ps | tt | 371.8 | 374.6 | 504.2 | drive |
-| delay, worse edge | ps | ss | 469.8 | 474.1 | 702.1 | drive |
-| delay, output rising | ps | tt | 371.8 | 374.6 | 504.2 | drive |
-| delay, output rising | ps | ss | 469.8 | 474.1 | 702.1 | drive |
-| delay, output falling | ps | tt | 204.1 | 205.3 | 217.7 | drive |
-| delay, output falling | ps | ss | 293.0 | 295.3 | 321.8 | drive |
-| delay, output rising | ps | tt | 230.0 | 232.8 | 306.2 | characterise |
-| delay, output rising | ps | ss | 283.0 | 287.4 | 414.3 | characterise |
-| delay, output falling | ps | tt | 140.8 | 142.3 | 149.6 | characterise |
-| delay, output falling | ps | ss | 194.2 | 196.5 | 210.2 | characterise |
+| area | um2 |  | 30.029 | 30.029 | 22.522 | LEF |
+| width | sites |  | 12 | 12 | 18 | LEF |
+| delay, worse edge | ps | tt | 371.8 | 371.8 | 504.2 | drive |
+| delay, worse edge | ps | ss | 469.8 | 469.8 | 702.1 | drive |
+| delay, output rising | ps | tt | 371.8 | 371.8 | 504.2 | drive |
+| delay, output rising | ps | ss | 469.8 | 469.8 | 702.1 | drive |
+| delay, output falling | ps | tt | 204.1 | 204.1 | 217.7 | drive |
+| delay, output falling | ps | ss | 293.0 | 293.0 | 321.8 | drive |
+| delay, output rising | ps | tt | 230.0 | 230.0 | 306.2 | characterise |
+| delay, output rising | ps | ss | 283.0 | 283.0 | 414.3 | characterise |
+| delay, output falling | ps | tt | 140.8 | 140.8 | 149.6 | characterise |
+| delay, output falling | ps | ss | 194.2 | 194.2 | 210.2 | characterise |
 | delay, output rising | ps | tt |  |  | 355.0 | kit Liberty |
 | delay, output rising | ps | ss |  |  | 488.5 | kit Liberty |
 | delay, output falling | ps | tt |  |  | 171.6 | kit Liberty |
 | delay, output falling | ps | ss |  |  | 263.0 | kit Liberty |
-| output slew, rising | ps | tt | 224.5 | 229.3 | 294.9 | characterise |
-| output slew, rising | ps | ss | 288.9 | 296.7 | 421.4 | characterise |
-| output slew, falling | ps | tt | 107.2 | 108.8 | 114.1 | characterise |
-| output slew, falling | ps | ss | 148.0 | 151.5 | 165.8 | characterise |
-| input capacitance | fF | tt | 18.587 | 18.677 | 18.927 | characterise |
-| input capacitance | fF | ss | 18.261 | 18.351 | 18.517 | characterise |
-| internal energy, rise plus fall | fJ | tt | 40.5 | 48.5 | 39.5 | characterise |
-| internal energy, rise plus fall | fJ | ss | 33.8 | 41.2 | 34.0 | characterise |
+| output slew, rising | ps | tt | 224.5 | 224.5 | 294.9 | characterise |
+| output slew, rising | ps | ss | 288.9 | 288.9 | 421.4 | characterise |
+| output slew, falling | ps | tt | 107.2 | 107.2 | 114.1 | characterise |
+| output slew, falling | ps | ss | 148.0 | 148.0 | 165.8 | characterise |
+| input capacitance | fF | tt | 18.587 | 18.587 | 18.927 | characterise |
+| input capacitance | fF | ss | 18.261 | 18.261 | 18.517 | characterise |
+| internal energy, rise plus fall | fJ | tt | 40.5 | 40.5 | 39.5 | characterise |
+| internal energy, rise plus fall | fJ | ss | 33.8 | 33.8 | 34.0 | characterise |
 | leakage, mean of the input states | nW | tt | 0.942 | 0.942 | 0.007 | characterise |
-| leakage, mean of the input states | nW | ss | 4.588 | 4.601 | 0.026 | characterise |
-| off-state capacitance of Z | fF | tt | 17.503 | 21.790 | 17.627 | characterise |
-| off-state capacitance of Z | fF | ss | 18.516 | 23.429 | 18.280 | characterise |
-| enable delay, output rising | ps | tt | 277.9 | 285.4 | 360.3 | characterise |
-| enable delay, output rising | ps | ss | 373.4 | 384.4 | 516.2 | characterise |
-| enable delay, output falling | ps | tt | 130.8 | 133.8 | 138.2 | characterise |
-| enable delay, output falling | ps | ss | 185.4 | 190.4 | 200.2 | characterise |
-| disable delay, 0 to Z | ps | tt | 563.6 | 586.9 | 549.7 | characterise |
-| disable delay, 0 to Z | ps | ss | 563.6 | 592.7 | 551.1 | characterise |
-| disable delay, 1 to Z | ps | tt | 1403.6 | 1458.0 | 1464.0 | characterise |
-| disable delay, 1 to Z | ps | ss | 1453.5 | 1516.3 | 1520.7 | characterise |
+| leakage, mean of the input states | nW | ss | 4.588 | 4.588 | 0.026 | characterise |
+| off-state capacitance of Z | fF | tt | 17.503 | 17.503 | 17.627 | characterise |
+| off-state capacitance of Z | fF | ss | 18.516 | 18.516 | 18.280 | characterise |
+| enable delay, output rising | ps | tt | 277.9 | 277.9 | 360.3 | characterise |
+| enable delay, output rising | ps | ss | 373.4 | 373.4 | 516.2 | characterise |
+| enable delay, output falling | ps | tt | 130.8 | 130.8 | 138.2 | characterise |
+| enable delay, output falling | ps | ss | 185.4 | 185.4 | 200.2 | characterise |
+| disable delay, 0 to Z | ps | tt | 20.1 | 563.6 | 20.3 | characterise |
+| disable delay, 0 to Z | ps | ss | 16.3 | 563.6 | 17.5 | characterise |
+| disable delay, 1 to Z | ps | tt | 182.7 | 1403.6 | 243.2 | characterise |
+| disable delay, 1 to Z | ps | ss | 220.6 | 1453.5 | 310.4 | characterise |
+| disable delay, 0 to Z | ps | tt |  |  | 34.7 | kit Liberty |
+| disable delay, 0 to Z | ps | ss |  |  | 20.4 | kit Liberty |
+| disable delay, 1 to Z | ps | tt |  |  | 228.7 | kit Liberty |
+| disable delay, 1 to Z | ps | ss |  |  | 293.6 | kit Liberty |
 | current into Z while disabled, largest | nA | tt | 0.612 | 0.612 | 0.038 | offstate |
-| current into Z while disabled, largest | nA | ss | 4.647 | 4.653 | 0.062 | offstate |
+| current into Z while disabled, largest | nA | ss | 4.647 | 4.647 | 0.062 | offstate |
 
 ## Notes
 
@@ -57,17 +61,15 @@ At ss, the worse edge of `evf16__einvp_8` is 33% faster than that of `sky130_fd_
 
 `evf16__einvp_8` takes 12 sites and `sky130_fd_sc_hd__einvp_8` 18. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__einvp_8` takes 1.33 times the kit cell's area.
 
-`evf16__einvp_8` covers 30.029 um2, against 47.546 at commit 38c6db6. At tt, the worse edge of `evf16__einvp_8` is 0.7% faster than at commit 38c6db6 (371.8 ps against 374.6 ps). At tt, the internal energy of `evf16__einvp_8` is 16.5% lower than at commit 38c6db6 (40.5 fJ against 48.5 fJ). At ss, the worse edge of `evf16__einvp_8` is 0.9% faster than at commit 38c6db6 (469.8 ps against 474.1 ps). At ss, the internal energy of `evf16__einvp_8` is 18.0% lower than at commit 38c6db6 (33.8 fJ against 41.2 fJ).
-
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit 657cd8b on 2026-12-20, except those under `evf16__einvp_8` at 38c6db6, which were read from the page that this run replaced and come from its run at commit 38c6db6 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit e0da2e5 on 2026-12-20, except those under `evf16__einvp_8` at 657cd8b, which were read from the page that this run replaced and come from its run at commit 657cd8b on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
 | drive | `benches/drive.sp`, the sign-off's drive bench: a straight input ramp of 0.2 ns from 20% to 80%, a 200 fF load, with the enable asserted, delay at 50% |
 | offstate | `benches/offstate.sp`, the sign-off's offstate bench: the cell disabled, with Z held at 0 V and at VDD and A at 0 and at 1, and the largest magnitude of the four currents into Z |
 | characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point (0.2 ns, 0.1 pF) of its 5 x 5 grid; leakage is the mean over every input state |
-| disable delay | in `evf characterise`, the output drives its level against a resistor to the other rail (40 kOhm for a low output and 80 kOhm for a high one, `pull_up_kohm` and `pull_down_kohm` of the cell file), and the delay runs from the enable input's 50% crossing until the output has moved 10% of the swing from where it rested |
+| disable delay | in `evf characterise`, Z is held by a source 10% of the swing from the rail it is driven to, and the delay runs from the enable input's 50% crossing until the current into Z has fallen to 10% of its value before the edge. The held output takes no current from its load, so the figure is the same at every load. The kit's Liberty measures its disable arcs in its own way. |
 | kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
 | LEF | width times height of the LEF macro, and its width over the site width (0.46 um for `evf16site` and 0.46 um for the kit's `unithd`) |
