@@ -203,7 +203,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The page takes the larger of the A0 and A1 arcs at each figure, from the characterisation and from the kit's Liberty, and reads the load from every instance, which must be the same.
      - ``tests/test_datasheet.py::test_data_arcs_at_nominal_take_the_larger`` (in both orders), ``test_kit_table_delays_take_the_larger_data_input``, ``test_drive_load_must_be_the_same_at_every_instance``.
    * - D1
-     - The disable tables measured the time until Z had moved 10% of the swing through a 40 or 80 kOhm resistor, which is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns, against 0.183 ns for its driver to turn off, so a block that hands a bus from one source to the next would be timed more than 1.2 ns too slowly through every disable arc.
+     - The disable tables measured the time until Z had moved 10% of the swing through a 40 or 80 kOhm resistor, which is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns in the committed Liberty at commit 7780558, against 0.183 ns for its driver to turn off in the Liberty of ``make views`` on the working tree before commit e0da2e5, so a block that hands a bus from one source to the next would be timed more than 1.2 ns too slowly through every disable arc.
      - high
      - Z is held by a source a tenth of the swing from the rail it is driven to, and the delay runs from the enable's 50% crossing until the current into Z has fallen to a tenth of its enabled value. The held output takes no current from its load, so each slew is simulated once at the nominal load and fills its row of the 5 x 5 table. ``evf three-state`` compares both disable edges at the nominal point with a second simulation.
      - ``tests/test_three_state_characterise.py``: ``test_disable_delay_is_the_fall_to_a_tenth_of_the_current`` (both driven levels and both enable senses), the limits of the held level and the end current just inside and just past, a reversed and a missing current, a short and a garbled waveform, and the deck's held levels, probes and points. ``tests/test_threestate.py`` checks the second simulation's deck, its printed delay (missing, doubled, garbled or not finite), and the band's edges. The Liberty of ``make views`` on the working tree before commit e0da2e5 gives 20.1 and 182.7 ps (einvp_8, 0 and 1 to Z) and 108.5 and 32.6 ps (ebufn_8) at tt, where the kit's own Liberty gives 34.7, 228.7, 129.8 and 40.5 ps for its cells.
@@ -216,7 +216,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - ``evf orders`` and the datasheet writer stopped with ``git rev-parse --short HEAD failed`` in a copy of the repository without ``.git``, such as an unpacked release.
      - medium
      - Where git reports no repository, or is not installed, the report and the page give their commit as unknown and carry on. Any other git failure still stops them, and the next datasheet run reads back a page whose commit is unknown.
-     - ``tests/test_orders.py::test_orders_command_outside_a_checkout_names_no_commit`` and ``tests/test_datasheet.py::test_area_page_outside_a_checkout_names_no_commit`` run each command in a copy without ``.git``. ``test_commit_in_a_checkout_fails_on_any_other_git_error`` (both files) and ``tests/test_datasheet.py::test_page_written_outside_a_checkout_is_read_back``.
+     - ``tests/test_orders.py::test_orders_command_outside_a_checkout_names_no_commit`` and ``tests/test_datasheet.py::test_area_page_outside_a_checkout_names_no_commit`` run each command in a copy without ``.git``. Both commands take their commit from ``everyfinger/checkout.py``, whose tests (``tests/test_checkout.py``) run it in a copy without ``.git``, without git, on uncommitted changes, on another git failure, which must stop it, and check that git answers in the C locale. ``tests/test_datasheet.py::test_page_written_outside_a_checkout_is_read_back``.
    * - D4
      - The Verilog writer held the cell-function parser that the characteriser imports, and itself imported the characteriser's Liberty reader, so the two modules imported each other.
      - low

@@ -2,8 +2,6 @@
 
 import math
 import os
-import shutil
-import subprocess
 import time
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -11,7 +9,7 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
 
-from everyfinger import euler, fold, netlist
+from everyfinger import checkout, euler, fold, netlist
 from everyfinger import template as rule_table
 from everyfinger.model import Finger
 
@@ -20,8 +18,6 @@ KIT_CDL = Path("sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl")
 REPORT = ROOT / "reports" / "order" / "sky130_fd_sc_hd.md"
 
 # Commit named by a report written outside a checkout
-NO_CHECKOUT = "unknown (not a git checkout)"
-NO_GIT = "unknown (git not found)"
 
 # Brute-force sequences per cell, about three minutes of one core; past it the minimum is not computed
 SEQUENCE_LIMIT = 1_000_000
@@ -173,28 +169,12 @@ def _ms(value):
 
 
 def commit():
-    """The checked-out commit, or why it is unknown"""
-    # Run git in the C locale, so that its message for a folder outside a checkout is the English one
-    def git(*arguments):
-        try:
-            result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True,
-                                    env={**os.environ, "LC_ALL": "C"})
-        except OSError as error:
-            raise StudyError(f"git {' '.join(arguments)} failed: {error.strerror}") from None
-        if result.returncode:
-            raise StudyError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    # An unpacked release has no .git, and its host may have no git; any other failure stops the study
-    if shutil.which("git") is None:
-        return NO_GIT
+    """The checked-out commit, with -dirty after it, or why it is unknown"""
     try:
-        head = git("rev-parse", "--short", "HEAD")
-    except StudyError as error:
-        if "not a git repository" in str(error):
-            return NO_CHECKOUT
-        raise
-    return head + ("-dirty" if git("status", "--porcelain", "--untracked-files=no") else "")
+        head, dirty = checkout.state(ROOT)
+    except checkout.CheckoutError as error:
+        raise StudyError(str(error)) from None
+    return head + ("-dirty" if dirty else "")
 
 
 def report(source, rows, refused, command, revision, seconds, jobs):

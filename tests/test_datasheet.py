@@ -1,15 +1,14 @@
 """Datasheet netlists, figures and pages"""
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from everyfinger import function, lef
+from copies import outside_git, unpacked
+from everyfinger import checkout, function, lef
 from everyfinger.characterise import CharacteriseError, arcs, bench, datasheet, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -727,19 +726,6 @@ def test_area_page_fails_on_a_missing_or_garbled_cell(tmp_path, widths, cells, m
 
 
 # The commit that a page names
-def unpacked(tmp_path, *parts):
-    """A copy of the repository's folders without .git, as an unpacked release holds them"""
-    copy = tmp_path / "release"
-    for part in parts:
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    return copy
-
-
-def outside_git(copy):
-    """Environment that runs the copy's package and keeps git from finding a checkout around it"""
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("GIT_")}
-    return {**environment, "PYTHONPATH": str(copy), "GIT_CEILING_DIRECTORIES": str(copy.parent)}
-
 
 def test_area_page_outside_a_checkout_names_no_commit(tmp_path):
     copy = unpacked(tmp_path, "everyfinger", "template")
@@ -754,32 +740,23 @@ def test_area_page_outside_a_checkout_names_no_commit(tmp_path):
     assert "and of the kit's LEF, at commit unknown (not a git checkout). A site of" in page.read_text()
 
 
-def test_commit_without_git_is_unknown(monkeypatch):
-    monkeypatch.setattr(datasheet.shutil, "which", lambda name: None)
-    assert datasheet._commit(ROOT / "doc" / "cells") == "unknown (git not found)"
-
-
-def test_commit_marks_uncommitted_changes(monkeypatch):
-    printed = {"rev-parse": "abc1234\n", "status": " M everyfinger/orders.py\n"}
-    monkeypatch.setattr(datasheet.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
-        command, 0, printed[command[1]], ""))
-    assert datasheet._commit(ROOT / "doc" / "cells") == "abc1234 with uncommitted changes"
-
-
-def test_commit_in_a_checkout_fails_on_any_other_git_error(monkeypatch):
-    monkeypatch.setattr(datasheet.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
-        command, 128, "", f"fatal: detected dubious ownership in repository at '{ROOT}'\n"))
-    with pytest.raises(CharacteriseError, match="git rev-parse --short HEAD failed: fatal: detected dubious"):
-        datasheet._commit(ROOT / "doc" / "cells")
-
-
-def test_commit_asks_git_in_the_c_locale(monkeypatch):
-    """The not-a-repository message is matched in English, so git must not answer in another language"""
+@pytest.mark.parametrize("state, text", [(("abc1234", True), "abc1234 with uncommitted changes"),
+                                         (("abc1234", False), "abc1234"),
+                                         ((checkout.NO_GIT, False), "unknown (git not found)")])
+def test_commit_text(monkeypatch, state, text):
     seen = []
 
-    def fake_run(command, **options):
-        seen.append(options.get("env", {}).get("LC_ALL"))
-        return subprocess.CompletedProcess(command, 128, "", "fatal: not a git repository\n")
-    monkeypatch.setattr(datasheet.subprocess, "run", fake_run)
-    assert datasheet._commit(ROOT / "doc" / "cells") == "unknown (not a git checkout)"
-    assert seen == ["C"]
+    def fake_state(root, pathspecs):
+        seen.append(pathspecs)
+        return state
+    monkeypatch.setattr(checkout, "state", fake_state)
+    assert datasheet._commit(ROOT / "doc" / "cells") == text
+    assert seen == [(".", ":(exclude)doc/cells")]
+
+
+def test_commit_fails_on_a_git_error(monkeypatch):
+    def state(root, pathspecs):
+        raise checkout.CheckoutError("git rev-parse --short HEAD failed: fatal: detected dubious ownership")
+    monkeypatch.setattr(checkout, "state", state)
+    with pytest.raises(CharacteriseError, match="cannot read the commit .* git rev-parse --short HEAD failed"):
+        datasheet._commit(ROOT / "doc" / "cells")

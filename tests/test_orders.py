@@ -1,14 +1,13 @@
 """Kit ordering study tests"""
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from everyfinger import cli, euler, fold, netlist, orders, sizing, template
+from copies import outside_git, unpacked
+from everyfinger import checkout, cli, euler, fold, netlist, orders, sizing, template
 from everyfinger.model import Device
 from everyfinger.netlist import ParsedSubckt
 from everyfinger.orders import Row
@@ -191,23 +190,6 @@ def test_orders_command_with_nothing_to_order_fails(tmp_path, capsys, text):
 
 
 # The commit that a report names
-def unpacked(tmp_path, *parts):
-    """A copy of the repository's parts without .git, as an unpacked release holds them"""
-    copy = tmp_path / "release"
-    for part in parts:
-        if (ROOT / part).is_dir():
-            shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            (copy / part).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / part, copy / part)
-    return copy
-
-
-def outside_git(copy):
-    """Environment that runs the copy's package and keeps git from finding a checkout around it"""
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("GIT_")}
-    return {**environment, "PYTHONPATH": str(copy), "GIT_CEILING_DIRECTORIES": str(copy.parent)}
-
 
 def test_orders_command_outside_a_checkout_names_no_commit(tmp_path):
     copy = unpacked(tmp_path, "everyfinger", "template", "tests/fixtures/netlists/study.cdl")
@@ -224,32 +206,16 @@ def test_orders_command_outside_a_checkout_names_no_commit(tmp_path):
     assert "| Cells read | 4 |" in lines
 
 
-def test_commit_without_git_is_unknown(monkeypatch):
-    monkeypatch.setattr(orders.shutil, "which", lambda name: None)
-    assert orders.commit() == "unknown (git not found)"
+@pytest.mark.parametrize("state, text", [(("abc1234", True), "abc1234-dirty"), (("abc1234", False), "abc1234"),
+                                         ((checkout.NO_CHECKOUT, False), "unknown (not a git checkout)")])
+def test_commit_text(monkeypatch, state, text):
+    monkeypatch.setattr(checkout, "state", lambda root: state)
+    assert orders.commit() == text
 
 
-def test_commit_marks_uncommitted_changes(monkeypatch):
-    printed = {"rev-parse": "abc1234\n", "status": " M everyfinger/orders.py\n"}
-    monkeypatch.setattr(orders.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
-        command, 0, printed[command[3]], ""))
-    assert orders.commit() == "abc1234-dirty"
-
-
-def test_commit_in_a_checkout_fails_on_any_other_git_error(monkeypatch):
-    monkeypatch.setattr(orders.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(
-        command, 128, "", f"fatal: detected dubious ownership in repository at '{ROOT}'\n"))
+def test_commit_fails_on_a_git_error(monkeypatch):
+    def state(root):
+        raise checkout.CheckoutError("git rev-parse --short HEAD failed: fatal: detected dubious ownership")
+    monkeypatch.setattr(checkout, "state", state)
     with pytest.raises(orders.StudyError, match="git rev-parse --short HEAD failed: fatal: detected dubious"):
         orders.commit()
-
-
-def test_commit_asks_git_in_the_c_locale(monkeypatch):
-    """The not-a-repository message is matched in English, so git must not answer in another language"""
-    seen = []
-
-    def fake_run(command, **options):
-        seen.append(options.get("env", {}).get("LC_ALL"))
-        return subprocess.CompletedProcess(command, 128, "", "fatal: not a git repository\n")
-    monkeypatch.setattr(orders.subprocess, "run", fake_run)
-    assert orders.commit() == orders.NO_CHECKOUT
-    assert seen == ["C"]

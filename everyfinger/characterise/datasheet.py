@@ -4,14 +4,13 @@ import argparse
 import dataclasses
 import datetime
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from everyfinger import function, lef, netlist, template
+from everyfinger import checkout, function, lef, netlist, template
 from everyfinger.characterise import CharacteriseError, arcs, bench, deck, liberty, measure, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -226,31 +225,12 @@ def bench_values(printed, bench_name, names, model_name, corner_name):
 
 def _commit(out_dir):
     """The commit of the sources, leaving out the datasheets that the run rewrites, or why it is unknown"""
-    leave_out = f":(exclude){Path(out_dir).resolve().relative_to(ROOT)}" if Path(out_dir).resolve().is_relative_to(ROOT) else "."
-
-    # Run git in the C locale, so that its message for a folder outside a checkout is the English one
-    def git(*arguments):
-        try:
-            result = subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=ROOT,
-                                    env={**os.environ, "LC_ALL": "C"})
-        except OSError as error:
-            raise CharacteriseError(f"cannot read the commit that the datasheet run is made at: "
-                                    f"git: {error.strerror}") from None
-        if result.returncode:
-            raise CharacteriseError(f"cannot read the commit that the datasheet run is made at: "
-                                    f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    # An unpacked release has no .git, and its host may have no git; any other failure stops the run
-    if shutil.which("git") is None:
-        return "unknown (git not found)"
+    out_dir = Path(out_dir).resolve()
+    leave_out = f":(exclude){out_dir.relative_to(ROOT)}" if out_dir.is_relative_to(ROOT) else "."
     try:
-        head = git("rev-parse", "--short", "HEAD")
-    except CharacteriseError as error:
-        if "not a git repository" in str(error):
-            return "unknown (not a git checkout)"
-        raise
-    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", leave_out)
+        head, dirty = checkout.state(ROOT, (".", leave_out))
+    except checkout.CheckoutError as error:
+        raise CharacteriseError(f"cannot read the commit that the datasheet run is made at: {error}") from None
     return head + (" with uncommitted changes" if dirty else "")
 
 

@@ -132,7 +132,7 @@ A disable arc describes the driver turning off. Z is held by a source, so it can
 
 During a fast enable edge the enable transistors' overlap capacitance also drives current into Z, on top of the driver's. In einvp_8 at ss with a 0.05 ns slew, the current into Z stays between 11% and 14% of its enabled value until the ramp ends, so that row's 0 to Z delay (41.7 ps) is longer than the 0.2 ns row's (16.3 ps). The table keeps what the measurement gives, because that charge reaches the bus. Figures are from `evf characterise` on the working tree before commit e0da2e5.
 
-Before this method, the delay ran until Z had moved 10% of the swing through a 40 or 80 kOhm resistor to the other rail. That is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns by that method and is 0.183 ns now. The kit's own Liberty gives 0.229 ns for its einvp_8 at that point. Measured the same way on the kit's extracted cells, the slower disable edge at tt is 243.2 ps for its einvp_8 (1 to Z) and 136.9 ps for its ebufn_8 (0 to Z), against 228.7 ps and 129.8 ps in the kit's Liberty. The quicker edges come to 20.3 and 21.8 ps against 34.7 and 40.5 ps (the datasheets of `make datasheets` at commit e0da2e5).
+Before this method, the delay ran until Z had moved 10% of the swing through a 40 or 80 kOhm resistor to the other rail. That is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns by that method (the committed Liberty at commit 7780558) and is 0.183 ns now. The kit's own Liberty gives 0.229 ns for its einvp_8 at that point. Measured the same way on the kit's extracted cells, the slower disable edge at tt is 243.2 ps for its einvp_8 (1 to Z) and 136.9 ps for its ebufn_8 (0 to Z), against 228.7 ps and 129.8 ps in the kit's Liberty. The quicker edges come to 20.3 and 21.8 ps against 34.7 and 40.5 ps (the datasheets of `make datasheets` at commit e0da2e5).
 
 `signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) checks both at each corner:
 
