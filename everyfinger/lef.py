@@ -266,6 +266,57 @@ def write_cell_lef(name, gds, out, template, directions=None):
         check_written(name, out)
     except LefError as error:
         raise LefError(f"{error}; {_tail(log)}") from None
+    add_cut_obstructions(name, gds, out, template)
+    return out
+
+
+def cut_boxes(name, gds, template, layer="mcon"):
+    """Boxes of one cut layer in the top cell of a drawn cell, in um"""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"cannot read GDS {gds}: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"GDS {gds} has no cell {name}")
+    index = layout.find_layer(*template.layer(layer))
+    if index is None:
+        return []
+    boxes = []
+    for shape in cell.shapes(index).each():
+        if not shape.is_box():
+            raise LefError(f"{gds}: {name} has a {layer} shape that is not a box at {shape.dbbox()}")
+        box = shape.dbox
+        boxes.append((box.left, box.bottom, box.right, box.top))
+    return sorted(boxes, key=lambda box: (box[1], box[0]))
+
+
+def add_cut_obstructions(name, gds, out, template):
+    """Add the cell's mcon cuts to the OBS of its LEF.
+
+    Magic writes no cut layer, and a router that cannot see the cell's own
+    mcons drops its access vias closer to them than ct.2 allows."""
+    boxes = cut_boxes(name, gds, template)
+    if not boxes:
+        return out
+    out = Path(out)
+    lines = out.read_text().splitlines()
+    try:
+        end = lines.index(f"END {name}")
+    except ValueError:
+        raise LefError(f"{out} has no END {name}") from None
+    cuts = ["      LAYER mcon ;"] + [f"        RECT {' '.join(_number(value) for value in box)} ;"
+                                     for box in boxes]
+    start = next((index for index in range(end) if lines[index].strip() == "OBS"), None)
+    if start is None:
+        lines[end:end] = ["  OBS", *cuts, "  END"]
+    else:
+        close = next((index for index in range(start + 1, end) if lines[index].strip() == "END"), None)
+        if close is None:
+            raise LefError(f"{out}: the OBS of {name} has no END")
+        lines[close:close] = cuts
+    out.write_text("\n".join(lines) + "\n")
     return out
 
 

@@ -223,3 +223,96 @@ def test_bad_macro_site_fails(tmp_path, line):
 def test_missing_site_file_fails(tmp_path):
     with pytest.raises(lef.LefError, match="cannot read"):
         lef.site_size(tmp_path / "none.lef", "small")
+
+
+def test_cell_lef_lists_its_mcons(built):
+    # Two rails of two sites, each with an mcon a site
+    text = built["inv"].read_text()
+    obs = text[text.index("  OBS"):text.index("END evft__inv_1")]
+    cuts = obs[obs.index("LAYER mcon"):].splitlines()[1:]
+    rects = [line.split()[1:5] for line in cuts if line.strip().startswith("RECT")]
+    assert len(rects) == 4
+    assert ["0.145", "-0.085", "0.315", "0.085"] in rects
+    assert ["0.605", "5.355", "0.775", "5.525"] in rects
+
+
+CELL_LEF = """\
+MACRO evft__inv_1
+  CLASS CORE ;
+  PIN A
+    PORT
+      LAYER li1 ;
+        RECT 0.1 0.1 0.2 0.2 ;
+    END
+  END A
+{obs}END evft__inv_1
+"""
+
+
+def one_cut(path, x, y, layer="mcon", polygon=False):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("evft__inv_1")
+    half = T.rule("ct.1") / 2
+    index = layout.layer(*T.layer(layer))
+    if polygon:
+        points = [db.DPoint(x - half, y - half), db.DPoint(x + half, y - half),
+                  db.DPoint(x, y + half)]
+        cell.shapes(index).insert(db.DPolygon(points))
+    else:
+        cell.shapes(index).insert(db.DBox(x - half, y - half, x + half, y + half))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("obs", ["", "  OBS\n      LAYER li1 ;\n        RECT 0.3 0.3 0.4 0.4 ;\n  END\n"])
+def test_cuts_go_into_the_obstruction(tmp_path, obs):
+    gds = one_cut(tmp_path / "cell.gds", 0.69, 2.55)
+    out = tmp_path / "cell.lef"
+    out.write_text(CELL_LEF.format(obs=obs))
+    lef.add_cut_obstructions("evft__inv_1", gds, out, T)
+    lines = out.read_text().splitlines()
+    assert lines.count("  OBS") == 1
+    cut = lines.index("      LAYER mcon ;")
+    assert lines[cut + 1].split() == ["RECT", "0.605", "2.465", "0.775", "2.635", ";"]
+    assert lines[cut + 2] == "  END"
+    assert lines[-1] == "END evft__inv_1"
+    assert lef.read_macros(out)[0].name == "evft__inv_1"
+
+
+def test_cell_without_cuts_keeps_its_lef(tmp_path):
+    gds = one_cut(tmp_path / "cell.gds", 0.69, 2.55, layer="li1")
+    out = tmp_path / "cell.lef"
+    out.write_text(CELL_LEF.format(obs=""))
+    lef.add_cut_obstructions("evft__inv_1", gds, out, T)
+    assert out.read_text() == CELL_LEF.format(obs="")
+
+
+def test_cut_that_is_not_a_box_fails(tmp_path):
+    gds = one_cut(tmp_path / "cell.gds", 0.69, 2.55, polygon=True)
+    with pytest.raises(lef.LefError, match="not a box"):
+        lef.cut_boxes("evft__inv_1", gds, T)
+
+
+@pytest.mark.parametrize("text, message", [
+    (CELL_LEF.format(obs="").replace("END evft__inv_1\n", ""), "no END evft__inv_1"),
+    (CELL_LEF.format(obs="  OBS\n      LAYER li1 ;\n"), "OBS of evft__inv_1 has no END"),
+])
+def test_garbled_lef_for_cuts_fails(tmp_path, text, message):
+    gds = one_cut(tmp_path / "cell.gds", 0.69, 2.55)
+    out = tmp_path / "cell.lef"
+    out.write_text(text)
+    with pytest.raises(lef.LefError, match=message):
+        lef.add_cut_obstructions("evft__inv_1", gds, out, T)
+
+
+def test_cuts_of_a_missing_or_garbled_gds_fail(tmp_path):
+    with pytest.raises(lef.LefError, match="cannot read GDS"):
+        lef.cut_boxes("evft__inv_1", tmp_path / "missing.gds", T)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02")
+    with pytest.raises(lef.LefError, match="cannot read GDS"):
+        lef.cut_boxes("evft__inv_1", garbled, T)
+    other = one_cut(tmp_path / "other.gds", 0.69, 2.55)
+    with pytest.raises(lef.LefError, match="has no cell evft__other_1"):
+        lef.cut_boxes("evft__other_1", other, T)
