@@ -7,6 +7,7 @@ ENV := $(VENV)/bin/evf
 EVF := $(VENV)/bin/python -m everyfinger.cli
 PYTEST := $(VENV)/bin/pytest
 export PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 LOGIC := $(sort $(basename $(notdir $(shell grep -l '^family' cells/*.toml))))
@@ -20,10 +21,23 @@ SITE := evf16site
 TAP := evf16__tap_2
 PINS := build/pins
 
+BLOCK := build/block
+BLOCK_LOGIC := flow/bus8.v flow/synth.ys flow/map_tbuf.v flow/map_gates.v flow/three_state.v
+RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+# Settings of the block's OpenROAD steps
+BLOCK_ENV := TECH_LEF=$(TECH_LEF) SITE_LEF=build/lef/$(SITE).lef SC_LEF=build/lef/evf16.lef \
+  LIB_FILES=$(TYPICAL) NETLIST=$(BLOCK)/synth.v DESIGN_NAME=bus8 RESULTS_DIR=$(BLOCK) \
+  PLACE_SITE=$(SITE) CORE_UTILIZATION=0.5 CORE_MARGIN_SITES=10 PLACE_DENSITY=0.6 \
+  TRACKS_TCL=flow/make_tracks.tcl TAPCELL_TCL=flow/tapcell.tcl PDN_TCL=flow/pdn.tcl \
+  TAP_CELL_NAME=$(TAP) FILL_CELLS=evf16__fill_1 MIN_ROUTING_LAYER=li1 MAX_ROUTING_LAYER=met5 \
+  RCX_RULES=$(RCX_RULES)
+OPENROAD := openroad -exit -no_init -no_splash -threads $(shell nproc)
+
 CASES := tests/cases/drawn
 CASE_CELLS := $(sort $(basename $(notdir $(wildcard $(CASES)/cells/*.toml))))
 
-.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state signoff orders datasheets clean
+.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state block block-sim signoff orders datasheets clean
 
 all: gds lef lib verilog
 
@@ -70,6 +84,9 @@ views: all
 	cp build/verilog/evf16.v verilog/
 	mkdir -p reports/cells
 	cp $(CELLS:%=build/report/%.txt) reports/cells/
+	$(MAKE) block
+	mkdir -p reports/block
+	cp $(BLOCK)/timing.md reports/block/
 
 # Off-state capacitance of each three-state cell against its hand value, and its disable delays against a second simulation
 three-state: $(LIBS) | $(ENV)
@@ -102,10 +119,68 @@ pins: build/lef/evf16.lef | $(ENV)
 	  echo "pins: openroad exited with $$?") | tee $(PINS)/openroad.log | grep '^pins:'; \
 	$(VENV)/bin/python flow/pins_check.py $(PINS)/openroad.log $(PINS)/drc.rpt --cells $(LOGIC)
 
-signoff: all
+# Shared bus block: Yosys, OpenROAD, KLayout, OpenSTA and Icarus Verilog
+$(BLOCK)/synth.v: $(BLOCK_LOGIC) lib/evf16__tt_025C_1v80.lib
+	@mkdir -p $(BLOCK)
+	@echo "block: synthesis, log in $(BLOCK)/synth.log"
+	@yosys -q -l $(BLOCK)/synth.log flow/synth.ys 2> $(BLOCK)/synth.err || \
+	  { tail -n 20 $(BLOCK)/synth.log; echo "block: synthesis failed" >&2; exit 1; }
+	@cat $(BLOCK)/synth_stat.txt
+	@if grep -q '\$$_' $(BLOCK)/synth_stat.txt; then echo "block: generic cells left after mapping" >&2; exit 1; fi
+
+$(BLOCK)/1_floorplan.odb: $(BLOCK)/synth.v build/lef/evf16.lef $(TYPICAL) flow/floorplan.tcl flow/make_tracks.tcl flow/tapcell.tcl flow/pdn.tcl
+	@echo "block: floorplan, taps and power grid, log in $(BLOCK)/floorplan.log"
+	@$(BLOCK_ENV) $(OPENROAD) flow/floorplan.tcl > $(BLOCK)/floorplan.log 2>&1 || \
+	  { tail -n 20 $(BLOCK)/floorplan.log; exit 1; }
+	@grep '^block:' $(BLOCK)/floorplan.log
+
+$(BLOCK)/2_place.odb: $(BLOCK)/1_floorplan.odb flow/place.tcl
+	@echo "block: placement and fill, log in $(BLOCK)/place.log"
+	@$(BLOCK_ENV) $(OPENROAD) flow/place.tcl > $(BLOCK)/place.log 2>&1 || \
+	  { tail -n 20 $(BLOCK)/place.log; exit 1; }
+
+$(BLOCK)/3_route.odb: $(BLOCK)/2_place.odb flow/route.tcl
+	@echo "block: routing, log in $(BLOCK)/route.log"
+	@$(BLOCK_ENV) $(OPENROAD) flow/route.tcl > $(BLOCK)/route.log 2>&1 || \
+	  { tail -n 20 $(BLOCK)/route.log; exit 1; }
+	@grep '^block:' $(BLOCK)/route.log
+
+$(BLOCK)/final.odb: $(BLOCK)/3_route.odb flow/finish.tcl
+	@echo "block: final views and parasitics, log in $(BLOCK)/finish.log"
+	@$(BLOCK_ENV) $(OPENROAD) flow/finish.tcl > $(BLOCK)/finish.log 2>&1 || \
+	  { tail -n 20 $(BLOCK)/finish.log; exit 1; }
+
+$(BLOCK)/final.gds: $(BLOCK)/final.odb $(GDS) flow/merge_gds.py flow/evf16.map | $(ENV)
+	$(VENV)/bin/python flow/merge_gds.py $(BLOCK)/final.def --lef $(TECH_LEF) --lef build/lef/evf16.lef \
+	  --gds $(GDS) --map flow/evf16.map --top bus8 --out $@
+
+$(BLOCK)/timing.md: $(BLOCK)/final.odb $(LIBS) flow/sta.tcl flow/bus8.sdc
+	@LIB_TT=$(word 1,$(LIBS)) LIB_SS=$(word 2,$(LIBS)) NETLIST=$(BLOCK)/final.v DESIGN_NAME=bus8 \
+	  SDC=flow/bus8.sdc SPEF=$(BLOCK)/final.spef TIMING_REPORT=$@ COMMAND="make block" COMMIT=$(COMMIT) \
+	  sta -exit -no_init -no_splash flow/sta.tcl > $(BLOCK)/sta.log 2>&1 || \
+	  { tail -n 20 $(BLOCK)/sta.log; exit 1; }
+	@grep '^sta:' $(BLOCK)/sta.log
+
+# Gate-level simulation of the mapped and the routed netlist
+block-sim: $(BLOCK)/synth.v $(BLOCK)/final.odb build/verilog/evf16.v
+	@mkdir -p $(BLOCK)/sim
+	@for netlist in synth final; do \
+	  log=$(BLOCK)/sim/$$netlist.log; \
+	  iverilog -g2012 -gspecify -o $(BLOCK)/sim/$$netlist.vvp flow/tb_bus8.v $(BLOCK)/$$netlist.v \
+	    build/verilog/evf16.v || exit 1; \
+	  if vvp -n $(BLOCK)/sim/$$netlist.vvp > $$log 2>&1 && grep -q '^tb_bus8: [0-9]* steps passed' $$log; then \
+	    echo "block: $$netlist.v: $$(grep '^tb_bus8: [0-9]* steps passed' $$log)"; \
+	  else \
+	    cat $$log; echo "block: $$netlist.v failed the testbench" >&2; exit 1; \
+	  fi; \
+	done
+
+block: $(BLOCK)/final.gds $(BLOCK)/timing.md block-sim
+
+signoff: all block
 	signoff run signoff/evf16.toml
 
-test: unit breaks cases pins three-state signoff
+test: unit breaks cases pins three-state block signoff
 
 # Kit ordering study, a report rather than a test
 orders: | $(ENV)

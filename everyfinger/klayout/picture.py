@@ -1,7 +1,8 @@
 # Cell picture for the datasheets, run as: klayout -zz -r picture.py -rd gds=... -rd png=... -rd lyp=...
 import pya
 
-WIDTH = 400
+# Take the width from -rd width=..., 400 pixels unless given
+WIDTH = int(globals().get("width", 400))
 
 # Load the layout with the kit's layer colours
 view = pya.LayoutView()

@@ -1,0 +1,72 @@
+# Timing of the routed block at both corners
+
+set corners {tt ss}
+set libs [dict create tt $::env(LIB_TT) ss $::env(LIB_SS)]
+set out $::env(TIMING_REPORT)
+
+# Read the corners, the routed netlist and its parasitics
+define_corners {*}$corners
+foreach corner $corners {
+  read_liberty -corner $corner [dict get $libs $corner]
+}
+read_verilog $::env(NETLIST)
+link_design $::env(DESIGN_NAME)
+read_sdc $::env(SDC)
+read_spef $::env(SPEF)
+
+# Find the worst path of each corner
+set rows {}
+set details {}
+foreach corner $corners {
+  set paths [find_timing_paths -path_delay max -corner $corner -group_path_count 1]
+  if {[llength $paths] != 1} {
+    error "sta: found [llength $paths] worst paths at $corner, expected 1"
+  }
+  set path [lindex $paths 0]
+  set slack [get_property $path slack]
+  set from [get_full_name [get_property $path startpoint]]
+  set to [get_full_name [get_property $path endpoint]]
+  lappend rows [format "| %s | `%s` | `%s` to `%s` | %.3f |" \
+                  $corner [file tail [dict get $libs $corner]] $from $to $slack]
+  puts "sta: $corner worst path $from to $to, slack [format %.3f $slack] ns"
+  # The body runs in another scope, so the corner goes in by value
+  with_output_to_variable text "report_checks -corner $corner -path_delay max -digits 3"
+  if {[string trim $text] eq ""} {
+    error "sta: report_checks printed nothing at $corner"
+  }
+  lappend details $corner $text
+}
+
+# Count the cells
+set counts [dict create]
+foreach cell [get_cells *] {
+  dict incr counts [get_property $cell ref_name]
+}
+
+# Write the report
+set file [open $out w]
+puts $file "# Timing of the routed shared bus"
+puts $file ""
+puts $file "Written by `$::env(COMMAND)` (flow/sta.tcl) at commit $::env(COMMIT), from the routed netlist with the parasitics that OpenROAD extracted and `flow/bus8.sdc`: a 10 ns virtual clock on every port, 2 ns of input and output delay, inputs driven by `evf16__inv_4` and 20 fF on each output."
+puts $file ""
+puts $file "| corner | Liberty | worst path | slack (ns) |"
+puts $file "| --- | --- | --- | --- |"
+foreach row $rows {
+  puts $file $row
+}
+puts $file ""
+puts $file "| cell | count |"
+puts $file "| --- | --- |"
+foreach cell [lsort [dict keys $counts]] {
+  puts $file "| `$cell` | [dict get $counts $cell] |"
+}
+foreach {corner text} $details {
+  puts $file ""
+  puts $file "## Worst path at $corner"
+  puts $file ""
+  puts $file "```"
+  puts $file [string trim $text]
+  puts $file "```"
+}
+close $file
+puts "sta: wrote $out"
