@@ -52,6 +52,14 @@ def _nets(geometry):
     return sorted(names)
 
 
+def _well_net(geometry):
+    """Net of the n-well: VPB in a logic cell, VPWR in a tap"""
+    wells = {rect.net for rect in geometry.rects if rect.layer == "nwell"}
+    if len(wells) != 1 or None in wells:
+        raise DrawError(f"{geometry.name}: the n-well must carry one net, not {sorted(map(str, wells))}")
+    return wells.pop()
+
+
 def _pdkmaster_layout(geometry, template):
     from c4m.pdk.sky130 import pdkmaster as kit
     from pdkmaster.io.klayout import export2db
@@ -113,15 +121,15 @@ def _pdkmaster_layout(geometry, template):
                               columns=1, bottom_enclosure=poly_enclosure,
                               top_enclosure=pad_li_enclosure)
         else:
-            in_well = cut.kind == "pmos" if cut.bottom == "diff" else cut.net == "VPB"
+            # Give a tie the implant opposite to its strip's devices
             kind = cut.kind
             if cut.bottom == "tap":
-                kind = "pmos" if cut.net == "VNB" else "nmos"
+                kind = "pmos" if cut.kind == "nmos" else "nmos"
             params = dict(bottom=difftap, bottom_implant=implant[kind], rows=1, columns=1,
                           bottom_enclosure=tap_enclosure if cut.bottom == "tap" else tall,
                           top_enclosure=li_enclosure)
-            if in_well:
-                params.update(bottom_well=canvas._nwell, well_net=nets["VPB"])
+            if cut.kind == "pmos":
+                params.update(bottom_well=canvas._nwell, well_net=nets[_well_net(geometry)])
             layouter.add_wire(net=net, wire=licon, x=cut.x, y=cut.y, **params)
 
     # Wires and masks
