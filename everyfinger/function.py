@@ -12,6 +12,8 @@ from everyfinger import template as rule_table
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 NO_LOGIC = ("tap", "fill")
+# A tap ties its wells to the rails inside the cell, so it has no well ports
+NO_LOGIC_PORTS = {"tap": ("VGND", "VPWR"), "fill": SUPPLIES}
 HIGH_Z = "z"
 
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])"
@@ -322,10 +324,13 @@ def read_cell(path, ports=None, template=None):
     if kind in NO_LOGIC:
         if function is not None:
             raise FunctionError(f"{path}: a {kind} cell has no function, but the file gives '{function}'")
-        ports = ports or tuple(SUPPLIES)
+        ports = ports or NO_LOGIC_PORTS[kind]
         signals = sorted(set(ports) - set(SUPPLIES))
         if signals:
             raise FunctionError(f"{path}: a {kind} cell has only supplies, not {', '.join(signals)}")
+        if sorted(ports) != sorted(NO_LOGIC_PORTS[kind]):
+            raise FunctionError(f"{path}: the ports of a {kind} cell are {' '.join(NO_LOGIC_PORTS[kind])}, "
+                                f"not {' '.join(sorted(ports))}")
         return Cell(name, kind, "", tuple(sorted(ports)), (), (), ())
 
     # Parse the function

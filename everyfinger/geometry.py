@@ -93,11 +93,13 @@ def frame(geometry, template, wells=True):
         geometry.add("nsdm", 0.0, -overhang, width, t.middle.implant_boundary)
         geometry.add("psdm", 0.0, t.middle.implant_boundary, width, height + overhang)
 
-    box = t.pins.min_size / 2
-    geometry.labels.append(Label("nwell_label", "nwell_pin", "VPB", width / 2, height,
-                                 (width / 2 - box, height - box, width / 2 + box, height + box)))
-    geometry.labels.append(Label("pwell_label", "pwell_pin", "VNB", width / 2, 0.0,
-                                 (width / 2 - box, -box, width / 2 + box, box)))
+        # Label the wells
+        box = t.pins.min_size / 2
+        geometry.labels.append(Label("nwell_label", "nwell_pin", "VPB", width / 2, height,
+                                     (width / 2 - box, height - box, width / 2 + box, height + box)))
+        geometry.labels.append(Label("pwell_label", "pwell_pin", "VNB", width / 2, 0.0,
+                                     (width / 2 - box, -box, width / 2 + box, box)))
+
     geometry.add("standardc", 0.0, 0.0, width, height)
     geometry.add("boundary", 0.0, 0.0, width, height)
 
@@ -313,7 +315,7 @@ def fill_cell(name, sites, template):
 
 
 def tap_cell(name, sites, template):
-    """Well and substrate ties under their own li1 pins"""
+    """Substrate and well ties joined to the VGND and VPWR rails, as in the kit's tapvpwrvgnd_1"""
     # A tie contact with its enclosure needs two sites between the side clearances
     _check_sites(name, sites, 2)
     t = template
@@ -329,20 +331,18 @@ def tap_cell(name, sites, template):
     li_half = t.rule("li.1") / 2
     centre = width / 2
     half = licon / 2 + enclosure
-    side = t.diffusion.side_clearance
-    box = t.pins.min_size / 2
 
     # Tie rows share the template's strips, inside the implant bands at the rails
     ties = (
-        ("VNB", "psdm", max(t.nmos.diff_bottom, overhang + implant_enclosure), t.nmos.diff_top),
-        ("VPB", "nsdm", t.pmos.diff_bottom,
-         min(t.pmos.diff_top, height - overhang - implant_enclosure)),
+        ("VGND", "psdm", max(t.nmos.diff_bottom, overhang + implant_enclosure), t.nmos.diff_top, 0.0),
+        ("VPWR", "nsdm", t.pmos.diff_bottom,
+         min(t.pmos.diff_top, height - overhang - implant_enclosure), height),
     )
     geometry.add("nwell", -overhang, t.middle.nwell_bottom, width + overhang,
-                 height + overhang, "VPB")
+                 height + overhang, "VPWR")
     geometry.add("nsdm", 0.0, -overhang, width, overhang)
     geometry.add("psdm", 0.0, height - overhang, width, height + overhang)
-    for net, implant, y0, y1 in ties:
+    for net, implant, y0, y1, rail in ties:
         y0, y1 = t.snap(y0), t.snap(y1)
         geometry.add("tap", centre - half, y0, centre + half, y1, net)
         # The ntap's nsdm reaches down to the ptap's psdm, so that it shares an edge
@@ -355,18 +355,11 @@ def tap_cell(name, sites, template):
         for y in rows:
             geometry.cuts.append(Cut("licon", centre, y, net, "tap",
                                      "nmos" if implant == "psdm" else "pmos"))
+
+        # Run the tie's li1 on to its rail
         li_y0 = t.snap(rows[0] - licon / 2 - t.rule("li.5"))
         li_y1 = t.snap(rows[-1] + licon / 2 + t.rule("li.5"))
         x0 = t.track_x(0) - li_half
         x1 = t.track_x(sites - 1) + li_half
-        geometry.add("li1", x0, li_y0, x1, li_y1, net)
-        k = next(k for k in range(t.tracks.first_signal, t.tracks.last_signal + 1)
-                 if li_y0 + li_half <= t.track_y(k) <= li_y1 - li_half)
-        x, y = t.track_x(0), t.track_y(k)
-        geometry.labels.append(Label("li1_label", "li1_pin", net, x, y,
-                                     (x - box, y - box, x + box, y + box)))
-
-    # The well and substrate labels stand on the ties' own pins
-    geometry.labels = [label for label in geometry.labels
-                       if label.layer not in ("nwell_label", "pwell_label")]
+        geometry.add("li1", x0, min(li_y0, rail), x1, max(li_y1, rail), net)
     return geometry

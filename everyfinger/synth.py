@@ -6,12 +6,9 @@ import tomllib
 import traceback
 from pathlib import Path
 
-from . import draw, euler, fold, geometry, netlist, place, route, sizing
+from . import draw, euler, fold, function, geometry, netlist, place, route, sizing
 from . import template as rule_table
 from .model import Subckt
-
-SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
-SPECIAL_KINDS = ("tap", "fill")
 
 
 class SynthError(RuntimeError):
@@ -25,7 +22,7 @@ def cell_names(root):
 def _special(name, table, template):
     kind = table.get("kind")
     sites = table.get("sites")
-    extra = set(table) - {"kind", "sites", "function", "characterise"}
+    extra = set(table) - {"kind", "sites", "ports", "function", "characterise"}
     if extra:
         raise SynthError(f"cells/{name}.toml: unknown key '{sorted(extra)[0]}'")
     if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
@@ -58,9 +55,10 @@ def synth_cell(name, root, build, template):
 
     schematic = build / "schematic" / f"{name}.spice"
     report = [f"# Synthesis report, written by evf synth {name}", f"cell {name}"]
-    if table.get("kind") in SPECIAL_KINDS:
+    if table.get("kind") in function.NO_LOGIC:
+        ports = function.read_cell(path, template=template).ports
         cell = _special(name, table, template)
-        sizing.write_schematic(Subckt(name=name, ports=SUPPLY_PORTS, devices=()), schematic,
+        sizing.write_schematic(Subckt(name=name, ports=ports, devices=()), schematic,
                                f"{table['kind']} cell, no devices")
         report.append(f"kind {table['kind']}")
     else:

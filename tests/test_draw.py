@@ -5,7 +5,7 @@ import pytest
 
 from everyfinger import draw, euler, fold, geometry, netlist, place, route, sizing
 from everyfinger import template as rule_table
-from everyfinger.synth import SUPPLY_PORTS
+from everyfinger.function import SUPPLIES
 
 T = rule_table.load()
 ROOT = rule_table.DEFAULT.parent.parent
@@ -66,7 +66,8 @@ def side_faults(path, clearance):
 
 
 # Layers that a cell has no shape on; every other drawn layer must be present
-ABSENT = {"evf16__inv_4": {"tap"}, "evf16__tap_2": {"diff", "poly", "npc", "nwell_pin", "pwell_pin"}}
+ABSENT = {"evf16__inv_4": {"tap"},
+          "evf16__tap_2": {"diff", "poly", "npc", "li1_pin", "nwell_pin", "pwell_pin"}}
 
 
 @pytest.mark.parametrize("cell", ["evf16__inv_4", "evf16__tap_2"])
@@ -97,14 +98,39 @@ def test_side_check_catches_diffusion_5nm_too_close(drawn, tmp_path):
     assert len(side_faults(path, T.diffusion.side_clearance)) == 1
 
 
-def test_labels_carry_every_port(drawn):
-    layout, cell = read(drawn["evf16__inv_4", draw.PDKMASTER])
-    texts = set()
+def texts(path):
+    layout, cell = read(path)
+    found = set()
     for index in layout.layer_indexes():
         for shape in cell.shapes(index).each():
             if shape.is_text():
-                texts.add(shape.text.string)
-    assert texts == {"A", "Y", *SUPPLY_PORTS}
+                found.add(shape.text.string)
+    return found
+
+
+def test_labels_carry_every_port(drawn):
+    assert texts(drawn["evf16__inv_4", draw.PDKMASTER]) == {"A", "Y", *SUPPLIES}
+
+
+@pytest.mark.parametrize("backend", [draw.PDKMASTER, draw.GDSTK])
+def test_tap_ties_join_the_rails(drawn, backend):
+    """The tap's li1 makes two pieces, each joining one tie's licons to one rail's mcons"""
+    path = drawn["evf16__tap_2", backend]
+    assert texts(path) == {"VGND", "VPWR"}
+    li1 = region(path, "li1")
+    licons, mcons = region(path, "licon"), region(path, "mcon")
+    pieces = list(li1.each())
+    print(f"{backend}: {len(pieces)} li1 pieces, {licons.count()} licons, {mcons.count()} mcons")
+    assert len(pieces) == 2
+    for piece in pieces:
+        own = db.Region(piece)
+        assert licons.interacting(own).count() >= 2
+        assert mcons.interacting(own).count() == 2
+
+    # Check that the ptap's piece is the one on the VGND rail at y = 0
+    ptap = region(path, "tap") & region(path, "psdm")
+    [low] = [db.Region(piece) for piece in pieces if piece.bbox().bottom < 0]
+    assert not low.interacting(licons & ptap).is_empty()
 
 
 def test_unknown_backend_fails(tmp_path):

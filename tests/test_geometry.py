@@ -347,14 +347,49 @@ def test_poly_bar_is_one_licon_high():
     assert (poly.y0, poly.y1) == (pytest.approx(y - reach), pytest.approx(y + reach))
 
 
-# The drawing picks a tie's implant from its net, so the strip kind shows only in the geometry
+# The drawing picks a tie's implant and well from its strip kind, which shows only in the geometry
 def test_tap_licons_name_their_strip():
     cell = tap_cell("tap_2", 2, T)
     licons = [cut for cut in cell.cuts if cut.layer == "licon"]
-    assert {cut.net for cut in licons} == {"VNB", "VPB"}
+    assert {cut.net for cut in licons} == {"VGND", "VPWR"}
     for cut in licons:
         strip = "nmos" if cut.y < T.middle.implant_boundary else "pmos"
         assert (cut.bottom, cut.kind) == ("tap", strip), cut
+
+
+@pytest.mark.parametrize("net, rail", [("VGND", 0.0), ("VPWR", T.row.height)])
+def test_tap_ties_reach_their_rails(net, rail):
+    """Each tie's li1 runs from its licons on to its rail's li1, on the rail's net"""
+    cell = tap_cell("tap_2", 2, T)
+    [tie] = [r for r in layer(cell, "tap") if r.net == net]
+    licons = [cut for cut in cell.cuts if cut.layer == "licon" and cut.net == net]
+    print(f"{net}: tie from y {tie.y0:.3f} to {tie.y1:.3f} with {len(licons)} licons")
+    assert len(licons) >= 2
+    assert all(tie.y0 < cut.y < tie.y1 for cut in licons)
+
+    # Find one li1 shape over every licon that reaches the rail
+    half = T.rule("licon.1") / 2
+    x = cell.width / 2
+    low, high = min(cut.y for cut in licons) - half, max(cut.y for cut in licons) + half
+    reach = [r for r in layer(cell, "li1") if r.net == net and r.x0 < x - half and r.x1 > x + half
+             and r.y0 <= low and r.y1 >= high and r.y0 - SLACK <= rail <= r.y1 + SLACK]
+    assert reach, f"no li1 of {net} joins its licons to the rail at y = {rail}"
+    rails = [r for r in layer(cell, "li1") if r.net == net and r.x1 - r.x0 == pytest.approx(cell.width)]
+    assert [r.y0 < rail < r.y1 for r in rails] == [True]
+
+
+def test_tap_has_only_rail_ports():
+    cell = tap_cell("tap_2", 2, T)
+    assert sorted(label.text for label in cell.labels) == ["VGND", "VPWR"]
+    assert {label.layer for label in cell.labels} == {"met1_label"}
+    assert {r.net for r in cell.rects if r.net} == {"VGND", "VPWR"}
+    assert [r.net for r in layer(cell, "nwell")] == ["VPWR"]
+
+
+def test_tap_li1_keeps_the_margin():
+    cell = tap_cell("tap_2", 2, T)
+    keep = T.rule("li.3") + T.raw["yield"]["margin"]
+    assert spacing_faults(layer(cell, "li1"), keep) == []
 
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -1,0 +1,77 @@
+"""Synthesis of the tap and fill cells"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from everyfinger import function, synth
+from everyfinger import template as rule_table
+
+T = rule_table.load()
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def root_with(tmp_path, name, text=None):
+    """A project root whose cells/ holds one cell file, copied from the library or given as text"""
+    cells = tmp_path / "cells"
+    cells.mkdir(exist_ok=True)
+    path = cells / f"{name}.toml"
+    if text is None:
+        shutil.copy(ROOT / "cells" / f"{name}.toml", path)
+    else:
+        path.write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("name, ports", [("evf16__tap_2", "VGND VPWR"), ("evf16__fill_1", "VGND VNB VPB VPWR")])
+def test_supply_cell_schematics(tmp_path, name, ports):
+    """The tap ties its wells to the rails inside the cell, so only the fill keeps VNB and VPB"""
+    root = root_with(tmp_path, name)
+    print(f"synthesising {name}")
+    synth.synth_cell(name, root, root / "build", T)
+    lines = (root / "build" / "schematic" / f"{name}.spice").read_text().splitlines()
+    print(*lines, sep="\n")
+    assert lines[1:] == [f".subckt {name} {ports}", ".ends"]
+    assert function.read_cell(root / "cells" / f"{name}.toml").ports == tuple(ports.split())
+
+
+def test_tap_may_name_its_rails(tmp_path):
+    root = root_with(tmp_path, "evft__tap_2", 'kind = "tap"\nsites = 2\nports = ["VPWR", "VGND"]\n')
+    synth.synth_cell("evft__tap_2", root, root / "build", T)
+    text = (root / "build" / "schematic" / "evft__tap_2.spice").read_text()
+    assert ".subckt evft__tap_2 VGND VPWR\n" in text
+
+
+TAP = 'kind = "tap"\nsites = 2\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (TAP + 'ports = ["A", "VGND", "VPWR"]\n', "a tap cell has only supplies, not A"),
+    (TAP + 'ports = ["VGND", "VPB", "VPWR"]\n', "the ports of a tap cell are VGND VPWR, not VGND VPB VPWR"),
+    (TAP + 'ports = ["VGND", "VNB", "VPB", "VPWR"]\n', "are VGND VPWR, not VGND VNB VPB VPWR"),
+    (TAP + 'ports = ["VPWR"]\n', "are VGND VPWR, not VPWR$"),
+    (TAP + 'ports = "VGND VPWR"\n', "ports must be a list of port names"),
+    (TAP + 'ports = []\n', "ports must be a list of port names"),
+    (TAP + 'ports = ["VGND", 1]\n', "ports must be a list of port names"),
+    (TAP + 'ports = ["VGND", "VPWR", "VGND"]\n', "ports lists a port twice"),
+    (TAP + 'ports = ["VGND", "VPWR"\n', "not valid TOML"),
+], ids=["signal", "one well", "both wells", "one rail", "string", "empty", "number", "twice", "garbled"])
+def test_bad_tap_ports_fail(tmp_path, text, message):
+    root = root_with(tmp_path, "evft__tap_2", text)
+    path = root / "cells" / "evft__tap_2.toml"
+    with pytest.raises(function.FunctionError, match=message) as caught:
+        function.read_cell(path)
+    print(f"read_cell: {caught.value}")
+
+    # Synthesis refuses the file before it writes anything
+    with pytest.raises((function.FunctionError, synth.SynthError), match=message):
+        synth.synth_cell("evft__tap_2", root, root / "build", T)
+    assert not (root / "build").exists()
+
+
+def test_missing_tap_file_fails(tmp_path):
+    with pytest.raises(function.FunctionError, match="cannot read the cell file"):
+        function.read_cell(tmp_path / "cells" / "evft__tap_2.toml")
+    with pytest.raises(synth.SynthError, match="no cell file"):
+        synth.synth_cell("evft__tap_2", tmp_path, tmp_path / "build", T)
