@@ -332,7 +332,7 @@ def library_cells():
                 "leakage": [("!A", 0.002), ("A", 1.25)],
                 "inputs": [{"name": "A", "rise_capacitance": 0.0021, "fall_capacitance": 0.0023}],
                 "outputs": [{"name": "Y", "function": "!A", "arcs": [arc]}]}
-    return [inverter, {"name": "evft__tap_1", "area": 1.2512}]
+    return [inverter, {"name": "evft__tap_1", "area": 1.2512, "supplies": ("VGND", "VPWR")}]
 
 
 @pytest.fixture
@@ -346,6 +346,15 @@ def test_liberty_cells(written):
     tap = top.one("cell", "evft__tap_1")
     assert float(tap.attributes["area"][0]) == 1.2512
     assert tap.all("pin") == []
+
+    # Check the supplies: the tap's rails alone, with no bias pin, and all four on the inverter
+    pins = {group.arguments[0]: group.attributes for group in tap.all("pg_pin")}
+    assert list(pins) == ["VGND", "VPWR"]
+    assert [pins[name]["pg_type"] for name in pins] == [["primary_ground"], ["primary_power"]]
+    assert all("related_bias_pin" not in attributes for attributes in pins.values())
+    pins = {group.arguments[0]: group.attributes for group in top.one("cell", "evft__inv_1").all("pg_pin")}
+    assert list(pins) == ["VGND", "VNB", "VPB", "VPWR"]
+    assert (pins["VGND"]["related_bias_pin"], pins["VPWR"]["related_bias_pin"]) == (["VNB"], ["VPB"])
 
     cell = top.one("cell", "evft__inv_1")
     assert float(cell.attributes["area"][0]) == 3.7536
@@ -430,6 +439,22 @@ def test_liberty_failures(tmp_path):
         liberty.read(tmp_path / "none.lib")
     with pytest.raises(CharacteriseError, match="no characterised cell"):
         liberty.write_library(tmp_path / "tap.lib", TT, library_cells()[1:])
+    inverter, tap = library_cells()
+    tap["supplies"] = ("VGND", "VPWR", "VDDIO")
+    with pytest.raises(CharacteriseError, match="evft__tap_1: supply VDDIO has no pg_pin type"):
+        liberty.write_library(tmp_path / "tap.lib", TT, [inverter, tap])
+
+
+def test_liberty_of_the_library_tap(tmp_path):
+    """evf16__tap_2's cell file gives the Liberty writer its two rails"""
+    tap = function.read_cell(ROOT / "cells" / "evf16__tap_2.toml")
+    inverter = library_cells()[0]
+    path = liberty.write_library(tmp_path / "evft.lib", TT, [inverter, {"name": tap.name, "area": 5.0,
+                                                                        "supplies": tap.supplies}])
+    group = liberty.cell_group(path, tap.name)
+    print(f"{tap.name}: pg_pin {' '.join(pin.arguments[0] for pin in group.all('pg_pin'))}")
+    assert [pin.arguments[0] for pin in group.all("pg_pin")] == ["VGND", "VPWR"]
+    assert all("related_bias_pin" not in pin.attributes for pin in group.all("pg_pin"))
 
 
 def test_liberty_expression():

@@ -143,11 +143,18 @@ def _header(writer, corner, grid_slews, grid_loads, max_slew):
         writer.close()
 
 
-def _pg_pins(writer):
+def _pg_pins(writer, cell, supplies):
+    unknown = sorted(set(supplies) - {name for name, *_ in PG_PINS})
+    if unknown:
+        raise CharacteriseError(f"{cell}: supply {', '.join(unknown)} has no pg_pin type")
     for name, kind, key, value in PG_PINS:
+        if name not in supplies:
+            continue
         writer.open(f'pg_pin ("{name}")')
         writer.attribute("pg_type", kind)
-        writer.attribute(key, value, True)
+        # A tap's rails have no bias pin, because its wells are tied inside the cell
+        if key != "related_bias_pin" or value in supplies:
+            writer.attribute(key, value, True)
         writer.attribute("voltage_name", name, True)
         writer.close()
 
@@ -165,7 +172,7 @@ def _cell(writer, figures):
             writer.attribute("when", condition, True)
             writer.attribute("value", number(value))
             writer.close()
-    _pg_pins(writer)
+    _pg_pins(writer, figures["name"], figures.get("supplies", function.SUPPLIES))
 
     for pin in figures.get("inputs", []):
         writer.open(f'pin ("{pin["name"]}")')

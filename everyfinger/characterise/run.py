@@ -339,7 +339,7 @@ def characterise(cell_files, corners, build, pdk_root, library, processes=None, 
         for cell in cells:
             footprint = f"{library}__{families[cell.name]}" if families[cell.name] else None
             if cell.kind in function.NO_LOGIC:
-                entries.append({"name": cell.name, "area": areas[cell.name]})
+                entries.append({"name": cell.name, "area": areas[cell.name], "supplies": cell.supplies})
                 continue
             job = next(job for job in jobs if job.cell.name == cell.name and job.corner.name == corner.name)
             entry = figures(job, areas[cell.name], footprint)
