@@ -83,6 +83,21 @@ def test_fill_cell(built):
     assert (built["folder"] / "evft__fill_1.magic.log").is_file()
 
 
+def test_tap_cell_has_only_the_rails(tmp_path):
+    """The tap's ties join its rails, so Magic finds VGND and VPWR alone"""
+    from everyfinger import draw, function, geometry
+
+    name = "evf16__tap_2"
+    gds = tmp_path / f"{name}.gds"
+    draw.draw(geometry.tap_cell(name, 2, T), T, gds, draw.GDSTK)
+    directions = function.read_cell(lef.ROOT / "cells" / f"{name}.toml").directions()
+    print(f"running Magic on {name}")
+    tap = macro(lef.write_cell_lef(name, gds, tmp_path / f"{name}.lef", T, directions))
+    assert list(tap.pins) == ["VGND", "VPWR"]
+    assert (tap.pins["VGND"]["USE"], tap.pins["VPWR"]["USE"]) == ("GROUND", "POWER")
+    assert "li1" in tap.pins["VGND"]["layers"] and "li1" in tap.pins["VPWR"]["layers"]
+
+
 def test_port_order_and_classes(built):
     inv = macro(built["inv"])
     assert list(inv.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]

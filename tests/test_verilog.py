@@ -73,6 +73,28 @@ def test_models(library):
     assert "module evft__tap_1 (" in text
 
 
+def module(text, name):
+    start = text.index(f"module {name} (")
+    return text[start:text.index("endmodule", start)]
+
+
+@pytest.mark.parametrize("name, supplies", [("evf16__tap_2", ["VGND", "VPWR"]),
+                                            ("evf16__fill_1", ["VGND", "VNB", "VPB", "VPWR"])])
+def test_supply_cell_models(tmp_path, name, supplies):
+    """The tap's wells are tied inside it, so its model has the rails only; the fill keeps all four"""
+    out = verilog.write_verilog([ROOT / "cells" / f"{name}.toml"], tmp_path / "evf16.v")
+    text = module(out.read_text(), name)
+    print(text)
+    assert f"`ifdef USE_POWER_PINS\n    {', '.join(supplies)}\n`endif\n);" in text
+    for port in function.SUPPLIES:
+        declared = [f"    inout  {port};", f"    {verilog.SUPPLY_NETS[port]} {port};"]
+        assert all((line in text) is (port in supplies) for line in declared), port
+
+    # Compile with and without the power pins
+    for define in ([], ["-DUSE_POWER_PINS"]):
+        subprocess.run([tool("iverilog"), *define, "-o", "/dev/null", str(out)], check=True)
+
+
 def test_tools_read_models(library, tmp_path):
     for define in ([], ["-DUSE_POWER_PINS"]):
         print("checking", library.name, *define)
