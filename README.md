@@ -74,6 +74,17 @@ A miss does not fail the command by itself. The exit status depends on the share
 
 The command also fails when the folder holds no `.sp` netlist, when a netlist cannot be read, folded, ordered or brute-forced, and when the pending list cannot be read.
 
+## Tap and fill cells
+
+`evf16__tap_2` ties the substrate to VGND and the n-well to VPWR inside the cell, as the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` does. Its ptap and ntap stand in the template's device strips, each with two licons or more, and each tie's li1 runs on to the li1 of its rail. The cell has no VNB or VPB label, so its schematic, LEF, Liberty and Verilog carry the two rails alone. In the Liberty, its `pg_pin` groups have no `related_bias_pin`. The logic and fill cells keep their VNB and VPB pins, and their wells are tied through the row's taps.
+
+| cell | ports |
+| --- | --- |
+| `evf16__tap_2` | VGND, VPWR |
+| `evf16__fill_1` | VGND, VNB, VPB, VPWR |
+
+The ports follow from the cell file's `kind`. A tap or fill cell file may also list them under `ports`, but `evf synth` and the view writers refuse any other list and any signal port.
+
 ## Quick start
 
 On a fresh machine of the project's kind, from the repository root:
