@@ -167,6 +167,53 @@ MACRO evf16__ebufn_8
         RECT 2.385 0.395 2.675 0.440 ;
         RECT 3.305 0.395 3.595 0.440 ;
         RECT 4.225 0.395 4.515 0.440 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
+        RECT 4.745 -0.085 4.915 0.085 ;
+        RECT 5.205 -0.085 5.375 0.085 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
+        RECT 1.525 0.425 1.695 0.595 ;
+        RECT 2.445 0.425 2.615 0.595 ;
+        RECT 3.365 0.425 3.535 0.595 ;
+        RECT 4.285 0.425 4.455 0.595 ;
+        RECT 1.985 0.765 2.155 0.935 ;
+        RECT 2.905 0.765 3.075 0.935 ;
+        RECT 5.665 1.105 5.835 1.275 ;
+        RECT 0.145 1.785 0.315 1.955 ;
+        RECT 2.675 1.785 2.845 1.955 ;
+        RECT 4.515 1.785 4.685 1.955 ;
+        RECT 1.065 2.465 1.235 2.635 ;
+        RECT 1.985 2.465 2.155 2.635 ;
+        RECT 2.905 2.465 3.075 2.635 ;
+        RECT 4.515 2.465 4.685 2.635 ;
+        RECT 5.665 2.465 5.835 2.635 ;
+        RECT 0.145 3.145 0.315 3.315 ;
+        RECT 1.525 4.505 1.695 4.675 ;
+        RECT 2.445 4.505 2.615 4.675 ;
+        RECT 3.365 4.505 3.535 4.675 ;
+        RECT 4.285 4.505 4.455 4.675 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
+        RECT 1.985 5.355 2.155 5.525 ;
+        RECT 2.445 5.355 2.615 5.525 ;
+        RECT 2.905 5.355 3.075 5.525 ;
+        RECT 3.365 5.355 3.535 5.525 ;
+        RECT 3.825 5.355 3.995 5.525 ;
+        RECT 4.285 5.355 4.455 5.525 ;
+        RECT 4.745 5.355 4.915 5.525 ;
+        RECT 5.205 5.355 5.375 5.525 ;
+        RECT 5.665 5.355 5.835 5.525 ;
   END
 END evf16__ebufn_8
 
@@ -320,6 +367,48 @@ MACRO evf16__einvp_8
         RECT 2.385 0.395 2.675 0.440 ;
         RECT 3.305 0.395 3.595 0.440 ;
         RECT 4.225 0.395 4.515 0.440 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
+        RECT 4.745 -0.085 4.915 0.085 ;
+        RECT 5.205 -0.085 5.375 0.085 ;
+        RECT 2.445 0.425 2.615 0.595 ;
+        RECT 3.365 0.425 3.535 0.595 ;
+        RECT 4.285 0.425 4.455 0.595 ;
+        RECT 1.985 0.765 2.155 0.935 ;
+        RECT 2.905 0.765 3.075 0.935 ;
+        RECT 0.375 1.105 0.545 1.275 ;
+        RECT 1.525 1.105 1.695 1.275 ;
+        RECT 2.445 1.445 2.615 1.615 ;
+        RECT 1.525 1.785 1.695 1.955 ;
+        RECT 3.365 1.785 3.535 1.955 ;
+        RECT 4.055 1.785 4.225 1.955 ;
+        RECT 0.375 2.465 0.545 2.635 ;
+        RECT 4.055 2.465 4.225 2.635 ;
+        RECT 1.525 3.145 1.695 3.315 ;
+        RECT 2.445 3.145 2.615 3.315 ;
+        RECT 3.365 3.145 3.535 3.315 ;
+        RECT 4.285 3.145 4.455 3.315 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
+        RECT 1.985 5.355 2.155 5.525 ;
+        RECT 2.445 5.355 2.615 5.525 ;
+        RECT 2.905 5.355 3.075 5.525 ;
+        RECT 3.365 5.355 3.535 5.525 ;
+        RECT 3.825 5.355 3.995 5.525 ;
+        RECT 4.285 5.355 4.455 5.525 ;
+        RECT 4.745 5.355 4.915 5.525 ;
+        RECT 5.205 5.355 5.375 5.525 ;
   END
 END evf16__einvp_8
 
@@ -368,6 +457,11 @@ MACRO evf16__fill_1
         RECT 0.000 5.200 0.460 5.680 ;
     END
   END VPWR
+  OBS
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+  END
 END evf16__fill_1
 
 MACRO evf16__inv_4
@@ -446,6 +540,19 @@ MACRO evf16__inv_4
         RECT 0.775 1.075 1.065 1.305 ;
     END
   END Y
+  OBS
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 0.835 1.105 1.005 1.275 ;
+        RECT 0.835 2.465 1.005 2.635 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
+  END
 END evf16__inv_4
 
 MACRO evf16__mux2i_4
@@ -612,6 +719,50 @@ MACRO evf16__mux2i_4
         RECT 1.695 0.780 4.515 0.920 ;
         RECT 1.695 0.735 1.985 0.780 ;
         RECT 4.225 0.735 4.515 0.780 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 1.985 -0.085 2.155 0.085 ;
+        RECT 2.445 -0.085 2.615 0.085 ;
+        RECT 2.905 -0.085 3.075 0.085 ;
+        RECT 3.365 -0.085 3.535 0.085 ;
+        RECT 3.825 -0.085 3.995 0.085 ;
+        RECT 4.285 -0.085 4.455 0.085 ;
+        RECT 4.745 -0.085 4.915 0.085 ;
+        RECT 5.205 -0.085 5.375 0.085 ;
+        RECT 5.665 -0.085 5.835 0.085 ;
+        RECT 1.755 0.765 1.925 0.935 ;
+        RECT 4.285 0.765 4.455 0.935 ;
+        RECT 0.835 1.105 1.005 1.275 ;
+        RECT 4.745 1.105 4.915 1.275 ;
+        RECT 2.905 1.445 3.075 1.615 ;
+        RECT 3.365 1.445 3.535 1.615 ;
+        RECT 3.825 1.445 3.995 1.615 ;
+        RECT 1.065 1.785 1.235 1.955 ;
+        RECT 2.905 2.465 3.075 2.635 ;
+        RECT 3.825 3.145 3.995 3.315 ;
+        RECT 4.745 3.145 4.915 3.315 ;
+        RECT 5.665 3.825 5.835 3.995 ;
+        RECT 1.755 4.505 1.925 4.675 ;
+        RECT 3.135 4.505 3.305 4.675 ;
+        RECT 5.205 4.505 5.375 4.675 ;
+        RECT 0.835 4.845 1.005 5.015 ;
+        RECT 4.285 4.845 4.455 5.015 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
+        RECT 1.985 5.355 2.155 5.525 ;
+        RECT 2.445 5.355 2.615 5.525 ;
+        RECT 2.905 5.355 3.075 5.525 ;
+        RECT 3.365 5.355 3.535 5.525 ;
+        RECT 3.825 5.355 3.995 5.525 ;
+        RECT 4.285 5.355 4.455 5.525 ;
+        RECT 4.745 5.355 4.915 5.525 ;
+        RECT 5.205 5.355 5.375 5.525 ;
+        RECT 5.665 5.355 5.835 5.525 ;
   END
 END evf16__mux2i_4
 
@@ -627,43 +778,36 @@ MACRO evf16__tap_2
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER pwell ;
+        RECT 0.125 0.185 0.795 1.720 ;
       LAYER li1 ;
+        RECT 0.145 0.085 0.775 1.455 ;
         RECT 0.000 -0.085 0.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.920 0.240 ;
     END
   END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.125 0.185 0.795 1.720 ;
-      LAYER li1 ;
-        RECT 0.145 0.445 0.775 1.455 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 2.400 1.110 5.630 ;
-      LAYER li1 ;
-        RECT 0.145 2.995 0.775 5.025 ;
-    END
-  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER nwell ;
+        RECT -0.190 2.400 1.110 5.630 ;
       LAYER li1 ;
         RECT 0.000 5.355 0.920 5.525 ;
+        RECT 0.145 2.995 0.775 5.355 ;
       LAYER met1 ;
         RECT 0.000 5.200 0.920 5.680 ;
     END
   END VPWR
+  OBS
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+  END
 END evf16__tap_2
 
 END LIBRARY

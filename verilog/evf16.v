@@ -155,18 +155,14 @@ endmodule
 `celldefine
 module evf16__tap_2 (
 `ifdef USE_POWER_PINS
-    VGND, VNB, VPB, VPWR
+    VGND, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
     inout  VGND;
-    inout  VNB;
-    inout  VPB;
     inout  VPWR;
 `else
     supply0 VGND;
-    supply0 VNB;
-    supply1 VPB;
     supply1 VPWR;
 `endif
 endmodule
