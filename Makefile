@@ -37,7 +37,7 @@ OPENROAD := openroad -exit -no_init -no_splash -threads $(shell nproc)
 CASES := tests/cases/drawn
 CASE_CELLS := $(sort $(basename $(notdir $(wildcard $(CASES)/cells/*.toml))))
 
-.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state block block-sim signoff orders datasheets clean
+.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state block block-sim block-picture signoff orders datasheets clean
 
 all: gds lef lib verilog
 
@@ -193,6 +193,11 @@ datasheets: all
 	$(EVF) datasheet evf16__ebufn_8 --kit sky130_fd_sc_hd__ebufn_8
 	$(EVF) datasheet evf16__mux2i_4 --kit sky130_fd_sc_hd__mux2i_4
 	$(EVF) areas $(CELLS)
+
+# Picture of the routed block for doc/block.md, a document rather than a test
+block-picture: $(BLOCK)/final.gds
+	klayout -zz -r everyfinger/klayout/picture.py -rd gds=$(BLOCK)/final.gds -rd png=doc/block.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=800
 
 clean:
 	rm -rf build $(CASES)/build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ Two rounds of reading the plan found the cases below. The first round found case
    * - 7
      - Yosys' ``tribuf`` leaves ``$_TBUF_`` cells that no mapper turns into library cells.
      - medium
-     - A techmap from ``$_TBUF_`` to ``evf16__ebufn_8`` with ``TE_B = ~E`` runs before ``abc``, then ``check -mapped -assert``.
-     - Not built yet (``brief:block:flow``).
+     - A techmap from ``$_TBUF_`` to ``evf16__ebufn_8`` with ``TE_B = ~E`` runs before the other cells are mapped, then ``check -mapped -assert``. ``abc -liberty`` refuses this library (case B2), so the other generic cells are mapped by techmap too.
+     - ``tests/test_block.py::test_synthesis_without_the_three_state_map_fails``: a copy of ``flow/synth.ys`` without the techmap fails, and its final check names an unmapped ``$_TBUF_``. ``test_synthesis_maps_every_cell`` finds no ``$_`` cell in the statistics of the real script. ``make block`` stops when the statistics list one, and ``signoff run --only routed`` passes (``make block`` and the sign-off on the tree at commit 25b708b).
    * - 8
      - The yield report failed the build on a new entry, so the contact-removal fault crashed before LVS ran.
      - medium
@@ -227,3 +227,23 @@ Two rounds of reading the plan found the cases below. The first round found case
      - medium
      - Each of the 9 is killed, gone with the line it changed, or named beside the nearest test as not observable.
      - Kills, each shown by applying the change to a copy of the package and running the test there: ``--liberty`` not required (``tests/test_verilog.py::test_cli_without_liberty_fails_and_writes_nothing``), a poly bar twice as tall (``tests/test_geometry.py::test_poly_bar_is_one_licon_high``), a gate with one half left without a pad, now in ``place.py``'s ``_row_nets`` (``tests/test_place.py::test_gate_with_one_half_beside_split_column_takes_its_own_pad``), the disable outputs taken from the wrong arcs (``tests/test_three_state_characterise.py::test_plain_output_has_no_hold_switch``), the extracted-netlist reader running on past ``.ends`` (``tests/test_threestate.py::test_reading_stops_at_the_end_of_the_cell``), and the off-state sweep's swing bound reversed (``test_off_capacitance_keeps_both_sweeps``, which already kills it on the present code). Gone: the orderer's last bound on lone fingers followed from the two limits checked above it, so it never failed and was removed, and the message that named the disable loads left with case D1. Not observable: the flush of ``evf three-state``'s progress lines, named beside ``tests/test_threestate.py::test_command_status_follows_the_rows``. The same ``or`` to ``and`` change on ``place.py``'s ``_full_runs`` line, tried while killing the pad mutant, passed the place, geometry, route, pins and draw tests in a copy. ``tests/test_place.py::test_gate_with_one_half_joins_the_run_of_its_net`` now kills it, shown in a copy the same way.
+   * - B1
+     - The block router dropped li1 to met1 vias 0.06 um from a cell's own mcons (22 ``mcon.2`` faults in Magic's DRC and 11 ``ct.2`` in KLayout's, first at (15.62, 68.17) um), because Magic's LEF lists no cut layer. ``make pins`` had passed, because OpenROAD checks only the cuts that it draws itself.
+     - high
+     - ``evf lef`` adds the cell's mcons to the macro's OBS, so the router keeps ct.2 from them.
+     - ``tests/test_lef.py``: the cuts of a drawn cell in its LEF, an OBS made where there was none, a cell without cuts, a cut that is not a box, a garbled LEF and a missing GDS. The sign-off's ``routed`` check then found no DRC violation (the run of case 7).
+   * - B2
+     - ``abc -liberty`` refuses the library ("Library with only 2 cell classes cannot be used"), so the plan's synthesis cannot map the block's glue logic.
+     - medium
+     - Every generic cell is mapped by techmap: ``$_NOT_`` to ``inv_4`` and ``$_MUX_`` to ``mux2i_4`` with ``inv_4``. The row ``brief:block:abc_liberty`` in ``signoff/pending`` holds the plan's ``abc`` until the library has a NAND or NOR cell.
+     - ``tests/test_block.py::test_synthesis_maps_every_cell`` counts 16 ``ebufn_8``, 16 ``einvp_8``, 26 ``inv_4`` and 8 ``mux2i_4``. The refusal was seen with Yosys 0.69 on the typical Liberty committed at commit a54f546.
+   * - B3
+     - ``check -mapped -assert`` fails on the shared bus itself: Yosys counts each three-state output as a driver, so the eight bus bits, each with four drivers, read as conflicts.
+     - medium
+     - Before the final check the script reads ``flow/three_state.v``, which declares the outputs of ``ebufn_8`` and ``einvp_8`` as inout, and such ports are not counted against each other. A bus bit driven by a three-state cell and an ordinary output at once also passes the check, so the testbench expects the bus to float with every source disabled.
+     - ``tests/test_block.py::test_synthesis_checks_the_bus_as_doubly_driven_without_the_declarations`` (the check fails in a copy without them), ``test_testbench_catches_an_enable_without_its_inverter`` and ``test_testbench_catches_two_enables_exchanged``.
+   * - B4
+     - ``tap_2`` tied its wells to li1 pins VPB and VNB that nothing joined to the rails, so in the block every well floated: the sign-off's ``routed`` LVS found 178 NFET bodies on an untied substrate and the PFET bodies on n-wells of their own, none of them on VPWR.
+     - high
+     - ``tap_2`` ties the ptap to VGND and the ntap to VPWR on li1 inside the cell, and its only ports are VGND and VPWR, as in the kit's ``tapvpwrvgnd_1``.
+     - ``tests/test_geometry.py`` and ``tests/test_draw.py`` check that each tie's li1 reaches its rail on the rail's net, and ``tests/test_synth.py`` refuses tap cell files with other ports. ``signoff run --only drc,abutment,lvs,lef,original`` passes for ``tap_2`` and every other cell, and the ``routed`` LVS matches 356 devices (the run of case 7).

@@ -1,5 +1,6 @@
 """Copies of the repository without .git, as an unpacked release holds it"""
 
+import importlib.util
 import os
 import shutil
 from pathlib import Path
@@ -23,3 +24,11 @@ def outside_git(copy):
     """Environment that runs the copy's package and keeps git from finding a checkout around it"""
     environment = {key: value for key, value in os.environ.items() if not key.startswith("GIT_")}
     return {**environment, "PYTHONPATH": str(copy), "GIT_CEILING_DIRECTORIES": str(copy.parent)}
+
+
+def flow_script(name):
+    """A script of flow/, loaded as a module"""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "flow" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,6 +1,5 @@
 """Shared bus block: synthesis, testbench, tracks, GDS merge and timing"""
 
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -8,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from copies import flow_script
 from everyfinger.characterise import liberty
 from everyfinger.template import load
 
@@ -18,15 +18,8 @@ LOGIC = ("bus8.v", "synth.ys", "map_tbuf.v", "map_gates.v", "three_state.v")
 CELL_COUNTS = {"evf16__ebufn_8": 16, "evf16__einvp_8": 16, "evf16__inv_4": 26, "evf16__mux2i_4": 8}
 
 
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, FLOW / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tracks = script("tracks")
-merge_gds = script("merge_gds")
+tracks = flow_script("tracks")
+merge_gds = flow_script("merge_gds")
 
 
 def tool(name):

@@ -1,25 +1,14 @@
 """Pin access top and verdict"""
 
-import importlib.util
 import re
-from pathlib import Path
 
 import pytest
 
+from copies import flow_script
 from everyfinger.template import load
 
-FLOW = Path(__file__).resolve().parent.parent / "flow"
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, FLOW / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pins_top = script("pins_top")
-pins_check = script("pins_check")
+pins_top = flow_script("pins_top")
+pins_check = flow_script("pins_check")
 
 SUPPLIES = """\
   PIN VGND

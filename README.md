@@ -78,6 +78,8 @@ The command also fails when the folder holds no `.sp` netlist, when a netlist ca
 
 `evf16__tap_2` ties the substrate to VGND and the n-well to VPWR inside the cell, as the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` does. Its ptap and ntap stand in the template's device strips, each with two licons or more, and each tie's li1 runs on to the li1 of its rail. The cell has no VNB or VPB label, so its schematic, LEF, Liberty and Verilog carry the two rails alone. In the Liberty, its `pg_pin` groups have no `related_bias_pin`. The logic and fill cells keep their VNB and VPB pins, and their wells are tied through the row's taps.
 
+The ties are made inside the cell rather than by the block, because OpenROAD's detailed router leaves supply nets to the power grid, and the grid reaches the cells only through their met1 rails. Well pins on li1 would need a route of their own from every tap to its rail. With the ties in the cell, a block needs nothing more than the kit's flow gives it, and the sign-off's `routed` check finds every NMOS body on VGND and every PMOS body on VPWR.
+
 | cell | ports |
 | --- | --- |
 | `evf16__tap_2` | VGND, VPWR |
@@ -94,7 +96,7 @@ make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog unde
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their own references (`make three-state`), and ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their own references (`make three-state`), builds and simulates the routed block (`make block`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -102,7 +104,8 @@ make test     # unit tests, the build, then the whole sign-off
 | --- | --- |
 | `signoff` | the project's sign-off command (kind `cells`, kit `sky130`) |
 | Magic, Netgen, KLayout, ngspice 45 | LEF, characterisation, the datasheet pictures, and the checks that `signoff` runs |
-| OpenROAD | `make pins` |
+| OpenROAD, OpenSTA | `make pins` and `make block` (with the OpenRCX rules of OpenROAD-flow-scripts' sky130hd platform, under `$FLOW_HOME`, default `/opt/orfs/flow`) |
+| Yosys, Icarus Verilog | the block's synthesis and its gate-level testbench |
 | SKY130A under `$PDK_ROOT` (default `/opt/pdk`) | technology, models and the kit's cells for comparison |
 | PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-sky130 0.2.7, networkx, klayout, gdstk, pytest | installed into `.venv` from PyPI |
 
@@ -160,6 +163,44 @@ The tests apply two deliberate test bugs to a copy of the characteriser and simu
 
 `make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8, ebufn_8 and mux2i_4, and `doc/cells/areas.md` (`evf areas`), which sets every cell's width and area beside the kit's cell of the same name. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a cell with two data inputs (A0 and A1 of mux2i_4) each figure of the data arc is the larger of the two, from the characterisation and from the kit's Liberty alike, and the select's arcs are not shown. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells, and the kit's Liberty disable delays beside them. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. A page or report written outside a git checkout, from an unpacked release for example, gives its commit as unknown. The datasheets are documents and are not part of CI.
 
+## Routed block
+
+`flow/` holds a small design that uses every row cell, an 8-bit bus shared by four three-state sources. It is built by `make block`, which `make test` runs before the sign-off, and the sign-off's `routed` check takes its layout (`[routed]` in `signoff/evf16.toml`).
+
+| port | direction | function |
+| --- | --- | --- |
+| `d0` to `d3` | input, 8 bits each | data of the four sources |
+| `en0` to `en3` | input | enable of each source, active high |
+| `sel` | input | read path: the bus when low, `d0` when high |
+| `bus` | output, 8 bits | the shared bus |
+| `rdata` | output, 8 bits | the read path |
+
+Sources 0 and 1 drive the bus through `ebufn_8`, and sources 2 and 3 through `einvp_8` on inverted data, so that the bus carries true data. The read path is a `mux2i_4` followed by an `inv_4`. In the specification the sources are registered, but `dfxtp_4` is not built yet, so their data come from the input ports (`brief:block:registers` in `signoff/pending`).
+
+Yosys (`flow/synth.ys`) turns the `z` branches into three-state buffers with `tribuf` before `synth` merges them, maps each `$_TBUF_` to an `ebufn_8` behind an inverter on its enable (`flow/map_tbuf.v`), and maps the remaining inverters and multiplexers to `inv_4` and to `mux2i_4` with `inv_4` (`flow/map_gates.v`). `abc -liberty` is not used, because it refuses a library whose only combinational cells are an inverter and a multiplexer ("Library with only 2 cell classes cannot be used", seen with Yosys 0.69 on this library), so the mapping is done by `techmap` until the library holds a NAND or NOR cell (`brief:block:abc_liberty`). The `einvp_8` drivers are instantiated by name. The mapped netlist goes to `build/block/synth.v`, and its statistics must list no generic `$_` cell.
+
+The script ends with `check -mapped -assert`. Yosys counts every output as a driver and has no notion of a three-state output, so before that check the script reads `flow/three_state.v`, which declares the outputs of `ebufn_8` and `einvp_8` as inout. The shared bus then passes, while any wire with two ordinary drivers, an undriven wire, a loop or an unmapped cell still fails. Note that a bus driven by a three-state cell and by an ordinary output at once also passes this check. The gate-level testbench catches that case, because it expects the bus to float with every source disabled.
+
+OpenROAD runs one script a step, as OpenROAD-flow-scripts does, each reading the database of the step before it under `build/block/`.
+
+| step | script | what it does |
+| --- | --- | --- |
+| floorplan | `flow/floorplan.tcl` | reads the kit's `sky130_fd_sc_hd__nom.tlef` and the library LEF, sizes the core for 50% utilisation in whole sites and an even count of rows of `evf16site`, then sources the three files below and places the ports on met2 and met3 |
+| tracks | `flow/make_tracks.tcl` | li1 and met1 on the cells' pin tracks (x = 0.23 + 0.46 m, y = 0.17 + 0.34 k), met2 to met5 on the kit's tracks. `flow/tracks.py` writes it from the rule table, and a unit test checks that the committed file matches |
+| taps | `flow/tapcell.tcl` | `evf16__tap_2` 13 um apart, staggered from row to row. Neighbouring rows share their n-well, so a well's taps stand in both of its rows |
+| power | `flow/pdn.tcl` | met1 rails on the cells' rails, met4 and met5 straps, VPB to VPWR and VNB to VGND |
+| place | `flow/place.tcl` | global and detailed placement, then `evf16__fill_1` in every gap |
+| route | `flow/route.tcl` | global and detailed routing on li1 to met5. The step fails when a violation or an unrouted net is left |
+| finish | `flow/finish.tcl` | parasitics from OpenRCX with the sky130hd platform's rules, and `final.odb`, `final.def`, `final.v` and `final.spef` |
+
+`flow/merge_gds.py` reads `final.def` with KLayout, takes each placed cell from its own GDS under `build/gds/`, puts each port's pin shape and label on the kit's pin and label layers (`flow/evf16.map`), and writes `build/block/final.gds`. It fails when a placed cell has no GDS.
+
+OpenSTA (`flow/sta.tcl`) reads both corners' Liberty, the routed netlist, its parasitics and `flow/bus8.sdc` (a 10 ns virtual clock on every port, 2 ns of input and output delay), and writes `build/block/timing.md` with the worst path at each corner, its slack and the count of each cell. `make views` copies it to `reports/block/timing.md`. The sign-off does not time the block, so a unit test compares OpenSTA's delays of `einvp_8` at 0.2 ns and 0.1 pF with the Liberty tables read by the project's own reader, for both data edges, both enable edges and both disable edges at both corners.
+
+`flow/tb_bus8.v` is a gate-level testbench for Icarus Verilog, run on the mapped and on the routed netlist with `verilog/evf16.v` and its `specify` delays. Each source in turn drives six bytes while the other sources hold different data, and the read path must return each byte. The testbench then selects the local data, disables every source and expects the bus to float (`z`), and enables two sources with opposite data and expects `x` on every bit. It prints each step and stops with an error on a mismatch. The unit tests run it on copies of the mapped netlist with two enables exchanged and with an enable inverter left out, and both must fail.
+
+`doc/block.md` gives the block's figures and a picture of its layout.
+
 ## Netlists
 
 `evf order` reads the family netlists and the forms that the kit and Magic write: the kit's CDL (M lines, model names without `sky130_fd_pr__`), the kit's SPICE (X lines with `w=650000u`) and Magic's extraction (X lines with `ad`, `pd`, `as`, `ps` and parasitic C lines). `m` and `mult` become parallel devices and `nf` becomes fingers of equal W. Geometry parameters (`ad`, `as`, `pd`, `ps`, `nrd`, `nrs`, `sa`, `sb`, `sd`, `area`, `perim`, `topography`) are ignored. Any nfet or pfet flavour of the kit is read, because ordering needs only the graph. A subcircuit that holds another element (a resistor, a diode or a subcircuit instance) is refused with the reason.
@@ -180,6 +221,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
 | `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
 | `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance in `build/lib/` with its hand value, and its disable delays at the nominal point with a second simulation |
+| `make block` | synthesises, places and routes the shared bus, writes its GDS and timing report, and runs its testbench on the mapped and the routed netlist |
 | `make pins` | places every row cell in all four orientations with OpenROAD and routes each of its pins, and fails on a pin without an access point |
 | `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
 | `evf areas CELL ...` | writes `doc/cells/areas.md`, each cell's sites and area beside the kit's cell of the same name |
@@ -198,7 +240,8 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `reports/order/` | the kit ordering study, written by `make orders` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their netlists and fault patches; `tests/cases/drawn/` holds drawn test cells (split columns, width steps, a break) and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
-| `flow/` | OpenROAD scripts: the pin access check of `make pins` |
-| `doc/` | the design review table and the CI budget |
+| `flow/` | the routed block (RTL, Yosys and OpenROAD scripts, SDC, testbench) and the pin access check of `make pins` |
+| `reports/block/` | the block's timing report, copied from `build/block/` by `make views` |
+| `doc/` | the design review table, the CI budget and the block's page |
 
-The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` on the working tree before commit e0da2e5, which changed only the disable tables of the Liberty files and the Verilog delays into high impedance. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
+The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` at commit 0174411, which changed the tap's ports and added the cells' mcons to the LEF obstructions. The Liberty and Verilog of every other cell are as `make views` wrote them on the working tree before commit e0da2e5. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
