@@ -2,27 +2,30 @@
 
 CI must finish within 60 minutes on a machine with 2 cores as well as one with 8, with 20% to spare. When the 2-core total passes 48 minutes, the next change makes room before it adds a cell.
 
-The figures below come from `.ci/time-steps`, which clones the repository afresh, uses an empty HOME, and times each step of `make test` on its own. Both runs were made on this project's 8-core machine on 2026-12-20 at commit 6bf3061, with the turn-off disable arcs: `.ci/time-steps i18-8core`, then `taskset -c 0,1 .ci/time-steps i18-2core`. Both ended `SIGNOFF OPEN`.
+The figures below come from `.ci/time-steps`, which clones the repository afresh, uses an empty HOME, and times each step of `make test` on its own. Both runs were made on this project's 8-core machine on 2026-12-20 at commit e15fbf6, with the routed block: `.ci/time-steps i10-8core`, then `taskset -c 0,1 .ci/time-steps i10-2core`. Both ended `SIGNOFF OPEN`.
 
 | step | what it runs | 8 cores | 2 cores |
 | --- | --- | --- | --- |
-| install | `.venv` from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, networkx, NumPy, klayout, gdstk, pytest | 27.0 s | 35.7 s |
-| unit | `pytest tests` (774 tests), after drawing and extracting einvp_8, which the three-state tests need | 262.4 s | 333.6 s |
-| breaks | `evf breaks`: the orderer and the brute-force minimum on the 25 netlists of `tests/cases/` | 4.9 s | 5.8 s |
-| synth | `evf synth` of the other five cells, one process each | 31.3 s | 29.6 s |
-| views | `evf lef` (Magic) | 4.3 s | 3.9 s |
-| extract | `signoff extract` of inv_4, ebufn_8 and mux2i_4 | 4.4 s | 4.1 s |
-| char | `evf characterise`: inv_4, einvp_8, ebufn_8 and mux2i_4 at tt and at ss, one ngspice process each | 99.3 s | 271.0 s |
-| verilog | `evf verilog` with the typical Liberty | 0.4 s | 0.8 s |
-| cases | seven drawn test cells: synthesis, LEF, and `signoff run --only drc,abutment,lvs,lef` | 17.4 s | 25.9 s |
-| pins | `make pins`: OpenROAD places every row cell in four orientations and routes each pin | 15.7 s | 21.8 s |
-| tristate | `evf three-state`: eight ngspice operating-point runs of the device capacitances and eight turn-off transients, one at a time | 103.2 s | 143.4 s |
-| signoff | `signoff run signoff/evf16.toml`, whole, with four faults | 60.9 s | 136.2 s |
-| total | | 631.2 s | 1011.8 s |
+| install | `.venv` from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, networkx, NumPy, klayout, gdstk, pytest | 33.7 s | 33.3 s |
+| unit | `pytest tests` (825 tests), after drawing and extracting einvp_8, which the three-state tests need | 325.7 s | 293.7 s |
+| breaks | `evf breaks`: the orderer and the brute-force minimum on the 25 netlists of `tests/cases/` | 5.7 s | 6.4 s |
+| synth | `evf synth` of the other five cells, one process each | 34.5 s | 27.6 s |
+| views | `evf lef` (Magic) | 4.9 s | 3.7 s |
+| extract | `signoff extract` of inv_4, ebufn_8 and mux2i_4 | 6.7 s | 4.3 s |
+| char | `evf characterise`: inv_4, einvp_8, ebufn_8 and mux2i_4 at tt and at ss, one ngspice process each | 117.2 s | 263.3 s |
+| verilog | `evf verilog` with the typical Liberty | 0.6 s | 0.9 s |
+| cases | seven drawn test cells: synthesis, LEF, and `signoff run --only drc,abutment,lvs,lef` | 19.4 s | 27.7 s |
+| pins | `make pins`: OpenROAD places every row cell in four orientations and routes each pin | 28.2 s | 26.8 s |
+| tristate | `evf three-state`: eight ngspice operating-point runs of the device capacitances and eight turn-off transients, one at a time | 101.1 s | 103.9 s |
+| block | `make block`: Yosys, OpenROAD from floorplan to parasitics, the KLayout merge, OpenSTA at both corners and the testbench on both netlists | 9.2 s | 13.6 s |
+| signoff | `signoff run signoff/evf16.toml`, whole, with four faults and the routed block | 57.6 s | 143.9 s |
+| total | | 744.5 s | 949.1 s |
 
 The unit tests run one at a time, so they take about as long on 2 cores as on 8. Most of their time goes to ngspice runs, each of which loads the models first: the drive and offstate benches on stand-in cells (six more drive runs than before, for mux2i_4's input, edge and side-level picks), the kit's inv_4 on the drive bench, and three characterisations of einvp_8 at one grid point in copies of the characteriser, one of them clean and two with deliberate test bugs. mux2i_4 takes 150 transients a corner (six arcs: A0 and A1 each with the other data input low and high, and S in each sense), the three-state cells 85 (a disable arc takes one transient a slew) and inv_4 25, so characterisation dominates on 2 cores. The eight runs share the cores, and on 2 cores the step takes about as long as the four largest runs two at a time.
 
 Against the half-site runs at commit 0c4ff5a (534.4 s on 8 cores and 712.8 s on 2), mux2i_4 added 131 s of characterisation on 2 cores and a fourth fault to the sign-off (634.3 s and 1051.6 s at commit 83f3163). Against those, the turn-off disable arcs save 105 s of characterisation on 2 cores, since a three-state cell needs 40 fewer transients a corner, and `evf three-state` takes 58 s (8 cores) and 69 s (2 cores) more for its eight second simulations. The unit tests grew from 733 to 774.
+
+The routed block adds little: 9.2 s on 8 cores and 13.6 s on 2 for `make block`, and about 12 s for its `routed` check in the sign-off (the `make test` run at commit 55838d5). Against the runs at commit 6bf3061 (631.2 s and 1011.8 s), the 8-core total grew by 113 s, most of it in the unit tests (63 s, with 51 more tests) and characterisation (18 s), and the 2-core total fell by 63 s, most of it in the unit tests (40 s) and `evf three-state` (40 s). Neither of those steps changed for the block, so most of the difference is the spread from one run to the next on this shared machine.
 
 The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5) are not part of CI.
 
