@@ -9,6 +9,8 @@ import klayout.db as db
 
 WRITER = "flow/merge_gds.py"
 COMPONENT = re.compile(r"^\s*-\s+\S+\s+(\S+)")
+# The kit's datatypes of a metal's drawing, pin and label shapes
+DRAWING, PIN, LABEL = 20, 16, 5
 
 
 class MergeError(RuntimeError):
@@ -66,12 +68,12 @@ def merge(def_file, lefs, cell_gds, layer_map, top, out):
 
     # Put each port's pin shape on the pin datatype beside its label
     for layer_info in list(layout.layer_infos()):
-        if layer_info.datatype != 5:
+        if layer_info.datatype != LABEL:
             continue
-        drawing = layout.find_layer(layer_info.layer, 20)
+        drawing = layout.find_layer(layer_info.layer, DRAWING)
         if drawing is None:
             continue
-        pin = layout.layer(layer_info.layer, 16)
+        pin = layout.layer(layer_info.layer, PIN)
         labels = top_cell.shapes(layout.find_layer(layer_info))
         region = db.Region(top_cell.shapes(drawing))
         for label in labels.each():
