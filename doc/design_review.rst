@@ -228,7 +228,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Each of the 9 is killed, gone with the line it changed, or named beside the nearest test as not observable.
      - Kills, each shown by applying the change to a copy of the package and running the test there: ``--liberty`` not required (``tests/test_verilog.py::test_cli_without_liberty_fails_and_writes_nothing``), a poly bar twice as tall (``tests/test_geometry.py::test_poly_bar_is_one_licon_high``), a gate with one half left without a pad, now in ``place.py``'s ``_row_nets`` (``tests/test_place.py::test_gate_with_one_half_beside_split_column_takes_its_own_pad``), the disable outputs taken from the wrong arcs (``tests/test_three_state_characterise.py::test_plain_output_has_no_hold_switch``), the extracted-netlist reader running on past ``.ends`` (``tests/test_threestate.py::test_reading_stops_at_the_end_of_the_cell``), and the off-state sweep's swing bound reversed (``test_off_capacitance_keeps_both_sweeps``, which already kills it on the present code). Gone: the orderer's last bound on lone fingers followed from the two limits checked above it, so it never failed and was removed, and the message that named the disable loads left with case D1. Not observable: the flush of ``evf three-state``'s progress lines, named beside ``tests/test_threestate.py::test_command_status_follows_the_rows``. The same ``or`` to ``and`` change on ``place.py``'s ``_full_runs`` line, tried while killing the pad mutant, passed the place, geometry, route, pins and draw tests in a copy. ``tests/test_place.py::test_gate_with_one_half_joins_the_run_of_its_net`` now kills it, shown in a copy the same way.
    * - B1
-     - The block router dropped li1 to met1 vias 0.06 um from a cell's own mcons (22 ``mcon.2`` faults in Magic's DRC and 11 ``ct.2`` in KLayout's, first at (15.62, 68.17) um), because Magic's LEF lists no cut layer. ``make pins`` had passed, because OpenROAD checks only the cuts that it draws itself.
+     - The block router dropped li1 to met1 vias 0.06 um from a cell's own mcons (22 ``mcon.2`` faults in Magic's DRC and 11 ``ct.2`` in KLayout's, first at (15.62, 68.17) um, in ``signoff run --only routed`` on the working tree before commit b89cb84), because Magic's LEF lists no cut layer. ``make pins`` had passed, because OpenROAD checks only the cuts that it draws itself.
      - high
      - ``evf lef`` adds the cell's mcons to the macro's OBS, so the router keeps ct.2 from them.
      - ``tests/test_lef.py``: the cuts of a drawn cell in its LEF, an OBS made where there was none, a cell without cuts, a cut that is not a box, a garbled LEF and a missing GDS. The sign-off's ``routed`` check then found no DRC violation (the run of case 7).
@@ -243,7 +243,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Before the final check the script reads ``flow/three_state.v``, which declares the outputs of ``ebufn_8`` and ``einvp_8`` as inout, and such ports are not counted against each other. A bus bit driven by a three-state cell and an ordinary output at once also passes the check, so the testbench expects the bus to float with every source disabled.
      - ``tests/test_block.py::test_synthesis_checks_the_bus_as_doubly_driven_without_the_declarations`` (the check fails in a copy without them), ``test_testbench_catches_an_enable_without_its_inverter`` and ``test_testbench_catches_two_enables_exchanged``.
    * - B4
-     - ``tap_2`` tied its wells to li1 pins VPB and VNB that nothing joined to the rails, so in the block every well floated: the sign-off's ``routed`` LVS found 178 NFET bodies on an untied substrate and the PFET bodies on n-wells of their own, none of them on VPWR.
+     - ``tap_2`` tied its wells to li1 pins VPB and VNB that nothing joined to the rails, so in the block every well floated: the sign-off's ``routed`` LVS found 178 NFET bodies on an untied substrate and the PFET bodies on n-wells of their own, none of them on VPWR (``signoff run --only routed`` on the working tree before commit 25b708b, after the fix of case B1).
      - high
      - ``tap_2`` ties the ptap to VGND and the ntap to VPWR on li1 inside the cell, and its only ports are VGND and VPWR, as in the kit's ``tapvpwrvgnd_1``.
      - ``tests/test_geometry.py`` and ``tests/test_draw.py`` check that each tie's li1 reaches its rail on the rail's net, and ``tests/test_synth.py`` refuses tap cell files with other ports. ``signoff run --only drc,abutment,lvs,lef,original`` passes for ``tap_2`` and every other cell, and the ``routed`` LVS matches 356 devices (the run of case 7).

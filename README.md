@@ -177,7 +177,7 @@ The tests apply two deliberate test bugs to a copy of the characteriser and simu
 
 Sources 0 and 1 drive the bus through `ebufn_8`, and sources 2 and 3 through `einvp_8` on inverted data, so that the bus carries true data. The read path is a `mux2i_4` followed by an `inv_4`. In the specification the sources are registered, but `dfxtp_4` is not built yet, so their data come from the input ports (`brief:block:registers` in `signoff/pending`).
 
-Yosys (`flow/synth.ys`) turns the `z` branches into three-state buffers with `tribuf` before `synth` merges them, maps each `$_TBUF_` to an `ebufn_8` behind an inverter on its enable (`flow/map_tbuf.v`), and maps the remaining inverters and multiplexers to `inv_4` and to `mux2i_4` with `inv_4` (`flow/map_gates.v`). `abc -liberty` is not used, because it refuses a library whose only combinational cells are an inverter and a multiplexer ("Library with only 2 cell classes cannot be used", seen with Yosys 0.69 on this library), so the mapping is done by `techmap` until the library holds a NAND or NOR cell (`brief:block:abc_liberty`). The `einvp_8` drivers are instantiated by name. The mapped netlist goes to `build/block/synth.v`, and its statistics must list no generic `$_` cell.
+Yosys (`flow/synth.ys`) turns the `z` branches into three-state buffers with `tribuf` before `synth` merges them, maps each `$_TBUF_` to an `ebufn_8` behind an inverter on its enable (`flow/map_tbuf.v`), and maps the remaining inverters and multiplexers to `inv_4` and to `mux2i_4` with `inv_4` (`flow/map_gates.v`). `abc -liberty` is not used, because it refuses a library whose only combinational cells are an inverter and a multiplexer ("Library with only 2 cell classes cannot be used", seen with Yosys 0.69 on the typical Liberty committed at commit a54f546), so the mapping is done by `techmap` until the library holds a NAND or NOR cell (`brief:block:abc_liberty`). The `einvp_8` drivers are instantiated by name. The mapped netlist goes to `build/block/synth.v`, and its statistics must list no generic `$_` cell.
 
 The script ends with `check -mapped -assert`. Yosys counts every output as a driver and has no notion of a three-state output, so before that check the script reads `flow/three_state.v`, which declares the outputs of `ebufn_8` and `einvp_8` as inout. The shared bus then passes, while any wire with two ordinary drivers, an undriven wire, a loop or an unmapped cell still fails. Note that a bus driven by a three-state cell and by an ordinary output at once also passes this check. The gate-level testbench catches that case, because it expects the bus to float with every source disabled.
 
