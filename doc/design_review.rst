@@ -243,7 +243,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Before the final check the script reads ``flow/three_state.v``, which declares the outputs of ``ebufn_8`` and ``einvp_8`` as inout, and such ports are not counted against each other. A bus bit driven by a three-state cell and an ordinary output at once also passes the check, so the testbench expects the bus to float with every source disabled.
      - ``tests/test_block.py::test_synthesis_checks_the_bus_as_doubly_driven_without_the_declarations`` (the check fails in a copy without them), ``test_testbench_catches_an_enable_without_its_inverter`` and ``test_testbench_catches_two_enables_exchanged``.
    * - B4
-     - ``tap_2`` tied its wells to li1 pins VPB and VNB that nothing joined to the rails, so in the block every well floated: the sign-off's ``routed`` LVS found 178 NFET bodies on an untied substrate and the PFET bodies on n-wells of their own, none of them on VPWR (``signoff run --only routed`` on the working tree before commit 25b708b, after the fix of case B1).
+     - ``tap_2`` tied its wells to li1 pins VPB and VNB that nothing joined to the rails, so in the block every well floated: the sign-off's ``routed`` LVS found 178 NFET bodies on an untied substrate and the PFET bodies on n-wells of their own, none of them on VPWR (``signoff run --only routed`` on the working tree before commit 13f9c41, after the fix of case B1).
      - high
      - ``tap_2`` ties the ptap to VGND and the ntap to VPWR on li1 inside the cell, and its only ports are VGND and VPWR, as in the kit's ``tapvpwrvgnd_1``.
      - ``tests/test_geometry.py`` and ``tests/test_draw.py`` check that each tie's li1 reaches its rail on the rail's net, and ``tests/test_synth.py`` refuses tap cell files with other ports. ``signoff run --only drc,abutment,lvs,lef,original`` passes for ``tap_2`` and every other cell, and the ``routed`` LVS matches 356 devices (the run of case 7).
