@@ -60,6 +60,22 @@ class GateColumn:
         return self.n is not None and self.p is not None and self.n.gate != self.p.gate
 
 
+def row_gaps(chain, row):
+    """Gaps of one row ("n" or "p") inside a chain: (first gap column, column after the gap,
+    net on the left, net on the right) for every run of columns without a finger in that row
+    that has a finger of that row on both sides; a gap at a row end has one side only"""
+    found = []
+    last = None
+    for index, column in enumerate(chain):
+        if getattr(column, row) is None:
+            continue
+        if last is not None and index > last + 1:
+            found.append((last + 1, index, getattr(chain[last], f"{row}_right"),
+                          getattr(column, f"{row}_left")))
+        last = index
+    return found
+
+
 @dataclass
 class Order:
     chains: list = field(default_factory=list)
@@ -67,8 +83,14 @@ class Order:
     complete: bool = True
 
     @property
+    def gap_breaks(self):
+        """Row gaps inside a chain between two different nets, each a diffusion break"""
+        return sum(1 for chain in self.chains for row in ("n", "p")
+                   for _, _, left, right in row_gaps(chain, row) if left != right)
+
+    @property
     def breaks(self):
-        return max(len(self.chains) - 1, 0)
+        return max(len(self.chains) - 1, 0) + self.gap_breaks
 
     @property
     def columns(self):
