@@ -13,7 +13,7 @@ EMPTY = "empty"
 
 # Reasons for an empty half site
 WIDTH_STEP = "width step"
-SPLIT_NEIGHBOUR = "pad beside a split column"
+PAD_NEIGHBOUR = "pad beside a pad of another net"
 BREAK = "diffusion break"
 
 KINDS = ("nmos", "pmos")
@@ -98,9 +98,7 @@ class _Joint:
 
 
 class _NeedGap(Exception):
-    def __init__(self, index):
-        super().__init__(index)
-        self.index = index
+    pass
 
 
 def _terminal_counts(order):
@@ -258,7 +256,7 @@ def _by_centre(run, candidates):
 
 
 def _plan_bars(gates, close, rows):
-    """Bars and their licons; raise _NeedGap where a pad cannot stand beside its neighbour"""
+    """Bars and their licons, chosen greedily; raise _NeedGap where a bar finds no licon"""
     runs, chosen = _choose_rows(gates, close, rows)
     nets = _row_nets(gates, rows, runs, chosen)
     bars = _bar_runs(nets, rows)
@@ -296,9 +294,7 @@ def _plan_bars(gates, close, rows):
         net = nets[run[0]][row]
         free = [index for index in run if not conflicts(index, row, net)]
         if not free:
-            index = _by_centre(run, run)[0]
-            neighbour = conflicts(index, row, net)[0]
-            raise _NeedGap(min(index, neighbour))
+            raise _NeedGap()
         place_licon(_by_centre(run, free)[0], row, net, taken[key])
 
     # Add a second licon where it fits
@@ -316,6 +312,106 @@ def _plan_bars(gates, close, rows):
 
     return [(nets[run[0]][row], row, run, sorted(taken[key]))
             for key, (row, run) in enumerate(bars)]
+
+
+def _gate_options(gate):
+    """Gate net and licon of each contact row that one gate may take, lower row first"""
+    if gate.split:
+        return [((gate.n_gate, low), (gate.p_gate, high))
+                for low in (True, False) for high in (True, False)]
+    net = gate.n_gate or gate.p_gate
+    return ([((net, licon), (None, False)) for licon in (True, False)]
+            + [((None, False), (net, licon)) for licon in (True, False)])
+
+
+def _advance(state, option, near):
+    """Bars of both rows after one more gate: the new state with the single-licon bars closed,
+    the bars opened and the pads begun, or None where the gate cannot take that option"""
+    rows, singles, opened, pads = [], 0, 0, 0
+    for (net, licon, count), (new_net, new_licon) in zip(state, option):
+        if near and licon and new_licon and net != new_net:
+            return None
+        if new_net is not None and new_net == net:
+            if new_licon and count == 2:
+                return None
+            pads += new_licon and not (licon and near)
+            rows.append((new_net, new_licon, count + new_licon))
+            continue
+        if net is not None and count == 0:
+            return None
+        singles += count == 1
+        opened += new_net is not None
+        pads += new_licon
+        rows.append((new_net, new_licon, int(new_licon)))
+    return tuple(rows), singles, opened, pads
+
+
+def _search_bars(name, gates, close, rows, gaps):
+    """Bars and licons that part the fewest joints, over every row and licon choice of every
+    gate. A joint of a one-column gap between two nets (gaps holds the gap's gate index) is
+    parted on one side or the other. Return the plan and the reason of each parted joint."""
+    # Cost: parted joints, single-licon bars, bars, pads, breaks parted before their gap,
+    # whole gates on the upper row
+    empty = ((None, False, 0), (None, False, 0))
+    layers = [{(empty, False): ((0,) * 6, None)}]
+    for index, gate in enumerate(gates):
+        joint = index - 1
+        layer = {}
+        parts = (False, True) if joint >= 0 and close[joint] else (False,)
+        for (state, parted_before), (cost, _) in layers[-1].items():
+            for part in parts:
+                if joint in gaps and not (part or parted_before):
+                    continue
+                near = joint >= 0 and close[joint] and not part
+                for option in _gate_options(gate):
+                    step = _advance(state, option, near)
+                    if step is None:
+                        continue
+                    after, singles, opened, pads = step
+                    upper = not gate.split and option[0][0] is None
+                    late = joint in gaps and not part
+                    total = tuple(a + b for a, b in zip(
+                        cost, (part, singles, opened, pads, late, upper)))
+                    key = (after, part)
+                    if key not in layer or total < layer[key][0]:
+                        layer[key] = (total, ((state, parted_before), option, part))
+        layers.append(layer)
+
+    # Close the last bars
+    best = None
+    for key, (cost, _) in layers[-1].items():
+        state, _ = key
+        if any(net is not None and count == 0 for net, _, count in state):
+            continue
+        total = (cost[0], cost[1] + sum(count == 1 for _, _, count in state)) + cost[2:]
+        if best is None or total < best[0]:
+            best = (total, key)
+    if best is None:
+        raise PlaceError(f"{name}: no poly contact plan after parting every gate")
+
+    # Walk back through the choices
+    options, parted = [], set()
+    key = best[1]
+    for index in range(len(gates), 0, -1):
+        _, (previous, option, part) = layers[index][key]
+        options.append(option)
+        if part:
+            parted.add(index - 2)
+        key = previous
+    options.reverse()
+
+    nets = [{row: net for row, (net, _) in zip(rows, option) if net is not None}
+            for option in options]
+    plan = []
+    for row, run in _bar_runs(nets, rows):
+        position = rows.index(row)
+        licons = [index for index in run if options[index][position][1]]
+        plan.append((nets[run[0]][row], row, run, licons))
+
+    reasons = {(gap if gap in parted else gap - 1): BREAK for gap in gaps}
+    for joint in parted:
+        reasons.setdefault(joint, PAD_NEIGHBOUR)
+    return plan, reasons
 
 
 # Placement
@@ -404,19 +500,14 @@ def place(name, order, template, ports=()):
     rows = tuple(template.middle.poly_contact_rows)
     gate_columns = [column for _, column in sequence]
 
-    # Part neighbouring gates until every bar has a licon
-    for _ in range(len(sequence) + 1):
-        close = [joint is not None and not joint.reason for joint in joints]
-        try:
-            plan = _plan_bars(gate_columns, close, rows)
-            break
-        except _NeedGap as need:
-            joint = joints[need.index]
-            joint.reason = SPLIT_NEIGHBOUR
-            for kind in joint.nets:
-                joint.sides[kind] = joint.sides.get(kind, "left")
-    else:
-        raise PlaceError(f"{name}: no poly contact plan after parting every gate")
+    # Part gates only where the greedy plan leaves a bar without a licon
+    close = [joint is not None and not joint.reason for joint in joints]
+    try:
+        plan = _plan_bars(gate_columns, close, rows)
+    except _NeedGap:
+        plan, reasons = _search_bars(name, gate_columns, close, rows, set())
+        for index, reason in reasons.items():
+            joints[index].reason = reason
 
     columns, last = _columns(order, joints, template)
 

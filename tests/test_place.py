@@ -4,14 +4,15 @@ import pytest
 
 from everyfinger import template as rule_table
 from everyfinger.model import Finger, GateColumn, Order
-from everyfinger.place import (BREAK, CONTACT, EMPTY, GATE, NODE, SPLIT_NEIGHBOUR, WIDTH_STEP, _full_runs,
+from everyfinger.place import (BREAK, CONTACT, EMPTY, GATE, NODE, PAD_NEIGHBOUR, WIDTH_STEP, _full_runs,
                                PlaceError, place)
 
 T = rule_table.load()
 PITCH = T.columns.pitch
 SITE = T.row.site_width
 LOW, HIGH = T.middle.poly_contact_rows
-PORTS = ("A", "B", "CLK", "CLK_B", "D", "TE", "TE_B", "Y", "VGND", "VNB", "VPB", "VPWR")
+PORTS = ("A", "A0", "B", "C", "CLK", "CLK_B", "D", "S", "S_B", "TE", "TE_B", "Y",
+         "VGND", "VNB", "VPB", "VPWR")
 
 
 def column(n=None, p=None, wn=None, wp=None):
@@ -219,7 +220,7 @@ def test_lone_gate_beside_split_column_of_other_nets(chain):
     """Both pad rows of the split column are taken, so the lone gate's pad needs room"""
     placement = place("clocked", Order([chain]), T, ports=PORTS)
     empty = [c for c in placement.columns if c.kind == EMPTY]
-    assert [c.reason for c in empty] == [SPLIT_NEIGHBOUR]
+    assert [c.reason for c in empty] == [PAD_NEIGHBOUR]
     gates = placement.gate_columns()
     assert gates[1].x - gates[0].x == pytest.approx(3 * PITCH)
     assert placement.width == pytest.approx(5 * SITE)
@@ -233,7 +234,7 @@ def test_gate_with_one_half_beside_split_column_takes_its_own_pad(half):
     lone = column(n=("n1", "D", "Y")) if half == "nmos" else column(p=("p1", "D", "Y"))
     placement = place("lone", Order([[split, lone]]), T, ports=PORTS)
     print(layout(placement))
-    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [SPLIT_NEIGHBOUR]
+    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [PAD_NEIGHBOUR]
     assert [bar.licons for bar in placement.bars if bar.net == "D"] == [
         (placement.gate_columns()[1].slot,)]
     check_bars(placement)
@@ -266,7 +267,35 @@ def test_two_split_columns_of_crossed_nets_are_parted():
     first = column(("VGND", "CLK", "n1"), ("VPWR", "CLK_B", "p1"))
     second = column(("n1", "CLK_B", "Y"), ("p1", "CLK", "Y"))
     placement = place("split", Order([[first, second]]), T, ports=PORTS)
-    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [SPLIT_NEIGHBOUR]
+    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [PAD_NEIGHBOUR]
+    check_bars(placement)
+
+
+def test_crossed_split_columns_in_a_mux_are_parted():
+    """A0, S_B over S, S over S_B, A1: each split pad faces a pad of another net"""
+    chain = [column(("VGND", "A0", "n0"), ("VPWR", "A0", "p0")),
+             column(("n0", "S_B", "Y"), ("p0", "S", "Y")),
+             column(("Y", "S", "n1"), ("Y", "S_B", "p1")),
+             column(("n1", "A1", "VGND"), ("p1", "A1", "VPWR"))]
+    placement = place("mux2i", Order([chain]), T, ports=PORTS + ("A1",))
+    reasons = [c.reason for c in placement.columns if c.kind == EMPTY]
+    print(f"mux2i split order: {len(reasons)} empty half sites, {placement.slots} half sites")
+    assert reasons == [PAD_NEIGHBOUR] * 3
+    gates = placement.gate_columns()
+    assert [b.slot - a.slot for a, b in zip(gates, gates[1:])] == [3, 3, 3]
+    check_bars(placement)
+
+
+def test_gate_beside_split_column_whose_bar_takes_its_licon_away():
+    """A0's pad stands on row 7 beside S's bar, whose licon sits on the next gate"""
+    chain = [column(("VGND", "A0", "n0"), ("VPWR", "A0", "p0")),
+             column(("n0", "S_B", "Y"), ("p0", "S", "Y")),
+             column(("Y", "S", "VGND"), ("Y", "S", "VPWR"))]
+    placement = place("away", Order([chain]), T, ports=PORTS)
+    print(layout(placement), [(bar.net, bar.row, bar.licons) for bar in placement.bars])
+    assert EMPTY not in kinds(placement)
+    [s_bar] = [bar for bar in placement.bars if bar.net == "S"]
+    assert (s_bar.row, s_bar.slots, s_bar.licons) == (HIGH, (5, 7), (7,))
     check_bars(placement)
 
 
@@ -321,3 +350,4 @@ def test_gate_with_one_half_joins_the_run_of_its_net(half):
     runs = _full_runs([whole, lone, other])
     print(f"runs of A A B with the second {half} only: {runs}")
     assert runs == [[0, 1], [2]]
+
