@@ -149,6 +149,11 @@ def _diffusion(geometry, placement, template, routing):
     for _, _, _, x, y0, y1 in routing.nodes:
         geometry.add("diff", x - contact_half, y0, x + contact_half, y1, None)
 
+    # Run joined strips on under their gap columns
+    for join in placement.joins:
+        y0, y1 = t.finger_span(join.kind, join.w)
+        geometry.add("diff", t.column_x(join.slots[0]), y0, t.column_x(join.slots[1]), y1, None)
+
     for strip in routing.strips:
         geometry.add("diff", strip.x - contact_half, strip.y0, strip.x + contact_half,
                      strip.y1, strip.net)

@@ -4,7 +4,7 @@ import math
 from collections import Counter
 from dataclasses import dataclass, field
 
-from .model import GateColumn
+from .model import GateColumn, row_gaps
 
 CONTACT = "contact"
 NODE = "node"
@@ -17,6 +17,7 @@ PAD_NEIGHBOUR = "pad beside a pad of another net"
 BREAK = "diffusion break"
 
 KINDS = ("nmos", "pmos")
+ROWS = {"nmos": "n", "pmos": "p"}
 
 
 class PlaceError(ValueError):
@@ -62,6 +63,15 @@ class Bar:
         return found
 
 
+@dataclass(frozen=True)
+class Join:
+    """Diffusion of one row running on under the gap columns between two node columns of one net"""
+    kind: str
+    net: str
+    slots: tuple
+    w: float
+
+
 @dataclass
 class Placement:
     name: str
@@ -72,6 +82,7 @@ class Placement:
     bars: list = field(default_factory=list)
     pitch: float = 0.23
     notes: list = field(default_factory=list)
+    joins: list = field(default_factory=list)
 
     @property
     def slots(self):
@@ -159,11 +170,38 @@ def _check(name, order):
         for column in chain:
             if column.n is None and column.p is None:
                 raise PlaceError(f"{name}: a gate column has neither an N nor a P finger")
+
+        # Refuse neighbouring fingers of one row on different nets, which only a gap may part
         for left, right in zip(chain, chain[1:]):
             for row, a, b in (("N", left.n and right.n and left.n_right, right.n_left),
                               ("P", left.p and right.p and left.p_right, right.p_left)):
                 if a and a != b:
                     raise PlaceError(f"{name}: {row} diffusion {a} meets {b} with no break")
+
+
+@dataclass(frozen=True)
+class _Gap:
+    """Gate columns without a finger of one row between two fingers of that row, by gate index"""
+    kind: str
+    first: int
+    resume: int
+    left: str
+    right: str
+
+    @property
+    def joins(self):
+        return self.left == self.right
+
+
+def _gaps(order):
+    found = []
+    offset = 0
+    for chain in order.chains:
+        for kind, row in ROWS.items():
+            for first, resume, left, right in row_gaps(chain, row):
+                found.append(_Gap(kind, offset + first, offset + resume, left, right))
+        offset += len(chain)
+    return found
 
 
 # Poly contacts
@@ -491,6 +529,17 @@ def _columns(order, joints, template):
     return columns, slot
 
 
+def _joins(gaps, gates, slots):
+    """Diffusion under each gap between two fingers of one net, at the narrower finger's height"""
+    joins = []
+    for gap in gaps:
+        if gap.joins:
+            widths = [_finger(gates[index], gap.kind).w for index in (gap.first - 1, gap.resume)]
+            span = (slots[gap.first - 1] + 1, slots[gap.resume] - 1)
+            joins.append(Join(gap.kind, gap.left, span, min(widths)))
+    return joins
+
+
 def place(name, order, template, ports=()):
     """Put every gate and diffusion node on its half site, with poly bars and contacts"""
     ports = set(ports)
@@ -499,13 +548,30 @@ def place(name, order, template, ports=()):
     sequence, joints = _gate_sequence(order, counts, gates, ports)
     rows = tuple(template.middle.poly_contact_rows)
     gate_columns = [column for _, column in sequence]
+    gaps = _gaps(order)
 
-    # Part gates only where the greedy plan leaves a bar without a licon
+    # Contact a joined gap's node on both sides, where it needs a contact at all
+    for gap in gaps:
+        if gap.joins:
+            contact = _needs_contact(gap.left, 2, counts, gates, ports)
+            joints[gap.first - 1].contacts[gap.kind] = contact
+            joints[gap.resume - 1].contacts[gap.kind] = contact
+
+    # Find the one-column gaps between two nets that no half site parts yet
+    breaks = sorted({gap.first for gap in gaps if not gap.joins and gap.resume - gap.first == 1
+                     and not joints[gap.first - 1].reason and not joints[gap.first].reason})
+
+    # Try the default half sites first: one at the joint where each such row resumes
+    for index in breaks:
+        joints[index].reason = BREAK
     close = [joint is not None and not joint.reason for joint in joints]
     try:
         plan = _plan_bars(gate_columns, close, rows)
     except _NeedGap:
-        plan, reasons = _search_bars(name, gate_columns, close, rows, set())
+        for index in breaks:
+            joints[index].reason = ""
+        close = [joint is not None and not joint.reason for joint in joints]
+        plan, reasons = _search_bars(name, gate_columns, close, rows, set(breaks))
         for index, reason in reasons.items():
             joints[index].reason = reason
 
@@ -523,4 +589,5 @@ def place(name, order, template, ports=()):
     notes = [f"empty half site at x = {column.x:.3f} um: {column.reason}"
              for column in columns if column.kind == EMPTY]
     return Placement(name=name, width=width, columns=columns, ports=tuple(sorted(ports)),
-                     breaks=order.breaks, bars=bars, pitch=pitch, notes=notes)
+                     breaks=order.breaks, bars=bars, pitch=pitch, notes=notes,
+                     joins=_joins(gaps, gate_columns, gate_slots))

@@ -173,6 +173,10 @@ def _build(placement, template):
     for net, y in (("VGND", 0.0), ("VPWR", height)):
         _keep_off(grid, net, 0.0, y - li_half, placement.width, y + li_half)
 
+    # Merge the strips joined under a gap column into one terminal
+    joined = {(slot, join.kind): join.slots[0] for join in placement.joins for slot in join.slots}
+    terminals = {}
+
     # Supply contacts straight to their rail, the others as terminals
     for strip in routing.strips:
         x0, x1 = strip.x - li_half, strip.x + li_half
@@ -191,6 +195,11 @@ def _build(placement, template):
         if not nodes:
             raise RouteError(f"{placement.name}: the {strip.kind} contact of {strip.net} "
                              f"at slot {strip.slot} reaches no track")
+        key = (joined.get((strip.slot, strip.kind), strip.slot), strip.kind)
+        if key in terminals:
+            terminals[key] |= nodes
+            continue
+        terminals[key] = nodes
         grid.terminals.setdefault(strip.net, []).append(nodes)
 
     # Poly contacts: each bar is one terminal, its licons joined through the poly
