@@ -421,3 +421,67 @@ def test_fill_notches(swap, gap, overlap, other, filled):
     cell.rects = [Rect("met1", r.y0, r.x0, r.y1, r.x1, r.net) for r in pair]
     fill_notches(cell, "met1", T.rule("m1.2"), T.rule("m1.1"))
     assert bool(cell.rects[2:]) is filled
+
+
+def row_region(cell, kind):
+    """Diffusion of one row, merged"""
+    import klayout.db as db
+
+    row = T.nmos if kind == "nmos" else T.pmos
+    region = db.Region()
+    for r in layer(cell, "diff"):
+        if r.y0 >= row.diff_bottom - SLACK and r.y1 <= row.diff_top + SLACK:
+            region.insert(db.DBox(r.x0, r.y0, r.x1, r.y1).to_itype(0.001))
+    return region.merged()
+
+
+def gap_cell(resume, wide=False, extra_ports=()):
+    """A over A, C on a P finger alone, then B over B whose N finger starts on resume"""
+    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1"), wide),
+             column(p=("p1", "C", "p2")),
+             column((resume, "B", "Y" if resume == "n1" else "n1"), ("p2", "B", "Y"))]
+    ports = ("A", "B", "C", "Y") + extra_ports + SUPPLIES
+    placement = place("gap", Order([chain]), T, ports=ports)
+    print(f"drawing an N gap between n1 and {resume}")
+    return placement, logic_cell(placement, route(placement, T), T)
+
+
+def test_row_gap_between_two_nets_keeps_break_spacing():
+    _, cell = gap_cell("Y")
+    islands = list(row_region(cell, "nmos").each())
+    assert len(islands) == 2
+    left, right = sorted((island.bbox() for island in islands), key=lambda box: box.left)
+    space = (right.left - left.right) * 0.001
+    print(f"N islands {space:.3f} um apart")
+    assert space >= T.derived.break_gap - SLACK
+    assert len(list(row_region(cell, "pmos").each())) == 1
+
+
+@pytest.mark.parametrize("wide, ports", [(False, ()), (True, ()), (False, ("n1",))],
+                         ids=["equal", "wide left", "contacted"])
+def test_row_gap_between_equal_nets_is_one_strip(wide, ports):
+    placement, cell = gap_cell("n1", wide, ports)
+    [strip] = list(row_region(cell, "nmos").each())
+    box = strip.bbox()
+    print(f"N strip from x = {box.left * 0.001:.3f} to {box.right * 0.001:.3f} um")
+    assert gate_faults(cell) == []
+    assert spacing_faults(layer(cell, "li1"), T.rule("li.3")) == []
+
+    # Check that the gap column's poly and its licon keep off the joined strip
+    [join] = placement.joins
+    [x] = [c.x for c in placement.gate_columns() if join.slots[0] < c.slot < join.slots[1]]
+    top = max(r.y1 for r in layer(cell, "diff") if r.y1 <= T.nmos.diff_top + SLACK)
+    poly = [r for r in layer(cell, "poly") if r.x0 < x < r.x1]
+    assert min(r.y0 for r in poly) - top >= T.rule("poly.4") + T.raw["yield"]["margin"] - SLACK
+    licons = [cut for cut in cell.cuts if cut.bottom == "poly" and abs(cut.x - x) < SLACK]
+    assert all(cut.y - T.rule("licon.1") / 2 - top >= T.rule("licon.14") - SLACK for cut in licons)
+
+
+def test_row_end_gap_draws_no_more_diffusion():
+    chain = [column(("VGND", "A", "Y"), ("VPWR", "A", "Y")), column(p=("Y", "A", "VPWR"))]
+    placement = place("row end", Order([chain]), T, ports=("A", "Y") + SUPPLIES)
+    cell = logic_cell(placement, route(placement, T), T)
+    [strip] = list(row_region(cell, "nmos").each())
+    node = placement.columns[2]
+    print(f"N strip ends at x = {strip.bbox().right * 0.001:.3f} um")
+    assert strip.bbox().right * 0.001 == pytest.approx(node.x + T.derived.contact_half_width)

@@ -351,3 +351,98 @@ def test_gate_with_one_half_joins_the_run_of_its_net(half):
     print(f"runs of A A B with the second {half} only: {runs}")
     assert runs == [[0, 1], [2]]
 
+
+def test_gaps_inside_a_chain_pass_the_check():
+    """A one-row column may stand between two fingers of either net; only neighbours must share"""
+    for right in ("n1", "Y"):
+        chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")), column(p=("p1", "C", "p2")),
+                 column((right, "B", "VGND" if right == "Y" else "Y"), ("p2", "B", "Y"))]
+        place("gap", Order([chain]), T, ports=PORTS)
+
+
+@pytest.mark.parametrize("row", ["N", "P"])
+def test_neighbours_on_different_nets_fail(row):
+    n_net, p_net = ("n2", "p1") if row == "N" else ("n1", "p2")
+    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
+             column((n_net, "B", "Y"), (p_net, "B", "Y"))]
+    with pytest.raises(PlaceError, match=f"{row} diffusion"):
+        place("garbled", Order([chain]), T, ports=PORTS)
+
+
+def gap_chain(resume, wide=None):
+    """A over A, a P finger alone on C, then B over B whose N finger starts on resume"""
+    return [column(("VGND", "A", "n1"), ("VPWR", "A", "p1"), wn=wide),
+            column(p=("p1", "C", "p2")),
+            column((resume, "B", "Y" if resume == "n1" else "n1"), ("p2", "B", "Y"))]
+
+
+def test_row_gap_between_two_nets_takes_a_half_site():
+    joined = place("joined", Order([gap_chain("n1")]), T, ports=PORTS)
+    parted = place("parted", Order([gap_chain("Y")]), T, ports=PORTS)
+    print(f"N gap joined: {joined.slots} half sites, parted: {parted.slots}")
+    # The width rounds up to whole sites, so one half site more is one site more here
+    assert parted.columns[-1].slot == joined.columns[-1].slot + 1
+    assert parted.slots == joined.slots + 2
+    assert [c.reason for c in parted.columns if c.kind == EMPTY] == [BREAK]
+    assert parted.notes == [f"empty half site at x = {6 * PITCH:.3f} um: {BREAK}"]
+
+    # Check that the N contact columns stand 0.69 um apart, for 0.44 um of diffusion spacing
+    n_contacts = [c for c in parted.columns if c.n_net and c.kind != GATE]
+    pairs = [(a.slot, b.slot) for a, b in zip(n_contacts, n_contacts[1:]) if b.slot - a.slot > 2]
+    assert pairs == [(4, 4 + T.derived.break_pitches)]
+
+    # Check that the resuming N node and the P node share the column after the half site
+    assert [(c.kind, c.n_net, c.p_net) for c in parted.columns if c.slot in (6, 7, 8)] == [
+        (EMPTY, None, None), (CONTACT, "Y", "p2"), (GATE, None, None)]
+    check_bars(parted)
+
+
+def test_row_gap_between_equal_nets_runs_the_strip_on():
+    placement = place("joined", Order([gap_chain("n1", wide=T.max_w("nmos"))]), T, ports=PORTS)
+    print(layout(placement), placement.joins)
+    assert EMPTY not in kinds(placement)
+    [join] = placement.joins
+    assert (join.kind, join.net, join.slots, join.w) == ("nmos", "n1", (4, 6), T.min_w("nmos"))
+
+    # Leave n1 without licons, as it joins only the two N fingers
+    assert [(c.n_net, c.n_contact) for c in placement.columns if c.slot in join.slots] == [
+        ("n1", False), ("n1", False)]
+
+
+def test_joined_gap_keeps_licons_on_both_sides():
+    placement = place("joined", Order([gap_chain("n1")]), T, ports=PORTS + ("n1",))
+    assert [(c.kind, c.n_net, c.n_contact) for c in placement.columns if c.slot in (4, 6)] == [
+        (CONTACT, "n1", True), (CONTACT, "n1", True)]
+
+
+def test_long_gap_between_two_nets_needs_no_half_site():
+    chain = gap_chain("Y")
+    chain.insert(2, column(p=("p2", "D", "p3")))
+    chain[3] = column(("Y", "B", "n1"), ("p3", "B", "Y"))
+    placement = place("long", Order([chain]), T, ports=PORTS)
+    assert EMPTY not in kinds(placement)
+    assert placement.joins == []
+
+
+def test_row_end_gap_is_drawn_as_before():
+    chain = [inverter(wp=T.max_w("pmos")), column(p=("Y", "A", "VPWR"), wp=T.max_w("pmos"))]
+    placement = place("row end", Order([chain]), T, ports=PORTS)
+    assert layout(placement) == [
+        (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, "Y", "Y"), (GATE, None, None),
+        (CONTACT, None, "VPWR")]
+    assert placement.joins == [] and placement.breaks == 0
+    assert placement.width == pytest.approx(4 * SITE)
+
+
+def test_gap_break_shares_a_half_site_with_a_pad_neighbour():
+    """A lone P gate beside a split column needs room anyway; that half site also parts the N row"""
+    chain = [column(("VGND", "CLK", "n1"), ("VPWR", "CLK_B", "p1")),
+             column(p=("p1", "D", "p2")),
+             column(("Y", "A", "VGND"), ("p2", "A", "Y"))]
+    placement = place("shared", Order([chain]), T, ports=PORTS)
+    reasons = [c.reason for c in placement.columns if c.kind == EMPTY]
+    print(layout(placement), reasons)
+    assert reasons == [BREAK]
+    n_contacts = [c.slot for c in placement.columns if c.n_net and c.kind != GATE]
+    assert n_contacts == [2, 4, 7, 9]
+    check_bars(placement)
