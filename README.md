@@ -15,10 +15,12 @@ The placer leaves one empty half site in three places. The columns after it then
 | where | why |
 | --- | --- |
 | neighbouring fingers differ in W | the narrow finger's poly endcap would be 0.03 um from the wide strip (poly.4). The contact column goes beside the narrow finger, at its height |
-| a gate's only pad would stand beside a split column that carries neither of its nets | pads 0.27 um wide on gates 0.46 um apart are 0.19 um apart (poly.2) |
-| a diffusion break | the contact columns on either side are 0.69 um apart, for 0.44 um of diffusion spacing (difftap.3 plus the margin) |
+| a gate's only pad would stand in the same row beside a pad of another net, as beside a split column or between two crossed split columns | pads 0.27 um wide on gates 0.46 um apart are 0.19 um apart (poly.2) |
+| a diffusion break, including a row gap between two nets | the contact columns on either side are 0.69 um apart, for 0.44 um of diffusion spacing (difftap.3 plus the margin) |
 
-Gates of one net that sit side by side are joined by a poly bar in a contact row (k = 5 or k = 7), and the bar carries two licons where they fit, on neighbouring gates whose pads merge. A gate whose bar cannot take a licon beside its neighbours' pads is parted from them by the empty half site above. A split column, whose N and P halves carry different gate nets, is contacted on row 5 below and row 7 above. A pad's li1 is 0.33 um wide and 0.17 um high.
+Gates of one net that sit side by side are joined by a poly bar in a contact row (k = 5 or k = 7), and the bar carries two licons where they fit, on neighbouring gates whose pads merge. A split column, whose N and P halves carry different gate nets, is contacted on row 5 below and row 7 above. A pad's li1 is 0.33 um wide and 0.17 um high. The placer chooses rows and licons greedily first. Where that leaves a bar without a licon, it searches every row and licon choice of every gate for the plan that parts the fewest gates, then has the fewest bars with one licon. Two crossed split columns (S_B over S beside S over S_B) are always parted, but a gate beside a split column needs no half site when the split half in its row shares a bar with the next gate and that gate carries the licon.
+
+A column with a finger in one row only leaves a gap in the other row. Where the fingers on both sides of the gap end on the same net, the strip runs on under the gap columns at the narrower finger's height, and the gap column's poly stops at its pad in the middle band, 0.115 um above an N strip. The node columns on both sides keep their licons where the net needs a contact, and the router takes the two strips as one terminal. Where the nets differ, the gap is a diffusion break. A gap of one column then gets the empty half site at the joint before the finger that resumes the row, unless a width step or a pad already parts one of its joints, and a longer gap already holds the strips 0.67 um apart. A gap at a row end, with a finger on one side only, ends the strip as the cell side does.
 
 The router works on a grid of half sites and tracks, on li1 and met1. Every strip, strap, rail and pad holds the li1 nodes that a wire of another net could not use with li.3 plus the margin to spare, which for a pad is rows k - 1 to k + 1 on its own column and both neighbours. Two nets never run on neighbouring half sites of one row, on either layer, and vias of different nets keep one node apart. A pin is an li1 shape on a pin track crossing, and it holds the met1 of its own node and of the nodes 0.23 um to either side, so that a router outside the cell has room to drop an mcon on it. Nets are routed one at a time, and after a failure every net is ripped up and the failed one moves earlier, in an order not yet tried, for at most 20 passes.
 
@@ -239,7 +241,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `doc/cells/` | datasheets, written by `make datasheets` |
 | `reports/order/` | the kit ordering study, written by `make orders` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, their netlists and fault patches; `tests/cases/drawn/` holds drawn test cells (split columns, width steps, a break) and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
+| `tests/` | unit tests, their netlists and fault patches; `tests/cases/drawn/` holds drawn test cells (split columns, width steps, a break, row gaps) and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
 | `flow/` | the routed block (RTL, Yosys and OpenROAD scripts, SDC, testbench) and the pin access check of `make pins` |
 | `reports/block/` | the block's timing report, copied from `build/block/` by `make views` |
 | `doc/` | the design review table, the CI budget and the block's page |
