@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,13 @@ Two rounds of reading the plan found the cases below. The first round found case
      - high
      - ``tap_2`` ties the ptap to VGND and the ntap to VPWR on li1 inside the cell, and its only ports are VGND and VPWR, as in the kit's ``tapvpwrvgnd_1``.
      - ``tests/test_geometry.py`` and ``tests/test_draw.py`` check that each tie's li1 reaches its rail on the rail's net, and ``tests/test_synth.py`` refuses tap cell files with other ports. ``signoff run --only drc,abutment,lvs,lef,original`` passes for ``tap_2`` and every other cell, and the ``routed`` LVS matches 356 devices (the run of case 7).
+   * - P2
+     - A nor2 with two P fingers and one N finger per input orders with no break, but its N row has a one-column gap between Y and VGND. The placer drew two islands whose contact columns were 0.46 um apart, 0.21 um of diffusion spacing, and Magic flagged diff/tap.3 (0.27 um).
+     - high
+     - ``place.py`` finds every row gap inside a chain. Between two fingers of one net the strip runs on under the gap columns at the narrower finger's height, and the router takes both node columns as one terminal. Between two nets a gap of one column gets an empty half site at the joint before the finger that resumes the row, which puts the row's contact columns 0.69 um apart.
+     - ``tests/test_place.py::test_row_gap_between_two_nets_takes_a_half_site``, ``test_row_gap_between_equal_nets_runs_the_strip_on``, ``test_long_gap_between_two_nets_needs_no_half_site`` and ``test_row_end_gap_is_drawn_as_before``; ``tests/test_geometry.py::test_row_gap_between_two_nets_keeps_break_spacing`` and ``test_row_gap_between_equal_nets_is_one_strip``. The test cells ``evf16__invchain_1`` (a gap between two nets) and ``evf16__stackgap_1`` (a joined gap) pass drc, abutment, lvs and lef in ``make cases``. Placed from the same orders by the code of commit 2627a89, both fail difftap.3 in KLayout (1 each) and diff/tap.3 in Magic (7 each).
+   * - P5
+     - The rule for an empty half site, a gate beside a split column that carries neither of its nets, is wrong both ways. Two crossed split columns (S_B over S beside S over S_B) carry both nets, yet their row-5 pads are 0.19 um apart, and a gate beside a split column needs no half site when the split half in its row shares a bar whose licon stands on the next gate.
+     - medium
+     - The rule is that a gate's only pad would stand in the same row beside a pad of another net. Where the greedy contact plan leaves a bar without a licon, ``place.py`` searches every row and licon choice for the plan that parts the fewest gates.
+     - ``tests/test_place.py::test_two_split_columns_of_crossed_nets_are_parted``, ``test_crossed_split_columns_in_a_mux_are_parted``, ``test_gate_beside_split_column_whose_bar_takes_its_licon_away`` and ``test_gap_break_shares_a_half_site_with_a_pad_neighbour``. The test cell ``evf16__mux2isplit_1`` passes drc, abutment, lvs and lef in ``make cases``. The orderer of this commit gives it two breaks rather than the crossed split columns; placed from the crossed order by hand, outside the repository, it passed the same checks with three such half sites.
