@@ -557,18 +557,21 @@ def place(name, order, template, ports=()):
             joints[gap.first - 1].contacts[gap.kind] = contact
             joints[gap.resume - 1].contacts[gap.kind] = contact
 
-    # Find the one-column gaps between two nets that no half site parts yet
+    # Find the one-column gaps between two nets that no width step parts yet
     breaks = sorted({gap.first for gap in gaps if not gap.joins and gap.resume - gap.first == 1
                      and not joints[gap.first - 1].reason and not joints[gap.first].reason})
 
     # Try the default half sites first: one at the joint where each such row resumes
+    defaults = []
     for index in breaks:
-        joints[index].reason = BREAK
+        if not joints[index - 1].reason:
+            joints[index].reason = BREAK
+            defaults.append(index)
     close = [joint is not None and not joint.reason for joint in joints]
     try:
         plan = _plan_bars(gate_columns, close, rows)
     except _NeedGap:
-        for index in breaks:
+        for index in defaults:
             joints[index].reason = ""
         close = [joint is not None and not joint.reason for joint in joints]
         plan, reasons = _search_bars(name, gate_columns, close, rows, set(breaks))

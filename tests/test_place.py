@@ -446,3 +446,19 @@ def test_gap_break_shares_a_half_site_with_a_pad_neighbour():
     n_contacts = [c.slot for c in placement.columns if c.n_net and c.kind != GATE]
     assert n_contacts == [2, 4, 7, 9]
     check_bars(placement)
+
+
+def test_gaps_in_both_rows_share_a_half_site():
+    """A P gap under B, then an N gap under C: the half site before C parts both rows"""
+    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")), column(n=("n1", "B", "n2")),
+             column(p=("p2", "C", "p3")), column(("n3", "D", "Y"), ("p3", "D", "Y"))]
+    placement = place("both", Order([chain]), T, ports=PORTS)
+    print(layout(placement))
+    gates = [c.slot for c in placement.gate_columns()]
+    assert [b - a for a, b in zip(gates, gates[1:])] == [2, 3, 2]
+
+    # Check that the half site holds B's N node and C's P node, and parts each row's contacts
+    assert layout(placement)[4:6] == [(CONTACT, "n2", None), (CONTACT, None, "p2")]
+    for row in ("n", "p"):
+        contacts = [c.slot for c in placement.columns if getattr(c, f"{row}_net") and c.kind != GATE]
+        assert max(b - a for a, b in zip(contacts, contacts[1:])) == T.derived.break_pitches
