@@ -357,7 +357,8 @@ def test_gaps_inside_a_chain_pass_the_check():
     for right in ("n1", "Y"):
         chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")), column(p=("p1", "C", "p2")),
                  column((right, "B", "VGND" if right == "Y" else "Y"), ("p2", "B", "Y"))]
-        place("gap", Order([chain]), T, ports=PORTS)
+        placement = place("gap", Order([chain]), T, ports=PORTS)
+        print(f"N gap between n1 and {right}: {placement.breaks} breaks")
 
 
 @pytest.mark.parametrize("row", ["N", "P"])
@@ -365,8 +366,9 @@ def test_neighbours_on_different_nets_fail(row):
     n_net, p_net = ("n2", "p1") if row == "N" else ("n1", "p2")
     chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
              column((n_net, "B", "Y"), (p_net, "B", "Y"))]
-    with pytest.raises(PlaceError, match=f"{row} diffusion"):
+    with pytest.raises(PlaceError, match=f"{row} diffusion") as refused:
         place("garbled", Order([chain]), T, ports=PORTS)
+    print(refused.value)
 
 
 def gap_chain(resume, wide=None):
@@ -411,6 +413,7 @@ def test_row_gap_between_equal_nets_runs_the_strip_on():
 
 def test_joined_gap_keeps_licons_on_both_sides():
     placement = place("joined", Order([gap_chain("n1")]), T, ports=PORTS + ("n1",))
+    print(layout(placement))
     assert [(c.kind, c.n_net, c.n_contact) for c in placement.columns if c.slot in (4, 6)] == [
         (CONTACT, "n1", True), (CONTACT, "n1", True)]
 
@@ -420,6 +423,7 @@ def test_long_gap_between_two_nets_needs_no_half_site():
     chain.insert(2, column(p=("p2", "D", "p3")))
     chain[3] = column(("Y", "B", "n1"), ("p3", "B", "Y"))
     placement = place("long", Order([chain]), T, ports=PORTS)
+    print(layout(placement))
     assert EMPTY not in kinds(placement)
     assert placement.joins == []
 
@@ -427,6 +431,7 @@ def test_long_gap_between_two_nets_needs_no_half_site():
 def test_row_end_gap_is_drawn_as_before():
     chain = [inverter(wp=T.max_w("pmos")), column(p=("Y", "A", "VPWR"), wp=T.max_w("pmos"))]
     placement = place("row end", Order([chain]), T, ports=PORTS)
+    print(layout(placement))
     assert layout(placement) == [
         (CONTACT, "VGND", "VPWR"), (GATE, None, None), (CONTACT, "Y", "Y"), (GATE, None, None),
         (CONTACT, None, "VPWR")]
