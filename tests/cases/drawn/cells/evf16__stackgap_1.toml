@@ -1,4 +1,4 @@
-# Row-gap test cell: the N stack's middle node runs on under the column of the third pfet
+# Row-gap test cell: an N node runs on under a third pfet's column, between fingers of two widths
 family = "stackgap"
 drive = 1
 
