@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from everyfinger import euler, fold, netlist, orders, sizing, template
+from everyfinger import euler, fold, netlist, orders, place, sizing, template
 
 ACCEPTANCE_KEY = "brief:order:acceptance"
 ACCEPTANCE_BAR = 90
@@ -14,7 +14,8 @@ def _order(args):
     rules = template.load()
     subckt = orders.pick(netlist.parse(args.netlist), args.netlist, args.cell)
     fingers = orders.fingers(subckt, rules)
-    print(euler.format_order(euler.order(fingers, ports=subckt.ports)))
+    first = euler.rank(subckt.name, fingers, rules, ports=subckt.ports)[0]
+    print(euler.format_order(first.order))
     return 0
 
 
@@ -161,7 +162,7 @@ def main(argv=None):
     try:
         status = args.handler(args)
     except (netlist.NetlistError, fold.FoldError, template.TemplateError,
-            sizing.CellError, euler.OrderError, orders.StudyError) as error:
+            sizing.CellError, euler.OrderError, place.PlaceError, orders.StudyError) as error:
         print(f"evf: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -1,17 +1,18 @@
 """Gate column orderer"""
 
-import itertools
 from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import networkx as nx
 
-from everyfinger import fold, netlist
+from everyfinger import fold, minimum, netlist, place
 from everyfinger.model import GateColumn, Order
 
-# Search nodes per exact phase, after which the best order so far is kept
+# Search nodes per phase, after which the best orders so far are kept
 NODE_LIMIT = 50_000
-BRUTE_FORCE_COLUMNS = 8
+# Distinct orders kept for ranking
+CANDIDATE_LIMIT = 400
 KINDS = ("nmos", "pmos")
 BREAK = None
 
@@ -44,11 +45,6 @@ def _check(fingers):
             raise OrderError(f"finger {finger.device}.{finger.index} has unknown kind '{finger.kind}'")
 
 
-def _same_gate_pairs(n_gates, p_gates):
-    n_count, p_count = Counter(n_gates), Counter(p_gates)
-    return sum(min(count, p_count[gate]) for gate, count in n_count.items())
-
-
 class _Row:
     def __init__(self, fingers):
         self.pools = _group(fingers)
@@ -57,6 +53,8 @@ class _Row:
         self.count = [len(pool) for pool in self.pools]
         self.left = sum(self.count)
         self.end = None
+        # True while the columns since this row's last finger hold none of its fingers
+        self.gap = False
 
         # Index the classes by the net on their left side
         self.starting = {}
@@ -65,11 +63,19 @@ class _Row:
                 self.starting.setdefault(side[0], []).append(index)
 
     def choices(self):
-        if self.end is None:
+        if self.end is None or self.gap:
             indices = range(len(self.pools))
         else:
             indices = self.starting.get(self.end, ())
         return [None] + [index for index in indices if self.count[index]]
+
+    def allows(self, side):
+        """A finger joins the open end, or follows a gap, or there is no finger"""
+        return side is None or self.end is None or self.gap or side[0] == self.end
+
+    def cost(self, side):
+        """1 where a finger after a gap meets another net, which is a break in this row"""
+        return int(side is not None and self.end is not None and side[0] != self.end)
 
     def graph(self):
         graph = nx.MultiGraph()
@@ -84,30 +90,23 @@ class _Search:
         _check(fingers)
         self.n = _Row([finger for finger in fingers if finger.kind == "nmos"])
         self.p = _Row([finger for finger in fingers if finger.kind == "pmos"])
-        nets = {net for finger in fingers for net in (finger.drain, finger.source)}
-        self.internal = nets - set(ports) if ports else nets
 
-        # Pairing targets: most same-gate columns, fewest columns
-        self.gate_n = Counter(finger.gate for finger in fingers if finger.kind == "nmos")
-        self.gate_p = Counter(finger.gate for finger in fingers if finger.kind == "pmos")
-        self.possible = _same_gate_pairs(self.gate_n.elements(), self.gate_p.elements())
-        self.same_target = self.possible
+        # Every column holds a finger of the longer row, so only the shorter one has gaps
         pairs = min(self.n.left, self.p.left)
         self.n_alone_limit = self.n.left - pairs
         self.p_alone_limit = self.p.left - pairs
 
-        self.same = self.n_alone = self.p_alone = 0
+        self.n_alone = self.p_alone = 0
         self.path = []
         self.undo = []
         self.breaks = 0
-        self.positions = Counter()
-        self.contacts = 0
         self.nodes = 0
         self.failed = {}
 
     def key(self):
-        return (tuple(self.n.count), tuple(self.p.count), self.same, self.n_alone,
-                self.p_alone, self.n.end, self.p.end)
+        return (tuple(self.n.count), tuple(self.p.count), self.n_alone, self.p_alone,
+                self.n.end, self.n.gap and self.n.end is not None,
+                self.p.end, self.p.gap and self.p.end is not None)
 
     def remaining(self):
         return self.n.left + self.p.left
@@ -120,32 +119,16 @@ class _Search:
         if self.nodes > NODE_LIMIT:
             raise _OutOfNodes
 
-    def feasible(self, n_index, p_index):
-        n_gate = self.n.gates[n_index] if n_index is not None else None
-        p_gate = self.p.gates[p_index] if p_index is not None else None
-        same = self.same + (n_gate is not None and n_gate == p_gate)
-        n_alone = self.n_alone + (p_index is None)
-        p_alone = self.p_alone + (n_index is None)
-        if n_alone > self.n_alone_limit or p_alone > self.p_alone_limit:
-            return False
-
-        # Recount the same-gate pairs left on the touched gates
-        possible = self.possible
-        for gate in {n_gate, p_gate} - {None}:
-            n_count = self.gate_n[gate] - (gate == n_gate)
-            p_count = self.gate_p[gate] - (gate == p_gate)
-            possible += min(n_count, p_count) - min(self.gate_n[gate], self.gate_p[gate])
-        # The alone limits also leave room to pair the rest: every column holds an N or a P finger, so
-        # the fingers left over after pairing are the limits' headroom less the other side's
-        return same + possible >= self.same_target
-
     def options(self):
+        """(cost, N class, P class, N side, P side), cheapest first, then same-gate pairs"""
         found = []
         for n_index in self.n.choices():
             for p_index in self.p.choices():
                 if n_index is None and p_index is None:
                     continue
-                if not self.feasible(n_index, p_index):
+                if self.n_alone + (p_index is None) > self.n_alone_limit:
+                    continue
+                if self.p_alone + (n_index is None) > self.p_alone_limit:
                     continue
                 if n_index is None or p_index is None:
                     rank = 2
@@ -153,77 +136,49 @@ class _Search:
                     rank = 0 if self.n.gates[n_index] == self.p.gates[p_index] else 1
                 n_sides = self.n.sides[n_index] if n_index is not None else (None,)
                 p_sides = self.p.sides[p_index] if p_index is not None else (None,)
-                for n_side in n_sides:
-                    if n_side and self.n.end is not None and n_side[0] != self.n.end:
-                        continue
-                    for p_side in p_sides:
-                        if p_side and self.p.end is not None and p_side[0] != self.p.end:
-                            continue
-                        found.append((rank, n_index, p_index, n_side, p_side))
-        found.sort(key=lambda option: option[0])
-        return [option[1:] for option in found]
-
-    def add_position(self, net, step):
-        if step < 0 and self.positions[net] == 2 and net in self.internal:
-            self.contacts -= 1
-        self.positions[net] += step
-        if step > 0 and self.positions[net] == 2 and net in self.internal:
-            self.contacts += 1
-
-    def take(self, n_index, p_index, step):
-        n_gate = self.n.gates[n_index] if n_index is not None else None
-        p_gate = self.p.gates[p_index] if p_index is not None else None
-        touched = {n_gate, p_gate} - {None}
-        for gate in touched:
-            self.possible -= min(self.gate_n[gate], self.gate_p[gate])
-        for row, index, gate_count, gate in ((self.n, n_index, self.gate_n, n_gate),
-                                             (self.p, p_index, self.gate_p, p_gate)):
-            if index is not None:
-                row.count[index] -= step
-                row.left -= step
-                gate_count[gate] -= step
-        for gate in touched:
-            self.possible += min(self.gate_n[gate], self.gate_p[gate])
-        return n_gate is not None and n_gate == p_gate
+                for n_side in filter(self.n.allows, n_sides):
+                    for p_side in filter(self.p.allows, p_sides):
+                        cost = self.n.cost(n_side) + self.p.cost(p_side)
+                        found.append((cost, rank, n_index, p_index, n_side, p_side))
+        found.sort(key=lambda option: option[:2])
+        return [(option[0],) + option[2:] for option in found]
 
     def apply(self, option):
-        n_index, p_index, n_side, p_side = option
-        self.undo.append((self.n.end, self.p.end, self.same, self.n_alone, self.p_alone))
-        self.same += self.take(n_index, p_index, 1)
+        cost, n_index, p_index, n_side, p_side = option
+        self.undo.append((self.n.end, self.n.gap, self.p.end, self.p.gap))
+        for row, index, side in ((self.n, n_index, n_side), (self.p, p_index, p_side)):
+            if index is None:
+                row.gap = row.end is not None
+                continue
+            row.count[index] -= 1
+            row.left -= 1
+            row.end, row.gap = side[1], False
         self.n_alone += p_index is None
         self.p_alone += n_index is None
-
-        # Share the left diffusion when the row continues
-        for row, side in ((self.n, n_side), (self.p, p_side)):
-            if side is None:
-                row.end = None
-                continue
-            if row.end is None:
-                self.add_position(side[0], 1)
-            self.add_position(side[1], 1)
-            row.end = side[1]
+        self.breaks += cost
         self.path.append(option)
 
     def revert(self):
-        n_index, p_index, n_side, p_side = self.path.pop()
-        n_end, p_end, self.same, self.n_alone, self.p_alone = self.undo.pop()
-        for row, side, end in ((self.n, n_side, n_end), (self.p, p_side, p_end)):
-            if side is not None:
-                self.add_position(side[1], -1)
-                if end is None:
-                    self.add_position(side[0], -1)
-            row.end = end
-        self.take(n_index, p_index, -1)
+        cost, n_index, p_index, _, _ = self.path.pop()
+        self.n.end, self.n.gap, self.p.end, self.p.gap = self.undo.pop()
+        for row, index in ((self.n, n_index), (self.p, p_index)):
+            if index is not None:
+                row.count[index] += 1
+                row.left += 1
+        self.n_alone -= p_index is None
+        self.p_alone -= n_index is None
+        self.breaks -= cost
 
     def start_chain(self):
-        self.undo.append((self.n.end, self.p.end))
+        self.undo.append((self.n.end, self.n.gap, self.p.end, self.p.gap))
         self.n.end = self.p.end = None
+        self.n.gap = self.p.gap = False
         self.breaks += 1
         self.path.append(BREAK)
 
     def end_chain(self):
         self.path.pop()
-        self.n.end, self.p.end = self.undo.pop()
+        self.n.end, self.n.gap, self.p.end, self.p.gap = self.undo.pop()
         self.breaks -= 1
 
     def rewind(self):
@@ -233,6 +188,27 @@ class _Search:
             else:
                 self.revert()
 
+    def moves(self, budget):
+        """Options within the budget, then a new chain where one may start"""
+        for option in self.options():
+            if option[0] <= budget:
+                yield option
+        if budget and not self.at_start():
+            yield BREAK
+
+    def take(self, move):
+        if move is BREAK:
+            self.start_chain()
+            return 1
+        self.apply(move)
+        return move[0]
+
+    def give_back(self, move):
+        if move is BREAK:
+            self.end_chain()
+        else:
+            self.revert()
+
     # Find any order within the break budget, remembering states that cannot
     def fits(self, budget):
         self.tick()
@@ -241,48 +217,42 @@ class _Search:
         key = self.key()
         if self.failed.get(key, -1) >= budget:
             return False
-        for option in self.options():
-            self.apply(option)
-            if self.fits(budget):
+        for move in self.moves(budget):
+            if self.fits(budget - self.take(move)):
                 return True
-            self.revert()
-        if budget and not self.at_start():
-            self.start_chain()
-            if self.fits(budget - 1):
-                return True
-            self.end_chain()
+            self.give_back(move)
         self.failed[key] = budget
         return False
 
-    # Look for orders within the budget that split fewer internal nets
-    def improve(self, budget):
+    # Collect every order within the budget, up to the candidate limit
+    def collect(self, budget, found):
         self.tick()
-        if self.contacts >= self.best[1]:
-            return
+        if len(found) >= CANDIDATE_LIMIT:
+            return True
         if not self.remaining():
-            self.best = (list(self.path), self.contacts)
-            return
-        if self.failed.get(self.key(), -1) >= budget:
-            return
-        for option in self.options():
-            self.apply(option)
-            self.improve(budget)
-            self.revert()
-        if budget and not self.at_start():
-            self.start_chain()
-            self.improve(budget - 1)
-            self.end_chain()
+            found.append(list(self.path))
+            return True
+        key = self.key()
+        if self.failed.get(key, -1) >= budget:
+            return False
+        any_found = False
+        for move in self.moves(budget):
+            any_found |= self.collect(budget - self.take(move), found)
+            self.give_back(move)
+        if not any_found:
+            self.failed[key] = budget
+        return any_found
 
     def odd_starts(self, option):
         score = 0
-        for row, side in ((self.n, option[2]), (self.p, option[3])):
+        for row, side in ((self.n, option[3]), (self.p, option[4])):
             if side is not None:
                 score += row.graph().degree(side[0]) % 2
         return score
 
     def bridges(self, option):
         count = 0
-        for row, side in ((self.n, option[2]), (self.p, option[3])):
+        for row, side in ((self.n, option[3]), (self.p, option[4])):
             if side is not None:
                 bridges = nx.bridges(row.graph())
                 count += any(set(edge) == set(side) for edge in bridges)
@@ -292,7 +262,7 @@ class _Search:
         self.apply(option)
         onward = not self.remaining() or bool(self.options())
         self.revert()
-        return (onward, -self.bridges(option))
+        return (-option[0], onward, -self.bridges(option))
 
     def greedy(self):
         while self.remaining():
@@ -308,7 +278,7 @@ class _Search:
 
             # Extend with a column that leaves a way on, crossing no bridge where possible
             self.apply(max(options, key=self.extension_score))
-        found = (list(self.path), self.contacts, self.breaks)
+        found = (list(self.path), self.breaks)
         self.rewind()
         return found
 
@@ -320,7 +290,7 @@ class _Search:
             if option is BREAK:
                 chains.append([])
                 continue
-            n_index, p_index, n_side, p_side = option
+            _, n_index, p_index, n_side, p_side = option
             chains[-1].append(GateColumn(
                 n=next(n_pools[n_index]) if n_index is not None else None,
                 p=next(p_pools[p_index]) if p_index is not None else None,
@@ -331,99 +301,125 @@ class _Search:
         return Order(chains=[chain for chain in chains if chain])
 
 
-def order(fingers, ports=()):
+def _signature(order):
+    """The order as drawn, and its mirror image, so that mirrored twins count once"""
+    def half(finger, left, right):
+        return (finger.gate, left, right) if finger else None
+
+    forward, backward = [], []
+    for index, chain in enumerate(order.chains):
+        if index:
+            forward.append(BREAK)
+        forward.extend((half(c.n, c.n_left, c.n_right), half(c.p, c.p_left, c.p_right))
+                       for c in chain)
+    for index, chain in enumerate(reversed(order.chains)):
+        if index:
+            backward.append(BREAK)
+        backward.extend((half(c.n, c.n_right, c.n_left), half(c.p, c.p_right, c.p_left))
+                        for c in reversed(chain))
+    return min(tuple(forward), tuple(backward), key=repr)
+
+
+def split_nets(order, ports=()):
+    """Internal nets that take two or more diffusion nodes of a row"""
+    nodes = Counter()
+    for chain in order.chains:
+        for row in ("n", "p"):
+            end = None
+            for column in chain:
+                finger = getattr(column, row)
+                if finger is None:
+                    continue
+                left, right = getattr(column, f"{row}_left"), getattr(column, f"{row}_right")
+                if left != end:
+                    nodes[left] += 1
+                nodes[right] += 1
+                end = right
+    return sum(1 for net, count in nodes.items() if net not in ports and count > 1)
+
+
+def candidates(fingers, ports=(), slack=0):
+    """Distinct orders at the least break count found, and up to slack more"""
     search = _Search(list(fingers), ports)
     if not search.remaining():
-        return Order(chains=[])
-    path, contacts, breaks = search.greedy()
-    search.best = (path, contacts)
+        return [Order(chains=[])]
+    path, breaks = search.greedy()
+    best = [path]
 
-    # Tighten the break budget until it fails, then split fewer internal nets
+    # Tighten the break budget until it fails
     complete = True
     try:
         while breaks and search.fits(breaks - 1):
-            search.best = (list(search.path), search.contacts)
+            best = [list(search.path)]
             breaks = search.breaks
             search.rewind()
-        search.nodes = 0
-        search.improve(breaks)
     except _OutOfNodes:
         complete = False
     search.rewind()
-    result = search.build(search.best[0])
-    result.complete = complete
-    return result
+
+    # Gather the orders within it; past the node limit the ones found so far are kept
+    found = []
+    search.nodes = 0
+    try:
+        search.collect(breaks + slack, found)
+    except _OutOfNodes:
+        pass
+    search.rewind()
+
+    orders, seen = [], set()
+    for path in found or best:
+        result = search.build(path)
+        signature = _signature(result)
+        if signature in seen:
+            continue
+        seen.add(signature)
+        result.complete = complete
+        orders.append(result)
+    if not any(order.breaks == breaks for order in orders):
+        result = search.build(best[0])
+        result.complete = complete
+        orders.insert(0, result)
+    orders.sort(key=lambda order: (order.breaks, split_nets(order, ports)))
+    return orders
 
 
-def pairings(n_fingers, p_fingers):
-    target = _same_gate_pairs([finger[0] for finger in n_fingers],
-                              [finger[0] for finger in p_fingers])
-    pairs = min(len(n_fingers), len(p_fingers))
-    found = set()
+def order(fingers, ports=()):
+    """The order of fewest breaks, then fewest internal nets split between strips"""
+    return candidates(fingers, ports)[0]
 
-    def walk(index, used, columns):
-        if index == len(n_fingers):
-            same = sum(1 for n, p in columns if n and p and n[0] == p[0])
-            paired = sum(1 for n, p in columns if n and p)
-            if same == target and paired == pairs:
-                rest = [(None, p) for j, p in enumerate(p_fingers) if j not in used]
-                found.add(tuple(sorted(columns + rest, key=repr)))
-            return
-        tried = set()
-        for j, p in enumerate(p_fingers):
-            if j not in used and p not in tried:
-                tried.add(p)
-                walk(index + 1, used | {j}, columns + [(n_fingers[index], p)])
-        walk(index + 1, used, columns + [(n_fingers[index], None)])
 
-    walk(0, frozenset(), [])
+@dataclass
+class Ranked:
+    order: Order
+    placement: object
+    breaks: int
+    slots: int
+    single_poly: int
+    split: int
+
+    @property
+    def key(self):
+        return (self.breaks, self.slots, self.single_poly, self.split)
+
+
+def rank_orders(name, orders, template, ports=()):
+    """Orders ranked by breaks, drawn width in half sites and poly contacts with one licon"""
+    found = []
+    for candidate in orders:
+        placement = place.place(name, candidate, template, ports=ports)
+        single = sum(1 for bar in placement.bars if len(bar.licons) < 2)
+        found.append(Ranked(candidate, placement, candidate.breaks, placement.slots, single,
+                            split_nets(candidate, ports)))
+    found.sort(key=lambda item: item.key)
     return found
 
 
-def _plain_sides(finger):
-    gate, drain, source = finger
-    if drain == source:
-        return ((source, drain),)
-    return ((source, drain), (drain, source))
-
-
-def _sequence_breaks(columns):
-    def orientations(column):
-        n, p = column
-        return [(n_side, p_side)
-                for n_side in (_plain_sides(n) if n else (None,))
-                for p_side in (_plain_sides(p) if p else (None,))]
-
-    def joins(a, b):
-        return all(x is None or y is None or x[1] == y[0] for x, y in zip(a, b))
-
-    cost = {option: 0 for option in orientations(columns[0])}
-    for column in columns[1:]:
-        cost = {option: min(value + (0 if joins(previous, option) else 1)
-                            for previous, value in cost.items())
-                for option in orientations(column)}
-    return min(cost.values())
-
-
-def brute_force_breaks(fingers):
-    fingers = list(fingers)
-    _check(fingers)
-    n_fingers = [(f.gate, f.drain, f.source) for f in fingers if f.kind == "nmos"]
-    p_fingers = [(f.gate, f.drain, f.source) for f in fingers if f.kind == "pmos"]
-    columns = max(len(n_fingers), len(p_fingers))
-    if columns > BRUTE_FORCE_COLUMNS:
-        raise OrderError(f"brute force takes at most {BRUTE_FORCE_COLUMNS} columns, not {columns}")
-    if not columns:
-        return 0
-
-    # Try every pairing, every order and, by shortest path, every orientation
-    return min(_sequence_breaks(list(sequence))
-               for pairing in pairings(n_fingers, p_fingers)
-               for sequence in set(itertools.permutations(pairing)))
+def rank(name, fingers, template, ports=(), slack=0):
+    return rank_orders(name, candidates(fingers, ports, slack), template, ports)
 
 
 def case_breaks(folder, rules):
-    """Name, gate columns, the orderer's breaks and the brute-force minimum of each netlist in a folder"""
+    """Name, gate columns, the orderer's breaks and the least count of each netlist in a folder"""
     folder = Path(folder)
     if not folder.is_dir():
         raise OrderError(f"{folder} is not a folder")
@@ -435,10 +431,11 @@ def case_breaks(folder, rules):
         try:
             fingers = fold.fold(subckt, rules)
             result = order(fingers, subckt.ports)
-            minimum = brute_force_breaks(fingers)
-        except (fold.FoldError, OrderError) as error:
+            least = minimum.least_breaks(fingers)
+        except (fold.FoldError, OrderError, minimum.MinimumError) as error:
             raise OrderError(f"{path}: {error}") from None
-        yield path.stem, len(result.columns), result.breaks, minimum
+        yield path.stem, max(sum(1 for f in fingers if f.kind == kind) for kind in KINDS), \
+            result.breaks, least
 
 
 def _half(label, finger, left, right):

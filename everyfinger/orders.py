@@ -1,15 +1,13 @@
 """Kit ordering study"""
 
-import math
 import os
 import time
-from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass
 from pathlib import Path
 
-from everyfinger import checkout, euler, fold, netlist
+from everyfinger import checkout, euler, fold, minimum, netlist
 from everyfinger import template as rule_table
 from everyfinger.model import Finger
 
@@ -19,8 +17,8 @@ REPORT = ROOT / "reports" / "order" / "sky130_fd_sc_hd.md"
 
 # Commit named by a report written outside a checkout
 
-# Brute-force sequences per cell, about three minutes of one core; past it the minimum is not computed
-SEQUENCE_LIMIT = 1_000_000
+# States of the least-count search per cell; past it the minimum is not computed
+STATE_LIMIT = 1_000_000
 
 
 class StudyError(ValueError):
@@ -67,17 +65,6 @@ def gate_columns(found):
     return max(sum(1 for finger in found if finger.kind == kind) for kind in euler.KINDS)
 
 
-def sequences(found):
-    """Column sequences that euler.brute_force_breaks would try"""
-    rows = [[(finger.gate, finger.drain, finger.source) for finger in found if finger.kind == kind]
-            for kind in euler.KINDS]
-    total = 0
-    for pairing in euler.pairings(*rows):
-        repeats = math.prod(math.factorial(count) for count in Counter(pairing).values())
-        total += math.factorial(len(pairing)) // repeats
-    return total
-
-
 @dataclass
 class Row:
     name: str
@@ -91,7 +78,7 @@ class Row:
     error: str = ""
 
 
-def study(cell, template, limit=SEQUENCE_LIMIT):
+def study(cell, template, limit=STATE_LIMIT):
     row = Row(name=cell.name)
 
     # Any exception is kept in the row, because a crash is a result of the study
@@ -103,14 +90,15 @@ def study(cell, template, limit=SEQUENCE_LIMIT):
         row.breaks, row.complete = ordered.breaks, ordered.complete
         row.order_ms = (time.perf_counter() - start) * 1000
 
-        if row.columns > euler.BRUTE_FORCE_COLUMNS:
-            row.note = f"not computed: over {euler.BRUTE_FORCE_COLUMNS} gate columns"
-        elif sequences(found) > limit:
-            row.note = f"not computed: over {limit} sequences"
+        if row.columns > minimum.MAX_COLUMNS:
+            row.note = f"not computed: over {minimum.MAX_COLUMNS} gate columns"
         else:
             start = time.perf_counter()
-            row.minimum = euler.brute_force_breaks(found)
-            row.minimum_ms = (time.perf_counter() - start) * 1000
+            try:
+                row.minimum = minimum.least_breaks(found, state_limit=limit)
+                row.minimum_ms = (time.perf_counter() - start) * 1000
+            except minimum.MinimumError as error:
+                row.note = f"not computed: {error}"
     except Exception as error:
         row.error = f"{type(error).__name__}: {error}"
     return row
@@ -135,7 +123,7 @@ def _refusal(cell):
     return ""
 
 
-def run(path, template, jobs, limit=SEQUENCE_LIMIT, log=print):
+def run(path, template, jobs, limit=STATE_LIMIT, log=print):
     """Rows of every readable cell, (name, reason) of every refused one and the count lost to dead workers"""
     cells = netlist.parse(path)
     refused = [(cell.name, _refusal(cell)) for cell in cells if _refusal(cell)]
@@ -180,7 +168,7 @@ def commit():
 def report(source, rows, refused, command, revision, seconds, jobs):
     compared = [row for row in rows if row.minimum is not None and row.breaks is not None]
     equal = sum(1 for row in compared if row.breaks == row.minimum)
-    small = [row for row in rows if not row.error and row.columns <= euler.BRUTE_FORCE_COLUMNS]
+    small = [row for row in rows if not row.error and row.columns <= minimum.MAX_COLUMNS]
     misses = sum(1 for row in compared if row.breaks > row.minimum)
     below = sum(1 for row in compared if row.breaks < row.minimum)
     skipped = sum(1 for row in small if row.minimum is None)
@@ -196,9 +184,9 @@ def report(source, rows, refused, command, revision, seconds, jobs):
         f"You can rerun this study with `make orders`. It reads every subcircuit of `{source}`, "
         "expands `m` and `mult` into parallel devices and `nf` into fingers, and orders the fingers "
         "with the orderer of `evf order`. For a cell of at most "
-        f"{euler.BRUTE_FORCE_COLUMNS} gate columns the diffusion break count is compared with the "
-        f"least count found by trying every column sequence (`euler.brute_force_breaks`), unless "
-        f"that takes more than {SEQUENCE_LIMIT} sequences. A miss is a cell where the orderer "
+        f"{minimum.MAX_COLUMNS} gate columns the diffusion break count is compared with the "
+        f"least count over every pairing, order and orientation (`minimum.least_breaks`), unless "
+        f"its search takes more than {STATE_LIMIT} states. A miss is a cell where the orderer "
         "needs more breaks than that minimum. The orderer stops its search after "
         f"{euler.NODE_LIMIT} nodes and keeps the best order found so far, and such a cell is "
         "marked in the search column, because its break count is then not proven least. "
@@ -211,7 +199,7 @@ def report(source, rows, refused, command, revision, seconds, jobs):
         "|---|---|",
         f"| Cells read | {len(rows)} |",
         f"| Cells refused | {len(refused)} |",
-        f"| Cells of at most {euler.BRUTE_FORCE_COLUMNS} gate columns | {len(small)} |",
+        f"| Cells of at most {minimum.MAX_COLUMNS} gate columns | {len(small)} |",
         f"| Minimum not computed for such a cell | {skipped} |",
         f"| Misses | {misses} |",
         f"| Orderer below the minimum | {below} |",

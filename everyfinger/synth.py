@@ -11,6 +11,10 @@ from . import template as rule_table
 from .model import Subckt
 
 
+# Ranked orders tried by the router before the cell is given up
+ROUTE_TRIES = 24
+
+
 class SynthError(RuntimeError):
     pass
 
@@ -43,6 +47,20 @@ def _draw(cell, template, out):
         return draw.draw(cell, template, out, draw.GDSTK), reason
 
 
+def route_first(name, ranked, template, tries=ROUTE_TRIES):
+    """Route the ranked orders in turn and keep the first that routes"""
+    failures = []
+    for rank, candidate in enumerate(ranked[:tries], start=1):
+        try:
+            return candidate, route.route(candidate.placement, template), failures
+        except route.RouteError as error:
+            failures.append((rank, str(error)))
+    if not ranked:
+        raise SynthError(f"{name}: the orderer gave no order")
+    raise SynthError(f"{name}: none of the first {min(tries, len(ranked))} of {len(ranked)} "
+                     f"ranked orders routes; rank 1: {failures[0][1]}")
+
+
 def synth_cell(name, root, build, template):
     root, build = Path(root), Path(build)
     path = root / "cells" / f"{name}.toml"
@@ -68,9 +86,9 @@ def synth_cell(name, root, build, template):
         sizing.write_schematic(sized, schematic, spec.netlist.relative_to(root).as_posix())
 
         fingers = fold.fold(sized, template)
-        order = euler.order(fingers, ports=sized.ports)
-        placement = place.place(name, order, template, ports=sized.ports)
-        routing = route.route(placement, template)
+        ranked = euler.rank(name, fingers, template, ports=sized.ports)
+        chosen, routing, failures = route_first(name, ranked, template)
+        order, placement = chosen.order, chosen.placement
         cell = geometry.logic_cell(placement, routing, template)
 
         report.append(f"family {spec.family}, drive {spec.drive}")
@@ -81,8 +99,11 @@ def synth_cell(name, root, build, template):
             report.append(f"device {device.name} {device.kind} W {device.w:.3f} um in "
                           f"{count} {'finger' if count == 1 else 'fingers'} of "
                           f"{', '.join(f'{w:.3f}' for w in widths)} um")
-        report.append(f"columns {len(placement.columns)} on half sites, "
-                      f"diffusion breaks {order.breaks}")
+        report.append(f"order rank {ranked.index(chosen) + 1} of {len(ranked)}: "
+                      f"diffusion breaks {order.breaks}, width {chosen.slots} half sites, "
+                      f"poly contacts with one licon {chosen.single_poly}")
+        report.extend(f"order rank {rank} not routed: {reason}" for rank, reason in failures)
+        report.append(f"columns {len(placement.columns)} on half sites")
         report.extend(placement.notes)
         report.append(f"router passes {routing.passes}")
 

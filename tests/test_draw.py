@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from everyfinger import draw, euler, fold, geometry, netlist, place, route, sizing
+from everyfinger import draw, euler, fold, geometry, netlist, route, sizing
 from everyfinger import template as rule_table
 from everyfinger.function import SUPPLIES
 
@@ -17,8 +17,7 @@ def inv_4():
     spec = sizing.load_cell("evf16__inv_4", ROOT)
     sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
     fingers = fold.fold(sized, T)
-    placement = place.place(spec.name, euler.order(fingers, ports=sized.ports), T,
-                            ports=sized.ports)
+    placement = euler.rank(spec.name, fingers, T, ports=sized.ports)[0].placement
     return geometry.logic_cell(placement, route.route(placement, T), T)
 
 

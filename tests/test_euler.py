@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from everyfinger import cli, euler, fold, netlist, sizing, template
+from everyfinger import cli, euler, fold, geometry, minimum, netlist, route, sizing, template
 from everyfinger.model import Finger
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,19 @@ def check_valid(order, fingers):
         for left, right in zip(chain, chain[1:]):
             assert not (left.n and right.n) or left.n_right == right.n_left
             assert not (left.p and right.p) or left.p_right == right.p_left
+    assert order.breaks == recount(order)
+
+
+def recount(order):
+    """Breaks traced row by row: chains less one, and gaps between two nets inside a chain"""
+    count = len(order.chains) - 1
+    for chain in order.chains:
+        for row in ("n", "p"):
+            held = [(index, column) for index, column in enumerate(chain) if getattr(column, row)]
+            for (i, a), (j, b) in zip(held, held[1:]):
+                if j > i + 1 and getattr(a, f"{row}_right") != getattr(b, f"{row}_left"):
+                    count += 1
+    return count
 
 
 def positions(order):
@@ -65,7 +78,7 @@ def positions(order):
 DISJOINT = [finger("nmos", "A", "a", "b"), finger("nmos", "B", "c", "d"),
             finger("pmos", "A", "a", "b"), finger("pmos", "B", "c", "d")]
 
-# N joins A-B and B-C, P joins only A-C, so every neighbouring pair fails on one row
+# N joins A-B and B-C, P joins only A-C
 CROSSED = [finger("nmos", "A", "1", "2"), finger("nmos", "B", "2", "3"), finger("nmos", "C", "3", "4"),
            finger("pmos", "A", "V", "p"), finger("pmos", "B", "q", "r"), finger("pmos", "C", "p", "Y")]
 
@@ -102,7 +115,7 @@ def test_case_breaks(name, breaks):
         result = euler.order(ordering, ports)
         check_valid(result, fingers)
         assert result.breaks == breaks
-        assert euler.brute_force_breaks(ordering) == breaks
+        assert minimum.least_breaks(ordering) == breaks
 
 
 def test_inv_4_breaks():
@@ -111,14 +124,14 @@ def test_inv_4_breaks():
     result = euler.order(fingers, ports)
     check_valid(result, fingers)
     assert len(result.columns) == 2
-    assert result.breaks == euler.brute_force_breaks(fingers) == 0
+    assert result.breaks == minimum.least_breaks(fingers) == 0
 
 
 @pytest.mark.parametrize("fingers, breaks", [
     # No net joins the two devices on either row
     (DISJOINT, 1),
-    # Every neighbouring pair fails on N or on P
-    (CROSSED, 2),
+    # N is one trail, and P joins A and C at p with B on nets of its own
+    (CROSSED, 1),
     # A pairs with A, TE with TE_B as a split column, one trail per row
     (ENABLED, 0),
     # A greedy first pass can split the trail, which the tightened search must rejoin
@@ -128,7 +141,7 @@ def test_built_cases_match_brute_force(fingers, breaks):
     for ordering in (fingers, fingers[::-1]):
         result = euler.order(ordering)
         check_valid(result, fingers)
-        assert result.breaks == euler.brute_force_breaks(ordering) == breaks
+        assert result.breaks == minimum.least_breaks(ordering) == breaks
 
 
 def test_split_column():
@@ -137,14 +150,23 @@ def test_split_column():
     assert {column.n_gate for column in result.columns if column.split} == {"TE"}
 
 
-def test_same_gate_pairs_come_before_breaks():
+def test_split_pairing_saves_a_break():
+    # N runs 1-2-3-4 with A, X, B and P runs p-q-r-s with W, A, B: pairing A with A and B with B
+    # leaves one break, while A over W, X over A and B over B has none
     for ordering in (SWAPPED, SWAPPED[::-1]):
-        print(f"ordering {[f.device for f in ordering]}")
         result = euler.order(ordering)
         check_valid(result, SWAPPED)
+        assert result.breaks == minimum.least_breaks(ordering) == 0
         assert {(column.n_gate, column.p_gate) for column in result.columns} == {
-            ("A", "A"), ("B", "B"), ("X", "W")}
-        assert result.breaks == euler.brute_force_breaks(ordering) == 1
+            ("A", "W"), ("X", "A"), ("B", "B")}
+
+
+def test_mux2i_takes_its_split_select_columns():
+    fingers, ports = case("mux2i")
+    result = euler.order(fingers, ports)
+    check_valid(result, fingers)
+    assert result.breaks == 0
+    assert sum(column.split for column in result.columns) == 2
 
 
 def test_lone_finger_takes_its_own_column():
@@ -153,7 +175,7 @@ def test_lone_finger_takes_its_own_column():
     result = euler.order(fingers)
     assert len(result.columns) == 2
     assert [column.p_gate for column in result.columns].count(None) == 1
-    assert result.breaks == euler.brute_force_breaks(fingers) == 0
+    assert result.breaks == minimum.least_breaks(fingers) == 0
 
 
 @pytest.mark.parametrize("first_side", ["x", "VGND"])
@@ -180,20 +202,7 @@ def test_greedy_fallback_past_node_limit(monkeypatch):
     for fingers in (CROSSED, DISJOINT, case("aoi21")[0]):
         result = euler.order(fingers)
         check_valid(result, fingers)
-        assert result.breaks >= euler.brute_force_breaks(fingers)
-
-
-def test_brute_force_column_limit():
-    column = [finger("nmos", "A", "Y", "VGND"), finger("pmos", "A", "Y", "VPWR")]
-    assert euler.brute_force_breaks(column * 8) == 0
-    with pytest.raises(euler.OrderError, match="at most 8 columns, not 9"):
-        euler.brute_force_breaks(column * 9)
-
-
-@pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_brute_force_limit_counts_the_longer_row(kind):
-    with pytest.raises(euler.OrderError, match="at most 8 columns, not 9"):
-        euler.brute_force_breaks([finger(kind, "A", "Y", "VGND")] * 9)
+        assert result.breaks >= minimum.least_breaks(fingers)
 
 
 def test_unknown_kind_fails():
@@ -295,7 +304,7 @@ def run_breaks(folder, pending, capsys):
 ])
 def test_cli_breaks_share(monkeypatch, capsys, tmp_path, at_minimum, total, row, status):
     # Let the brute force claim no break, so each pass-gate case is a miss
-    monkeypatch.setattr(euler, "brute_force_breaks", lambda fingers: 0)
+    monkeypatch.setattr(minimum, "least_breaks", lambda fingers: 0)
     folder = write_cases(tmp_path / "cases", at_minimum, total)
     found, out, err = run_breaks(folder, write_pending(tmp_path, row), capsys)
     assert found == status
@@ -307,15 +316,15 @@ def test_cli_breaks_share(monkeypatch, capsys, tmp_path, at_minimum, total, row,
     assert (cli.ACCEPTANCE_KEY in err) == bool(status)
 
 
-@pytest.mark.parametrize("minimum", [0, 2])
-def test_cli_breaks_miss_either_way(monkeypatch, capsys, tmp_path, minimum):
+@pytest.mark.parametrize("least", [0, 2])
+def test_cli_breaks_miss_either_way(monkeypatch, capsys, tmp_path, least):
     # Put the pass gates above a minimum of 0 and both cases below a minimum of 2
-    monkeypatch.setattr(euler, "brute_force_breaks", lambda fingers: minimum)
+    monkeypatch.setattr(minimum, "least_breaks", lambda fingers: least)
     folder = write_cases(tmp_path / "cases", 1, 2)
     status, out, _ = run_breaks(folder, write_pending(tmp_path, True), capsys)
     assert status == 0
     cases = out.splitlines()[1:3]
-    assert [line.endswith("miss") for line in cases] == [minimum != 0, minimum != 1]
+    assert [line.endswith("miss") for line in cases] == [least != 0, least != 1]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -366,10 +375,70 @@ def test_cli_breaks_missing_pending_fails(capsys, tmp_path):
 
 
 def test_cli_breaks_commented_row_does_not_count(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(euler, "brute_force_breaks", lambda fingers: 0)
+    monkeypatch.setattr(minimum, "least_breaks", lambda fingers: 0)
     folder = write_cases(tmp_path / "cases", 1, 2)
     pending = tmp_path / "pending"
     pending.write_text(f"# {cli.ACCEPTANCE_KEY}    the share is under the bar\n")
     status, _, err = run_breaks(folder, pending, capsys)
     assert status == 1
     assert "has no row" in err
+
+
+def ranked(name):
+    fingers, ports = case(name)
+    return euler.rank(name, fingers, RULES, ports, slack=1), ports
+
+
+def first_of_both_orders(name, ports, better, worse):
+    firsts = []
+    for given in ([better.order, worse.order], [worse.order, better.order]):
+        firsts.append(euler.rank_orders(name, given, RULES, ports)[0].order)
+    return firsts
+
+
+def test_rank_puts_fewer_breaks_first():
+    found, ports = ranked("nand2")
+    better = found[0]
+    worse = next(item for item in found if item.breaks > better.breaks)
+    print(f"nand2: {better.key} before {worse.key}")
+    assert first_of_both_orders("nand2", ports, better, worse) == [better.order] * 2
+
+
+def test_rank_puts_the_narrower_first_at_equal_breaks():
+    # The wider order has fewer poly contacts with one licon, so width alone decides
+    found, ports = ranked("xor2")
+    least = [item for item in found if item.breaks == found[0].breaks]
+    narrow = min(item.slots for item in least)
+    better = max((item for item in least if item.slots == narrow), key=lambda item: item.single_poly)
+    worse = next(item for item in least
+                 if item.slots > narrow and item.single_poly < better.single_poly)
+    print(f"xor2: {better.key} before {worse.key}")
+    assert first_of_both_orders("xor2", ports, better, worse) == [better.order] * 2
+
+
+def test_rank_puts_fewer_single_poly_contacts_first_at_equal_width():
+    found, ports = ranked("nand3")
+    wide = [item for item in found if item.breaks == 0 and item.slots == 12]
+    better = min(wide, key=lambda item: item.single_poly)
+    worse = max(wide, key=lambda item: item.single_poly)
+    print(f"nand3: {better.key} before {worse.key}")
+    assert better.single_poly < worse.single_poly
+    assert first_of_both_orders("nand3", ports, better, worse) == [better.order] * 2
+
+
+def test_ranked_width_is_the_drawn_width():
+    fingers, ports = case("mux2i")
+    drawn = 0
+    for item in euler.rank("mux2i", fingers, RULES, ports):
+        try:
+            routing = route.route(item.placement, RULES)
+        except route.RouteError as error:
+            print(f"mux2i: {item.key} not routed: {error}")
+            continue
+        cell = geometry.logic_cell(item.placement, routing, RULES)
+        print(f"mux2i: {item.key}, drawn {cell.width:.3f} um")
+        assert item.slots * RULES.columns.pitch == pytest.approx(cell.width)
+        drawn += 1
+        if drawn == 3:
+            break
+    assert drawn == 3

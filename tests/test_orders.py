@@ -97,14 +97,12 @@ def test_miss(breaks, minimum, text):
     assert orders.miss(breaks, minimum) == text
 
 
-def test_sequence_limit():
+def test_state_limit():
     nand2 = netlist.parse(FIXTURES / "study.cdl")[1]
-    found = orders.fingers(nand2, RULES)
-    count = orders.sequences(found)
-    assert count == 2
-    assert orders.study(nand2, RULES, limit=count).minimum == 0
-    row = orders.study(nand2, RULES, limit=count - 1)
-    assert (row.minimum, row.note) == (None, "not computed: over 1 sequences")
+    # The least-count search of this nand2 stores four states
+    assert orders.study(nand2, RULES, limit=4).minimum == 0
+    row = orders.study(nand2, RULES, limit=3)
+    assert (row.minimum, row.note) == (None, "not computed: state limit of 3 reached")
 
 
 def test_crash_becomes_a_row():

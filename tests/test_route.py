@@ -95,13 +95,14 @@ def wall_in(monkeypatch, net, kind, slot, other):
 def library_order(name):
     """Fingers, gate order and ports of a cell of the library"""
     from pathlib import Path
-    from everyfinger import euler, fold, netlist, sizing
+    from everyfinger import euler, fold, netlist, sizing, synth
 
     root = Path(__file__).resolve().parent.parent
     spec = sizing.load_cell(name, root)
     sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
     fingers = fold.fold(sized, T)
-    return fingers, euler.order(fingers, ports=sized.ports), sized.ports
+    chosen, _, _ = synth.route_first(name, euler.rank(name, fingers, T, ports=sized.ports), T)
+    return fingers, chosen.order, sized.ports
 
 
 def library_cell(name):
@@ -433,12 +434,12 @@ def test_three_state_cells_share_diffusion_and_route(name, enable):
 
 ROUTES = """\
 from pathlib import Path
-from everyfinger import euler, fold, netlist, place, route, sizing, template
+from everyfinger import euler, fold, netlist, route, sizing, template
 rules = template.load()
 spec = sizing.load_cell("evf16__einvp_8", Path({root!r}))
 sized = sizing.size(netlist.read(spec.netlist, rules), spec, rules)
-order = euler.order(fold.fold(sized, rules), ports=sized.ports)
-routing = route.route(place.place("evf16__einvp_8", order, rules, ports=sized.ports), rules)
+ranked = euler.rank("evf16__einvp_8", fold.fold(sized, rules), rules, ports=sized.ports)
+routing = route.route(ranked[0].placement, rules)
 for net, (nodes, edges) in sorted(routing.paths.items()):
     print(net, sorted(nodes), sorted(tuple(sorted(edge)) for edge in edges))
 """

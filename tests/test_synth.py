@@ -1,11 +1,11 @@
-"""Synthesis of the tap and fill cells"""
+"""Cell synthesis"""
 
 import shutil
 from pathlib import Path
 
 import pytest
 
-from everyfinger import function, synth
+from everyfinger import euler, fold, function, netlist, route, synth
 from everyfinger import template as rule_table
 
 T = rule_table.load()
@@ -75,3 +75,23 @@ def test_missing_tap_file_fails(tmp_path):
         function.read_cell(tmp_path / "cells" / "evft__tap_2.toml")
     with pytest.raises(synth.SynthError, match="no cell file"):
         synth.synth_cell("evft__tap_2", tmp_path, tmp_path / "build", T)
+
+
+def test_an_order_that_cannot_route_gives_way_to_the_next():
+    # The third-ranked order of the drive-1 mux2i leaves net S unroutable
+    subckt = netlist.read(ROOT / "tests" / "cases" / "mux2i.sp", T)
+    ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
+    with pytest.raises(route.RouteError, match="net S cannot be routed"):
+        route.route(ranked[2].placement, T)
+    chosen, _, failures = synth.route_first("mux2i", [ranked[2], ranked[0]], T)
+    print(f"mux2i: rank 1 failed with {failures[0][1]}")
+    assert chosen is ranked[0]
+    assert [rank for rank, _ in failures] == [1]
+
+
+def test_no_routable_order_names_the_first_failure():
+    subckt = netlist.read(ROOT / "tests" / "cases" / "mux2i.sp", T)
+    ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
+    with pytest.raises(synth.SynthError, match="none of the first 1 of 1 ranked orders routes; "
+                                               "rank 1: mux2i: net S"):
+        synth.route_first("mux2i", [ranked[2]], T)
