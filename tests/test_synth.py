@@ -78,12 +78,12 @@ def test_missing_tap_file_fails(tmp_path):
 
 
 def test_an_order_that_cannot_route_gives_way_to_the_next():
-    # The third-ranked order of the drive-1 mux2i leaves net S unroutable
+    # The sixth-ranked order of the drive-1 mux2i leaves net S unroutable
     subckt = netlist.read(ROOT / "tests" / "cases" / "mux2i.sp", T)
     ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
     with pytest.raises(route.RouteError, match="net S cannot be routed"):
-        route.route(ranked[2].placement, T)
-    chosen, _, failures = synth.route_first("mux2i", [ranked[2], ranked[0]], T)
+        route.route(ranked[5].placement, T)
+    chosen, _, failures = synth.route_first("mux2i", [ranked[5], ranked[0]], T)
     print(f"mux2i: rank 1 failed with {failures[0][1]}")
     assert chosen is ranked[0]
     assert [rank for rank, _ in failures] == [1]
@@ -94,4 +94,4 @@ def test_no_routable_order_names_the_first_failure():
     ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
     with pytest.raises(synth.SynthError, match="none of the first 1 of 1 ranked orders routes; "
                                                "rank 1: mux2i: net S"):
-        synth.route_first("mux2i", [ranked[2]], T)
+        synth.route_first("mux2i", [ranked[5]], T)
