@@ -251,9 +251,9 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A nor2 with two P fingers and one N finger per input orders with no break, but its N row has a one-column gap between Y and VGND. The placer drew two islands whose contact columns were 0.46 um apart, 0.21 um of diffusion spacing, and Magic flagged diff/tap.3 (0.27 um).
      - high
      - ``place.py`` finds every row gap inside a chain. Between two fingers of one net the strip runs on under the gap columns at the narrower finger's height, and the router takes both node columns as one terminal. Between two nets a gap of one column gets an empty half site at the joint before the finger that resumes the row, which puts the row's contact columns 0.69 um apart.
-     - ``tests/test_place.py::test_row_gap_between_two_nets_takes_a_half_site``, ``test_row_gap_between_equal_nets_runs_the_strip_on``, ``test_long_gap_between_two_nets_needs_no_half_site`` and ``test_row_end_gap_is_drawn_as_before``; ``tests/test_geometry.py::test_row_gap_between_two_nets_keeps_break_spacing`` and ``test_row_gap_between_equal_nets_is_one_strip``. The test cells ``evf16__invchain_1`` (a gap between two nets) and ``evf16__stackgap_1`` (a joined gap) pass drc, abutment, lvs and lef in ``make cases``. Placed from the same orders by the code of commit 2627a89, both fail difftap.3 in KLayout (1 each) and diff/tap.3 in Magic (7 each).
+     - ``tests/test_place.py::test_row_gap_between_two_nets_takes_a_half_site``, ``test_row_gap_between_equal_nets_runs_the_strip_on``, ``test_long_gap_between_two_nets_needs_no_half_site`` and ``test_row_end_gap_is_drawn_as_before``; ``tests/test_geometry.py::test_row_gap_between_two_nets_keeps_break_spacing`` and ``test_row_gap_between_equal_nets_is_one_strip``. The test cells ``evf16__invchain_1`` (a gap between two nets) and ``evf16__stackgap_1`` (a joined gap between nfets of 0.65 and 0.42 um), each in the order that the orderer ranks first, pass drc, abutment, lvs and lef in ``make cases`` at commit 19cb89c. Placed from the same orders by the code of commit 2627a89, both fail difftap.3 in KLayout (1 each) and diff/tap.3 in Magic (7 and 8).
    * - P5
      - The rule for an empty half site, a gate beside a split column that carries neither of its nets, is wrong both ways. Two crossed split columns (S_B over S beside S over S_B) carry both nets, yet their row-5 pads are 0.19 um apart, and a gate beside a split column needs no half site when the split half in its row shares a bar whose licon stands on the next gate.
      - medium
      - The rule is that a gate's only pad would stand in the same row beside a pad of another net. Where the greedy contact plan leaves a bar without a licon, ``place.py`` searches every row and licon choice for the plan that parts the fewest gates.
-     - ``tests/test_place.py::test_two_split_columns_of_crossed_nets_are_parted``, ``test_crossed_split_columns_in_a_mux_are_parted``, ``test_gate_beside_split_column_whose_bar_takes_its_licon_away`` and ``test_gap_break_shares_a_half_site_with_a_pad_neighbour``. The test cell ``evf16__mux2isplit_1`` passes drc, abutment, lvs and lef in ``make cases``. The orderer of this commit gives it two breaks rather than the crossed split columns; placed from the crossed order by hand, outside the repository, it passed the same checks with three such half sites.
+     - ``tests/test_place.py::test_two_split_columns_of_crossed_nets_are_parted``, ``test_crossed_split_columns_in_a_mux_are_parted``, ``test_gate_beside_split_column_whose_bar_takes_its_licon_away`` and ``test_gap_break_shares_a_half_site_with_a_pad_neighbour``. The test cell ``evf16__mux2isplit_1``, which the orderer ranks first as A0, S_B over S, S over S_B, A1 and the select inverter, with three such half sites, passes drc, abutment, lvs and lef in ``make cases`` at commit 19cb89c.
