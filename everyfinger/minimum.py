@@ -41,7 +41,7 @@ def least_breaks(fingers, state_limit=STATE_LIMIT):
             if not count:
                 continue
             after = own[:index] + (count - 1,) + own[index + 1:]
-            for left, right in {pairs[row][index], pairs[row][index][::-1]}:
+            for left, right in dict.fromkeys((pairs[row][index], pairs[row][index][::-1])):
                 if open_net in (None, left):
                     yield after, right
 

@@ -98,11 +98,11 @@ def test_miss(breaks, minimum, text):
 
 
 def test_state_limit():
-    nand2 = netlist.parse(FIXTURES / "study.cdl")[1]
-    # The least-count search of this nand2 stores four states
-    assert orders.study(nand2, RULES, limit=4).minimum == 0
-    row = orders.study(nand2, RULES, limit=3)
-    assert (row.minimum, row.note) == (None, "not computed: state limit of 3 reached")
+    # The least-count search of the two pass gates stores 20 states
+    pass2 = netlist.parse(FIXTURES / "study.cdl")[2]
+    assert orders.study(pass2, RULES, limit=20).minimum == 1
+    row = orders.study(pass2, RULES, limit=19)
+    assert (row.minimum, row.note) == (None, "not computed: state limit of 19 reached")
 
 
 def test_crash_becomes_a_row():
