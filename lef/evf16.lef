@@ -559,7 +559,7 @@ MACRO evf16__mux2i_4
   CLASS CORE ;
   FOREIGN evf16__mux2i_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.980 BY 5.440 ;
+  SIZE 5.060 BY 5.440 ;
   SYMMETRY X Y ;
   SITE evf16site ;
   PIN A0
@@ -568,7 +568,14 @@ MACRO evf16__mux2i_4
     ANTENNAGATEAREA 0.987000 ;
     PORT
       LAYER li1 ;
-        RECT 3.515 1.785 5.225 1.955 ;
+        RECT 2.825 2.465 3.615 2.635 ;
+        RECT 1.445 1.785 1.775 1.955 ;
+      LAYER met1 ;
+        RECT 2.845 2.435 3.135 2.665 ;
+        RECT 1.465 1.940 1.755 1.985 ;
+        RECT 2.920 1.940 3.060 2.435 ;
+        RECT 1.465 1.800 3.060 1.940 ;
+        RECT 1.465 1.755 1.755 1.800 ;
     END
   END A0
   PIN A1
@@ -577,7 +584,14 @@ MACRO evf16__mux2i_4
     ANTENNAGATEAREA 0.987000 ;
     PORT
       LAYER li1 ;
-        RECT 3.975 2.465 4.765 2.635 ;
+        RECT 0.985 2.465 1.315 2.635 ;
+        RECT 3.285 1.785 3.615 1.955 ;
+      LAYER met1 ;
+        RECT 1.005 2.435 1.295 2.665 ;
+        RECT 1.080 1.260 1.220 2.435 ;
+        RECT 3.305 1.755 3.595 1.985 ;
+        RECT 3.380 1.260 3.520 1.755 ;
+        RECT 1.080 1.120 3.520 1.260 ;
     END
   END A1
   PIN S
@@ -586,8 +600,17 @@ MACRO evf16__mux2i_4
     ANTENNAGATEAREA 1.480500 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.955 2.155 2.295 ;
-        RECT 1.905 1.785 2.695 1.955 ;
+        RECT 2.445 1.955 2.615 2.295 ;
+        RECT 4.055 2.125 4.455 2.295 ;
+        RECT 4.285 1.955 4.455 2.125 ;
+        RECT 2.365 1.785 2.695 1.955 ;
+        RECT 4.205 1.785 4.535 1.955 ;
+      LAYER met1 ;
+        RECT 2.460 3.160 4.210 3.300 ;
+        RECT 2.460 2.325 2.600 3.160 ;
+        RECT 4.070 2.325 4.210 3.160 ;
+        RECT 2.385 2.095 2.675 2.325 ;
+        RECT 3.995 2.095 4.285 2.325 ;
     END
   END S
   PIN VGND
@@ -597,11 +620,11 @@ MACRO evf16__mux2i_4
     PORT
       LAYER li1 ;
         RECT 0.375 0.085 0.545 1.450 ;
-        RECT 1.295 0.085 1.465 1.450 ;
         RECT 2.215 0.085 2.385 1.450 ;
-        RECT 0.000 -0.085 5.980 0.085 ;
+        RECT 4.055 0.085 4.225 1.450 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 5.980 0.240 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
     END
   END VGND
   PIN VNB
@@ -609,8 +632,8 @@ MACRO evf16__mux2i_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.205 0.170 5.545 1.720 ;
-        RECT 2.905 -0.085 3.075 0.170 ;
+        RECT 0.205 0.170 4.855 1.720 ;
+        RECT 2.445 -0.085 2.615 0.170 ;
     END
   END VNB
   PIN VPB
@@ -618,7 +641,7 @@ MACRO evf16__mux2i_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 2.400 6.170 5.630 ;
+        RECT -0.190 2.400 5.250 5.630 ;
     END
   END VPB
   PIN VPWR
@@ -627,12 +650,12 @@ MACRO evf16__mux2i_4
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 5.355 5.980 5.525 ;
+        RECT 0.000 5.355 5.060 5.525 ;
         RECT 0.375 2.885 0.545 5.355 ;
-        RECT 1.295 2.885 1.465 5.355 ;
         RECT 2.215 2.885 2.385 5.355 ;
+        RECT 4.055 2.885 4.225 5.355 ;
       LAYER met1 ;
-        RECT 0.000 5.200 5.980 5.680 ;
+        RECT 0.000 5.200 5.060 5.680 ;
     END
   END VPWR
   PIN Y
@@ -641,84 +664,80 @@ MACRO evf16__mux2i_4
     ANTENNADIFFAREA 2.039800 ;
     PORT
       LAYER li1 ;
-        RECT 3.825 2.885 3.995 4.915 ;
-        RECT 4.745 2.885 4.915 4.915 ;
-        RECT 3.825 0.440 3.995 1.615 ;
-        RECT 4.745 0.440 4.915 1.450 ;
+        RECT 1.295 2.885 1.465 4.915 ;
+        RECT 3.135 2.885 3.305 4.915 ;
+        RECT 0.145 2.465 0.545 2.635 ;
+        RECT 1.295 0.425 1.465 1.450 ;
+        RECT 3.135 0.425 3.305 1.450 ;
       LAYER met1 ;
-        RECT 3.765 3.300 4.055 3.345 ;
-        RECT 4.685 3.300 4.975 3.345 ;
-        RECT 3.765 3.160 4.975 3.300 ;
-        RECT 3.765 3.115 4.055 3.160 ;
-        RECT 4.685 3.115 4.975 3.160 ;
-        RECT 3.840 1.645 3.980 3.115 ;
-        RECT 3.765 1.600 4.055 1.645 ;
-        RECT 3.765 1.460 4.900 1.600 ;
-        RECT 3.765 1.415 4.055 1.460 ;
-        RECT 4.760 1.305 4.900 1.460 ;
-        RECT 4.685 1.075 4.975 1.305 ;
+        RECT 3.075 4.660 3.365 4.705 ;
+        RECT 1.540 4.520 3.365 4.660 ;
+        RECT 1.540 4.025 1.680 4.520 ;
+        RECT 3.075 4.475 3.365 4.520 ;
+        RECT 1.235 3.980 1.680 4.025 ;
+        RECT 0.160 3.840 1.680 3.980 ;
+        RECT 0.160 2.665 0.300 3.840 ;
+        RECT 1.235 3.795 1.525 3.840 ;
+        RECT 0.085 2.435 0.375 2.665 ;
+        RECT 0.160 0.580 0.300 2.435 ;
+        RECT 1.235 0.580 1.525 0.625 ;
+        RECT 3.075 0.580 3.365 0.625 ;
+        RECT 0.160 0.440 3.365 0.580 ;
+        RECT 1.235 0.395 1.525 0.440 ;
+        RECT 3.075 0.395 3.365 0.440 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.835 2.885 1.005 5.015 ;
-        RECT 1.755 2.885 1.925 4.915 ;
-        RECT 2.675 2.635 2.845 4.915 ;
-        RECT 3.365 4.675 3.535 4.915 ;
-        RECT 3.135 4.505 3.535 4.675 ;
-        RECT 3.365 2.885 3.535 4.505 ;
-        RECT 4.285 2.885 4.455 5.015 ;
-        RECT 5.205 2.885 5.375 4.915 ;
-        RECT 2.675 2.465 3.075 2.635 ;
-        RECT 0.525 1.785 1.315 1.955 ;
-        RECT 2.905 1.450 3.075 1.615 ;
+        RECT 1.755 2.885 1.925 5.015 ;
+        RECT 2.675 2.885 2.845 5.015 ;
+        RECT 3.595 2.885 3.765 5.015 ;
+        RECT 4.515 2.975 4.685 4.915 ;
+        RECT 4.515 2.805 4.915 2.975 ;
+        RECT 1.905 2.465 2.235 2.635 ;
+        RECT 4.745 2.465 4.915 2.805 ;
+        RECT 0.525 1.785 0.855 1.955 ;
         RECT 0.835 0.440 1.005 1.450 ;
         RECT 1.755 0.440 1.925 1.450 ;
-        RECT 2.675 1.105 3.075 1.450 ;
-        RECT 2.675 0.440 2.845 1.105 ;
-        RECT 3.365 0.440 3.535 1.615 ;
-        RECT 4.285 0.440 4.455 1.450 ;
-        RECT 5.205 1.275 5.375 1.450 ;
-        RECT 5.665 1.275 5.835 3.995 ;
-        RECT 5.205 1.105 5.835 1.275 ;
-        RECT 5.205 0.440 5.375 1.105 ;
+        RECT 2.675 0.440 2.845 1.450 ;
+        RECT 3.595 0.440 3.765 1.450 ;
+        RECT 4.515 1.275 4.685 1.450 ;
+        RECT 4.515 1.105 4.915 1.275 ;
+        RECT 4.515 0.440 4.685 1.105 ;
       LAYER met1 ;
         RECT 0.775 5.000 1.065 5.045 ;
-        RECT 4.225 5.000 4.515 5.045 ;
-        RECT 0.775 4.860 4.515 5.000 ;
+        RECT 1.695 5.000 1.985 5.045 ;
+        RECT 0.775 4.860 1.985 5.000 ;
         RECT 0.775 4.815 1.065 4.860 ;
-        RECT 4.225 4.815 4.515 4.860 ;
-        RECT 1.695 4.660 1.985 4.705 ;
-        RECT 3.075 4.660 3.365 4.705 ;
-        RECT 5.145 4.660 5.435 4.705 ;
-        RECT 1.695 4.520 5.435 4.660 ;
-        RECT 1.695 4.475 1.985 4.520 ;
-        RECT 3.075 4.475 3.365 4.520 ;
-        RECT 5.145 4.475 5.435 4.520 ;
-        RECT 5.605 3.980 5.895 4.025 ;
-        RECT 3.380 3.840 5.895 3.980 ;
-        RECT 3.380 3.300 3.520 3.840 ;
-        RECT 5.605 3.795 5.895 3.840 ;
-        RECT 2.460 3.160 3.520 3.300 ;
-        RECT 2.460 2.620 2.600 3.160 ;
-        RECT 0.620 2.480 2.600 2.620 ;
-        RECT 0.620 1.305 0.760 2.480 ;
-        RECT 2.845 2.435 3.135 2.665 ;
-        RECT 1.005 1.940 1.295 1.985 ;
-        RECT 2.920 1.940 3.060 2.435 ;
-        RECT 1.005 1.800 3.060 1.940 ;
-        RECT 1.005 1.755 1.295 1.800 ;
-        RECT 2.920 1.645 3.060 1.800 ;
-        RECT 3.380 1.645 3.520 3.160 ;
-        RECT 2.845 1.415 3.135 1.645 ;
-        RECT 3.305 1.415 3.595 1.645 ;
-        RECT 0.620 1.120 1.065 1.305 ;
-        RECT 0.775 1.075 1.065 1.120 ;
+        RECT 1.695 4.815 1.985 4.860 ;
+        RECT 2.615 5.000 2.905 5.045 ;
+        RECT 3.535 5.000 3.825 5.045 ;
+        RECT 2.615 4.860 3.825 5.000 ;
+        RECT 2.615 4.815 2.905 4.860 ;
+        RECT 3.535 4.815 3.825 4.860 ;
+        RECT 4.455 3.980 4.745 4.025 ;
+        RECT 2.000 3.840 4.745 3.980 ;
+        RECT 2.000 3.300 2.140 3.840 ;
+        RECT 4.455 3.795 4.745 3.840 ;
+        RECT 0.620 3.160 2.140 3.300 ;
+        RECT 0.620 1.985 0.760 3.160 ;
+        RECT 2.000 2.665 2.140 3.160 ;
+        RECT 1.925 2.435 2.215 2.665 ;
+        RECT 4.685 2.435 4.975 2.665 ;
+        RECT 0.545 1.755 0.835 1.985 ;
+        RECT 4.760 1.305 4.900 2.435 ;
+        RECT 4.685 1.075 4.975 1.305 ;
+        RECT 0.775 0.920 1.065 0.965 ;
         RECT 1.695 0.920 1.985 0.965 ;
-        RECT 4.225 0.920 4.515 0.965 ;
-        RECT 1.695 0.780 4.515 0.920 ;
+        RECT 0.775 0.780 1.985 0.920 ;
+        RECT 0.775 0.735 1.065 0.780 ;
         RECT 1.695 0.735 1.985 0.780 ;
-        RECT 4.225 0.735 4.515 0.780 ;
+        RECT 2.615 0.920 2.905 0.965 ;
+        RECT 3.535 0.920 3.825 0.965 ;
+        RECT 2.615 0.780 3.825 0.920 ;
+        RECT 2.615 0.735 2.905 0.780 ;
+        RECT 3.535 0.735 3.825 0.780 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -731,25 +750,30 @@ MACRO evf16__mux2i_4
         RECT 3.825 -0.085 3.995 0.085 ;
         RECT 4.285 -0.085 4.455 0.085 ;
         RECT 4.745 -0.085 4.915 0.085 ;
-        RECT 5.205 -0.085 5.375 0.085 ;
-        RECT 5.665 -0.085 5.835 0.085 ;
+        RECT 1.295 0.425 1.465 0.595 ;
+        RECT 3.135 0.425 3.305 0.595 ;
+        RECT 0.835 0.765 1.005 0.935 ;
         RECT 1.755 0.765 1.925 0.935 ;
-        RECT 4.285 0.765 4.455 0.935 ;
-        RECT 0.835 1.105 1.005 1.275 ;
+        RECT 2.675 0.765 2.845 0.935 ;
+        RECT 3.595 0.765 3.765 0.935 ;
         RECT 4.745 1.105 4.915 1.275 ;
-        RECT 2.905 1.445 3.075 1.615 ;
-        RECT 3.365 1.445 3.535 1.615 ;
-        RECT 3.825 1.445 3.995 1.615 ;
-        RECT 1.065 1.785 1.235 1.955 ;
+        RECT 0.605 1.785 0.775 1.955 ;
+        RECT 1.525 1.785 1.695 1.955 ;
+        RECT 3.365 1.785 3.535 1.955 ;
+        RECT 2.445 2.125 2.615 2.295 ;
+        RECT 4.055 2.125 4.225 2.295 ;
+        RECT 0.145 2.465 0.315 2.635 ;
+        RECT 1.065 2.465 1.235 2.635 ;
+        RECT 1.985 2.465 2.155 2.635 ;
         RECT 2.905 2.465 3.075 2.635 ;
-        RECT 3.825 3.145 3.995 3.315 ;
-        RECT 4.745 3.145 4.915 3.315 ;
-        RECT 5.665 3.825 5.835 3.995 ;
-        RECT 1.755 4.505 1.925 4.675 ;
+        RECT 4.745 2.465 4.915 2.635 ;
+        RECT 1.295 3.825 1.465 3.995 ;
+        RECT 4.515 3.825 4.685 3.995 ;
         RECT 3.135 4.505 3.305 4.675 ;
-        RECT 5.205 4.505 5.375 4.675 ;
         RECT 0.835 4.845 1.005 5.015 ;
-        RECT 4.285 4.845 4.455 5.015 ;
+        RECT 1.755 4.845 1.925 5.015 ;
+        RECT 2.675 4.845 2.845 5.015 ;
+        RECT 3.595 4.845 3.765 5.015 ;
         RECT 0.145 5.355 0.315 5.525 ;
         RECT 0.605 5.355 0.775 5.525 ;
         RECT 1.065 5.355 1.235 5.525 ;
@@ -761,8 +785,6 @@ MACRO evf16__mux2i_4
         RECT 3.825 5.355 3.995 5.525 ;
         RECT 4.285 5.355 4.455 5.525 ;
         RECT 4.745 5.355 4.915 5.525 ;
-        RECT 5.205 5.355 5.375 5.525 ;
-        RECT 5.665 5.355 5.835 5.525 ;
   END
 END evf16__mux2i_4
 

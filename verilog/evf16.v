@@ -145,9 +145,9 @@ module evf16__mux2i_4 (
     assign Y = ~(S ? A1 : A0);
 
     specify
-        (A0 => Y) = (0.399, 0.218);
+        (A0 => Y) = (0.402, 0.219);
         (A1 => Y) = (0.403, 0.219);
-        (S => Y) = (0.434, 0.284);
+        (S => Y) = (0.436, 0.288);
     endspecify
 endmodule
 `endcelldefine
