@@ -2,40 +2,40 @@
 
 <!-- Written by evf datasheet (make datasheets); edit the generator, not this file. -->
 
-`evf16__mux2i_4` computes `Y = !(S ? A1 : A0)`. It is 5.980 um wide and 5.440 um tall. The table sets it beside `sky130_fd_sc_hd__mux2i_4`, the kit's cell of the same function and drive.
+`evf16__mux2i_4` computes `Y = !(S ? A1 : A0)`. It is 5.060 um wide and 5.440 um tall. The table sets it beside `sky130_fd_sc_hd__mux2i_4`, the kit's cell of the same function and drive.
 
 ![evf16__mux2i_4](evf16__mux2i_4.png)
 
 ## Figures
 
-| figure | unit | corner | `evf16__mux2i_4` | `sky130_fd_sc_hd__mux2i_4` | run |
-| --- | --- | --- | --- | --- | --- |
-| area | um2 |  | 32.531 | 22.522 | LEF |
-| width | sites |  | 13 | 18 | LEF |
-| delay, worse edge | ps | tt | 402.9 | 532.2 | drive |
-| delay, worse edge | ps | ss | 512.2 | 745.0 | drive |
-| delay, output rising | ps | tt | 402.9 | 532.2 | drive |
-| delay, output rising | ps | ss | 512.2 | 745.0 | drive |
-| delay, output falling | ps | tt | 219.0 | 233.4 | drive |
-| delay, output falling | ps | ss | 318.4 | 348.5 | drive |
-| delay, output rising | ps | tt | 402.9 | 532.2 | characterise |
-| delay, output rising | ps | ss | 512.2 | 745.0 | characterise |
-| delay, output falling | ps | tt | 219.0 | 233.4 | characterise |
-| delay, output falling | ps | ss | 318.4 | 348.5 | characterise |
-| delay, output rising | ps | tt |  | 687.9 | kit Liberty |
-| delay, output rising | ps | ss |  | 1032.4 | kit Liberty |
-| delay, output falling | ps | tt |  | 275.2 | kit Liberty |
-| delay, output falling | ps | ss |  | 486.8 | kit Liberty |
-| output slew, rising | ps | tt | 451.9 | 586.6 | characterise |
-| output slew, rising | ps | ss | 590.0 | 838.9 | characterise |
-| output slew, falling | ps | tt | 186.0 | 204.0 | characterise |
-| output slew, falling | ps | ss | 295.1 | 335.8 | characterise |
-| input capacitance | fF | tt | 13.704 | 12.248 | characterise |
-| input capacitance | fF | ss | 13.459 | 11.977 | characterise |
-| internal energy, rise plus fall | fJ | tt | 57.7 | 56.1 | characterise |
-| internal energy, rise plus fall | fJ | ss | 47.9 | 46.4 | characterise |
-| leakage, mean of the input states | nW | tt | 1.139 | 0.010 | characterise |
-| leakage, mean of the input states | nW | ss | 5.764 | 0.033 | characterise |
+| figure | unit | corner | `evf16__mux2i_4` | `evf16__mux2i_4` at fd57582 | `sky130_fd_sc_hd__mux2i_4` | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| area | um2 |  | 27.526 | 32.531 | 22.522 | LEF |
+| width | sites |  | 11 | 13 | 18 | LEF |
+| delay, worse edge | ps | tt | 402.7 | 402.9 | 532.2 | drive |
+| delay, worse edge | ps | ss | 512.0 | 512.2 | 745.0 | drive |
+| delay, output rising | ps | tt | 402.7 | 402.9 | 532.2 | drive |
+| delay, output rising | ps | ss | 512.0 | 512.2 | 745.0 | drive |
+| delay, output falling | ps | tt | 219.5 | 219.0 | 233.4 | drive |
+| delay, output falling | ps | ss | 319.0 | 318.4 | 348.5 | drive |
+| delay, output rising | ps | tt | 402.7 | 402.9 | 532.2 | characterise |
+| delay, output rising | ps | ss | 512.0 | 512.2 | 745.0 | characterise |
+| delay, output falling | ps | tt | 219.5 | 219.0 | 233.4 | characterise |
+| delay, output falling | ps | ss | 319.0 | 318.4 | 348.5 | characterise |
+| delay, output rising | ps | tt |  |  | 687.9 | kit Liberty |
+| delay, output rising | ps | ss |  |  | 1032.4 | kit Liberty |
+| delay, output falling | ps | tt |  |  | 275.2 | kit Liberty |
+| delay, output falling | ps | ss |  |  | 486.8 | kit Liberty |
+| output slew, rising | ps | tt | 453.0 | 451.9 | 586.6 | characterise |
+| output slew, rising | ps | ss | 591.5 | 590.0 | 838.9 | characterise |
+| output slew, falling | ps | tt | 187.0 | 186.0 | 204.0 | characterise |
+| output slew, falling | ps | ss | 296.8 | 295.1 | 335.8 | characterise |
+| input capacitance | fF | tt | 14.641 | 13.704 | 12.248 | characterise |
+| input capacitance | fF | ss | 14.399 | 13.459 | 11.977 | characterise |
+| internal energy, rise plus fall | fJ | tt | 57.8 | 57.7 | 56.1 | characterise |
+| internal energy, rise plus fall | fJ | ss | 47.9 | 47.9 | 46.4 | characterise |
+| leakage, mean of the input states | nW | tt | 1.139 | 1.139 | 0.010 | characterise |
+| leakage, mean of the input states | nW | ss | 5.762 | 5.764 | 0.033 | characterise |
 
 ## Notes
 
@@ -45,11 +45,13 @@ At ss, the worse edge of `evf16__mux2i_4` is 31% faster than that of `sky130_fd_
 
 Each delay, slew and energy is the larger of those from A0 and A1 at its row, on the drive bench, in the characterisation and in the kit's Liberty alike. The drive bench also holds the other data input low and high and takes the slower level. The arcs of the other inputs are not shown.
 
-`evf16__mux2i_4` takes 13 sites and `sky130_fd_sc_hd__mux2i_4` 18. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__mux2i_4` takes 1.44 times the kit cell's area.
+`evf16__mux2i_4` takes 11 sites and `sky130_fd_sc_hd__mux2i_4` 18. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__mux2i_4` takes 1.22 times the kit cell's area.
+
+`evf16__mux2i_4` covers 27.526 um2, against 32.531 at commit fd57582. `evf16__mux2i_4` takes 11 sites, against 13 at commit fd57582. At tt, the internal energy of `evf16__mux2i_4` is 0.2% higher than at commit fd57582 (57.8 fJ against 57.7 fJ).
 
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit fd57582 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 8997690 on 2026-12-20, except those under `evf16__mux2i_4` at fd57582, which were read from the page that this run replaced and come from its run at commit fd57582 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
