@@ -81,7 +81,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The orderer had been measured only on netlists written in this project.
      - medium
      - ``make orders`` orders every cell of the kit's ``sky130_fd_sc_hd`` CDL, compares each cell of at most 8 gate columns with the brute-force minimum, and writes ``reports/order/sky130_fd_sc_hd.md``. It is a study, not a CI gate, and the orderer now reports when its node limit cut a search.
-     - ``reports/order/sky130_fd_sc_hd.md`` (``make orders`` at commit adc537b): 423 cells read, 14 refused, 217 of 217 small cells equal to the minimum, 108 orders kept at the node limit. ``tests/test_orders.py`` tests the study on fixture netlists.
+     - ``reports/order/sky130_fd_sc_hd.md`` (``make orders`` at commit adc537b): 423 cells read, 14 refused, 217 of 217 small cells equal to the minimum, 108 orders kept at the node limit. With the least count over every pairing of case P1 (``make orders`` at commit 3a1a90f): 217 of 217 equal to it and 84 orders kept at the node limit. ``tests/test_orders.py`` tests the study on fixture netlists.
    * - S4
      - ``inv_4``'s nfet of 2.6 um was 10 nm over two fingers of 1.29 um, so it took three fingers and 7 sites (17.52 um2 in ``reports/cells/evf16__inv_4.txt`` at commit 60d211f) where 5 sites would do.
      - medium
@@ -185,7 +185,7 @@ Two rounds of reading the plan found the cases below. The first round found case
    * - M1
      - The orderer and the brute force pair every finger with one of the same gate before they count breaks. mux2i_4 therefore has no split column and one diffusion break, where split select columns (S_B over S) would need none. On the acceptance set the same rule gives mux2i, mux2 and dlxtp two breaks and xnor2 one, against none for each with split columns (a count over every pairing, run once outside the repository while the acceptance was written).
      - low
-     - None in the orderer. A break costs three half sites and a data gate beside a split column one, so by a count of half sites both orders of mux2i_4 come to 13 sites. The user guide states the pairing rule as part of the break metric, with the mux2i example.
+     - None in the orderer at the time. A break costs three half sites and a data gate beside a split column one, so by a count of half sites both orders of mux2i_4 came to 13 sites. Case P1 later made the pairing part of the search.
      - mux2i_4's report gives 1 break and 13 sites (``evf synth`` on the working tree before commit 5aa3fed). ``evf breaks`` puts the orderer at the minimum on 25 of 25 cases (``make breaks`` in the same ``make test`` run).
    * - M2
      - With S low, the rising delay from A0 to Y is 22 ps longer with A1 high than with A1 low (507 against 485 ps at ss), because A1's finger then joins Y to the idle stack's inner node. A bench that held A1 at one level could report the faster case.
@@ -247,13 +247,38 @@ Two rounds of reading the plan found the cases below. The first round found case
      - high
      - ``tap_2`` ties the ptap to VGND and the ntap to VPWR on li1 inside the cell, and its only ports are VGND and VPWR, as in the kit's ``tapvpwrvgnd_1``.
      - ``tests/test_geometry.py`` and ``tests/test_draw.py`` check that each tie's li1 reaches its rail on the rail's net, and ``tests/test_synth.py`` refuses tap cell files with other ports. ``signoff run --only drc,abutment,lvs,lef,original`` passes for ``tap_2`` and every other cell, and the ``routed`` LVS matches 356 devices (the run of case 7).
+   * - P1
+     - The brute force tried only the pairings with the most same-gate columns. Over every pairing, ``dlxtp``, ``mux2``, ``mux2i`` and ``xnor2`` in ``tests/cases/`` have orders with no break where the orderer gave 2, 2, 2 and 1, so 21 of 25 (84%) were at the minimum, under the 90% bar.
+     - high
+     - The pairing of N and P fingers into columns is part of the orderer's search and of the least count. ``everyfinger/minimum.py`` counts over every pairing, order and orientation and imports nothing of the orderer.
+     - ``make breaks`` prints 28 of 28 cases at the least count, with ``rowend``, ``gapjoin`` and ``gapbreak`` added (run on the working tree before commit 3a1a90f). ``tests/test_minimum.py`` compares ``least_breaks`` with an exhaustive enumeration written in the test on 40 random finger lists (seed 130), and traces mux2i's split order by hand. ``tests/test_euler.py::test_split_pairing_saves_a_break`` and ``test_mux2i_takes_its_split_select_columns``.
    * - P2
      - A nor2 with two P fingers and one N finger per input orders with no break, but its N row has a one-column gap between Y and VGND. The placer drew two islands whose contact columns were 0.46 um apart, 0.21 um of diffusion spacing, and Magic flagged diff/tap.3 (0.27 um).
      - high
      - ``place.py`` finds every row gap inside a chain. Between two fingers of one net the strip runs on under the gap columns at the narrower finger's height, and the router takes both node columns as one terminal. Between two nets a gap of one column gets an empty half site at the joint before the finger that resumes the row, which puts the row's contact columns 0.69 um apart.
      - ``tests/test_place.py::test_row_gap_between_two_nets_takes_a_half_site``, ``test_row_gap_between_equal_nets_runs_the_strip_on``, ``test_long_gap_between_two_nets_needs_no_half_site`` and ``test_row_end_gap_is_drawn_as_before``; ``tests/test_geometry.py::test_row_gap_between_two_nets_keeps_break_spacing`` and ``test_row_gap_between_equal_nets_is_one_strip``. The test cells ``evf16__invchain_1`` (a gap between two nets) and ``evf16__stackgap_1`` (a joined gap between nfets of 0.65 and 0.42 um), each in the order that the orderer ranks first, pass drc, abutment, lvs and lef in ``make cases`` at commit 19cb89c. Placed from the same orders by the code of commit 2627a89, both fail difftap.3 in KLayout (1 each) and diff/tap.3 in Magic (7 and 8).
+   * - P3
+     - Ranked by breaks and then width alone, the narrowest orders of mux2i_4 with no break do not route ("net S cannot be routed after 20 rip-up passes"), so the cell would not be built.
+     - high
+     - Orders are ranked by breaks, width and poly contacts with one licon, and ``evf synth`` routes them in that rank and keeps the first that routes, trying at most 24. The cell's report names the rank and each order before it that failed.
+     - With the contact plan of case P5, the first-ranked order of mux2i_4 routes at 11 sites (its report in ``reports/cells/``, ``make views`` on the working tree before commit 8997690). Before that plan, ranks 1 to 5 failed and rank 6 routed at 12 sites (``evf synth`` on the working tree before commit 3a1a90f). ``tests/test_synth.py::test_an_order_that_cannot_route_gives_way_to_the_next`` takes a drive-1 mux2i order that fails on net S and the one ranked first, and ``test_no_routable_order_names_the_first_failure``.
+   * - P4
+     - Enumerating every N order against every P order takes 7!^2 = 2.5e7 sequences for ``ha``, about 2 h at 277 us each.
+     - high
+     - The least count is a memoised search over the fingers left in each row and the open net of each row, with the gaps bounded by the row difference, in ``everyfinger/minimum.py``.
+     - ``ha`` takes 0.38 s on one core and every other case of ``tests/cases/`` under 0.3 s. ``make breaks`` takes 2.2 s on 8 cores and 1.8 s under ``taskset -c 0,1`` (both on the working tree before commit 3a1a90f, with the unit tests running beside them), in ``doc/ci_budget.md``. A state limit (1,000,000) stops the study of a kit cell with a message, tested just past its count in ``tests/test_orders.py::test_state_limit``.
    * - P5
      - The rule for an empty half site, a gate beside a split column that carries neither of its nets, is wrong both ways. Two crossed split columns (S_B over S beside S over S_B) carry both nets, yet their row-5 pads are 0.19 um apart, and a gate beside a split column needs no half site when the split half in its row shares a bar whose licon stands on the next gate.
      - medium
      - The rule is that a gate's only pad would stand in the same row beside a pad of another net. Where the greedy contact plan leaves a bar without a licon, ``place.py`` searches every row and licon choice for the plan that parts the fewest gates.
      - ``tests/test_place.py::test_two_split_columns_of_crossed_nets_are_parted``, ``test_crossed_split_columns_in_a_mux_are_parted``, ``test_gate_beside_split_column_whose_bar_takes_its_licon_away`` and ``test_gap_break_shares_a_half_site_with_a_pad_neighbour``. The test cell ``evf16__mux2isplit_1``, which the orderer ranks first as A0, S_B over S, S over S_B, A1 and the select inverter, with three such half sites, passes drc, abutment, lvs and lef in ``make cases`` at commit 19cb89c.
+   * - P6
+     - Split halves carry one licon each, so single poly contacts rise in the orders with split columns, from 2 to 7 in mux2i_4.
+     - medium
+     - Single poly contacts are the third key of the ranking, after breaks and width. Each remains a line of the cell's report ("half of a split column" or "a lone gate"), for the yield report.
+     - ``tests/test_euler.py::test_rank_puts_fewer_single_poly_contacts_first_at_equal_width``, ``test_rank_puts_the_narrower_first_at_equal_breaks`` and ``test_rank_puts_fewer_breaks_first``, each with the pair given in both orders. mux2i_4 keeps 7 single poly contacts against 2 before (its report in ``reports/cells/``); the yield rule for them stays open as ``brief:yield:poly_contacts``.
+   * - P7
+     - No netlist of ``tests/cases/`` folded to unequal N and P finger counts, so the gap rule was never exercised, and a gap at a row end would have counted as a break.
+     - low
+     - A gap at a row end is no break. ``tests/cases/`` gains ``rowend.sp`` (an inverter whose pfet folds in two), ``gapjoin.sp`` (a nand2 with folded pfets, whose series pull-down may leave a gap on n1) and ``gapbreak.sp`` (two pass gates beside a stack and a folded pass gate). A gap never lowers the least count, because the fingers of the shorter row in a chain can always be moved together, so these netlists allow a gap and cannot force one.
+     - ``tests/test_minimum.py`` holds the hand count of each (0, 0 and 1) and of small finger lists with a same-net gap, a different-net gap, a row-end gap and a break in the other row inside a gap. ``make breaks`` counts all three at the least count.

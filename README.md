@@ -26,16 +26,16 @@ The router works on a grid of half sites and tracks, on li1 and met1. Every stri
 
 `make pins` checks the pins from outside. OpenROAD places every row cell in all four orientations in two rows of `evf16site` beside `tap_2`, ties each signal pin to a port of its own, and routes them with `detailed_route` on li1 to met5. The target fails when a pin has no access point, or when a violation or an unrouted net is left.
 
-The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, and of the kit's LEF. Those of inv_4, einvp_8 and ebufn_8 come from `make views` on commit ab57b6c and are unchanged since, and those of mux2i_4 from `make views` on the working tree before commit 5aa3fed. `doc/cells/areas.md` gives the same table for every cell.
+The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, and of the kit's LEF. Those of inv_4, einvp_8 and ebufn_8 come from `make views` on commit ab57b6c and are unchanged since, and those of mux2i_4 from `make views` on the working tree before commit 8997690. `doc/cells/areas.md` gives the same table for every cell.
 
 | cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | ratio |
 | --- | --- | --- | --- | --- | --- | --- |
 | `evf16__inv_4` | 4 | 10.010 | `sky130_fd_sc_hd__inv_4` | 5 | 6.256 | 1.60 |
 | `evf16__einvp_8` | 12 | 30.029 | `sky130_fd_sc_hd__einvp_8` | 18 | 22.522 | 1.33 |
 | `evf16__ebufn_8` | 13 | 32.531 | `sky130_fd_sc_hd__ebufn_8` | 21 | 26.275 | 1.24 |
-| `evf16__mux2i_4` | 13 | 32.531 | `sky130_fd_sc_hd__mux2i_4` | 18 | 22.522 | 1.44 |
+| `evf16__mux2i_4` | 11 | 27.526 | `sky130_fd_sc_hd__mux2i_4` | 18 | 22.522 | 1.22 |
 
-mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. The orderer pairs every finger with one of the same gate, which puts the select fingers and the S inverter in one chain and the data fingers in another, with one diffusion break between them (its report in `reports/cells/`). By a count of half sites, an order with split select columns (S_B over S) would come to 13 sites as well, because each of its four data gates beside a split column needs an empty half site.
+mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. Its 200 orders with no diffusion break place at 11 to 15 sites. The one ranked first, which routes, is 11 sites wide. It puts A0 over A1 and A1 over A0 in split data columns, each pair between two whole S_B or S columns, with the S inverter last, so that N runs VGND, n0, Y, n0, VGND, n1, Y, n1, VGND, S_B and P runs VPWR, p1, Y, p1, VPWR, p0, Y, p0, VPWR, S_B. It has 7 poly contacts with one licon (its report in `reports/cells/`). Before pairing was searched, the orderer paired every finger with one of the same gate, which took one diffusion break and 13 sites.
 
 An `evf16site` is 5.44 um tall and the kit's `unithd` 2.72 um, so one of our sites holds the area of two of the kit's. On the whole-track grid (the reports in `reports/cells/` at commit 89a509f) the same cells took 5, 19 and 21 sites.
 
@@ -47,23 +47,29 @@ The smaller cells are also a little faster and use less energy. The table gives 
 | `evf16__einvp_8` | 469.8 | 474.1 | 702.1 | 40.5 | 48.5 | 39.5 |
 | `evf16__ebufn_8` | 554.7 | 566.8 | 787.1 | 114.1 | 129.7 | 118.7 |
 
-mux2i_4 was first drawn on half sites. Its datasheet (`evf datasheet evf16__mux2i_4`, the `make datasheets` line for it, at commit fd57582) gives a worse-edge delay at ss of 512.2 ps against 745.0 ps for the kit's cell on the same bench, and an internal energy at tt of 57.7 fJ against 56.1 fJ. Each is the larger of A0 and A1. At 0.2 ns and 0.1 pF the kit's own Liberty gives its cell a rising delay of 687.9 ps at tt, where the characterisation of its extracted layout gives 532.2 ps. For inv_4 the two agree within 1% (289.1 ps and 291.9 ps). The cause of the 29% gap for mux2i_4 was not looked into, and the specification's limit of 1032 ps equals the kit Liberty's rising delay at ss (1032.4 ps).
+The datasheet of the 11-site mux2i_4 (`evf datasheet evf16__mux2i_4`, the `make datasheets` line for it, at commit 8997690) gives a worse-edge delay at ss of 512.0 ps against 745.0 ps for the kit's cell on the same bench, and an internal energy at tt of 57.8 fJ against 56.1 fJ, within 0.2 ps and 0.1 fJ of the 13-site layout before it (commit fd57582). Each is the larger of A0 and A1. Its input capacitance at tt is 14.6 fF against 13.7 fF before. At 0.2 ns and 0.1 pF the kit's own Liberty gives its cell a rising delay of 687.9 ps at tt, where the characterisation of its extracted layout gives 532.2 ps. For inv_4 the two agree within 1% (289.1 ps and 291.9 ps). The cause of the 29% gap for mux2i_4 was not looked into, and the specification's limit of 1032 ps equals the kit Liberty's rising delay at ss (1032.4 ps).
 
 ## Diffusion breaks
 
-The orderer puts each folded finger in a gate column that holds at most one N and one P finger. It first pairs the fingers so that as many columns as possible hold an N and a P finger on the same gate net, and it uses as many columns as the longer row has fingers. Within those pairings, it looks for the order and finger orientations with the fewest diffusion breaks. After that, it looks for the fewest internal nets split between two strips, which is not part of the count.
+The orderer puts each folded finger in a gate column that holds at most one N and one P finger, and it uses as many columns as the longer row has fingers. Any two gate nets may share a column. A split column carries one gate net on its N half and another on its P half, and its poly is cut in the middle band. The orderer searches the pairing of N and P fingers, the order of the columns and the orientation of every finger together for the fewest diffusion breaks.
 
-Two neighbouring columns are compared row by row, as in the table below. A break cuts both rows, so it counts once even when both rows fail to join. The columns between two breaks form a chain, and the count of an order is its number of chains less one, which is the `breaks:` line of `evf order`.
+The columns are compared row by row, as in the table below. A break cuts both rows, so it counts once even when both rows fail to join at the same place. The columns between two breaks form a chain, and the count of an order is its number of chains less one, plus its row gaps between two nets inside a chain. This is the `breaks:` line of `evf order`.
 
-| in one row, the two columns hold | the row |
+| in one row | the row |
 | --- | --- |
-| a finger each, and the right net of the left finger is the left net of the right finger | joins |
-| a finger each, on different nets where they meet | fails to join, which makes a break |
-| a finger in only one of them | is not compared, so a column with only an N or only a P finger leaves a gap in the other row that is not a break |
+| two neighbouring fingers, where the right net of the left finger is the left net of the right finger | joins |
+| two neighbouring fingers on different nets | breaks |
+| a gap (columns without a finger of that row) between two fingers that end on the same net | joins, and the strip runs on under the gap |
+| a gap between two fingers on different nets | breaks, with its contact columns 0.69 um apart |
+| a gap at a row end, with a finger on one side only | ends the strip, which is no break |
 
-The brute force tries every pairing with the most same-gate columns, every order of those columns and every orientation of each finger, and keeps the least count. It takes at most 8 gate columns and refuses a longer netlist. Because both sides count only pairings with the most same-gate columns, the minimum is not the least over every pairing. For example, `tests/cases/mux2i.sp` has a minimum of 2 breaks (`make breaks` in `.ci/run` at commit a793e2c). An order that puts its select gates into two split columns (A0, then S_B over S, then S over S_B, then A1) needs none, as a trace of its rows shows: N runs VGND, n0, Y, n1, VGND and P runs VPWR, p0, Y, p1, VPWR without a gap.
+A gap never lowers the least count, because within a chain the fingers of the shorter row can always be moved together. It can make a cell narrower or save poly contacts, and the ranking below decides that.
 
-The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. The orderer must reach the brute-force minimum on at least 90% of them. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the minimum of each netlist, with `miss` where the two differ, and ends with the share. In `.ci/run` at commit a793e2c it printed `acceptance: 25 of 25 cases at the minimum (100.0%), bar 90%`. `pytest -s tests/test_euler.py` prints each miss as well.
+The orderer keeps every order it finds at the least count, up to 400, and ranks them by breaks, then by the cell width that `place.place` gives them in half sites, then by the count of poly contacts with one licon, and last by the count of internal nets drawn in two diffusion nodes. `evf synth` places and routes them in that rank, tries at most 24, and keeps the first that routes. The cell's report names the rank it used, the width and the single poly contacts of that order, and each order before it that did not route. The narrowest order of a cell may not route, which is why the rank is kept.
+
+`everyfinger/minimum.py` finds the least count over every pairing, every column order and every orientation. It is a memoised search over the fingers left in each row and the open net at the end of each row, and it shares no code with the orderer. It takes at most 8 gate columns and refuses a longer netlist. For example, `tests/cases/mux2i.sp` has a least count of 0, with the order A0, then S_B over S, then S over S_B, then A1: N runs VGND, n0, Y, n1, VGND and P runs VPWR, p0, Y, p1, VPWR with no break.
+
+The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. `rowend.sp`, `gapjoin.sp` and `gapbreak.sp` fold to unequal N and P finger counts, so that their orders hold one-row columns at a row end, between equal nets and between different nets. The orderer must reach the least count on at least 90% of the set. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the least count of each netlist, with `miss` where the two differ, and ends with the share. At commit 3a1a90f it printed `acceptance: 28 of 28 cases at the minimum (100.0%), bar 90%`, in 2.2 s. `pytest -s tests/test_euler.py` prints each miss as well.
 
 A miss does not fail the command by itself. The exit status depends on the share and on the row `brief:order:acceptance` in `signoff/pending` (another file can be given with `--pending`).
 
@@ -74,7 +80,7 @@ A miss does not fail the command by itself. The exit status depends on the share
 | 90% or more | present, and must be removed | 1 |
 | under 90% | absent | 1 |
 
-The command also fails when the folder holds no `.sp` netlist, when a netlist cannot be read, folded, ordered or brute-forced, and when the pending list cannot be read.
+The command also fails when the folder holds no `.sp` netlist, when a netlist cannot be read, folded, ordered or counted by the least-count search, and when the pending list cannot be read.
 
 ## Tap and fill cells
 
@@ -217,7 +223,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | --- | --- |
 | `evf synth [CELL ...]` | builds the schematic, GDS and report of each cell (all cells by default) |
 | `evf order FILE [--cell NAME]` | prints the gate column order and the diffusion break count of one subcircuit of a netlist |
-| `evf breaks [FOLDER]`, or `make breaks` | orders every netlist of `tests/cases/` and prints its breaks beside the brute-force minimum, then the acceptance share |
+| `evf breaks [FOLDER]`, or `make breaks` | orders every netlist of `tests/cases/` and prints its breaks beside the least count over every pairing, then the acceptance share |
 | `evf orders`, or `make orders` | orders every cell of the kit's `sky130_fd_sc_hd` CDL and writes `reports/order/sky130_fd_sc_hd.md` |
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
