@@ -251,7 +251,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The brute force tried only the pairings with the most same-gate columns. Over every pairing, ``dlxtp``, ``mux2``, ``mux2i`` and ``xnor2`` in ``tests/cases/`` have orders with no break where the orderer gave 2, 2, 2 and 1, so 21 of 25 (84%) were at the minimum, under the 90% bar.
      - high
      - The pairing of N and P fingers into columns is part of the orderer's search and of the least count. ``everyfinger/minimum.py`` counts over every pairing, order and orientation and imports nothing of the orderer.
-     - ``make breaks`` prints 28 of 28 cases at the least count, with ``rowend``, ``gapjoin`` and ``gapbreak`` added (run on the working tree before commit 3a1a90f). ``tests/test_minimum.py`` compares ``least_breaks`` with an exhaustive enumeration written in the test on 40 random finger lists (seed 130), and traces mux2i's split order by hand. ``tests/test_euler.py::test_split_pairing_saves_a_break`` and ``test_mux2i_takes_its_split_select_columns``.
+     - ``make breaks`` prints 28 of 28 cases at the least count, with ``rowend``, ``gapjoin`` and ``gapbreak`` added (``.ci/run`` at commit b3745b0). ``tests/test_minimum.py`` compares ``least_breaks`` with an exhaustive enumeration written in the test on 40 random finger lists (seed 130), and traces mux2i's split order by hand. ``tests/test_euler.py::test_split_pairing_saves_a_break`` and ``test_mux2i_takes_its_split_select_columns``.
    * - P2
      - A nor2 with two P fingers and one N finger per input orders with no break, but its N row has a one-column gap between Y and VGND. The placer drew two islands whose contact columns were 0.46 um apart, 0.21 um of diffusion spacing, and Magic flagged diff/tap.3 (0.27 um).
      - high
@@ -266,7 +266,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Enumerating every N order against every P order takes 7!^2 = 2.5e7 sequences for ``ha``, about 2 h at 277 us each.
      - high
      - The least count is a memoised search over the fingers left in each row and the open net of each row, with the gaps bounded by the row difference, in ``everyfinger/minimum.py``.
-     - ``ha`` takes 0.38 s on one core and every other case of ``tests/cases/`` under 0.3 s. ``make breaks`` takes 2.2 s on 8 cores and 1.8 s under ``taskset -c 0,1`` (both on the working tree before commit 3a1a90f, with the unit tests running beside them), in ``doc/ci_budget.md``. A state limit (1,000,000) stops the study of a kit cell with a message, tested just past its count in ``tests/test_orders.py::test_state_limit``.
+     - ``ha`` takes 0.38 s on one core and every other case of ``tests/cases/`` under 0.3 s. ``make breaks`` takes 1.5 to 2.3 s on 8 cores and 1.6 to 1.7 s under ``taskset -c 0,1`` (two runs each in a clone at commit b3745b0), in ``doc/ci_budget.md``. A state limit (1,000,000) stops the study of a kit cell with a message, tested just past its count in ``tests/test_orders.py::test_state_limit``.
    * - P5
      - The rule for an empty half site, a gate beside a split column that carries neither of its nets, is wrong both ways. Two crossed split columns (S_B over S beside S over S_B) carry both nets, yet their row-5 pads are 0.19 um apart, and a gate beside a split column needs no half site when the split half in its row shares a bar whose licon stands on the next gate.
      - medium

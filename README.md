@@ -69,7 +69,7 @@ The orderer keeps every order it finds at the least count, up to 400, and ranks 
 
 `everyfinger/minimum.py` finds the least count over every pairing, every column order and every orientation. It is a memoised search over the fingers left in each row and the open net at the end of each row, and it shares no code with the orderer. It takes at most 8 gate columns and refuses a longer netlist. For example, `tests/cases/mux2i.sp` has a least count of 0, with the order A0, then S_B over S, then S over S_B, then A1: N runs VGND, n0, Y, n1, VGND and P runs VPWR, p0, Y, p1, VPWR with no break.
 
-The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. `rowend.sp`, `gapjoin.sp` and `gapbreak.sp` fold to unequal N and P finger counts, so that their orders hold one-row columns at a row end, between equal nets and between different nets. The orderer must reach the least count on at least 90% of the set. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the least count of each netlist, with `miss` where the two differ, and ends with the share. At commit 3a1a90f it printed `acceptance: 28 of 28 cases at the minimum (100.0%), bar 90%`, in 2.2 s. `pytest -s tests/test_euler.py` prints each miss as well.
+The netlists in `tests/cases/` are the acceptance set, and each has 8 gate columns or fewer. `rowend.sp`, `gapjoin.sp` and `gapbreak.sp` fold to unequal N and P finger counts, so that their orders hold one-row columns at a row end, between equal nets and between different nets. The orderer must reach the least count on at least 90% of the set. `make breaks`, which `make test` runs, calls `evf breaks [FOLDER]` on `tests/cases/`. It prints the gate columns, the orderer's breaks and the least count of each netlist, with `miss` where the two differ, and ends with the share. In `.ci/run` at commit b3745b0 it printed `acceptance: 28 of 28 cases at the minimum (100.0%), bar 90%`, and alone it takes about 2 s. `pytest -s tests/test_euler.py` prints each miss as well.
 
 A miss does not fail the command by itself. The exit status depends on the share and on the row `brief:order:acceptance` in `signoff/pending` (another file can be given with `--pending`).
 

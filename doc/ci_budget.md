@@ -27,6 +27,8 @@ Against the half-site runs at commit 0c4ff5a (534.4 s on 8 cores and 712.8 s on 
 
 The routed block adds little: 9.2 s on 8 cores and 13.6 s on 2 for `make block`, and about 12 s for its `routed` check in the sign-off (the `make test` run at commit 55838d5). Against the runs at commit 6bf3061 (631.2 s and 1011.8 s), the 8-core total grew by 113 s, most of it in the unit tests (63 s, with 51 more tests) and characterisation (18 s), and the 2-core total fell by 63 s, most of it in the unit tests (40 s) and `evf three-state` (40 s). Neither of those steps changed for the block, so most of the difference is the spread from one run to the next on this shared machine.
 
-The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5) are not part of CI.
+The pairing and gap repair made the orderer search every pairing and replaced the brute force with a memoised least-count search. `make breaks`, now on 28 netlists, takes 1.5 to 2.3 s on 8 cores and 1.6 to 1.7 s under `taskset -c 0,1` (two runs each in a clone at commit b3745b0), against 5.7 s and 6.4 s in the table. The synthesiser places every ranked order of a cell, at most 400, which adds under a second a cell, and routes them in rank until one routes. `.ci/run` at commit b3745b0 took 13 min 22 s on 8 cores, with 861 unit tests and ten drawn test cells.
+
+The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b and 31 s at commit 3a1a90f) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5) are not part of CI.
 
 The plan's estimate for the whole library is about 49 minutes on 2 cores, most of it characterisation of the larger cells, their setup and hold tables, and the block.
