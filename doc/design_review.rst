@@ -256,7 +256,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - A nor2 with two P fingers and one N finger per input orders with no break, but its N row has a one-column gap between Y and VGND. The placer drew two islands whose contact columns were 0.46 um apart, 0.21 um of diffusion spacing, and Magic flagged diff/tap.3 (0.27 um).
      - high
      - ``place.py`` finds every row gap inside a chain. Between two fingers of one net the strip runs on under the gap columns at the narrower finger's height, and the router takes both node columns as one terminal. Between two nets a gap of one column gets an empty half site at the joint before the finger that resumes the row, which puts the row's contact columns 0.69 um apart.
-     - ``tests/test_place.py::test_row_gap_between_two_nets_takes_a_half_site``, ``test_row_gap_between_equal_nets_runs_the_strip_on``, ``test_long_gap_between_two_nets_needs_no_half_site`` and ``test_row_end_gap_is_drawn_as_before``; ``tests/test_geometry.py::test_row_gap_between_two_nets_keeps_break_spacing`` and ``test_row_gap_between_equal_nets_is_one_strip``. The test cells ``evf16__invchain_1`` (a gap between two nets) and ``evf16__stackgap_1`` (a joined gap between nfets of 0.65 and 0.42 um), each in the order that the orderer ranks first, pass drc, abutment, lvs and lef in ``make cases`` at commit 19cb89c. Placed from the same orders by the code of commit 2627a89, both fail difftap.3 in KLayout (1 each) and diff/tap.3 in Magic (7 and 8).
+     - ``tests/test_place.py::test_row_gap_between_two_nets_takes_a_half_site``, ``test_row_gap_between_equal_nets_runs_the_strip_on``, ``test_long_gap_between_two_nets_needs_no_half_site`` and ``test_row_end_gap_is_drawn_as_before``; ``tests/test_geometry.py::test_row_gap_between_two_nets_keeps_break_spacing`` and ``test_row_gap_between_equal_nets_is_one_strip``. The test cells ``evf16__invchain_1`` (a gap between two nets) and ``evf16__stackgap_1`` (a joined gap between nfets of 0.65 and 0.42 um), each in the order that the orderer ranks first, pass drc, abutment, lvs and lef in ``make cases`` at commit 19cb89c. Placed from the same orders by the code of commit 2627a89, both fail difftap.3 in KLayout (1 each) and diff/tap.3 in Magic (7 and 8). The nor2 of this case is the test cell ``evf16__nor2wide_1``. Its first-ranked order leaves the N row's gaps at the row end, and it passes the same checks (``make cases`` on the working tree after commit 1728be2).
    * - P3
      - Ranked by breaks and then width alone, the narrowest orders of mux2i_4 with no break do not route ("net S cannot be routed after 20 rip-up passes"), so the cell would not be built.
      - high
