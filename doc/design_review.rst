@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ Two rounds of reading the plan found the cases below. The first round found case
      - low
      - A gap at a row end is no break. ``tests/cases/`` gains ``rowend.sp`` (an inverter whose pfet folds in two), ``gapjoin.sp`` (a nand2 with folded pfets, whose series pull-down may leave a gap on n1) and ``gapbreak.sp`` (two pass gates beside a stack and a folded pass gate). A gap never lowers the least count, because the fingers of the shorter row in a chain can always be moved together, so these netlists allow a gap and cannot force one.
      - ``tests/test_minimum.py`` holds the hand count of each (0, 0 and 1) and of small finger lists with a same-net gap, a different-net gap, a row-end gap and a break in the other row inside a gap. ``make breaks`` counts all three at the least count.
+   * - V1
+     - Of 32 mutants (one operator or constant changed per copy), 12 passed every unit test. Four changed only a docstring, a sentence of the datasheet's prose, or a ``< limit - 1e-9`` into ``<=`` in ``fold.py`` and ``netlist.py``, which no input on the 5 nm grid can tell apart. Eight changed what the product does: met1 rails drawn twice as wide (``geometry.py``'s ``frame``), the frame's wells added to the tap cell, ``_neighbours`` in ``place.py`` reading past the last gate, the orderer's greedy pass extending with its worst option, the router's A* estimate taken as the farthest target, a Liberty token one line early, a datasheet page ending on its table header raising IndexError, and mux2i_4's data figures taken from the select's arcs.
+     - medium
+     - Each of the eight is killed by a test or gone with the line it changed. Gone: ``_neighbours`` no longer bounds its right neighbour by the gate count, because the last gate of every chain has no joint, so ``close`` is false there and the bound never decided anything. The datasheet's choice of data inputs moved into ``datasheet.data_inputs``, so that a test can reach it.
+     - Kills, each shown by applying the change to a copy of the working tree after commit 2d3c1db and running the test file there, in which only the named tests failed: ``tests/test_geometry.py::test_rails_are_drawn_at_their_width``, ``test_tap_has_only_rail_ports`` (written with the tap ties of case B4, after the draw), ``tests/test_euler.py::test_greedy_pass_alone_finds_no_break`` (the greedy pass alone, kept past a node limit of 1, finds no break for a22oi, dlxtp, maj3 and mux2, where the worst-first pass gives one), ``tests/test_route.py::test_search_estimate_never_exceeds_the_cost_left``, ``tests/test_characterise.py::test_liberty_error_names_the_line_of_its_token``, ``tests/test_datasheet.py::test_earlier_page_that_ends_on_its_table_header_fails`` and ``test_data_inputs_leave_out_the_select_and_enable``.

@@ -221,17 +221,18 @@ def _row_nets(gates, rows, runs, chosen):
     return nets
 
 
-def _neighbours(index, close, count):
+def _neighbours(index, close):
+    """Gates beside a gate with no empty half site between; the last gate of a chain has no joint"""
     found = []
     if index > 0 and close[index - 1]:
         found.append(index - 1)
-    if index + 1 < count and close[index]:
+    if close[index]:
         found.append(index + 1)
     return found
 
 
 def _contested(index, row, net, nets, close):
-    return [j for j in _neighbours(index, close, len(nets)) if nets[j].get(row) not in (None, net)]
+    return [j for j in _neighbours(index, close) if nets[j].get(row) not in (None, net)]
 
 
 def _full_runs(gates):
@@ -301,7 +302,7 @@ def _plan_bars(gates, close, rows):
     licons = {}
 
     def conflicts(index, row, net):
-        return [j for j in _neighbours(index, close, len(gates))
+        return [j for j in _neighbours(index, close)
                 if licons.get((j, row)) not in (None, net)]
 
     def place_licon(index, row, net, chosen_here):

@@ -434,6 +434,13 @@ def test_garbled_liberty(text, message):
         liberty.parse(text)
 
 
+def test_liberty_error_names_the_line_of_its_token():
+    # Guards characterise/liberty.py:314 (in the mutant draw of seed 20261221), the line of each token
+    text = 'library ("x") {\n    cell ("y") {\n        area 1 ;\n    }\n}\n'
+    with pytest.raises(CharacteriseError, match="^cell.lib:3: 'area' is neither an attribute nor a group"):
+        liberty.parse(text, "cell.lib")
+
+
 def test_liberty_failures(tmp_path):
     with pytest.raises(CharacteriseError, match="cannot read"):
         liberty.read(tmp_path / "none.lib")

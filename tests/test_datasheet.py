@@ -760,3 +760,26 @@ def test_commit_fails_on_a_git_error(monkeypatch):
     monkeypatch.setattr(checkout, "state", state)
     with pytest.raises(CharacteriseError, match="cannot read the commit .* git rev-parse --short HEAD failed"):
         datasheet._commit(ROOT / "doc" / "cells")
+
+
+def test_earlier_page_that_ends_on_its_table_header_fails(tmp_path):
+    # Guards characterise/datasheet.py:275 (in the mutant draw of seed 20261221), the bounds check before the rule
+    path = tmp_path / f"{EINVP}.md"
+    path.write_text("\n".join([f"# {EINVP}", "", "## Figures", "", EARLIER_HEAD]) + "\n")
+    with pytest.raises(CharacteriseError, match=f"{path.name}:6: the figure table's header is not followed by its rule"):
+        datasheet.read_earlier(path, EINVP)
+
+
+@pytest.mark.parametrize("name, inputs", [("evf16__mux2i_4", ["A0", "A1"]), ("evf16__inv_4", ["A"]),
+                                          ("evf16__einvp_8", ["A"])])
+def test_data_inputs_leave_out_the_select_and_enable(name, inputs):
+    # Guards characterise/datasheet.py:576 (in the mutant draw of seed 20261221, now in data_inputs), the arcs
+    # behind the data figures and the kit Liberty delays
+    cell_arcs = arcs.find_arcs(function.read_cell(ROOT / "cells" / f"{name}.toml"))
+    data_arc, related = datasheet.data_inputs(cell_arcs)
+    print(f"{name}: data arc from {data_arc.related}, data inputs {related}")
+    assert related == inputs
+
+
+def test_cell_without_data_arc_has_no_data_inputs():
+    assert datasheet.data_inputs([]) == (None, [])

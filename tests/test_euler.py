@@ -442,3 +442,15 @@ def test_ranked_width_is_the_drawn_width():
         if drawn == 3:
             break
     assert drawn == 3
+
+
+@pytest.mark.parametrize("name", ["a22oi", "dlxtp", "maj3", "mux2"])
+def test_greedy_pass_alone_finds_no_break(monkeypatch, name):
+    # Guards euler.py:310 (in the mutant draw of seed 20261221), the greedy pass's choice of extension,
+    # whose order is the one kept past the node limit
+    monkeypatch.setattr(euler, "NODE_LIMIT", 1)
+    fingers, ports = case(name)
+    result = euler.order(fingers, ports)
+    print(f"{name}: greedy order alone has {result.breaks} breaks")
+    check_valid(result, fingers)
+    assert result.breaks == 0

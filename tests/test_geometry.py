@@ -379,6 +379,7 @@ def test_tap_ties_reach_their_rails(net, rail):
 
 
 def test_tap_has_only_rail_ports():
+    # Also guards geometry.py:323 (in the mutant draw of seed 20261221): the tap draws no frame wells
     cell = tap_cell("tap_2", 2, T)
     assert sorted(label.text for label in cell.labels) == ["VGND", "VPWR"]
     assert {label.layer for label in cell.labels} == {"met1_label"}
@@ -485,3 +486,15 @@ def test_row_end_gap_draws_no_more_diffusion():
     node = placement.columns[2]
     print(f"N strip ends at x = {strip.bbox().right * 0.001:.3f} um")
     assert strip.bbox().right * 0.001 == pytest.approx(node.x + T.derived.contact_half_width)
+
+
+@pytest.mark.parametrize("make", [lambda: fill_cell("evf16__fill_1", 1, T), lambda: tap_cell("evf16__tap_2", 2, T)])
+def test_rails_are_drawn_at_their_width(make):
+    # Guards geometry.py:75 (in the mutant draw of seed 20261221): each met1 rail is centred on its cell edge
+    cell = make()
+    rails = sorted((rect.net, rect.y0, rect.y1) for rect in cell.rects if rect.layer == "met1")
+    half = T.rails.width / 2
+    print(f"{cell.name}: rails {rails}")
+    assert rails == [("VGND", pytest.approx(-half), pytest.approx(half)),
+                     ("VPWR", pytest.approx(cell.height - half), pytest.approx(cell.height + half))]
+    assert rails[0][2] - rails[0][1] == pytest.approx(0.48)

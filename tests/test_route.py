@@ -461,3 +461,15 @@ def test_routes_do_not_depend_on_the_hash_seed():
         found.add(result.stdout)
     print(f"{len(found)} distinct routings over 4 hash seeds")
     assert len(found) == 1
+
+
+def test_search_estimate_never_exceeds_the_cost_left():
+    # Guards route.py:239 (in the mutant draw of seed 20261221): A* keeps the cheapest path only while
+    # its estimate is a lower bound
+    targets = [(LI1, 2, 5), (LI1, 12, 5), (LI1, 3, 9)]
+    estimate = router._heuristic(targets)
+    step, rise = router.COST["li1_step"], router.COST["li1_rise"]
+    for node, cheapest in (((LI1, 3, 5), step), ((LI1, 12, 6), rise), ((LI1, 3, 8), rise)):
+        print(f"estimate from {node}: {estimate(node, 'sink')}, one step costs {cheapest}")
+        assert estimate(node, "sink") <= cheapest
+    assert estimate("source", "sink") == 0.0

@@ -47,6 +47,16 @@ def data_stem(related):
     return re.sub(r"\d+$", "", related)
 
 
+def data_inputs(cell_arcs):
+    """The first combinational arc, and every input that shares its stem (A0 and A1 of a multiplexer)"""
+    data_arc = next((arc for arc in cell_arcs if arc.kind == arcs.COMBINATIONAL), None)
+    if data_arc is None:
+        return None, []
+    stem = data_stem(data_arc.related)
+    return data_arc, sorted({arc.related for arc in cell_arcs
+                             if arc.kind == arcs.COMBINATIONAL and data_stem(arc.related) == stem})
+
+
 def at_nominal(figures):
     """Figures of the first output's data arcs and the input pins at the grid's nominal point.
 
@@ -555,7 +565,7 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
 
     # Characterise both cells at every corner, with the off-state runs of a three-state output
     cell_arcs = arcs.find_arcs(cell)
-    data_arc = next((arc for arc in cell_arcs if arc.kind == arcs.COMBINATIONAL), None)
+    data_arc, related = data_inputs(cell_arcs)
     if data_arc is None:
         raise CharacteriseError(f"{cell_name} has no data arc to compare with the kit cell")
     load_ff = bench_load_ff(DRIVE, cell_name, ports, data_arc.output)
@@ -572,8 +582,6 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     results = {}
     data_output = data_arc.output
     stem = data_stem(data_arc.related)
-    related = sorted({arc.related for arc in cell_arcs
-                      if arc.kind == arcs.COMBINATIONAL and data_stem(arc.related) == stem})
     names = {"short": cell_name.split("__", 1)[1], "related": stem, "output": data_output, "three_state": output}
     enable = next((arc.related for arc in cell_arcs if arc.kind == arcs.DISABLE), None)
     for corner in corners:
