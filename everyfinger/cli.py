@@ -94,6 +94,15 @@ def _datasheet(args):
     return datasheet.main(args.arguments)
 
 
+def _yield(args):
+    from everyfinger import yieldcheck
+    try:
+        return yieldcheck.main(args.arguments)
+    except (yieldcheck.YieldError, template.TemplateError) as error:
+        print(f"evf: {error}", file=sys.stderr)
+        return 1
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="evf", description="every-finger cell synthesiser")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -145,11 +154,17 @@ def _parser():
                                       add_help=False)
     three_state.add_argument("arguments", nargs=argparse.REMAINDER)
     three_state.set_defaults(handler=_three_state)
+
+    report = commands.add_parser("yield", help="list single contacts and spacings under the yield margin "
+                                 "from each cell's GDS, or compare the reports with the committed ones",
+                                 add_help=False)
+    report.add_argument("arguments", nargs=argparse.REMAINDER)
+    report.set_defaults(handler=_yield)
     return parser
 
 
 PASSED_ON = {"lef": _lef, "verilog": _verilog, "characterise": _characterise, "datasheet": _datasheet,
-             "areas": _areas, "three-state": _three_state}
+             "areas": _areas, "three-state": _three_state, "yield": _yield}
 
 
 def main(argv=None):
