@@ -12,6 +12,7 @@ FLOW_HOME ?= /opt/orfs/flow
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 LOGIC := $(sort $(basename $(notdir $(shell grep -l '^family' cells/*.toml))))
 GDS := $(CELLS:%=build/gds/%.gds)
+YIELD := $(CELLS:%=build/yield/%.txt)
 EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
 LIBS := build/lib/evf16__tt_025C_1v80.lib build/lib/evf16__ss_100C_1v60.lib
 TYPICAL := build/lib/evf16__tt_025C_1v80.lib
@@ -37,7 +38,7 @@ OPENROAD := openroad -exit -no_init -no_splash -threads $(shell nproc)
 CASES := tests/cases/drawn
 CASE_CELLS := $(sort $(basename $(notdir $(wildcard $(CASES)/cells/*.toml))))
 
-.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state block block-sim block-picture signoff orders datasheets clean
+.PHONY: all gds lef lib verilog views test unit breaks cases pins three-state block block-sim block-picture yield yield-kit signoff orders datasheets clean
 
 all: gds lef lib verilog
 
@@ -52,7 +53,19 @@ $(ENV): pyproject.toml
 build/gds/%.gds: cells/%.toml template/evf16.toml $(wildcard netlists/*.sp) $(wildcard everyfinger/*.py) | $(ENV)
 	$(EVF) synth $*
 
-gds: $(GDS)
+# Yield report of each cell, read from its GDS; it never stops the build
+build/yield/%.txt: build/gds/%.gds everyfinger/yieldcheck.py template/evf16.toml | $(ENV)
+	$(EVF) yield $*
+
+gds: $(GDS) $(YIELD)
+
+# Built yield reports against the committed ones: a new single contact or spacing under the margin fails
+yield: $(YIELD)
+	$(EVF) yield --compare
+
+# The same reports on the kit's cells of the same names, a document rather than a test
+yield-kit: $(YIELD)
+	$(EVF) yield --kit --command "make yield-kit" $(CELLS)
 
 # LEF by Magic for every cell, then the library and site LEF
 build/lef/evf16.lef: $(GDS) everyfinger/magic/lef.tcl everyfinger/lef.py
@@ -82,8 +95,9 @@ views: all
 	cp $(LIBS) lib/
 	$(PYTHON) tests/faults/committed_delay_doubled.py
 	cp build/verilog/evf16.v verilog/
-	mkdir -p reports/cells
+	mkdir -p reports/cells reports/yield
 	cp $(CELLS:%=build/report/%.txt) reports/cells/
+	cp $(YIELD) reports/yield/
 	$(MAKE) block
 	mkdir -p reports/block
 	cp $(BLOCK)/timing.md reports/block/
@@ -180,7 +194,7 @@ block: $(BLOCK)/final.gds $(BLOCK)/timing.md block-sim
 signoff: all block
 	signoff run signoff/evf16.toml
 
-test: unit breaks cases pins three-state block signoff
+test: unit breaks cases pins three-state block yield signoff
 
 # Kit ordering study, a report rather than a test
 orders: | $(ENV)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The yield report failed the build on a new entry, so the contact-removal fault crashed before LVS ran.
      - medium
      - ``evf yield`` always exits 0, and ``evf yield --compare`` exits 1 with ``new single contact``.
-     - Not built yet (``brief:yield:report``). Each cell's report in ``reports/cells/`` lists its single contacts meanwhile.
+     - The ``[[fault]]`` ``contact_removed`` runs ``signoff run signoff/evf16.toml --only lvs && .venv/bin/evf yield --compare`` and must print ``new single contact``. In a copy of the working tree after commit 8b6a63e, patched and built with ``make gds``, LVS passed and the comparison printed ``new single contact: evf16__inv_4: Y: licon from diff to li1 at (0.920, 0.605)`` and exited 1; on the unpatched build it printed no new entry. ``tests/test_yieldcheck.py`` tests the report on a cell drawn in the test, the failures, and the comparison.
    * - R1
      - A 1 kOhm load for the disable delay overpowers a drive-8 stack at ss, so the enabled output rests near mid-rail and a 10% change from the rail has happened before the enable moves.
      - high
@@ -287,3 +287,18 @@ Two rounds of reading the plan found the cases below. The first round found case
      - medium
      - Each of the eight is killed by a test or gone with the line it changed. Gone: ``_neighbours`` no longer bounds its right neighbour by the gate count, because the last gate of every chain has no joint, so ``close`` is false there and the bound never decided anything. The datasheet's choice of data inputs moved into ``datasheet.data_inputs``, so that a test can reach it.
      - Kills, each shown by applying the change to a copy of the working tree after commit 2d3c1db and running the test file there, in which only the named tests failed: ``tests/test_geometry.py::test_rails_are_drawn_at_their_width``, ``test_tap_has_only_rail_ports`` (written with the tap ties of case B4, after the draw), ``tests/test_euler.py::test_greedy_pass_alone_finds_no_break`` (the greedy pass alone, kept past a node limit of 1, finds no break for a22oi, dlxtp, maj3 and mux2, where the worst-first pass gives one), ``tests/test_route.py::test_search_estimate_never_exceeds_the_cost_left``, ``tests/test_characterise.py::test_liberty_error_names_the_line_of_its_token``, ``tests/test_datasheet.py::test_earlier_page_that_ends_on_its_table_header_fails`` and ``test_data_inputs_leave_out_the_select_and_enable``.
+   * - Y1
+     - The yield report finds 21 spacings under the 0.03 um margin in the library's cells: 19 mcon met1 pads (0.29 x 0.23 um) 0.155 um from a met1 wire or rail on the next track, in einvp_8, ebufn_8 and mux2i_4, and two li1 wires on neighbouring tracks 0.170 um apart in einvp_8. The router keeps the margin across half sites, not between tracks.
+     - medium
+     - None yet. The row ``brief:yield:spacing_margin`` in ``signoff/pending`` holds it, and ``make yield`` fails on any new one.
+     - ``reports/yield/`` (``make views`` on the working tree before the commit that added the reports). The kit's cells of the same names have 0 to 24 each (``reports/yield/kit.md``).
+   * - Y2
+     - The planned fault takes one of two licons from a strip of inv_4, but every strip of inv_4 holds three (N, 1.29 um) or six (P, 2.0 um), and one taken out of three leaves two and no entry.
+     - low
+     - The patch keeps only the lowest of the three licons on inv_4's Y strip in the N row.
+     - The ``contact_removed`` run of case 8.
+   * - Y3
+     - The plan lists a poly contact with one licon as a single contact, but a lone gate's pad (0.27 x 0.17 um of poly under li1) has room for one licon only, so by the rule of two where two fit it would never be listed, and the split halves of case P6 would not show.
+     - low
+     - Such a pad is listed apart as a ``one-licon poly pad`` when its poly carries no other licon, and ``--compare`` fails on a new one as well. A bar whose two licons stand on separate pads is not listed, because its gate keeps two.
+     - ``tests/test_yieldcheck.py::test_poly_pad_with_room_for_one_is_listed_apart``. The library's reports list 1, 2 and 7 such pads for einvp_8, ebufn_8 and mux2i_4, the same as the single poly contacts of their synthesis reports.

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -10,10 +11,17 @@ from pathlib import Path
 
 import klayout.db as db
 
+from everyfinger import checkout
 from everyfinger import template as rule_table
 
 WRITER = "evf yield"
+ROOT = Path(__file__).resolve().parent.parent
+KIT_GDS = Path("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+KIT_PREFIX = "sky130_fd_sc_hd__"
+# The kit's cells draw their outline on 81/4 only
+KIT_BOUNDARY = (81, 4)
 SINGLE = "single contact"
+PAD = "one-licon poly pad"
 SPACING = "spacing under margin"
 DRC_ERROR = "under the minimum (DRC error)"
 
@@ -74,6 +82,7 @@ class Report:
     title: str
     entries: list
     singles: int
+    pads: int
     spacings: int
 
 
@@ -281,13 +290,21 @@ def single_contacts(drawing):
             if inside.count() != 1:
                 continue
             cut_box = next(iter(inside.each())).bbox()
+            kind = SINGLE
             if not _two_fit(drawing, connection, cut_box, piece):
-                continue
+                # A gate's pad too small for two is listed apart, as the split halves are,
+                # unless its poly carries a second licon on another pad
+                if connection.bottom != "poly":
+                    continue
+                gate = drawing.merged["poly"].interacting(db.Region(piece))
+                if cuts.interacting(gate).count() > 1:
+                    continue
+                kind = PAD
             centre = cut_box.center()
             net = drawing.net_at(connection.top, (centre.x, centre.y)) or "unconnected"
             box = piece.bbox()
             entries.append(
-                f"{SINGLE}: {net}: {connection.cut} from {connection.bottom} to {connection.top} "
+                f"{kind}: {net}: {connection.cut} from {connection.bottom} to {connection.top} "
                 f"at {_point(centre.x * drawing.dbu, centre.y * drawing.dbu)}, "
                 f"overlap {_um(box.width() * drawing.dbu)} x {_um(box.height() * drawing.dbu)} um")
     return entries
@@ -373,33 +390,40 @@ TITLE = re.compile(r"# Yield report, written by evf yield from \S.*")
 SINGLE_LINE = re.compile(
     rf"{SINGLE}: (?P<net>.+): (?P<cut>licon|mcon) from (?P<bottom>diff|tap|poly|li1) to (?P<top>li1|met1) "
     rf"at \((?P<x>{NUMBER}), (?P<y>{NUMBER})\), overlap {NUMBER} x {NUMBER} um")
+PAD_LINE = re.compile(
+    rf"{PAD}: (?P<net>.+): (?P<cut>licon) from (?P<bottom>poly) to (?P<top>li1) "
+    rf"at \((?P<x>{NUMBER}), (?P<y>{NUMBER})\), overlap {NUMBER} x {NUMBER} um")
 SPACING_LINE = re.compile(
     rf"{SPACING}: (?P<net>.+ / .+): (?P<layer>diff|poly|li1|met1) (?P<distance>{NUMBER}) um "
     rf"at \((?P<x>{NUMBER}), (?P<y>{NUMBER})\), (?P<rule>[a-z0-9.]+) {NUMBER} \+ margin {NUMBER}"
     rf"(, {re.escape(DRC_ERROR)})?")
-SUMMARY = re.compile(r"summary: single contacts (?P<singles>\d+), spacings under margin (?P<spacings>\d+)")
+SUMMARY = re.compile(r"summary: single contacts (?P<singles>\d+), one-licon poly pads (?P<pads>\d+), "
+                     r"spacings under margin (?P<spacings>\d+)")
 
 
 def _match(line):
-    return SINGLE_LINE.fullmatch(line) or SPACING_LINE.fullmatch(line)
+    return SINGLE_LINE.fullmatch(line) or PAD_LINE.fullmatch(line) or SPACING_LINE.fullmatch(line)
+
+
+def _count(entries, kind):
+    return sum(1 for line in entries if line.startswith(f"{kind}: "))
 
 
 def _sort_key(line):
     match = _match(line)
-    kind = 0 if line.startswith(SINGLE) else 1
+    kind = [SINGLE, PAD, SPACING].index(line.split(": ", 1)[0])
     layer = match.groupdict().get("layer") or match.groupdict().get("bottom")
     return (kind, match["net"], layer, float(match["y"]), float(match["x"]), line)
 
 
-def summary(singles, spacing_count):
-    return f"summary: single contacts {singles}, spacings under margin {spacing_count}"
+def summary(singles, pads, spacing_count):
+    return f"summary: single contacts {singles}, one-licon poly pads {pads}, spacings under margin {spacing_count}"
 
 
 def report_lines(drawing, margin):
     entries = sorted(single_contacts(drawing) + spacings(drawing, margin), key=_sort_key)
-    singles = sum(1 for line in entries if line.startswith(SINGLE))
-    return ([f"# Yield report, written by {WRITER} from {drawing.source}"] + entries
-            + [summary(singles, len(entries) - singles)])
+    counts = [_count(entries, kind) for kind in (SINGLE, PAD, SPACING)]
+    return [f"# Yield report, written by {WRITER} from {drawing.source}"] + entries + [summary(*counts)]
 
 
 def read_report(path):
@@ -418,17 +442,17 @@ def read_report(path):
             raise YieldError(f"{path}: line {number} is garbled: {line!r}")
     if len(set(entries)) != len(entries):
         raise YieldError(f"{path}: an entry is listed twice")
-    singles = sum(1 for line in entries if line.startswith(SINGLE))
-    counts = SUMMARY.fullmatch(lines[-1])
-    if (int(counts["singles"]), int(counts["spacings"])) != (singles, len(entries) - singles):
+    counts = [_count(entries, kind) for kind in (SINGLE, PAD, SPACING)]
+    stated = SUMMARY.fullmatch(lines[-1])
+    if [int(stated[key]) for key in ("singles", "pads", "spacings")] != counts:
         raise YieldError(f"{path}: the summary does not match the {len(entries)} entries")
-    return Report(path, lines[0], entries, singles, len(entries) - singles)
+    return Report(path, lines[0], entries, *counts)
 
 
 def report_counts(path):
-    """Single contacts and spacings under the margin of one cell's report"""
+    """Single contacts, one-licon poly pads and spacings under the margin of one cell's report"""
     report = read_report(path)
-    return report.singles, report.spacings
+    return report.singles, report.pads, report.spacings
 
 
 # Commands
@@ -492,6 +516,59 @@ def compare(built, committed, names=None):
     return new, problems
 
 
+def kit_page(names, built, kit_built, command, revision):
+    """Markdown table of each cell's counts beside those of the kit's cell of the same name"""
+    lines = [
+        "# Yield report beside the kit",
+        "",
+        f"Written by `{command}` at commit {revision}.",
+        "",
+        "Each cell's yield report (`reports/yield/NAME.txt`) is set beside the same report on the kit's "
+        "cell of the same name, read from the kit's GDS. A single contact is a licon or mcon alone in an "
+        "overlap where two fit with the kit's cut size, spacing and enclosures. A one-licon poly pad is a "
+        "gate contact too small for two whose poly carries no other licon. A spacing under the margin is "
+        "a pair of diff, poly, li1 or met1 shapes closer than the minimum spacing plus 0.03 um.",
+        "",
+        "| cell | single contacts | one-licon poly pads | spacings under margin | kit cell "
+        "| kit single contacts | kit one-licon poly pads | kit spacings under margin |",
+        "| --- | ---: | ---: | ---: | --- | ---: | ---: | ---: |",
+    ]
+    for name in names:
+        kit = KIT_PREFIX + name.split("__", 1)[1]
+        own = report_counts(Path(built) / f"{name}.txt")
+        theirs = report_counts(Path(kit_built) / f"{kit}.txt")
+        lines.append(f"| `{name}` | {own[0]} | {own[1]} | {own[2]} | `{kit}` | "
+                     f"{theirs[0]} | {theirs[1]} | {theirs[2]} |")
+    return "\n".join(lines) + "\n"
+
+
+def _revision():
+    try:
+        head, dirty = checkout.state(ROOT)
+    except checkout.CheckoutError as error:
+        raise YieldError(str(error)) from None
+    return head + ("-dirty" if dirty else "")
+
+
+def kit_main(args, rules):
+    """Reports of the kit's cells of the same names, and the page that sets them side by side"""
+    kit_gds = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_GDS
+    names = args.cells or sorted(path.stem for path in Path(args.out).glob("*.txt"))
+    if not names:
+        raise YieldError(f"no yield reports in {args.out}, run evf yield first")
+    kit_out = Path(args.out) / "kit"
+    kits = [KIT_PREFIX + name.split("__", 1)[1] for name in names]
+    failed = write_reports(kits, None, kit_gds, KIT_BOUNDARY, kit_out, rules)
+    if failed:
+        raise YieldError(f"no yield report for {' '.join(failed)} from {kit_gds}")
+    command = args.command or " ".join([WRITER, "--kit", *args.cells])
+    page = kit_page(names, args.out, kit_out, command, _revision())
+    Path(args.kit_page).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.kit_page).write_text(page)
+    print(f"{WRITER}: wrote {args.kit_page} with {len(names)} cells", flush=True)
+    return 0
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog=WRITER, description="single contacts and spacings under the "
                                      "yield margin of each cell, read from its GDS")
@@ -503,6 +580,10 @@ def _parser():
     parser.add_argument("--compare", action="store_true",
                         help="compare the built reports with the committed ones")
     parser.add_argument("--committed", default="reports/yield", help="folder of the committed reports")
+    parser.add_argument("--kit", action="store_true",
+                        help="report the kit's cells of the same names and write the page that compares them")
+    parser.add_argument("--kit-page", default="reports/yield/kit.md", help="page written by --kit")
+    parser.add_argument("--command", help="command named on the page written by --kit")
     return parser
 
 
@@ -515,6 +596,8 @@ def main(argv):
         return 1 if new or problems else 0
 
     rules = rule_table.load()
+    if args.kit:
+        return kit_main(args, rules)
     boundary = _parse_layer(args.boundary) if args.boundary else rules.layer("boundary")
     names = args.cells
     if not names:

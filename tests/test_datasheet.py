@@ -89,14 +89,14 @@ def made_up_results(three_state):
 
 
 def page(tmp_path, name, results=None, corners=None, sizes=((2.3, 5.44), (1.38, 2.72)), earlier=None,
-         data_inputs=("A",)):
+         data_inputs=("A",), yield_counts=((0, 1, 7), (2, 2, 14))):
     cell = read_cell(name)
     three_state = bool(arcs.floating_states(cell))
     path = tmp_path / f"{name}.md"
     datasheet.write_markdown(path, cell, KIT[name], sizes, KIT_SITE, tmp_path / f"{name}.png",
                              results or made_up_results(three_state), "abc1234", "2026-01-01",
                              setup.read_grid(CELLS / f"{name}.toml"), 200 if three_state else 100,
-                             corners or setup.read_corners(LIMITS), earlier, data_inputs)
+                             corners or setup.read_corners(LIMITS), earlier, data_inputs, yield_counts)
     return path.read_text()
 
 
@@ -431,6 +431,7 @@ def stubbed(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "kit_table_delays", lambda *arguments: (240.0, 190.0))
     monkeypatch.setattr(datasheet, "draw_picture", lambda gds, picture, pdk_root: None)
     monkeypatch.setattr(datasheet, "_commit", lambda out_dir: "abc1234")
+    monkeypatch.setattr(datasheet, "yield_counts", lambda *arguments: ((0, 1, 7), (2, 2, 14)))
     monkeypatch.setattr(lef, "macro_size", lambda path, name: (2.3, 5.44))
     calls["netlists"] = extracted(tmp_path / "build")
     calls["make"] = lambda name: datasheet.make(name, KIT[name], CELLS, tmp_path / "build", tmp_path / "out", LIMITS,
@@ -783,3 +784,16 @@ def test_data_inputs_leave_out_the_select_and_enable(name, inputs):
 
 def test_cell_without_data_arc_has_no_data_inputs():
     assert datasheet.data_inputs([]) == (None, [])
+
+
+def test_page_gives_both_cells_yield_counts(tmp_path):
+    text = page(tmp_path, EINVP, yield_counts=((0, 1, 7), (2, 3, 14)))
+    print("\n".join(line for line in text.splitlines() if line.endswith("| yield |")))
+    assert figure_row(text, "single contacts where two fit", "count", "", "yield")[3:5] == ["0", "2"]
+    assert figure_row(text, "one-licon poly pads", "count", "", "yield")[3:5] == ["1", "3"]
+    assert figure_row(text, "spacings under the yield margin", "count", "", "yield")[3:5] == ["7", "14"]
+
+
+def test_yield_counts_need_the_built_report(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read the yield report"):
+        datasheet.yield_counts(EINVP, "sky130_fd_sc_hd__einvp_8", tmp_path / "build", tmp_path / "work", "/opt/pdk")

@@ -21,8 +21,8 @@ SPACING = ("spacing under margin: F / G: li1 0.195 um at (5.268, 1.500), "
            "li.3 0.170 + margin 0.030")
 
 
-def draw(path, close_gap=0.195, skip=()):
-    """Three diffusion strips and two li1 pairs, between rails"""
+def draw(path, close_gap=0.195, skip=(), pads=False):
+    """Three diffusion strips and two li1 pairs, between rails, and two poly contacts if asked"""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(NAME)
     width, height = 6.44, T.row.height
@@ -62,6 +62,14 @@ def draw(path, close_gap=0.195, skip=()):
         label("li1_label", pair[0], x + 0.085, 1.5)
         label("li1_label", pair[1], x + 0.255 + gap, 1.5)
 
+    # Draw a gate's pad, which holds one licon, and a bar with room for two that holds one
+    if pads:
+        for net, x, length in (("P", 1.0, 0.27), ("Q", 3.0, 0.73)):
+            box("poly", x, 3.8, x + length, 4.13)
+            box("li1", x - 0.03, 3.88, x + length + 0.03, 4.05)
+            box("licon", x + 0.05, 3.88, x + 0.22, 4.05)
+            label("li1_label", net, x + 0.135, 3.965)
+
     library.write_gds(str(path))
     return path
 
@@ -71,9 +79,10 @@ def run(*argv):
 
 
 def report_of(folder, lines, name=NAME):
-    singles = sum(1 for line in lines if line.startswith("single contact"))
+    counts = [sum(1 for line in lines if line.startswith(f"{kind}: "))
+              for kind in (yieldcheck.SINGLE, yieldcheck.PAD, yieldcheck.SPACING)]
     folder.mkdir(parents=True, exist_ok=True)
-    text = [TITLE, *lines, yieldcheck.summary(singles, len(lines) - singles)]
+    text = [TITLE, *lines, yieldcheck.summary(*counts)]
     (folder / f"{name}.txt").write_text("\n".join(text) + "\n")
 
 
@@ -83,8 +92,20 @@ def test_hand_drawn_cell(tmp_path):
     lines = (tmp_path / "out" / f"{NAME}.txt").read_text().splitlines()
     print(*lines, sep="\n")
     assert lines[0] == f"# Yield report, written by evf yield from {tmp_path / NAME}.gds"
-    assert lines[1:] == [SINGLE, SPACING, "summary: single contacts 1, spacings under margin 1"]
-    assert yieldcheck.report_counts(tmp_path / "out" / f"{NAME}.txt") == (1, 1)
+    assert lines[1:] == [SINGLE, SPACING,
+                         "summary: single contacts 1, one-licon poly pads 0, spacings under margin 1"]
+    assert yieldcheck.report_counts(tmp_path / "out" / f"{NAME}.txt") == (1, 0, 1)
+
+
+def test_poly_pad_with_room_for_one_is_listed_apart(tmp_path):
+    draw(tmp_path / f"{NAME}.gds", pads=True)
+    assert run("--gds-dir", tmp_path, "--out", tmp_path / "out", NAME) == 0
+    lines = (tmp_path / "out" / f"{NAME}.txt").read_text().splitlines()
+    print(*lines, sep="\n")
+    assert [line for line in lines if ": P: " in line or ": Q: " in line] == [
+        "single contact: Q: licon from poly to li1 at (3.135, 3.965), overlap 0.730 x 0.170 um",
+        "one-licon poly pad: P: licon from poly to li1 at (1.135, 3.965), overlap 0.270 x 0.170 um"]
+    assert yieldcheck.report_counts(tmp_path / "out" / f"{NAME}.txt") == (2, 1, 1)
 
 
 def test_spacing_under_minimum_is_marked(tmp_path):
@@ -221,7 +242,7 @@ def kit_count(name):
 def test_kit_cell_single_contacts(tmp_path, name):
     assert KIT_GDS.is_file(), f"no kit GDS {KIT_GDS}, set PDK_ROOT"
     assert run("--gds", KIT_GDS, "--boundary", "81/4", "--out", tmp_path, name) == 0
-    singles, spacing_count = yieldcheck.report_counts(tmp_path / f"{name}.txt")
+    singles, _, spacing_count = yieldcheck.report_counts(tmp_path / f"{name}.txt")
     expected = kit_count(name)
     print(f"{name}: {singles} single contacts, {expected} counted apart, {spacing_count} spacings")
     assert expected > 0
@@ -243,3 +264,20 @@ def test_library_cells(tmp_path):
         report = yieldcheck.read_report(tmp_path / "first" / f"{name}.txt")
         print(f"{name}: {report.singles} single contacts, {report.spacings} spacings under the margin")
         assert first.splitlines()[-1].startswith("summary: ")
+
+
+# The page beside the kit
+
+def test_kit_page_sets_each_cell_beside_the_kit(tmp_path):
+    report_of(tmp_path / "own", [SINGLE, SPACING], name="evf16__inv_4")
+    report_of(tmp_path / "kit", [SPACING], name="sky130_fd_sc_hd__inv_4")
+    text = yieldcheck.kit_page(["evf16__inv_4"], tmp_path / "own", tmp_path / "kit", "make yield-kit", "abc1234")
+    print(text)
+    assert text.splitlines()[2] == "Written by `make yield-kit` at commit abc1234."
+    assert "| `evf16__inv_4` | 1 | 0 | 1 | `sky130_fd_sc_hd__inv_4` | 0 | 0 | 1 |" in text
+
+
+def test_kit_page_without_the_kit_report_fails(tmp_path):
+    report_of(tmp_path / "own", [SINGLE], name="evf16__inv_4")
+    with pytest.raises(yieldcheck.YieldError, match="cannot read the yield report"):
+        yieldcheck.kit_page(["evf16__inv_4"], tmp_path / "own", tmp_path / "kit", "make yield-kit", "abc1234")

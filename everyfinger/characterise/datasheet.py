@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from everyfinger import checkout, function, lef, netlist, template
+from everyfinger import checkout, function, lef, netlist, template, yieldcheck
 from everyfinger.characterise import CharacteriseError, arcs, bench, deck, liberty, measure, run, setup
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -33,6 +33,9 @@ RUN_COMMIT = re.compile(r"one run of `make datasheets` at commit ([0-9a-f]{7,40}
                         r"|unknown \([^)]*\)) on (\d{4}-\d{2}-\d{2})")
 AREA_ROW = ("area", "um2", "", "LEF")
 SITES_ROW = ("width", "sites", "", "LEF")
+YIELD_ROWS = (("single contacts where two fit", "count", "", "yield"),
+              ("one-licon poly pads", "count", "", "yield"),
+              ("spacings under the yield margin", "count", "", "yield"))
 
 # Figures that each bench prints: datasheet key, then the bench's name for it
 BENCH_FIGURES = {
@@ -396,9 +399,10 @@ def three_state_output(cell):
 
 
 def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, commit, day, grid, load_ff, corners,
-                   earlier=None, data_inputs=("A",)):
+                   earlier=None, data_inputs=("A",), yield_counts=None):
     """results: {corner name: {'own': {...}, 'kit': {...}}}, for the corners given; kit_site: (name, width) of
-    the kit cell's site; earlier: the replaced page; data_inputs: the inputs whose larger figure is shown"""
+    the kit cell's site; earlier: the replaced page; data_inputs: the inputs whose larger figure is shown;
+    yield_counts: the three counts of each cell's yield report, own then kit"""
     own_size, kit_size = sizes
     kit_site_name, kit_site_width = kit_site
     output = three_state_output(cell)
@@ -422,6 +426,9 @@ def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, comm
     # One row a figure and corner, refusing a missing figure
     shown = {AREA_ROW: (f"{own_size[0] * own_size[1]:.3f}", f"{kit_size[0] * kit_size[1]:.3f}"),
              SITES_ROW: (str(own_sites), str(kit_sites))}
+    if yield_counts:
+        for key, own, kit in zip(YIELD_ROWS, *yield_counts):
+            shown[key] = (str(own), str(kit))
     for label, unit, key, source, digits, sides in _rows(output):
         for corner, pair in results.items():
             values = []
@@ -503,6 +510,10 @@ def write_markdown(path, cell, kit_cell, sizes, kit_site, picture, results, comm
     runs += [f"| kit Liberty | the kit's own Liberty of that corner, interpolated at {slew:g} ns and {load:g} pF |",
              f"| LEF | width times height of the LEF macro, and its width over the site width ({row.site_width:g} um "
              f"for `{row.site}` and {kit_site_width:g} um for the kit's `{kit_site_name}`) |"]
+    if yield_counts:
+        runs.append("| yield | `evf yield` on each cell's GDS, the kit's read from its library GDS: cuts alone in an "
+                    "overlap where two fit, gate pads of one licon whose poly has no other, and pairs of diff, "
+                    f"poly, li1 or met1 shapes closer than the minimum spacing plus {template.load().raw['yield']['margin']:g} um |")
     named = [f"{corner.name} ({corner.vdd:.2f} V, {corner.temp:g} C)" for corner in corners]
     at = " and ".join([", ".join(named[:-1]), named[-1]]) if len(named) > 1 else named[0]
     replaced = (f", except those under `{cell.name}` at {earlier.commit}, which were read from the page that this "
@@ -612,9 +623,23 @@ def make(cell_name, kit_cell, cells_dir, build, out_dir, limits, config, pdk_roo
     kit_site_name = lef.macro_site(Path(pdk_root) / KIT_LEF, kit_cell)
     kit_site = (kit_site_name, lef.site_size(Path(pdk_root) / KIT_TECH_LEF, kit_site_name)[0])
     write_markdown(page, cell, kit_cell, sizes, kit_site, picture, results, _commit(out_dir),
-                   datetime.date.today().isoformat(), grid, load_ff, corners, earlier, tuple(related))
+                   datetime.date.today().isoformat(), grid, load_ff, corners, earlier, tuple(related),
+                   yield_counts(cell_name, kit_cell, build, work, pdk_root))
     print(f"{WRITER}: wrote {page}")
     return page
+
+
+def yield_counts(cell_name, kit_cell, build, work, pdk_root):
+    """Counts of the cell's built yield report, and of the same report on the kit's cell"""
+    try:
+        own = yieldcheck.report_counts(Path(build) / "yield" / f"{cell_name}.txt")
+        failed = yieldcheck.write_reports([kit_cell], None, Path(pdk_root) / yieldcheck.KIT_GDS,
+                                          yieldcheck.KIT_BOUNDARY, Path(work) / "yield", template.load())
+        if failed:
+            raise CharacteriseError(f"no yield report of {kit_cell}")
+        return own, yieldcheck.report_counts(Path(work) / "yield" / f"{kit_cell}.txt")
+    except yieldcheck.YieldError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def kit_twin(cell_name):

@@ -95,6 +95,22 @@ The ties are made inside the cell rather than by the block, because OpenROAD's d
 
 The ports follow from the cell file's `kind`. A tap or fill cell file may also list them under `ports`, but `evf synth` and the view writers refuse any other list and any signal port.
 
+## Yield report
+
+The library is meant to survive relaxed yield rules, so the template adds two rules to the kit's: every spacing on diff, poly, li1 and met1 keeps 0.03 um more than the kit's minimum, and a connection between two layers takes two contacts or vias wherever they fit. `evf yield` reads each cell's GDS with KLayout, not the synthesiser's own data, so that a drawing fault shows up, and lists by net where the cell stands against those rules.
+
+| entry | meaning |
+| --- | --- |
+| `single contact` | a licon (diff, tap or poly to li1) or an mcon (li1 to met1) alone in an overlap where two fit with the kit's cut size, cut spacing and enclosures, the one-sided ones (licon.5c, licon.8a, li.5, m1.5) tried both ways |
+| `one-licon poly pad` | a gate's pad too small for two licons, whose poly carries no other licon, such as a lone gate or the half of a split column |
+| `spacing under margin` | two shapes of one layer closer than the minimum spacing plus the margin, with the rule, the distance and where; one closer than the minimum itself is marked as a DRC error |
+
+`make gds` writes `build/yield/NAME.txt` beside each GDS, and `evf yield` exits 0 whatever it finds, so the build never stops on it. It fails with a message on a GDS that cannot be read, a cell without a boundary, or a cell without the li1, mcon and met1 of its rails. `make test` then runs `evf yield --compare` (`make yield`), which holds each built report against its committed twin in `reports/yield/`, prints `new single contact`, `new one-licon poly pad` or `new spacing under margin` for each new entry and `gone` for each entry that went away, and exits 1 on a new entry or a missing or garbled report. `make views` copies the built reports into `reports/yield/`.
+
+The planted fault `contact_removed` (`tests/faults/contact_removed.patch`) makes `draw.py` keep one of the three licons on inv_4's Y strip in the N row. The copy still passes LVS, and the comparison prints `new single contact`. One licon taken out of three would leave two and no entry, so the patch takes out two.
+
+`make yield-kit` runs the same report on the kit's cells of the same names, read from the kit's GDS, and writes `reports/yield/kit.md`. The kit's cells draw their outline on 81/4, which `evf yield --boundary 81/4` reads for a kit cell.
+
 ## Quick start
 
 On a fresh machine of the project's kind, from the repository root:
@@ -104,7 +120,7 @@ make          # builds every cell: schematic, GDS, LEF, Liberty and Verilog unde
 make test     # unit tests, the build, then the whole sign-off
 ```
 
-`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their own references (`make three-state`), builds and simulates the routed block (`make block`), and ends with the verdict of `signoff run signoff/evf16.toml`.
+`make` creates the Python environment `.venv` from PyPI on its first run. `make test` runs the unit tests, prints the diffusion-break acceptance (`make breaks`), draws the test cells under `tests/cases/drawn/` and runs the drawn checks on them (`make cases`), routes every pin of the library with OpenROAD (`make pins`), compares the three-state figures with their own references (`make three-state`), builds and simulates the routed block (`make block`), compares the cells' yield reports with the committed ones (`make yield`), and ends with the verdict of `signoff run signoff/evf16.toml`.
 
 ## Tools it needs
 
@@ -233,6 +249,9 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `make pins` | places every row cell in all four orientations with OpenROAD and routes each of its pins, and fails on a pin without an access point |
 | `evf datasheet CELL --kit KITCELL`, or `make datasheets` | writes the cell's datasheet beside the kit's cell |
 | `evf areas CELL ...` | writes `doc/cells/areas.md`, each cell's sites and area beside the kit's cell of the same name |
+| `evf yield [CELL ...]` | writes the yield report of each cell under `build/yield/` from its GDS (`make gds` runs it); `--gds FILE --boundary 81/4` reads cells out of a library GDS such as the kit's |
+| `evf yield --compare`, or `make yield` | compares the built yield reports with those in `reports/yield/` and fails on a new entry |
+| `evf yield --kit CELL ...`, or `make yield-kit` | reports the kit's cells of the same names and writes `reports/yield/kit.md` |
 
 ## Repository
 
@@ -242,7 +261,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `netlists/` | family netlists at drive 1 |
 | `cells/` | one file a cell: family, drive and stage factors, or tap and fill |
 | `everyfinger/` | the synthesiser and its views; `function.py` reads each cell file's function for the Verilog and LEF writers and the characteriser (`characterise/`), and the Verilog writer reads the Liberty through the characteriser's reader |
-| `lef/`, `lib/`, `verilog/`, `reports/cells/` | committed views, copied from `build/` by `make views` |
+| `lef/`, `lib/`, `verilog/`, `reports/cells/`, `reports/yield/` | committed views and reports, copied from `build/` by `make views`; `reports/yield/kit.md` is written by `make yield-kit` |
 | `benches/` | the sign-off's own benches |
 | `doc/cells/` | datasheets, written by `make datasheets` |
 | `reports/order/` | the kit ordering study, written by `make orders` |
