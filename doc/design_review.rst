@@ -291,7 +291,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The yield report finds 21 spacings under the 0.03 um margin in the library's cells: 19 mcon met1 pads (0.29 x 0.23 um) 0.155 um from a met1 wire or rail on the next track, in einvp_8, ebufn_8 and mux2i_4, and two li1 wires on neighbouring tracks 0.170 um apart in einvp_8. The router keeps the margin across half sites, not between tracks.
      - medium
      - None yet. The row ``brief:yield:spacing_margin`` in ``signoff/pending`` holds it, and ``make yield`` fails on any new one.
-     - ``reports/yield/`` (``make views`` on the working tree before the commit that added the reports). The kit's cells of the same names have 0 to 24 each (``reports/yield/kit.md``).
+     - ``reports/yield/`` (``make views`` on the working tree before commit b9874d5). The kit's cells of the same names have 0 to 24 each (``reports/yield/kit.md``).
    * - Y2
      - The planned fault takes one of two licons from a strip of inv_4, but every strip of inv_4 holds three (N, 1.29 um) or six (P, 2.0 um), and one taken out of three leaves two and no entry.
      - low
