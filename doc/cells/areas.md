@@ -2,7 +2,7 @@
 
 <!-- Written by evf areas (make datasheets); edit the generator, not this file. -->
 
-Each cell of the library is set beside the kit's cell of the same name. Widths and areas are those of the cells' LEF macros under `build/lef/cells` and of the kit's LEF, at commit 8997690. A site of `evf16site` is 0.46 x 5.44 um.
+Each cell of the library is set beside the kit's cell of the same name. Widths and areas are those of the cells' LEF macros under `build/lef/cells` and of the kit's LEF, at commit 549541d. A site of `evf16site` is 0.46 x 5.44 um.
 
 | cell | sites | area (um2) | kit cell | kit sites | kit area (um2) | ratio |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -8,10 +8,13 @@
 
 ## Figures
 
-| figure | unit | corner | `evf16__ebufn_8` | `evf16__ebufn_8` at 657cd8b | `sky130_fd_sc_hd__ebufn_8` | run |
+| figure | unit | corner | `evf16__ebufn_8` | `evf16__ebufn_8` at e0da2e5 | `sky130_fd_sc_hd__ebufn_8` | run |
 | --- | --- | --- | --- | --- | --- | --- |
 | area | um2 |  | 32.531 | 32.531 | 26.275 | LEF |
 | width | sites |  | 13 | 13 | 21 | LEF |
+| single contacts where two fit | count |  | 0 |  | 3 | yield |
+| one-licon poly pads | count |  | 2 |  | 3 | yield |
+| spacings under the yield margin | count |  | 4 |  | 24 | yield |
 | delay, worse edge | ps | tt | 418.2 | 418.2 | 546.5 | drive |
 | delay, worse edge | ps | ss | 554.7 | 554.7 | 787.1 | drive |
 | delay, output rising | ps | tt | 418.2 | 418.2 | 546.5 | drive |
@@ -42,10 +45,10 @@
 | enable delay, output rising | ps | ss | 292.8 | 292.8 | 430.7 | characterise |
 | enable delay, output falling | ps | tt | 228.7 | 228.7 | 297.9 | characterise |
 | enable delay, output falling | ps | ss | 305.9 | 305.9 | 413.3 | characterise |
-| disable delay, 0 to Z | ps | tt | 108.5 | 668.8 | 136.9 | characterise |
-| disable delay, 0 to Z | ps | ss | 157.6 | 712.5 | 188.4 | characterise |
-| disable delay, 1 to Z | ps | tt | 32.6 | 1207.9 | 21.8 | characterise |
-| disable delay, 1 to Z | ps | ss | 55.2 | 1238.8 | 42.4 | characterise |
+| disable delay, 0 to Z | ps | tt | 108.5 | 108.5 | 136.9 | characterise |
+| disable delay, 0 to Z | ps | ss | 157.6 | 157.6 | 188.4 | characterise |
+| disable delay, 1 to Z | ps | tt | 32.6 | 32.6 | 21.8 | characterise |
+| disable delay, 1 to Z | ps | ss | 55.2 | 55.2 | 42.4 | characterise |
 | disable delay, 0 to Z | ps | tt |  |  | 129.8 | kit Liberty |
 | disable delay, 0 to Z | ps | ss |  |  | 203.1 | kit Liberty |
 | disable delay, 1 to Z | ps | tt |  |  | 40.5 | kit Liberty |
@@ -63,7 +66,7 @@ At ss, the worse edge of `evf16__ebufn_8` is 30% faster than that of `sky130_fd_
 
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit e0da2e5 on 2026-12-20, except those under `evf16__ebufn_8` at 657cd8b, which were read from the page that this run replaced and come from its run at commit 657cd8b on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 549541d on 2026-12-20, except those under `evf16__ebufn_8` at e0da2e5, which were read from the page that this run replaced and come from its run at commit e0da2e5 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
@@ -73,3 +76,4 @@ Every figure comes from one run of `make datasheets` at commit e0da2e5 on 2026-1
 | disable delay | in `evf characterise`, Z is held by a source 10% of the swing from the rail it is driven to, and the delay runs from the enable input's 50% crossing until the current into Z has fallen to 10% of its value before the edge. The held output takes no current from its load, so the figure is the same at every load. The kit's Liberty measures its disable arcs in its own way. |
 | kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
 | LEF | width times height of the LEF macro, and its width over the site width (0.46 um for `evf16site` and 0.46 um for the kit's `unithd`) |
+| yield | `evf yield` on each cell's GDS, the kit's read from its library GDS: cuts alone in an overlap where two fit, gate pads of one licon whose poly has no other, and pairs of diff, poly, li1 or met1 shapes closer than the minimum spacing plus 0.03 um |

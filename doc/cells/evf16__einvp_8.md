@@ -8,10 +8,13 @@
 
 ## Figures
 
-| figure | unit | corner | `evf16__einvp_8` | `evf16__einvp_8` at 657cd8b | `sky130_fd_sc_hd__einvp_8` | run |
+| figure | unit | corner | `evf16__einvp_8` | `evf16__einvp_8` at e0da2e5 | `sky130_fd_sc_hd__einvp_8` | run |
 | --- | --- | --- | --- | --- | --- | --- |
 | area | um2 |  | 30.029 | 30.029 | 22.522 | LEF |
 | width | sites |  | 12 | 12 | 18 | LEF |
+| single contacts where two fit | count |  | 0 |  | 2 | yield |
+| one-licon poly pads | count |  | 1 |  | 2 | yield |
+| spacings under the yield margin | count |  | 7 |  | 14 | yield |
 | delay, worse edge | ps | tt | 371.8 | 371.8 | 504.2 | drive |
 | delay, worse edge | ps | ss | 469.8 | 469.8 | 702.1 | drive |
 | delay, output rising | ps | tt | 371.8 | 371.8 | 504.2 | drive |
@@ -42,10 +45,10 @@
 | enable delay, output rising | ps | ss | 373.4 | 373.4 | 516.2 | characterise |
 | enable delay, output falling | ps | tt | 130.8 | 130.8 | 138.2 | characterise |
 | enable delay, output falling | ps | ss | 185.4 | 185.4 | 200.2 | characterise |
-| disable delay, 0 to Z | ps | tt | 20.1 | 563.6 | 20.3 | characterise |
-| disable delay, 0 to Z | ps | ss | 16.3 | 563.6 | 17.5 | characterise |
-| disable delay, 1 to Z | ps | tt | 182.7 | 1403.6 | 243.2 | characterise |
-| disable delay, 1 to Z | ps | ss | 220.6 | 1453.5 | 310.4 | characterise |
+| disable delay, 0 to Z | ps | tt | 20.1 | 20.1 | 20.3 | characterise |
+| disable delay, 0 to Z | ps | ss | 16.3 | 16.3 | 17.5 | characterise |
+| disable delay, 1 to Z | ps | tt | 182.7 | 182.7 | 243.2 | characterise |
+| disable delay, 1 to Z | ps | ss | 220.6 | 220.6 | 310.4 | characterise |
 | disable delay, 0 to Z | ps | tt |  |  | 34.7 | kit Liberty |
 | disable delay, 0 to Z | ps | ss |  |  | 20.4 | kit Liberty |
 | disable delay, 1 to Z | ps | tt |  |  | 228.7 | kit Liberty |
@@ -63,7 +66,7 @@ At ss, the worse edge of `evf16__einvp_8` is 33% faster than that of `sky130_fd_
 
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit e0da2e5 on 2026-12-20, except those under `evf16__einvp_8` at 657cd8b, which were read from the page that this run replaced and come from its run at commit 657cd8b on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 549541d on 2026-12-20, except those under `evf16__einvp_8` at e0da2e5, which were read from the page that this run replaced and come from its run at commit e0da2e5 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
@@ -73,3 +76,4 @@ Every figure comes from one run of `make datasheets` at commit e0da2e5 on 2026-1
 | disable delay | in `evf characterise`, Z is held by a source 10% of the swing from the rail it is driven to, and the delay runs from the enable input's 50% crossing until the current into Z has fallen to 10% of its value before the edge. The held output takes no current from its load, so the figure is the same at every load. The kit's Liberty measures its disable arcs in its own way. |
 | kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
 | LEF | width times height of the LEF macro, and its width over the site width (0.46 um for `evf16site` and 0.46 um for the kit's `unithd`) |
+| yield | `evf yield` on each cell's GDS, the kit's read from its library GDS: cuts alone in an overlap where two fit, gate pads of one licon whose poly has no other, and pairs of diff, poly, li1 or met1 shapes closer than the minimum spacing plus 0.03 um |

@@ -8,34 +8,37 @@
 
 ## Figures
 
-| figure | unit | corner | `evf16__inv_4` | `evf16__inv_4` at 38c6db6 | `sky130_fd_sc_hd__inv_4` | run |
+| figure | unit | corner | `evf16__inv_4` | `evf16__inv_4` at 657cd8b | `sky130_fd_sc_hd__inv_4` | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| area | um2 |  | 10.010 | 12.512 | 6.256 | LEF |
-| width | sites |  | 4 |  | 5 | LEF |
-| delay, worse edge | ps | tt | 226.6 | 228.0 | 291.9 | drive |
-| delay, worse edge | ps | ss | 271.9 | 273.9 | 376.4 | drive |
-| delay, output rising | ps | tt | 226.6 | 228.0 | 291.9 | drive |
-| delay, output rising | ps | ss | 271.9 | 273.9 | 376.4 | drive |
-| delay, output falling | ps | tt | 157.8 | 158.6 | 164.6 | drive |
-| delay, output falling | ps | ss | 206.8 | 208.1 | 219.9 | drive |
-| delay, output rising | ps | tt | 226.6 | 228.0 | 291.9 | characterise |
-| delay, output rising | ps | ss | 271.9 | 273.9 | 376.4 | characterise |
-| delay, output falling | ps | tt | 157.8 | 158.6 | 164.6 | characterise |
-| delay, output falling | ps | ss | 206.8 | 208.1 | 219.9 | characterise |
+| area | um2 |  | 10.010 | 10.010 | 6.256 | LEF |
+| width | sites |  | 4 | 4 | 5 | LEF |
+| single contacts where two fit | count |  | 0 |  | 2 | yield |
+| one-licon poly pads | count |  | 0 |  | 0 | yield |
+| spacings under the yield margin | count |  | 0 |  | 4 | yield |
+| delay, worse edge | ps | tt | 226.6 | 226.6 | 291.9 | drive |
+| delay, worse edge | ps | ss | 271.9 | 271.9 | 376.4 | drive |
+| delay, output rising | ps | tt | 226.6 | 226.6 | 291.9 | drive |
+| delay, output rising | ps | ss | 271.9 | 271.9 | 376.4 | drive |
+| delay, output falling | ps | tt | 157.8 | 157.8 | 164.6 | drive |
+| delay, output falling | ps | ss | 206.8 | 206.8 | 219.9 | drive |
+| delay, output rising | ps | tt | 226.6 | 226.6 | 291.9 | characterise |
+| delay, output rising | ps | ss | 271.9 | 271.9 | 376.4 | characterise |
+| delay, output falling | ps | tt | 157.8 | 157.8 | 164.6 | characterise |
+| delay, output falling | ps | ss | 206.8 | 206.8 | 219.9 | characterise |
 | delay, output rising | ps | tt |  |  | 289.1 | kit Liberty |
 | delay, output rising | ps | ss |  |  | 412.1 | kit Liberty |
 | delay, output falling | ps | tt |  |  | 163.2 | kit Liberty |
 | delay, output falling | ps | ss |  |  | 263.1 | kit Liberty |
-| output slew, rising | ps | tt | 212.3 | 214.1 | 273.1 | characterise |
-| output slew, rising | ps | ss | 265.8 | 268.7 | 373.8 | characterise |
-| output slew, falling | ps | tt | 118.2 | 118.9 | 123.9 | characterise |
-| output slew, falling | ps | ss | 157.5 | 159.1 | 172.8 | characterise |
-| input capacitance | fF | tt | 9.348 | 9.231 | 9.601 | characterise |
-| input capacitance | fF | ss | 9.185 | 9.069 | 9.395 | characterise |
-| internal energy, rise plus fall | fJ | tt | 19.0 | 22.2 | 20.0 | characterise |
-| internal energy, rise plus fall | fJ | ss | 15.9 | 18.9 | 17.1 | characterise |
+| output slew, rising | ps | tt | 212.3 | 212.3 | 273.1 | characterise |
+| output slew, rising | ps | ss | 265.8 | 265.8 | 373.8 | characterise |
+| output slew, falling | ps | tt | 118.2 | 118.2 | 123.9 | characterise |
+| output slew, falling | ps | ss | 157.5 | 157.5 | 172.8 | characterise |
+| input capacitance | fF | tt | 9.348 | 9.348 | 9.601 | characterise |
+| input capacitance | fF | ss | 9.185 | 9.185 | 9.395 | characterise |
+| internal energy, rise plus fall | fJ | tt | 19.0 | 19.0 | 20.0 | characterise |
+| internal energy, rise plus fall | fJ | ss | 15.9 | 15.9 | 17.1 | characterise |
 | leakage, mean of the input states | nW | tt | 0.667 | 0.667 | 0.006 | characterise |
-| leakage, mean of the input states | nW | ss | 3.146 | 3.149 | 0.014 | characterise |
+| leakage, mean of the input states | nW | ss | 3.146 | 3.146 | 0.014 | characterise |
 
 ## Notes
 
@@ -45,11 +48,9 @@ At ss, the worse edge of `evf16__inv_4` is 28% faster than that of `sky130_fd_sc
 
 `evf16__inv_4` takes 4 sites and `sky130_fd_sc_hd__inv_4` 5. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__inv_4` takes 1.6 times the kit cell's area.
 
-`evf16__inv_4` covers 10.010 um2, against 12.512 at commit 38c6db6. At tt, the worse edge of `evf16__inv_4` is 0.6% faster than at commit 38c6db6 (226.6 ps against 228.0 ps). At tt, the internal energy of `evf16__inv_4` is 14.4% lower than at commit 38c6db6 (19.0 fJ against 22.2 fJ). At ss, the worse edge of `evf16__inv_4` is 0.7% faster than at commit 38c6db6 (271.9 ps against 273.9 ps). At ss, the internal energy of `evf16__inv_4` is 15.9% lower than at commit 38c6db6 (15.9 fJ against 18.9 fJ).
-
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit 657cd8b on 2026-12-20, except those under `evf16__inv_4` at 38c6db6, which were read from the page that this run replaced and come from its run at commit 38c6db6 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 549541d on 2026-12-20, except those under `evf16__inv_4` at 657cd8b, which were read from the page that this run replaced and come from its run at commit 657cd8b on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
@@ -57,3 +58,4 @@ Every figure comes from one run of `make datasheets` at commit 657cd8b on 2026-1
 | characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point (0.2 ns, 0.1 pF) of its 5 x 5 grid; leakage is the mean over every input state |
 | kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
 | LEF | width times height of the LEF macro, and its width over the site width (0.46 um for `evf16site` and 0.46 um for the kit's `unithd`) |
+| yield | `evf yield` on each cell's GDS, the kit's read from its library GDS: cuts alone in an overlap where two fit, gate pads of one licon whose poly has no other, and pairs of diff, poly, li1 or met1 shapes closer than the minimum spacing plus 0.03 um |

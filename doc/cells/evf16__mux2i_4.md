@@ -8,34 +8,37 @@
 
 ## Figures
 
-| figure | unit | corner | `evf16__mux2i_4` | `evf16__mux2i_4` at fd57582 | `sky130_fd_sc_hd__mux2i_4` | run |
+| figure | unit | corner | `evf16__mux2i_4` | `evf16__mux2i_4` at 8997690 | `sky130_fd_sc_hd__mux2i_4` | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| area | um2 |  | 27.526 | 32.531 | 22.522 | LEF |
-| width | sites |  | 11 | 13 | 18 | LEF |
-| delay, worse edge | ps | tt | 402.7 | 402.9 | 532.2 | drive |
-| delay, worse edge | ps | ss | 512.0 | 512.2 | 745.0 | drive |
-| delay, output rising | ps | tt | 402.7 | 402.9 | 532.2 | drive |
-| delay, output rising | ps | ss | 512.0 | 512.2 | 745.0 | drive |
-| delay, output falling | ps | tt | 219.5 | 219.0 | 233.4 | drive |
-| delay, output falling | ps | ss | 319.0 | 318.4 | 348.5 | drive |
-| delay, output rising | ps | tt | 402.7 | 402.9 | 532.2 | characterise |
-| delay, output rising | ps | ss | 512.0 | 512.2 | 745.0 | characterise |
-| delay, output falling | ps | tt | 219.5 | 219.0 | 233.4 | characterise |
-| delay, output falling | ps | ss | 319.0 | 318.4 | 348.5 | characterise |
+| area | um2 |  | 27.526 | 27.526 | 22.522 | LEF |
+| width | sites |  | 11 | 11 | 18 | LEF |
+| single contacts where two fit | count |  | 0 |  | 1 | yield |
+| one-licon poly pads | count |  | 7 |  | 1 | yield |
+| spacings under the yield margin | count |  | 10 |  | 20 | yield |
+| delay, worse edge | ps | tt | 402.7 | 402.7 | 532.2 | drive |
+| delay, worse edge | ps | ss | 512.0 | 512.0 | 745.0 | drive |
+| delay, output rising | ps | tt | 402.7 | 402.7 | 532.2 | drive |
+| delay, output rising | ps | ss | 512.0 | 512.0 | 745.0 | drive |
+| delay, output falling | ps | tt | 219.5 | 219.5 | 233.4 | drive |
+| delay, output falling | ps | ss | 319.0 | 319.0 | 348.5 | drive |
+| delay, output rising | ps | tt | 402.7 | 402.7 | 532.2 | characterise |
+| delay, output rising | ps | ss | 512.0 | 512.0 | 745.0 | characterise |
+| delay, output falling | ps | tt | 219.5 | 219.5 | 233.4 | characterise |
+| delay, output falling | ps | ss | 319.0 | 319.0 | 348.5 | characterise |
 | delay, output rising | ps | tt |  |  | 687.9 | kit Liberty |
 | delay, output rising | ps | ss |  |  | 1032.4 | kit Liberty |
 | delay, output falling | ps | tt |  |  | 275.2 | kit Liberty |
 | delay, output falling | ps | ss |  |  | 486.8 | kit Liberty |
-| output slew, rising | ps | tt | 453.0 | 451.9 | 586.6 | characterise |
-| output slew, rising | ps | ss | 591.5 | 590.0 | 838.9 | characterise |
-| output slew, falling | ps | tt | 187.0 | 186.0 | 204.0 | characterise |
-| output slew, falling | ps | ss | 296.8 | 295.1 | 335.8 | characterise |
-| input capacitance | fF | tt | 14.641 | 13.704 | 12.248 | characterise |
-| input capacitance | fF | ss | 14.399 | 13.459 | 11.977 | characterise |
-| internal energy, rise plus fall | fJ | tt | 57.8 | 57.7 | 56.1 | characterise |
+| output slew, rising | ps | tt | 453.0 | 453.0 | 586.6 | characterise |
+| output slew, rising | ps | ss | 591.5 | 591.5 | 838.9 | characterise |
+| output slew, falling | ps | tt | 187.0 | 187.0 | 204.0 | characterise |
+| output slew, falling | ps | ss | 296.8 | 296.8 | 335.8 | characterise |
+| input capacitance | fF | tt | 14.641 | 14.641 | 12.248 | characterise |
+| input capacitance | fF | ss | 14.399 | 14.399 | 11.977 | characterise |
+| internal energy, rise plus fall | fJ | tt | 57.8 | 57.8 | 56.1 | characterise |
 | internal energy, rise plus fall | fJ | ss | 47.9 | 47.9 | 46.4 | characterise |
 | leakage, mean of the input states | nW | tt | 1.139 | 1.139 | 0.010 | characterise |
-| leakage, mean of the input states | nW | ss | 5.762 | 5.764 | 0.033 | characterise |
+| leakage, mean of the input states | nW | ss | 5.762 | 5.762 | 0.033 | characterise |
 
 ## Notes
 
@@ -47,11 +50,9 @@ Each delay, slew and energy is the larger of those from A0 and A1 at its row, on
 
 `evf16__mux2i_4` takes 11 sites and `sky130_fd_sc_hd__mux2i_4` 18. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__mux2i_4` takes 1.22 times the kit cell's area.
 
-`evf16__mux2i_4` covers 27.526 um2, against 32.531 at commit fd57582. `evf16__mux2i_4` takes 11 sites, against 13 at commit fd57582. At tt, the internal energy of `evf16__mux2i_4` is 0.2% higher than at commit fd57582 (57.8 fJ against 57.7 fJ).
-
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit 8997690 on 2026-12-20, except those under `evf16__mux2i_4` at fd57582, which were read from the page that this run replaced and come from its run at commit fd57582 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 549541d on 2026-12-20, except those under `evf16__mux2i_4` at 8997690, which were read from the page that this run replaced and come from its run at commit 8997690 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
@@ -59,3 +60,4 @@ Every figure comes from one run of `make datasheets` at commit 8997690 on 2026-1
 | characterise | `evf characterise` on the extracted netlist, read at the cell's nominal point (0.2 ns, 0.1 pF) of its 5 x 5 grid; leakage is the mean over every input state |
 | kit Liberty | the kit's own Liberty of that corner, interpolated at 0.2 ns and 0.1 pF |
 | LEF | width times height of the LEF macro, and its width over the site width (0.46 um for `evf16site` and 0.46 um for the kit's `unithd`) |
+| yield | `evf yield` on each cell's GDS, the kit's read from its library GDS: cuts alone in an overlap where two fit, gate pads of one licon whose poly has no other, and pairs of diff, poly, li1 or met1 shapes closer than the minimum spacing plus 0.03 um |
