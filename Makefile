@@ -106,7 +106,8 @@ views: all
 three-state: $(LIBS) | $(ENV)
 	$(EVF) three-state
 
-unit: build/extracted/evf16__einvp_8.spice | $(ENV)
+# Unit tests, after every cell is drawn, because the yield tests read the library's GDS
+unit: $(GDS) build/extracted/evf16__einvp_8.spice | $(ENV)
 	$(PYTEST) -q tests
 
 # Orderer's diffusion breaks on tests/cases against the brute-force minimum, and the acceptance share

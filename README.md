@@ -185,7 +185,7 @@ The tests apply two deliberate test bugs to a copy of the characteriser and simu
 
 `benches/drive.sp` is the sign-off's `drive` bench. It drives each cell with a 0.2 ns input slew into the specification's load and prints the worse of the rise and fall delays (`inv_4_a_y_ps`), beside each edge on its own. The three-state cells are held enabled. mux2i_4 is driven through A0 with S low and through A1 with S high, each with the other data input held low and held high, because the other input's level moves the rising delay by about 20 ps (at ss, 485 ps with it low and 507 ps with it high for A0, from `signoff sim signoff/evf16.toml drive` on the working tree before commit 5aa3fed). Its figure `mux2i_4_a_y_ps` is the worst of those eight edges. `benches/offstate.sp` is the `offstate` bench. It disables einvp_8 and ebufn_8, holds Z at 0 V and at VDD with A at 0 and at 1, and prints each of the four currents into Z and the largest magnitude (`einvp_8_z_na`). `signoff` supplies the models and the extracted cells.
 
-`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8, ebufn_8 and mux2i_4, and `doc/cells/areas.md` (`evf areas`), which sets every cell's width and area beside the kit's cell of the same name. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a cell with two data inputs (A0 and A1 of mux2i_4) each figure of the data arc is the larger of the two, from the characterisation and from the kit's Liberty alike, and the select's arcs are not shown. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells, and the kit's Liberty disable delays beside them. Each page gives both cells' width in sites, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. A page or report written outside a git checkout, from an unpacked release for example, gives its commit as unknown. The datasheets are documents and are not part of CI.
+`make datasheets` writes `doc/cells/NAME.md` and a picture of the layout from `klayout -zz` for inv_4, einvp_8, ebufn_8 and mux2i_4, and `doc/cells/areas.md` (`evf areas`), which sets every cell's width and area beside the kit's cell of the same name. `evf datasheet` extracts the kit's cell of the same function and drive with `signoff extract`, characterises both cells on the same grid, runs the drive bench on both at both corners, and reads the kit's own Liberty at the same point. For a cell with two data inputs (A0 and A1 of mux2i_4) each figure of the data arc is the larger of the two, from the characterisation and from the kit's Liberty alike, and the select's arcs are not shown. For a three-state cell the page adds the off-state capacitance, the enable and disable delays at the nominal point, and the offstate bench's current, for both cells, and the kit's Liberty disable delays beside them. Each page gives both cells' width in sites and the three counts of their yield reports, and keeps the figures of the page it replaces in a column of their own, which names that run's commit, so that a change to the layout shows beside the figures before it. A page or report written outside a git checkout, from an unpacked release for example, gives its commit as unknown. The datasheets are documents and are not part of CI.
 
 ## Routed block
 
