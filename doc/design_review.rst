@@ -51,7 +51,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The yield report failed the build on a new entry, so the contact-removal fault crashed before LVS ran.
      - medium
      - ``evf yield`` always exits 0, and ``evf yield --compare`` exits 1 with ``new single contact``.
-     - The ``[[fault]]`` ``contact_removed`` runs ``signoff run signoff/evf16.toml --only lvs && .venv/bin/evf yield --compare`` and must print ``new single contact``. In a copy of the working tree after commit 8b6a63e, patched and built with ``make gds``, LVS passed and the comparison printed ``new single contact: evf16__inv_4: Y: licon from diff to li1 at (0.920, 0.605)`` and exited 1; on the unpatched build it printed no new entry. ``tests/test_yieldcheck.py`` tests the report on a cell drawn in the test, the failures, and the comparison.
+     - The ``[[fault]]`` ``contact_removed`` runs ``signoff run signoff/evf16.toml --only lvs && .venv/bin/evf yield --compare`` and must print ``new single contact``, which it did in ``.ci/run`` at commit 3aaec96 (faults 5 of 5). In a copy of the working tree after commit 8b6a63e, patched and built with ``make gds``, LVS passed and the comparison printed ``new single contact: evf16__inv_4: Y: licon from diff to li1 at (0.920, 0.605)`` and exited 1; on the unpatched build it printed no new entry. ``tests/test_yieldcheck.py`` tests the report on a cell drawn in the test, the failures, and the comparison.
    * - R1
      - A 1 kOhm load for the disable delay overpowers a drive-8 stack at ss, so the enabled output rests near mid-rail and a 10% change from the rail has happened before the enable moves.
      - high

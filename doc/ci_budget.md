@@ -29,6 +29,8 @@ The routed block adds little: 9.2 s on 8 cores and 13.6 s on 2 for `make block`,
 
 The pairing and gap repair made the orderer search every pairing and replaced the brute force with a memoised least-count search. `make breaks`, now on 28 netlists, takes 1.5 to 2.3 s on 8 cores and 1.6 to 1.7 s under `taskset -c 0,1` (two runs each in a clone at commit b3745b0), against 5.7 s and 6.4 s in the table. The synthesiser places every ranked order of a cell, at most 400, which adds under a second a cell, and routes them in rank until one routes. `.ci/run` at commit b3745b0 took 13 min 22 s on 8 cores, with 861 unit tests and ten drawn test cells.
 
+The yield report adds little to CI: `make gds` reads each cell's GDS in well under a second, `make yield` compares six reports, and the sign-off's fifth fault (`contact_removed`) redraws the cells in a copy and runs LVS there. `.ci/run` at commit 3aaec96 took 13 min 33 s on 8 cores, with 898 unit tests, faults 5 of 5 and `SIGNOFF OPEN`. The kit's page (`make yield-kit`) is not part of CI.
+
 The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b and 31 s at commit 3a1a90f) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5) are not part of CI.
 
 The plan's estimate for the whole library is about 49 minutes on 2 cores, most of it characterisation of the larger cells, their setup and hold tables, and the block.
