@@ -75,6 +75,8 @@ class Cell:
     inputs: tuple
     outputs: tuple
     assignments: tuple
+    # Edge-triggered cells: the input whose rising edge loads the function into the outputs
+    clocked_on: str = None
 
     @property
     def supplies(self):
@@ -336,9 +338,28 @@ def read_cell(path, ports=None, template=None):
     # Parse the function
     if function is None:
         raise FunctionError(f"{path}: no function, and kind is not tap or fill")
-    assignments = parse_function(function, ports, name)
+    clock = _clock(path, data, ports)
+    function_ports = None if ports is None else tuple(port for port in ports if port != clock)
+    assignments = parse_function(function, function_ports, name)
     outputs = tuple(sorted(assignment.output for assignment in assignments))
-    inputs = tuple(sorted({port for assignment in assignments for port in _names(assignment.expression)}))
+    read = {port for assignment in assignments for port in _names(assignment.expression)}
+    if clock in read:
+        raise FunctionError(f"{path}: the clock {clock} is also read by the function '{function}'")
+    inputs = tuple(sorted(read | ({clock} if clock else set())))
     if ports is None:
         ports = inputs + outputs + tuple(SUPPLIES)
-    return Cell(name, kind, function, tuple(sorted(ports)), inputs, outputs, assignments)
+    return Cell(name, kind, function, tuple(sorted(ports)), inputs, outputs, assignments, clock)
+
+
+def _clock(path, data, ports):
+    """The clocked_on port of an edge-triggered cell, or None"""
+    clock = data.get("clocked_on")
+    if clock is None:
+        return None
+    if not isinstance(clock, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", clock) or clock == HIGH_Z:
+        raise FunctionError(f"{path}: clocked_on must name one input port, not {clock!r}")
+    if clock in SUPPLIES:
+        raise FunctionError(f"{path}: supply {clock} cannot be the clock")
+    if ports is not None and clock not in ports:
+        raise FunctionError(f"{path}: clocked_on names {clock}, which is not a port of the cell")
+    return clock

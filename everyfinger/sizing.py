@@ -9,7 +9,7 @@ from pathlib import Path
 from everyfinger.model import Subckt
 
 CELL_KEYS = ("family", "drive", "stage")
-OPTIONAL_KEYS = ("function",)
+OPTIONAL_KEYS = ("function", "clocked_on")
 STAGE_KEYS = ("name", "devices", "factor")
 FAMILY_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 

@@ -147,6 +147,10 @@ def write_verilog(cell_files, out, template=None, liberty=None):
     With a Liberty file, each logic cell gets a specify block of its delays."""
     template = template or rule_table.load()
     cells = [read_cell(path, template=template) for path in cell_files]
+    for cell in cells:
+        if cell.clocked_on:
+            raise VerilogError(f"{cell.name} is clocked on {cell.clocked_on}, "
+                               f"and edge-triggered cells have no Verilog model yet")
     delays = {}
     if liberty is not None:
         for path, cell in zip(cell_files, cells):

@@ -316,6 +316,9 @@ def characterise(cell_files, corners, build, pdk_root, library, processes=None, 
     for path, cell in zip(cell_files, cells):
         if cell.kind in function.NO_LOGIC:
             continue
+        if cell.clocked_on:
+            raise CharacteriseError(f"{cell.name} is clocked on {cell.clocked_on}, "
+                                    f"and edge-triggered cells are not characterised yet")
         netlist_path = build / "extracted" / f"{cell.name}.spice"
         check_netlist(netlist_path, cell)
         grid = setup.read_grid(path)
