@@ -190,7 +190,11 @@ class _Search:
 
     def moves(self, budget):
         """Options within the budget, then a new chain where one may start"""
-        for option in self.options():
+        options = self.options()
+        # Open a chain on odd nets first, as the greedy pass does, because an Euler trail must
+        if self.at_start():
+            options.sort(key=lambda option: (option[0], -self.odd_starts(option)))
+        for option in options:
             if option[0] <= budget:
                 yield option
         if budget and not self.at_start():

@@ -454,3 +454,17 @@ def test_greedy_pass_alone_finds_no_break(monkeypatch, name):
     print(f"{name}: greedy order alone has {result.breaks} breaks")
     check_valid(result, fingers)
     assert result.breaks == 0
+
+
+def test_flop_orders_within_the_node_limit():
+    # Before the search opened its chains on odd nets first, dfxtp_4 spent the whole node limit on
+    # openings that lead to no order, and synthesis was left with the greedy order alone
+    spec = sizing.load_cell("evf16__dfxtp_4", ROOT)
+    sized = sizing.size(netlist.read(spec.netlist, RULES), spec, RULES)
+    fingers = fold.fold(sized, RULES)
+    orders = euler.candidates(fingers, sized.ports)
+    print(f"dfxtp_4: {len(orders)} orders at {orders[0].breaks} breaks")
+    for result in orders[:5]:
+        check_valid(result, fingers)
+    assert len(orders) == euler.CANDIDATE_LIMIT
+    assert orders[0].breaks == 1
