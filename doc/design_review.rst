@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Drawing the flip-flop of dfxtp_4 found cases F1 and F2, by running its synthesis and the drawn checks. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,13 @@ Two rounds of reading the plan found the cases below. The first round found case
      - low
      - Such a pad is listed apart as a ``one-licon poly pad`` when its poly carries no other licon, and ``--compare`` fails on a new one as well. A bar whose two licons stand on separate pads is not listed, because its gate keeps two.
      - ``tests/test_yieldcheck.py::test_poly_pad_with_room_for_one_is_listed_apart``. The library's reports list 1, 2 and 7 such pads for einvp_8, ebufn_8 and mux2i_4, the same as the single poly contacts of their synthesis reports.
+   * - F1
+     - The orderer's search for dfxtp_4 spent its 50,000 nodes proving that no order without a break exists, which takes about 131,000, and then about 94,000 more on chain openings that lead nowhere before it found an order to collect. It collected none, and the synthesiser was left with the greedy order alone, whose net clkneg did not route.
+     - high
+     - The search opens each chain on odd nets first, as the greedy pass does, because an Euler trail must. The orders it can reach are the same. It then collects 400 orders in about 3,200 nodes.
+     - ``tests/test_euler.py::test_flop_orders_within_the_node_limit`` passes, and fails in a copy of the working tree after commit ab51c3c with the change taken out. The library's six cells draw the same layouts as before the change (their synthesis reports are unchanged), and ``evf breaks`` still counts 28 of 28 at the least count.
+   * - F2
+     - The first 18 ranked orders of dfxtp_4 fail to route, each on one of M0, M1, S0, S1, clkpos, clkneg and D, so its synthesis takes about three minutes, and the 19th order is 21 sites wide against 19 for the kit's cell.
+     - medium
+     - None yet. The router's rip-up passes and the count of orders tried are unchanged, and ``brief:cell:evf16__dfxtp_4`` holds the cell until it is characterised.
+     - ``make cases`` draws the flip-flop as a test cell and passes drc, abutment, lvs and lef (on the working tree after commit ab51c3c, 3 min 55 s for the whole target on 8 cores). A transient of its schematic and of its extracted netlist at tt showed Q taking D on each rising edge of CLK and holding otherwise, with a clock to Q delay near 0.3 ns into 20 fF (run once outside the repository).

@@ -111,6 +111,12 @@ The planted fault `contact_removed` (`tests/faults/contact_removed.patch`) makes
 
 `make yield-kit` runs the same report on the kit's cells of the same names, read from the kit's GDS, and writes `reports/yield/kit.md`. The kit's cells draw their outline on 81/4, which `evf yield --boundary 81/4` reads for a kit cell.
 
+## Flip-flop
+
+`dfxtp_4` is a positive-edge D flip-flop of clocked inverters with no transmission gate: a clock inverter pair, a master stage that is transparent while CLK is low and holds through a clocked feedback inverter, a slave stage that is transparent while CLK is high with its own, and an output inverter at drive 4. A cell file names its clock with `clocked_on = "CLK"` beside `function = "Q = D"`. Until edge-triggered cells can be characterised and modelled, `evf characterise` and `evf verilog` refuse such a cell, so the flip-flop is drawn as a test cell under `tests/cases/drawn/`, where `make cases` runs the drawn checks on it.
+
+It takes 21 sites (52.55 um2) against 19 of the kit's `sky130_fd_sc_hd__dfxtp_4`, with one diffusion break and 15 one-licon poly pads. Its first 18 ranked orders fail to route, each on one of the nets M0, M1, S0, S1, clkpos, clkneg and D, and the 19th routes in four passes (its report under `tests/cases/drawn/build/report/`, `make cases` on the working tree after commit ab51c3c). Synthesis therefore takes about three minutes.
+
 ## Quick start
 
 On a fresh machine of the project's kind, from the repository root:
@@ -266,7 +272,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `doc/cells/` | datasheets, written by `make datasheets` |
 | `reports/order/` | the kit ordering study, written by `make orders` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, their netlists and fault patches; `tests/cases/drawn/` holds drawn test cells (split columns, width steps, a break, row gaps) and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
+| `tests/` | unit tests, their netlists and fault patches; `tests/cases/drawn/` holds drawn test cells (split columns, width steps, a break, row gaps, the flip-flop of dfxtp_4) and their sign-off configuration, and `tests/faults/` the planted faults of `signoff/evf16.toml` |
 | `flow/` | the routed block (RTL, Yosys and OpenROAD scripts, SDC, testbench) and the pin access check of `make pins` |
 | `reports/block/` | the block's timing report, copied from `build/block/` by `make views` |
 | `doc/` | the design review table, the CI budget and the block's page |

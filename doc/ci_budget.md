@@ -31,6 +31,8 @@ The pairing and gap repair made the orderer search every pairing and replaced th
 
 The yield report adds little to CI: `make gds` reads each cell's GDS in well under a second, `make yield` compares six reports, and the sign-off's fifth fault (`contact_removed`) redraws the cells in a copy and runs LVS there. `.ci/run` at commit 3aaec96 took 13 min 33 s on 8 cores, with 898 unit tests, faults 5 of 5 and `SIGNOFF OPEN`. The kit's page (`make yield-kit`) is not part of CI.
 
+The flip-flop of dfxtp_4, drawn as a test cell, makes `make cases` take 3 min 55 s on 8 cores (the working tree after commit ab51c3c), against about a minute before, because its first 18 ranked orders fail to route before the 19th does.
+
 The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b and 31 s at commit 3a1a90f) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5) are not part of CI.
 
 The plan's estimate for the whole library is about 49 minutes on 2 cores, most of it characterisation of the larger cells, their setup and hold tables, and the block.
