@@ -156,7 +156,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - 2.0 um P strips start their li1 at y = 2.885, and a row-7 pad 0.33 um tall ends at 2.715, so the gap is 0.18 um against 0.20 um (li.3 plus the margin).
      - medium
      - The poly-contact li1 pad is 0.33 um wide and 0.17 um high, with li.5's 0.08 um on the left and right, 0.25 um below the P strip. PDKMaster draws the licon's li1 enclosure wide to match.
-     - ``tests/test_geometry.py::test_row_7_pad_keeps_the_margin_from_the_p_strips`` on einvp_8 and ebufn_8. The yield report that will list it is not built yet (``brief:yield:report``).
+     - ``tests/test_geometry.py::test_row_7_pad_keeps_the_margin_from_the_p_strips`` on einvp_8 and ebufn_8. The yield reports of einvp_8 and ebufn_8 in ``reports/yield/`` (``make views`` on the working tree before commit b9874d5) list no li1 spacing between a row-7 pad and a P strip: their two li1 entries, both in einvp_8, are 0.170 um gaps between shapes on neighbouring tracks, centred at y = 1.70 and 2.38 um (case Y1).
    * - H5
      - inv_4's Y crosses the middle band on met1 beside A's pads, so an outside router finds no room for met1 over an access mcon on A. On the whole-track grid OpenROAD's ``detailed_route`` stopped with DRT-0073 on pin A of einvp_8 and ebufn_8.
      - medium
@@ -288,7 +288,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Each of the eight is killed by a test or gone with the line it changed. Gone: ``_neighbours`` no longer bounds its right neighbour by the gate count, because the last gate of every chain has no joint, so ``close`` is false there and the bound never decided anything. The datasheet's choice of data inputs moved into ``datasheet.data_inputs``, so that a test can reach it.
      - Kills, each shown by applying the change to a copy of the working tree after commit 2d3c1db and running the test file there, in which only the named tests failed: ``tests/test_geometry.py::test_rails_are_drawn_at_their_width``, ``test_tap_has_only_rail_ports`` (written with the tap ties of case B4, after the draw), ``tests/test_euler.py::test_greedy_pass_alone_finds_no_break`` (the greedy pass alone, kept past a node limit of 1, finds no break for a22oi, dlxtp, maj3 and mux2, where the worst-first pass gives one), ``tests/test_route.py::test_search_estimate_never_exceeds_the_cost_left``, ``tests/test_characterise.py::test_liberty_error_names_the_line_of_its_token``, ``tests/test_datasheet.py::test_earlier_page_that_ends_on_its_table_header_fails`` and ``test_data_inputs_leave_out_the_select_and_enable``.
    * - Y1
-     - The yield report finds 21 spacings under the 0.03 um margin in the library's cells: 19 mcon met1 pads (0.29 x 0.23 um) 0.155 um from a met1 wire or rail on the next track, in einvp_8, ebufn_8 and mux2i_4, and two li1 wires on neighbouring tracks 0.170 um apart in einvp_8. The router keeps the margin across half sites, not between tracks.
+     - The yield report finds 21 spacings under the 0.03 um margin in the library's cells: 19 mcon met1 pads (0.29 x 0.23 um) 0.155 um from a met1 wire or rail on the next track, in einvp_8, ebufn_8 and mux2i_4, and two li1 shapes on neighbouring tracks 0.170 um apart in einvp_8. The router keeps the margin across half sites, not between tracks.
      - medium
      - None yet. The row ``brief:yield:spacing_margin`` in ``signoff/pending`` holds it, and ``make yield`` fails on any new one.
      - ``reports/yield/`` (``make views`` on the working tree before commit b9874d5). The kit's cells of the same names have 0 to 24 each (``reports/yield/kit.md``).
