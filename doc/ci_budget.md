@@ -2,24 +2,27 @@
 
 CI must finish within 60 minutes on a machine with 2 cores as well as one with 8, with 20% to spare. When the 2-core total passes 48 minutes, the next change makes room before it adds a cell.
 
-The figures below come from `.ci/time-steps`, which clones the repository afresh, uses an empty HOME, and times each step of `make test` on its own. Both runs were made on this project's 8-core machine on 2026-12-20 at commit e15fbf6, with the routed block: `.ci/time-steps i10-8core`, then `taskset -c 0,1 .ci/time-steps i10-2core`. Both ended `SIGNOFF OPEN`.
+The figures below come from `.ci/time-steps`, which clones the repository afresh, uses an empty HOME, and times each step of `make test` on its own. Both runs were made on this project's 8-core machine on 2026-12-20 at commit 31a9b0b, with the ranking orderer, the yield report and the flip-flop test cell: `taskset -c 0,1 .ci/time-steps i23-2core`, then `.ci/time-steps i23-8core`. Both ended `SIGNOFF OPEN`.
 
 | step | what it runs | 8 cores | 2 cores |
 | --- | --- | --- | --- |
-| install | `.venv` from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, networkx, NumPy, klayout, gdstk, pytest | 33.7 s | 33.3 s |
-| unit | `pytest tests` (825 tests), after drawing and extracting einvp_8, which the three-state tests need | 325.7 s | 293.7 s |
-| breaks | `evf breaks`: the orderer and the brute-force minimum on the 25 netlists of `tests/cases/` | 5.7 s | 6.4 s |
-| synth | `evf synth` of the other five cells, one process each | 34.5 s | 27.6 s |
-| views | `evf lef` (Magic) | 4.9 s | 3.7 s |
-| extract | `signoff extract` of inv_4, ebufn_8 and mux2i_4 | 6.7 s | 4.3 s |
-| char | `evf characterise`: inv_4, einvp_8, ebufn_8 and mux2i_4 at tt and at ss, one ngspice process each | 117.2 s | 263.3 s |
-| verilog | `evf verilog` with the typical Liberty | 0.6 s | 0.9 s |
-| cases | seven drawn test cells: synthesis, LEF, and `signoff run --only drc,abutment,lvs,lef` | 19.4 s | 27.7 s |
-| pins | `make pins`: OpenROAD places every row cell in four orientations and routes each pin | 28.2 s | 26.8 s |
-| tristate | `evf three-state`: eight ngspice operating-point runs of the device capacitances and eight turn-off transients, one at a time | 101.1 s | 103.9 s |
-| block | `make block`: Yosys, OpenROAD from floorplan to parasitics, the KLayout merge, OpenSTA at both corners and the testbench on both netlists | 9.2 s | 13.6 s |
-| signoff | `signoff run signoff/evf16.toml`, whole, with four faults and the routed block | 57.6 s | 143.9 s |
-| total | | 744.5 s | 949.1 s |
+| install | `.venv` from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, networkx, NumPy, klayout, gdstk, pytest | 43.9 s | 42.4 s |
+| unit | `pytest tests` (907 tests), after drawing every cell, whose GDS the yield tests read, and extracting einvp_8, which the three-state tests need | 432.9 s | 451.1 s |
+| breaks | `evf breaks`: the orderer and the least count on the 28 netlists of `tests/cases/` | 2.8 s | 3.9 s |
+| synth | `make gds`, whose cells the unit step has drawn already | 3.9 s | 4.8 s |
+| views | `evf lef` (Magic) | 5.0 s | 5.9 s |
+| extract | `signoff extract` of inv_4, ebufn_8 and mux2i_4 | 5.9 s | 6.9 s |
+| char | `evf characterise`: inv_4, einvp_8, ebufn_8 and mux2i_4 at tt and at ss, one ngspice process each | 169.2 s | 393.8 s |
+| verilog | `evf verilog` with the typical Liberty | 0.9 s | 0.9 s |
+| cases | twelve drawn test cells, the flip-flop of dfxtp_4 among them: synthesis, LEF, and `signoff run --only drc,abutment,lvs,lef` | 280.8 s | 309.8 s |
+| pins | `make pins`: OpenROAD places every row cell in four orientations and routes each pin | 44.5 s | 35.9 s |
+| tristate | `evf three-state`: eight ngspice operating-point runs of the device capacitances and eight turn-off transients, one at a time | 137.6 s | 146.8 s |
+| block | `make block`: Yosys, OpenROAD from floorplan to parasitics, the KLayout merge, OpenSTA at both corners and the testbench on both netlists | 13.3 s | 22.3 s |
+| yield | `make yield`: the built yield reports against `reports/yield/` | 1.0 s | 1.0 s |
+| signoff | `signoff run signoff/evf16.toml`, whole, with five faults and the routed block | 117.9 s | 271.2 s |
+| total | | 1259.6 s | 1696.7 s |
+
+The 2-core total is 28.3 minutes, under the 48 minutes at which room must be made. Against the runs at commit e15fbf6 (744.5 s on 8 cores and 949.1 s on 2), most of the growth is in three steps. The flip-flop test cell adds about 4 minutes to `make cases`, because its synthesis routes 18 orders in vain before the 19th. The unit tests grew from 825 to 907 and now draw every cell first. The sign-off's fifth fault, `contact_removed`, redraws the cells in a copy and runs LVS there. Characterisation on 2 cores took 394 s against 263 s, with the same cells and transients apart from mux2i_4's new layout, so much of that difference is the spread between runs on this shared machine.
 
 The unit tests run one at a time, so they take about as long on 2 cores as on 8. Most of their time goes to ngspice runs, each of which loads the models first: the drive and offstate benches on stand-in cells (six more drive runs than before, for mux2i_4's input, edge and side-level picks), the kit's inv_4 on the drive bench, and three characterisations of einvp_8 at one grid point in copies of the characteriser, one of them clean and two with deliberate test bugs. mux2i_4 takes 150 transients a corner (six arcs: A0 and A1 each with the other data input low and high, and S in each sense), the three-state cells 85 (a disable arc takes one transient a slew) and inv_4 25, so characterisation dominates on 2 cores. The eight runs share the cores, and on 2 cores the step takes about as long as the four largest runs two at a time.
 
@@ -33,6 +36,6 @@ The yield report adds little to CI: `make gds` reads each cell's GDS in well und
 
 The flip-flop of dfxtp_4, drawn as a test cell, makes `make cases` take 3 min 55 s on 8 cores (the working tree after commit ab51c3c), against about a minute before, because its first 18 ranked orders fail to route before the 19th does.
 
-The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b and 31 s at commit 3a1a90f) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5) are not part of CI.
+The kit ordering study (`make orders`, 48 s on 8 cores at commit adc537b and 31 s at commit 3a1a90f) and the datasheets (`make datasheets`, 12 min 49 s on 8 cores with mux2i_4 at commit 8fc75d5, and 14 min 27 s at commit 549541d with the yield counts) are not part of CI.
 
 The plan's estimate for the whole library is about 49 minutes on 2 cores, most of it characterisation of the larger cells, their setup and hold tables, and the block.
