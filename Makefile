@@ -110,7 +110,7 @@ three-state: $(LIBS) | $(ENV)
 unit: $(GDS) build/extracted/evf16__einvp_8.spice | $(ENV)
 	$(PYTEST) -q tests
 
-# Orderer's diffusion breaks on tests/cases against the brute-force minimum, and the acceptance share
+# Orderer's diffusion breaks on tests/cases against the least count, and the acceptance share
 breaks: | $(ENV)
 	$(EVF) breaks
 

@@ -266,7 +266,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Enumerating every N order against every P order takes 7!^2 = 2.5e7 sequences for ``ha``, about 2 h at 277 us each.
      - high
      - The least count is a memoised search over the fingers left in each row and the open net of each row, with the gaps bounded by the row difference, in ``everyfinger/minimum.py``.
-     - ``ha`` takes 0.38 s on one core and every other case of ``tests/cases/`` under 0.3 s. ``make breaks`` takes 1.5 to 2.3 s on 8 cores and 1.6 to 1.7 s under ``taskset -c 0,1`` (two runs each in a clone at commit b3745b0), in ``doc/ci_budget.md``. A state limit (1,000,000) stops the study of a kit cell with a message, tested just past its count in ``tests/test_orders.py::test_state_limit``.
+     - ``ha`` takes 0.45 s on one core and ``mux2``, the slowest of the others, 0.25 s (the times that ``tests/test_minimum.py::test_every_case`` prints, under ``taskset -c 3`` on the working tree after commit cd8d5c9). ``make breaks`` takes 1.5 to 2.3 s on 8 cores and 1.6 to 1.7 s under ``taskset -c 0,1`` (two runs each in a clone at commit b3745b0), in ``doc/ci_budget.md``. A state limit (1,000,000) stops the study of a kit cell with a message, tested just past its count in ``tests/test_orders.py::test_state_limit``.
    * - P5
      - The rule for an empty half site, a gate beside a split column that carries neither of its nets, is wrong both ways. Two crossed split columns (S_B over S beside S over S_B) carry both nets, yet their row-5 pads are 0.19 um apart, and a gate beside a split column needs no half site when the split half in its row shares a bar whose licon stands on the next gate.
      - medium
@@ -288,7 +288,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - Each of the eight is killed by a test or gone with the line it changed. Gone: ``_neighbours`` no longer bounds its right neighbour by the gate count, because the last gate of every chain has no joint, so ``close`` is false there and the bound never decided anything. The datasheet's choice of data inputs moved into ``datasheet.data_inputs``, so that a test can reach it.
      - Kills, each shown by applying the change to a copy of the working tree after commit 2d3c1db and running the test file there, in which only the named tests failed: ``tests/test_geometry.py::test_rails_are_drawn_at_their_width``, ``test_tap_has_only_rail_ports`` (written with the tap ties of case B4, after the draw), ``tests/test_euler.py::test_greedy_pass_alone_finds_no_break`` (the greedy pass alone, kept past a node limit of 1, finds no break for a22oi, dlxtp, maj3 and mux2, where the worst-first pass gives one), ``tests/test_route.py::test_search_estimate_never_exceeds_the_cost_left``, ``tests/test_characterise.py::test_liberty_error_names_the_line_of_its_token``, ``tests/test_datasheet.py::test_earlier_page_that_ends_on_its_table_header_fails`` and ``test_data_inputs_leave_out_the_select_and_enable``.
    * - Y1
-     - The yield report finds 21 spacings under the 0.03 um margin in the library's cells: 19 mcon met1 pads (0.29 x 0.23 um) 0.155 um from a met1 wire or rail on the next track, in einvp_8, ebufn_8 and mux2i_4, and two li1 shapes on neighbouring tracks 0.170 um apart in einvp_8. The router keeps the margin across half sites, not between tracks.
+     - The yield report finds 21 spacings under the 0.03 um margin in the library's cells: 19 mcon met1 pads (0.29 x 0.23 um) 0.155 to 0.156 um from a met1 wire or rail on the next track, in einvp_8, ebufn_8 and mux2i_4, and two li1 shapes on neighbouring tracks 0.170 um apart in einvp_8. The router keeps the margin across half sites, not between tracks.
      - medium
      - None yet. The row ``brief:yield:spacing_margin`` in ``signoff/pending`` holds it, and ``make yield`` fails on any new one.
      - ``reports/yield/`` (``make views`` on the working tree before commit b9874d5). The kit's cells of the same names have 0 to 24 each (``reports/yield/kit.md``).
@@ -301,7 +301,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The plan lists a poly contact with one licon as a single contact, but a lone gate's pad (0.27 x 0.17 um of poly under li1) has room for one licon only, so by the rule of two where two fit it would never be listed, and the split halves of case P6 would not show.
      - low
      - Such a pad is listed apart as a ``one-licon poly pad`` when its poly carries no other licon, and ``--compare`` fails on a new one as well. A bar whose two licons stand on separate pads is not listed, because its gate keeps two.
-     - ``tests/test_yieldcheck.py::test_poly_pad_with_room_for_one_is_listed_apart``. The library's reports list 1, 2 and 7 such pads for einvp_8, ebufn_8 and mux2i_4, the same as the single poly contacts of their synthesis reports.
+     - ``tests/test_yieldcheck.py::test_poly_pad_with_room_for_one_is_listed_apart``. The library's reports in ``reports/yield/`` (``make views`` on the working tree before commit b9874d5) list 1, 2 and 7 such pads for einvp_8, ebufn_8 and mux2i_4, the same as the single poly contacts of their synthesis reports.
    * - F1
      - The orderer's search for dfxtp_4 spent its 50,000 nodes proving that no order without a break exists, which takes about 131,000, and then about 94,000 more on chain openings that lead nowhere before it found an order to collect. It collected none, and the synthesiser was left with the greedy order alone, whose net clkneg did not route.
      - high

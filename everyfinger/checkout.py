@@ -39,3 +39,9 @@ def state(root, pathspecs=()):
         raise
     limits = ["--", *pathspecs] if pathspecs else []
     return head, bool(_git(root, "status", "--porcelain", "--untracked-files=no", *limits))
+
+
+def label(root):
+    """The checked-out commit, with -dirty after it, or why it is unknown"""
+    head, dirty = state(root)
+    return head + ("-dirty" if dirty else "")

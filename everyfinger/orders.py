@@ -15,8 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CDL = Path("sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl")
 REPORT = ROOT / "reports" / "order" / "sky130_fd_sc_hd.md"
 
-# Commit named by a report written outside a checkout
-
 # States of the least-count search per cell; past it the minimum is not computed
 STATE_LIMIT = 1_000_000
 
@@ -159,10 +157,9 @@ def _ms(value):
 def commit():
     """The checked-out commit, with -dirty after it, or why it is unknown"""
     try:
-        head, dirty = checkout.state(ROOT)
+        return checkout.label(ROOT)
     except checkout.CheckoutError as error:
         raise StudyError(str(error)) from None
-    return head + ("-dirty" if dirty else "")
 
 
 def report(source, rows, refused, command, revision, seconds, jobs):

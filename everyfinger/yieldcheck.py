@@ -544,10 +544,9 @@ def kit_page(names, built, kit_built, command, revision):
 
 def _revision():
     try:
-        head, dirty = checkout.state(ROOT)
+        return checkout.label(ROOT)
     except checkout.CheckoutError as error:
         raise YieldError(str(error)) from None
-    return head + ("-dirty" if dirty else "")
 
 
 def kit_main(args, rules):

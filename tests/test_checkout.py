@@ -61,3 +61,9 @@ def test_git_answers_in_the_c_locale(monkeypatch):
     monkeypatch.setattr(checkout.subprocess, "run", fake_run)
     assert checkout.state(ROOT) == (checkout.NO_CHECKOUT, False)
     assert seen == ["C"]
+
+
+@pytest.mark.parametrize("dirty, text", [(False, "abc1234"), (True, "abc1234-dirty")])
+def test_label_marks_uncommitted_changes(monkeypatch, dirty, text):
+    monkeypatch.setattr(checkout, "state", lambda root: ("abc1234", dirty))
+    assert checkout.label(ROOT) == text

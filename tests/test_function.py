@@ -58,3 +58,11 @@ def test_verilog_writer_refuses_a_flop(tmp_path):
     path = cell_file(tmp_path, FLOP)
     with pytest.raises(verilog.VerilogError, match="no Verilog model yet"):
         verilog.write_verilog([path], tmp_path / "cells.v")
+
+
+def test_characteriser_refuses_a_flop(tmp_path, monkeypatch):
+    from everyfinger.characterise import CharacteriseError, run
+
+    monkeypatch.setattr(run, "area", lambda path, name: 1.0)
+    with pytest.raises(CharacteriseError, match="is clocked on CLK, and edge-triggered cells are not characterised"):
+        run.characterise([cell_file(tmp_path, FLOP)], [], tmp_path / "build", "/opt/pdk", "evft")

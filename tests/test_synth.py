@@ -95,3 +95,13 @@ def test_no_routable_order_names_the_first_failure():
     with pytest.raises(synth.SynthError, match="none of the first 1 of 1 ranked orders routes; "
                                                "rank 1: mux2i: net S"):
         synth.route_first("mux2i", [ranked[5]], T)
+
+
+def test_an_order_past_the_tries_is_not_routed():
+    # With one try, a routable order ranked second is never reached
+    subckt = netlist.read(ROOT / "tests" / "cases" / "mux2i.sp", T)
+    ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
+    with pytest.raises(synth.SynthError, match="none of the first 1 of 2 ranked orders routes"):
+        synth.route_first("mux2i", [ranked[5], ranked[0]], T, tries=1)
+    chosen, _, _ = synth.route_first("mux2i", [ranked[5], ranked[0]], T, tries=2)
+    assert chosen is ranked[0]

@@ -35,7 +35,7 @@ The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, and
 | `evf16__ebufn_8` | 13 | 32.531 | `sky130_fd_sc_hd__ebufn_8` | 21 | 26.275 | 1.24 |
 | `evf16__mux2i_4` | 11 | 27.526 | `sky130_fd_sc_hd__mux2i_4` | 18 | 22.522 | 1.22 |
 
-mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. Its 200 orders with no diffusion break place at 11 to 15 sites. The one ranked first, which routes, is 11 sites wide. It puts A0 over A1 and A1 over A0 in split data columns, each pair between two whole S_B or S columns, with the S inverter last, so that N runs VGND, n0, Y, n0, VGND, n1, Y, n1, VGND, S_B and P runs VPWR, p1, Y, p1, VPWR, p0, Y, p0, VPWR, S_B. It has 7 poly contacts with one licon (its report in `reports/cells/`). Before pairing was searched, the orderer paired every finger with one of the same gate, which took one diffusion break and 13 sites.
+mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. Its 200 orders with no diffusion break place at 11 to 15 sites (`euler.rank` on its fingers, run outside the repository on the working tree before commit 8997690). The one ranked first, which routes, is 11 sites wide. It puts A0 over A1 and A1 over A0 in split data columns, each pair between two whole S_B or S columns, with the S inverter last, so that N runs VGND, n0, Y, n0, VGND, n1, Y, n1, VGND, S_B and P runs VPWR, p1, Y, p1, VPWR, p0, Y, p0, VPWR, S_B. It has 7 poly contacts with one licon (its report in `reports/cells/`). Before pairing was searched, the orderer paired every finger with one of the same gate, which took one diffusion break and 13 sites.
 
 An `evf16site` is 5.44 um tall and the kit's `unithd` 2.72 um, so one of our sites holds the area of two of the kit's. On the whole-track grid (the reports in `reports/cells/` at commit 89a509f) the same cells took 5, 19 and 21 sites.
 
@@ -115,7 +115,7 @@ The planted fault `contact_removed` (`tests/faults/contact_removed.patch`) makes
 
 `dfxtp_4` is a positive-edge D flip-flop of clocked inverters with no transmission gate: a clock inverter pair, a master stage that is transparent while CLK is low and holds through a clocked feedback inverter, a slave stage that is transparent while CLK is high with its own, and an output inverter at drive 4. A cell file names its clock with `clocked_on = "CLK"` beside `function = "Q = D"`. Until edge-triggered cells can be characterised and modelled, `evf characterise` and `evf verilog` refuse such a cell, so the flip-flop is drawn as a test cell under `tests/cases/drawn/`, where `make cases` runs the drawn checks on it.
 
-It takes 21 sites (52.55 um2) against 19 of the kit's `sky130_fd_sc_hd__dfxtp_4`, with one diffusion break and 15 one-licon poly pads. Its first 18 ranked orders fail to route, each on one of the nets M0, M1, S0, S1, clkpos, clkneg and D, and the 19th routes in four passes (its report under `tests/cases/drawn/build/report/`, `make cases` on the working tree after commit ab51c3c). Synthesis therefore takes about three minutes.
+It takes 21 sites (52.55 um2) against 19 of the kit's `sky130_fd_sc_hd__dfxtp_4`, with one diffusion break and 15 poly contacts with one licon. Its first 18 ranked orders fail to route, each on one of the nets M0, M1, S0, S1, clkpos, clkneg and D, and the 19th routes in four passes (its report under `tests/cases/drawn/build/report/`, `make cases` on the working tree after commit ab51c3c). Synthesis therefore takes about three minutes.
 
 ## Quick start
 
