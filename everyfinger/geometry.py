@@ -59,6 +59,11 @@ class Geometry:
     transistors: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     single_contacts: list = field(default_factory=list)
+    # A point on each net's drawn shapes (net, layer, x, y), which names the net in the yield report
+    names: list = field(default_factory=list)
+    # li1 of two nets on neighbouring tracks, kept because no route was free of it:
+    # (net, other, x0, y0, x1, y1) with the centres of the two nodes
+    crowded: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1, net=None):
         self.rects.append(Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
@@ -146,8 +151,9 @@ def _diffusion(geometry, placement, template, routing):
                 kind=kind, x=column.x, y0=y0, y1=y1, gate=finger.gate, left=left, right=right,
                 sd_width=t.snap(pitch - l_half)))
 
-    for _, _, _, x, y0, y1 in routing.nodes:
+    for net, _, _, x, y0, y1 in routing.nodes:
         geometry.add("diff", x - contact_half, y0, x + contact_half, y1, None)
+        geometry.names.append((net, "sd", x, t.snap((y0 + y1) / 2)))
 
     # Run joined strips on under their gap columns
     for join in placement.joins:
@@ -161,6 +167,7 @@ def _diffusion(geometry, placement, template, routing):
             geometry.cuts.append(Cut("licon", strip.x, y, strip.net, "diff", strip.kind))
         geometry.add("li1", strip.x - t.rule("li.1") / 2, strip.li_y0,
                      strip.x + t.rule("li.1") / 2, strip.li_y1, strip.net)
+        geometry.names.append((strip.net, "li1", strip.x, t.snap((strip.li_y0 + strip.li_y1) / 2)))
         if len(strip.licons) < 2:
             geometry.single_contacts.append(
                 f"{strip.net}: {strip.kind} diffusion contact at x = {strip.x:.3f} has one licon")
@@ -217,6 +224,7 @@ def _gates(geometry, placement, template, routing):
             geometry.add("poly", t.column_x(group[0]) - pad_x, y - pad_y,
                          t.column_x(group[-1]) + pad_x, y + pad_y, bar.net)
             geometry.add("li1", *t.pad_li1(bar.row, group), bar.net)
+            geometry.names.append((bar.net, "li1", t.column_x(group[0]), y))
             for slot in group:
                 geometry.cuts.append(Cut("licon", t.column_x(slot), y, bar.net, "poly"))
         if len(bar.licons) < 2:
