@@ -122,7 +122,7 @@ breaks: | $(ENV)
 # Test cells with split gate columns: drawn checks only, beside the library's tap
 cases: build/gds/evf16__tap_2.gds build/lef/evf16.lef
 	$(EVF) synth --root $(CASES) $(CASE_CELLS)
-	$(EVF) lef --build $(CASES)/build --cells-dir $(CASES)/none $(CASE_CELLS)
+	$(EVF) lef --build $(CASES)/build --cells-dir $(CASES)/cells $(CASE_CELLS)
 	signoff run $(CASES)/signoff.toml --only drc,abutment,lvs,lef
 
 # Pin access of every row cell in all four orientations, placed and routed by OpenROAD

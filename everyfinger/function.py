@@ -293,6 +293,52 @@ def _family_ports(path, family, template):
         raise FunctionError(f"{path}: cannot take the ports of family {family}: {error}") from None
 
 
+def _table(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise FunctionError(f"cannot read the cell file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FunctionError(f"cell file {path} is not valid TOML: {error}") from None
+
+
+def _listed_ports(path, data, ports, template):
+    """The ports argument, else the file's ports key, else its family netlist's, else None"""
+    if ports is None:
+        ports = data.get("ports")
+    if ports is None and isinstance(data.get("family"), str):
+        ports = _family_ports(path, data["family"], template)
+    if ports is None:
+        return None
+    if (not isinstance(ports, (list, tuple)) or not ports
+            or not all(isinstance(port, str) and port for port in ports)):
+        raise FunctionError(f"{path}: ports must be a list of port names")
+    if len(set(ports)) != len(ports):
+        raise FunctionError(f"{path}: ports lists a port twice")
+    return tuple(ports)
+
+
+def read_ports(path, template=None):
+    """Port order and signal directions of a cell file, as its LEF needs them.
+
+    A logic cell takes its order from its ports key or family netlist, whether
+    or not the file states a function, and its directions are None without one.
+    A tap or fill cell has its fixed ports."""
+    path = Path(path)
+    data = _table(path)
+    if data.get("kind", "logic") in NO_LOGIC:
+        cell = read_cell(path, template=template)
+        return cell.ports, cell.directions()
+
+    # Refuse the sorted fallback of read_cell, which is not the schematic's order
+    ports = _listed_ports(path, data, None, template)
+    if ports is None:
+        raise FunctionError(f"{path}: no family netlist and no ports, so the port order is unknown")
+    if data.get("function") is None:
+        return ports, None
+    return ports, read_cell(path, ports, template).directions()
+
+
 def read_cell(path, ports=None, template=None):
     """Read cells/NAME.toml.
 
@@ -301,24 +347,8 @@ def read_cell(path, ports=None, template=None):
     else from the function itself."""
     path = Path(path)
     name = path.stem
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise FunctionError(f"cannot read the cell file {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FunctionError(f"cell file {path} is not valid TOML: {error}") from None
-
-    if ports is None:
-        ports = data.get("ports")
-    if ports is None and isinstance(data.get("family"), str):
-        ports = _family_ports(path, data["family"], template)
-    if ports is not None:
-        if (not isinstance(ports, (list, tuple)) or not ports
-                or not all(isinstance(port, str) and port for port in ports)):
-            raise FunctionError(f"{path}: ports must be a list of port names")
-        if len(set(ports)) != len(ports):
-            raise FunctionError(f"{path}: ports lists a port twice")
-        ports = tuple(ports)
+    data = _table(path)
+    ports = _listed_ports(path, data, ports, template)
 
     # Handle tap and fill cells
     kind = data.get("kind", "logic")

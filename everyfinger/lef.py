@@ -379,13 +379,24 @@ def write_library_lef(cell_lefs, out):
     return out
 
 
-def _directions(name, cells_dir, template):
-    """The signal directions and the port order of a cell file, or None and no order"""
+def cell_ports(name, cells_dir, template):
+    """Port order and signal directions of a cell from its cell file and family netlist.
+
+    The directions are None where the cell file states no function."""
     path = Path(cells_dir) / f"{name}.toml"
-    if not path.is_file():
-        return None, ()
-    cell = function.read_cell(path, template=template)
-    return cell.directions(), cell.ports
+    try:
+        order, directions = function.read_ports(path, template)
+    except function.FunctionError as error:
+        raise LefError(f"cannot find the port order of {name}: {error}") from None
+    return order, directions
+
+
+def check_pin_order(name, out, order):
+    """Raise LefError unless the pins of the LEF at out are exactly order, in order"""
+    pins = list(_macro(out, name).pins)
+    if pins != list(order):
+        raise LefError(f"the pins of {name} in {out} ({' '.join(pins) or 'none'}) differ from "
+                       f"its port order ({' '.join(order)})")
 
 
 def main(argv=None):
@@ -405,7 +416,15 @@ def main(argv=None):
             # Cell LEFs stay apart from the library LEF, which is the committed view
             out = lef_dir / "cells" / f"{name}.lef"
             print(f"{WRITER}: {gds} -> {out}", flush=True)
-            write_cell_lef(name, gds, out, template, *_directions(name, args.cells_dir, template))
+            order, directions = cell_ports(name, args.cells_dir, template)
+            write_cell_lef(name, gds, out, template, directions, order)
+
+            # Remove a LEF whose pins left the port order, so that no later step reads it
+            try:
+                check_pin_order(name, out, order)
+            except LefError:
+                out.unlink()
+                raise
             cell_lefs.append(out)
 
         site = write_site_lef(lef_dir / f"{template.row.site}.lef", template)

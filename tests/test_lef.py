@@ -346,3 +346,107 @@ def test_pins_follow_the_port_order(tmp_path):
     path = lef.write_cell_lef("evft__inv_1", gds, tmp_path / "sorted.lef", T, DIRECTIONS, ("Y", "A"))
     pins = [line.split()[1] for line in path.read_text().splitlines() if line.strip().startswith("PIN ")]
     assert pins == ["Y", "A", "VGND", "VNB", "VPB", "VPWR"]
+
+
+LATCH = "evft__dlxtp_1"
+LATCH_FILE = """family = "dlxtp"
+drive = 1
+
+[[stage]]
+name = "latch"
+devices = ["XN0", "XN1", "XN2", "XN3", "XN4", "XN5", "XP0", "XP1", "XP2", "XP3", "XP4", "XP5"]
+factor = 1
+"""
+DLXTP = (lef.ROOT / "tests" / "cases" / "dlxtp.sp").read_text()
+
+
+def latch_root(folder, cell_file=LATCH_FILE, family=DLXTP):
+    """A project root with the latch's cell file and its family netlist, either left out when None"""
+    for name in ("cells", "netlists"):
+        (folder / name).mkdir()
+    if cell_file is not None:
+        (folder / "cells" / f"{LATCH}.toml").write_text(cell_file)
+    if family is not None:
+        (folder / "netlists" / "dlxtp.sp").write_text(family)
+    return folder
+
+
+def evf_lef(root):
+    from everyfinger import cli
+    return cli.main(["lef", "--build", str(root / "build"), "--cells-dir", str(root / "cells"), LATCH])
+
+
+def pin_names(path):
+    return [line.split()[1] for line in path.read_text().splitlines() if line.strip().startswith("PIN ")]
+
+
+def test_latch_without_function_keeps_its_family_order(tmp_path):
+    from everyfinger import cli, netlist
+
+    # Check that the family puts its output last, where Magic would sort it
+    root = latch_root(tmp_path)
+    order = netlist.read(root / "netlists" / "dlxtp.sp", T).ports
+    assert order[-1] == "Q" and list(order) != sorted(order)
+
+    # Draw the latch and write its LEF
+    print(f"drawing {LATCH} from dlxtp ({' '.join(order)})")
+    assert cli.main(["synth", "--root", str(root), LATCH]) == 0
+    print(f"running Magic on {LATCH}")
+    assert evf_lef(root) == 0
+    pins = pin_names(root / "build" / "lef" / "cells" / f"{LATCH}.lef")
+    print(f"pins {' '.join(pins)}")
+    assert pins == list(order)
+    assert pin_names(root / "build" / "lef" / "evf16.lef") == list(order)
+
+
+@pytest.mark.parametrize("cell_file, family, reason", [
+    (None, DLXTP, "cannot read the cell file"),
+    (LATCH_FILE, None, "cannot read netlist"),
+    ('family = "dlxtp\ndrive = 1\n', DLXTP, "not valid TOML"),
+    (LATCH_FILE, "* dlxtp without its .subckt line\n", "no .subckt line"),
+    (LATCH_FILE.replace('family = "dlxtp"\n', ""), DLXTP, "no family netlist and no ports"),
+], ids=["no cell file", "no family netlist", "garbled cell file", "garbled netlist", "no family"])
+def test_cell_without_an_order_fails(tmp_path, capsys, cell_file, family, reason):
+    root = latch_root(tmp_path, cell_file, family)
+    (root / "build" / "gds").mkdir(parents=True)
+    draw(root / "build" / "gds" / f"{LATCH}.gds", LATCH, 3, pins=("D", "GATE", "Q"))
+
+    # Refuse the cell by name before Magic runs
+    assert evf_lef(root) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert f"port order of {LATCH}" in error and reason in error
+    assert not (root / "build" / "lef").exists()
+
+
+def test_label_outside_the_order_fails(tmp_path, capsys):
+    root = latch_root(tmp_path)
+    (root / "build" / "gds").mkdir(parents=True)
+    draw(root / "build" / "gds" / f"{LATCH}.gds", LATCH, 4, pins=("D", "GATE", "Q", "Q_N"))
+
+    # Expect the LEF to be refused and removed, as Magic puts Q_N after the order
+    print(f"running Magic on {LATCH} with a label Q_N")
+    assert evf_lef(root) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert f"the pins of {LATCH}" in error and "differ from its port order" in error
+    assert not (root / "build" / "lef" / "cells" / f"{LATCH}.lef").exists()
+    assert not (root / "build" / "lef" / "evf16.lef").exists()
+
+
+def test_library_cells_take_their_family_order():
+    import tomllib
+
+    from everyfinger import function, netlist
+
+    for path in sorted((lef.ROOT / "cells").glob("*.toml")):
+        order, directions = lef.cell_ports(path.stem, path.parent, T)
+        kind = function.read_cell(path).kind
+        if kind in function.NO_LOGIC:
+            expected = tuple(sorted(function.NO_LOGIC_PORTS[kind]))
+        else:
+            family = tomllib.loads(path.read_text())["family"]
+            expected = netlist.read(lef.ROOT / "netlists" / f"{family}.sp", T).ports
+        print(f"{path.stem}: {' '.join(order)}")
+        assert order == expected
+        assert directions is not None
