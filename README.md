@@ -281,7 +281,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf order FILE [--cell NAME]` | prints the gate column order and the diffusion break count of one subcircuit of a netlist |
 | `evf breaks [FOLDER]`, or `make breaks` | orders every netlist of `tests/cases/` and prints its breaks beside the least count over every pairing, then the acceptance share |
 | `evf orders`, or `make orders` | orders every cell of the kit's `sky130_fd_sc_hd` CDL and writes `reports/order/sky130_fd_sc_hd.md` |
-| `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. It fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
+| `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. The pins follow the port order of the cell's family netlist, whether or not its cell file states a function, and a tap or fill cell keeps its fixed ports. Only a cell file with a function gives the signal pins a direction. The command refuses a cell whose order it cannot find, such as one without a cell file or with a cell file or family netlist that cannot be read, and a cell whose LEF pins differ from that order. It also fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
 | `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
 | `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance in `build/lib/` with its hand value, and its disable delays at the nominal point with a second simulation |
@@ -301,7 +301,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `template/` | the rule table |
 | `netlists/` | family netlists at drive 1 |
 | `cells/` | one file a cell: family, drive and stage factors, or tap and fill |
-| `everyfinger/` | the synthesiser and its views; `function.py` reads each cell file's function for the Verilog and LEF writers and the characteriser (`characterise/`), and the Verilog writer reads the Liberty through the characteriser's reader |
+| `everyfinger/` | the synthesiser and its views; `function.py` reads each cell file's function and port order for the Verilog and LEF writers and the characteriser (`characterise/`), and the Verilog writer reads the Liberty through the characteriser's reader |
 | `lef/`, `lib/`, `verilog/`, `reports/cells/`, `reports/yield/` | committed views and reports, copied from `build/` by `make views`; `reports/yield/kit.md` is written by `make yield-kit` |
 | `benches/` | the sign-off's own benches |
 | `doc/cells/` | datasheets, written by `make datasheets` |
