@@ -6,7 +6,7 @@ import tomllib
 import traceback
 from pathlib import Path
 
-from . import draw, euler, fold, function, geometry, netlist, place, route, sizing
+from . import draw, euler, fold, function, geometry, netlist, place, route, sizing, yieldcheck
 from . import template as rule_table
 from .model import Subckt
 
@@ -109,6 +109,10 @@ def synth_cell(name, root, build, template):
 
     gds = build / "gds" / f"{name}.gds"
     backend, reason = _draw(cell, template, gds)
+
+    # Name the nets beside the GDS for the yield report
+    yieldcheck.write_nets(cell, gds.with_suffix(".nets"))
+
     sites = round(cell.width / template.row.site_width)
     report.insert(2, f"drawn by {backend}" + (f" ({reason})" if reason else ""))
     report.append(f"size {cell.width:.3f} x {cell.height:.3f} um, {sites} sites, "

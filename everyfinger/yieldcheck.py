@@ -24,6 +24,7 @@ SINGLE = "single contact"
 PAD = "one-licon poly pad"
 SPACING = "spacing under margin"
 DRC_ERROR = "under the minimum (DRC error)"
+NO_FREE_TRACK = "no free track"
 
 # Every cell must draw its rails, and a cell with gates or ties its licons. Diffusion
 # alone may be density fill, as in the kit's sky130_ef_sc_hd__fill_2
@@ -43,6 +44,14 @@ NAMING_LAYERS = ("sd", "tap", "poly", "li1", "met1")
 
 # Probe offsets around a point on an edge, in database units
 PROBES = ((0, 1), (0, -1), (1, 0), (-1, 0), (1, 1), (1, -1), (-1, 1), (-1, -1))
+
+# Net names that evf synth writes beside each GDS, probed on these layers
+NETS_WRITER = "evf synth"
+NAMED_LAYERS = ("sd", "li1", "poly")
+CROWDED_LAYERS = ("li1",)
+
+# A spacing counts as crowded within this distance of the box of the two li1 node centres
+CROWDED_REACH = 0.12
 
 
 class YieldError(RuntimeError):
@@ -77,6 +86,15 @@ CONNECTIONS = (
 
 
 @dataclass
+class NetNames:
+    """Points that name nets, and li1 of two nets that the router kept on neighbouring tracks.
+    Each record keeps its line number first."""
+    path: Path
+    points: list
+    crowded: list
+
+
+@dataclass
 class Report:
     path: Path
     title: str
@@ -104,7 +122,7 @@ def _point(x, y):
 class Drawing:
     """One cell read from GDS, with its nets"""
 
-    def __init__(self, path, name, rules, boundary, library=False):
+    def __init__(self, path, name, rules, boundary, library=False, side_file=None):
         self.path = Path(path)
         self.name = name
         self.rules = rules
@@ -150,6 +168,7 @@ class Drawing:
                              f"{self._layer_name('licon')}")
 
         self._connect()
+        self._name_nets(read_nets(side_file, name) if side_file else None)
 
     def _layer_name(self, layer):
         pair = self.rules.layer(layer)
@@ -187,14 +206,51 @@ class Drawing:
         self.layers = layers
         self._names = {}
 
+    def _name_nets(self, names):
+        """Names given to the nets by the side file, and its crowded li1 in database units"""
+        self.given = {}
+        self.crowded = []
+        if names is None:
+            return
+
+        # Look for the shape on the flat copy first, because probe_net also finds a net where
+        # only a cut of a connected layer lies at the point
+        def probe(number, layer, x, y):
+            point = db.Point(self.dbu_of(x), self.dbu_of(y))
+            spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            net = self.l2n.probe_net(self.layers[layer], point)
+            if (self.merged[layer] & spot).is_empty() or net is None:
+                raise YieldError(f"{names.path}: line {number}: no {layer} of {self.path} "
+                                 f"at {_point(x, y)}")
+            return net
+
+        for number, net, layer, x, y in names.points:
+            self.given.setdefault(probe(number, layer, x, y).cluster_id, set()).add(net)
+        for number, net, other, x0, y0, x1, y1 in names.crowded:
+            probe(number, "li1", x0, y0)
+            probe(number, "li1", x1, y1)
+            self.crowded.append((net, other, *(self.dbu_of(value) for value in (x0, y0, x1, y1))))
+
+    def no_free_track(self, nets, x, y):
+        """Whether an li1 spacing between two nets at a point in database units is one
+        that the router kept for want of a free track"""
+        reach = self.dbu_of(CROWDED_REACH)
+        for net, other, x0, y0, x1, y1 in self.crowded:
+            if sorted((net, other)) != sorted(nets):
+                continue
+            if (min(x0, x1) - reach <= x <= max(x0, x1) + reach
+                    and min(y0, y1) - reach <= y <= max(y0, y1) + reach):
+                return True
+        return False
+
     def dbu_of(self, value):
         return round(value / self.dbu)
 
     def net_name(self, net):
-        """Label texts of a net, or the lower-left corner of its first shape"""
+        """Label texts and side file names of a net, or the lower-left corner of its first shape"""
         if net.cluster_id in self._names:
             return self._names[net.cluster_id]
-        labels = set()
+        labels = set(self.given.get(net.cluster_id, ()))
         for texts in self.texts:
             labels.update(text.string for text in self.l2n.shapes_of_net(net, texts, True).each())
         if labels:
@@ -379,6 +435,8 @@ def spacings(drawing, margin):
                      f"{rule} {_um(minimum)} + margin {_um(margin)}")
             if gap < drawing.dbu_of(minimum) - 1e-6:
                 entry += f", {DRC_ERROR}"
+            if layer == "li1" and drawing.no_free_track(nets, x, y):
+                entry += f", {NO_FREE_TRACK}"
             entries.append(entry)
     return entries
 
@@ -396,7 +454,7 @@ PAD_LINE = re.compile(
 SPACING_LINE = re.compile(
     rf"{SPACING}: (?P<net>.+ / .+): (?P<layer>diff|poly|li1|met1) (?P<distance>{NUMBER}) um "
     rf"at \((?P<x>{NUMBER}), (?P<y>{NUMBER})\), (?P<rule>[a-z0-9.]+) {NUMBER} \+ margin {NUMBER}"
-    rf"(, {re.escape(DRC_ERROR)})?")
+    rf"(, {re.escape(DRC_ERROR)})?(, {NO_FREE_TRACK})?")
 SUMMARY = re.compile(r"summary: single contacts (?P<singles>\d+), one-licon poly pads (?P<pads>\d+), "
                      r"spacings under margin (?P<spacings>\d+)")
 
@@ -455,6 +513,61 @@ def report_counts(path):
     return report.singles, report.pads, report.spacings
 
 
+# Net names beside the GDS
+
+NET = r"[^\s,]+"
+COORDINATE = r"-?\d+(?:\.\d+)?"
+NAME_RECORD = re.compile(rf"name (?P<net>{NET}) (?P<layer>\S+) (?P<x>{COORDINATE}) (?P<y>{COORDINATE})")
+CROWDED_RECORD = re.compile(rf"crowded (?P<layer>\S+) (?P<net>{NET}) (?P<other>{NET}) "
+                            rf"(?P<x0>{COORDINATE}) (?P<y0>{COORDINATE}) (?P<x1>{COORDINATE}) (?P<y1>{COORDINATE})")
+
+
+def nets_title(name):
+    return f"# Net names of {name}, written by {NETS_WRITER}"
+
+
+def write_nets(geometry, path):
+    """Write the points that name the nets of a drawn cell, and its crowded li1"""
+    lines = [nets_title(geometry.name)]
+    points = sorted({(net, layer, round(x, 3), round(y, 3)) for net, layer, x, y in geometry.names})
+    lines += [f"name {net} {layer} {_um(x)} {_um(y)}" for net, layer, x, y in points]
+    crowded = sorted({(net, other, *(round(value, 3) for value in centres))
+                      for net, other, *centres in geometry.crowded})
+    lines += [f"crowded li1 {net} {other} {' '.join(_um(value) for value in centres)}"
+              for net, other, *centres in crowded]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_nets(path, name):
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except FileNotFoundError:
+        raise YieldError(f"no net names file {path}, which evf synth writes beside the GDS") from None
+    except OSError as error:
+        raise YieldError(f"cannot read the net names file {path}: {error.strerror}") from None
+    if not lines or lines[0] != nets_title(name):
+        raise YieldError(f"{path}: line 1 is not the title '{nets_title(name)}'")
+
+    # Read the records
+    names = NetNames(path, [], [])
+    for number, line in enumerate(lines[1:], start=2):
+        point, crowded = NAME_RECORD.fullmatch(line), CROWDED_RECORD.fullmatch(line)
+        record = point or crowded
+        if record is None:
+            raise YieldError(f"{path}: line {number} is garbled: {line!r}")
+        layers = NAMED_LAYERS if point else CROWDED_LAYERS
+        if record["layer"] not in layers:
+            raise YieldError(f"{path}: line {number}: unknown layer '{record['layer']}', "
+                             f"expected {' or '.join(layers)}")
+        if point:
+            names.points.append((number, point["net"], point["layer"], float(point["x"]), float(point["y"])))
+        else:
+            centres = (float(crowded[key]) for key in ("x0", "y0", "x1", "y1"))
+            names.crowded.append((number, crowded["net"], crowded["other"], *centres))
+    return names
+
+
 # Commands
 
 def write_reports(names, gds_dir, library, boundary, out, rules):
@@ -466,7 +579,9 @@ def write_reports(names, gds_dir, library, boundary, out, rules):
         start = time.monotonic()
         path = Path(library) if library else Path(gds_dir) / f"{name}.gds"
         try:
-            drawing = Drawing(path, name, rules, boundary, library=bool(library))
+            # A library such as the kit's has no side file, so its nets keep position names
+            side_file = None if library else path.with_suffix(".nets")
+            drawing = Drawing(path, name, rules, boundary, library=bool(library), side_file=side_file)
             lines = report_lines(drawing, margin)
         except YieldError as error:
             print(f"evf: {error}", file=sys.stderr)

@@ -1,13 +1,14 @@
 """Yield report tests"""
 
 import os
+import shutil
 from pathlib import Path
 
 import gdstk
 import klayout.db as db
 import pytest
 
-from everyfinger import cli, yieldcheck
+from everyfinger import cli, geometry, synth, yieldcheck
 from everyfinger import template as rule_table
 
 T = rule_table.load()
@@ -19,10 +20,14 @@ TITLE = "# Yield report, written by evf yield from build/gds/evft__yield.gds"
 SINGLE = "single contact: B: licon from diff to li1 at (1.625, 1.500), overlap 0.170 x 1.000 um"
 SPACING = ("spacing under margin: F / G: li1 0.195 um at (5.268, 1.500), "
            "li.3 0.170 + margin 0.030")
+CROWDED = ", no free track"
+DRC_ERROR = ", under the minimum (DRC error)"
+PAD = "one-licon poly pad: {}: licon from poly to li1 at (3.300, 1.870), overlap 0.270 x 0.170 um"
 
 
-def draw(path, close_gap=0.195, skip=(), pads=False):
-    """Three diffusion strips and two li1 pairs, between rails, and two poly contacts if asked"""
+def draw(path, close_gap=0.195, skip=(), pads=False, shapes=(), labels=(), names=()):
+    """Three diffusion strips and two li1 pairs, between rails, two poly contacts if asked and
+    the shapes and labels given, with a side file of net names as evf synth writes it"""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(NAME)
     width, height = 6.44, T.row.height
@@ -70,12 +75,55 @@ def draw(path, close_gap=0.195, skip=(), pads=False):
             box("licon", x + 0.05, 3.88, x + 0.22, 4.05)
             label("li1_label", net, x + 0.135, 3.965)
 
+    # Draw the case's own shapes
+    for layer, *corners in shapes:
+        box(layer, *corners)
+    for layer, text, x, y in labels:
+        label(layer, text, x, y)
+
     library.write_gds(str(path))
+    side_file(path, names)
     return path
+
+
+def side_file(path, records, title=None):
+    lines = [yieldcheck.nets_title(NAME) if title is None else title, *records]
+    path.with_suffix(".nets").write_text("\n".join(lines) + "\n")
+
+
+def mcon_pad(x, y):
+    """li1 and an mcon under a met1 pad of 0.29 x 0.23 um"""
+    return [("li1", x - 0.085, y - 0.085, x + 0.085, y + 0.085),
+            ("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085),
+            ("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)]
+
+
+def gate_pad(x, rows):
+    """Poly pad 0.27 um wide over a licon in each contact row, under li1 0.33 um wide"""
+    low, high = T.track_y(min(rows)), T.track_y(max(rows))
+    shapes = [("poly", x - 0.135, low - 0.165, x + 0.135, high + 0.165),
+              ("li1", x - 0.165, low - 0.085, x + 0.165, high + 0.085)]
+    for k in rows:
+        y = T.track_y(k)
+        shapes.append(("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+    return shapes
+
+
+# A lone gate's pad in row 5, at y = 1.87 um
+LONE = gate_pad(3.3, [5])
 
 
 def run(*argv):
     return cli.main(["yield", *map(str, argv)])
+
+
+def drawn_report(tmp_path, **options):
+    """Lines of the report on a cell drawn with the options of draw"""
+    draw(tmp_path / f"{NAME}.gds", **options)
+    assert run("--gds-dir", tmp_path, "--out", tmp_path / "out", NAME) == 0
+    lines = (tmp_path / "out" / f"{NAME}.txt").read_text().splitlines()
+    print(*lines, sep="\n")
+    return lines
 
 
 def report_of(folder, lines, name=NAME):
@@ -134,6 +182,138 @@ def test_unreadable_cell_fails(tmp_path, capsys, case, says):
     assert not (tmp_path / "out" / f"{NAME}.txt").exists()
 
 
+@pytest.mark.parametrize("gap, listed", [
+    (0.165, ["spacing under margin: M / N: met1 0.165 um at (1.313, 2.685), m1.2 0.140 + margin 0.030"]),
+    (0.175, []),
+])
+def test_mcon_pad_beside_a_met1_wire(tmp_path, gap, listed):
+    # The pad's met1 ends at x = 1.23 um
+    x = 1.23 + gap
+    lines = drawn_report(tmp_path, shapes=[*mcon_pad(1.085, 2.685), ("met1", x, 2.3, x + 0.14, 3.3)],
+                         labels=[("met1_label", "M", 1.085, 2.685), ("met1_label", "N", x + 0.07, 2.8)])
+    assert [line for line in lines if ": M / N: " in line] == listed
+
+
+def test_lone_gate_pad_is_listed_and_stacked_pad_is_not(tmp_path):
+    # The stacked pad's two licons, 0.34 um apart in rows 6 and 7, share one poly and one li1
+    lines = drawn_report(tmp_path, shapes=[*LONE, *gate_pad(6.0, [6, 7])],
+                         labels=[("li1_label", "P", 3.3, 1.87), ("li1_label", "Q", 6.0, 2.38)])
+    assert [line for line in lines if ": P: " in line or ": Q: " in line] == [PAD.format("P")]
+    assert lines[-1] == "summary: single contacts 1, one-licon poly pads 1, spacings under margin 1"
+
+
+# Net names from the side file
+
+@pytest.mark.parametrize("records, pad, strip", [
+    ((), "poly@3.165,1.705", "B"),
+    (("name S_B li1 3.300 1.870",), "S_B", "B"),
+    (("name S_B poly 3.300 1.870", "name B sd 1.625 1.500"), "S_B", "B"),
+    (("name M0 sd 1.625 1.500",), "poly@3.165,1.705", "B,M0"),
+    (("name S_B poly 3.300 1.870", "name S li1 3.300 1.870"), "S,S_B", "B"),
+], ids=["no names", "internal net", "same as the label", "labelled net", "short"])
+def test_side_file_names_nets(tmp_path, records, pad, strip):
+    lines = drawn_report(tmp_path, shapes=LONE, names=records)
+    assert PAD.format(pad) in lines
+    assert SINGLE.replace(": B: ", f": {strip}: ") in lines
+
+
+@pytest.mark.parametrize("records, says", [
+    (["name S_B li1 3.000 3.000"], "line 2: no li1 of"),
+    (["name S_B sd 3.300 1.870"], "line 2: no sd of"),
+    (["name S_B li1 3.300"], "line 2 is garbled: 'name S_B li1 3.300'"),
+    (["name S_B li1 3.300 1.870", ""], "line 3 is garbled"),
+    (["name S_B,S li1 3.300 1.870"], "line 2 is garbled"),
+    (["name S_B met1 3.300 1.870"], "line 2: unknown layer 'met1'"),
+    (["crowded li1 F G 5.085 1.500 3.000 3.000"], "line 2: no li1 of"),
+    (["crowded poly F G 5.085 1.500 5.450 1.500"], "line 2: unknown layer 'poly'"),
+    (["crowded li1 F G 5.085 1.500 5.450"], "line 2 is garbled"),
+], ids=["on nothing", "sd on a pad", "short line", "blank line", "comma", "unknown layer", "crowded on nothing",
+        "crowded on poly", "crowded short line"])
+def test_bad_side_file_fails(tmp_path, capsys, records, says):
+    path = draw(tmp_path / f"{NAME}.gds", shapes=LONE, names=records)
+    assert run("--gds-dir", tmp_path, "--out", tmp_path / "out", NAME) == 1
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert f"{path.with_suffix('.nets')}: {says}" in message
+    assert not (tmp_path / "out" / f"{NAME}.txt").exists()
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing", "no net names file {}, which evf synth writes beside the GDS"),
+    ("empty", "{}: line 1 is not the title"),
+    ("other cell", "{}: line 1 is not the title '# Net names of evft__yield, written by evf synth'"),
+    ("other writer", "{}: line 1 is not the title"),
+])
+def test_side_file_without_its_title_fails(tmp_path, capsys, case, says):
+    path = draw(tmp_path / f"{NAME}.gds").with_suffix(".nets")
+    if case == "missing":
+        path.unlink()
+    elif case == "empty":
+        path.write_text("")
+    elif case == "other cell":
+        side_file(path, [], title="# Net names of evft__other, written by evf synth")
+    else:
+        side_file(path, [], title=f"# Net names of {NAME}")
+    assert run("--gds-dir", tmp_path, "--out", tmp_path / "out", NAME) == 1
+    message = capsys.readouterr().err
+    print(f"{case}: {message.strip()}")
+    assert says.format(path) in message
+
+
+def test_side_file_is_written_as_read(tmp_path):
+    cell = geometry.Geometry(NAME, 6.44, T.row.height)
+    cell.names = [("S_B", "li1", 0.69, 1.87), ("M0", "sd", 4.445, 0.3), ("S_B", "li1", 0.6900000001, 1.87)]
+    cell.crowded = [("A", "Z", 2.07, 2.21, 2.07, 2.55)]
+    path = tmp_path / f"{NAME}.nets"
+    yieldcheck.write_nets(cell, path)
+    print(path.read_text())
+    assert path.read_text().splitlines() == [
+        "# Net names of evft__yield, written by evf synth",
+        "name M0 sd 4.445 0.300",
+        "name S_B li1 0.690 1.870",
+        "crowded li1 A Z 2.070 2.210 2.070 2.550"]
+    names = yieldcheck.read_nets(path, NAME)
+    assert names.points == [(2, "M0", "sd", 4.445, 0.3), (3, "S_B", "li1", 0.69, 1.87)]
+    assert names.crowded == [(4, "A", "Z", 2.07, 2.21, 2.07, 2.55)]
+
+    # A cell without nets gets the title alone
+    yieldcheck.write_nets(geometry.Geometry(NAME, 0.46, T.row.height), path)
+    assert path.read_text() == "# Net names of evft__yield, written by evf synth\n"
+
+
+# li1 kept on neighbouring tracks
+
+# The F / G spacing lies at y = 1.5 um, 0.12 um above the box of two nodes at y = 1.38 um
+@pytest.mark.parametrize("records, suffix", [
+    ((), ""),
+    (("crowded li1 F G 5.085 1.500 5.450 1.500",), CROWDED),
+    (("crowded li1 G F 5.450 1.500 5.085 1.500",), CROWDED),
+    (("crowded li1 D E 4.085 1.500 4.455 1.500",), ""),
+    (("crowded li1 F G 5.085 1.380 5.450 1.380",), CROWDED),
+    (("crowded li1 F G 5.085 1.370 5.450 1.370",), ""),
+], ids=["none", "in order", "reversed", "other nets", "at the reach", "past the reach"])
+def test_crowded_li1_spacing_is_marked(tmp_path, records, suffix):
+    lines = drawn_report(tmp_path, names=records)
+    assert lines[2] == SPACING + suffix
+
+
+def test_crowded_li1_spacing_under_the_minimum(tmp_path):
+    lines = drawn_report(tmp_path, close_gap=0.15, names=["crowded li1 F G 5.085 1.500 5.405 1.500"])
+    assert lines[2] == ("spacing under margin: F / G: li1 0.150 um at (5.245, 1.500), "
+                        "li.3 0.170 + margin 0.030" + DRC_ERROR + CROWDED)
+
+
+@pytest.mark.parametrize("entry", [SPACING + CROWDED, SPACING.replace("0.195", "0.150") + DRC_ERROR + CROWDED],
+                         ids=["crowded", "crowded under the minimum"])
+def test_crowded_entry_reads_back(tmp_path, capsys, entry):
+    report_of(tmp_path / "committed", [SINGLE, entry])
+    report = yieldcheck.read_report(tmp_path / "committed" / f"{NAME}.txt")
+    assert (report.singles, report.pads, report.spacings) == (1, 0, 1)
+    assert report.entries == [SINGLE, entry]
+    assert compare(tmp_path, [SINGLE, entry], [SINGLE, entry]) == 0
+    assert "0 new entries, 0 gone" in capsys.readouterr().out
+
+
 # Comparison with the committed reports
 
 def compare(tmp_path, built, committed):
@@ -172,7 +352,8 @@ def test_missing_report_fails(tmp_path, capsys, case):
     assert f"no {case} yield report" in message
 
 
-@pytest.mark.parametrize("line", ["single contact: B: two cuts", "", SPACING.replace("0.195", "0.19")])
+@pytest.mark.parametrize("line", ["single contact: B: two cuts", "", SPACING.replace("0.195", "0.19"),
+                                  SPACING + CROWDED + DRC_ERROR, SPACING + CROWDED + CROWDED])
 def test_garbled_line_fails(tmp_path, capsys, line):
     assert compare(tmp_path, [SINGLE], [SINGLE, line]) == 1
     message = capsys.readouterr().err
@@ -264,6 +445,33 @@ def test_library_cells(tmp_path):
         report = yieldcheck.read_report(tmp_path / "first" / f"{name}.txt")
         print(f"{name}: {report.singles} single contacts, {report.spacings} spacings under the margin")
         assert first.splitlines()[-1].startswith("summary: ")
+
+        # Every net is named by a label or the side file
+        assert not [line for line in report.entries if "@" in line], name
+
+
+@pytest.mark.parametrize("name", ["evf16__mux2i_4", "evf16__tap_2"])
+def test_synth_writes_the_side_file(tmp_path, name):
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / f"{name}.toml", root / "cells")
+    shutil.copytree(ROOT / "netlists", root / "netlists")
+    print(f"synthesising {name}")
+    synth.synth_cell(name, root, root / "build", T)
+    gds_dir = root / "build" / "gds"
+    names = yieldcheck.read_nets(gds_dir / f"{name}.nets", name)
+    print(f"{name}: {len(names.points)} named points, {len(names.crowded)} crowded")
+    assert run("--gds-dir", gds_dir, "--out", tmp_path / "out", name) == 0
+    report = yieldcheck.read_report(tmp_path / "out" / f"{name}.txt")
+    assert not [line for line in report.entries if "@" in line]
+
+    # The tap's rails are labelled, so its side file holds the title alone
+    if name == "evf16__tap_2":
+        assert (names.points, names.crowded) == ([], [])
+    else:
+        nets = {net for _, net, *_ in names.points}
+        assert {"S_B", "n0", "n1", "p0", "p1"} <= nets
+        assert any(": S_B: " in line for line in report.entries)
 
 
 # The page beside the kit

@@ -105,7 +105,9 @@ The library is meant to survive relaxed yield rules, so the template adds two ru
 | `one-licon poly pad` | a gate's pad too small for two licons, whose poly carries no other licon, such as a lone gate or the half of a split column |
 | `spacing under margin` | two shapes of one layer closer than the minimum spacing plus the margin, with the rule, the distance and where; one closer than the minimum itself is marked as a DRC error |
 
-`make gds` writes `build/yield/NAME.txt` beside each GDS, and `evf yield` exits 0 whatever it finds, so the build never stops on it. It fails with a message on a GDS that cannot be read, a cell without a boundary, or a cell without the li1, mcon and met1 of its rails. `make test` then runs `evf yield --compare` (`make yield`), which holds each built report against its committed twin in `reports/yield/`, prints `new single contact`, `new one-licon poly pad` or `new spacing under margin` for each new entry and `gone` for each entry that went away, and exits 1 on a new entry or a missing or garbled report. `make views` copies the built reports into `reports/yield/`.
+Nets are named as in the schematic (`S_B`, `M0`). `evf synth` writes `NAME.nets` beside each GDS with a point on each net's strips, nodes and pads, and `evf yield` probes those points on the nets it extracts from the GDS. Several names on one net are joined by commas, which shows a short, and a net that no label or point names keeps a position name (`sd@4.445,0.300`), as the kit's cells do. An li1 spacing that the router kept because no route was free of it, which the same file lists with the centres of the two li1 nodes, ends in `, no free track` where it lies within 0.12 um of the box of those centres.
+
+`make gds` writes `build/yield/NAME.txt` beside each GDS, and `evf yield` exits 0 whatever it finds, so the build never stops on it. It fails with a message on a GDS that cannot be read, a cell without a boundary, a cell without the li1, mcon and met1 of its rails, and a cell whose `NAME.nets` is missing or garbled or holds a point on no shape of its layer. A cell read with `--gds` from a library needs no such file. `make test` then runs `evf yield --compare` (`make yield`), which holds each built report against its committed twin in `reports/yield/`, prints `new single contact`, `new one-licon poly pad` or `new spacing under margin` for each new entry and `gone` for each entry that went away, and exits 1 on a new entry or a missing or garbled report. `make views` copies the built reports into `reports/yield/`.
 
 The planted fault `contact_removed` (`tests/faults/contact_removed.patch`) makes `draw.py` keep one of the three licons on inv_4's Y strip in the N row. The copy still passes LVS, and the comparison prints `new single contact`. One licon taken out of three would leave two and no entry, so the patch takes out two.
 
