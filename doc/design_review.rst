@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Drawing the flip-flop of dfxtp_4 found cases F1 and F2, by running its synthesis and the drawn checks. Characterising it found cases F3 to F8, by simulating its extracted netlist at tt and ss, by running the sign-off's ``liberty``, ``logic`` and ``arcs`` checks on its first Liberty files, and by reading its model with OpenSTA, Yosys and Icarus Verilog. Its second method for setup and hold, its bench and its registers in the block found cases F9, F10 and B5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Drawing the flip-flop of dfxtp_4 found cases F1 and F2, by running its synthesis and the drawn checks. Characterising it found cases F3 to F8, by simulating its extracted netlist at tt and ss, by running the sign-off's ``liberty``, ``logic`` and ``arcs`` checks on its first Liberty files, and by reading its model with OpenSTA, Yosys and Icarus Verilog. Its second method for setup and hold, its bench and its registers in the block found cases F9, F10 and B5. A reading of the plan's yield margin between tracks found cases L1 and L3, and building it found cases Y4 and Y5, by routing every ranked order of the library's cells with the margin and by drawing the test cells. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,26 @@ Two rounds of reading the plan found the cases below. The first round found case
      - low
      - Such a pad is listed apart as a ``one-licon poly pad`` when its poly carries no other licon, and ``--compare`` fails on a new one as well. A bar whose two licons stand on separate pads is not listed, because its gate keeps two.
      - ``tests/test_yieldcheck.py::test_poly_pad_with_room_for_one_is_listed_apart``. The library's reports in ``reports/yield/`` (``make views`` on the working tree before commit b9874d5) list 1, 2 and 7 such pads for einvp_8, ebufn_8 and mux2i_4, the same as the single poly contacts of their synthesis reports.
+   * - L1
+     - A lone gate's pad stacked over rows 5 and 6 reaches y = 2.375 um, and a neighbouring gate's row-7 pad starts at y = 2.385 um. Pads 0.27 um wide on gates 0.46 um apart then have corners 0.19 um apart (poly.2 needs 0.21 um), and two stacked neighbours would run side by side 0.13 um apart in li1. mux2i_4 (S_B beside S and A0) and dfxtp_4 (CLK beside clkneg) both have this case.
+     - high
+     - A bar with one licon on a whole gate stacks a second licon on track 6 only where neither gate 0.46 um away has a pad of another net on the other row. Otherwise the pad keeps one licon and the yield report lists it.
+     - ``tests/test_place.py::test_lone_gate_stacks_its_pad``, ``test_split_halves_never_stack``, ``test_lone_gates_of_two_nets_side_by_side_keep_one_licon`` (both orders) and ``test_lone_gates_parted_by_a_half_site_both_stack``. The test cell ``evf16__lonepair_1`` (two lone gates of different nets side by side on rows 5 and 7) and ``evf16__bufstep_1``, ``evf16__stepcross_1``, ``evf16__einvsplit_1`` and ``evf16__stacksplit_1`` (stacked pads on row 5) go through ``make cases``. No test cell stacks a row-7 pad, because the placer puts a lone gate on row 7 only beside a row-5 pad of another net, which forbids the stack.
+   * - L3
+     - The met1 margin rule blocked only grid nodes, but the rails are not grid nodes, so an mcon pad on track 1 was 0.155 um from the VGND rail (six such pads). A pin held met1 only in its own row, so an mcon dropped on it by OpenROAD could sit 0.155 um from cell met1 on the next track. 23 met1 entries were pads beside other nets' wires.
+     - medium
+     - Every via holds the met1 of its own column and both neighbours on the tracks above and below against other nets, the rails count as met1 of their nets on tracks 0 and 15, and a pin holds the same nine nodes, so no signal via or pin sits on track 1 or 14.
+     - ``tests/test_route.py::test_via_pad_keeps_other_nets_met1_off_the_tracks_beside_it``, ``test_met1_of_another_net_stays_off_a_via_pad``, ``test_wire_beside_a_pad_takes_another_track`` (another net moves, the same net stays), ``test_signal_pad_never_sits_beside_a_rail`` (tracks 1 and 14), ``test_pin_keeps_the_tracks_above_and_below_it`` and ``test_library_vias_keep_the_margin``. ``tests/test_yieldcheck.py::test_mcon_pad_beside_a_met1_wire`` lists a pad 0.165 um from a wire and not one 0.175 um away. inv_4 and einvp_8 route with the margin (``make views``, see case Y4).
+   * - Y4
+     - With the via pad margin, none of the first 24 ranked orders of mux2i_4 and ebufn_8 routes, nor any of the 200 orders of mux2i_4, and an empty half site at any one joint of mux2i_4's first three orders does not help. A router that negotiated shared nodes over 40 to 100 passes (PathFinder, tried outside the repository on the working tree after commit e99419c) left a pair of nets crossing on met1 on every pass, even with eight empty half sites added, because li1 is closed beside every strip and pad, so two nets can cross only on track 6 of the middle band. With stacked pads, which close track 6 at each lone gate, only the 104th of dfxtp_4's first 120 ranked orders routes without the pad margin, at 22 sites (a scan outside the repository on the same working tree).
+     - high
+     - ``evf synth`` routes the first 24 ranked orders with the margin, then again with the pad margin as no bar, then the orders ranked without stacked licons, and the cell's report names the stage. The yield report marks each via pad within the margin ``no free track``. mux2i_4 and ebufn_8 keep their pads within the margin, and dfxtp_4 keeps its one-licon pads, each a row on ``signoff/pending``.
+     - The synthesis reports in ``reports/cells/`` and the yield reports in ``reports/yield/`` (``make views`` on the working tree before the commit that adds this row). ``tests/test_synth.py::test_an_order_that_cannot_route_gives_way_to_the_next``.
+   * - Y5
+     - The yield report named an unlabelled net by the corner of its first shape (``sd@4.445,0.300``), which a designer cannot read beside the schematic.
+     - low
+     - ``evf synth`` writes a point on each net's strips, nodes and pads beside the GDS (``NAME.nets``), and ``evf yield`` names each net of the GDS by the points that fall on it. A point on no shape, a garbled line or a missing file fails the cell.
+     - ``tests/test_yieldcheck.py::test_side_file_names_nets``, ``test_bad_side_file_fails``, ``test_side_file_without_its_title_fails`` and ``test_library_cells``, which finds no position name in any library cell's report.
    * - F1
      - The orderer's search for dfxtp_4 spent its 50,000 nodes proving that no order without a break exists, which takes about 131,000, and then about 94,000 more on chain openings that lead nowhere before it found an order to collect. It collected none, and the synthesiser was left with the greedy order alone, whose net clkneg did not route.
      - high

@@ -406,20 +406,20 @@ class Ranked:
         return (self.breaks, self.slots, self.single_poly, self.split)
 
 
-def rank_orders(name, orders, template, ports=()):
+def rank_orders(name, orders, template, ports=(), stack=True):
     """Orders ranked by breaks, drawn width in half sites and poly contacts with one licon"""
     found = []
     for candidate in orders:
-        placement = place.place(name, candidate, template, ports=ports)
-        single = sum(1 for bar in placement.bars if len(bar.licons) < 2)
+        placement = place.place(name, candidate, template, ports=ports, stack=stack)
+        single = sum(1 for bar in placement.bars if bar.contacts < 2)
         found.append(Ranked(candidate, placement, candidate.breaks, placement.slots, single,
                             split_nets(candidate, ports)))
     found.sort(key=lambda item: item.key)
     return found
 
 
-def rank(name, fingers, template, ports=(), slack=0):
-    return rank_orders(name, candidates(fingers, ports, slack), template, ports)
+def rank(name, fingers, template, ports=(), slack=0, stack=True):
+    return rank_orders(name, candidates(fingers, ports, slack), template, ports, stack)
 
 
 def case_breaks(folder, rules):

@@ -61,8 +61,9 @@ class Geometry:
     single_contacts: list = field(default_factory=list)
     # A point on each net's drawn shapes (net, layer, x, y), which names the net in the yield report
     names: list = field(default_factory=list)
-    # li1 of two nets on neighbouring tracks, kept because no route was free of it:
-    # (net, other, x0, y0, x1, y1) with the centres of the two nodes
+    # li1 of two nets on neighbouring tracks, or a via pad within the margin of another
+    # net's met1, kept because no route was free of it: (layer, net, other, x0, y0, x1, y1)
+    # with the centres of the two nodes
     crowded: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1, net=None):
@@ -182,6 +183,7 @@ def _gates(geometry, placement, template, routing):
     bar_half = t.rule("licon.1") / 2
     npc = t.rule("licon.15")
     low_row, high_row = t.middle.poly_contact_rows
+    middle = (low_row + high_row) // 2
 
     # Poly reach of each gate in each contact row: a pad or a bar
     reach = {}
@@ -221,13 +223,18 @@ def _gates(geometry, placement, template, routing):
 
         # Pads, filled between neighbouring licons so that no notch is left
         for group in bar.groups():
-            geometry.add("poly", t.column_x(group[0]) - pad_x, y - pad_y,
-                         t.column_x(group[-1]) + pad_x, y + pad_y, bar.net)
-            geometry.add("li1", *t.pad_li1(bar.row, group), bar.net)
+            rows = [bar.row] + ([middle] if any(slot in bar.stacked for slot in group) else [])
+            low_y, high_y = min(t.track_y(row) for row in rows), max(t.track_y(row) for row in rows)
+            geometry.add("poly", t.column_x(group[0]) - pad_x, low_y - pad_y,
+                         t.column_x(group[-1]) + pad_x, high_y + pad_y, bar.net)
+            geometry.add("li1", *_pad_li1(t, bar, group), bar.net)
             geometry.names.append((bar.net, "li1", t.column_x(group[0]), y))
             for slot in group:
                 geometry.cuts.append(Cut("licon", t.column_x(slot), y, bar.net, "poly"))
-        if len(bar.licons) < 2:
+                if slot in bar.stacked:
+                    geometry.cuts.append(Cut("licon", t.column_x(slot), t.track_y(middle),
+                                             bar.net, "poly"))
+        if bar.contacts < 2:
             geometry.single_contacts.append(
                 f"{bar.net}: poly contact at x = {t.column_x(bar.licons[0]):.3f}, y = {y:.3f} "
                 f"has one licon ({_single_reason(bar, placement)})")
@@ -239,11 +246,21 @@ def _gates(geometry, placement, template, routing):
         geometry.add("npc", 0.0, low_y, geometry.width, high_y)
 
 
+def _pad_li1(t, bar, group):
+    """li1 of a licon group, over both rows of a stacked pad"""
+    low, high = t.middle.poly_contact_rows
+    rows = [bar.row] + ([(low + high) // 2] if any(slot in bar.stacked for slot in group) else [])
+    boxes = [t.pad_li1(row, group) for row in rows]
+    return boxes[0][0], min(box[1] for box in boxes), boxes[0][2], max(box[3] for box in boxes)
+
+
 def _single_reason(bar, placement):
     if len(bar.slots) > 1:
         return "its other gates stand beside pads of other nets"
     gate = placement.at(bar.slots[0]).gate
-    return "half of a split column" if gate.split else "a lone gate"
+    if gate.split:
+        return "half of a split column"
+    return "a lone gate beside a pad of another net on the other row"
 
 
 def _routes(geometry, placement, template, routing):
@@ -310,6 +327,9 @@ def logic_cell(placement, routing, template):
     _diffusion(geometry, placement, template, routing)
     _gates(geometry, placement, template, routing)
     _routes(geometry, placement, template, routing)
+    for net, other, node, near in routing.crowded:
+        geometry.crowded.append((node[0], net, other, template.column_x(node[1]), template.track_y(node[2]),
+                                 template.column_x(near[1]), template.track_y(near[2])))
     fill_notches(geometry, "li1", template.rule("li.3"), template.rule("li.1"))
     fill_notches(geometry, "met1", template.rule("m1.2"), template.rule("m1.1"))
     return geometry

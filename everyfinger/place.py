@@ -2,7 +2,7 @@
 
 import math
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .model import GateColumn, row_gaps
 
@@ -15,6 +15,7 @@ EMPTY = "empty"
 WIDTH_STEP = "width step"
 PAD_NEIGHBOUR = "pad beside a pad of another net"
 BREAK = "diffusion break"
+ROOM = "room for routes"
 
 KINDS = ("nmos", "pmos")
 ROWS = {"nmos": "n", "pmos": "p"}
@@ -51,6 +52,12 @@ class Bar:
     row: int
     slots: tuple
     licons: tuple
+    # Licons with a second licon stacked on the middle track of the same pad
+    stacked: tuple = ()
+
+    @property
+    def contacts(self):
+        return len(self.licons) + len(self.stacked)
 
     def groups(self):
         """Licons grouped where neighbouring gates both carry one"""
@@ -453,6 +460,26 @@ def _search_bars(name, gates, close, rows, gaps):
     return plan, reasons
 
 
+def _stack_pads(bars, columns, rows):
+    """Stack a second licon on the middle track over the one licon of a bar on a whole gate,
+    where neither gate 0.46 um away has a pad of another net on the other row. A pad over
+    rows 5 and 6 would come 0.19 um from such a row-7 pad (poly.2 needs 0.21 um)."""
+    low, high = rows
+    if high - low != 2:
+        return bars
+    pads = {(slot, bar.row): bar.net for bar in bars for slot in bar.licons}
+    by_slot = {column.slot: column for column in columns}
+    stacked = []
+    for bar in bars:
+        if len(bar.licons) == 1 and not by_slot[bar.licons[0]].gate.split:
+            slot = bar.licons[0]
+            other = high if bar.row == low else low
+            if all(pads.get((slot + step, other)) in (None, bar.net) for step in (-2, 2)):
+                bar = replace(bar, stacked=(slot,))
+        stacked.append(bar)
+    return stacked
+
+
 # Placement
 
 def _gate_sequence(order, counts, gates, ports):
@@ -541,12 +568,18 @@ def _joins(gaps, gates, slots):
     return joins
 
 
-def place(name, order, template, ports=()):
-    """Put every gate and diffusion node on its half site, with poly bars and contacts"""
+def place(name, order, template, ports=(), room=(), stack=True):
+    """Put every gate and diffusion node on its half site, with poly bars and contacts;
+    room names joints (by gate index) that take an empty half site for the router, and
+    stack False leaves every bar without a stacked licon"""
     ports = set(ports)
     _check(name, order)
     counts, gates = _terminal_counts(order)
     sequence, joints = _gate_sequence(order, counts, gates, ports)
+    for index in room:
+        if index >= len(joints) or joints[index] is None:
+            raise PlaceError(f"{name}: joint {index} is not between two gates of a chain")
+        joints[index].reason = joints[index].reason or ROOM
     rows = tuple(template.middle.poly_contact_rows)
     gate_columns = [column for _, column in sequence]
     gaps = _gaps(order)
@@ -590,6 +623,8 @@ def place(name, order, template, ports=()):
     gate_slots = [column.slot for column in columns if column.kind == GATE]
     bars = [Bar(net, row, tuple(gate_slots[i] for i in run), tuple(gate_slots[i] for i in licons))
             for net, row, run, licons in plan]
+    if stack:
+        bars = _stack_pads(bars, columns, rows)
     notes = [f"empty half site at x = {column.x:.3f} um: {column.reason}"
              for column in columns if column.kind == EMPTY]
     return Placement(name=name, width=width, columns=columns, ports=tuple(sorted(ports)),

@@ -1,5 +1,8 @@
 """Grid router on li1 and met1"""
 
+import heapq
+import itertools
+import math
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -14,7 +17,7 @@ SUPPLY = {"nmos": "VGND", "pmos": "VPWR"}
 WELLS = ("VNB", "VPB")
 # Costs per step: a horizontal step is half a site, a vertical one a track
 COST = {"li1_step": 0.5, "li1_rise": 1.0, "met1_step": 1.5, "met1_rise": 3.0, "via": 8.0,
-        "crowd": 4.0}
+        "crowd": 4.0, "margin": 0.0}
 RIP_UP_PASSES = 10
 
 
@@ -56,6 +59,9 @@ class Routing:
     paths: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
     passes: int = 0
+    # li1 nodes of two nets on neighbouring tracks (net, other, node, near), where the first
+    # net found no route clear of it
+    crowded: list = field(default_factory=list)
 
 
 def node_heights(placement, template):
@@ -161,10 +167,14 @@ def _build(placement, template):
     routing = Routing()
     routing.strips, routing.nodes = _strips(placement, template)
     routing.bars = list(placement.bars)
+    middle = _middle(template)
     for bar in routing.bars:
         for slot in bar.licons:
             routing.pads.append(Pad(bar.net, slot, bar.row, template.column_x(slot),
                                     template.track_y(bar.row)))
+        for slot in bar.stacked:
+            routing.pads.append(Pad(bar.net, slot, middle, template.column_x(slot),
+                                    template.track_y(middle)))
     grid = Grid(placement, template)
     li_half = template.rule("li.1") / 2
     height = template.row.height
@@ -206,14 +216,29 @@ def _build(placement, template):
     for bar in routing.bars:
         nodes = set()
         for group in bar.groups():
-            _keep_off(grid, bar.net, *template.pad_li1(bar.row, group))
+            _keep_off(grid, bar.net, *pad_li1(template, bar, group))
             nodes |= {(LI1, slot, bar.row) for slot in group}
+            nodes |= {(LI1, slot, middle) for slot in group if slot in bar.stacked}
         for node in nodes:
             if grid.owner.get(node) != bar.net:
                 raise RouteError(f"{placement.name}: the poly contact of {bar.net} at "
                                  f"{node} is held by {grid.owner.get(node)}")
         grid.terminals.setdefault(bar.net, []).append(nodes)
     return routing, grid
+
+
+def _middle(template):
+    low, high = template.middle.poly_contact_rows
+    return (low + high) // 2
+
+
+def pad_li1(template, bar, group):
+    """li1 of one licon group of a bar, over the middle track too where a licon is stacked"""
+    x0, y0, x1, y1 = template.pad_li1(bar.row, group)
+    if any(slot in bar.stacked for slot in group):
+        _, low, _, high = template.pad_li1(_middle(template), group)
+        y0, y1 = min(y0, low), max(y1, high)
+    return x0, y0, x1, y1
 
 
 def _keep_off(grid, net, x0, y0, x1, y1):
@@ -250,19 +275,72 @@ def _heuristic(targets):
     return estimate
 
 
+def _astar(graph, sources, targets, usable, weight, estimate):
+    """A* from several sources to several targets; ties go to the earlier push, so the
+    result depends only on the order of sources and of the graph's edges"""
+    best, parent, heap = {}, {}, []
+    count = itertools.count()
+    for node in sources:
+        if node in graph and usable(node):
+            best[node] = 0.0
+            parent[node] = None
+            heapq.heappush(heap, (estimate(node, "sink"), 0.0, next(count), node))
+    while heap:
+        _, cost, _, node = heapq.heappop(heap)
+        if cost > best[node]:
+            continue
+        if node in targets:
+            path = [node]
+            while parent[path[-1]] is not None:
+                path.append(parent[path[-1]])
+            return path[::-1]
+        for near, data in graph[node].items():
+            if not usable(near):
+                continue
+            step = weight(node, near, data)
+            if step is None:
+                continue
+            total = cost + step
+            if total < best.get(near, math.inf):
+                best[near] = total
+                parent[near] = node
+                heapq.heappush(heap, (total + estimate(near, "sink"), total, next(count), near))
+    return None
+
+
 class _Pass:
     """Routes of one pass: metal by node, vias by place, and met1 that pins keep free"""
 
-    def __init__(self, grid):
+    def __init__(self, grid, margin=True):
         self.grid = grid
+        # Whether via pads keep the yield margin from other nets' met1 and the rails, or only
+        # pay for each place where they do not
+        self.margin = margin
         self.taken = {}
+        # li1 nodes that a route draws whole: the ends of li1 wires and of vias
+        self.drawn = {}
+        # Every mcon of a route, and the access mcon that each pin leaves room for
         self.vias = {}
+        # met1 nodes that a via pad or a pin's access pad keeps from other nets
+        self.pads = {}
         self.reserved = {}
+        # Nets that found no route clear of other nets' li1 on the tracks beside them
+        self.relaxed = set()
+        # Access vias that pins leave room for, which are not drawn
+        self.pins_at = set()
 
     def other(self, table, node, net):
         return table.get(node) not in (None, net)
 
-    def usable(self, net):
+    def rail(self, k):
+        """Net of the met1 rail on track k, which lies outside the grid"""
+        if k < self.grid.first:
+            return "VGND"
+        if k > self.grid.last:
+            return "VPWR"
+        return None
+
+    def usable(self, net, strict=False):
         grid = self.grid
 
         def check(node):
@@ -272,19 +350,53 @@ class _Pass:
                 return False
             if self.other(self.taken, node, net) or self.other(self.reserved, node, net):
                 return False
-            # Wires on neighbouring half sites of one row would be too close
             layer, m, k = node
+            if layer == MET1 and self.margin and self.other(self.pads, node, net):
+                return False
+            if strict and layer == LI1 and self.neighbours(node, net):
+                return False
+            # Wires on neighbouring half sites of one row would be too close
             return not any(self.other(self.taken, (layer, side, k), net) or
                            self.other(grid.metal, (layer, side, k), net)
                            for side in (m - 1, m + 1))
         return check
 
-    def via_free(self, m, k, net):
-        """A via's met1 pad is wider than a wire, so other vias keep off the rows beside it"""
-        return not any(self.vias.get((m + dm, k + dk)) not in (None, net)
-                       for dm in (-1, 0, 1) for dk in (-1, 0, 1) if (dm, dk) != (0, 0))
+    def neighbours(self, node, net):
+        """Other nets' drawn li1 on the tracks above and below, 0.17 um away where li.3 wants
+        0.20 um. Fixed shapes need no look here, because their holds keep the full spacing."""
+        layer, m, k = node
+        found = []
+        for dm in (-1, 0, 1):
+            for dk in (-1, 1):
+                near = (layer, m + dm, k + dk)
+                if self.drawn.get(near) not in (None, net):
+                    found.append((near, self.drawn[near]))
+        return found
 
-    def crowded(self, node, net):
+    def via_free(self, m, k, net, pin=False):
+        """A via's met1 pad is 0.29 x 0.23 um, so it keeps other nets' vias off its own column
+        and both neighbours on the tracks above and below, and with the margin their met1
+        and the rails too"""
+        for dm in (-1, 0, 1):
+            for dk in (-1, 0, 1):
+                if (dm, dk) != (0, 0) and self.vias.get((m + dm, k + dk)) not in (None, net):
+                    return False
+        return not (self.margin or pin) or not self.pad_clashes(m, k, net)
+
+    def pad_clashes(self, m, k, net):
+        """met1 of other nets and rails within the margin of a via pad: (node, net) pairs"""
+        found = []
+        for dm in (-1, 0, 1):
+            for dk in (-1, 0, 1):
+                node = (MET1, m + dm, k + dk)
+                rail = self.rail(k + dk)
+                if rail not in (None, net):
+                    found.append((node, rail))
+                elif self.other(self.taken, node, net):
+                    found.append((node, self.taken[node]))
+        return found
+
+    def crowded_cost(self, node, net):
         layer, m, k = node
         count = 0
         for dm, dk in ((0, -1), (0, 1), (-1, -1), (-1, 1), (1, -1), (1, 1)):
@@ -294,8 +406,37 @@ class _Pass:
         return count
 
     def route_net(self, net, terminals):
-        grid = self.grid
-        usable = self.usable(net)
+        """Route one net clear of other nets' li1 on the tracks beside it, and where no such
+        route exists, with the fewest such places"""
+        result = self._route_net(net, terminals, True)
+        if result is None:
+            self.relaxed.add(net)
+            result = self._route_net(net, terminals, False)
+        return result
+
+    def crowding(self):
+        """li1 of a net routed without a free track beside li1 of another net"""
+        found, seen = [], set()
+        for node, net in sorted(self.drawn.items()):
+            if net not in self.relaxed:
+                continue
+            for near, other in self.neighbours(node, net):
+                if frozenset((node, near)) not in seen:
+                    seen.add(frozenset((node, near)))
+                    found.append((net, other, node, near))
+
+        # Via pads within the margin of other nets' met1 or a rail
+        for (m, k), net in sorted(self.vias.items()):
+            if (m, k) in self.pins_at:
+                continue
+            for near, other in self.pad_clashes(m, k, net):
+                if frozenset(((MET1, m, k), near)) not in seen:
+                    seen.add(frozenset(((MET1, m, k), near)))
+                    found.append((net, other, (MET1, m, k), near))
+        return found
+
+    def _route_net(self, net, terminals, strict):
+        usable = self.usable(net, strict)
         tree = set(terminals[0])
         edges = []
         remaining = [set(t) for t in terminals[1:]]
@@ -314,60 +455,61 @@ class _Pass:
         return tree, edges
 
     def _search(self, net, tree, target, usable):
-        graph = nx.subgraph_view(self.grid.graph, filter_node=usable).copy()
-        graph.add_node("source")
-        graph.add_node("sink")
-        # Join the ends in sorted order, because A* breaks ties by the order of the edges
-        for node in sorted(tree):
-            if node in graph:
-                graph.add_edge("source", node, cost=0.0)
-        for node in sorted(target):
-            if node in graph:
-                graph.add_edge(node, "sink", cost=0.0)
+        """Cheapest path by A* from any node of tree to any node of target, over usable nodes"""
+        graph = self.grid.graph
 
         def weight(a, b, data):
             cost = data["cost"]
-            if isinstance(a, tuple) and isinstance(b, tuple) and a[0] != b[0]:
+            if a[0] != b[0]:
                 if not self.via_free(a[1], a[2], net):
                     return None
+                if not self.margin:
+                    cost += COST["margin"] * len(self.pad_clashes(a[1], a[2], net))
             for node in (a, b):
-                if isinstance(node, tuple):
-                    cost += COST["crowd"] / 2 * self.crowded(node, net)
+                cost += COST["crowd"] / 2 * self.crowded_cost(node, net)
+            if not self.margin and self.other(self.pads, b, net):
+                cost += COST["margin"]
             return cost
 
-        try:
-            path = nx.astar_path(graph, "source", "sink", heuristic=_heuristic(target),
-                                 weight=weight)
-        except nx.NetworkXNoPath:
-            return None
-        return path[1:-1]
+        return _astar(graph, sorted(tree), set(target), usable, weight, _heuristic(target))
+
+    def _hold_pad(self, m, k, net):
+        for dm in (-1, 0, 1):
+            for dk in (-1, 0, 1):
+                node = (MET1, m + dm, k + dk)
+                self.pads[node] = net if self.pads.get(node) in (None, net) else BLOCKED
 
     def commit(self, net, tree, edges):
         for node in tree:
             self.taken[node] = net
         for a, b in edges:
+            for node in (a, b):
+                if node[0] == LI1:
+                    self.drawn[node] = net
             if a[0] != b[0]:
                 self.vias[(a[1], a[2])] = net
+                self._hold_pad(a[1], a[2], net)
 
     def pin_room(self, node, net):
-        """An outside router's mcon and met1 on a pin need the met1 of its row beside it"""
+        """An outside router's mcon on a pin needs the room of a via pad: the met1 of its own
+        column and both neighbours, on its track and the tracks above and below"""
         _, m, k = node
-        for side in (m - 1, m, m + 1):
-            near = (MET1, side, k)
-            if self.grid.owner.get(near) not in (None, net):
-                return False
-            if self.other(self.taken, near, net) or self.other(self.reserved, near, net):
-                return False
-        return self.via_free(m, k, net) and self.vias.get((m, k)) in (None, net)
+        for dm in (-1, 0, 1):
+            for dk in (-1, 0, 1):
+                near = (MET1, m + dm, k + dk)
+                if self.grid.owner.get(near) not in (None, net):
+                    return False
+                if dk == 0 and (self.other(self.taken, near, net) or self.other(self.reserved, near, net)):
+                    return False
+        return self.via_free(m, k, net, pin=self.margin) and self.vias.get((m, k)) in (None, net)
 
-    def stub(self, node, net, edges):
+    def stub(self, node, net, edges, usable):
         """li1 edge that gives a pin landing only a via the area of li.6, or None if it has li1"""
         grid = self.grid
         _, m, k = node
         if grid.metal.get(node) == net or any(
                 node in edge and edge[0][0] == edge[1][0] == LI1 for edge in edges):
             return None
-        usable = self.usable(net)
         inward = sorted((m - 1, m + 1), key=lambda side: abs(side - len(grid.slots) / 2))
         for side in inward:
             near = (LI1, side, k)
@@ -377,15 +519,21 @@ class _Pass:
 
     def pin(self, net, tree, edges):
         """Pick the pin of a port on a pin track and keep its met1 free; route to one if needed"""
+        node = self._pin(net, tree, edges, self.usable(net, True))
+        if node is None:
+            self.relaxed.add(net)
+            node = self._pin(net, tree, edges, self.usable(net, False))
+        return node
+
+    def _pin(self, net, tree, edges, usable):
         grid = self.grid
         on_track = lambda node: node[0] == LI1 and node[1] % 2 == 1
         candidates = [node for node in sorted(tree) if on_track(node)
-                      and self.pin_room(node, net) and self.stub(node, net, edges) is not False]
+                      and self.pin_room(node, net) and self.stub(node, net, edges, usable) is not False]
         if not candidates:
-            usable = self.usable(net)
             targets = {node for node in grid.graph if isinstance(node, tuple) and on_track(node)
                        and usable(node) and self.pin_room(node, net)
-                       and self.stub(node, net, edges) is not False}
+                       and self.stub(node, net, edges, usable) is not False}
             if not targets:
                 return None
             path = self._search(net, tree, targets, usable)
@@ -395,22 +543,35 @@ class _Pass:
             tree |= set(path)
             self.commit(net, tree, edges)
             candidates = [node for node in path if node in targets
-                          and self.stub(node, net, edges) is not False]
+                          and self.stub(node, net, edges, usable) is not False]
             if not candidates:
                 return None
         fixed = lambda node: grid.metal.get(node) == net
         node = min(candidates, key=lambda node: (not fixed(node), node[1], node[2]))
-        stub = self.stub(node, net, edges)
+        stub = self.stub(node, net, edges, usable)
         if stub:
             edges.append(stub)
             tree.add(stub[1])
             self.commit(net, tree, edges)
-        for side in (node[1] - 1, node[1], node[1] + 1):
-            self.reserved[(MET1, side, node[2])] = net
+        # Hold the room of an access via: its row for good, the rows beside it with the margin
+        _, m, k = node
+        for dm in (-1, 0, 1):
+            for dk in (-1, 0, 1):
+                near = (MET1, m + dm, k + dk)
+                if dk == 0 or self.margin:
+                    self.reserved[near] = net
+                else:
+                    self.pads[near] = net if self.pads.get(near) in (None, net) else BLOCKED
+        self.drawn[node] = net
+        if (m, k) not in self.vias:
+            self.vias[(m, k)] = net
+            self.pins_at.add((m, k))
         return node
 
 
-def route(placement, template):
+def route(placement, template, margin=True):
+    """Route every net; with margin False, via pads may come within the yield margin of other
+    nets' met1 and of the rails, at a cost, and the routing lists where they do"""
     routing, grid = _build(placement, template)
     ports = [net for net in placement.ports if net not in SUPPLY.values() and net not in WELLS]
     for net in ports:
@@ -420,7 +581,7 @@ def route(placement, template):
     tried = set()
     for attempt in range(1, RIP_UP_PASSES + 1):
         # Every pass routes the nets in a new order, and an order repeats no outcome
-        state = _Pass(grid)
+        state = _Pass(grid, margin)
         paths, pins = {}, {}
         failed = None
         for net in nets:
@@ -441,6 +602,7 @@ def route(placement, template):
             routing.paths = paths
             routing.pins = pins
             routing.passes = attempt
+            routing.crowded = state.crowding()
             break
         # Rip up everything and route the failed net earlier, in an order not yet tried
         tried.add(tuple(nets))
@@ -449,7 +611,10 @@ def route(placement, template):
                                        for position in range(len(nets)))
                    if tuple(order) not in tried]
         if not untried or attempt == RIP_UP_PASSES:
-            raise RouteError(f"{placement.name}: net {failed} cannot be routed "
-                             f"after {attempt} rip-up passes")
+            failure = RouteError(f"{placement.name}: net {failed} cannot be routed "
+                                 f"after {attempt} rip-up passes")
+            break
         nets = untried[0]
+    if not routing.passes:
+        raise failure
     return routing

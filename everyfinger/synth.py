@@ -14,6 +14,12 @@ from .model import Subckt
 # Ranked orders tried by the router before the cell is given up
 ROUTE_TRIES = 24
 
+# Stages of routing: with every via pad clear of other nets' met1 by the margin, without
+# that margin, and without the margin or stacked poly licons
+MARGIN = "with the via pad margin"
+NO_MARGIN = "without the via pad margin"
+UNSTACKED = "without the via pad margin or stacked licons"
+
 
 class SynthError(RuntimeError):
     pass
@@ -47,18 +53,30 @@ def _draw(cell, template, out):
         return draw.draw(cell, template, out, draw.GDSTK), reason
 
 
-def route_first(name, ranked, template, tries=ROUTE_TRIES):
-    """Route the ranked orders in turn and keep the first that routes"""
-    failures = []
-    for rank, candidate in enumerate(ranked[:tries], start=1):
-        try:
-            return candidate, route.route(candidate.placement, template), failures
-        except route.RouteError as error:
-            failures.append((rank, str(error)))
+def route_first(name, ranked, template, tries=ROUTE_TRIES, unstacked=None):
+    """Route the ranked orders in turn and keep the first that routes with every via pad
+    clear of other nets' met1 by the yield margin; where none does, the first that routes
+    with pads within it; and where none does either, the first of unstacked() (the orders
+    placed without stacked licons) that routes so. Return the order, its routing, the
+    failures (rank, stage, reason), the stage that routed and the rank among how many."""
     if not ranked:
         raise SynthError(f"{name}: the orderer gave no order")
+    failures = []
+    stages = [(MARGIN, ranked), (NO_MARGIN, ranked)]
+    if unstacked is not None:
+        stages.append((UNSTACKED, None))
+    for stage, orders in stages:
+        if orders is None:
+            orders = unstacked()
+        for rank, candidate in enumerate(orders[:tries], start=1):
+            try:
+                routing = route.route(candidate.placement, template, stage == MARGIN)
+                return candidate, routing, failures, stage, (rank, len(orders))
+            except route.RouteError as error:
+                failures.append((rank, stage, str(error)))
+    first = failures[0][2]
     raise SynthError(f"{name}: none of the first {min(tries, len(ranked))} of {len(ranked)} "
-                     f"ranked orders routes; rank 1: {failures[0][1]}")
+                     f"ranked orders routes; rank 1: {first}")
 
 
 def synth_cell(name, root, build, template):
@@ -87,7 +105,9 @@ def synth_cell(name, root, build, template):
 
         fingers = fold.fold(sized, template)
         ranked = euler.rank(name, fingers, template, ports=sized.ports)
-        chosen, routing, failures = route_first(name, ranked, template)
+        chosen, routing, failures, stage, (rank, orders) = route_first(
+            name, ranked, template,
+            unstacked=lambda: euler.rank(name, fingers, template, ports=sized.ports, stack=False))
         order, placement = chosen.order, chosen.placement
         cell = geometry.logic_cell(placement, routing, template)
 
@@ -99,10 +119,12 @@ def synth_cell(name, root, build, template):
             report.append(f"device {device.name} {device.kind} W {device.w:.3f} um in "
                           f"{count} {'finger' if count == 1 else 'fingers'} of "
                           f"{', '.join(f'{w:.3f}' for w in widths)} um")
-        report.append(f"order rank {ranked.index(chosen) + 1} of {len(ranked)}: "
+        report.append(f"order rank {rank} of {orders}: "
                       f"diffusion breaks {order.breaks}, width {chosen.slots} half sites, "
                       f"poly contacts with one licon {chosen.single_poly}")
-        report.extend(f"order rank {rank} not routed: {reason}" for rank, reason in failures)
+        report.extend(f"order rank {rank} not routed {kind}: {reason}"
+                      for rank, kind, reason in failures)
+        report.append(f"routed {stage}")
         report.append(f"columns {len(placement.columns)} on half sites")
         report.extend(placement.notes)
         report.append(f"router passes {routing.passes}")

@@ -48,7 +48,7 @@ PROBES = ((0, 1), (0, -1), (1, 0), (-1, 0), (1, 1), (1, -1), (-1, 1), (-1, -1))
 # Net names that evf synth writes beside each GDS, probed on these layers
 NETS_WRITER = "evf synth"
 NAMED_LAYERS = ("sd", "li1", "poly")
-CROWDED_LAYERS = ("li1",)
+CROWDED_LAYERS = ("li1", "met1")
 
 # A spacing counts as crowded within this distance of the box of the two li1 node centres
 CROWDED_REACH = 0.12
@@ -226,17 +226,17 @@ class Drawing:
 
         for number, net, layer, x, y in names.points:
             self.given.setdefault(probe(number, layer, x, y).cluster_id, set()).add(net)
-        for number, net, other, x0, y0, x1, y1 in names.crowded:
-            probe(number, "li1", x0, y0)
-            probe(number, "li1", x1, y1)
-            self.crowded.append((net, other, *(self.dbu_of(value) for value in (x0, y0, x1, y1))))
+        for number, layer, net, other, x0, y0, x1, y1 in names.crowded:
+            probe(number, layer, x0, y0)
+            probe(number, layer, x1, y1)
+            self.crowded.append((layer, net, other, *(self.dbu_of(value) for value in (x0, y0, x1, y1))))
 
-    def no_free_track(self, nets, x, y):
-        """Whether an li1 spacing between two nets at a point in database units is one
-        that the router kept for want of a free track"""
+    def no_free_track(self, layer, nets, x, y):
+        """Whether a spacing between two nets at a point in database units is one that the
+        router kept for want of a free track"""
         reach = self.dbu_of(CROWDED_REACH)
-        for net, other, x0, y0, x1, y1 in self.crowded:
-            if sorted((net, other)) != sorted(nets):
+        for crowded_layer, net, other, x0, y0, x1, y1 in self.crowded:
+            if crowded_layer != layer or sorted((net, other)) != sorted(nets):
                 continue
             if (min(x0, x1) - reach <= x <= max(x0, x1) + reach
                     and min(y0, y1) - reach <= y <= max(y0, y1) + reach):
@@ -435,7 +435,7 @@ def spacings(drawing, margin):
                      f"{rule} {_um(minimum)} + margin {_um(margin)}")
             if gap < drawing.dbu_of(minimum) - 1e-6:
                 entry += f", {DRC_ERROR}"
-            if layer == "li1" and drawing.no_free_track(nets, x, y):
+            if drawing.no_free_track(layer, nets, x, y):
                 entry += f", {NO_FREE_TRACK}"
             entries.append(entry)
     return entries
@@ -531,10 +531,10 @@ def write_nets(geometry, path):
     lines = [nets_title(geometry.name)]
     points = sorted({(net, layer, round(x, 3), round(y, 3)) for net, layer, x, y in geometry.names})
     lines += [f"name {net} {layer} {_um(x)} {_um(y)}" for net, layer, x, y in points]
-    crowded = sorted({(net, other, *(round(value, 3) for value in centres))
-                      for net, other, *centres in geometry.crowded})
-    lines += [f"crowded li1 {net} {other} {' '.join(_um(value) for value in centres)}"
-              for net, other, *centres in crowded]
+    crowded = sorted({(layer, net, other, *(round(value, 3) for value in centres))
+                      for layer, net, other, *centres in geometry.crowded})
+    lines += [f"crowded {layer} {net} {other} {' '.join(_um(value) for value in centres)}"
+              for layer, net, other, *centres in crowded]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -564,7 +564,7 @@ def read_nets(path, name):
             names.points.append((number, point["net"], point["layer"], float(point["x"]), float(point["y"])))
         else:
             centres = (float(crowded[key]) for key in ("x0", "y0", "x1", "y1"))
-            names.crowded.append((number, crowded["net"], crowded["other"], *centres))
+            names.crowded.append((number, crowded["layer"], crowded["net"], crowded["other"], *centres))
     return names
 
 

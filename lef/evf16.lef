@@ -331,7 +331,17 @@ MACRO evf16__ebufn_8
     ANTENNAGATEAREA 0.477000 ;
     PORT
       LAYER li1 ;
-        RECT 5.125 1.785 5.455 1.955 ;
+        RECT 0.145 4.845 0.545 5.015 ;
+        RECT 4.975 2.125 5.455 2.295 ;
+        RECT 5.125 1.785 5.455 2.125 ;
+      LAYER met1 ;
+        RECT 0.315 5.000 0.605 5.045 ;
+        RECT 0.315 4.860 4.900 5.000 ;
+        RECT 0.315 4.815 0.605 4.860 ;
+        RECT 4.760 4.660 4.900 4.860 ;
+        RECT 4.760 4.520 5.130 4.660 ;
+        RECT 4.990 2.325 5.130 4.520 ;
+        RECT 4.915 2.095 5.205 2.325 ;
     END
   END A
   PIN TE_B
@@ -340,16 +350,16 @@ MACRO evf16__ebufn_8
     ANTENNAGATEAREA 1.518000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 2.465 1.545 2.635 ;
+        RECT 0.525 2.465 0.855 2.635 ;
+        RECT 1.215 2.465 1.545 2.635 ;
         RECT 3.975 2.465 4.765 2.635 ;
       LAYER met1 ;
-        RECT 1.540 3.160 4.670 3.300 ;
-        RECT 1.005 2.620 1.295 2.665 ;
-        RECT 1.540 2.620 1.680 3.160 ;
-        RECT 4.530 2.665 4.670 3.160 ;
-        RECT 1.005 2.480 1.680 2.620 ;
-        RECT 1.005 2.435 1.295 2.480 ;
-        RECT 4.455 2.435 4.745 2.665 ;
+        RECT 1.540 3.160 4.210 3.300 ;
+        RECT 1.540 2.665 1.680 3.160 ;
+        RECT 4.070 2.665 4.210 3.160 ;
+        RECT 1.235 2.480 1.680 2.665 ;
+        RECT 1.235 2.435 1.525 2.480 ;
+        RECT 3.995 2.435 4.285 2.665 ;
     END
   END TE_B
   PIN VGND
@@ -432,19 +442,17 @@ MACRO evf16__ebufn_8
         RECT 2.445 2.885 2.615 4.915 ;
         RECT 3.365 2.885 3.535 4.915 ;
         RECT 4.285 2.885 4.455 4.915 ;
-        RECT 5.435 2.635 5.605 4.705 ;
-        RECT 5.435 2.465 5.835 2.635 ;
+        RECT 5.435 2.805 5.605 4.705 ;
+        RECT 3.595 1.955 3.765 2.295 ;
         RECT 0.145 1.785 1.545 1.955 ;
         RECT 2.135 1.785 2.925 1.955 ;
-        RECT 3.975 1.785 4.765 1.955 ;
+        RECT 3.595 1.785 4.765 1.955 ;
         RECT 0.375 0.835 0.545 1.785 ;
         RECT 1.525 0.425 1.695 1.450 ;
         RECT 2.445 0.425 2.615 1.450 ;
         RECT 3.365 0.425 3.535 1.450 ;
         RECT 4.285 0.425 4.455 1.450 ;
-        RECT 5.435 1.275 5.605 1.465 ;
-        RECT 5.435 1.105 5.835 1.275 ;
-        RECT 5.435 0.455 5.605 1.105 ;
+        RECT 5.435 0.455 5.605 1.465 ;
       LAYER met1 ;
         RECT 1.465 4.660 1.755 4.705 ;
         RECT 2.385 4.660 2.675 4.705 ;
@@ -455,24 +463,24 @@ MACRO evf16__ebufn_8
         RECT 2.385 4.475 2.675 4.520 ;
         RECT 3.305 4.475 3.595 4.520 ;
         RECT 4.225 4.475 4.515 4.520 ;
-        RECT 1.080 3.840 5.130 3.980 ;
+        RECT 1.080 3.840 4.670 3.980 ;
         RECT 0.085 3.300 0.375 3.345 ;
         RECT 1.080 3.300 1.220 3.840 ;
         RECT 0.085 3.160 1.220 3.300 ;
         RECT 0.085 3.115 0.375 3.160 ;
         RECT 0.160 1.985 0.300 3.115 ;
-        RECT 4.990 2.280 5.130 3.840 ;
-        RECT 5.605 2.435 5.895 2.665 ;
-        RECT 4.530 2.140 5.130 2.280 ;
-        RECT 4.530 1.985 4.670 2.140 ;
+        RECT 3.535 2.280 3.825 2.325 ;
+        RECT 4.530 2.280 4.670 3.840 ;
+        RECT 5.375 2.775 5.665 3.005 ;
+        RECT 3.535 2.140 4.670 2.280 ;
+        RECT 3.535 2.095 3.825 2.140 ;
         RECT 0.085 1.755 0.375 1.985 ;
-        RECT 2.615 1.755 2.905 1.985 ;
-        RECT 4.455 1.755 4.745 1.985 ;
-        RECT 2.690 1.600 2.830 1.755 ;
-        RECT 5.680 1.600 5.820 2.435 ;
-        RECT 2.690 1.460 5.820 1.600 ;
-        RECT 5.680 1.305 5.820 1.460 ;
-        RECT 5.605 1.075 5.895 1.305 ;
+        RECT 2.615 1.940 2.905 1.985 ;
+        RECT 5.450 1.940 5.590 2.775 ;
+        RECT 2.615 1.800 5.590 1.940 ;
+        RECT 2.615 1.755 2.905 1.800 ;
+        RECT 5.450 1.305 5.590 1.800 ;
+        RECT 5.375 1.075 5.665 1.305 ;
         RECT 1.465 0.580 1.755 0.625 ;
         RECT 2.385 0.580 2.675 0.625 ;
         RECT 3.305 0.580 3.595 0.625 ;
@@ -502,20 +510,22 @@ MACRO evf16__ebufn_8
         RECT 4.285 0.425 4.455 0.595 ;
         RECT 1.985 0.765 2.155 0.935 ;
         RECT 2.905 0.765 3.075 0.935 ;
-        RECT 5.665 1.105 5.835 1.275 ;
+        RECT 5.435 1.105 5.605 1.275 ;
         RECT 0.145 1.785 0.315 1.955 ;
         RECT 2.675 1.785 2.845 1.955 ;
-        RECT 4.515 1.785 4.685 1.955 ;
-        RECT 1.065 2.465 1.235 2.635 ;
+        RECT 3.595 2.125 3.765 2.295 ;
+        RECT 4.975 2.125 5.145 2.295 ;
+        RECT 1.295 2.465 1.465 2.635 ;
         RECT 1.985 2.465 2.155 2.635 ;
         RECT 2.905 2.465 3.075 2.635 ;
-        RECT 4.515 2.465 4.685 2.635 ;
-        RECT 5.665 2.465 5.835 2.635 ;
+        RECT 4.055 2.465 4.225 2.635 ;
+        RECT 5.435 2.805 5.605 2.975 ;
         RECT 0.145 3.145 0.315 3.315 ;
         RECT 1.525 4.505 1.695 4.675 ;
         RECT 2.445 4.505 2.615 4.675 ;
         RECT 3.365 4.505 3.535 4.675 ;
         RECT 4.285 4.505 4.455 4.675 ;
+        RECT 0.375 4.845 0.545 5.015 ;
         RECT 0.145 5.355 0.315 5.525 ;
         RECT 0.605 5.355 0.775 5.525 ;
         RECT 1.065 5.355 1.235 5.525 ;
@@ -545,8 +555,9 @@ MACRO evf16__einvp_8
     ANTENNAGATEAREA 1.974000 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.955 2.155 2.295 ;
-        RECT 1.985 1.785 2.925 1.955 ;
+        RECT 2.135 2.465 3.075 2.635 ;
+        RECT 2.905 1.955 3.075 2.465 ;
+        RECT 2.905 1.785 3.845 1.955 ;
     END
   END A
   PIN TE
@@ -555,18 +566,17 @@ MACRO evf16__einvp_8
     ANTENNAGATEAREA 1.092000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.785 0.855 1.955 ;
-        RECT 1.215 1.785 1.695 1.955 ;
-        RECT 3.975 1.785 4.765 1.955 ;
+        RECT 4.745 1.955 4.915 2.295 ;
+        RECT 1.215 1.785 2.005 1.955 ;
+        RECT 4.665 1.785 4.995 1.955 ;
       LAYER met1 ;
-        RECT 2.920 2.140 3.980 2.280 ;
-        RECT 1.465 1.940 1.755 1.985 ;
-        RECT 2.920 1.940 3.060 2.140 ;
-        RECT 1.465 1.800 3.060 1.940 ;
-        RECT 3.840 1.985 3.980 2.140 ;
-        RECT 3.840 1.800 4.285 1.985 ;
-        RECT 1.465 1.755 1.755 1.800 ;
-        RECT 3.995 1.755 4.285 1.800 ;
+        RECT 0.620 4.520 4.900 4.660 ;
+        RECT 0.620 1.940 0.760 4.520 ;
+        RECT 4.760 2.325 4.900 4.520 ;
+        RECT 4.685 2.095 4.975 2.325 ;
+        RECT 1.235 1.940 1.525 1.985 ;
+        RECT 0.620 1.800 1.525 1.940 ;
+        RECT 1.235 1.755 1.525 1.800 ;
     END
   END TE
   PIN VGND
@@ -575,9 +585,9 @@ MACRO evf16__einvp_8
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.085 1.005 1.505 ;
-        RECT 3.825 0.085 3.995 1.450 ;
-        RECT 4.745 0.085 4.915 1.450 ;
+        RECT 0.375 0.085 0.545 1.450 ;
+        RECT 1.525 0.085 1.695 1.450 ;
+        RECT 4.515 0.085 4.685 1.505 ;
         RECT 0.000 -0.085 5.520 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 5.520 0.240 ;
@@ -588,8 +598,8 @@ MACRO evf16__einvp_8
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.205 0.620 5.085 1.720 ;
-        RECT 0.915 0.170 5.085 0.620 ;
+        RECT 0.205 0.620 5.315 1.720 ;
+        RECT 0.205 0.170 4.605 0.620 ;
         RECT 2.675 -0.085 2.845 0.170 ;
     END
   END VNB
@@ -610,7 +620,7 @@ MACRO evf16__einvp_8
         RECT 0.000 5.355 5.520 5.525 ;
         RECT 0.835 3.035 1.005 5.355 ;
         RECT 3.825 2.885 3.995 5.355 ;
-        RECT 4.745 2.885 4.915 5.355 ;
+        RECT 4.975 2.885 5.145 5.355 ;
       LAYER met1 ;
         RECT 0.000 5.200 5.520 5.680 ;
     END
@@ -621,39 +631,50 @@ MACRO evf16__einvp_8
     ANTENNADIFFAREA 2.039800 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 2.635 2.155 4.915 ;
-        RECT 2.905 2.635 3.075 4.915 ;
-        RECT 1.985 2.465 3.305 2.635 ;
-        RECT 3.135 2.295 3.305 2.465 ;
-        RECT 3.135 2.125 3.535 2.295 ;
-        RECT 3.365 1.785 3.535 2.125 ;
-        RECT 1.985 0.440 2.155 1.450 ;
-        RECT 2.905 0.440 3.075 1.450 ;
+        RECT 1.985 2.885 2.155 4.915 ;
+        RECT 2.905 2.885 3.075 4.915 ;
+        RECT 2.445 0.440 2.615 1.955 ;
+        RECT 3.365 0.440 3.535 1.450 ;
       LAYER met1 ;
-        RECT 3.305 1.755 3.595 1.985 ;
-        RECT 1.925 0.920 2.215 0.965 ;
-        RECT 2.845 0.920 3.135 0.965 ;
-        RECT 3.380 0.920 3.520 1.755 ;
-        RECT 1.925 0.780 3.520 0.920 ;
-        RECT 1.925 0.735 2.215 0.780 ;
-        RECT 2.845 0.735 3.135 0.780 ;
+        RECT 1.925 3.980 2.215 4.025 ;
+        RECT 2.845 3.980 3.135 4.025 ;
+        RECT 1.080 3.840 3.135 3.980 ;
+        RECT 1.080 2.620 1.220 3.840 ;
+        RECT 1.925 3.795 2.215 3.840 ;
+        RECT 2.845 3.795 3.135 3.840 ;
+        RECT 1.080 2.480 2.600 2.620 ;
+        RECT 2.460 1.985 2.600 2.480 ;
+        RECT 2.385 1.940 2.675 1.985 ;
+        RECT 2.385 1.800 3.520 1.940 ;
+        RECT 2.385 1.755 2.675 1.800 ;
+        RECT 3.380 1.305 3.520 1.800 ;
+        RECT 3.305 1.075 3.595 1.305 ;
     END
   END Z
   OBS
       LAYER li1 ;
-        RECT 0.375 2.635 0.545 4.045 ;
+        RECT 0.145 4.045 0.315 4.675 ;
+        RECT 0.145 3.825 0.545 4.045 ;
+        RECT 0.375 2.635 0.545 3.825 ;
         RECT 1.525 2.885 1.695 4.915 ;
         RECT 2.445 2.885 2.615 4.915 ;
         RECT 3.365 2.885 3.535 4.915 ;
-        RECT 4.285 2.885 4.455 4.915 ;
+        RECT 4.515 3.315 4.685 4.915 ;
+        RECT 4.285 3.145 4.685 3.315 ;
+        RECT 4.515 2.885 4.685 3.145 ;
         RECT 0.375 2.465 1.545 2.635 ;
-        RECT 3.975 2.465 4.765 2.635 ;
-        RECT 0.375 0.835 0.545 1.505 ;
-        RECT 1.525 0.440 1.695 1.450 ;
-        RECT 2.445 0.425 2.615 1.615 ;
-        RECT 3.365 0.425 3.535 1.450 ;
-        RECT 4.285 0.425 4.455 1.450 ;
+        RECT 3.515 2.465 4.305 2.635 ;
+        RECT 0.835 0.935 1.005 1.450 ;
+        RECT 0.835 0.765 1.235 0.935 ;
+        RECT 0.835 0.440 1.005 0.765 ;
+        RECT 1.985 0.440 2.155 1.450 ;
+        RECT 2.905 0.440 3.075 1.450 ;
+        RECT 3.825 0.440 3.995 1.450 ;
+        RECT 4.975 0.835 5.145 1.505 ;
       LAYER met1 ;
+        RECT 0.160 4.860 5.360 5.000 ;
+        RECT 0.160 4.705 0.300 4.860 ;
+        RECT 0.085 4.475 0.375 4.705 ;
         RECT 1.465 3.300 1.755 3.345 ;
         RECT 2.385 3.300 2.675 3.345 ;
         RECT 3.305 3.300 3.595 3.345 ;
@@ -663,25 +684,25 @@ MACRO evf16__einvp_8
         RECT 2.385 3.115 2.675 3.160 ;
         RECT 3.305 3.115 3.595 3.160 ;
         RECT 4.225 3.115 4.515 3.160 ;
-        RECT 0.315 2.620 0.605 2.665 ;
-        RECT 3.995 2.620 4.285 2.665 ;
-        RECT 0.315 2.480 4.285 2.620 ;
-        RECT 0.315 2.435 0.605 2.480 ;
-        RECT 3.995 2.435 4.285 2.480 ;
-        RECT 0.390 1.305 0.530 2.435 ;
-        RECT 2.385 1.600 2.675 1.645 ;
-        RECT 1.540 1.460 2.675 1.600 ;
-        RECT 1.540 1.305 1.680 1.460 ;
-        RECT 2.385 1.415 2.675 1.460 ;
-        RECT 0.315 1.075 0.605 1.305 ;
-        RECT 1.465 1.075 1.755 1.305 ;
-        RECT 2.385 0.580 2.675 0.625 ;
-        RECT 3.305 0.580 3.595 0.625 ;
-        RECT 4.225 0.580 4.515 0.625 ;
-        RECT 2.385 0.440 4.515 0.580 ;
-        RECT 2.385 0.395 2.675 0.440 ;
-        RECT 3.305 0.395 3.595 0.440 ;
-        RECT 4.225 0.395 4.515 0.440 ;
+        RECT 3.995 2.435 4.285 2.665 ;
+        RECT 4.070 1.600 4.210 2.435 ;
+        RECT 4.070 1.460 4.440 1.600 ;
+        RECT 4.300 1.260 4.440 1.460 ;
+        RECT 5.220 1.305 5.360 4.860 ;
+        RECT 4.915 1.260 5.360 1.305 ;
+        RECT 4.300 1.120 5.360 1.260 ;
+        RECT 4.915 1.075 5.205 1.120 ;
+        RECT 1.005 0.920 1.295 0.965 ;
+        RECT 1.925 0.920 2.215 0.965 ;
+        RECT 2.845 0.920 3.135 0.965 ;
+        RECT 1.005 0.780 3.135 0.920 ;
+        RECT 1.005 0.735 1.295 0.780 ;
+        RECT 1.925 0.735 2.215 0.780 ;
+        RECT 2.845 0.735 3.135 0.780 ;
+        RECT 3.765 0.735 4.055 0.965 ;
+        RECT 2.920 0.580 3.060 0.735 ;
+        RECT 3.840 0.580 3.980 0.735 ;
+        RECT 2.920 0.440 3.980 0.580 ;
       LAYER mcon ;
         RECT 0.145 -0.085 0.315 0.085 ;
         RECT 0.605 -0.085 0.775 0.085 ;
@@ -695,23 +716,23 @@ MACRO evf16__einvp_8
         RECT 4.285 -0.085 4.455 0.085 ;
         RECT 4.745 -0.085 4.915 0.085 ;
         RECT 5.205 -0.085 5.375 0.085 ;
-        RECT 2.445 0.425 2.615 0.595 ;
-        RECT 3.365 0.425 3.535 0.595 ;
-        RECT 4.285 0.425 4.455 0.595 ;
+        RECT 1.065 0.765 1.235 0.935 ;
         RECT 1.985 0.765 2.155 0.935 ;
         RECT 2.905 0.765 3.075 0.935 ;
-        RECT 0.375 1.105 0.545 1.275 ;
-        RECT 1.525 1.105 1.695 1.275 ;
-        RECT 2.445 1.445 2.615 1.615 ;
-        RECT 1.525 1.785 1.695 1.955 ;
-        RECT 3.365 1.785 3.535 1.955 ;
-        RECT 4.055 1.785 4.225 1.955 ;
-        RECT 0.375 2.465 0.545 2.635 ;
+        RECT 3.825 0.765 3.995 0.935 ;
+        RECT 3.365 1.105 3.535 1.275 ;
+        RECT 4.975 1.105 5.145 1.275 ;
+        RECT 1.295 1.785 1.465 1.955 ;
+        RECT 2.445 1.785 2.615 1.955 ;
+        RECT 4.745 2.125 4.915 2.295 ;
         RECT 4.055 2.465 4.225 2.635 ;
         RECT 1.525 3.145 1.695 3.315 ;
         RECT 2.445 3.145 2.615 3.315 ;
         RECT 3.365 3.145 3.535 3.315 ;
         RECT 4.285 3.145 4.455 3.315 ;
+        RECT 1.985 3.825 2.155 3.995 ;
+        RECT 2.905 3.825 3.075 3.995 ;
+        RECT 0.145 4.505 0.315 4.675 ;
         RECT 0.145 5.355 0.315 5.525 ;
         RECT 0.605 5.355 0.775 5.525 ;
         RECT 1.065 5.355 1.235 5.525 ;
@@ -916,10 +937,9 @@ MACRO evf16__mux2i_4
     PORT
       LAYER li1 ;
         RECT 2.445 1.955 2.615 2.295 ;
-        RECT 4.055 2.125 4.455 2.295 ;
-        RECT 4.285 1.955 4.455 2.125 ;
+        RECT 4.055 2.125 4.535 2.295 ;
         RECT 2.365 1.785 2.695 1.955 ;
-        RECT 4.205 1.785 4.535 1.955 ;
+        RECT 4.205 1.785 4.535 2.125 ;
       LAYER met1 ;
         RECT 2.460 3.160 4.210 3.300 ;
         RECT 2.460 2.325 2.600 3.160 ;
@@ -1011,7 +1031,6 @@ MACRO evf16__mux2i_4
         RECT 4.515 2.975 4.685 4.915 ;
         RECT 4.515 2.805 4.915 2.975 ;
         RECT 1.905 2.465 2.235 2.635 ;
-        RECT 4.745 2.465 4.915 2.805 ;
         RECT 0.525 1.785 0.855 1.955 ;
         RECT 0.835 0.440 1.005 1.450 ;
         RECT 1.755 0.440 1.925 1.450 ;
@@ -1038,10 +1057,10 @@ MACRO evf16__mux2i_4
         RECT 0.620 3.160 2.140 3.300 ;
         RECT 0.620 1.985 0.760 3.160 ;
         RECT 2.000 2.665 2.140 3.160 ;
+        RECT 4.685 2.775 4.975 3.005 ;
         RECT 1.925 2.435 2.215 2.665 ;
-        RECT 4.685 2.435 4.975 2.665 ;
         RECT 0.545 1.755 0.835 1.985 ;
-        RECT 4.760 1.305 4.900 2.435 ;
+        RECT 4.760 1.305 4.900 2.775 ;
         RECT 4.685 1.075 4.975 1.305 ;
         RECT 0.775 0.920 1.065 0.965 ;
         RECT 1.695 0.920 1.985 0.965 ;
@@ -1081,7 +1100,7 @@ MACRO evf16__mux2i_4
         RECT 1.065 2.465 1.235 2.635 ;
         RECT 1.985 2.465 2.155 2.635 ;
         RECT 2.905 2.465 3.075 2.635 ;
-        RECT 4.745 2.465 4.915 2.635 ;
+        RECT 4.745 2.805 4.915 2.975 ;
         RECT 1.295 3.825 1.465 3.995 ;
         RECT 4.515 3.825 4.685 3.995 ;
         RECT 3.135 4.505 3.305 4.675 ;

@@ -305,10 +305,9 @@ def test_labels_sit_on_their_pin_centres(make):
 @pytest.mark.parametrize("name", ["evf16__einvp_8", "evf16__ebufn_8"])
 def test_row_7_pad_keeps_the_margin_from_the_p_strips(name):
     """A 0.33 um wide, 0.17 um high pad li1 ends 0.25 um below a 2 um P strip's li1 (H4)"""
-    from test_route import library_cell
+    from test_route import routed
 
-    placement = library_cell(name)
-    routing = route(placement, T)
+    placement, routing = routed(name)
     cell = logic_cell(placement, routing, T)
     high = T.middle.poly_contact_rows[1]
     pads = [r for r in layer(cell, "li1") if r.y0 < T.track_y(high) < r.y1

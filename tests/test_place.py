@@ -467,3 +467,53 @@ def test_gaps_in_both_rows_share_a_half_site():
     for row in ("n", "p"):
         contacts = [c.slot for c in placement.columns if getattr(c, f"{row}_net") and c.kind != GATE]
         assert max(b - a for a, b in zip(contacts, contacts[1:])) == T.derived.break_pitches
+
+
+# A second licon stacked on the middle track of a lone gate's pad
+
+MIDDLE = (LOW + HIGH) // 2
+
+
+def stacks(placement):
+    return {(bar.net, bar.row): bar.stacked for bar in placement.bars}
+
+
+def test_lone_gate_stacks_its_pad():
+    placement = place("inv_1", Order([[inverter()]]), T, ports=PORTS)
+    [bar] = placement.bars
+    print(f"inv_1: bar on row {bar.row}, licons {bar.licons}, stacked {bar.stacked}")
+    assert bar.licons == bar.stacked == (3,)
+    assert bar.contacts == 2
+
+
+def test_split_halves_never_stack():
+    split = column(("VGND", "TE", "Y"), ("VPWR", "TE_B", "Y"))
+    placement = place("split_1", Order([[split]]), T, ports=PORTS)
+    assert sorted(stacks(placement).items()) == [(("TE", LOW), ()), (("TE_B", HIGH), ())]
+
+
+@pytest.mark.parametrize("flip", [False, True], ids=["A then B", "B then A"])
+def test_lone_gates_of_two_nets_side_by_side_keep_one_licon(flip):
+    """A pad over rows 5 and 6 would come 0.19 um from the row-7 pad 0.46 um away (L1)"""
+    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1")),
+             column(("n1", "B", "Y"), ("p1", "B", "Y"))]
+    if flip:
+        chain = [column(("VGND", "B", "n1"), ("VPWR", "B", "p1")),
+                 column(("n1", "A", "Y"), ("p1", "A", "Y"))]
+    placement = place("pair", Order([chain]), T, ports=PORTS)
+    rows = sorted((bar.row, bar.net) for bar in placement.bars)
+    print(f"pair: {rows}, stacked {stacks(placement)}")
+    assert EMPTY not in kinds(placement)
+    assert [row for row, _ in rows] == [LOW, HIGH]
+    assert all(stacked == () for stacked in stacks(placement).values())
+    check_bars(placement)
+
+
+def test_lone_gates_parted_by_a_half_site_both_stack():
+    """A width step parts the two gates, so their pads stand 0.69 um apart"""
+    chain = [column(("VGND", "A", "n1"), ("VPWR", "A", "p1"), wn=T.max_w("nmos")),
+             column(("n1", "B", "Y"), ("p1", "B", "Y"))]
+    placement = place("parted", Order([chain]), T, ports=PORTS)
+    assert [c.reason for c in placement.columns if c.kind == EMPTY] == [WIDTH_STEP]
+    assert all(len(bar.stacked) == 1 for bar in placement.bars), stacks(placement)
+

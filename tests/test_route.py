@@ -1,5 +1,7 @@
 """Grid router"""
 
+import functools
+
 import networkx as nx
 import pytest
 
@@ -92,8 +94,9 @@ def wall_in(monkeypatch, net, kind, slot, other):
     monkeypatch.setattr(router, "_build", walled)
 
 
+@functools.lru_cache(maxsize=None)
 def library_order(name):
-    """Fingers, gate order and ports of a cell of the library"""
+    """Fingers, gate order, ports and via pad margin of the order that a cell of the library routes"""
     from pathlib import Path
     from everyfinger import euler, fold, netlist, sizing, synth
 
@@ -101,12 +104,12 @@ def library_order(name):
     spec = sizing.load_cell(name, root)
     sized = sizing.size(netlist.read(spec.netlist, T), spec, T)
     fingers = fold.fold(sized, T)
-    chosen, _, _ = synth.route_first(name, euler.rank(name, fingers, T, ports=sized.ports), T)
-    return fingers, chosen.order, sized.ports
+    chosen, _, _, stage, _ = synth.route_first(name, euler.rank(name, fingers, T, ports=sized.ports), T)
+    return fingers, chosen.order, sized.ports, stage == synth.MARGIN
 
 
 def library_cell(name):
-    _, order, cell_ports = library_order(name)
+    _, order, cell_ports, _ = library_order(name)
     return place(name, order, T, ports=cell_ports)
 
 
@@ -114,9 +117,10 @@ LIBRARY = ["evf16__inv_4", "evf16__einvp_8", "evf16__ebufn_8"]
 
 
 def routed(name):
-    placement = library_cell(name)
-    print(f"routing {name}")
-    return placement, route(placement, T)
+    _, order, cell_ports, margin = library_order(name)
+    placement = place(name, order, T, ports=cell_ports)
+    print(f"routing {name}, via pad margin {'kept' if margin else 'not kept'}")
+    return placement, route(placement, T, margin)
 
 
 def test_inv_4():
@@ -197,7 +201,8 @@ def test_pin_room_refuses_met1_of_another_net_beside_it():
 def test_poly_contact_holds_its_rows_and_neighbours(name):
     """A pad's li1 is 0.33 um wide, so rows k - 1 to k + 1 on its column and both
     neighbours stay clear of other nets (H3)"""
-    placement = library_cell(name)
+    _, order, cell_ports, margin = library_order(name)
+    placement = place(name, order, T, ports=cell_ports)
     routing, grid = router._build(placement, T)
 
     # A node that a strip of another net already covers stays that strip's
@@ -209,7 +214,7 @@ def test_poly_contact_holds_its_rows_and_neighbours(name):
     for pad in routing.pads:
         for node in held(pad):
             assert grid.owner.get(node) in (pad.net, BLOCKED), (pad, node)
-    routing = route(placement, T)
+    routing = route(placement, T, margin)
     for pad in routing.pads:
         for other, (tree, _) in routing.paths.items():
             if other != pad.net:
@@ -415,9 +420,9 @@ def test_node_without_finger_fails():
 
 @pytest.mark.parametrize("name, enable", [("evf16__einvp_8", ("TE", "TE_B")), ("evf16__ebufn_8", ("TE", "TE_B"))])
 def test_three_state_cells_share_diffusion_and_route(name, enable):
-    fingers, order, cell_ports = library_order(name)
+    fingers, order, cell_ports, margin = library_order(name)
     placement = place(name, order, T, ports=cell_ports)
-    routing = route(placement, T)
+    routing = route(placement, T, margin)
     print(f"{name}: {len(placement.columns)} columns, {order.breaks} breaks, {routing.passes} router passes")
 
     # Four fingers a side in the output stack, in one strip a row
@@ -425,21 +430,27 @@ def test_three_state_cells_share_diffusion_and_route(name, enable):
     assert sum(1 for finger in fingers if finger.device == "XN1") == 4
     assert sum(1 for finger in fingers if finger.device == "XP1") == 4
 
-    # Enable columns carry the enable on their N half and its complement on their P half
+    # Split columns carry the enable on their N half and its complement on their P half
     split = [column for column in order.columns if column.split]
-    assert len(split) == 4
-    assert {(column.n_gate, column.p_gate) for column in split} == {enable}
+    print(f"{name}: {len(split)} split columns")
+    assert len(split) >= 4
+    # The routed order may pair a data finger with an enable finger, as einvp_8's does since
+    # its first three orders fail to route with the via pad margin
+    n_gates = {column.n_gate for column in split}
+    p_gates = {column.p_gate for column in split}
+    assert enable[0] in n_gates and enable[0] not in p_gates
+    assert enable[1] in p_gates and enable[1] not in n_gates
     assert routing.passes <= RIP_UP_PASSES
 
 
 ROUTES = """\
 from pathlib import Path
-from everyfinger import euler, fold, netlist, route, sizing, template
+from everyfinger import euler, fold, netlist, route, sizing, synth, template
 rules = template.load()
 spec = sizing.load_cell("evf16__einvp_8", Path({root!r}))
 sized = sizing.size(netlist.read(spec.netlist, rules), spec, rules)
 ranked = euler.rank("evf16__einvp_8", fold.fold(sized, rules), rules, ports=sized.ports)
-routing = route.route(ranked[0].placement, rules)
+_, routing, _, _, _ = synth.route_first("evf16__einvp_8", ranked, rules)
 for net, (nodes, edges) in sorted(routing.paths.items()):
     print(net, sorted(nodes), sorted(tuple(sorted(edge)) for edge in edges))
 """
@@ -473,3 +484,93 @@ def test_search_estimate_never_exceeds_the_cost_left():
         print(f"estimate from {node}: {estimate(node, 'sink')}, one step costs {cheapest}")
         assert estimate(node, "sink") <= cheapest
     assert estimate("source", "sink") == 0.0
+
+
+# The yield margin between tracks
+
+def test_via_pad_keeps_other_nets_met1_off_the_tracks_beside_it():
+    """An mcon's met1 pad is 0.29 x 0.23 um, 0.155 um from met1 on the next track (L3)"""
+    routing, grid = router._build(inv_4(), T)
+    state = router._Pass(grid)
+    state.taken[(MET1, 4, 9)] = "Y"
+    for m, k in ((3, 8), (4, 8), (5, 8), (3, 10), (5, 10)):
+        print(f"via of A at {(m, k)} beside Y's met1 at (4, 9): {state.via_free(m, k, 'A')}")
+        assert not state.via_free(m, k, "A")
+        assert state.via_free(m, k, "Y")
+    assert state.via_free(6, 8, "A") and state.via_free(4, 11, "A")
+
+    # Without the margin the same via is allowed and counted
+    loose = router._Pass(grid, margin=False)
+    loose.taken[(MET1, 4, 9)] = "Y"
+    assert loose.via_free(4, 8, "A")
+    assert loose.pad_clashes(4, 8, "A") == [((MET1, 4, 9), "Y")]
+
+
+def test_met1_of_another_net_stays_off_a_via_pad():
+    routing, grid = router._build(inv_4(), T)
+    state = router._Pass(grid)
+    state.commit("A", {(LI1, 4, 8), (MET1, 4, 8)}, [((LI1, 4, 8), (MET1, 4, 8))])
+    usable_y, usable_a = state.usable("Y"), state.usable("A")
+    for node in ((MET1, 3, 9), (MET1, 4, 9), (MET1, 5, 7)):
+        assert not usable_y(node) and usable_a(node)
+    assert usable_y((MET1, 4, 10)) and usable_y((MET1, 6, 9))
+
+
+def test_wire_beside_a_pad_takes_another_track():
+    """A wire of another net offered on the track beside a via pad moves; one of the same net stays"""
+    placement = inv_4()
+    routing, grid = router._build(placement, T)
+    for net, moves in (("Y", True), ("A", False)):
+        state = router._Pass(grid)
+        state.commit("A", {(LI1, 4, 8), (MET1, 4, 8)}, [((LI1, 4, 8), (MET1, 4, 8))])
+        start, end = {(MET1, 2, 9)}, {(MET1, 6, 9)}
+        path = state._search(net, start, end, state.usable(net))
+        print(f"{net} from (2, 9) to (6, 9) beside A's via at (4, 8): {path}")
+        on_track = [node for node in path if node[2] == 9 and 3 <= node[1] <= 5]
+        assert (on_track == []) == moves
+
+
+@pytest.mark.parametrize("k", [T.tracks.first_signal, T.tracks.last_signal])
+def test_signal_pad_never_sits_beside_a_rail(k):
+    """The rails are met1 of their nets on tracks 0 and 15"""
+    routing, grid = router._build(inv_4(), T)
+    state = router._Pass(grid)
+    rail = "VGND" if k == T.tracks.first_signal else "VPWR"
+    assert not state.via_free(3, k, "A")
+    assert state.via_free(3, k, rail)
+    assert not state.pin_room((LI1, 3, k), "A")
+    assert state.via_free(3, k + (1 if rail == "VGND" else -1), "A")
+
+
+def test_pin_keeps_the_tracks_above_and_below_it():
+    routing, grid = router._build(inv_4(), T)
+    state = router._Pass(grid)
+    node = (LI1, 3, 9)
+    assert state.pin_room(node, "A")
+    state.taken[(MET1, 2, 10)] = "Y"
+    assert not state.pin_room(node, "A")
+    state.taken.clear()
+    state.taken[(MET1, 2, 11)] = "Y"
+    assert state.pin_room(node, "A")
+
+
+@pytest.mark.parametrize("name", LIBRARY)
+def test_library_vias_keep_the_margin(name):
+    placement, routing = routed(name)
+    vias = {}
+    met1 = {}
+    for net, (tree, edges) in routing.paths.items():
+        for node in tree:
+            if node[0] == MET1:
+                met1[node] = net
+        for a, b in edges:
+            if a[0] != b[0]:
+                vias[(a[1], a[2])] = net
+    near = [((m, k), met1[(MET1, m + dm, k + dk)]) for (m, k), net in vias.items()
+            for dm in (-1, 0, 1) for dk in (-1, 1)
+            if met1.get((MET1, m + dm, k + dk)) not in (None, net)]
+    rails = [(m, k) for (m, k), net in vias.items()
+             if k in (T.tracks.first_signal, T.tracks.last_signal) and net not in SUPPLIES]
+    crowded = [entry for entry in routing.crowded if entry[2][0] == MET1]
+    print(f"{name}: {len(vias)} vias, {len(near)} beside met1 of another net, {len(rails)} beside a rail")
+    assert (near == [] and rails == []) == (crowded == [])

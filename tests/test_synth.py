@@ -83,10 +83,10 @@ def test_an_order_that_cannot_route_gives_way_to_the_next():
     ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
     with pytest.raises(route.RouteError, match="net S cannot be routed"):
         route.route(ranked[5].placement, T)
-    chosen, _, failures = synth.route_first("mux2i", [ranked[5], ranked[0]], T)
-    print(f"mux2i: rank 1 failed with {failures[0][1]}")
-    assert chosen is ranked[0]
-    assert [rank for rank, _ in failures] == [1]
+    chosen, _, failures, stage, rank = synth.route_first("mux2i", [ranked[5], ranked[0]], T)
+    print(f"mux2i: rank 1 failed with {failures[0][2]}")
+    assert chosen is ranked[0] and stage == synth.MARGIN and rank == (2, 2)
+    assert [(rank, stage) for rank, stage, _ in failures] == [(1, synth.MARGIN)]
 
 
 def test_no_routable_order_names_the_first_failure():
@@ -103,5 +103,5 @@ def test_an_order_past_the_tries_is_not_routed():
     ranked = euler.rank("mux2i", fold.fold(subckt, T), T, subckt.ports)
     with pytest.raises(synth.SynthError, match="none of the first 1 of 2 ranked orders routes"):
         synth.route_first("mux2i", [ranked[5], ranked[0]], T, tries=1)
-    chosen, _, _ = synth.route_first("mux2i", [ranked[5], ranked[0]], T, tries=2)
+    chosen, _, _, _, _ = synth.route_first("mux2i", [ranked[5], ranked[0]], T, tries=2)
     assert chosen is ranked[0]

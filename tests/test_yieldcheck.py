@@ -226,9 +226,10 @@ def test_side_file_names_nets(tmp_path, records, pad, strip):
     (["name S_B met1 3.300 1.870"], "line 2: unknown layer 'met1'"),
     (["crowded li1 F G 5.085 1.500 3.000 3.000"], "line 2: no li1 of"),
     (["crowded poly F G 5.085 1.500 5.450 1.500"], "line 2: unknown layer 'poly'"),
+    (["crowded met1 F G 5.085 1.500 5.450 1.500"], "line 2: no met1 of"),
     (["crowded li1 F G 5.085 1.500 5.450"], "line 2 is garbled"),
 ], ids=["on nothing", "sd on a pad", "short line", "blank line", "comma", "unknown layer", "crowded on nothing",
-        "crowded on poly", "crowded short line"])
+        "crowded on poly", "crowded met1 on no met1", "crowded short line"])
 def test_bad_side_file_fails(tmp_path, capsys, records, says):
     path = draw(tmp_path / f"{NAME}.gds", shapes=LONE, names=records)
     assert run("--gds-dir", tmp_path, "--out", tmp_path / "out", NAME) == 1
@@ -263,7 +264,7 @@ def test_side_file_without_its_title_fails(tmp_path, capsys, case, says):
 def test_side_file_is_written_as_read(tmp_path):
     cell = geometry.Geometry(NAME, 6.44, T.row.height)
     cell.names = [("S_B", "li1", 0.69, 1.87), ("M0", "sd", 4.445, 0.3), ("S_B", "li1", 0.6900000001, 1.87)]
-    cell.crowded = [("A", "Z", 2.07, 2.21, 2.07, 2.55)]
+    cell.crowded = [("li1", "A", "Z", 2.07, 2.21, 2.07, 2.55)]
     path = tmp_path / f"{NAME}.nets"
     yieldcheck.write_nets(cell, path)
     print(path.read_text())
@@ -274,7 +275,7 @@ def test_side_file_is_written_as_read(tmp_path):
         "crowded li1 A Z 2.070 2.210 2.070 2.550"]
     names = yieldcheck.read_nets(path, NAME)
     assert names.points == [(2, "M0", "sd", 4.445, 0.3), (3, "S_B", "li1", 0.69, 1.87)]
-    assert names.crowded == [(4, "A", "Z", 2.07, 2.21, 2.07, 2.55)]
+    assert names.crowded == [(4, "li1", "A", "Z", 2.07, 2.21, 2.07, 2.55)]
 
     # A cell without nets gets the title alone
     yieldcheck.write_nets(geometry.Geometry(NAME, 0.46, T.row.height), path)
@@ -489,3 +490,40 @@ def test_kit_page_without_the_kit_report_fails(tmp_path):
     report_of(tmp_path / "own", [SINGLE], name="evf16__inv_4")
     with pytest.raises(yieldcheck.YieldError, match="cannot read the yield report"):
         yieldcheck.kit_page(["evf16__inv_4"], tmp_path / "own", tmp_path / "kit", "make yield-kit", "abc1234")
+
+
+def test_removed_stacked_licon_is_new(tmp_path, capsys):
+    """A copy of a drawn cell without the second licon of a stacked pad says new for it"""
+    name = "evf16__bufstep_1"
+    drawn = ROOT / "tests" / "cases" / "drawn"
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    shutil.copy(drawn / "cells" / f"{name}.toml", root / "cells")
+    shutil.copytree(drawn / "netlists", root / "netlists")
+    print(f"synthesising {name}")
+    synth.synth_cell(name, root, root / "build", T)
+    gds_dir = root / "build" / "gds"
+    assert run("--gds-dir", gds_dir, "--out", tmp_path / "committed", name) == 0
+
+    # Delete one licon on the middle track from a copy of the GDS
+    middle = T.track_y(sum(T.middle.poly_contact_rows) // 2)
+    layout = db.Layout()
+    layout.read(str(gds_dir / f"{name}.gds"))
+    cell = layout.cell(name)
+    licon = layout.find_layer(*T.layer("licon"))
+    stacked = [shape for shape in cell.shapes(licon).each()
+               if abs(shape.bbox().center().y * layout.dbu - middle) < 1e-6]
+    print(f"{len(stacked)} stacked licons at y = {middle:.3f} um")
+    assert stacked
+    cell.shapes(licon).erase(stacked[0])
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    layout.write(str(copy / f"{name}.gds"))
+    shutil.copy(gds_dir / f"{name}.nets", copy)
+    assert run("--gds-dir", copy, "--out", tmp_path / "built", name) == 0
+
+    assert run("--compare", "--out", tmp_path / "built", "--committed", tmp_path / "committed", name) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    # The stacked pad still has room for two, so the licon left is a single contact
+    assert f"new {yieldcheck.SINGLE}: {name}: " in printed and "1 new entries" in printed

@@ -70,8 +70,8 @@ module evf16__ebufn_8 (
     bufif0 (Z, A, TE_B);
 
     specify
-        (A => Z) = (0.275, 0.249);
-        (TE_B => Z) = (0.236, 0.229, 0.109, 0.236, 0.033, 0.229);
+        (A => Z) = (0.276, 0.249);
+        (TE_B => Z) = (0.236, 0.230, 0.109, 0.236, 0.032, 0.230);
     endspecify
 endmodule
 `endcelldefine
@@ -103,7 +103,7 @@ module evf16__einvp_8 (
 
     specify
         (A => Z) = (0.230, 0.141);
-        (TE => Z) = (0.278, 0.131, 0.020, 0.278, 0.183, 0.131);
+        (TE => Z) = (0.287, 0.131, 0.020, 0.287, 0.191, 0.131);
     endspecify
 endmodule
 `endcelldefine

@@ -5,7 +5,7 @@ name = "evf16-cases"
 
 [library]
 cells = ["evf16__bufstep_1", "evf16__clkinvsplit_1", "evf16__einvsplit_1", "evf16__einvsplit_4",
-         "evf16__clkmux_1", "evf16__invchain_1", "evf16__mux2isplit_1",
+         "evf16__clkmux_1", "evf16__invchain_1", "evf16__lonepair_1", "evf16__mux2isplit_1",
          "evf16__nor2wide_1", "evf16__stackgap_1", "evf16__stacksplit_1", "evf16__stepcross_1"]
 layout = "tests/cases/drawn/build/gds/{cell}.gds"
 schematic = "tests/cases/drawn/build/schematic/{cell}.spice"

@@ -18,11 +18,13 @@ The placer leaves one empty half site in three places. The columns after it then
 | a gate's only pad would stand in the same row beside a pad of another net, as beside a split column or between two crossed split columns | pads 0.27 um wide on gates 0.46 um apart are 0.19 um apart (poly.2) |
 | a diffusion break, including a row gap between two nets | the contact columns on either side are 0.69 um apart, for 0.44 um of diffusion spacing (difftap.3 plus the margin) |
 
-Gates of one net that sit side by side are joined by a poly bar in a contact row (k = 5 or k = 7), and the bar carries two licons where they fit, on neighbouring gates whose pads merge. A split column, whose N and P halves carry different gate nets, is contacted on row 5 below and row 7 above. A pad's li1 is 0.33 um wide and 0.17 um high. The placer chooses rows and licons greedily first. Where that leaves a bar without a licon, it searches every row and licon choice of every gate for the plan that parts the fewest gates, then has the fewest bars with one licon. Two crossed split columns (S_B over S beside S over S_B) are always parted, but a gate beside a split column needs no half site when the split half in its row shares a bar with the next gate and that gate carries the licon.
+Gates of one net that sit side by side are joined by a poly bar in a contact row (k = 5 or k = 7), and the bar carries two licons where they fit, on neighbouring gates whose pads merge. A split column, whose N and P halves carry different gate nets, is contacted on row 5 below and row 7 above. A pad's li1 is 0.33 um wide and 0.17 um high. A bar with one licon on a whole gate gets a second licon stacked on track 6, 0.34 um from the first, so that its pad spans rows 5 and 6 or rows 6 and 7. This is done only where neither gate 0.46 um away has a pad of another net on the other row, because a pad over rows 5 and 6 reaches y = 2.375 um and a row-7 pad beside it starts at 2.385 um, 0.19 um away at the corners (poly.2 needs 0.21 um). A split half never stacks, and the ranking counts a stacked pad as two licons. The placer chooses rows and licons greedily first. Where that leaves a bar without a licon, it searches every row and licon choice of every gate for the plan that parts the fewest gates, then has the fewest bars with one licon. Two crossed split columns (S_B over S beside S over S_B) are always parted, but a gate beside a split column needs no half site when the split half in its row shares a bar with the next gate and that gate carries the licon.
 
 A column with a finger in one row only leaves a gap in the other row. Where the fingers on both sides of the gap end on the same net, the strip runs on under the gap columns at the narrower finger's height, and the gap column's poly stops at its pad in the middle band, 0.115 um above an N strip. The node columns on both sides keep their licons where the net needs a contact, and the router takes the two strips as one terminal. Where the nets differ, the gap is a diffusion break. A gap of one column then gets the empty half site at the joint before the finger that resumes the row, unless a width step or a pad already parts one of its joints, and a longer gap already holds the strips 0.67 um apart. A gap at a row end, with a finger on one side only, ends the strip as the cell side does.
 
-The router works on a grid of half sites and tracks, on li1 and met1. Every strip, strap, rail and pad holds the li1 nodes that a wire of another net could not use with li.3 plus the margin to spare, which for a pad is rows k - 1 to k + 1 on its own column and both neighbours. Two nets never run on neighbouring half sites of one row, on either layer, and vias of different nets keep one node apart. A pin is an li1 shape on a pin track crossing, and it holds the met1 of its own node and of the nodes 0.23 um to either side, so that a router outside the cell has room to drop an mcon on it. Nets are routed one at a time, and after a failure every net is ripped up and the failed one moves earlier, in an order not yet tried, for at most 20 passes.
+The router works on a grid of half sites and tracks, on li1 and met1. Every strip, strap, rail and pad holds the li1 nodes that a wire of another net could not use with li.3 plus the margin to spare, which for a pad is rows k - 1 to k + 1 on its own column and both neighbours. Two nets never run on neighbouring half sites of one row, on either layer, and vias of different nets keep one node apart. An mcon's met1 pad is 0.29 x 0.23 um, so met1 of another net on the next track would come 0.155 um from it, where m1.2 plus the margin needs 0.17 um. Every via therefore holds the met1 of its own column and both neighbours on the tracks above and below, and the rails count as met1 of their nets on tracks 0 and 15, so a signal's via never sits on track 1 or 14. A pin is an li1 shape on a pin track crossing, and it holds the met1 of its own node and of the nodes 0.23 um to either side, on its own track and the tracks above and below, so that a router outside the cell can drop an mcon on it with the margin. A pin therefore never sits on track 1 or 14 either. Two li1 wires of different nets on neighbouring tracks are 0.17 um apart (li.3 exactly), so each net is first routed clear of other nets' li1 on the tracks beside it, and only where no such route exists with the fewest such places. Nets are routed one at a time, and after a failure every net is ripped up and the failed one moves earlier, in an order not yet tried, for at most 10 passes.
+
+`evf synth` routes the ranked orders of a cell in turn with these margins and keeps the first that routes. Where none of the orders it tries routes with every via pad clear, it routes them again with the pad margin as a cost rather than a bar, keeps the first that routes, and the cell's report says so. The yield report then lists each via pad that came within the margin, marked `no free track`, and so does it for each li1 pair on neighbouring tracks that the router kept.
 
 `make pins` checks the pins from outside. OpenROAD places every row cell in all four orientations in two rows of `evf16site` beside `tap_2`, ties each signal pin to a port of its own, and routes them with `detailed_route` on li1 to met5. The target fails when a pin has no access point, or when a violation or an unrouted net is left.
 
@@ -34,6 +36,8 @@ The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, and
 | `evf16__einvp_8` | 12 | 30.029 | `sky130_fd_sc_hd__einvp_8` | 18 | 22.522 | 1.33 |
 | `evf16__ebufn_8` | 13 | 32.531 | `sky130_fd_sc_hd__ebufn_8` | 21 | 26.275 | 1.24 |
 | `evf16__mux2i_4` | 11 | 27.526 | `sky130_fd_sc_hd__mux2i_4` | 18 | 22.522 | 1.22 |
+
+The yield margin between tracks costs no cell a site. With via pads, rails and pins held and lone pads stacked, inv_4 and einvp_8 keep their widths (einvp_8 at its fourth-ranked order rather than its first), and mux2i_4, ebufn_8 and dfxtp_4 keep theirs because they route without the pad margin, which leaves their via pads within it (the reports of `make views` on the working tree before the commit that stacks the lone pads).
 
 mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. Its 200 orders with no diffusion break place at 11 to 15 sites (`euler.rank` on its fingers, run outside the repository on the working tree before commit 8997690). The one ranked first, which routes, is 11 sites wide. It puts A0 over A1 and A1 over A0 in split data columns, each pair between two whole S_B or S columns, with the S inverter last, so that N runs VGND, n0, Y, n0, VGND, n1, Y, n1, VGND, S_B and P runs VPWR, p1, Y, p1, VPWR, p0, Y, p0, VPWR, S_B. It has 7 poly contacts with one licon (its report in `reports/cells/`). Before pairing was searched, the orderer paired every finger with one of the same gate, which took one diffusion break and 13 sites.
 
@@ -117,7 +121,7 @@ The planted fault `contact_removed` (`tests/faults/contact_removed.patch`) makes
 
 `dfxtp_4` is a positive-edge D flip-flop of clocked inverters with no transmission gate: a clock inverter pair, a master stage that is transparent while CLK is low and holds through a clocked feedback inverter, a slave stage that is transparent while CLK is high with its own, and an output inverter at drive 4. A cell file names its clock with `clocked_on = "CLK"` beside `function = "Q = D"`, and its Liberty cell gets an `ff` group.
 
-It takes 21 sites (52.55 um2) against 19 of the kit's `sky130_fd_sc_hd__dfxtp_4`, with one diffusion break and 15 poly contacts with one licon. Its first 18 ranked orders fail to route, each on one of the nets M0, M1, S0, S1, clkpos, clkneg and D, and the 19th routes in four passes (`reports/cells/evf16__dfxtp_4.txt`). Each order gets 10 rip-up passes, so the 18 that fail take most of the cell's synthesis time, and `make lef` draws all seven cells in under three minutes on 8 cores.
+It takes 21 sites (52.55 um2) against 19 of the kit's `sky130_fd_sc_hd__dfxtp_4`, with one diffusion break and 15 poly contacts with one licon. None of its first 24 ranked orders routes with the via pad margin, nor without it once the lone gates' pads are stacked, because each stacked pad closes track 6 at its gate and two nets can cross only there. The orders ranked without stacked licons are then tried without the pad margin, and the 19th routes, the same order and width as before the margin (`reports/cells/evf16__dfxtp_4.txt`, design review case Y4). Each order gets 10 rip-up passes, so the 66 that fail take most of the cell's synthesis time, about three and a half minutes on one core.
 
 ## Quick start
 
