@@ -316,7 +316,7 @@ Two rounds of reading the plan found the cases below. The first round found case
      - With the via pad margin, none of the first 24 ranked orders of mux2i_4 and ebufn_8 routes, nor any of the 200 orders of mux2i_4, and an empty half site at any one joint of mux2i_4's first three orders does not help. A router that negotiated shared nodes over 40 to 100 passes (PathFinder, tried outside the repository on the working tree after commit e99419c) left a pair of nets crossing on met1 on every pass, even with eight empty half sites added, because li1 is closed beside every strip and pad, so two nets can cross only on track 6 of the middle band. With stacked pads, which close track 6 at each lone gate, only the 104th of dfxtp_4's first 120 ranked orders routes without the pad margin, at 22 sites (a scan outside the repository on the same working tree).
      - high
      - ``evf synth`` routes the first 24 ranked orders with the margin, then again with the pad margin as no bar, then the orders ranked without stacked licons, and the cell's report names the stage. The yield report marks each via pad within the margin ``no free track``. mux2i_4 and ebufn_8 keep their pads within the margin, and dfxtp_4 keeps its one-licon pads, each a row on ``signoff/pending``.
-     - The synthesis reports in ``reports/cells/`` and the yield reports in ``reports/yield/`` (``make views`` on the working tree before the commit that adds this row). ``tests/test_synth.py::test_an_order_that_cannot_route_gives_way_to_the_next``.
+     - The synthesis reports in ``reports/cells/`` and the yield reports in ``reports/yield/`` (``make views`` on the working tree before commit 8067000). ``tests/test_synth.py::test_an_order_that_cannot_route_gives_way_to_the_next``.
    * - Y5
      - The yield report named an unlabelled net by the corner of its first shape (``sd@4.445,0.300``), which a designer cannot read beside the schematic.
      - low

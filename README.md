@@ -37,7 +37,7 @@ The sites and areas below are those of `lef/evf16.lef` and `reports/cells/`, and
 | `evf16__ebufn_8` | 13 | 32.531 | `sky130_fd_sc_hd__ebufn_8` | 21 | 26.275 | 1.24 |
 | `evf16__mux2i_4` | 11 | 27.526 | `sky130_fd_sc_hd__mux2i_4` | 18 | 22.522 | 1.22 |
 
-The yield margin between tracks costs no cell a site. With via pads, rails and pins held and lone pads stacked, inv_4 and einvp_8 keep their widths (einvp_8 at its fourth-ranked order rather than its first), and mux2i_4, ebufn_8 and dfxtp_4 keep theirs because they route without the pad margin, which leaves their via pads within it (the reports of `make views` on the working tree before the commit that stacks the lone pads).
+The yield margin between tracks costs no cell a site. With via pads, rails and pins held and lone pads stacked, inv_4 and einvp_8 keep their widths (einvp_8 at its fourth-ranked order rather than its first), and mux2i_4, ebufn_8 and dfxtp_4 keep theirs because they route without the pad margin, which leaves their via pads within it (the reports of `make views` on the working tree before commit 8067000).
 
 mux2i_4 is two clocked inverters on Y. The data gates sit next to Y and the select and its complement next to the supplies, as in the kit's cell, and S has its own inverter at twice the drive-1 size, so that its fingers match the output stage's and no width step arises. Its 200 orders with no diffusion break place at 11 to 15 sites (`euler.rank` on its fingers, run outside the repository on the working tree before commit 8997690). The one ranked first, which routes, is 11 sites wide. It puts A0 over A1 and A1 over A0 in split data columns, each pair between two whole S_B or S columns, with the S inverter last, so that N runs VGND, n0, Y, n0, VGND, n1, Y, n1, VGND, S_B and P runs VPWR, p1, Y, p1, VPWR, p0, Y, p0, VPWR, S_B. It has 7 poly contacts with one licon (its report in `reports/cells/`). Before pairing was searched, the orderer paired every finger with one of the same gate, which took one diffusion break and 13 sites.
 

@@ -45,4 +45,4 @@ The plan's estimate for the whole library is about 49 minutes on 2 cores, most o
 
 ## Yield margin between tracks
 
-With via pads, rails and pins held against other nets' met1, dfxtp_4 tries 66 ranked orders before one routes: 24 with the via pad margin, 24 without it, and 18 of the orders ranked without stacked licons before the 19th routes. `evf synth` took 212.6 s and 246.0 s for it in two `make -j8 gds` runs on the working tree before the commit that adds this section, where the whole of `make gds` took 211 s on 8 cores at commit 3e507af (the table above), and 27 to 33 s for mux2i_4 and ebufn_8, which each try 24 orders with the margin first. The other cells take 7 to 14 s each. `make gds` runs the cells one after another, so on 8 cores it takes about the sum, some 5 minutes, and the sign-off's three faults that run `make gds` in a copy draw every cell again. These are figures of single synthesis runs. `.ci/time-steps` was not run on this change on either 8 or 2 cores, so the table above still gives the runs at commit 3e507af, and the 2-core total is expected to pass 48 minutes by about four times the growth of `make gds`. The next change makes room before a cell is added.
+With via pads, rails and pins held against other nets' met1, dfxtp_4 tries 66 ranked orders before one routes: 24 with the via pad margin, 24 without it, and 18 of the orders ranked without stacked licons before the 19th routes. `evf synth` took 212.6 s and 246.0 s for it in two `make -j8 gds` runs on the working tree before commit 8067000, where the whole of `make gds` took 211 s on 8 cores at commit 3e507af (the table above), and 27 to 33 s for mux2i_4 and ebufn_8, which each try 24 orders with the margin first. The other cells take 7 to 14 s each. `make gds` runs the cells one after another, so on 8 cores it takes about the sum, some 5 minutes, and the sign-off's three faults that run `make gds` in a copy draw every cell again. These are figures of single synthesis runs. `.ci/time-steps` was not run on this change on either 8 or 2 cores, so the table above still gives the runs at commit 3e507af, and the 2-core total is expected to pass 48 minutes by about four times the growth of `make gds`. The next change makes room before a cell is added.
