@@ -1,21 +1,21 @@
 # Timing of the routed shared bus
 
-Written by `make block` (flow/sta.tcl) at commit da6b710-dirty, from the routed netlist with the parasitics that OpenROAD extracted and `flow/bus8.sdc`: a 10 ns clock on `clk`, propagated through the routed clock net, 2 ns of input and output delay against it, inputs driven by `evf16__inv_4` and 20 fF on each output.
+Written by `make block` (flow/sta.tcl) at commit 8ef17a7, from the routed netlist with the parasitics that OpenROAD extracted and `flow/bus8.sdc`: a 10 ns clock on `clk`, propagated through the routed clock net, 2 ns of input and output delay against it, inputs driven by `evf16__inv_4` and 20 fF on each output.
 
 | corner | Liberty | check | kind | worst path | slack (ns) |
 | --- | --- | --- | --- | --- | --- |
-| tt | `evf16__tt_025C_1v80.lib` | setup | input to register | `d1[2]` to `_036_/D` | 8.236 |
-| tt | `evf16__tt_025C_1v80.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.640 |
-| tt | `evf16__tt_025C_1v80.lib` | setup | input to output | `sel` to `rdata[7]` | 5.571 |
-| tt | `evf16__tt_025C_1v80.lib` | hold | input to register | `en1` to `_059_/D` | 1.616 |
-| tt | `evf16__tt_025C_1v80.lib` | hold | register to output | `_032_/Q` to `rdata[6]` | 2.820 |
-| tt | `evf16__tt_025C_1v80.lib` | hold | input to output | `sel` to `rdata[1]` | 4.275 |
-| ss | `evf16__ss_100C_1v60.lib` | setup | input to register | `d3[3]` to `_053_/D` | 8.303 |
-| ss | `evf16__ss_100C_1v60.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.060 |
-| ss | `evf16__ss_100C_1v60.lib` | setup | input to output | `sel` to `rdata[7]` | 5.395 |
-| ss | `evf16__ss_100C_1v60.lib` | hold | input to register | `en1` to `_059_/D` | 1.468 |
-| ss | `evf16__ss_100C_1v60.lib` | hold | register to output | `_032_/Q` to `rdata[6]` | 3.186 |
-| ss | `evf16__ss_100C_1v60.lib` | hold | input to output | `sel` to `rdata[6]` | 4.403 |
+| tt | `evf16__tt_025C_1v80.lib` | setup | input to register | `d1[2]` to `_036_/D` | 8.221 |
+| tt | `evf16__tt_025C_1v80.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.625 |
+| tt | `evf16__tt_025C_1v80.lib` | setup | input to output | `sel` to `rdata[7]` | 5.569 |
+| tt | `evf16__tt_025C_1v80.lib` | hold | input to register | `d1[4]` to `_038_/D` | 1.624 |
+| tt | `evf16__tt_025C_1v80.lib` | hold | register to output | `_029_/Q` to `rdata[3]` | 2.813 |
+| tt | `evf16__tt_025C_1v80.lib` | hold | input to output | `sel` to `rdata[4]` | 4.273 |
+| ss | `evf16__ss_100C_1v60.lib` | setup | input to register | `d1[2]` to `_036_/D` | 8.287 |
+| ss | `evf16__ss_100C_1v60.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.042 |
+| ss | `evf16__ss_100C_1v60.lib` | setup | input to output | `sel` to `rdata[7]` | 5.392 |
+| ss | `evf16__ss_100C_1v60.lib` | hold | input to register | `d1[4]` to `_038_/D` | 1.479 |
+| ss | `evf16__ss_100C_1v60.lib` | hold | register to output | `_029_/Q` to `rdata[3]` | 3.176 |
+| ss | `evf16__ss_100C_1v60.lib` | hold | input to output | `sel` to `rdata[4]` | 4.402 |
 
 | cell | count |
 | --- | --- |
@@ -41,11 +41,11 @@ Corner: tt
    0.000    0.000   clock clk (rise edge)
    0.000    0.000   clock network delay (propagated)
    2.000    2.000 ^ input external delay
-   0.181    2.181 ^ sel (in)
-   0.196    2.377 ^ _077_/Y (evf16__mux2i_4)
-   0.051    2.428 v _076_/Y (evf16__inv_4)
-   0.000    2.429 v rdata[7] (out)
-            2.429   data arrival time
+   0.183    2.183 ^ sel (in)
+   0.196    2.380 ^ _077_/Y (evf16__mux2i_4)
+   0.051    2.431 v _076_/Y (evf16__inv_4)
+   0.000    2.431 v rdata[7] (out)
+            2.431   data arrival time
 
   10.000   10.000   clock clk (rise edge)
    0.000   10.000   clock network delay (propagated)
@@ -54,16 +54,16 @@ Corner: tt
             8.000   data required time
 -----------------------------------------------------------
             8.000   data required time
-           -2.429   data arrival time
+           -2.431   data arrival time
 -----------------------------------------------------------
-            5.571   slack (MET)
+            5.569   slack (MET)
 ```
 
 ## Worst path of all, hold at tt
 
 ```
-Startpoint: en1 (input port clocked by clk)
-Endpoint: _059_ (rising edge-triggered flip-flop clocked by clk)
+Startpoint: d1[4] (input port clocked by clk)
+Endpoint: _038_ (rising edge-triggered flip-flop clocked by clk)
 Path Group: clk
 Path Type: min
 Corner: tt
@@ -73,21 +73,21 @@ Corner: tt
    0.000    0.000   clock clk (rise edge)
    0.000    0.000   clock network delay (propagated)
    2.000    2.000 v input external delay
-   0.005    2.005 v en1 (in)
-   0.000    2.005 v _059_/D (evf16__dfxtp_4)
+   0.005    2.005 v d1[4] (in)
+   0.000    2.005 v _038_/D (evf16__dfxtp_4)
             2.005   data arrival time
 
    0.000    0.000   clock clk (rise edge)
-   0.315    0.315   clock network delay (propagated)
-   0.000    0.315   clock reconvergence pessimism
-            0.315 ^ _059_/CLK (evf16__dfxtp_4)
-   0.073    0.388   library hold time
-            0.388   data required time
+   0.309    0.309   clock network delay (propagated)
+   0.000    0.309   clock reconvergence pessimism
+            0.309 ^ _038_/CLK (evf16__dfxtp_4)
+   0.073    0.381   library hold time
+            0.381   data required time
 -----------------------------------------------------------
-            0.388   data required time
+            0.381   data required time
            -2.005   data arrival time
 -----------------------------------------------------------
-            1.616   slack (MET)
+            1.624   slack (MET)
 ```
 
 ## Clock latency at tt
@@ -97,19 +97,19 @@ Clock clk
 rise -> rise
     min     max
   0.000   0.000 source latency
-  0.293         network latency _032_/CLK
-          0.316 network latency _057_/CLK
+  0.286         network latency _028_/CLK
+          0.309 network latency _053_/CLK
 ---------------
-  0.293   0.316 latency
+  0.286   0.309 latency
           0.023 skew
 
 fall -> fall
     min     max
   0.000   0.000 source latency
-  0.155         network latency _032_/CLK
-          0.177 network latency _057_/CLK
+  0.150         network latency _028_/CLK
+          0.173 network latency _053_/CLK
 ---------------
-  0.155   0.177 latency
+  0.150   0.173 latency
           0.023 skew
 ```
 
@@ -127,11 +127,11 @@ Corner: ss
    0.000    0.000   clock clk (rise edge)
    0.000    0.000   clock network delay (propagated)
    2.000    2.000 ^ input external delay
-   0.231    2.231 ^ sel (in)
-   0.291    2.522 ^ _077_/Y (evf16__mux2i_4)
-   0.083    2.605 v _076_/Y (evf16__inv_4)
-   0.000    2.605 v rdata[7] (out)
-            2.605   data arrival time
+   0.234    2.234 ^ sel (in)
+   0.291    2.525 ^ _077_/Y (evf16__mux2i_4)
+   0.083    2.608 v _076_/Y (evf16__inv_4)
+   0.000    2.608 v rdata[7] (out)
+            2.608   data arrival time
 
   10.000   10.000   clock clk (rise edge)
    0.000   10.000   clock network delay (propagated)
@@ -140,16 +140,16 @@ Corner: ss
             8.000   data required time
 -----------------------------------------------------------
             8.000   data required time
-           -2.605   data arrival time
+           -2.608   data arrival time
 -----------------------------------------------------------
-            5.395   slack (MET)
+            5.392   slack (MET)
 ```
 
 ## Worst path of all, hold at ss
 
 ```
-Startpoint: en1 (input port clocked by clk)
-Endpoint: _059_ (rising edge-triggered flip-flop clocked by clk)
+Startpoint: d1[4] (input port clocked by clk)
+Endpoint: _038_ (rising edge-triggered flip-flop clocked by clk)
 Path Group: clk
 Path Type: min
 Corner: ss
@@ -159,21 +159,21 @@ Corner: ss
    0.000    0.000   clock clk (rise edge)
    0.000    0.000   clock network delay (propagated)
    2.000    2.000 v input external delay
-   0.008    2.008 v en1 (in)
-   0.000    2.008 v _059_/D (evf16__dfxtp_4)
+   0.008    2.008 v d1[4] (in)
+   0.000    2.008 v _038_/D (evf16__dfxtp_4)
             2.008   data arrival time
 
    0.000    0.000   clock clk (rise edge)
-   0.400    0.400   clock network delay (propagated)
-   0.000    0.400   clock reconvergence pessimism
-            0.400 ^ _059_/CLK (evf16__dfxtp_4)
-   0.140    0.539   library hold time
-            0.539   data required time
+   0.392    0.392   clock network delay (propagated)
+   0.000    0.392   clock reconvergence pessimism
+            0.392 ^ _038_/CLK (evf16__dfxtp_4)
+   0.138    0.529   library hold time
+            0.529   data required time
 -----------------------------------------------------------
-            0.539   data required time
+            0.529   data required time
            -2.008   data arrival time
 -----------------------------------------------------------
-            1.468   slack (MET)
+            1.479   slack (MET)
 ```
 
 ## Clock latency at ss
@@ -183,18 +183,18 @@ Clock clk
 rise -> rise
     min     max
   0.000   0.000 source latency
-  0.377         network latency _032_/CLK
-          0.400 network latency _057_/CLK
+  0.369         network latency _028_/CLK
+          0.392 network latency _053_/CLK
 ---------------
-  0.377   0.400 latency
+  0.369   0.392 latency
           0.023 skew
 
 fall -> fall
     min     max
   0.000   0.000 source latency
-  0.236         network latency _032_/CLK
-          0.259 network latency _057_/CLK
+  0.230         network latency _028_/CLK
+          0.253 network latency _053_/CLK
 ---------------
-  0.236   0.259 latency
+  0.230   0.253 latency
           0.023 skew
 ```
