@@ -15,7 +15,6 @@ EMPTY = "empty"
 WIDTH_STEP = "width step"
 PAD_NEIGHBOUR = "pad beside a pad of another net"
 BREAK = "diffusion break"
-ROOM = "room for routes"
 
 KINDS = ("nmos", "pmos")
 ROWS = {"nmos": "n", "pmos": "p"}
@@ -568,18 +567,13 @@ def _joins(gaps, gates, slots):
     return joins
 
 
-def place(name, order, template, ports=(), room=(), stack=True):
+def place(name, order, template, ports=(), stack=True):
     """Put every gate and diffusion node on its half site, with poly bars and contacts;
-    room names joints (by gate index) that take an empty half site for the router, and
     stack False leaves every bar without a stacked licon"""
     ports = set(ports)
     _check(name, order)
     counts, gates = _terminal_counts(order)
     sequence, joints = _gate_sequence(order, counts, gates, ports)
-    for index in room:
-        if index >= len(joints) or joints[index] is None:
-            raise PlaceError(f"{name}: joint {index} is not between two gates of a chain")
-        joints[index].reason = joints[index].reason or ROOM
     rows = tuple(template.middle.poly_contact_rows)
     gate_columns = [column for _, column in sequence]
     gaps = _gaps(order)

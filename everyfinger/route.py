@@ -17,7 +17,7 @@ SUPPLY = {"nmos": "VGND", "pmos": "VPWR"}
 WELLS = ("VNB", "VPB")
 # Costs per step: a horizontal step is half a site, a vertical one a track
 COST = {"li1_step": 0.5, "li1_rise": 1.0, "met1_step": 1.5, "met1_rise": 3.0, "via": 8.0,
-        "crowd": 4.0, "margin": 0.0}
+        "crowd": 4.0}
 RIP_UP_PASSES = 10
 
 
@@ -313,8 +313,7 @@ class _Pass:
 
     def __init__(self, grid, margin=True):
         self.grid = grid
-        # Whether via pads keep the yield margin from other nets' met1 and the rails, or only
-        # pay for each place where they do not
+        # Whether via pads keep the yield margin from other nets' met1 and the rails
         self.margin = margin
         self.taken = {}
         # li1 nodes that a route draws whole: the ends of li1 wires and of vias
@@ -463,12 +462,8 @@ class _Pass:
             if a[0] != b[0]:
                 if not self.via_free(a[1], a[2], net):
                     return None
-                if not self.margin:
-                    cost += COST["margin"] * len(self.pad_clashes(a[1], a[2], net))
             for node in (a, b):
                 cost += COST["crowd"] / 2 * self.crowded_cost(node, net)
-            if not self.margin and self.other(self.pads, b, net):
-                cost += COST["margin"]
             return cost
 
         return _astar(graph, sorted(tree), set(target), usable, weight, _heuristic(target))
@@ -571,7 +566,7 @@ class _Pass:
 
 def route(placement, template, margin=True):
     """Route every net; with margin False, via pads may come within the yield margin of other
-    nets' met1 and of the rails, at a cost, and the routing lists where they do"""
+    nets' met1 and of the rails, and the routing lists where they do"""
     routing, grid = _build(placement, template)
     ports = [net for net in placement.ports if net not in SUPPLY.values() and net not in WELLS]
     for net in ports:

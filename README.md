@@ -24,7 +24,7 @@ A column with a finger in one row only leaves a gap in the other row. Where the 
 
 The router works on a grid of half sites and tracks, on li1 and met1. Every strip, strap, rail and pad holds the li1 nodes that a wire of another net could not use with li.3 plus the margin to spare, which for a pad is rows k - 1 to k + 1 on its own column and both neighbours. Two nets never run on neighbouring half sites of one row, on either layer, and vias of different nets keep one node apart. An mcon's met1 pad is 0.29 x 0.23 um, so met1 of another net on the next track would come 0.155 um from it, where m1.2 plus the margin needs 0.17 um. Every via therefore holds the met1 of its own column and both neighbours on the tracks above and below, and the rails count as met1 of their nets on tracks 0 and 15, so a signal's via never sits on track 1 or 14. A pin is an li1 shape on a pin track crossing, and it holds the met1 of its own node and of the nodes 0.23 um to either side, on its own track and the tracks above and below, so that a router outside the cell can drop an mcon on it with the margin. A pin therefore never sits on track 1 or 14 either. Two li1 wires of different nets on neighbouring tracks are 0.17 um apart (li.3 exactly), so each net is first routed clear of other nets' li1 on the tracks beside it, and only where no such route exists with the fewest such places. Nets are routed one at a time, and after a failure every net is ripped up and the failed one moves earlier, in an order not yet tried, for at most 10 passes.
 
-`evf synth` routes the ranked orders of a cell in turn with these margins and keeps the first that routes. Where none of the orders it tries routes with every via pad clear, it routes them again with the pad margin as a cost rather than a bar, keeps the first that routes, and the cell's report says so. The yield report then lists each via pad that came within the margin, marked `no free track`, and so does it for each li1 pair on neighbouring tracks that the router kept.
+`evf synth` routes the ranked orders of a cell in turn with these margins and keeps the first that routes. Where none of the orders it tries routes with every via pad clear, it routes them again without the pad margin, keeps the first that routes, and the cell's report says so. The yield report then lists each via pad that came within the margin, marked `no free track`, and so does it for each li1 pair on neighbouring tracks that the router kept.
 
 `make pins` checks the pins from outside. OpenROAD places every row cell in all four orientations in two rows of `evf16site` beside `tap_2`, ties each signal pin to a port of its own, and routes them with `detailed_route` on li1 to met5. The target fails when a pin has no access point, or when a violation or an unrouted net is left.
 
