@@ -102,7 +102,8 @@ views: all
 	mkdir -p reports/block
 	cp $(BLOCK)/timing.md reports/block/
 
-# Off-state capacitance of each three-state cell against its hand value, and its disable delays against a second simulation
+# Off-state capacitance of each three-state cell against its hand value, its disable delays against a second
+# simulation, and its enable delays against a second simulation from the settled disabled driver
 three-state: $(LIBS) | $(ENV)
 	$(EVF) three-state
 

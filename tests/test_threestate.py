@@ -152,6 +152,75 @@ def test_bad_simulated_delay(printed, message):
         threestate.simulated_delay(printed, "run")
 
 
+# Second simulation of an enable delay
+
+def enable_arc(driven, enabling=1):
+    sense = arcs.POSITIVE if enabling else arcs.NEGATIVE
+    return arcs.Arc("TE", "Z", sense, (("A", 1 - driven),), arcs.ENABLE, enabling, driven)
+
+
+def test_enable_deck():
+    cases = [threestate.EnableCase(enable_arc(1), 1.5, 0.001, 0.525),
+             threestate.EnableCase(enable_arc(0, enabling=0), 0.6, 0.01, 0.75)]
+    text = threestate.enable_deck("evft__einv_1", "/cells/einv.spice", ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
+                                  cases, CORNER, "/pdk")
+
+    # Each case has a copy of the cell, disabled at the operating point with Z held at the other rail
+    assert "xdut0 a_0 te_0 0 0 vdd vdd z_0 evft__einv_1" in text
+    assert "xdut1 a_1 te_1 0 0 vdd vdd z_1 evft__einv_1" in text
+    assert "vin0_a a_0 0 0\n" in text and "vin1_a a_1 0 1.8\n" in text
+    assert "venable0 te_0 0 pwl(0 0 0.25n 0 2.75n 1.8)" in text
+    assert "venable1 te_1 0 pwl(0 1.8 0.25n 1.8 1.25n 0)" in text
+    assert "vrail0 rail0 0 0\n" in text and "vrail1 rail1 0 1.8\n" in text
+    assert "cz0 z_0 0 0.001p" in text and "cz1 z_1 0 0.01p" in text
+    assert "vgrip grip 0 pwl(0 1 0.05n 1 0.051n 0)" in text
+    assert ".model grip sw vt=0.5 vh=0.2 ron=5000 roff=1e15" in text
+
+    # The window is the longer case's, the step the shorter ramp's or settling time's
+    assert "tran 2.625e-05n 3.275n 0 0.0002625n" in text
+    assert "meas tran middle0 when v(te_0)=0.9 rise=1" in text and "meas tran reached0 when v(z_0)=0.9 rise=1" in text
+    assert "meas tran middle1 when v(te_1)=0.9 fall=1" in text and "meas tran reached1 when v(z_1)=0.9 fall=1" in text
+    assert "meas tran z_end1 find v(z_1) at=3.275n" in text
+    assert "print before1 after1 delay1" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_enable_deck_window_in_either_order(order):
+    """The longest case sets the window and the shortest ramp or settling time the step, wherever each stands"""
+    cases = [threestate.EnableCase(enable_arc(1), 1.5, 0.001, 0.525),
+             threestate.EnableCase(enable_arc(0), 0.01, 0.3, 8.0)][::order]
+    text = threestate.enable_deck("evft__einv_1", "/cells/einv.spice", ("A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"),
+                                  cases, CORNER, "/pdk")
+    step = 0.01 / 0.6 / 2000
+    assert f"tran {step / 10:.9g}n {0.25 + 0.01 / 0.6 + 8.0:.9g}n 0 {step:.9g}n" in text
+
+
+ENABLE_PRINTED = "before0 = 0.0\nafter0 = 1.8\ndelay0 = 3.1e-11\nbefore1 = 1.8\nafter1 = 0.0\ndelay1 = -6e-12\n"
+
+
+def test_enable_figures_are_read_in_ns():
+    assert threestate.enable_figure(ENABLE_PRINTED, 0, enable_arc(1), 1.8, "run") == pytest.approx(0.031)
+    assert threestate.enable_figure(ENABLE_PRINTED, 1, enable_arc(0), 1.8, "run") == pytest.approx(-0.006)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("before0 = 0.0", "before0 = 0.0179"), None),
+    (("before0 = 0.0", "before0 = 0.0181"), "Z is at 0.0181 V as the enable moves"),
+    (("after0 = 1.8", "after0 = 1.7821"), None),
+    (("after0 = 1.8", "after0 = 1.7819"), "Z is at 1.782 V at the end"),
+    (("before0 = 0.0\n", ""), "printed 0 before0s"),
+    (("delay0 = 3.1e-11", "delay0 = later"), "printed the delay0 'later', which is not a number"),
+    (("delay0 = 3.1e-11", "delay0 = 3.1e-11\ndelay0 = 3.1e-11"), "printed 2 delay0s"),
+])
+def test_enable_levels_and_bad_printing(change, message):
+    printed = ENABLE_PRINTED.replace(*change)
+    if message is None:
+        assert threestate.enable_figure(printed, 0, enable_arc(1), 1.8, "run") == pytest.approx(0.031)
+        return
+    with pytest.raises(CharacteriseError, match=message):
+        threestate.enable_figure(printed, 0, enable_arc(1), 1.8, "run")
+
+
 # Bands
 
 @pytest.mark.parametrize("value, reference, band, floor, passed", [
@@ -185,6 +254,41 @@ def test_einvp_8_matches_its_references(tmp_path):
         print(row.text())
     assert [row.passed for row in rows] == [True, True, True]
     assert sorted(row.figure.split()[2] for row in rows[1:]) == ["0", "1"]
+
+
+def test_einvp_8_enable_matches_the_settled_start(tmp_path):
+    _need_extracted()
+    corner = CORNERS["tt"]
+    rows = threestate.check_enable(function.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
+                                   EXTRACTED, lef.pdk_root(), tmp_path, run.find_ngspice())
+    for row in rows:
+        print(row.text())
+    assert [row.figure.split()[4] for row in rows] == ["1", "0"]
+    assert [row.passed for row in rows] == [True, True]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("timing_type : three_state_enable ;", "timing_type : three_state_enabled ;"), "has no enable arc from TE"),
+    (("cell_fall (", "cell_falls ("), "holds 0 cell_fall"),
+    (('index_1 ("0.01, 0.05, 0.2, 0.6, 1.5")', 'index_1 ("0.01, 0.05, 0.6, 0.2, 1.5")'), "does not increase"),
+    (('index_2 ("0.001, 0.01, 0.04, 0.1, 0.3")', 'index_2 ("0.001, 0.001, 0.04, 0.1, 0.3")'), "does not increase"),
+])
+def test_garbled_enable_tables_fail(tmp_path, change, message):
+    """Each change is made in einvp_8's enable arc only, and the check stops before it simulates"""
+    _need_extracted()
+    corner = CORNERS["tt"]
+    source = (ROOT / "lib" / corner.lib_name).read_text()
+    cell = source.index('cell ("evf16__einvp_8")')
+    arc = source.index("timing_type : three_state_enable ;", cell)
+    start = source.rindex("timing ()", cell, arc)
+    end = source.index("timing ()", arc)
+    broken = source[:start] + source[start:end].replace(*change) + source[end:]
+    assert broken != source
+    path = tmp_path / corner.lib_name
+    path.write_text(broken)
+    with pytest.raises(CharacteriseError, match=message):
+        threestate.check_enable(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
+                                tmp_path / "run", "no-ngspice")
 
 
 @pytest.mark.parametrize("attribute, message", [
@@ -330,25 +434,30 @@ def test_device_capacitance_needs_every_printed_value(extracted):
 # The command, with the simulations left out. Its progress lines are flushed as they are printed, and no
 # test can tell when a line reaches the terminal, so the flush itself is not checked.
 
-def _command(monkeypatch, tmp_path, passed, names=()):
+def _command(monkeypatch, tmp_path, passed, names=(), enable_passed=True):
     monkeypatch.setattr(run, "find_ngspice", lambda: "ngspice")
     monkeypatch.setattr(lef, "pdk_root", lambda: Path("/pdk"))
     seen = []
 
     def check_cell(cell, *arguments):
-        seen.append(cell.name)
+        seen.append((cell.name, "cell"))
         return [threestate.Row(cell.name, "tt", "Z figure", 1.0 if passed else 2.0, 1.0, 0.05, "ns")]
+
+    def check_enable(cell, *arguments):
+        seen.append((cell.name, "enable"))
+        return [threestate.Row(cell.name, "tt", "Z enable", 1.0 if enable_passed else 2.0, 1.0, 0.05, "ns")]
     monkeypatch.setattr(threestate, "check_cell", check_cell)
+    monkeypatch.setattr(threestate, "check_enable", check_enable)
     status = threestate.main([*names, "--build", str(tmp_path)])
-    return status, seen
+    return status, [name for name, _ in seen]
 
 
-@pytest.mark.parametrize("passed, status", [(True, 0), (False, 1)])
-def test_command_status_follows_the_rows(monkeypatch, tmp_path, capsys, passed, status):
-    found, seen = _command(monkeypatch, tmp_path, passed)
+@pytest.mark.parametrize("passed, enable_passed, status", [(True, True, 0), (False, True, 1), (True, False, 1)])
+def test_command_status_follows_the_rows(monkeypatch, tmp_path, capsys, passed, enable_passed, status):
+    found, seen = _command(monkeypatch, tmp_path, passed, enable_passed=enable_passed)
     print(capsys.readouterr())
     assert found == status
-    assert sorted(set(seen)) == ["evf16__ebufn_8", "evf16__einvp_8"] and len(seen) == 4
+    assert sorted(set(seen)) == ["evf16__ebufn_8", "evf16__einvp_8"] and len(seen) == 8
 
 
 def test_command_refuses_a_cell_without_a_three_state_output(monkeypatch, tmp_path, capsys):

@@ -20,6 +20,16 @@ DELAY_FLOOR_NS = 0.002
 STEPS_PER_RAMP = 2000
 AFTER_RAMP_NS = 1.0
 
+# Second simulation of an enable delay: Z is held at the other rail through a resistor from the
+# operating point of the disabled driver until the hold opens, and the enable moves a while after
+ENABLE_HOLD_OHM = 5000.0
+ENABLE_HOLD_NS = 0.05
+ENABLE_RELEASE_NS = 0.2
+
+# Z must be within this share of the swing of the other rail as the enable moves, and of its driven
+# rail at the end of the window
+ENABLE_SETTLED = 0.01
+
 DEVICE_KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 FIGURE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
@@ -269,19 +279,24 @@ def turn_off_deck(cell_name, extracted_path, ports, arc, corner, pdk_root, slew)
     return "\n".join(lines) + "\n"
 
 
-def simulated_delay(printed_text, what):
-    """The delay in ns that a turn-off deck printed"""
+def simulated_figure(printed_text, name, what):
+    """The one value that a deck printed as name = value"""
     found = [match[2] for match in (FIGURE.match(line.strip()) for line in printed_text.splitlines())
-             if match and match[1] == "delay"]
+             if match and match[1] == name]
     if len(found) != 1:
-        raise CharacteriseError(f"{what}: ngspice printed {len(found)} delays, expected 1")
+        raise CharacteriseError(f"{what}: ngspice printed {len(found)} {name}s, expected 1")
     try:
         value = float(found[0])
     except ValueError:
-        raise CharacteriseError(f"{what}: ngspice printed the delay '{found[0]}', which is not a number") from None
+        raise CharacteriseError(f"{what}: ngspice printed the {name} '{found[0]}', which is not a number") from None
     if not math.isfinite(value):
-        raise CharacteriseError(f"{what}: ngspice printed the delay {value}")
-    return value / 1e-9
+        raise CharacteriseError(f"{what}: ngspice printed the {name} {value}")
+    return value
+
+
+def simulated_delay(printed_text, what):
+    """The delay in ns that a turn-off deck printed"""
+    return simulated_figure(printed_text, "delay", what) / 1e-9
 
 
 def turn_off_delay(cell_name, extracted_path, ports, arc, corner, pdk_root, slew, folder, ngspice):
@@ -292,6 +307,88 @@ def turn_off_delay(cell_name, extracted_path, ports, arc, corner, pdk_root, slew
     (folder / "turn_off.sp").write_text(turn_off_deck(cell_name, extracted_path, ports, arc, corner, pdk_root, slew))
     what = f"{cell_name} {arc.label()} at {corner.name}"
     return simulated_delay(run.batch(ngspice, folder, "turn_off.sp", what), what)
+
+
+@dataclass(frozen=True)
+class EnableCase:
+    arc: object
+    slew: float        # ns, 20% to 80%
+    load: float        # pF
+    settle_ns: float   # time after the ramp
+
+
+def enable_deck(cell_name, extracted_path, ports, cases, corner, pdk_root):
+    """A deck in which ngspice's own measurements give enable delays from a settled disabled driver.
+
+    Each case drives its own copy of the cell. The operating point has each enable at its disabling
+    level and each Z held at the other rail through ENABLE_HOLD_OHM. The holds open at ENABLE_HOLD_NS,
+    and ENABLE_RELEASE_NS later the enables move in straight ramps. A delay runs from the enable's 50%
+    crossing to Z's, and is printed as delayN beside Z's level before the edge and at the end."""
+    vdd = corner.vdd
+    start = ENABLE_HOLD_NS + ENABLE_RELEASE_NS
+    ramps = [case.slew / (deck.SLEW_HIGH - deck.SLEW_LOW) for case in cases]
+    stop = max(start + ramp + case.settle_ns for ramp, case in zip(ramps, cases))
+    step = min(min(ramp, case.settle_ns) for ramp, case in zip(ramps, cases)) / STEPS_PER_RAMP
+    lines = [f"* {cell_name} enable delays, written by evf three-state",
+             f'.lib "{Path(pdk_root) / deck.MODELS}" {corner.process}',
+             f".temp {corner.temp:g}",
+             f'.include "{Path(extracted_path).resolve()}"',
+             f"vvdd vdd 0 {vdd:g}",
+             f"vgrip grip 0 pwl(0 1 {ENABLE_HOLD_NS:g}n 1 {ENABLE_HOLD_NS + 0.001:.9g}n 0)",
+             f".model grip sw vt=0.5 vh=0.2 ron={ENABLE_HOLD_OHM:g} roff=1e15",
+             f".option {deck.OPTIONS}"]
+    measures = []
+    for index, (case, ramp) in enumerate(zip(cases, ramps)):
+        arc = case.arc
+
+        # Copy of the cell with its own inputs and output
+        def node(port):
+            name = deck.node(port)
+            return name if name in ("vdd", "0") else f"{name}_{index}"
+        on, off = (vdd, 0.0) if arc.enabling else (0.0, vdd)
+        enable, out = node(arc.related), node(arc.output)
+        lines.append(f"xdut{index} {' '.join(node(port) for port in ports)} {cell_name}")
+        lines += [f"vin{index}_{deck.node(pin)} {node(pin)} 0 {vdd * level:g}" for pin, level in arc.side]
+        lines += [f"venable{index} {enable} 0 pwl(0 {off:g} {start:g}n {off:g} {start + ramp:.9g}n {on:g})",
+                  f"cz{index} {out} 0 {case.load:.9g}p",
+                  f"sgrip{index} {out} rail{index} grip 0 grip",
+                  f"vrail{index} rail{index} 0 {0.0 if arc.driven else vdd:g}"]
+
+        # Meas names differ from the printed ones, because meas prints its own
+        measures += [f"meas tran z_start{index} find v({out}) at={start:g}n",
+                     f"meas tran z_end{index} find v({out}) at={stop:.9g}n",
+                     f"meas tran middle{index} when v({enable})={vdd / 2:.9g} {'rise' if arc.enabling else 'fall'}=1",
+                     f"meas tran reached{index} when v({out})={vdd / 2:.9g} {'rise' if arc.driven else 'fall'}=1 "
+                     f"td={ENABLE_HOLD_NS:g}n",
+                     f"let before{index} = z_start{index}",
+                     f"let after{index} = z_end{index}",
+                     f"let delay{index} = reached{index} - middle{index}",
+                     f"print before{index} after{index} delay{index}"]
+    lines += [".control", f"tran {step / 10:.9g}n {stop:.9g}n 0 {step:.9g}n", *measures, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def enable_delays(cell_name, extracted_path, ports, cases, corner, pdk_root, folder, ngspice):
+    """Each case's enable delay in ns from one simulation of its own"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+    (folder / "enable.sp").write_text(enable_deck(cell_name, extracted_path, ports, cases, corner, pdk_root))
+    printed = run.batch(ngspice, folder, "enable.sp", f"{cell_name} enable delays at {corner.name}")
+    return [enable_figure(printed, index, case.arc, corner.vdd, f"{cell_name} {case.arc.label()} at {corner.name}")
+            for index, case in enumerate(cases)]
+
+
+def enable_figure(printed, index, arc, vdd, what):
+    """One enable delay in ns that an enable deck printed, once Z's level before the edge and at the end
+    is checked"""
+    other, driven = (0.0, vdd) if arc.driven else (vdd, 0.0)
+    for name, level, when in (("before", other, "as the enable moves"), ("after", driven, "at the end")):
+        value = simulated_figure(printed, f"{name}{index}", what)
+        if abs(value - level) > ENABLE_SETTLED * vdd:
+            raise CharacteriseError(f"{what}: Z is at {value:.4g} V {when}, not within "
+                                    f"{ENABLE_SETTLED:.0%} of the swing of {level:g} V")
+    return simulated_figure(printed, f"delay{index}", what) / 1e-9
 
 
 def within(value, reference, band, floor=0.0):
@@ -370,11 +467,52 @@ def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, 
     return rows
 
 
+def check_enable(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, folder, ngspice):
+    """Rows comparing each enable delay at the table's largest slew and smallest load with a second
+    simulation that starts from the settled disabled driver"""
+    grid = setup.read_grid(cell_file)
+    extracted = read_extracted(extracted_path, cell.name)
+    group = liberty.cell_group(liberty_path, cell.name)
+    rows = []
+    for output in cell.outputs:
+        if arcs.three_state_condition(cell, output) is None:
+            continue
+        pin = group.one("pin", output)
+        enables = [arc for arc in arcs.find_arcs(cell) if arc.kind == arcs.ENABLE and arc.output == output]
+        if not enables:
+            raise CharacteriseError(f"{cell.name}: {output} floats but has no enable arc")
+        cases, found = [], []
+        for arc in enables:
+            timing = next((timing for timing in pin.all("timing")
+                           if timing.attributes.get("related_pin") == [arc.related]
+                           and timing.attributes.get("timing_type") == [arcs.ENABLE]), None)
+            if timing is None:
+                raise CharacteriseError(f"{liberty_path}: {cell.name} has no enable arc from {arc.related}")
+            table_name = "cell_rise" if arc.driven else "cell_fall"
+            slews, loads, values = timing.one(table_name).table()
+            if any(later <= earlier for index in (slews, loads) for earlier, later in zip(index, index[1:])):
+                raise CharacteriseError(f"{liberty_path}: {cell.name} enable {table_name} from {arc.related} has "
+                                        "an index that does not increase")
+            slew, load = slews[-1], loads[0]
+            cases.append(EnableCase(arc, slew, load, grid.settle_ns + grid.settle_ns_per_pf * load))
+            found.append((table_name, float(values[-1][0])))
+        delays = enable_delays(cell.name, extracted_path, extracted.ports, cases, corner, pdk_root,
+                               Path(folder) / f"enable_{output.lower()}", ngspice)
+        for case, (table_name, table_delay), delay in zip(cases, found, delays):
+            edge = "Z to 1" if case.arc.driven else "Z to 0"
+            rows.append(Row(cell.name, corner.name, f"{case.arc.related} enable {edge} ({table_name}) at "
+                            f"{case.slew:g} ns, {case.load:g} pF, settled start", table_delay, delay, DELAY_BAND,
+                            "ns", "ngspice", DELAY_FLOOR_NS))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evf three-state",
                                      description="Compare each three-state output's off-state capacitance with "
-                                                 "its hand value, and its disable delays at the nominal point "
-                                                 "with a second simulation.")
+                                                 "its hand value, its disable delays at the nominal point with a "
+                                                 "second simulation, and its enable delays at the largest slew "
+                                                 "and smallest load with a second simulation from the settled "
+                                                 "disabled driver.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell with a three-state output)")
     parser.add_argument("--cells-dir", type=Path, default=run.ROOT / "cells")
     parser.add_argument("--build", type=Path, default=Path("build"))
@@ -405,6 +543,9 @@ def main(argv=None):
                 found = check_cell(cell, path, args.build / "lib" / corner.lib_name, corner,
                                    args.build / "extracted" / f"{cell.name}.spice", lef.pdk_root(),
                                    args.build / "three-state" / corner.name / cell.name, ngspice)
+                found += check_enable(cell, path, args.build / "lib" / corner.lib_name, corner,
+                                      args.build / "extracted" / f"{cell.name}.spice", lef.pdk_root(),
+                                      args.build / "three-state" / corner.name / cell.name, ngspice)
                 for row in found:
                     print(row.text(), flush=True)
                 rows += found

@@ -184,10 +184,11 @@ During a fast enable edge the enable transistors' overlap capacitance also drive
 
 Before this method, the delay ran until Z had moved 10% of the swing through a 40 or 80 kOhm resistor to the other rail. That is mostly the resistor's time constant with the load. einvp_8's 1 to Z at tt, 0.2 ns and 0.1 pF was 1.404 ns by that method (the committed Liberty at commit 7780558) and is 0.183 ns now. The kit's own Liberty gives 0.229 ns for its einvp_8 at that point. Measured the same way on the kit's extracted cells, the slower disable edge at tt is 243.2 ps for its einvp_8 (1 to Z) and 136.9 ps for its ebufn_8 (0 to Z), against 228.7 ps and 129.8 ps in the kit's Liberty. The quicker edges come to 20.3 and 21.8 ps against 34.7 and 40.5 ps (the datasheets of `make datasheets` at commit e0da2e5).
 
-`signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) checks both at each corner:
+`signoff` does not simulate disable arcs again and does not compare an output's capacitance, so `make three-state` (`evf three-state`) checks both at each corner, together with the enable delays at the point where the driver's history weighs most:
 
 - The off-state capacitance must lie within 25% of the capacitance summed from the extracted netlist: the wiring capacitors that leave the floating net and every net joined to it through a conducting transistor, and the junction, overlap and channel capacitance of each transistor on those nets, which one ngspice operating point at 0, VDD/2 and VDD gives from the device models and is averaged over the swing.
 - Each disable delay at the nominal point (0.2 ns, 0.1 pF) must lie within 5%, or 2 ps where that is more, of a second simulation. `evf three-state` writes that deck itself from the extracted netlist, with the ports in the order of its `.subckt` line, Z tied straight to a voltage source at the held level and the enable on a straight ramp. ngspice's own `meas` statements take the current before the edge, the enable's 50% crossing and the first time the current passes a tenth of its value. The 0 to Z and 1 to Z delays of each cell differ by a factor of 2.9 to 13.5, so a swapped pair or a doubled figure fails. All twelve figures passed, the delays within 1.0% (`evf three-state` on the working tree before commit e0da2e5).
+- Each enable delay at the largest slew and the smallest load of its table (1.5 ns and 1 fF) must lie within 5%, or 2 ps where that is more, of a second simulation that starts from the settled disabled driver. `evf three-state` writes that deck itself from the extracted netlist, with one copy of the cell for each data level. The operating point has the enable at its disabling level and Z held at the other rail through 5 kOhm. The hold opens at 0.05 ns, the enable moves on a straight ramp 0.2 ns later, and ngspice's own `meas` statements take the enable's 50% crossing and Z's. The check fails when Z is more than 1% of the swing from the other rail as the enable moves, or from its driven rail at the end. At that point the node between the enable and data devices of the driving stack holds a large share of the charge that the enable must move, so a characterisation that starts with that node partly charged gives too short a delay.
 
 The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the nominal point. With the enable held at the wrong level, the off-state capacitance sweeps are refused and the disable measurement stops, because the current into Z grows after the edge. With the rise and fall disable tables swapped, the 1 to Z delay in the Liberty is 89% under its second simulation and the 0 to Z delay 817% over, and both rows fail (`pytest -s tests/test_threestate.py` on the working tree before commit e0da2e5).
 
@@ -290,7 +291,7 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `evf lef CELL ...` | writes each cell's LEF with Magic, then the site and library LEF. The pins follow the port order of the cell's family netlist, whether or not its cell file states a function, and a tap or fill cell keeps its fixed ports. Only a cell file with a function gives the signal pins a direction. The command refuses a cell whose order it cannot find, such as one without a cell file or with a cell file or family netlist that cannot be read, and a cell whose LEF pins differ from that order. It also fails when Magic writes no file or no MACRO of the cell's name. Whether the abstract is true of the layout is for the sign-off's `lef` check to judge |
 | `evf characterise [CELL ...]` | simulates each cell at each corner and writes the Liberty files under `build/lib/` |
 | `evf verilog --liberty LIB` | writes the Verilog models, with `specify` delays from the typical Liberty file |
-| `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance in `build/lib/` with its hand value, and its disable delays at the nominal point with a second simulation |
+| `evf three-state [CELL ...]`, or `make three-state` | compares each three-state output's off-state capacitance in `build/lib/` with its hand value, its disable delays at the nominal point with a second simulation, and its enable delays at the largest slew and smallest load with a second simulation from the settled disabled driver |
 | `evf constraints [CELL ...]`, or `make constraints` | compares each flip-flop's setup and hold at the nominal point in `build/lib/` with a sweep of D in steps of 10 ps |
 | `make block` | synthesises, places and routes the shared bus, writes its GDS and timing report, and runs its testbench on the mapped and the routed netlist |
 | `make pins` | places every row cell in all four orientations with OpenROAD and routes each of its pins, and fails on a pin without an access point |
