@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Drawing the flip-flop of dfxtp_4 found cases F1 and F2, by running its synthesis and the drawn checks. Characterising it found cases F3 to F8, by simulating its extracted netlist at tt and ss, by running the sign-off's ``liberty``, ``logic`` and ``arcs`` checks on its first Liberty files, and by reading its model with OpenSTA, Yosys and Icarus Verilog. Its second method for setup and hold, its bench and its registers in the block found cases F9, F10 and B5. A reading of the plan's yield margin between tracks found cases L1 and L3, and building it found cases Y4 and Y5, by routing every ranked order of the library's cells with the margin and by drawing the test cells. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
+Two rounds of reading the plan found the cases below. The first round found cases 1 to 8 and worked each through with numbers from the kit's rules or from a timed ngspice run. The second round found cases R1 to R3 by reading the plan and the specification, and simulated nothing. A review of the first slice found cases S1 to S6 by running its commands on netlists written elsewhere, by reading its code, and by one draw of 30 mutants of the synthesiser (seed 20261219) run against the unit tests and the whole of ``make test``. Building the characteriser found cases C1 and C2, by running the sign-off's ``arcs`` check on its first Liberty and by writing unit tests against the new code. Building the three-state cells einvp_8 and ebufn_8 found cases T1 to T6, by running their characterisation, the sign-off's ``liberty``, ``arcs`` and ``faults`` checks, the own three-state checks and the CI steps on a fresh clone. A second simulation of the enable arcs from the settled disabled driver found case T7. A reading of the half-site plan with the rule table and the drawing code found cases H1 to H5, each worked with the rule table's numbers on inv_4, einvp_8, mux2i_4, a diffusion break or the cell sides. Building the grid found cases H6 to H9, by running the drawn checks on the library and test cells and OpenROAD on every pin. Building mux2i_4 found cases M1 to M4, by running its drawn checks, its characterisation and the sign-off's ``liberty`` and ``arcs`` checks, the drive bench, and the diffusion-break acceptance on the netlists of ``tests/cases/``. Rebuilding the disable arcs found cases D1 to D5, by simulating the extracted einvp_8 and ebufn_8 with Z held by a source, by running the project's commands in a copy without ``.git``, by reading the package's imports, and by one draw of 32 mutants over the synthesiser, views and characteriser (seed 20261220) run against the unit tests. Building the routed block found cases B1 to B4, by running Yosys, OpenROAD and the sign-off's ``routed`` check on it. A review of the pairing of fingers and of row gaps found cases P1 to P7, by counting breaks over every pairing, by drawing a netlist with unequal finger counts and by running the placer and router on the orders of mux2i_4; P2 and P5 concern the placer. A draw of 32 mutants over the synthesiser, views, characteriser and pin verdict (seed 20261221), run against the unit tests at commit a54f546, left the survivors of case V1. Building the yield report found cases Y1 to Y3, by running it on the library's cells and the kit's and by planting the contact fault. Drawing the flip-flop of dfxtp_4 found cases F1 and F2, by running its synthesis and the drawn checks. Characterising it found cases F3 to F8, by simulating its extracted netlist at tt and ss, by running the sign-off's ``liberty``, ``logic`` and ``arcs`` checks on its first Liberty files, and by reading its model with OpenSTA, Yosys and Icarus Verilog. Its second method for setup and hold, its bench and its registers in the block found cases F9, F10 and B5. A reading of the plan's yield margin between tracks found cases L1 and L3, and building it found cases Y4 and Y5, by routing every ranked order of the library's cells with the margin and by drawing the test cells. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Two rounds of reading the plan found the cases below. The first round found case
    * - T2
      - An enable delay taken with the output held at the other rail by a switch until the edge was up to 21% slower than the sign-off's own simulation (ebufn_8 at ss, TE_B to Z rising, 1.5 ns slew and 1 fF, in ``signoff run --only liberty,logic,arcs`` on the working tree before commit e06e9aa), because the node inside the output stack sat at its DC level rather than where a driven bus leaves it.
      - high
-     - Before each enabling edge the output drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released.
+     - Before each enabling edge the output drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released. Case T7 replaced this start.
      - ``signoff run`` passed ``liberty``, ``logic`` and ``arcs`` with 53, 13 and 140 items in the ``.ci/time-steps`` run on 8 cores at commit b4447eb.
    * - T3
      - At the smallest load the disable delay was 36 to 100% over the hand value ``R C ln(...)`` (``evf three-state`` on the working tree before commit e06e9aa). The disabling gates' overlap and channel charge kick the floating output away from the load's rail, by 0.18 V (10% of the swing) in ebufn_8 at tt with 1 fF, so the 10% change takes far longer than the time constant says.
@@ -137,6 +137,11 @@ Two rounds of reading the plan found the cases below. The first round found case
      - high
      - The router adds the search ends in sorted order.
      - ``tests/test_route.py::test_routes_do_not_depend_on_the_hash_seed`` routes einvp_8 under four hash seeds and finds one routing; the router before the fix gave four.
+   * - T7
+     - Enable transients began 1.5 ns after disabling, leaving the driving stack's inner node charged. ebufn_8's table was 45% short at 1.5 ns, 1 fF.
+     - high
+     - Each enable transient starts from the disabled driver's operating point.
+     - ``make three-state``; ``test_short_idle_fails_the_enable_check``.
    * - H1
      - einvp_8's enable inverter finger (N 0.84 um) shares a supply contact column with a stack finger (N 1.29 um) 0.46 um away, so the narrow gate's endcap comes 0.03 um from the wide strip (poly.4 needs 0.075 um). ebufn_8 fails the same way at both inverters.
      - high

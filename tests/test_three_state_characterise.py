@@ -118,12 +118,25 @@ def test_held_levels(einvp):
     assert deck.held_level(low, 1.6) == pytest.approx(0.16)
 
 
-def test_enabling_edge_comes_after_the_pull():
-    moved = deck.after_pull(POINT)
-    start, end = deck.pull_window(POINT)
-    assert end - start == pytest.approx(deck.PULL_TAUS * deck.PULL_KOHM * (POINT.load + deck.OWN_PF))
-    assert moved.first_edge() == pytest.approx(end + deck.RELEASE_NS)
+def test_enabling_edge_starts_from_the_settled_disabled_driver(einvp):
+    moved = deck.after_hold(POINT)
+    assert moved.first_edge() == pytest.approx(deck.LEAD_NS + deck.RELEASE_NS)
     assert moved.stop(GRID) - moved.first_edge() == pytest.approx(POINT.stop(GRID) - POINT.first_edge())
+
+    # The operating point has TE low and Z held at the other rail, and the hold opens 0.2 ns before the edge
+    text = deck.deck_text(einvp, "cell.spice", TT, arcs.find_arcs(einvp), arcs.states(einvp), GRID, "/pdk",
+                          arcs.floating_states(einvp))
+    enables = [(index, arc) for index, arc in enumerate(arcs.find_arcs(einvp)) if arc.kind == arcs.ENABLE]
+    assert len(enables) == 2
+    for index, arc in enables:
+        block = text[:text.index(f"wrdata {deck.wave_name(index, POINT)} ")]
+        block = block[block.rindex("destroy all"):]
+        other = VDD * (1 - arc.driven)
+        assert "alter @vhold_z[pwl] = [ 0n 1 0.05n 1 0.051n 0 ]" in block
+        assert f"alter @vzhold_z[pwl] = [ 0 {other:g} 1 {other:g} ]" in block
+        ramp_end = 0.25 + POINT.ramp
+        assert f"alter @vte[pwl] = [ 0n 0 0.25n 0 {ramp_end:.9g}n 1.8 " in block
+    assert text.count("alter @vhold_z[pwl] = [ 0n 1 0.05n 1 0.051n 0 ]") == 2 * len(GRID.points)
 
 
 # Disable delay

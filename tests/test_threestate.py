@@ -320,11 +320,11 @@ from pathlib import Path
 from everyfinger import function, lef
 from everyfinger.characterise import CharacteriseError, arcs, deck, liberty, measure, run, setup
 
-cell_file, netlist, limits, corner_name, folder, out = sys.argv[1:]
+cell_file, netlist, limits, corner_name, folder, out, where = sys.argv[1:]
 corner = next(corner for corner in setup.read_corners(limits) if corner.name == corner_name)
 cell = function.read_cell(cell_file)
 full = setup.read_grid(cell_file)
-point = full.nominal
+point = full.nominal if where == "nominal" else (full.slews[-1], full.loads[0])
 grid = dataclasses.replace(full, slews=point[:1], loads=point[1:], nominal=point)
 job = run.Job(cell, corner, grid, arcs.find_arcs(cell), arcs.states(cell), Path(folder), arcs.floating_states(cell))
 run.prepare(job, netlist, lef.pdk_root())
@@ -360,13 +360,15 @@ def _patched_copy(tmp_path, patch):
     return copy
 
 
-def _characterise_copy(tmp_path, patch):
+def _characterise_copy(tmp_path, patch, where="nominal"):
+    """Characterise einvp_8 at tt with a copy of the characteriser, at the nominal point or at the
+    largest slew and smallest load ("corner")"""
     copy = _patched_copy(tmp_path, patch)
     corner = CORNERS["tt"]
     out = tmp_path / corner.lib_name
     result = subprocess.run([sys.executable, "-c", DRIVER, str(copy / "cells" / EINVP.name), str(EXTRACTED),
                              str(ROOT / "signoff" / "evf16.limits.toml"), corner.name, str(tmp_path / "char"),
-                             str(out)],
+                             str(out), where],
                             cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True,
                             text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith("RESULT ")]
@@ -412,6 +414,33 @@ def test_swapped_disable_tables_fail_the_delay_check(tmp_path):
     assert capacitance.passed
     assert [row.passed for row in delays] == [False, False]
     assert max(row.table / row.reference for row in delays) > 2
+
+
+def _check_enable(tmp_path, path):
+    corner = CORNERS["tt"]
+    rows = threestate.check_enable(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
+                                   tmp_path / "check", run.find_ngspice())
+    for row in rows:
+        print(row.text())
+    return rows
+
+
+def test_clean_copy_passes_the_enable_check(tmp_path):
+    _need_extracted()
+    found = _characterise_copy(tmp_path, None, "corner")
+    assert found["liberty"], found.get("refused")
+    assert [row.passed for row in _check_enable(tmp_path, Path(found["liberty"]))] == [True, True]
+
+
+def test_short_idle_fails_the_enable_check(tmp_path):
+    """A driver disabled for a short time before its enabling edge gives the quicker Z to 0 edge"""
+    _need_extracted()
+    found = _characterise_copy(tmp_path, "three_state_enable_short_idle.patch", "corner")
+    assert found["liberty"], found.get("refused")
+    rows = _check_enable(tmp_path, Path(found["liberty"]))
+    assert [row.figure.split()[4] for row in rows] == ["1", "0"]
+    assert not rows[1].passed
+    assert rows[1].table < rows[1].reference
 
 
 def test_device_capacitance_needs_every_printed_value(extracted):

@@ -71,7 +71,7 @@ module evf16__ebufn_8 (
 
     specify
         (A => Z) = (0.276, 0.249);
-        (TE_B => Z) = (0.236, 0.230, 0.109, 0.236, 0.032, 0.230);
+        (TE_B => Z) = (0.238, 0.233, 0.109, 0.238, 0.032, 0.233);
     endspecify
 endmodule
 `endcelldefine
@@ -103,7 +103,7 @@ module evf16__einvp_8 (
 
     specify
         (A => Z) = (0.230, 0.141);
-        (TE => Z) = (0.287, 0.131, 0.020, 0.287, 0.191, 0.131);
+        (TE => Z) = (0.289, 0.133, 0.020, 0.289, 0.191, 0.133);
     endspecify
 endmodule
 `endcelldefine

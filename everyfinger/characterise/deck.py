@@ -20,17 +20,14 @@ LEAD_NS = 0.05
 STEPS_PER_HALF = 2000
 OPTIONS = "reltol=1e-4 gmin=1e-15"
 
-# Before an enabling edge the output drives its level, is disabled, and is pulled to the
-# other rail through a switch and resistor for PULL_TAUS time constants, then released
+# An enabling edge starts from the operating point of the disabled driver with the output held at
+# the other rail through a switch and resistor. Every inner node has then settled, as in a driver
+# that has been idle; one whose inner nodes still hold charge from its last level enables sooner.
+# The hold opens RELEASE_NS before the edge.
 PULL_KOHM = 5.0
-PULL_TAUS = 5
-DISABLE_RAMP_NS = 0.02
 RELEASE_NS = 0.2
 HOLD_MODEL = f".model swhold sw vt=0.5 vh=0.2 ron={PULL_KOHM * 1e3:g} roff=1e15"
 OPEN = 1e15
-
-# Time constants of the pull resistor are taken with the load and this much of the cell's own
-OWN_PF = 0.05
 
 # Disable: Z is held by a source this share of the swing from the rail it is driven to, through a
 # resistance small enough that the source sets Z; the driver's current into it is what turns off
@@ -129,28 +126,21 @@ def _pulse(point, grid, vdd, start=0):
     return _wave([(0, low), (first, low), (first + ramp, high), (second, high), (second + ramp, low)])
 
 
-def _pull_window(start, end):
-    """Hold switch control: closed from start to end"""
-    return _wave([(0, 0), (start, 0), (start + 0.001, 1), (end, 1), (end + 0.001, 0)])
+def _hold_until(end):
+    """Hold switch control: closed at the operating point and opened at end"""
+    return _wave([(0, 1), (end, 1), (end + 0.001, 0)])
 
 
-def pull_window(point):
-    """Start and end of the pull to the other rail before an enabling edge, in ns"""
-    start = LEAD_NS + DISABLE_RAMP_NS + RELEASE_NS
-    return start, start + PULL_TAUS * PULL_KOHM * (point.load + OWN_PF)
-
-
-def after_pull(point):
-    """The grid point with its first edge moved past the pull to the other rail"""
-    return replace(point, lead=pull_window(point)[1] + RELEASE_NS)
+def after_hold(point):
+    """The grid point with its first edge RELEASE_NS after the hold opens at LEAD_NS"""
+    return replace(point, lead=LEAD_NS + RELEASE_NS)
 
 
 def _enable_pulse(point, grid, vdd, enabling):
-    """Enabled, disabled at once, enabled at the first edge and disabled again at the second"""
+    """Disabled from the operating point, enabled at the first edge and disabled again at the second"""
     on, off = (vdd, 0) if enabling else (0, vdd)
     first, second, ramp = point.first_edge(), point.second_edge(grid), point.ramp
-    return _wave([(0, on), (LEAD_NS, on), (LEAD_NS + DISABLE_RAMP_NS, off), (first, off), (first + ramp, on),
-                  (second, on), (second + ramp, off)])
+    return _wave([(0, off), (first, off), (first + ramp, on), (second, on), (second + ramp, off)])
 
 
 def _sweep(vdd):
@@ -169,8 +159,8 @@ def _three_state_setup(arc, point, vdd):
     out = node(arc.output)
     other = 1 - arc.driven
     if arc.kind == ENABLE:
-        # Output pulled to the other rail while disabled, and released before the enabling edge
-        return [f"alter @vhold_{out}[pwl] = {_pull_window(*pull_window(point))}",
+        # Output held at the other rail from the operating point, and released before the enabling edge
+        return [f"alter @vhold_{out}[pwl] = {_hold_until(LEAD_NS)}",
                 f"alter @vzhold_{out}[pwl] = {_constant(other, vdd)}",
                 f"alter rload_{out} = {OPEN:g}"]
 
@@ -249,7 +239,7 @@ def deck_text(cell, netlist, corner, arcs, levels_list, grid, pdk_root, three_st
             arc_points = disable_points(grid)
         for point in arc_points:
             if arc.kind == ENABLE:
-                point = after_pull(point)
+                point = after_hold(point)
                 setup = _three_state_setup(arc, point, vdd)
                 stop = point.stop(grid)
                 pulse = _enable_pulse(point, grid, vdd, arc.enabling)

@@ -186,7 +186,7 @@ def figures(job, cell_area, footprint):
 
         if arc.kind == arcs.ENABLE:
             disabled, enabled = leak(arc, 1 - arc.enabling), leak(arc, arc.enabling)
-            measured = {place: measure.enable_point(wave[place], arc, deck.after_pull(point), job.grid, vdd,
+            measured = {place: measure.enable_point(wave[place], arc, deck.after_hold(point), job.grid, vdd,
                                                     disabled, enabled)
                         for place, point in zip(wave, points)}
             edge_name = "rise" if arc.driven else "fall"

@@ -173,7 +173,7 @@ A three-state output (`Z` of einvp_8 and ebufn_8) carries `three_state` in the L
 
 | figure | method |
 | --- | --- |
-| enable delay and slew | The output first drives its level, is disabled, and is pulled to the other rail through 5 kOhm for five time constants, then released. The enable input then moves with the point's slew, and the delay runs from its 50% crossing to the output's. |
+| enable delay and slew | The transient starts from the operating point of the disabled driver, with the output held at the other rail through 5 kOhm, so every node inside the cell has settled as in a driver that has been idle. A driver whose inner nodes still hold charge from the level it last drove enables sooner, so the settled start is the one that a Liberty arc, which carries no condition on history, must cover. The hold opens 0.2 ns before the enable input moves with the point's slew, and the delay runs from its 50% crossing to the output's. |
 | disable delay | The enabled output drives current into Z, which a source holds 10% of the swing from the rail that Z is driven to (0.18 V for a low output and 1.62 V for a high one at tt). The enable input then moves with the point's slew, and the delay runs from its 50% crossing until the current into Z has fallen to 10% of its value before the edge. `cell_rise` is the 0 to Z edge and `cell_fall` the 1 to Z edge. Transitions are written as zero. |
 | off-state capacitance | With the cell disabled, the output is swept from rail to rail and back through a closed switch, and the charge is divided by the swing. The pin's `capacitance` is the largest over the data levels. |
 | enable pin energy | `internal_power` with `when` on the data level: the enabling edge, less the load's C V^2 where the supply charges it, and the disabling edge with the output floating |
