@@ -1,17 +1,17 @@
 # Timing of the routed shared bus
 
-Written by `make block` (flow/sta.tcl) at commit 8ef17a7, from the routed netlist with the parasitics that OpenROAD extracted and `flow/bus8.sdc`: a 10 ns clock on `clk`, propagated through the routed clock net, 2 ns of input and output delay against it, inputs driven by `evf16__inv_4` and 20 fF on each output.
+Written by `make block` (flow/sta.tcl) at commit 4d53137, from the routed netlist with the parasitics that OpenROAD extracted and `flow/bus8.sdc`: a 10 ns clock on `clk`, propagated through the routed clock net, 2 ns of input and output delay against it, inputs driven by `evf16__inv_4` and 20 fF on each output.
 
 | corner | Liberty | check | kind | worst path | slack (ns) |
 | --- | --- | --- | --- | --- | --- |
 | tt | `evf16__tt_025C_1v80.lib` | setup | input to register | `d1[2]` to `_036_/D` | 8.221 |
-| tt | `evf16__tt_025C_1v80.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.625 |
+| tt | `evf16__tt_025C_1v80.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.619 |
 | tt | `evf16__tt_025C_1v80.lib` | setup | input to output | `sel` to `rdata[7]` | 5.569 |
 | tt | `evf16__tt_025C_1v80.lib` | hold | input to register | `d1[4]` to `_038_/D` | 1.624 |
 | tt | `evf16__tt_025C_1v80.lib` | hold | register to output | `_029_/Q` to `rdata[3]` | 2.813 |
 | tt | `evf16__tt_025C_1v80.lib` | hold | input to output | `sel` to `rdata[4]` | 4.273 |
 | ss | `evf16__ss_100C_1v60.lib` | setup | input to register | `d1[2]` to `_036_/D` | 8.287 |
-| ss | `evf16__ss_100C_1v60.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.042 |
+| ss | `evf16__ss_100C_1v60.lib` | setup | register to output | `_061_/Q` to `rdata[7]` | 6.034 |
 | ss | `evf16__ss_100C_1v60.lib` | setup | input to output | `sel` to `rdata[7]` | 5.392 |
 | ss | `evf16__ss_100C_1v60.lib` | hold | input to register | `d1[4]` to `_038_/D` | 1.479 |
 | ss | `evf16__ss_100C_1v60.lib` | hold | register to output | `_029_/Q` to `rdata[3]` | 3.176 |
