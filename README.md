@@ -188,9 +188,9 @@ Before this method, the delay ran until Z had moved 10% of the swing through a 4
 
 - The off-state capacitance must lie within 25% of the capacitance summed from the extracted netlist: the wiring capacitors that leave the floating net and every net joined to it through a conducting transistor, and the junction, overlap and channel capacitance of each transistor on those nets, which one ngspice operating point at 0, VDD/2 and VDD gives from the device models and is averaged over the swing.
 - Each disable delay at the nominal point (0.2 ns, 0.1 pF) must lie within 5%, or 2 ps where that is more, of a second simulation. `evf three-state` writes that deck itself from the extracted netlist, with the ports in the order of its `.subckt` line, Z tied straight to a voltage source at the held level and the enable on a straight ramp. ngspice's own `meas` statements take the current before the edge, the enable's 50% crossing and the first time the current passes a tenth of its value. The 0 to Z and 1 to Z delays of each cell differ by a factor of 2.9 to 13.5, so a swapped pair or a doubled figure fails. All twelve figures passed, the delays within 1.0% (`evf three-state` on the working tree before commit e0da2e5).
-- Each enable delay at the largest slew and the smallest load of its table (1.5 ns and 1 fF) must lie within 5%, or 2 ps where that is more, of a second simulation that starts from the settled disabled driver. `evf three-state` writes that deck itself from the extracted netlist, with one copy of the cell for each data level. The operating point has the enable at its disabling level and Z held at the other rail through 5 kOhm. The hold opens at 0.05 ns, the enable moves on a straight ramp 0.2 ns later, and ngspice's own `meas` statements take the enable's 50% crossing and Z's. The check fails when Z is more than 1% of the swing from the other rail as the enable moves, or from its driven rail at the end. At that point the node between the enable and data devices of the driving stack holds a large share of the charge that the enable must move, so a characterisation that starts with that node partly charged gives too short a delay.
+- Each enable delay at the largest slew and the smallest load of its table (1.5 ns and 1 fF) must lie within 5%, or 2 ps where that is more, of a second simulation that starts from the settled disabled driver. `evf three-state` writes that deck itself from the extracted netlist, with one copy of the cell for each data level. The operating point has the enable at its disabling level and Z held at the other rail through 5 kOhm. The hold opens at 0.05 ns, the enable moves on a straight ramp 0.2 ns later, and ngspice's own `meas` statements take the enable's 50% crossing and Z's. The check fails when Z is more than 1% of the swing from the other rail as the enable moves, or from its driven rail at the end. At that point the node between the enable and data devices of the driving stack holds a large share of the charge that the enable must move, so a characterisation that starts with that node partly charged gives too short a delay. All eight enable figures lie within 0.05% of their second simulations (`evf three-state` on the working tree before commit 4d53137).
 
-The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the nominal point. With the enable held at the wrong level, the off-state capacitance sweeps are refused and the disable measurement stops, because the current into Z grows after the edge. With the rise and fall disable tables swapped, the 1 to Z delay in the Liberty is 89% under its second simulation and the 0 to Z delay 817% over, and both rows fail (`pytest -s tests/test_threestate.py` on the working tree before commit e0da2e5).
+The tests apply two deliberate test bugs to a copy of the characteriser and simulate einvp_8 at the nominal point. With the enable held at the wrong level, the off-state capacitance sweeps are refused and the disable measurement stops, because the current into Z grows after the edge. With the rise and fall disable tables swapped, the 1 to Z delay in the Liberty is 89% under its second simulation and the 0 to Z delay 817% over, and both rows fail (`pytest -s tests/test_threestate.py` on the working tree before commit e0da2e5). A third (`tests/faults/three_state_enable_short_idle.patch`) starts each enabling edge from a driver that was enabled until 0.05 ns, then disabled and pulled to the other rail for five time constants of the hold resistor. einvp_8 characterised by that copy at tt, 1.5 ns and 1 fF has a Z to 0 enable delay of -74.6 ps against -60.7 ps from the settled start, so the enable check fails that row, and a clean copy at the same point passes both rows (`pytest -s tests/test_threestate.py` on the working tree before commit 4d53137).
 
 ### Edge-triggered cells
 
@@ -319,4 +319,4 @@ A length is taken in um as follows. Under `.option scale=S` every value times S 
 | `reports/block/` | the block's timing report, copied from `build/block/` by `make views` |
 | `doc/` | the design review table, the CI budget and the block's page |
 
-The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` at commit 0174411, which changed the tap's ports and added the cells' mcons to the LEF obstructions. The Liberty and Verilog of every other cell are as `make views` wrote them on the working tree before commit e0da2e5. It also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.
+The committed views are written only by `make views`, which you run after a change. Those in the repository now come from `make views` on the working tree before commit 4d53137. Against the views of commit 8067000, that run changed only the enable arcs of einvp_8 and ebufn_8 in the Liberty files and the Verilog, and the block's timing report. `make views` also rewrites `tests/faults/committed_delay_doubled.patch`, the planted fault that doubles one committed delay, so that the patch still applies to the new Liberty. CI never writes them, and the sign-off's `rebuilt` check compares them with the ones it has just built.

@@ -8,47 +8,47 @@
 
 ## Figures
 
-| figure | unit | corner | `evf16__ebufn_8` | `evf16__ebufn_8` at e0da2e5 | `sky130_fd_sc_hd__ebufn_8` | run |
+| figure | unit | corner | `evf16__ebufn_8` | `evf16__ebufn_8` at 549541d | `sky130_fd_sc_hd__ebufn_8` | run |
 | --- | --- | --- | --- | --- | --- | --- |
 | area | um2 |  | 32.531 | 32.531 | 26.275 | LEF |
 | width | sites |  | 13 | 13 | 21 | LEF |
-| single contacts where two fit | count |  | 0 |  | 3 | yield |
-| one-licon poly pads | count |  | 2 |  | 3 | yield |
-| spacings under the yield margin | count |  | 4 |  | 24 | yield |
-| delay, worse edge | ps | tt | 418.2 | 418.2 | 546.5 | drive |
-| delay, worse edge | ps | ss | 554.7 | 554.7 | 787.1 | drive |
-| delay, output rising | ps | tt | 418.2 | 418.2 | 546.5 | drive |
-| delay, output rising | ps | ss | 554.7 | 554.7 | 787.1 | drive |
-| delay, output falling | ps | tt | 311.4 | 311.4 | 364.0 | drive |
-| delay, output falling | ps | ss | 428.8 | 428.8 | 518.8 | drive |
-| delay, output rising | ps | tt | 275.4 | 275.4 | 348.3 | characterise |
-| delay, output rising | ps | ss | 367.7 | 367.7 | 500.0 | characterise |
-| delay, output falling | ps | tt | 248.6 | 248.6 | 295.2 | characterise |
-| delay, output falling | ps | ss | 329.1 | 329.1 | 406.4 | characterise |
+| single contacts where two fit | count |  | 0 | 0 | 3 | yield |
+| one-licon poly pads | count |  | 1 | 2 | 3 | yield |
+| spacings under the yield margin | count |  | 7 | 4 | 24 | yield |
+| delay, worse edge | ps | tt | 418.5 | 418.2 | 546.5 | drive |
+| delay, worse edge | ps | ss | 555.1 | 554.7 | 787.1 | drive |
+| delay, output rising | ps | tt | 418.5 | 418.2 | 546.5 | drive |
+| delay, output rising | ps | ss | 555.1 | 554.7 | 787.1 | drive |
+| delay, output falling | ps | tt | 311.9 | 311.4 | 364.0 | drive |
+| delay, output falling | ps | ss | 429.4 | 428.8 | 518.8 | drive |
+| delay, output rising | ps | tt | 275.7 | 275.4 | 348.3 | characterise |
+| delay, output rising | ps | ss | 368.2 | 367.7 | 500.0 | characterise |
+| delay, output falling | ps | tt | 249.2 | 248.6 | 295.2 | characterise |
+| delay, output falling | ps | ss | 329.8 | 329.1 | 406.4 | characterise |
 | delay, output rising | ps | tt |  |  | 414.5 | kit Liberty |
 | delay, output rising | ps | ss |  |  | 673.7 | kit Liberty |
 | delay, output falling | ps | tt |  |  | 316.7 | kit Liberty |
 | delay, output falling | ps | ss |  |  | 504.9 | kit Liberty |
 | output slew, rising | ps | tt | 222.1 | 222.1 | 299.2 | characterise |
-| output slew, rising | ps | ss | 291.1 | 291.1 | 428.1 | characterise |
+| output slew, rising | ps | ss | 291.2 | 291.1 | 428.1 | characterise |
 | output slew, falling | ps | tt | 97.7 | 97.7 | 110.6 | characterise |
 | output slew, falling | ps | ss | 152.6 | 152.6 | 178.5 | characterise |
-| input capacitance | fF | tt | 14.187 | 14.187 | 11.958 | characterise |
-| input capacitance | fF | ss | 14.104 | 14.104 | 11.791 | characterise |
+| input capacitance | fF | tt | 14.171 | 14.187 | 12.024 | characterise |
+| input capacitance | fF | ss | 14.076 | 14.104 | 11.858 | characterise |
 | internal energy, rise plus fall | fJ | tt | 114.1 | 114.1 | 118.7 | characterise |
 | internal energy, rise plus fall | fJ | ss | 91.9 | 91.9 | 95.4 | characterise |
 | leakage, mean of the input states | nW | tt | 1.269 | 1.269 | 0.010 | characterise |
 | leakage, mean of the input states | nW | ss | 6.143 | 6.143 | 0.033 | characterise |
-| off-state capacitance of Z | fF | tt | 17.571 | 17.571 | 18.143 | characterise |
-| off-state capacitance of Z | fF | ss | 18.584 | 18.584 | 18.822 | characterise |
-| enable delay, output rising | ps | tt | 235.8 | 235.8 | 315.1 | characterise |
-| enable delay, output rising | ps | ss | 292.8 | 292.8 | 430.7 | characterise |
-| enable delay, output falling | ps | tt | 228.7 | 228.7 | 297.9 | characterise |
-| enable delay, output falling | ps | ss | 305.9 | 305.9 | 413.3 | characterise |
-| disable delay, 0 to Z | ps | tt | 108.5 | 108.5 | 136.9 | characterise |
-| disable delay, 0 to Z | ps | ss | 157.6 | 157.6 | 188.4 | characterise |
-| disable delay, 1 to Z | ps | tt | 32.6 | 32.6 | 21.8 | characterise |
-| disable delay, 1 to Z | ps | ss | 55.2 | 55.2 | 42.4 | characterise |
+| off-state capacitance of Z | fF | tt | 17.689 | 17.571 | 18.143 | characterise |
+| off-state capacitance of Z | fF | ss | 18.701 | 18.584 | 18.822 | characterise |
+| enable delay, output rising | ps | tt | 237.6 | 235.8 | 319.5 | characterise |
+| enable delay, output rising | ps | ss | 295.4 | 292.8 | 438.1 | characterise |
+| enable delay, output falling | ps | tt | 233.4 | 228.7 | 304.5 | characterise |
+| enable delay, output falling | ps | ss | 312.0 | 305.9 | 422.6 | characterise |
+| disable delay, 0 to Z | ps | tt | 109.1 | 108.5 | 136.9 | characterise |
+| disable delay, 0 to Z | ps | ss | 158.4 | 157.6 | 188.4 | characterise |
+| disable delay, 1 to Z | ps | tt | 32.4 | 32.6 | 21.8 | characterise |
+| disable delay, 1 to Z | ps | ss | 54.8 | 55.2 | 42.4 | characterise |
 | disable delay, 0 to Z | ps | tt |  |  | 129.8 | kit Liberty |
 | disable delay, 0 to Z | ps | ss |  |  | 203.1 | kit Liberty |
 | disable delay, 1 to Z | ps | tt |  |  | 40.5 | kit Liberty |
@@ -60,13 +60,15 @@
 
 At tt, the worse edge of `evf16__ebufn_8` is 23% faster than that of `sky130_fd_sc_hd__ebufn_8` on the same bench, and its leakage is 123 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 414.5 ps rising and 316.7 ps falling where the characterisation gives 348.3 ps and 295.2 ps on the kit cell.
 
-At ss, the worse edge of `evf16__ebufn_8` is 30% faster than that of `sky130_fd_sc_hd__ebufn_8` on the same bench, and its leakage is 188 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 673.7 ps rising and 504.9 ps falling where the characterisation gives 500.0 ps and 406.4 ps on the kit cell.
+At ss, the worse edge of `evf16__ebufn_8` is 29% faster than that of `sky130_fd_sc_hd__ebufn_8` on the same bench, and its leakage is 188 times the kit cell's. At 0.2 ns and 0.1 pF, the kit's own Liberty gives 673.7 ps rising and 504.9 ps falling where the characterisation gives 500.0 ps and 406.4 ps on the kit cell.
 
 `evf16__ebufn_8` takes 13 sites and `sky130_fd_sc_hd__ebufn_8` 21. A site of `evf16site` holds 2 times the area of a `unithd` site, so `evf16__ebufn_8` takes 1.24 times the kit cell's area.
 
+At tt, the worse edge of `evf16__ebufn_8` is 0.1% slower than at commit 549541d (418.5 ps against 418.2 ps). At ss, the worse edge of `evf16__ebufn_8` is 0.1% slower than at commit 549541d (555.1 ps against 554.7 ps).
+
 ## Runs
 
-Every figure comes from one run of `make datasheets` at commit 549541d on 2026-12-20, except those under `evf16__ebufn_8` at e0da2e5, which were read from the page that this run replaced and come from its run at commit e0da2e5 on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every figure comes from one run of `make datasheets` at commit 2c9097f on 2026-12-21, except those under `evf16__ebufn_8` at 549541d, which were read from the page that this run replaced and come from its run at commit 549541d on 2026-12-20. Both cells were extracted from their layouts with `signoff extract` and simulated with ngspice 45 and the kit's `libs.tech/combined` models, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 
 | run | what it is |
 | --- | --- |
