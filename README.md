@@ -153,7 +153,7 @@ Cells are drawn with PDKMaster, on c4m-pdk-sky130's technology and a c4m-flexcel
 
 ## Characterisation
 
-`evf characterise` simulates each cell with ngspice on the netlist that `signoff extract signoff/evf16.toml CELL` writes from its layout (`build/extracted/`), with the kit's `libs.tech/combined` models, at every corner of the limits file: tt (1.80 V, 25 C) and ss (1.60 V, 100 C). One ngspice process handles one cell at one corner in its own folder under `build/char/CORNER/CELL/`, with one thread, and as many processes run at once as there are cores. The results are `build/lib/evf16__tt_025C_1v80.lib` and `build/lib/evf16__ss_100C_1v60.lib`, which `make views` copies to `lib/`.
+`evf characterise` simulates each cell with ngspice on the netlist that `signoff extract signoff/evf16.toml CELL` writes from its layout (`build/extracted/`), with the kit's `libs.tech/combined` models, at every corner of the limits file: tt (1.80 V, 25 C) and ss (1.60 V, 100 C). These two corners are the only conditions that the Liberty files, the limits and the figures of this README cover. No other supply, temperature or process corner is characterised, and the ss files are not shown to bound a design that runs below 100 C. One ngspice process handles one cell at one corner in its own folder under `build/char/CORNER/CELL/`, with one thread, and as many processes run at once as there are cores. The results are `build/lib/evf16__tt_025C_1v80.lib` and `build/lib/evf16__ss_100C_1v60.lib`, which `make views` copies to `lib/`.
 
 Each cell file sets its table grid in `[characterise]`: five input slews and five loads, the nominal point, and how long each edge is given to settle (`settle_ns` plus `settle_ns_per_pf` times the load). The grid never depends on the machine, because a different grid would change the Liberty. Each grid point is one transient in which the input rises and then falls, each edge a straight ramp that lasts the slew divided by 0.6. The figures are taken as follows.
 
@@ -165,7 +165,7 @@ Each cell file sets its table grid in `[characterise]`: five input slews and fiv
 | leakage | supply power at each input state (`leakage_power` with `when`), and their mean as `cell_leakage_power` |
 | internal energy | supply energy over the edge, less leakage and, where the supply charges the load, the load's C V^2 |
 
-Where a side input can take several states in which an input switches the output, every state is simulated and the slowest is kept at each point. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. An input that is not unate, such as the select S of mux2i_4, switches the output up in some side states and down in others. Every such side state is simulated, and the arcs are grouped by sense, so the Liberty carries two `timing ()` groups for the pin, one `positive_unate` and one `negative_unate`, as the kit's own mux2i_4 does. Each group keeps the slowest of its own side states at every point. The pin's two `internal_power ()` groups carry a `when` that names the side states of their sense (`A0&!A1` and `!A0&A1` for mux2i_4), and its input capacitance is the largest over all side states. An exclusive-OR input is handled in the same way. An input that switches no output in any state gets no arc, and a cell in which no input switches an output is refused.
+Where a side input can take several states in which an input switches the output, every state is simulated, and at each point the state with the slowest delay is kept, with its own transition and energy, so a transition table is not the slowest over the states. A run stops with a message, and writes no Liberty, when ngspice is missing or reports an error, a netlist lacks the cell or its ports, a waveform file is missing or garbled, or an output does not start at its rail, pass 20%, 50% and 80% inside its window, or settle within 1% of the swing by the end of it. An input that is not unate, such as the select S of mux2i_4, switches the output up in some side states and down in others. Every such side state is simulated, and the arcs are grouped by sense, so the Liberty carries two `timing ()` groups for the pin, one `positive_unate` and one `negative_unate`, as the kit's own mux2i_4 does. Each group keeps, at every point, the one of its own side states with the slowest delay. The pin's two `internal_power ()` groups carry a `when` that names the side states of their sense (`A0&!A1` and `!A0&A1` for mux2i_4), and its input capacitance is the largest over all side states. An exclusive-OR input is handled in the same way. An input that switches no output in any state gets no arc, and a cell in which no input switches an output is refused.
 
 ### Three-state outputs
 
