@@ -247,22 +247,14 @@ def _need_extracted():
 
 def test_einvp_8_matches_its_references(tmp_path):
     _need_extracted()
-    corner = CORNERS["tt"]
-    rows = threestate.check_cell(function.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
-                                 EXTRACTED, lef.pdk_root(), tmp_path, run.find_ngspice())
-    for row in rows:
-        print(row.text())
+    rows = _check(tmp_path, ROOT / "lib" / CORNERS["tt"].lib_name)
     assert [row.passed for row in rows] == [True, True, True]
     assert sorted(row.figure.split()[2] for row in rows[1:]) == ["0", "1"]
 
 
 def test_einvp_8_enable_matches_the_settled_start(tmp_path):
     _need_extracted()
-    corner = CORNERS["tt"]
-    rows = threestate.check_enable(function.read_cell(EINVP), EINVP, ROOT / "lib" / corner.lib_name, corner,
-                                   EXTRACTED, lef.pdk_root(), tmp_path, run.find_ngspice())
-    for row in rows:
-        print(row.text())
+    rows = _check(tmp_path, ROOT / "lib" / CORNERS["tt"].lib_name, threestate.check_enable)
     assert [row.figure.split()[4] for row in rows] == ["1", "0"]
     assert [row.passed for row in rows] == [True, True]
 
@@ -378,10 +370,10 @@ def _characterise_copy(tmp_path, patch, where="nominal"):
     return found
 
 
-def _check(tmp_path, path):
+def _check(tmp_path, path, check=threestate.check_cell):
     corner = CORNERS["tt"]
-    rows = threestate.check_cell(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
-                                 tmp_path / "check", run.find_ngspice())
+    rows = check(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(), tmp_path / "check",
+                 run.find_ngspice())
     for row in rows:
         print(row.text())
     return rows
@@ -416,20 +408,11 @@ def test_swapped_disable_tables_fail_the_delay_check(tmp_path):
     assert max(row.table / row.reference for row in delays) > 2
 
 
-def _check_enable(tmp_path, path):
-    corner = CORNERS["tt"]
-    rows = threestate.check_enable(function.read_cell(EINVP), EINVP, path, corner, EXTRACTED, lef.pdk_root(),
-                                   tmp_path / "check", run.find_ngspice())
-    for row in rows:
-        print(row.text())
-    return rows
-
-
 def test_clean_copy_passes_the_enable_check(tmp_path):
     _need_extracted()
     found = _characterise_copy(tmp_path, None, "corner")
     assert found["liberty"], found.get("refused")
-    assert [row.passed for row in _check_enable(tmp_path, Path(found["liberty"]))] == [True, True]
+    assert [row.passed for row in _check(tmp_path, Path(found["liberty"]), threestate.check_enable)] == [True, True]
 
 
 def test_short_idle_fails_the_enable_check(tmp_path):
@@ -437,7 +420,7 @@ def test_short_idle_fails_the_enable_check(tmp_path):
     _need_extracted()
     found = _characterise_copy(tmp_path, "three_state_enable_short_idle.patch", "corner")
     assert found["liberty"], found.get("refused")
-    rows = _check_enable(tmp_path, Path(found["liberty"]))
+    rows = _check(tmp_path, Path(found["liberty"]), threestate.check_enable)
     assert [row.figure.split()[4] for row in rows] == ["1", "0"]
     assert not rows[1].passed
     assert rows[1].table < rows[1].reference

@@ -420,6 +420,17 @@ class Row:
                 f"{self.source} {self.reference:.4g} {self.unit} ({share:+.1%}, allowed {allowed})")
 
 
+def _timing(pin, arc, liberty_path, cell_name):
+    """The Liberty timing group of a three-state arc's kind from its related pin"""
+    timing = next((timing for timing in pin.all("timing")
+                   if timing.attributes.get("related_pin") == [arc.related]
+                   and timing.attributes.get("timing_type") == [arc.kind]), None)
+    if timing is None:
+        what = "enable" if arc.kind == arcs.ENABLE else "disable"
+        raise CharacteriseError(f"{liberty_path}: {cell_name} has no {what} arc from {arc.related}")
+    return timing
+
+
 def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, folder, ngspice):
     """Rows comparing the Liberty's off-state capacitance with its hand value, and each disable delay at
     the nominal point with a second simulation"""
@@ -452,11 +463,7 @@ def check_cell(cell, cell_file, liberty_path, corner, extracted_path, pdk_root, 
             raise CharacteriseError(f"{cell.name}: {output} floats but has no disable arc")
         slew, load = grid.nominal
         for index, arc in enumerate(disables):
-            timing = next((timing for timing in pin.all("timing")
-                           if timing.attributes.get("related_pin") == [arc.related]
-                           and timing.attributes.get("timing_type") == [arcs.DISABLE]), None)
-            if timing is None:
-                raise CharacteriseError(f"{liberty_path}: {cell.name} has no disable arc from {arc.related}")
+            timing = _timing(pin, arc, liberty_path, cell.name)
             table_name = "cell_fall" if arc.driven else "cell_rise"
             table_delay = liberty.interpolate(timing.one(table_name), slew, load)
             delay = turn_off_delay(cell.name, extracted_path, extracted.ports, arc, corner, pdk_root, slew,
@@ -483,11 +490,7 @@ def check_enable(cell, cell_file, liberty_path, corner, extracted_path, pdk_root
             raise CharacteriseError(f"{cell.name}: {output} floats but has no enable arc")
         cases, found = [], []
         for arc in enables:
-            timing = next((timing for timing in pin.all("timing")
-                           if timing.attributes.get("related_pin") == [arc.related]
-                           and timing.attributes.get("timing_type") == [arcs.ENABLE]), None)
-            if timing is None:
-                raise CharacteriseError(f"{liberty_path}: {cell.name} has no enable arc from {arc.related}")
+            timing = _timing(pin, arc, liberty_path, cell.name)
             table_name = "cell_rise" if arc.driven else "cell_fall"
             slews, loads, values = timing.one(table_name).table()
             if any(later <= earlier for index in (slews, loads) for earlier, later in zip(index, index[1:])):
