@@ -46,3 +46,7 @@ The plan's estimate for the whole library is about 49 minutes on 2 cores, most o
 ## Yield margin between tracks
 
 With via pads, rails and pins held against other nets' met1, dfxtp_4 tries 66 ranked orders before one routes: 24 with the via pad margin, 24 without it, and 18 of the orders ranked without stacked licons before the 19th routes. `evf synth` took 212.6 s and 246.0 s for it in two `make -j8 gds` runs on the working tree before commit 8067000, where the whole of `make gds` took 211 s on 8 cores at commit 3e507af (the table above), and 27 to 33 s for mux2i_4 and ebufn_8, which each try 24 orders with the margin first. The other cells take 7 to 14 s each. `make gds` runs the cells one after another, so on 8 cores it takes about the sum, some 5 minutes, and the sign-off's three faults that run `make gds` in a copy draw every cell again. These are figures of single synthesis runs. `.ci/time-steps` was not run on this change on either 8 or 2 cores, so the table above still gives the runs at commit 3e507af, and the 2-core total is expected to pass 48 minutes by about four times the growth of `make gds`. The next change makes room before a cell is added.
+
+## Enable arcs from the settled driver
+
+The enable check of `evf three-state` adds four ngspice runs, one for each three-state cell at each corner, with both data levels in one deck. Under `taskset -c 0,1` they took 36.3 s together, and the whole of `make three-state` took 133 s, in a fresh clone at commit 553082b after its `.ci/run`. The unit tests that come with it take 53 s on the same two cores: the library's einvp_8 against the settled start (7.7 s), and einvp_8 characterised at 1.5 ns and 1 fF by a clean copy of the characteriser (25.5 s) and by a copy with a deliberate test bug (19.7 s), from `pytest --durations`. Characterisation runs the same transients as before, each from an operating point rather than after a pull window. `.ci/run` in that clone, with an empty HOME on eight cores, passed in 31 min 17 s with `SIGNOFF OPEN`. `.ci/time-steps` was not run on this change, so the 2-core total is the table's figure plus about 1.5 minutes and the growth of `make gds` that the section above expects.
