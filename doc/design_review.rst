@@ -138,9 +138,9 @@ Two rounds of reading the plan found the cases below. The first round found case
      - The router adds the search ends in sorted order.
      - ``tests/test_route.py::test_routes_do_not_depend_on_the_hash_seed`` routes einvp_8 under four hash seeds and finds one routing; the router before the fix gave four.
    * - T7
-     - Enable transients began 1.5 ns after disabling, leaving the driving stack's inner node charged. ebufn_8's table was 45% short at 1.5 ns, 1 fF.
+     - Enable transients began 1.5 ns after disabling, with the stack's inner node still charged. ebufn_8's table was 45% short at 1.5 ns, 1 fF (``evf three-state``, 3534f27).
      - high
-     - Each enable transient starts from the disabled driver's operating point.
+     - Enable transients start from the disabled driver's operating point.
      - ``make three-state``; ``test_short_idle_fails_the_enable_check``.
    * - H1
      - einvp_8's enable inverter finger (N 0.84 um) shares a supply contact column with a stack finger (N 1.29 um) 0.46 um away, so the narrow gate's endcap comes 0.03 um from the wide strip (poly.4 needs 0.075 um). ebufn_8 fails the same way at both inverters.

@@ -283,6 +283,13 @@ def test_garbled_enable_tables_fail(tmp_path, change, message):
                                 tmp_path / "run", "no-ngspice")
 
 
+def test_enable_check_needs_its_liberty(tmp_path):
+    _need_extracted()
+    with pytest.raises(CharacteriseError, match="cannot read .*evft__absent.lib"):
+        threestate.check_enable(function.read_cell(EINVP), EINVP, tmp_path / "evft__absent.lib", CORNERS["tt"],
+                                EXTRACTED, lef.pdk_root(), tmp_path / "run", "no-ngspice")
+
+
 @pytest.mark.parametrize("attribute, message", [
     ("three_state", "does not float when !TE"),
     ("capacitance", "has no capacitance"),
@@ -461,7 +468,7 @@ def _command(monkeypatch, tmp_path, passed, names=(), enable_passed=True):
     monkeypatch.setattr(threestate, "check_cell", check_cell)
     monkeypatch.setattr(threestate, "check_enable", check_enable)
     status = threestate.main([*names, "--build", str(tmp_path)])
-    return status, [name for name, _ in seen]
+    return status, seen
 
 
 @pytest.mark.parametrize("passed, enable_passed, status", [(True, True, 0), (False, True, 1), (True, False, 1)])
@@ -469,7 +476,10 @@ def test_command_status_follows_the_rows(monkeypatch, tmp_path, capsys, passed, 
     found, seen = _command(monkeypatch, tmp_path, passed, enable_passed=enable_passed)
     print(capsys.readouterr())
     assert found == status
-    assert sorted(set(seen)) == ["evf16__ebufn_8", "evf16__einvp_8"] and len(seen) == 8
+    # Both checks run once for each cell at each corner
+    assert sorted(set(seen)) == [(name, kind) for name in ("evf16__ebufn_8", "evf16__einvp_8")
+                                 for kind in ("cell", "enable")]
+    assert len(seen) == 8
 
 
 def test_command_refuses_a_cell_without_a_three_state_output(monkeypatch, tmp_path, capsys):
